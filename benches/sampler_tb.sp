@@ -1,0 +1,137 @@
+jalcmx sampler switch resistance and sampling settling
+
+.options method=gear
+
+* supply and sweep sources
+vdd vdd 0 {vdd}
+vtg tg 0 0.6
+vns ns 0 0.31
+
+* hold the P1 switches on, 1 mV across each
+xa tg tg tg tg ns ns a_bsp a_bsn a_bfp a_bfn a_tp a_tn a_hp a_hn ns
++ vdd 0 vdd 0 vdd 0 vdd 0 jalcmx_sampler
+va_bsp a_bsp tg 1m
+va_bsn a_bsn tg 1m
+va_bfp a_bfp tg 1m
+va_bfn a_bfn tg 1m
+va_tp a_tp ns 1m
+va_tn a_tn ns 1m
+va_hp a_hp ns 1m
+va_hn a_hn ns 1m
+
+* hold the P2 switches on
+xb tg tg tg tg ns ns b_bsp tg b_bfp b_bfn b_tp b_tn b_hp b_hn ns
++ 0 vdd 0 vdd 0 vdd vdd 0 jalcmx_sampler
+vb_bsp b_bsp tg 1m
+vb_bfp b_bfp tg 1m
+vb_bfn b_bfn tg 1m
+vb_tp b_tp ns 1m
+vb_tn b_tn ns 1m
+vb_hp b_hp ns 1m
+vb_hn b_hn ns 1m
+
+* sampling network with the gain capacitors
+xs s_inp s_inn s_outp s_outn s_xp s_xn s_bsp s_bsn s_bfp s_bfn s_tp s_tn s_hp s_hn s_vcmi
++ s_p1 s_p1b s_p1e s_p2 s_p2b s_p2e vdd 0 jalcmx_sampler
+xc s_bsp s_bsn s_bfp s_bfn s_tp s_tn s_hp s_hn s_outp s_outn 0 jalcmx_caps
+
+* drive through 100 Ohm
+* The input steps by full scale as the second P1 starts. Before it, Cf sits on the
+* opposite output extreme, so the Cf plate moves 0.375 V, more than the 0.25 V step.
+vinp src_inp 0 pwl(0 0.475 100n 0.475 100.2n 0.725)
+vinn src_inn 0 pwl(0 0.725 100n 0.725 100.2n 0.475)
+rinp src_inp s_inp 100
+rinn src_inn s_inn 100
+voutp src_outp 0 0.35
+voutn src_outn 0 0.85
+routp src_outp s_outp 100
+routn src_outn s_outn 100
+vvcmi src_vcmi 0 0.22
+rvcmi src_vcmi s_vcmi 100
+rxp src_vcmi s_xp 100
+rxn src_vcmi s_xn 100
+
+* clocks, P1 0-45 ns, P2 50-95 ns, early phases open 0.5 ns ahead
+vp1 c_p1 0 pulse({vdd} 0 45n 0.2n 0.2n 54.6n 100n)
+vp1b c_p1b 0 pulse(0 {vdd} 45n 0.2n 0.2n 54.6n 100n)
+vp1e c_p1e 0 pulse({vdd} 0 44.5n 0.2n 0.2n 55.1n 100n)
+vp2 c_p2 0 pulse(0 {vdd} 50n 0.2n 0.2n 44.8n 100n)
+vp2b c_p2b 0 pulse({vdd} 0 50n 0.2n 0.2n 44.8n 100n)
+vp2e c_p2e 0 pulse(0 {vdd} 50n 0.2n 0.2n 44.3n 100n)
+rp1 c_p1 s_p1 100
+rp1b c_p1b s_p1b 100
+rp1e c_p1e s_p1e 100
+rp2 c_p2 s_p2 100
+rp2b c_p2b s_p2b 100
+rp2e c_p2e s_p2e 100
+
+.control
+set num_threads=1
+
+* sweep the transmission gates
+option reltol=1e-4 abstol=1e-12 vntol=1e-6
+echo "sampler_tb: TG sweep 0.35 to 0.85 V"
+dc vtg 0.35 0.85 0.01
+let rtg = vecmax(1m/abs(i(va_bsp)))
+let rtg = max(rtg, vecmax(1m/abs(i(va_bsn))))
+let rtg = max(rtg, vecmax(1m/abs(i(va_bfp))))
+let rtg = max(rtg, vecmax(1m/abs(i(va_bfn))))
+let rtg = max(rtg, vecmax(1m/abs(i(vb_bsp))))
+let rtg = max(rtg, vecmax(1m/abs(i(vb_bfp))))
+let rtg = max(rtg, vecmax(1m/abs(i(vb_bfn))))
+let tg_rmax_ohm = rtg
+print tg_rmax_ohm
+
+* check the NMOS switches at both ends of the X range
+echo "sampler_tb: NMOS switches at 0 and 0.31 V"
+dc vns 0 0.31 0.31
+let rns = vecmax(1m/abs(i(va_tp)))
+let rns = max(rns, vecmax(1m/abs(i(va_tn))))
+let rns = max(rns, vecmax(1m/abs(i(va_hp))))
+let rns = max(rns, vecmax(1m/abs(i(va_hn))))
+let rns = max(rns, vecmax(1m/abs(i(vb_tp))))
+let rns = max(rns, vecmax(1m/abs(i(vb_tn))))
+let rns = max(rns, vecmax(1m/abs(i(vb_hp))))
+let rns = max(rns, vecmax(1m/abs(i(vb_hn))))
+let nsw_rmax_ohm = rns
+print nsw_rmax_ohm
+
+* run P1, P2 and a second P1
+* Tighten the tolerances because the settling error is read at the 1e-6 V level.
+option reltol=1e-5 abstol=1e-14 vntol=1e-8
+echo "sampler_tb: sampling transient"
+save v(s_bsp) v(s_bfp) v(s_tp) v(src_inp) v(src_vcmi) v(vdd) i(vp1) i(vp1b) i(vp1e) i(vp2) i(vp2b) i(vp2e)
+tran 10p 146n 0 50p
+
+* compare Cs and Cf with the ideal just before P1E falls
+let ideal = v(src_inp) - v(src_vcmi)
+let errs = v(s_bsp) - v(s_tp) - ideal
+let errf = v(s_bfp) - v(s_tp) - ideal
+meas tran err_cs find errs at=144.5n
+meas tran err_cf find errf at=144.5n
+let sample_error_pct = max(abs(err_cs), abs(err_cf)) / 0.25 * 100
+print sample_error_pct
+
+* integrate the clock charge over one edge of each phase
+meas tran vsupply find v(vdd) at=1n
+meas tran q_p2 integ i(vp2) from=49.5n to=54n
+meas tran q_p2b integ i(vp2b) from=49.5n to=54n
+meas tran q_p2e integ i(vp2e) from=49.5n to=54n
+meas tran q_p1 integ i(vp1) from=99.5n to=104n
+meas tran q_p1b integ i(vp1b) from=99.5n to=104n
+meas tran q_p1e integ i(vp1e) from=99.5n to=104n
+let cload_p1_ff = abs(q_p1) / vsupply * 1e15
+let cload_p1b_ff = abs(q_p1b) / vsupply * 1e15
+let cload_p1e_ff = abs(q_p1e) / vsupply * 1e15
+let cload_p2_ff = abs(q_p2) / vsupply * 1e15
+let cload_p2b_ff = abs(q_p2b) / vsupply * 1e15
+let cload_p2e_ff = abs(q_p2e) / vsupply * 1e15
+print cload_p1_ff
+print cload_p1b_ff
+print cload_p1e_ff
+print cload_p2_ff
+print cload_p2b_ff
+print cload_p2e_ff
+.endc
+
+.end

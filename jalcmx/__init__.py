@@ -1,0 +1,1 @@
+"""jalcmx measurement code."""

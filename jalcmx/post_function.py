@@ -1,0 +1,76 @@
+"""Function bench figures"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jalcmx import measure
+
+COMMON_MODE = 0.6
+DRIFT_LIMIT_V = 0.2e-3
+GUARD = 1e-9
+
+
+def figures(data, zero_cycles):
+    """Figures of one function run; cycle k is the k-th falling clock edge's amplify phase."""
+    time = data["time"]
+    clock = data["v(clk)"]
+    level = 0.5 * clock.max()
+    amplify_ends = measure.crossings(time, clock, level, "fall") - GUARD
+    sample_ends = measure.crossings(time, clock, level, "rise") - GUARD
+    sample_ends = sample_ends[sample_ends < amplify_ends[-1]]
+    if len(amplify_ends) < zero_cycles + 2 or len(sample_ends) != len(amplify_ends):
+        raise measure.MeasureError(f"{len(amplify_ends)} amplify phases, too few for {zero_cycles} settling cycles")
+
+    def at(name, times):
+        return measure.sample(time, data[name], times)
+
+    differential = lambda times: at("v(outp)", times) - at("v(outn)", times)
+    common = lambda times: 0.5 * (at("v(outp)", times) + at("v(outn)", times))
+    steady = slice(zero_cycles - 3, zero_cycles)
+    loaded = slice(zero_cycles, len(amplify_ends))
+
+    # check that the common mode has settled before it is judged
+    settling = slice(zero_cycles - 5, zero_cycles)
+    for ends in (amplify_ends, sample_ends):
+        drift = measure.drift_per_cycle(common(ends[settling]))
+        if drift > DRIFT_LIMIT_V:
+            raise measure.MeasureError(f"common mode still moves {drift * 1e3:.3f} mV per cycle after {zero_cycles} cycles")
+
+    # judge gain on the full-scale cycles
+    output = differential(amplify_ends[loaded])
+    sampled = at("v(inp)", sample_ends[loaded]) - at("v(inn)", sample_ends[loaded])
+    if np.min(np.abs(sampled)) < 0.2:
+        raise measure.MeasureError("the full-scale cycles carry no full-scale input")
+    window = (time >= sample_ends[zero_cycles] - 49e-9) & (time <= amplify_ends[-1])
+    supply = -np.trapezoid(data["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
+
+    both_phases = np.concatenate([common(amplify_ends[steady.start:]), common(sample_ends[steady.start:])])
+    return {
+        "error_pct": measure.gain_error_pct(output, sampled),
+        "idd_ma": supply * 1e3,
+        "cm_offset_mv": measure.worst_offset(both_phases, COMMON_MODE) * 1e3,
+        "vod_offset_mv": float(np.mean(differential(amplify_ends[steady]))) * 1e3,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "function.txt"))
+    parser.add_argument("--zero-cycles", type=int, default=25)
+    options = parser.parse_args(argv)
+    names = ["time", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vdd)"]
+    try:
+        result = figures(measure.read_wrdata(Path(options.file), names), options.zero_cycles)
+    except measure.MeasureError as error:
+        print(f"function: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,111 @@
+#!/bin/sh
+# jalcmx_cmfb schematic writer
+# Types out xschem/jalcmx_cmfb.sch, whose four refresh banks are identical but for their phases.
+set -eu
+out=${1:-xschem/jalcmx_cmfb.sch}
+F='format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'
+N='l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X'
+P='l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X'
+JN='as=0.17p ad=0.17p ps=1.68u pd=1.68u'
+JP='as=0.34p ad=0.34p ps=2.68u pd=2.68u'
+
+# write ports and held capacitors
+{
+cat <<EOF
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Written by xschem/jalcmx_cmfb.sh, edit that script instead} 0 -600 0 0 0.3 0.3 {}
+C {ipin.sym} -600 -400 0 0 {name=p1 lab=OUTP}
+C {ipin.sym} -600 -380 0 0 {name=p2 lab=OUTN}
+C {opin.sym} -500 -400 0 0 {name=p3 lab=VCTRL}
+C {ipin.sym} -600 -360 0 0 {name=p4 lab=VCM}
+C {ipin.sym} -600 -340 0 0 {name=p5 lab=VBCM}
+C {ipin.sym} -600 -320 0 0 {name=p6 lab=P1}
+C {ipin.sym} -600 -300 0 0 {name=p7 lab=P1B}
+C {ipin.sym} -600 -280 0 0 {name=p8 lab=P2}
+C {ipin.sym} -600 -260 0 0 {name=p9 lab=P2B}
+C {iopin.sym} -500 -380 0 0 {name=p10 lab=VDD}
+C {iopin.sym} -500 -360 0 0 {name=p11 lab=VSS}
+T {Held capacitors} 0 -500 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=CCP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -430 0 1 {name=lCCPa lab=VCTRL}
+C {lab_pin.sym} 0 -370 0 1 {name=lCCPb lab=OUTP}
+T {Cc 200 fF, five times Cr} 20 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=CCN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -430 0 1 {name=lCCNa lab=VCTRL}
+C {lab_pin.sym} 300 -370 0 1 {name=lCCNb lab=OUTN}
+T {matched to CCP} 320 -390 0 0 0.2 0.2 {}
+T {Refresh banks. Bank A joins the outputs in P1 and is charged to VCM - VBCM in P2, bank B the other way round, so the amplifier sees the same load in both phases.} 0 -200 0 0 0.2 0.2 {}
+C {capa.sym} 1800 -400 0 0 {name=CWVC value=5f}
+C {lab_pin.sym} 1800 -430 0 1 {name=lCWVCa lab=VCTRL}
+C {lab_pin.sym} 1800 -370 0 1 {name=lCWVCb lab=VSS}
+T {wire estimate, VCTRL route to the control pair, about 20 um} 1820 -390 0 0 0.2 0.2 {}
+EOF
+
+# write one refresh capacitor with its four switches per bank and side
+x=0
+for bank in A B; do
+  for side in P N; do
+    if [ $bank = A ]; then J=P1; JB=P1B; R=P2; RB=P2B; else J=P2; JB=P2B; R=P1; RB=P1B; fi
+    n=R$bank$side
+    port=OUT$side
+    cat <<EOF
+C {sg13g2_pr/cap_cmim.sym} $x 0 0 0 {name=C$n model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
+C {lab_pin.sym} $x -30 0 1 {name=l${n}a lab=${n}C}
+C {lab_pin.sym} $x 30 0 1 {name=l${n}b lab=${n}O}
+T {Cr 40 fF} $((x+20)) 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} $x 200 0 0 {name=M${n}1N $N
+$F
+$JN}
+C {lab_pin.sym} $((x+20)) 170 0 1 {name=l${n}1Nd lab=${n}O}
+C {lab_pin.sym} $((x-20)) 200 0 0 {name=l${n}1Ng lab=$J}
+C {lab_pin.sym} $((x+20)) 230 0 1 {name=l${n}1Ns lab=$port}
+C {lab_pin.sym} $((x+20)) 200 0 1 {name=l${n}1Nb lab=VSS}
+T {gate to the output swing, minimum for low injection} $((x+40)) 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} $x 300 0 0 {name=M${n}1P $P
+$F
+$JP}
+C {lab_pin.sym} $((x+20)) 270 0 1 {name=l${n}1Ps lab=${n}O}
+C {lab_pin.sym} $((x-20)) 300 0 0 {name=l${n}1Pg lab=$JB}
+C {lab_pin.sym} $((x+20)) 330 0 1 {name=l${n}1Pd lab=$port}
+C {lab_pin.sym} $((x+20)) 300 0 1 {name=l${n}1Pb lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} $x 450 0 0 {name=M${n}2N $N
+$F
+$JN}
+C {lab_pin.sym} $((x+20)) 420 0 1 {name=l${n}2Nd lab=${n}O}
+C {lab_pin.sym} $((x-20)) 450 0 0 {name=l${n}2Ng lab=$R}
+C {lab_pin.sym} $((x+20)) 480 0 1 {name=l${n}2Ns lab=VCM}
+C {lab_pin.sym} $((x+20)) 450 0 1 {name=l${n}2Nb lab=VSS}
+T {gate to VCM, minimum} $((x+40)) 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} $x 550 0 0 {name=M${n}2P $P
+$F
+$JP}
+C {lab_pin.sym} $((x+20)) 520 0 1 {name=l${n}2Ps lab=${n}O}
+C {lab_pin.sym} $((x-20)) 550 0 0 {name=l${n}2Pg lab=$RB}
+C {lab_pin.sym} $((x+20)) 580 0 1 {name=l${n}2Pd lab=VCM}
+C {lab_pin.sym} $((x+20)) 550 0 1 {name=l${n}2Pb lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} $x 700 0 0 {name=M${n}3 $N
+$F
+$JN}
+C {lab_pin.sym} $((x+20)) 670 0 1 {name=l${n}3d lab=${n}C}
+C {lab_pin.sym} $((x-20)) 700 0 0 {name=l${n}3g lab=$J}
+C {lab_pin.sym} $((x+20)) 730 0 1 {name=l${n}3s lab=VCTRL}
+C {lab_pin.sym} $((x+20)) 700 0 1 {name=l${n}3b lab=VSS}
+T {VCTRL sits near 0.3 V, so NMOS alone} $((x+40)) 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} $x 850 0 0 {name=M${n}4 $N
+$F
+$JN}
+C {lab_pin.sym} $((x+20)) 820 0 1 {name=l${n}4d lab=${n}C}
+C {lab_pin.sym} $((x-20)) 850 0 0 {name=l${n}4g lab=$R}
+C {lab_pin.sym} $((x+20)) 880 0 1 {name=l${n}4s lab=VBCM}
+C {lab_pin.sym} $((x+20)) 850 0 1 {name=l${n}4b lab=VSS}
+EOF
+    x=$((x+400))
+  done
+done
+} > "$out"
+echo "wrote $out"

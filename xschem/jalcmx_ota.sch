@@ -1,0 +1,391 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 -800 0 0 {name=p1 lab=INP}
+C {ipin.sym} -600 -780 0 0 {name=p2 lab=INN}
+C {opin.sym} -500 -800 0 0 {name=p3 lab=OUTP}
+C {opin.sym} -500 -780 0 0 {name=p4 lab=OUTN}
+C {ipin.sym} -600 -760 0 0 {name=p5 lab=VCTRL}
+C {ipin.sym} -600 -740 0 0 {name=p6 lab=VBCM}
+C {ipin.sym} -600 -720 0 0 {name=p7 lab=VBP}
+C {ipin.sym} -600 -700 0 0 {name=p8 lab=VBPC}
+C {ipin.sym} -600 -680 0 0 {name=p9 lab=VBN}
+C {ipin.sym} -600 -660 0 0 {name=p10 lab=VBNC}
+C {ipin.sym} -600 -640 0 0 {name=p11 lab=VBNS}
+C {ipin.sym} -600 -620 0 0 {name=p12 lab=VBPS}
+C {ipin.sym} -600 -600 0 0 {name=p13 lab=P1}
+C {ipin.sym} -600 -580 0 0 {name=p14 lab=P1B}
+C {ipin.sym} -600 -560 0 0 {name=p15 lab=P2}
+C {ipin.sym} -600 -540 0 0 {name=p16 lab=P2B}
+C {ipin.sym} -600 -520 0 0 {name=p17 lab=PD}
+C {ipin.sym} -600 -500 0 0 {name=p18 lab=PDB}
+C {iopin.sym} -500 -760 0 0 {name=p19 lab=VDD}
+C {iopin.sym} -500 -740 0 0 {name=p20 lab=VSS}
+T {Input stage} 0 -900 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MT l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.8p ad=7.6p ps=52.4u pd=43.8u}
+C {lab_pin.sym} 220 -830 0 1 {name=lMTs lab=VDD}
+C {lab_pin.sym} 180 -800 0 0 {name=lMTg lab=VBP}
+C {lab_pin.sym} 220 -770 0 1 {name=lMTd lab=TAIL}
+C {lab_pin.sym} 220 -800 0 1 {name=lMTb lab=VDD}
+T {tail 100 uA, ten bias units} 240 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.3u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.42p ad=5.32p ps=44.1u pd=29.5u}
+C {lab_pin.sym} 20 -630 0 1 {name=lM1s lab=TAIL}
+C {lab_pin.sym} -20 -600 0 0 {name=lM1g lab=INP}
+C {lab_pin.sym} 20 -570 0 1 {name=lM1d lab=FP}
+C {lab_pin.sym} 20 -600 0 1 {name=lM1b lab=TAIL}
+T {gm/ID 14 at 50 uA for gm1 0.7 mS} 40 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M2 l=0.3u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.42p ad=5.32p ps=44.1u pd=29.5u}
+C {lab_pin.sym} 420 -630 0 1 {name=lM2s lab=TAIL}
+C {lab_pin.sym} 380 -600 0 0 {name=lM2g lab=INN}
+C {lab_pin.sym} 420 -570 0 1 {name=lM2d lab=FN}
+C {lab_pin.sym} 420 -600 0 1 {name=lM2b lab=TAIL}
+T {matched to M1} 440 -590 0 0 0.2 0.2 {}
+T {Common-mode control pair} 800 -900 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MTC l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.24p ad=3.04p ps=26.1u pd=17.5u}
+C {lab_pin.sym} 1020 -830 0 1 {name=lMTCs lab=VDD}
+C {lab_pin.sym} 980 -800 0 0 {name=lMTCg lab=VBP}
+C {lab_pin.sym} 1020 -770 0 1 {name=lMTCd lab=TAILC}
+C {lab_pin.sym} 1020 -800 0 1 {name=lMTCb lab=VDD}
+T {40 uA, four bias units} 1040 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MC1 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=1.52p ps=17.4u pd=8.76u}
+C {lab_pin.sym} 820 -630 0 1 {name=lMC1s lab=TAILC}
+C {lab_pin.sym} 780 -600 0 0 {name=lMC1g lab=VCTRL}
+C {lab_pin.sym} 820 -570 0 1 {name=lMC1d lab=VSS}
+C {lab_pin.sym} 820 -600 0 1 {name=lMC1b lab=TAILC}
+T {gm 0.3 mS, below gm1 so the CM loop crosses over near the DM loop} 840 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MC2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1220 -630 0 1 {name=lMC2s lab=TAILC}
+C {lab_pin.sym} 1180 -600 0 0 {name=lMC2g lab=VBCM}
+C {lab_pin.sym} 1220 -570 0 1 {name=lMC2d lab=FP}
+C {lab_pin.sym} 1220 -600 0 1 {name=lMC2b lab=TAILC}
+T {half of the VBCM side, feeds FP} 1240 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MC3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1620 -630 0 1 {name=lMC3s lab=TAILC}
+C {lab_pin.sym} 1580 -600 0 0 {name=lMC3g lab=VBCM}
+C {lab_pin.sym} 1620 -570 0 1 {name=lMC3d lab=FN}
+C {lab_pin.sym} 1620 -600 0 1 {name=lMC3b lab=TAILC}
+T {half of the VBCM side, feeds FN} 1640 -590 0 0 0.2 0.2 {}
+T {Folded cascode} 0 -400 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS1 l=1u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.72p ad=3.72p ps=23.7u pd=23.7u}
+C {lab_pin.sym} 20 -30 0 1 {name=lMS1d lab=FP}
+C {lab_pin.sym} -20 0 0 0 {name=lMS1g lab=VBN}
+C {lab_pin.sym} 20 30 0 1 {name=lMS1s lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=lMS1b lab=VSS}
+T {nine units, sets VCTRL = VBCM at balance} 40 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS2 l=1u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.72p ad=3.72p ps=23.7u pd=23.7u}
+C {lab_pin.sym} 420 -30 0 1 {name=lMS2d lab=FN}
+C {lab_pin.sym} 380 0 0 0 {name=lMS2g lab=VBN}
+C {lab_pin.sym} 420 30 0 1 {name=lMS2s lab=VSS}
+C {lab_pin.sym} 420 0 0 1 {name=lMS2b lab=VSS}
+T {matched to MS1} 440 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNC1 l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=2.04p ps=12.7u pd=12.7u}
+C {lab_pin.sym} 20 -230 0 1 {name=lMNC1d lab=AP}
+C {lab_pin.sym} -20 -200 0 0 {name=lMNC1g lab=VBNC}
+C {lab_pin.sym} 20 -170 0 1 {name=lMNC1s lab=FP}
+C {lab_pin.sym} 20 -200 0 1 {name=lMNC1b lab=VSS}
+T {40 uA at gm/ID 14, density of bias reference cascode} 40 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MNC2 l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=2.04p ps=12.7u pd=12.7u}
+C {lab_pin.sym} 420 -230 0 1 {name=lMNC2d lab=AN}
+C {lab_pin.sym} 380 -200 0 0 {name=lMNC2g lab=VBNC}
+C {lab_pin.sym} 420 -170 0 1 {name=lMNC2s lab=FN}
+C {lab_pin.sym} 420 -200 0 1 {name=lMNC2b lab=VSS}
+T {matched to MNC1} 440 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=ML1 l=0.5u w=14.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.92p ad=2.81p ps=24.3u pd=16.3u}
+C {lab_pin.sym} 820 -330 0 1 {name=lML1s lab=VDD}
+C {lab_pin.sym} 780 -300 0 0 {name=lML1g lab=VBP}
+C {lab_pin.sym} 820 -270 0 1 {name=lML1d lab=LP}
+C {lab_pin.sym} 820 -300 0 1 {name=lML1b lab=VDD}
+T {load 37 uA, width trimmed against the fold sink at typical} 840 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=ML2 l=0.5u w=14.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.92p ad=2.81p ps=24.3u pd=16.3u}
+C {lab_pin.sym} 1220 -330 0 1 {name=lML2s lab=VDD}
+C {lab_pin.sym} 1180 -300 0 0 {name=lML2g lab=VBP}
+C {lab_pin.sym} 1220 -270 0 1 {name=lML2d lab=LN}
+C {lab_pin.sym} 1220 -300 0 1 {name=lML2b lab=VDD}
+T {matched to ML1} 1240 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPC1 l=0.2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.7u pd=20.7u}
+C {lab_pin.sym} 820 -130 0 1 {name=lMPC1s lab=LP}
+C {lab_pin.sym} 780 -100 0 0 {name=lMPC1g lab=VBPC}
+C {lab_pin.sym} 820 -70 0 1 {name=lMPC1d lab=AP}
+C {lab_pin.sym} 820 -100 0 1 {name=lMPC1b lab=VDD}
+T {cascode, short for a high fold pole} 840 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MPC2 l=0.2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.7u pd=20.7u}
+C {lab_pin.sym} 1220 -130 0 1 {name=lMPC2s lab=LN}
+C {lab_pin.sym} 1180 -100 0 0 {name=lMPC2g lab=VBPC}
+C {lab_pin.sym} 1220 -70 0 1 {name=lMPC2d lab=AN}
+C {lab_pin.sym} 1220 -100 0 1 {name=lMPC2b lab=VDD}
+T {matched to MPC1} 1240 -90 0 0 0.2 0.2 {}
+T {Class-AB output stage} 0 300 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN2P l=0.2u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.1p ad=0.95p ps=10.4u pd=8.8u}
+C {lab_pin.sym} 20 570 0 1 {name=lMN2Pd lab=OUTP}
+C {lab_pin.sym} -20 600 0 0 {name=lMN2Pg lab=AP}
+C {lab_pin.sym} 20 630 0 1 {name=lMN2Ps lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=lMN2Pb lab=VSS}
+T {100 uA quiescent, ten replica fingers} 40 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP2P l=0.2u w=16u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.52p ad=3.04p ps=23.6u pd=19.8u}
+C {lab_pin.sym} 20 370 0 1 {name=lMP2Ps lab=VDD}
+C {lab_pin.sym} -20 400 0 0 {name=lMP2Pg lab=GPP}
+C {lab_pin.sym} 20 430 0 1 {name=lMP2Pd lab=OUTP}
+C {lab_pin.sym} 20 400 0 1 {name=lMP2Pb lab=VDD}
+T {gm2 1.5 to 2 mS with MN2P, ten replica fingers} 40 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MN2N l=0.2u w=5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.1p ad=0.95p ps=10.4u pd=8.8u}
+C {lab_pin.sym} 420 570 0 1 {name=lMN2Nd lab=OUTN}
+C {lab_pin.sym} 380 600 0 0 {name=lMN2Ng lab=AN}
+C {lab_pin.sym} 420 630 0 1 {name=lMN2Ns lab=VSS}
+C {lab_pin.sym} 420 600 0 1 {name=lMN2Nb lab=VSS}
+T {matched to MN2P} 440 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MP2N l=0.2u w=16u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.52p ad=3.04p ps=23.6u pd=19.8u}
+C {lab_pin.sym} 420 370 0 1 {name=lMP2Ns lab=VDD}
+C {lab_pin.sym} 380 400 0 0 {name=lMP2Ng lab=GPN}
+C {lab_pin.sym} 420 430 0 1 {name=lMP2Nd lab=OUTN}
+C {lab_pin.sym} 420 400 0 1 {name=lMP2Nb lab=VDD}
+T {matched to MP2P} 440 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CMP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 370 0 1 {name=lCMPa lab=ZP}
+C {lab_pin.sym} 800 430 0 1 {name=lCMPb lab=OUTP}
+T {Cm 1 pF, GBW 110 MHz with gm1} 820 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZP w=1u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 370 0 1 {name=lRZPa lab=AP}
+C {lab_pin.sym} 1000 430 0 1 {name=lRZPb lab=ZP}
+T {about 1/gm2, moves the right-half-plane zero} 1020 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CMN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 370 0 1 {name=lCMNa lab=ZN}
+C {lab_pin.sym} 1400 430 0 1 {name=lCMNb lab=OUTN}
+T {matched to CMP} 1420 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RZN w=1u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 370 0 1 {name=lRZNa lab=AN}
+C {lab_pin.sym} 1600 430 0 1 {name=lRZNb lab=ZN}
+T {matched to RZP} 1620 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MPDP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 820 670 0 1 {name=lMPDPd lab=AP}
+C {lab_pin.sym} 780 700 0 0 {name=lMPDPg lab=PD}
+C {lab_pin.sym} 820 730 0 1 {name=lMPDPs lab=VSS}
+C {lab_pin.sym} 820 700 0 1 {name=lMPDPb lab=VSS}
+T {holds the output NMOS off in power-down} 840 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MPDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1220 670 0 1 {name=lMPDNd lab=AN}
+C {lab_pin.sym} 1180 700 0 0 {name=lMPDNg lab=PD}
+C {lab_pin.sym} 1220 730 0 1 {name=lMPDNs lab=VSS}
+C {lab_pin.sym} 1220 700 0 1 {name=lMPDNb lab=VSS}
+T {minimum size} 1240 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MPUP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 820 870 0 1 {name=lMPUPs lab=VDD}
+C {lab_pin.sym} 780 900 0 0 {name=lMPUPg lab=PDB}
+C {lab_pin.sym} 820 930 0 1 {name=lMPUPd lab=GPP}
+C {lab_pin.sym} 820 900 0 1 {name=lMPUPb lab=VDD}
+T {holds the output PMOS off in power-down} 840 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MPUN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1220 870 0 1 {name=lMPUNs lab=VDD}
+C {lab_pin.sym} 1180 900 0 0 {name=lMPUNg lab=PDB}
+C {lab_pin.sym} 1220 930 0 1 {name=lMPUNd lab=GPN}
+C {lab_pin.sym} 1220 900 0 1 {name=lMPUNb lab=VDD}
+T {minimum size} 1240 910 0 0 0.2 0.2 {}
+T {Wire estimates} 1800 -900 0 0 0.4 0.4 {}
+C {capa.sym} 1800 -800 0 0 {name=CWOP value=10f}
+C {lab_pin.sym} 1800 -830 0 1 {name=lCWOPa lab=OUTP}
+C {lab_pin.sym} 1800 -770 0 1 {name=lCWOPb lab=VSS}
+C {capa.sym} 1900 -800 0 0 {name=CWON value=10f}
+C {lab_pin.sym} 1900 -830 0 1 {name=lCWONa lab=OUTN}
+C {lab_pin.sym} 1900 -770 0 1 {name=lCWONb lab=VSS}
+C {capa.sym} 2000 -800 0 0 {name=CWAP value=5f}
+C {lab_pin.sym} 2000 -830 0 1 {name=lCWAPa lab=AP}
+C {lab_pin.sym} 2000 -770 0 1 {name=lCWAPb lab=VSS}
+C {capa.sym} 2100 -800 0 0 {name=CWAN value=5f}
+C {lab_pin.sym} 2100 -830 0 1 {name=lCWANa lab=AN}
+C {lab_pin.sym} 2100 -770 0 1 {name=lCWANb lab=VSS}
+C {capa.sym} 2200 -800 0 0 {name=CWIP value=3f}
+C {lab_pin.sym} 2200 -830 0 1 {name=lCWIPa lab=INP}
+C {lab_pin.sym} 2200 -770 0 1 {name=lCWIPb lab=VSS}
+C {capa.sym} 2300 -800 0 0 {name=CWIN value=3f}
+C {lab_pin.sym} 2300 -830 0 1 {name=lCWINa lab=INN}
+C {lab_pin.sym} 2300 -770 0 1 {name=lCWINb lab=VSS}
+C {capa.sym} 2400 -800 0 0 {name=CWVC value=5f}
+C {lab_pin.sym} 2400 -830 0 1 {name=lCWVCa lab=VCTRL}
+C {lab_pin.sym} 2400 -770 0 1 {name=lCWVCb lab=VSS}
+T {output and first-stage routes about 50 um, input and VCTRL about 20 um} 1800 -700 0 0 0.2 0.2 {}
+T {Switched-capacitor level shift} 0 1100 0 0 0.4 0.4 {}
+T {Bank A joins the level shift in P1 and is refreshed to VBPS - VBNS in P2, bank B the other way round, so both phases load the stage alike. NMOS switches on the low plates and PMOS on the high plates, because each plate sits one gate-source voltage from a rail.} 0 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CLSP model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 1 {name=lCLSPa lab=GPP}
+C {lab_pin.sym} 0 1330 0 1 {name=lCLSPb lab=AP}
+T {C_LS 0.5 pF, four times C_LR} 20 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1300 0 0 {name=CRAP model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1270 0 1 {name=lCRAPa lab=HAP}
+C {lab_pin.sym} 200 1330 0 1 {name=lCRAPb lab=LAP}
+T {C_LR 125 fF, bank A} 220 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1300 0 0 {name=CRBP model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1270 0 1 {name=lCRBPa lab=HBP}
+C {lab_pin.sym} 400 1330 0 1 {name=lCRBPb lab=LBP}
+T {C_LR 125 fF, bank B} 420 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MLS1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 20 1470 0 1 {name=lLS1Pd lab=LAP}
+C {lab_pin.sym} -20 1500 0 0 {name=lLS1Pg lab=P1}
+C {lab_pin.sym} 20 1530 0 1 {name=lLS1Ps lab=AP}
+C {lab_pin.sym} 20 1500 0 1 {name=lLS1Pb lab=VSS}
+T {minimum, small injection} 40 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=MLS2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 220 1470 0 1 {name=lLS2Pd lab=LAP}
+C {lab_pin.sym} 180 1500 0 0 {name=lLS2Pg lab=P2}
+C {lab_pin.sym} 220 1530 0 1 {name=lLS2Ps lab=VBNS}
+C {lab_pin.sym} 220 1500 0 1 {name=lLS2Pb lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MLS3P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 420 1470 0 1 {name=lLS3Pd lab=LBP}
+C {lab_pin.sym} 380 1500 0 0 {name=lLS3Pg lab=P2}
+C {lab_pin.sym} 420 1530 0 1 {name=lLS3Ps lab=AP}
+C {lab_pin.sym} 420 1500 0 1 {name=lLS3Pb lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MLS4P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 620 1470 0 1 {name=lLS4Pd lab=LBP}
+C {lab_pin.sym} 580 1500 0 0 {name=lLS4Pg lab=P1}
+C {lab_pin.sym} 620 1530 0 1 {name=lLS4Ps lab=VBNS}
+C {lab_pin.sym} 620 1500 0 1 {name=lLS4Pb lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MLS5P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 820 1470 0 1 {name=lLS5Ps lab=HAP}
+C {lab_pin.sym} 780 1500 0 0 {name=lLS5Pg lab=P1B}
+C {lab_pin.sym} 820 1530 0 1 {name=lLS5Pd lab=GPP}
+C {lab_pin.sym} 820 1500 0 1 {name=lLS5Pb lab=VDD}
+T {twice the NMOS width for equal conductance} 840 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=MLS6P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1020 1470 0 1 {name=lLS6Ps lab=HAP}
+C {lab_pin.sym} 980 1500 0 0 {name=lLS6Pg lab=P2B}
+C {lab_pin.sym} 1020 1530 0 1 {name=lLS6Pd lab=VBPS}
+C {lab_pin.sym} 1020 1500 0 1 {name=lLS6Pb lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MLS7P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1220 1470 0 1 {name=lLS7Ps lab=HBP}
+C {lab_pin.sym} 1180 1500 0 0 {name=lLS7Pg lab=P2B}
+C {lab_pin.sym} 1220 1530 0 1 {name=lLS7Pd lab=GPP}
+C {lab_pin.sym} 1220 1500 0 1 {name=lLS7Pb lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=MLS8P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1420 1470 0 1 {name=lLS8Ps lab=HBP}
+C {lab_pin.sym} 1380 1500 0 0 {name=lLS8Pg lab=P1B}
+C {lab_pin.sym} 1420 1530 0 1 {name=lLS8Pd lab=VBPS}
+C {lab_pin.sym} 1420 1500 0 1 {name=lLS8Pb lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CLSN model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 1 {name=lCLSNa lab=GPN}
+C {lab_pin.sym} 0 1830 0 1 {name=lCLSNb lab=AN}
+T {matched to CLSP} 20 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1800 0 0 {name=CRAN model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1770 0 1 {name=lCRANa lab=HAN}
+C {lab_pin.sym} 200 1830 0 1 {name=lCRANb lab=LAN}
+C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CRBN model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1770 0 1 {name=lCRBNa lab=HBN}
+C {lab_pin.sym} 400 1830 0 1 {name=lCRBNb lab=LBN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MLS1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 20 1970 0 1 {name=lLS1Nd lab=LAN}
+C {lab_pin.sym} -20 2000 0 0 {name=lLS1Ng lab=P1}
+C {lab_pin.sym} 20 2030 0 1 {name=lLS1Ns lab=AN}
+C {lab_pin.sym} 20 2000 0 1 {name=lLS1Nb lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2000 0 0 {name=MLS2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 220 1970 0 1 {name=lLS2Nd lab=LAN}
+C {lab_pin.sym} 180 2000 0 0 {name=lLS2Ng lab=P2}
+C {lab_pin.sym} 220 2030 0 1 {name=lLS2Ns lab=VBNS}
+C {lab_pin.sym} 220 2000 0 1 {name=lLS2Nb lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=MLS3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 420 1970 0 1 {name=lLS3Nd lab=LBN}
+C {lab_pin.sym} 380 2000 0 0 {name=lLS3Ng lab=P2}
+C {lab_pin.sym} 420 2030 0 1 {name=lLS3Ns lab=AN}
+C {lab_pin.sym} 420 2000 0 1 {name=lLS3Nb lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MLS4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 620 1970 0 1 {name=lLS4Nd lab=LBN}
+C {lab_pin.sym} 580 2000 0 0 {name=lLS4Ng lab=P1}
+C {lab_pin.sym} 620 2030 0 1 {name=lLS4Ns lab=VBNS}
+C {lab_pin.sym} 620 2000 0 1 {name=lLS4Nb lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MLS5N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 820 1970 0 1 {name=lLS5Ns lab=HAN}
+C {lab_pin.sym} 780 2000 0 0 {name=lLS5Ng lab=P1B}
+C {lab_pin.sym} 820 2030 0 1 {name=lLS5Nd lab=GPN}
+C {lab_pin.sym} 820 2000 0 1 {name=lLS5Nb lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=MLS6N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1020 1970 0 1 {name=lLS6Ns lab=HAN}
+C {lab_pin.sym} 980 2000 0 0 {name=lLS6Ng lab=P2B}
+C {lab_pin.sym} 1020 2030 0 1 {name=lLS6Nd lab=VBPS}
+C {lab_pin.sym} 1020 2000 0 1 {name=lLS6Nb lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=MLS7N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1220 1970 0 1 {name=lLS7Ns lab=HBN}
+C {lab_pin.sym} 1180 2000 0 0 {name=lLS7Ng lab=P2B}
+C {lab_pin.sym} 1220 2030 0 1 {name=lLS7Nd lab=GPN}
+C {lab_pin.sym} 1220 2000 0 1 {name=lLS7Nb lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2000 0 0 {name=MLS8N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1420 1970 0 1 {name=lLS8Ns lab=HBN}
+C {lab_pin.sym} 1380 2000 0 0 {name=lLS8Ng lab=P1B}
+C {lab_pin.sym} 1420 2030 0 1 {name=lLS8Nd lab=VBPS}
+C {lab_pin.sym} 1420 2000 0 1 {name=lLS8Nb lab=VDD}
