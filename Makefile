@@ -7,10 +7,26 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists clean
-all: netlists
+.PHONY: all netlists ctrl schematics test clean
+all: netlists ctrl
 
 netlists: $(NETLISTS)
+
+ctrl: build/ctrl/jalcmx_ctrl.spice
+
+# map the control logic to the kit cells
+build/ctrl/jalcmx_ctrl.spice: rtl/jalcmx_ctrl.sv scripts/ctrl_netlist.sh
+	scripts/ctrl_netlist.sh
+
+# rewrite the schematics and decks that scripts type out
+schematics:
+	sh xschem/draw_cmfb.sh
+	python3 xschem/draw_sampler_caps.py
+	python3 xschem/draw_clkgen.py
+	python3 benches/held_decks.py
+
+test:
+	python3 -m pytest -v tests
 
 # netlist one leaf cell
 # xschem comments out the top .subckt line, so it is restored here for the stage top to include.

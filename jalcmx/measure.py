@@ -17,8 +17,8 @@ def read_wrdata(path, names):
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: too few lines ({len(lines)})")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data under the header")
     header = lines[0].split()
     try:
         data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])

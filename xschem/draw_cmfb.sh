@@ -18,7 +18,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/jalcmx_cmfb.sh, edit that script instead} 0 -600 0 0 0.3 0.3 {}
+T {Written by xschem/draw_cmfb.sh, edit that script instead} 0 -600 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=OUTP}
 C {ipin.sym} -600 -380 0 0 {name=p2 lab=OUTN}
 C {opin.sym} -500 -400 0 0 {name=p3 lab=VCTRL}

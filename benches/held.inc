@@ -1,0 +1,87 @@
+* held-phase bench body
+* The stage's blocks are wired as in the stage top, with a zero-volt probe and a current
+* injection between each amplifier output and the rest of the stage. The clock runs for 24
+* cycles and is then held in the amplify phase (hold = 1) or the sample phase (hold = 0).
+
+.param hold=1
+Xclk CLK RUN P1 P1B P1E P1EB P2 P2B P2E P2EB VDD 0 jalcmx_clkgen
+Xbias IREF EN VBN VBP VBNC VBPC VBNS VBPS VCMI VBCM PD PDB VDD 0 jalcmx_bias
+Xsampler INP INN OUTP OUTN XP XN BSP BSN BFP BFN TP TN HP HN VCMI P1 P1B P1E P2 P2B P2E VDD 0
++ jalcmx_sampler
+Xcaps BSP BSN BFP BFN TP TN HP HN OUTP OUTN 0 jalcmx_caps
+Xota XN XP AMPP AMPN VCTRL VBCM VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB VDD 0 jalcmx_ota
+Xcmfb OUTP OUTN VCTRL VCM VBCM P1 P1B P2 P2B VDD 0 jalcmx_cmfb
+
+* loop probes
+VPRP AMPP OUTP DC 0 AC 0
+VPRN AMPN OUTN DC 0 AC 0
+IPRP 0 OUTP DC 0 AC 0
+IPRN 0 OUTN DC 0 AC 0
+
+* supply, enable and RUN, which the control logic would raise
+VDD VDD 0 {vdd}
+VEN ENS 0 {vdd}
+REN ENS EN 100
+VRUN RUNS 0 {vdd}
+RRUN RUNS RUN 100
+
+* clock, picked from the free-running pulse to the held level after 25 cycles
+* An operating point takes each waveform at time zero, so the control block sets SELECT to
+* 1 before .op to keep the held level there.
+VNORM NORM 0 PULSE(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
+VPICK PICKT 0 PWL(0 0 2505n 0 2505.2n 1)
+VSELECT SELECT 0 0
+BPICK PICK 0 V={max(v(PICKT),v(SELECT))}
+BCLK CLKS 0 V={(1-v(PICK))*v(NORM)+v(PICK)*hold*vdd}
+RCLK CLKS CLK 100
+
+* references and zero input
+IREF VDD IREF 10u
+RIREF VDD IREF 10meg
+VCMS VCMS 0 0.6
+RVCM VCMS VCM 100
+VINP INPS 0 0.6
+VINN INNS 0 0.6
+RINP INPS INP 100
+RINN INNS INN 100
+
+* ADC sampling load, tracking in P2 and reset to VCM in P1
+VANORM ANORM 0 PULSE(0 {vdd} 51n 0.2n 0.2n 48.1n 100n)
+VRNORM RNORM 0 PULSE(0 {vdd} 1n 0.2n 0.2n 48.1n 100n)
+BADC ADC 0 V={(1-v(PICK))*v(ANORM)+v(PICK)*hold*vdd}
+BRST RST 0 V={(1-v(PICK))*v(RNORM)+v(PICK)*(1-hold)*vdd}
+EADCB ADCB 0 VDD ADC 1
+ERSTB RSTB 0 VDD RST 1
+XSNP OUTP ADC SAMPP 0 sg13_lv_nmos w=4u l=0.13u
+XSPP OUTP ADCB SAMPP VDD sg13_lv_pmos w=8u l=0.13u
+XSNN OUTN ADC SAMPN 0 sg13_lv_nmos w=4u l=0.13u
+XSPN OUTN ADCB SAMPN VDD sg13_lv_pmos w=8u l=0.13u
+XRNP SAMPP RST VCM 0 sg13_lv_nmos w=2u l=0.13u
+XRPP SAMPP RSTB VCM VDD sg13_lv_pmos w=4u l=0.13u
+XRNN SAMPN RST VCM 0 sg13_lv_nmos w=2u l=0.13u
+XRPN SAMPN RSTB VCM VDD sg13_lv_pmos w=4u l=0.13u
+XCSP SAMPP 0 cap_cmim w=25.8u l=25.8u
+XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
+
+* ties for the floating nodes, open (1 TOhm) in the transient and 1 GOhm for .op, .ac and .noise
+RTXP XP TXP 1e12 noisy=0
+RTXN XN TXN 1e12 noisy=0
+RTHP HP THP 1e12 noisy=0
+RTHN HN THN 1e12 noisy=0
+RTBP BSP TBP 1e12 noisy=0
+RTBN BSN TBN 1e12 noisy=0
+RTVC VCTRL TVC 1e12 noisy=0
+RTGP Xota.GPP TGP 1e12 noisy=0
+RTGN Xota.GPN TGN 1e12 noisy=0
+VTXP TXP 0 0.22
+VTXN TXN 0 0.22
+VTHP THP 0 0.22
+VTHN THN 0 0.22
+VTBP TBP 0 0.6
+VTBN TBN 0 0.6
+VTVC TVC 0 0.3
+VTGP TGP 0 0.63
+VTGN TGN 0 0.63
+
+.ic v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(SAMPP)=0.6 v(SAMPN)=0.6
++ v(Xota.GPP)=0.63 v(Xota.GPN)=0.63

@@ -1,0 +1,61 @@
+jalcmx start-up bench
+.param start_high=0 rail={vdd*start_high}
+
+* stage
+.include $ROOT/spice/jalcmx.spice
+Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY jalcmx
+
+* supply, clock, and enable raised just before a falling clock edge
+VDD VDD 0 {vdd}
+VCLK CLKS 0 PULSE(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
+RCLK CLKS CLK 100
+VEN ENS 0 PWL(0 0 299.3n 0 299.5n {vdd})
+REN ENS EN 100
+
+* references and zero input
+IREF VDD IREF 10u
+RIREF VDD IREF 10meg
+VCMS VCMS 0 0.6
+RVCM VCMS VCM 100
+VINP INPS 0 0.6
+VINN INNS 0 0.6
+RINP INPS INP 100
+RINN INNS INN 100
+
+* ADC sampling load, tracking in P2 and reset to VCM in P1
+VADC ADC 0 PULSE(0 {vdd} 51n 0.2n 0.2n 48.3n 100n)
+VADCB ADCB 0 PULSE({vdd} 0 51n 0.2n 0.2n 48.3n 100n)
+VRST RST 0 PULSE(0 {vdd} 1n 0.2n 0.2n 48.3n 100n)
+VRSTB RSTB 0 PULSE({vdd} 0 1n 0.2n 0.2n 48.3n 100n)
+XSNP OUTP ADC SAMPP 0 sg13_lv_nmos w=4u l=0.13u
+XSPP OUTP ADCB SAMPP VDD sg13_lv_pmos w=8u l=0.13u
+XSNN OUTN ADC SAMPN 0 sg13_lv_nmos w=4u l=0.13u
+XSPN OUTN ADCB SAMPN VDD sg13_lv_pmos w=8u l=0.13u
+XRNP SAMPP RST VCM 0 sg13_lv_nmos w=2u l=0.13u
+XRPP SAMPP RSTB VCM VDD sg13_lv_pmos w=4u l=0.13u
+XRNN SAMPN RST VCM 0 sg13_lv_nmos w=2u l=0.13u
+XRPN SAMPN RSTB VCM VDD sg13_lv_pmos w=4u l=0.13u
+XCSP SAMPP 0 cap_cmim w=25.8u l=25.8u
+XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
+
+* start every floating capacitor node at the chosen rail
+.ic v(OUTP)={rail} v(OUTN)={rail} v(Xdut.VCTRL)={rail}
++ v(Xdut.XP)={rail} v(Xdut.XN)={rail} v(Xdut.TP)={rail} v(Xdut.TN)={rail} v(Xdut.HP)={rail} v(Xdut.HN)={rail}
++ v(Xdut.BSP)={rail} v(Xdut.BSN)={rail} v(Xdut.BFP)={rail} v(Xdut.BFN)={rail}
++ v(Xdut.Xota.GPP)={rail} v(Xdut.Xota.GPN)={rail} v(Xdut.Xota.ZP)={rail} v(Xdut.Xota.ZN)={rail}
++ v(Xdut.Xota.LAP)={rail} v(Xdut.Xota.HAP)={rail} v(Xdut.Xota.LBP)={rail} v(Xdut.Xota.HBP)={rail}
++ v(Xdut.Xota.LAN)={rail} v(Xdut.Xota.HAN)={rail} v(Xdut.Xota.LBN)={rail} v(Xdut.Xota.HBN)={rail}
++ v(Xdut.Xcmfb.RAPC)={rail} v(Xdut.Xcmfb.RAPO)={rail} v(Xdut.Xcmfb.RANC)={rail} v(Xdut.Xcmfb.RANO)={rail}
++ v(Xdut.Xcmfb.RBPC)={rail} v(Xdut.Xcmfb.RBPO)={rail} v(Xdut.Xcmfb.RBNC)={rail} v(Xdut.Xcmfb.RBNO)={rail}
++ v(SAMPP)={rail} v(SAMPN)={rail}
+
+.option method=gear reltol=1e-4 klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(CLK) v(EN) v(IREF) v(OUTP) v(OUTN)
+tran 0.2n 4310n 0 1n
+wrdata startup.txt v(CLK) v(EN) v(IREF) v(OUTP) v(OUTN)
+.endc
+.end

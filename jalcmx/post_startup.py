@@ -1,0 +1,68 @@
+"""Start-up bench figures"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jalcmx import measure
+
+PERIOD = 100e-9
+CYCLES = 30
+DRIFT_LIMIT_V = 0.2e-3
+GUARD = 1e-9
+
+
+def figures(data):
+    time = data["time"]
+    level = 0.5 * data["v(clk)"].max()
+    enable = measure.crossings(time, data["v(en)"], level, "rise")
+    if enable.size != 1:
+        raise measure.MeasureError(f"{enable.size} enable edges, expected one")
+    falls = measure.crossings(time, data["v(clk)"], level, "fall")
+    falls = falls[falls > enable[0]]
+    target = enable[0] + CYCLES * PERIOD
+    judged = falls[np.argmin(np.abs(falls - target))] - GUARD
+    if abs(judged + GUARD - target) > 0.1 * PERIOD:
+        raise measure.MeasureError("no amplify phase ends near 30 cycles after enable")
+    if falls.size < CYCLES + 8:
+        raise measure.MeasureError(f"{falls.size} cycles after enable, too few to find the steady state")
+
+    def common(times):
+        return 0.5 * (measure.sample(time, data["v(outp)"], times) + measure.sample(time, data["v(outn)"], times))
+
+    # check that the end of the record is steady
+    last = falls[-4:] - GUARD
+    drift = measure.drift_per_cycle(common(last))
+    if drift > DRIFT_LIMIT_V:
+        raise measure.MeasureError(f"common mode still moves {drift * 1e3:.3f} mV per cycle at the end")
+
+    # read the power-down IREF level just before enable
+    idle = measure.sample(time, data["v(iref)"], [enable[0] - 10e-9])[0]
+    steady = common(last[-1:])[0]
+    return {
+        "error_mv": (common([judged])[0] - steady) * 1e3,
+        "steady_cm_v": steady,
+        "iref_powerdown_v": idle,
+        "iref_running_v": measure.sample(time, data["v(iref)"], [last[-1]])[0],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.txt"))
+    options = parser.parse_args(argv)
+    names = ["time", "v(clk)", "v(en)", "v(iref)", "v(outp)", "v(outn)"]
+    try:
+        result = figures(measure.read_wrdata(Path(options.file), names))
+    except measure.MeasureError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
