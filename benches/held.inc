@@ -64,24 +64,34 @@ XCSP SAMPP 0 cap_cmim w=25.8u l=25.8u
 XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
 * ties for the floating nodes, open (1 TOhm) in the transient and 1 GOhm for .op, .ac and .noise
+* Each tie sits across the capacitor that holds its node, so the loops stay closed at DC
+* and the operating point does not hang on the amplifier's open-loop gain.
 RTXP XP TXP 1e12 noisy=0
+VTXP TXP OUTP -0.38
 RTXN XN TXN 1e12 noisy=0
-RTHP HP THP 1e12 noisy=0
-RTHN HN THN 1e12 noisy=0
-RTBP BSP TBP 1e12 noisy=0
-RTBN BSN TBN 1e12 noisy=0
-RTVC VCTRL TVC 1e12 noisy=0
+VTXN TXN OUTN -0.38
+RTVP VCTRL TVP 1e12 noisy=0
+VTVP TVP OUTP -0.3
+RTVN VCTRL TVN 1e12 noisy=0
+VTVN TVN OUTN -0.3
 RTGP Xota.GPP TGP 1e12 noisy=0
+VTGP TGP Xota.AP 0.06
 RTGN Xota.GPN TGN 1e12 noisy=0
-VTXP TXP 0 0.22
-VTXN TXN 0 0.22
+VTGN TGN Xota.AN 0.06
+RTHP HP THP 1e12 noisy=0
 VTHP THP 0 0.22
+RTHN HN THN 1e12 noisy=0
 VTHN THN 0 0.22
+RTBP BSP TBP 1e12 noisy=0
 VTBP TBP 0 0.6
+RTBN BSN TBN 1e12 noisy=0
 VTBN TBN 0 0.6
-VTVC TVC 0 0.3
-VTGP TGP 0 0.63
-VTGN TGN 0 0.63
+
+* The held loops have a second operating point with both outputs at the rail, so the
+* operating point starts from the levels of normal operation.
+.nodeset v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(XP)=0.22 v(XN)=0.22 v(Xota.AP)=0.56 v(Xota.AN)=0.56
++ v(Xota.GPP)=0.63 v(Xota.GPN)=0.63 v(P2)={hold*vdd} v(P2E)={hold*vdd} v(P1)={(1-hold)*vdd}
++ v(P1E)={(1-hold)*vdd} v(P2B)={(1-hold)*vdd} v(P1B)={hold*vdd}
 
 .ic v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(SAMPP)=0.6 v(SAMPN)=0.6
 + v(Xota.GPP)=0.63 v(Xota.GPN)=0.63

@@ -3,10 +3,17 @@ import sys
 from pathlib import Path
 
 WRITTEN = "* Written by benches/held_decks.py, edit that script instead"
-SAVED = "v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)"
-TIES = [("xp", "XP"), ("xn", "XN"), ("hp", "HP"), ("hn", "HN"), ("bp", "BSP"), ("bn", "BSN"),
-        ("vc", "VCTRL"), ("gp", "Xota.GPP"), ("gn", "Xota.GPN")]
+SAVED = ("v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) "
+         "v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)")
+# tie name, floating node, node across its capacitor
+TIES = [("xp", "XP", "OUTP"), ("xn", "XN", "OUTN"), ("vp", "VCTRL", "OUTP"), ("vn", "VCTRL", "OUTN"),
+        ("gp", "Xota.GPP", "Xota.AP"), ("gn", "Xota.GPN", "Xota.AN"),
+        ("hp", "HP", None), ("hn", "HN", None), ("bp", "BSP", None), ("bn", "BSN", None)]
 MODES = [("amplify", 1), ("hold", 0)]
+
+
+def branch(node, across):
+    return f"v({node})" if across is None else f"(v({node}) - v({across}))"
 
 
 def header(title, note=None):
@@ -24,9 +31,18 @@ def held(name, hold):
     lines += [f"* run {name} clocked until settled, then held", "tran 0.2n 2800n 0 1n",
               f"wrdata {name}_tran.txt {SAVED}", "",
               "* tie each floating node at the value it reached", "let last = length(time) - 1"]
-    for short, node in TIES:
-        lines += [f"let tie{short} = v({node})[last]", f"alter vt{short} dc = $&tie{short}", f"alter rt{short} = 1e9"]
-    return lines + ["alter vselect dc = 1", "op", f"wrdata {name}_op.txt {SAVED}"]
+    for short, node, across in TIES:
+        lines += [f"let reached = {branch(node, across)}[last]", f"set target{short} = $&reached",
+                  f"set tie{short} = $&reached", f"alter vt{short} dc = $tie{short}", f"alter rt{short} = 1e9"]
+    lines += ["alter vselect dc = 1", "op", "",
+              "* move each tie source by the leakage error, so the node sits where the transient left it"]
+    for iteration in range(3):
+        for short, node, across in TIES:
+            lines += [f"let moved = $tie{short} + $target{short} - {branch(node, across)}", f"set tie{short} = $&moved",
+                      f"alter vt{short} dc = $tie{short}"]
+        lines += ["op"]
+    lines += [f"wrdata {name}_op.txt {SAVED}"]
+    return lines
 
 
 def injection(name, kind, phase):

@@ -11,40 +11,158 @@ set wr_vecnames
 
 * run loop_amplify clocked until settled, then held
 tran 0.2n 2800n 0 1n
-wrdata loop_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+wrdata loop_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
-let tiexp = v(XP)[last]
-alter vtxp dc = $&tiexp
+let reached = (v(XP) - v(OUTP))[last]
+set targetxp = $&reached
+set tiexp = $&reached
+alter vtxp dc = $tiexp
 alter rtxp = 1e9
-let tiexn = v(XN)[last]
-alter vtxn dc = $&tiexn
+let reached = (v(XN) - v(OUTN))[last]
+set targetxn = $&reached
+set tiexn = $&reached
+alter vtxn dc = $tiexn
 alter rtxn = 1e9
-let tiehp = v(HP)[last]
-alter vthp dc = $&tiehp
-alter rthp = 1e9
-let tiehn = v(HN)[last]
-alter vthn dc = $&tiehn
-alter rthn = 1e9
-let tiebp = v(BSP)[last]
-alter vtbp dc = $&tiebp
-alter rtbp = 1e9
-let tiebn = v(BSN)[last]
-alter vtbn dc = $&tiebn
-alter rtbn = 1e9
-let tievc = v(VCTRL)[last]
-alter vtvc dc = $&tievc
-alter rtvc = 1e9
-let tiegp = v(Xota.GPP)[last]
-alter vtgp dc = $&tiegp
+let reached = (v(VCTRL) - v(OUTP))[last]
+set targetvp = $&reached
+set tievp = $&reached
+alter vtvp dc = $tievp
+alter rtvp = 1e9
+let reached = (v(VCTRL) - v(OUTN))[last]
+set targetvn = $&reached
+set tievn = $&reached
+alter vtvn dc = $tievn
+alter rtvn = 1e9
+let reached = (v(Xota.GPP) - v(Xota.AP))[last]
+set targetgp = $&reached
+set tiegp = $&reached
+alter vtgp dc = $tiegp
 alter rtgp = 1e9
-let tiegn = v(Xota.GPN)[last]
-alter vtgn dc = $&tiegn
+let reached = (v(Xota.GPN) - v(Xota.AN))[last]
+set targetgn = $&reached
+set tiegn = $&reached
+alter vtgn dc = $tiegn
 alter rtgn = 1e9
+let reached = v(HP)[last]
+set targethp = $&reached
+set tiehp = $&reached
+alter vthp dc = $tiehp
+alter rthp = 1e9
+let reached = v(HN)[last]
+set targethn = $&reached
+set tiehn = $&reached
+alter vthn dc = $tiehn
+alter rthn = 1e9
+let reached = v(BSP)[last]
+set targetbp = $&reached
+set tiebp = $&reached
+alter vtbp dc = $tiebp
+alter rtbp = 1e9
+let reached = v(BSN)[last]
+set targetbn = $&reached
+set tiebn = $&reached
+alter vtbn dc = $tiebn
+alter rtbn = 1e9
 alter vselect dc = 1
 op
-wrdata loop_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+
+* move each tie source by the leakage error, so the node sits where the transient left it
+let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
+set tiexp = $&moved
+alter vtxp dc = $tiexp
+let moved = $tiexn + $targetxn - (v(XN) - v(OUTN))
+set tiexn = $&moved
+alter vtxn dc = $tiexn
+let moved = $tievp + $targetvp - (v(VCTRL) - v(OUTP))
+set tievp = $&moved
+alter vtvp dc = $tievp
+let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
+set tievn = $&moved
+alter vtvn dc = $tievn
+let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+set tiegp = $&moved
+alter vtgp dc = $tiegp
+let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+set tiegn = $&moved
+alter vtgn dc = $tiegn
+let moved = $tiehp + $targethp - v(HP)
+set tiehp = $&moved
+alter vthp dc = $tiehp
+let moved = $tiehn + $targethn - v(HN)
+set tiehn = $&moved
+alter vthn dc = $tiehn
+let moved = $tiebp + $targetbp - v(BSP)
+set tiebp = $&moved
+alter vtbp dc = $tiebp
+let moved = $tiebn + $targetbn - v(BSN)
+set tiebn = $&moved
+alter vtbn dc = $tiebn
+op
+let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
+set tiexp = $&moved
+alter vtxp dc = $tiexp
+let moved = $tiexn + $targetxn - (v(XN) - v(OUTN))
+set tiexn = $&moved
+alter vtxn dc = $tiexn
+let moved = $tievp + $targetvp - (v(VCTRL) - v(OUTP))
+set tievp = $&moved
+alter vtvp dc = $tievp
+let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
+set tievn = $&moved
+alter vtvn dc = $tievn
+let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+set tiegp = $&moved
+alter vtgp dc = $tiegp
+let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+set tiegn = $&moved
+alter vtgn dc = $tiegn
+let moved = $tiehp + $targethp - v(HP)
+set tiehp = $&moved
+alter vthp dc = $tiehp
+let moved = $tiehn + $targethn - v(HN)
+set tiehn = $&moved
+alter vthn dc = $tiehn
+let moved = $tiebp + $targetbp - v(BSP)
+set tiebp = $&moved
+alter vtbp dc = $tiebp
+let moved = $tiebn + $targetbn - v(BSN)
+set tiebn = $&moved
+alter vtbn dc = $tiebn
+op
+let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
+set tiexp = $&moved
+alter vtxp dc = $tiexp
+let moved = $tiexn + $targetxn - (v(XN) - v(OUTN))
+set tiexn = $&moved
+alter vtxn dc = $tiexn
+let moved = $tievp + $targetvp - (v(VCTRL) - v(OUTP))
+set tievp = $&moved
+alter vtvp dc = $tievp
+let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
+set tievn = $&moved
+alter vtvn dc = $tievn
+let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+set tiegp = $&moved
+alter vtgp dc = $tiegp
+let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+set tiegn = $&moved
+alter vtgn dc = $tiegn
+let moved = $tiehp + $targethp - v(HP)
+set tiehp = $&moved
+alter vthp dc = $tiehp
+let moved = $tiehn + $targethn - v(HN)
+set tiehn = $&moved
+alter vthn dc = $tiehn
+let moved = $tiebp + $targetbp - v(BSP)
+set tiebp = $&moved
+alter vtbp dc = $tiebp
+let moved = $tiebn + $targetbn - v(BSN)
+set tiebn = $&moved
+alter vtbn dc = $tiebn
+op
+wrdata loop_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * inject differentially
 alter @vprp[acmag] = 1
@@ -83,40 +201,158 @@ alterparam hold=0
 reset
 * run loop_hold clocked until settled, then held
 tran 0.2n 2800n 0 1n
-wrdata loop_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+wrdata loop_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
-let tiexp = v(XP)[last]
-alter vtxp dc = $&tiexp
+let reached = (v(XP) - v(OUTP))[last]
+set targetxp = $&reached
+set tiexp = $&reached
+alter vtxp dc = $tiexp
 alter rtxp = 1e9
-let tiexn = v(XN)[last]
-alter vtxn dc = $&tiexn
+let reached = (v(XN) - v(OUTN))[last]
+set targetxn = $&reached
+set tiexn = $&reached
+alter vtxn dc = $tiexn
 alter rtxn = 1e9
-let tiehp = v(HP)[last]
-alter vthp dc = $&tiehp
-alter rthp = 1e9
-let tiehn = v(HN)[last]
-alter vthn dc = $&tiehn
-alter rthn = 1e9
-let tiebp = v(BSP)[last]
-alter vtbp dc = $&tiebp
-alter rtbp = 1e9
-let tiebn = v(BSN)[last]
-alter vtbn dc = $&tiebn
-alter rtbn = 1e9
-let tievc = v(VCTRL)[last]
-alter vtvc dc = $&tievc
-alter rtvc = 1e9
-let tiegp = v(Xota.GPP)[last]
-alter vtgp dc = $&tiegp
+let reached = (v(VCTRL) - v(OUTP))[last]
+set targetvp = $&reached
+set tievp = $&reached
+alter vtvp dc = $tievp
+alter rtvp = 1e9
+let reached = (v(VCTRL) - v(OUTN))[last]
+set targetvn = $&reached
+set tievn = $&reached
+alter vtvn dc = $tievn
+alter rtvn = 1e9
+let reached = (v(Xota.GPP) - v(Xota.AP))[last]
+set targetgp = $&reached
+set tiegp = $&reached
+alter vtgp dc = $tiegp
 alter rtgp = 1e9
-let tiegn = v(Xota.GPN)[last]
-alter vtgn dc = $&tiegn
+let reached = (v(Xota.GPN) - v(Xota.AN))[last]
+set targetgn = $&reached
+set tiegn = $&reached
+alter vtgn dc = $tiegn
 alter rtgn = 1e9
+let reached = v(HP)[last]
+set targethp = $&reached
+set tiehp = $&reached
+alter vthp dc = $tiehp
+alter rthp = 1e9
+let reached = v(HN)[last]
+set targethn = $&reached
+set tiehn = $&reached
+alter vthn dc = $tiehn
+alter rthn = 1e9
+let reached = v(BSP)[last]
+set targetbp = $&reached
+set tiebp = $&reached
+alter vtbp dc = $tiebp
+alter rtbp = 1e9
+let reached = v(BSN)[last]
+set targetbn = $&reached
+set tiebn = $&reached
+alter vtbn dc = $tiebn
+alter rtbn = 1e9
 alter vselect dc = 1
 op
-wrdata loop_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+
+* move each tie source by the leakage error, so the node sits where the transient left it
+let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
+set tiexp = $&moved
+alter vtxp dc = $tiexp
+let moved = $tiexn + $targetxn - (v(XN) - v(OUTN))
+set tiexn = $&moved
+alter vtxn dc = $tiexn
+let moved = $tievp + $targetvp - (v(VCTRL) - v(OUTP))
+set tievp = $&moved
+alter vtvp dc = $tievp
+let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
+set tievn = $&moved
+alter vtvn dc = $tievn
+let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+set tiegp = $&moved
+alter vtgp dc = $tiegp
+let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+set tiegn = $&moved
+alter vtgn dc = $tiegn
+let moved = $tiehp + $targethp - v(HP)
+set tiehp = $&moved
+alter vthp dc = $tiehp
+let moved = $tiehn + $targethn - v(HN)
+set tiehn = $&moved
+alter vthn dc = $tiehn
+let moved = $tiebp + $targetbp - v(BSP)
+set tiebp = $&moved
+alter vtbp dc = $tiebp
+let moved = $tiebn + $targetbn - v(BSN)
+set tiebn = $&moved
+alter vtbn dc = $tiebn
+op
+let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
+set tiexp = $&moved
+alter vtxp dc = $tiexp
+let moved = $tiexn + $targetxn - (v(XN) - v(OUTN))
+set tiexn = $&moved
+alter vtxn dc = $tiexn
+let moved = $tievp + $targetvp - (v(VCTRL) - v(OUTP))
+set tievp = $&moved
+alter vtvp dc = $tievp
+let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
+set tievn = $&moved
+alter vtvn dc = $tievn
+let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+set tiegp = $&moved
+alter vtgp dc = $tiegp
+let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+set tiegn = $&moved
+alter vtgn dc = $tiegn
+let moved = $tiehp + $targethp - v(HP)
+set tiehp = $&moved
+alter vthp dc = $tiehp
+let moved = $tiehn + $targethn - v(HN)
+set tiehn = $&moved
+alter vthn dc = $tiehn
+let moved = $tiebp + $targetbp - v(BSP)
+set tiebp = $&moved
+alter vtbp dc = $tiebp
+let moved = $tiebn + $targetbn - v(BSN)
+set tiebn = $&moved
+alter vtbn dc = $tiebn
+op
+let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
+set tiexp = $&moved
+alter vtxp dc = $tiexp
+let moved = $tiexn + $targetxn - (v(XN) - v(OUTN))
+set tiexn = $&moved
+alter vtxn dc = $tiexn
+let moved = $tievp + $targetvp - (v(VCTRL) - v(OUTP))
+set tievp = $&moved
+alter vtvp dc = $tievp
+let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
+set tievn = $&moved
+alter vtvn dc = $tievn
+let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+set tiegp = $&moved
+alter vtgp dc = $tiegp
+let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+set tiegn = $&moved
+alter vtgn dc = $tiegn
+let moved = $tiehp + $targethp - v(HP)
+set tiehp = $&moved
+alter vthp dc = $tiehp
+let moved = $tiehn + $targethn - v(HN)
+set tiehn = $&moved
+alter vthn dc = $tiehn
+let moved = $tiebp + $targetbp - v(BSP)
+set tiebp = $&moved
+alter vtbp dc = $tiebp
+let moved = $tiebn + $targetbn - v(BSN)
+set tiebn = $&moved
+alter vtbn dc = $tiebn
+op
+wrdata loop_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * inject differentially
 alter @vprp[acmag] = 1

@@ -117,10 +117,11 @@ def loop_gain(load_voltage, probe_current):
     antisymmetric injection, and for a common-mode loop their mean under symmetric injection."""
     v = np.asarray(load_voltage, dtype=complex)
     i = np.asarray(probe_current, dtype=complex)
-    denominator = v - 1.0 - i + 2.0 * v * i
+    # Middlebrook's T = (Tv Ti - 1) / (Tv + Ti + 2) with Tv = -(1 + v) / v and Ti = -i / (1 + i)
+    denominator = v - i - 1.0
     if np.any(denominator == 0):
         raise MeasureError("double injection gives a zero denominator")
-    return -(i + v + 2.0 * v * i) / denominator
+    return (i - v) / denominator
 
 
 def phase_margin_deg(frequency, gain):

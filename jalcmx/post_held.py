@@ -3,7 +3,7 @@ import numpy as np
 
 from jalcmx import measure
 
-NODES = ["v(outp)", "v(outn)", "v(vctrl)", "v(xota.gpp)", "v(xota.gpn)", "v(xp)", "v(xn)"]
+NODES = ["v(outp)", "v(outn)", "v(vctrl)", "v(xota.gpp)", "v(xota.gpn)", "v(xota.ap)", "v(xota.an)", "v(xp)", "v(xn)"]
 DRIFT_LIMIT_V = 0.2e-3
 OP_LIMIT_V = 2e-3
 HOLD_START = 2505e-9

@@ -1,0 +1,202 @@
+"""Measurement tests"""
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jalcmx import measure, post_function, post_settle
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_columns(path, names, columns):
+    rows = np.column_stack(columns)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def two_pole(frequency, gain=1000.0, first=1e3, second=1e6):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def analytic_margin(gain=1000.0):
+    frequency = np.logspace(1, 8, 200001)
+    loop = two_pole(frequency, gain)
+    index = np.argmin(np.abs(np.abs(loop) - 1))
+    return 180 + np.degrees(np.angle(loop[index]))
+
+
+# reading files
+
+def test_read_real_and_complex_columns(tmp_path):
+    path = tmp_path / "a.txt"
+    path.write_text(" frequency v(a) v(a) i(b)\n 1.0 2.0 3.0 4.0\n 2.0 5.0 6.0 7.0\n")
+    data = measure.read_wrdata(path, ["frequency", "V(A)", "i(b)"])
+    assert data["V(A)"][1] == 5 + 6j
+    assert list(data["i(b)"]) == [4.0, 7.0]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no data"),
+    ("time v(a)\n", "no data"),
+    ("time v(a)\n1.0 x\n", "unparsed"),
+    ("time v(a)\n1.0 2.0 3.0\n", "width"),
+    ("time v(a)\n1.0 nan\n", "not finite"),
+    ("time v(b)\n1.0 2.0\n", "no column"),
+])
+def test_read_refuses_garbled_input(tmp_path, text, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_wrdata(path, ["time", "v(a)"])
+
+
+def test_read_refuses_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_wrdata(tmp_path / "none.txt", ["time"])
+
+
+# edges and samples
+
+def test_crossings_tell_rising_from_falling():
+    time = np.linspace(0, 1, 1001)
+    offset = 0.3 / (2 * np.pi)
+    wave = np.sin(2 * np.pi * 2 * time + 0.3)
+    assert measure.crossings(time, wave, 0.0, "rise") == pytest.approx([(1 - offset) / 2, (2 - offset) / 2], abs=1e-4)
+    assert measure.crossings(time, wave, 0.0, "fall") == pytest.approx([(0.5 - offset) / 2, (1.5 - offset) / 2], abs=1e-4)
+
+
+def test_sample_refuses_times_outside_the_record():
+    with pytest.raises(measure.MeasureError):
+        measure.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [1.5])
+
+
+# figures
+
+def test_gain_error_catches_factor_of_two():
+    vid = np.array([0.25, -0.25])
+    assert measure.gain_error_pct(2 * vid + 0.003, vid) == pytest.approx(0.3)
+    assert measure.gain_error_pct(vid, vid) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("values", [[0.603, 0.595], [0.595, 0.603]])
+def test_worst_offset_keeps_sign_in_either_order(values):
+    assert measure.worst_offset(values, 0.6) == pytest.approx(-0.005)
+
+
+def test_drift_is_the_largest_step():
+    assert measure.drift_per_cycle([0.0, 1e-4, 4e-4, 4.5e-4]) == pytest.approx(3e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.drift_per_cycle([0.1])
+
+
+def test_settling_error_of_an_exponential():
+    time = np.linspace(0, 200e-9, 20001)
+    tau = 5e-9
+    wave = 0.5 - 1.0 * np.exp(-time / tau)
+    expected = 1.0 * math.exp(-40e-9 / tau) / 0.5 * 100
+    assert measure.settling_error_pct(time, wave, 0.0, 40e-9, 199e-9, 0.5) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(measure.MeasureError, match="step"):
+        measure.settling_error_pct(time, np.full_like(time, 0.5), 0.0, 40e-9, 199e-9, 0.5)
+
+
+# loop gain
+
+def test_loop_gain_from_ideal_injections():
+    frequency = np.logspace(1, 8, 2001)
+    loop = two_pole(frequency)
+    load_voltage = -1 / (1 + loop)
+    probe_current = -np.ones_like(loop)
+    found = measure.loop_gain(load_voltage, probe_current)
+    assert np.allclose(found, loop, rtol=1e-9)
+    assert measure.phase_margin_deg(frequency, found) == pytest.approx(analytic_margin(), abs=0.2)
+
+
+def test_phase_margin_refuses_positive_feedback_and_no_crossing():
+    frequency = np.logspace(1, 8, 201)
+    with pytest.raises(measure.MeasureError, match="not negative"):
+        measure.phase_margin_deg(frequency, -two_pole(frequency))
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.phase_margin_deg(frequency, np.full(frequency.size, 10.0 + 0j))
+
+
+@pytest.mark.parametrize("resistances, gain", [((1e-3, 1e15), 1000.0), ((1e3, 1e4), 1000.0 * 10 / 11)])
+def test_loop_gain_of_a_simulated_two_pole_amplifier(tmp_path, resistances, gain):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = (CASES / "two_pole_loop.sp").read_text()
+    deck = deck.replace(".param vac=1 iac=0 rout=1m rload=1e15",
+                        f".param vac=1 iac=0 rout={resistances[0]} rload={resistances[1]}")
+    (tmp_path / "deck.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True)
+    voltage = measure.read_wrdata(tmp_path / "voltage_run.txt", ["frequency", "v(fb)"])
+    current = measure.read_wrdata(tmp_path / "current_run.txt", ["i(vprobe)"])
+    loop = measure.loop_gain(voltage["v(fb)"], current["i(vprobe)"])
+    assert abs(loop[0]) == pytest.approx(gain, rel=1e-3)
+    assert measure.phase_margin_deg(voltage["frequency"].real, loop) == pytest.approx(analytic_margin(gain), abs=1.0)
+
+
+# noise
+
+def test_integrated_rms_of_a_flat_density():
+    frequency = np.linspace(0, 1e6, 101)
+    assert measure.integrated_rms(frequency, np.full(101, 1e-8)) == pytest.approx(1e-5)
+
+
+def test_input_noise_adds_sampled_noise_in_quadrature():
+    sampled = math.sqrt(2 * measure.BOLTZMANN * 300.15 / 1e-12) * 1e6
+    assert measure.input_noise_uvrms(0.0, 2.0, 1e-12, 27.0) == pytest.approx(sampled)
+    assert measure.input_noise_uvrms(2 * sampled * 1e-6, 2.0, 1e-12, 27.0) == pytest.approx(math.sqrt(2) * sampled)
+
+
+# bench figures on synthetic waveforms
+
+def synthetic_function(cycles=30, zero_cycles=25, gain_error=0.002, common=0.603):
+    time = np.arange(0, cycles * 100e-9, 0.1e-9)
+    phase = np.mod(time, 100e-9)
+    clock = np.where(phase >= 50e-9, 1.2, 0.0)
+    cycle = np.floor(time / 100e-9).astype(int)
+    sign = np.where(cycle >= zero_cycles, np.where((cycle - zero_cycles) % 2 == 0, 1.0, -1.0), 0.0)
+    vid = 0.25 * sign
+    vod = (2 + gain_error) * vid
+    return {"time": time, "v(clk)": clock, "v(inp)": 0.6 + vid / 2, "v(inn)": 0.6 - vid / 2,
+            "v(outp)": common + vod / 2, "v(outn)": common - vod / 2, "i(vdd)": np.full(time.size, -0.5e-3)}
+
+
+def test_function_figures_of_a_known_stage():
+    result = post_function.figures(synthetic_function(), 25)
+    assert result["error_pct"] == pytest.approx(0.05, rel=1e-3)
+    assert result["cm_offset_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert result["idd_ma"] == pytest.approx(0.5, rel=1e-3)
+    assert result["vod_offset_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_function_refuses_a_drifting_common_mode():
+    data = synthetic_function()
+    drift = 1e-3 * data["time"] / 100e-9
+    data["v(outp)"] = data["v(outp)"] + drift
+    data["v(outn)"] = data["v(outn)"] + drift
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        post_function.figures(data, 25)
+
+
+def test_settle_finds_both_steps():
+    half = 50e-9
+    time = np.arange(0, 2500e-9, 0.1e-9)
+    starts = [400e-9, 1450e-9]
+    clock = np.zeros(time.size)
+    wave = np.full(time.size, -0.5)
+    for index, start in enumerate(starts):
+        inside = (time >= start) & (time < start + 1e-6)
+        clock[inside] = 1.2
+        target = 0.5 if index == 0 else -0.5
+        wave[time >= start] = target - 2 * target * np.exp(-(time[time >= start] - start) / 4e-9)
+    data = {"time": time, "v(clk)": clock, "v(outp)": 0.6 + wave / 2, "v(outn)": 0.6 - wave / 2}
+    rise, fall = post_settle.step_errors(data, 40e-9)
+    # the clock edge falls between two samples, so the start reads 0.05 ns early
+    assert rise == pytest.approx(2 * math.exp(-10) * 100, rel=2e-2)
+    assert fall == pytest.approx(2 * math.exp(-10) * 100, rel=2e-2)
