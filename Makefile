@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl schematics test clean
+.PHONY: all netlists ctrl schematics test typical check clean
 all: netlists ctrl
 
 netlists: $(NETLISTS)
@@ -27,6 +27,14 @@ schematics:
 
 test:
 	python3 -m pytest -v tests
+
+# run the whole stage once at typical
+typical: all
+	signoff sim signoff/jalcmx.toml function --corner tt --samples 0
+
+# everything that CI runs after the installs
+check: all test
+	signoff run signoff/jalcmx.toml
 
 # netlist one leaf cell
 # xschem comments out the top .subckt line, so it is restored here for the stage top to include.

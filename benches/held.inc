@@ -63,6 +63,10 @@ XRPN SAMPN RSTB VCM VDD sg13_lv_pmos w=4u l=0.13u
 XCSP SAMPP 0 cap_cmim w=25.8u l=25.8u
 XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
+* input-free source for .noise, which needs one with an AC value
+VNREF NREF 0 DC 0 AC 1
+RNREF NREF 0 1k noisy=0
+
 * ties for the floating nodes, open (1 TOhm) in the transient and 1 GOhm for .op, .ac and .noise
 * Each tie sits across the capacitor that holds its node, so the loops stay closed at DC
 * and the operating point does not hang on the amplifier's open-loop gain.

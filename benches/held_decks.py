@@ -67,11 +67,12 @@ def loop_deck():
 
 def noise_deck():
     lines = header("jalcmx noise bench", "* KLU is left off here because it breaks .noise")
-    for index, (mode, hold) in enumerate(MODES):
+    for mode, hold in MODES:
         name = f"noise_{mode}"
         lines += held(name, hold)
-        lines += ["", "* differential output noise", "noise v(OUTP,OUTN) VCMS dec 20 1k 1g",
-                  f"setplot noise{2 * index + 1}", f"wrdata {name}.txt onoise_spectrum"]
+        lines += ["", "* differential output noise, whose spectrum lies one plot before the integrated one",
+              "noise v(OUTP,OUTN) VNREF dec 20 1k 1g",
+                  "setplot previous", f"wrdata {name}.txt onoise_spectrum"]
     return lines + [".endc", ".end", ""]
 
 

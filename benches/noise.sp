@@ -165,9 +165,9 @@ alter vtbn dc = $tiebn
 op
 wrdata noise_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
-* differential output noise
-noise v(OUTP,OUTN) VCMS dec 20 1k 1g
-setplot noise1
+* differential output noise, whose spectrum lies one plot before the integrated one
+noise v(OUTP,OUTN) VNREF dec 20 1k 1g
+setplot previous
 wrdata noise_amplify.txt onoise_spectrum
 
 * repeat in the sample and hold phase
@@ -328,9 +328,9 @@ alter vtbn dc = $tiebn
 op
 wrdata noise_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
-* differential output noise
-noise v(OUTP,OUTN) VCMS dec 20 1k 1g
-setplot noise3
+* differential output noise, whose spectrum lies one plot before the integrated one
+noise v(OUTP,OUTN) VNREF dec 20 1k 1g
+setplot previous
 wrdata noise_hold.txt onoise_spectrum
 .endc
 .end

@@ -50,50 +50,50 @@ C {lab_pin.sym} 420 -570 0 1 {name=lM2d lab=FN}
 C {lab_pin.sym} 420 -600 0 1 {name=lM2b lab=TAIL}
 T {matched to M1} 440 -590 0 0 0.2 0.2 {}
 T {Common-mode control pair} 800 -900 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MTC l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MTC l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.24p ad=3.04p ps=26.1u pd=17.5u}
+as=7.28p ad=6.08p ps=43.6u pd=35u}
 C {lab_pin.sym} 1020 -830 0 1 {name=lMTCs lab=VDD}
 C {lab_pin.sym} 980 -800 0 0 {name=lMTCg lab=VBP}
 C {lab_pin.sym} 1020 -770 0 1 {name=lMTCd lab=TAILC}
 C {lab_pin.sym} 1020 -800 0 1 {name=lMTCb lab=VDD}
-T {40 uA, four bias units} 1040 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MC1 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {80 uA, eight bias units} 1040 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MC1 l=0.3u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.4u pd=8.76u}
+as=4.24p ad=3.04p ps=26.1u pd=17.5u}
 C {lab_pin.sym} 820 -630 0 1 {name=lMC1s lab=TAILC}
 C {lab_pin.sym} 780 -600 0 0 {name=lMC1g lab=VCTRL}
 C {lab_pin.sym} 820 -570 0 1 {name=lMC1d lab=VSS}
 C {lab_pin.sym} 820 -600 0 1 {name=lMC1b lab=TAILC}
-T {gm 0.3 mS, below gm1 so the CM loop crosses over near the DM loop} 840 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MC2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {gm 0.6 mS, below gm1 so the CM loop crosses over near the DM loop} 840 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MC2 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.72p ad=1.52p ps=17.4u pd=8.76u}
 C {lab_pin.sym} 1220 -630 0 1 {name=lMC2s lab=TAILC}
 C {lab_pin.sym} 1180 -600 0 0 {name=lMC2g lab=VBCM}
 C {lab_pin.sym} 1220 -570 0 1 {name=lMC2d lab=FP}
 C {lab_pin.sym} 1220 -600 0 1 {name=lMC2b lab=TAILC}
 T {half of the VBCM side, feeds FP} 1240 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MC3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MC3 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.72p ad=1.52p ps=17.4u pd=8.76u}
 C {lab_pin.sym} 1620 -630 0 1 {name=lMC3s lab=TAILC}
 C {lab_pin.sym} 1580 -600 0 0 {name=lMC3g lab=VBCM}
 C {lab_pin.sym} 1620 -570 0 1 {name=lMC3d lab=FN}
 C {lab_pin.sym} 1620 -600 0 1 {name=lMC3b lab=TAILC}
 T {half of the VBCM side, feeds FN} 1640 -590 0 0 0.2 0.2 {}
 T {Folded cascode} 0 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS1 l=1u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS1 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.72p ad=3.72p ps=23.7u pd=23.7u}
+as=4.4p ad=3.8p ps=28.4u pd=23.8u}
 C {lab_pin.sym} 20 -30 0 1 {name=lMS1d lab=FP}
 C {lab_pin.sym} -20 0 0 0 {name=lMS1g lab=VBN}
 C {lab_pin.sym} 20 30 0 1 {name=lMS1s lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=lMS1b lab=VSS}
-T {nine units, sets VCTRL = VBCM at balance} 40 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS2 l=1u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
+T {ten units, carries pair, control share and load} 40 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS2 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.72p ad=3.72p ps=23.7u pd=23.7u}
+as=4.4p ad=3.8p ps=28.4u pd=23.8u}
 C {lab_pin.sym} 420 -30 0 1 {name=lMS2d lab=FN}
 C {lab_pin.sym} 380 0 0 0 {name=lMS2g lab=VBN}
 C {lab_pin.sym} 420 30 0 1 {name=lMS2s lab=VSS}
@@ -115,17 +115,17 @@ C {lab_pin.sym} 380 -200 0 0 {name=lMNC2g lab=VBNC}
 C {lab_pin.sym} 420 -170 0 1 {name=lMNC2s lab=FN}
 C {lab_pin.sym} 420 -200 0 1 {name=lMNC2b lab=VSS}
 T {matched to MNC1} 440 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=ML1 l=0.5u w=14.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=ML1 l=0.5u w=15u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.92p ad=2.81p ps=24.3u pd=16.3u}
+as=3.97p ad=2.85p ps=24.6u pd=16.5u}
 C {lab_pin.sym} 820 -330 0 1 {name=lML1s lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=lML1g lab=VBP}
 C {lab_pin.sym} 820 -270 0 1 {name=lML1d lab=LP}
 C {lab_pin.sym} 820 -300 0 1 {name=lML1b lab=VDD}
 T {load 37 uA, width trimmed against the fold sink at typical} 840 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=ML2 l=0.5u w=14.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=ML2 l=0.5u w=15u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.92p ad=2.81p ps=24.3u pd=16.3u}
+as=3.97p ad=2.85p ps=24.6u pd=16.5u}
 C {lab_pin.sym} 1220 -330 0 1 {name=lML2s lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=lML2g lab=VBP}
 C {lab_pin.sym} 1220 -270 0 1 {name=lML2d lab=LN}

@@ -1,0 +1,67 @@
+Design notes
+============
+
+Each note gives a failure met while the first cut was designed, its cause and its fix.
+
+Fold sinks 16% above their design current
+   The first bias reference was a single 0.78 um NMOS, copied by 4 um fingers in the fold
+   sinks. The kit's narrow-width effect gives the narrow device a higher threshold, so the
+   sinks carried 116 uA instead of 100 uA and the common-mode loop ran out of range. Every
+   mirror is now built from whole unit fingers (NMOS 2 um by 1 um, PMOS 4 um by 0.5 um at
+   10 uA).
+
+Channel-length modulation sets the common-mode balance
+   The fold balance is the sink current less the pair, control-pair and load shares. Between
+   0.25 and 0.5 V of drain voltage an NMOS unit changes its current by 11% and a PMOS unit by
+   6%, so mirrors at unequal drain voltages leave a balance error of several microamps that
+   the control pair must absorb. The fold-sink reference is now a low-voltage cascode that
+   copies the fold-node drain voltage, and the PMOS load width is trimmed at typical. The
+   remaining spread over corners is the largest term in the common-mode offset.
+
+Starved fold cascode
+   A 1 um by 1 um diode gave VBNC = 0.51 V, which put the fold cascodes in triode and held the
+   first-stage outputs low. The VBNC diode is now 0.5 um by 2 um, which gives about 0.74 V
+   and a fold node near 0.28 V.
+
+Clock phases overlapped in the first prototype
+   The prototype's P1 source had its levels swapped, so P1 and P2 were high together and the
+   stage gained only 0.12. The clock generator now makes every phase, and its own testbench
+   checks the gap at every corner.
+
+Non-overlap spread over the corners
+   A gate-delay non-overlap ran from 0.28 ns at fast to 0.56 ns at slow. The cross-coupled
+   NORs now feed back through about 6 kOhm of rppd and a small gate load, which gives 0.45 to
+   0.75 ns.
+
+Clock generator operating point at slow and cold
+   Newton, gmin stepping and source stepping all failed for the generator alone at ss,
+   1.14 V and -40 C. The clock testbench gives a .nodeset of the outputs in their hold state.
+
+Transmission gates above 1 kOhm at slow and cold
+   36 um gates in 4 um fingers read 1369 Ohm at mid-rail, ss, 1.14 V and -40 C, where both
+   devices are in weak inversion and narrow NMOS fingers have a higher threshold. The gates
+   are now 45 um in 9 um fingers (825 Ohm). PMOS fingers above about 12 um lose conductance
+   in the kit model, so every finger stays at 10 um or less.
+
+Settling read 4.5% after three cycles
+   The settle deck started in power-down, where the level-shift capacitors charge to the full
+   supply, and three cycles were too few for the refresh banks to recover, so the output
+   common mode sat near 0.1 V. The deck now runs eight cycles before the first step and starts
+   the level-shift plates at their bias.
+
+Held operating point on the wrong solution
+   Ties of 1 GOhm from each floating node to a source left the loops open at DC, so the
+   operating point hung on the open-loop gain and also fell onto a second solution with both
+   outputs at the supply. The ties now sit across the capacitor that holds each node, which
+   keeps both loops closed at DC, the deck gives a .nodeset of normal operation, and three
+   passes move each tie source by the error that leakage leaves. The operating point then
+   agrees with the transient within 0.1 mV at typical.
+
+.noise aborted
+   ngspice stops a noise analysis whose input source has no AC value, and reports it as a
+   convergence failure. The held decks give .noise an unconnected source with an AC value.
+
+Long function runs
+   The first function deck took 3 min 50 s for 30 cycles at a 0.2 ns step limit. A 1 ns limit
+   with KLU, which keeps every clock edge resolved, brought it to 2 min 40 s with the same
+   figures within 0.001%.

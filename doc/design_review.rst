@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan. Each row gives the failing case, its severity, the fix and the test or run that covers
+it. Rows R1 to R12 come from the first review of the plan and rows S1 to S3 from a second
+review, which was also done by reading alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - VCTRL on a fold device gives positive common-mode feedback, because the class-AB stage
+       inverts once more. A +10 mV output error raises VCTRL and drives the outputs further
+       up, so they latch at a rail.
+     - Serious
+     - VCTRL drives a PMOS control pair whose VBCM-side drains feed the fold nodes.
+     - ``startup`` from both rails, ``function`` cm_offset_mv, the sign check in ``loop``,
+       and the planted fault ``control_pair_swapped``
+   * - R2
+     - With the shorted Cs plates carrying no common-mode charge, X moves by 0.875 times the
+       input common-mode error. With VCMI at 0.30 V, X reaches 0.39 V at 0.5 V input common
+       mode, 1.14 V and -40 C, and the tail needs 1.19 V.
+     - Serious
+     - VCMI is set to about 0.22 V, and X is budgeted from 0.13 to 0.31 V.
+     - Input common modes of 0.5 and 0.7 V at slow and at slow and cold (not run yet, listed
+       in ``signoff/pending``)
+   * - R3
+     - X, T, H, VCTRL and the level-shift plates connect only through capacitors, so .op
+       places them by leakage and .ac linearises about a bias the circuit never has.
+     - Serious
+     - The held decks tie each floating node through 1 GOhm across the capacitor that holds
+       it, servo the tie sources onto the transient's values, and fail unless .op agrees
+       with the transient within 2 mV.
+     - ``loop`` and ``noise`` at every corner
+   * - R4
+     - With a whole fold sink as the control device, the common-mode crossover lies 2 to 3
+       times above the differential one and its margin falls to 47 degrees.
+     - Serious
+     - The control pair's gm is kept at or below gm1.
+     - ``loop`` cm_pm_amplify_deg and cm_pm_hold_deg
+   * - R5
+     - A 150 V/us slew target forces gm/ID = 4.6 in the input pair and puts the noise at
+       about 250 uVrms at 125 C.
+     - Serious
+     - Slewing is budgeted for 7 ns, Cm is 1 pF and the input pair sits at gm/ID 14.
+     - ``noise`` input_uvrms and ``settle`` error_pct at slow
+   * - R6
+     - The CPU budget left out the planted faults, the tools and the step size.
+     - Serious
+     - Function, common mode, supply current and offset share one deck, every deck starts
+       from typed initial conditions, and the step limit stays at 0.1 ns or more.
+     - The CI wall time in the README
+   * - R7
+     - A scaled VBCM replica misses the 20-sample common-mode row by mismatch alone.
+     - Moderate
+     - The control pair replaces the replica.
+     - ``function`` cm_offset_mv with 20 samples
+   * - R8
+     - The capacitively coupled PMOS gate loses second-stage gain through Cgd and the bank
+       parasitics.
+     - Moderate
+     - C_LS is 0.5 pF a side, four times C_LR.
+     - ``function`` error_pct
+   * - R9
+     - Opening the IREF diode in power-down lets the bench source push the pin to the rail.
+     - Moderate
+     - The IREF diode stays connected in power-down.
+     - ``startup`` iref_powerdown_v
+   * - R10
+     - RUN could rise one cycle after EN, before the bias has settled.
+     - Moderate
+     - Three synchroniser flip-flops on the falling clock edge, and a bias that settles
+       within two cycles.
+     - ``startup``, with EN raised 0.5 ns before a falling clock edge
+   * - R11
+     - The ADC capacitor, reset in P1, charge-shares with the held output, so the amplifier
+       drives only part of the step.
+     - Moderate
+     - ``settle`` also runs with the ADC capacitor tracking, and reports the worse case.
+     - ``settle``
+   * - R12
+     - The load was a typical figure, and a 1 MOhm IREF shunt took 0.6 uA.
+     - Moderate
+     - Sizing for 2.1 pF a side and a 10 MOhm shunt.
+     - ``settle`` at slow
+   * - S1
+     - The function deck read the common mode after a few cycles. With 2.1 mV of injection
+       a half cycle the true steady state is 12.5 mV, but the deck reads 6.5 mV.
+     - Serious
+     - ``function`` runs 25 cycles before the common mode is judged and fails when the
+       common mode still moves by more than 0.2 mV a cycle.
+     - ``function`` at every corner and sample
+   * - S2
+     - The held decks kept a typed class-AB bias, so gm2 and the phase margin read high.
+     - Serious
+     - ``loop`` and ``noise`` clock the stage for 25 cycles, fail unless VCTRL and both
+       level-shift plates move by less than 0.2 mV a cycle, and then hold the phase.
+     - ``loop`` and ``noise``
+   * - S3
+     - No run holds the extracted-transistor rows to the extracted netlist.
+     - Serious
+     - A configuration of kind analog for the drawn core, running every transistor bench on
+       the stage with the extracted core.
+     - Not built yet, listed in ``signoff/pending``
