@@ -180,15 +180,15 @@ C {lab_pin.sym} 380 400 0 0 {name=lMP2Ng lab=GPN}
 C {lab_pin.sym} 420 430 0 1 {name=lMP2Nd lab=OUTN}
 C {lab_pin.sym} 420 400 0 1 {name=lMP2Nb lab=VDD}
 T {matched to MP2P} 440 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CMP model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CMP model=cap_cmim w=28.2u l=28.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=lCMPa lab=ZP}
 C {lab_pin.sym} 800 430 0 1 {name=lCMPb lab=OUTP}
-T {Cm 1 pF, GBW 110 MHz with gm1} 820 410 0 0 0.2 0.2 {}
+T {Cm 1.2 pF, GBW 95 MHz with gm1, sets the noise bandwidth} 820 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZP w=1u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 370 0 1 {name=lRZPa lab=AP}
 C {lab_pin.sym} 1000 430 0 1 {name=lRZPb lab=ZP}
 T {about 1/gm2, moves the right-half-plane zero} 1020 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CMN model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CMN model=cap_cmim w=28.2u l=28.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 1 {name=lCMNa lab=ZN}
 C {lab_pin.sym} 1400 430 0 1 {name=lCMNb lab=OUTN}
 T {matched to CMP} 1420 410 0 0 0.2 0.2 {}

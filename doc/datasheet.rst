@@ -1,0 +1,94 @@
+jalcmx datasheet
+================
+
+jalcmx is a fully differential switched-capacitor amplifier with a gain of 2 for a 10-bit ADC
+at 10 MHz. It is a flip-around stage with a hold capacitor, so its output is never reset and
+stays valid in both phases. In the sample phase (P1, CLK low) the input is sampled onto Cs and
+Cf while the amplifier holds the last result through Ch. In the amplify phase (P2, CLK high)
+the Cs plates are shorted across the pair, Cf flips onto the output, and the output settles
+to twice the sampled input. Per side, Cs = Cf = 0.5 pF and Ch = 0.25 pF.
+
+The amplifier is a PMOS-input folded cascode followed by a class-AB common-source stage whose
+PMOS gate follows the NMOS gate through a two-bank switched-capacitor level shift. Its output
+common mode is held by a dual-bank switched-capacitor CMFB. The held capacitors (200 fF a side)
+sit between each output and VCTRL, and two refresh banks of 40 fF a side are charged to
+VCM - VBCM on opposite phases. VCTRL drives a PMOS control pair whose VBCM-side drains feed the
+fold nodes.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.26 V
+   * - INP, INN
+     - input
+     - +/-0.25 V differential full scale, common mode 0.6 V +/- 0.1 V
+   * - OUTP, OUTN
+     - output
+     - +/-0.5 V differential full scale, common mode 0.6 V, for 1 pF a side
+   * - CLK
+     - input
+     - 10 MHz, 50% duty, amplify phase while high
+   * - EN
+     - input
+     - asynchronous enable, low is power-down
+   * - IREF
+     - input
+     - 10 uA sunk into the stage
+   * - VCM
+     - input
+     - 0.6 V common-mode reference
+   * - READY
+     - output
+     - high 32 cycles after the clock generator starts
+
+Operation
+---------
+
+EN enables the bias at once. The control logic passes EN through three flip-flops on the
+falling clock edge to RUN, so the clock generator starts 2 to 3 cycles after EN with the rest
+of a sample phase and a full amplify phase. While RUN is low the clock generator holds the
+sample phase. READY rises 32 cycles after RUN. In power-down every bias branch is off except
+the IREF diode, so the IREF pin stays at its running level (0.42 V at typical).
+
+Performance
+-----------
+
+Figures are from the schematic netlists with estimated wire loads, in ngspice, at the corners
+tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs
+passives). The README's results table names the bench of each figure, and the sign-off report
+``build/signoff/jalcmx/report.json`` holds every run.
+
+.. image:: plots/settling.png
+
+.. image:: plots/startup.png
+
+Both plots are made by ``scripts/plots.py`` from the typical runs of the ``settle`` and
+``startup`` benches.
+
+Supply current is 0.60 mA at typical with a full-scale input, of which the bias takes about
+0.07 mA and the clock generator and logic about 0.04 mA.
+
+The input-referred noise is an estimate: the differential output noise of .noise in the held
+amplify phase, integrated from 1 kHz to 1 GHz and divided by the gain, is added in quadrature
+to the sampled kT/C of 1 pF a side.
+
+Dual-bank common-mode feedback
+------------------------------
+
+The second refresh bank costs four 40 fF capacitors, 16 switches and their clock load (about
+10 fF on each phase). In return, the outputs are loaded by one joined bank in either phase, so
+the amplifier's load, feedback factor and common-mode loop gain are the same in both phases,
+and the common-mode error decays by Cc/(Cc + Cr) every half cycle instead of every cycle.
+
+Area
+----
+
+No block is drawn yet, so no area is given.

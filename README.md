@@ -1,0 +1,82 @@
+# jalcmx
+
+jalcmx is a fully differential switched-capacitor gain-of-2 stage for the 10-bit ADC of a
+motor-inverter current-sense chip. It is built on IHP SG13G2 with sg13_lv transistors and
+cap_cmim capacitors, runs from 1.14 to 1.26 V over -40 to 125 C, and is clocked at 10 MHz.
+Its output common mode is held by a dual-bank switched-capacitor CMFB whose two refresh banks
+work on opposite phases, so the amplifier sees the same load in both phases.
+
+```
+              P1/P2, P1E/P2E                   +--------------------+
+  CLK --> [jalcmx_clkgen] <-- RUN -- [jalcmx_ctrl] <-- EN   READY <--+
+                  |                                                   |
+  INP,INN --> [jalcmx_sampler] <--> [jalcmx_caps]                     |
+                  |  XP,XN                 ^                          |
+                  v                        | OUTP,OUTN                |
+             [jalcmx_ota] ------------------+---------> OUTP, OUTN ---+--> ADC
+                  ^  VCTRL                 |
+                  +------ [jalcmx_cmfb] <--+  <-- VCM
+  IREF, EN --> [jalcmx_bias] --> VBP, VBPC, VBN, VBNC, VBNS, VBPS, VCMI, VBCM
+```
+
+This is a first cut: every block is transistors, the stage works at every corner, and no
+block is drawn yet.
+
+## Results
+
+Every figure comes from the schematic netlists, with estimated wire loads, simulated by
+`signoff sim` on one bench at one corner (the run is named in the last column). The
+noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+
+| Figure | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| Gain error at full scale (% of 1.0 V) | 0.5 | 0.049 | 0.097 | 0.040 | function |
+| Settling error 40 ns into amplify (% of final) | 0.1 | 0.0042 | 0.012 | 0.0016 | settle |
+| Output common mode less 0.6 V (mV) | +/-10 | 3.1 | -8.6 | 13.5 | function |
+| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.02 | -0.03 | -0.02 | startup |
+| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.04 | -0.04 | -0.03 | startup |
+| Differential phase margin, amplify (deg) | 60 | 78.1 | | | loop |
+| Differential phase margin, hold (deg) | 60 | 89.4 | | | loop |
+| Common-mode phase margin, amplify (deg) | 50 | 84.0 | | | loop |
+| Common-mode phase margin, hold (deg) | 50 | 88.6 | | | loop |
+| Supply current (mA) | 2 | 0.60 | | | function |
+| Input-referred noise with kT/C (uVrms, estimate) | 200 | 178 | | | noise |
+
+The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The fast-corner
+common mode misses its limit, and the rows still open are listed in `signoff/pending`, which
+CI prints. The datasheet is `doc/datasheet.rst`.
+
+## Running it
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Yosys
+with read_slang, and `signoff`, the project's sign-off command. Only a run whose last line is
+`SIGNOFF PASS` is signed off.
+
+Build everything and run the whole stage once at typical:
+
+```
+make typical
+```
+
+Run the tests and the whole sign-off, as CI does:
+
+```
+bash .ci/run
+```
+
+`.ci/run` installs numpy, scipy, pytest and matplotlib with pip, builds the netlists and the
+control logic, runs `make check` (the pytest suite, then `signoff run signoff/jalcmx.toml`)
+and prints `signoff/pending`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells; three are typed out by the `draw_*` scripts beside them |
+| `spice/jalcmx.spice` | stage top |
+| `rtl/` | control logic in SystemVerilog |
+| `benches/` | ngspice decks run by signoff |
+| `jalcmx/` | measurement code that turns bench waveforms into figures |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest suite, its cases and the planted faults |
+| `doc/` | datasheet, design review and design notes |
