@@ -65,3 +65,16 @@ Long function runs
    The first function deck took 3 min 50 s for 30 cycles at a 0.2 ns step limit. A 1 ns limit
    with KLU, which keeps every clock edge resolved, brought it to 2 min 40 s with the same
    figures within 0.001%.
+
+Noise at slow just over its limit
+   With Cm = 1 pF the noise estimate at slow read 201.2 uVrms against 200. The OTA's
+   integrated noise falls with the Miller capacitance, and settling had margin (0.012% at
+   slow), so Cm is now 1.2 pF. Noise at slow is then 193.7 uVrms and settling at slow
+   0.075%, both from single-corner runs of the noise and settle benches.
+
+Common-mode offset spread over the corners
+   The steady-state common-mode error equals the control pair's input difference needed to
+   balance the fold currents. With a 40 uA control pair, 0.2 um of load width moved it by
+   14 mV, and the corners spread it from -29 mV (slow) to +24 mV (fast). Doubling the control
+   pair to 80 uA, which keeps its gm below gm1, halved the spread to -8.6 mV (slow) and
+   +13.5 mV (fast) around +3.1 mV at typical. The fast corner still misses the +/-10 mV limit.
