@@ -73,6 +73,10 @@ passives). The README's results table names the bench of each figure, and the si
 Both plots are made by ``scripts/plots.py`` from the typical runs of the ``settle`` and
 ``startup`` benches.
 
+The README's results table gives every figure at each corner. Settling to 0.1% takes about
+27 ns at typical, and the output common mode settles from either rail within 1.5 us of
+enable.
+
 Supply current is 0.60 mA at typical with a full-scale input, of which the bias takes about
 0.07 mA and the clock generator and logic about 0.04 mA.
 

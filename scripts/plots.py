@@ -16,7 +16,9 @@ def settling(source, target):
     data = measure.read_wrdata(source, ["time", "v(clk)", "v(outp)", "v(outn)"])
     time = data["time"]
     level = 0.5 * data["v(clk)"].max()
-    start = [edge for edge in measure.crossings(time, data["v(clk)"], level, "rise") if edge > 700e-9][0]
+    falls = measure.crossings(time, data["v(clk)"], level, "fall")
+    start = [edge for edge in measure.crossings(time, data["v(clk)"], level, "rise")
+             if falls[falls > edge].size and falls[falls > edge][0] - edge > 500e-9][0]
     window = (time > start - 10e-9) & (time < start + 100e-9)
     differential = data["v(outp)"] - data["v(outn)"]
     final = measure.sample(time, differential, [start + 990e-9])[0]
