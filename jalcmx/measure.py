@@ -1,5 +1,6 @@
 """jalcmx waveform measurements"""
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -162,3 +163,17 @@ def input_noise_uvrms(output_rms, gain, sampling_capacitance, temperature_c):
     kelvin = temperature_c + 273.15
     sampled = math.sqrt(2 * BOLTZMANN * kelvin / sampling_capacitance)
     return math.hypot(output_rms / gain, sampled) * 1e6
+
+
+def print_figures(bench, compute):
+    """Print the figures that compute() returns as 'name = value' lines, and give the exit code.
+
+    A MeasureError is printed with the bench's name and gives exit code 1, so the run has no value."""
+    try:
+        result = compute()
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -62,14 +62,8 @@ def main(argv=None):
     parser.add_argument("--zero-cycles", type=int, default=25)
     options = parser.parse_args(argv)
     names = ["time", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vdd)"]
-    try:
-        result = figures(measure.read_wrdata(Path(options.file), names), options.zero_cycles)
-    except measure.MeasureError as error:
-        print(f"function: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(
+        "function", lambda: figures(measure.read_wrdata(Path(options.file), names), options.zero_cycles))
 
 
 if __name__ == "__main__":

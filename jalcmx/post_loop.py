@@ -22,19 +22,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     folder = Path(parser.parse_args(argv).folder)
-    result = {}
-    try:
+
+    def compute():
+        result = {}
         for mode in ("amplify", "hold"):
             name = f"loop_{mode}"
             result[f"op_error_{mode}_mv"] = check_state(folder, name) * 1e3
             result[f"dm_pm_{mode}_deg"] = margin(folder, name, "dm")
             result[f"cm_pm_{mode}_deg"] = margin(folder, name, "cm")
-    except measure.MeasureError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
-    for key, value in result.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+        return result
+
+    return measure.print_figures("loop", compute)
 
 
 if __name__ == "__main__":

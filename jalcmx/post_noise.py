@@ -16,8 +16,9 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     folder = Path(parser.parse_args(argv).folder)
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    result = {}
-    try:
+
+    def compute():
+        result = {}
         for mode in ("amplify", "hold"):
             name = f"noise_{mode}"
             check_state(folder, name)
@@ -26,12 +27,9 @@ def main(argv=None):
             result[f"output_{mode}_uvrms"] = output * 1e6
         result["input_uvrms"] = measure.input_noise_uvrms(result["output_amplify_uvrms"] * 1e-6, GAIN,
                                                           SAMPLING_CAPACITANCE, temperature)
-    except measure.MeasureError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for key, value in result.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+        return result
+
+    return measure.print_figures("noise", compute)
 
 
 if __name__ == "__main__":

@@ -36,20 +36,18 @@ def main(argv=None):
     parser.add_argument("--delay-ns", type=float, default=40.0)
     options = parser.parse_args(argv)
     names = ["time", "v(clk)", "v(outp)", "v(outn)"]
-    result = {}
-    try:
+
+    def compute():
+        result = {}
         for load in ("reset", "track"):
             data = measure.read_wrdata(Path(options.folder) / f"settle_{load}.txt", names)
             rise, fall = step_errors(data, options.delay_ns * 1e-9)
             result[f"error_rise_{load}_pct"] = rise
             result[f"error_fall_{load}_pct"] = fall
-    except measure.MeasureError as error:
-        print(f"settle: {error}", file=sys.stderr)
-        return 1
-    result["error_pct"] = max(result.values())
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        result["error_pct"] = max(result.values())
+        return result
+
+    return measure.print_figures("settle", compute)
 
 
 if __name__ == "__main__":

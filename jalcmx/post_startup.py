@@ -54,14 +54,7 @@ def main(argv=None):
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.txt"))
     options = parser.parse_args(argv)
     names = ["time", "v(clk)", "v(en)", "v(iref)", "v(outp)", "v(outn)"]
-    try:
-        result = figures(measure.read_wrdata(Path(options.file), names))
-    except measure.MeasureError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("startup", lambda: figures(measure.read_wrdata(Path(options.file), names)))
 
 
 if __name__ == "__main__":

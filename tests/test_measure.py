@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jalcmx import measure, post_function, post_settle
+from jalcmx import measure, post_function, post_settle, post_startup
 
 CASES = Path(__file__).parent / "cases"
 
@@ -200,3 +200,26 @@ def test_settle_finds_both_steps():
     # the clock edge falls between two samples, so the start reads 0.05 ns early
     assert rise == pytest.approx(2 * math.exp(-10) * 100, rel=2e-2)
     assert fall == pytest.approx(2 * math.exp(-10) * 100, rel=2e-2)
+
+
+def synthetic_startup(offset=0.004, tau=400e-9):
+    time = np.arange(0, 4310e-9, 0.5e-9)
+    clock = np.where(np.mod(time, 100e-9) >= 50e-9, 1.2, 0.0)
+    enable = np.where(time >= 299.5e-9, 1.2, 0.0)
+    common = 0.6 + offset * np.exp(-np.maximum(time - 299.5e-9, 0) / tau)
+    return {"time": time, "v(clk)": clock, "v(en)": enable, "v(iref)": np.full(time.size, 0.42),
+            "v(outp)": common + 0.01, "v(outn)": common - 0.01}
+
+
+@pytest.mark.parametrize("offset", [0.004, -0.004])
+def test_startup_error_keeps_its_sign(offset):
+    result = post_startup.figures(synthetic_startup(offset))
+    # the figure is taken against the common mode at the end of the record, not against 0.6 V
+    expected = offset * (math.exp(-(3298.75e-9 - 299.5e-9) / 400e-9) - math.exp(-(4298.75e-9 - 299.5e-9) / 400e-9)) * 1e3
+    assert result["error_mv"] == pytest.approx(expected, rel=2e-2)
+    assert result["iref_powerdown_v"] == pytest.approx(0.42)
+
+
+def test_startup_refuses_a_record_that_has_not_settled():
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        post_startup.figures(synthetic_startup(0.5, tau=3e-6))

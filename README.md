@@ -57,10 +57,10 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xsc
 with read_slang, and `signoff`, the project's sign-off command. Only a run whose last line is
 `SIGNOFF PASS` is signed off.
 
-Build everything and run the whole stage once at typical:
+Install the Python packages, build everything and run the whole stage once at typical:
 
 ```
-make typical
+python3 -m pip install numpy scipy pytest matplotlib && make typical
 ```
 
 Run the tests and the whole sign-off, as CI does:
