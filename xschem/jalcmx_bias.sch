@@ -106,30 +106,30 @@ C {lab_pin.sym} 580 0 0 0 {name=lPU1g lab=PDB}
 C {lab_pin.sym} 620 30 0 1 {name=lPU1d lab=VBP}
 C {lab_pin.sym} 620 0 0 1 {name=lPU1b lab=VDD}
 T {NMOS reference VBN, low-voltage cascode so the unit sees the fold-node drain voltage} 0 150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M3 l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=8.8p ad=7.6p ps=52.4u pd=43.8u}
 C {lab_pin.sym} 20 270 0 1 {name=lM3s lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=lM3g lab=VBP}
 C {lab_pin.sym} 20 330 0 1 {name=lM3d lab=VBN}
 C {lab_pin.sym} 20 300 0 1 {name=lM3b lab=VDD}
-T {one PMOS unit} 40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M4 l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {ten PMOS units, 100 uA, so its mismatch against the loads is small} 40 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M4 l=0.2u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+as=5.1p ad=5.1p ps=30.7u pd=30.7u}
 C {lab_pin.sym} 320 270 0 1 {name=lM4d lab=VBN}
 C {lab_pin.sym} 280 300 0 0 {name=lM4g lab=VBNC}
 C {lab_pin.sym} 320 330 0 1 {name=lM4s lab=FR}
 C {lab_pin.sym} 320 300 0 1 {name=lM4b lab=VSS}
 T {density of the fold cascode} 340 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M5 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=4.4p ad=3.8p ps=28.4u pd=23.8u}
 C {lab_pin.sym} 620 270 0 1 {name=lM5d lab=FR}
 C {lab_pin.sym} 580 300 0 0 {name=lM5g lab=VBN}
 C {lab_pin.sym} 620 330 0 1 {name=lM5s lab=VSS}
 C {lab_pin.sym} 620 300 0 1 {name=lM5b lab=VSS}
-T {NMOS unit, finger of the fold sinks} 640 310 0 0 0.2 0.2 {}
+T {ten NMOS units, a copy of each fold sink} 640 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MPD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}

@@ -115,17 +115,17 @@ C {lab_pin.sym} 380 -200 0 0 {name=lMNC2g lab=VBNC}
 C {lab_pin.sym} 420 -170 0 1 {name=lMNC2s lab=FN}
 C {lab_pin.sym} 420 -200 0 1 {name=lMNC2b lab=VSS}
 T {matched to MNC1} 440 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=ML1 l=0.5u w=15u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=ML1 l=0.5u w=14.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.97p ad=2.85p ps=24.6u pd=16.5u}
+as=3.76p ad=2.7p ps=23.4u pd=15.7u}
 C {lab_pin.sym} 820 -330 0 1 {name=lML1s lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=lML1g lab=VBP}
 C {lab_pin.sym} 820 -270 0 1 {name=lML1d lab=LP}
 C {lab_pin.sym} 820 -300 0 1 {name=lML1b lab=VDD}
 T {load 37 uA, width trimmed against the fold sink at typical} 840 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=ML2 l=0.5u w=15u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=ML2 l=0.5u w=14.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.97p ad=2.85p ps=24.6u pd=16.5u}
+as=3.76p ad=2.7p ps=23.4u pd=15.7u}
 C {lab_pin.sym} 1220 -330 0 1 {name=lML2s lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=lML2g lab=VBP}
 C {lab_pin.sym} 1220 -270 0 1 {name=lML2d lab=LN}
