@@ -77,8 +77,8 @@ The README's results table gives every figure at each corner. Settling to 0.1% t
 27 ns at typical, and the output common mode settles from either rail within 1.5 us of
 enable.
 
-Supply current is 0.60 mA at typical with a full-scale input, of which the bias takes about
-0.07 mA and the clock generator and logic about 0.04 mA.
+Supply current is 0.70 mA at typical with a full-scale input, of which the bias takes about
+0.16 mA and the clock generator and logic about 0.04 mA.
 
 The input-referred noise is an estimate: the differential output noise of .noise in the held
 amplify phase, integrated from 1 kHz to 1 GHz and divided by the gain, is added in quadrature

@@ -77,4 +77,13 @@ Common-mode offset spread over the corners
    balance the fold currents. With a 40 uA control pair, 0.2 um of load width moved it by
    14 mV, and the corners spread it from -29 mV (slow) to +24 mV (fast). Doubling the control
    pair to 80 uA, which keeps its gm below gm1, halved the spread to -8.6 mV (slow) and
-   +13.5 mV (fast) around +3.1 mV at typical. The fast corner still misses the +/-10 mV limit.
+   +13.5 mV (fast) around +3.1 mV at typical, and the fast corner still missed the +/-10 mV
+   limit.
+
+Single-unit fold-sink reference
+   Twenty mismatch samples at typical spread the common mode from -72 to +26 mV. Every fold
+   sink copies one NMOS unit (M5 of jalcmx_bias), fed by one PMOS unit (M3), so the mismatch
+   of those two 2 um2 devices shifts every sink against every PMOS source at once. M3 and M5
+   are now ten units each at 100 uA, the same as the tail and the fold sinks. With the load
+   retrimmed to 14.2 um the common mode reads +1.8 mV at typical, -4.5 mV at slow and +6.4 mV
+   at fast (function bench, one corner each), for 0.1 mA more supply current.
