@@ -1,7 +1,6 @@
 * held-phase bench body
-* The stage's blocks are wired as in the stage top, with a zero-volt probe and a current
-* injection between each amplifier output and the rest of the stage. The clock runs for 24
-* cycles and is then held in the amplify phase (hold = 1) or the sample phase (hold = 0).
+* The blocks are wired here as in the stage top, because the loop probes must break the
+* connection between each amplifier output and the rest of the stage.
 
 .param hold=1
 Xclk CLK RUN P1 P1B P1E P1EB P2 P2B P2E P2EB VDD 0 jalcmx_clkgen

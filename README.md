@@ -31,24 +31,24 @@ no periodic noise analysis.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Gain error at full scale (% of 1.0 V) | 0.5 | 0.050 | 0.101 | 0.040 | function |
-| Settling error 40 ns into amplify (% of final) | 0.1 | 0.0017 | 0.075 | 0.0035 | settle |
-| Output common mode less 0.6 V (mV) | +/-10 | 3.1 | -8.6 | **13.5** | function |
-| The same, 20 mismatch samples at tt (mV) | +/-10 | **-72.1 to 26.3** | | | function |
-| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.020 | -0.032 | -0.027 | startup |
-| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.030 | -0.039 | -0.031 | startup |
+| Gain error at full scale (% of 1.0 V) | 0.5 | 0.049 | 0.103 | 0.040 | function |
+| Settling error 40 ns into amplify (% of final) | 0.1 | 0.0016 | 0.088 | 0.0028 | settle |
+| Output common mode less 0.6 V (mV) | +/-10 | 1.8 | -4.5 | 6.4 | function |
+| The same, 20 mismatch samples at tt (mV) | +/-10 | **-26.3 to 11.5** | | | function |
+| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.025 | -0.030 | -0.016 | startup |
+| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.029 | -0.038 | -0.035 | startup |
 | Differential phase margin, amplify (deg) | 60 | 80.5 | 79.8 | 80.5 | loop |
-| Differential phase margin, hold (deg) | 60 | 90.8 | 89.1 | 91.6 | loop |
-| Common-mode phase margin, amplify (deg) | 50 | 84.6 | 84.1 | 84.5 | loop |
-| Common-mode phase margin, hold (deg) | 50 | 86.9 | 86.9 | 86.5 | loop |
-| Supply current (mA) | 2 | 0.60 | | | function |
-| Input-referred noise with kT/C (uVrms, estimate) | 200 | 172 | 194 | 159 | noise |
-| Settling 20 ns into amplify at 20 MHz (% of final, stretch) | 0.1 | **7.0** | **26** | **1.3** | settle20 |
+| Differential phase margin, hold (deg) | 60 | 90.8 | 89.1 | 91.5 | loop |
+| Common-mode phase margin, amplify (deg) | 50 | 87.6 | 86.8 | 88.0 | loop |
+| Common-mode phase margin, hold (deg) | 50 | 90.4 | 90.1 | 90.5 | loop |
+| Supply current (mA) | 2 | 0.70 | | | function |
+| Input-referred noise with kT/C (uVrms, estimate) | 200 | 171 | 193 | 158 | noise |
+| Settling 20 ns into amplify at 20 MHz (% of final, stretch) | 0.1 | **9.0** | **31** | **1.5** | settle20 |
 | Differential offset sigma, 20 samples (mV, stretch) | 3 | **5.2** | | | function |
 
 Figures in bold miss their limit. The tt, slow and fast corners are those of
 `signoff/jalcmx.limits.toml`. The open rows and the parts not built yet are listed in
-`signoff/pending`, which CI prints. The whole CI took 1074 s of wall time on 8 cores. The
+`signoff/pending`, which CI prints. The whole CI took 1143 s of wall time on 8 cores. The
 datasheet is `doc/datasheet.rst`.
 
 ## Running it
