@@ -73,6 +73,7 @@ C {lab_pin.sym} $((x+20)) 270 0 1 {name=l${n}1Ps lab=${n}O}
 C {lab_pin.sym} $((x-20)) 300 0 0 {name=l${n}1Pg lab=$JB}
 C {lab_pin.sym} $((x+20)) 330 0 1 {name=l${n}1Pd lab=$port}
 C {lab_pin.sym} $((x+20)) 300 0 1 {name=l${n}1Pb lab=VDD}
+T {twice the NMOS width for equal conductance} $((x+40)) 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} $x 450 0 0 {name=M${n}2N $N
 $F
 $JN}
@@ -88,6 +89,7 @@ C {lab_pin.sym} $((x+20)) 520 0 1 {name=l${n}2Ps lab=${n}O}
 C {lab_pin.sym} $((x-20)) 550 0 0 {name=l${n}2Pg lab=$RB}
 C {lab_pin.sym} $((x+20)) 580 0 1 {name=l${n}2Pd lab=VCM}
 C {lab_pin.sym} $((x+20)) 550 0 1 {name=l${n}2Pb lab=VDD}
+T {twice the NMOS width for equal conductance} $((x+40)) 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} $x 700 0 0 {name=M${n}3 $N
 $F
 $JN}
@@ -103,6 +105,7 @@ C {lab_pin.sym} $((x+20)) 820 0 1 {name=l${n}4d lab=${n}C}
 C {lab_pin.sym} $((x-20)) 850 0 0 {name=l${n}4g lab=$R}
 C {lab_pin.sym} $((x+20)) 880 0 1 {name=l${n}4s lab=VBCM}
 C {lab_pin.sym} $((x+20)) 850 0 1 {name=l${n}4b lab=VSS}
+T {minimum, matched to the VCTRL switch} $((x+40)) 860 0 0 0.2 0.2 {}
 EOF
     x=$((x+400))
   done

@@ -34,6 +34,7 @@ C {lab_pin.sym} 20 -680 0 1 {name=lI1Nd lab=PD}
 C {lab_pin.sym} -20 -650 0 0 {name=lI1Ng lab=EN}
 C {lab_pin.sym} 20 -620 0 1 {name=lI1Ns lab=VSS}
 C {lab_pin.sym} 20 -650 0 1 {name=lI1Nb lab=VSS}
+T {drives a few switch gates} 40 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -41,6 +42,7 @@ C {lab_pin.sym} 320 -830 0 1 {name=lI2Ps lab=VDD}
 C {lab_pin.sym} 280 -800 0 0 {name=lI2Pg lab=PD}
 C {lab_pin.sym} 320 -770 0 1 {name=lI2Pd lab=PDB}
 C {lab_pin.sym} 320 -800 0 1 {name=lI2Pb lab=VDD}
+T {drives a few switch gates} 340 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -650 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -73,6 +75,7 @@ C {lab_pin.sym} 620 -380 0 1 {name=lT0Ps lab=IREF}
 C {lab_pin.sym} 580 -350 0 0 {name=lT0Pg lab=PD}
 C {lab_pin.sym} 620 -320 0 1 {name=lT0Pd lab=GN}
 C {lab_pin.sym} 620 -350 0 1 {name=lT0Pb lab=VDD}
+T {gate line pass gate} 640 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -350 0 0 {name=MPD0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -145,6 +148,7 @@ C {lab_pin.sym} 20 570 0 1 {name=lM6s lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=lM6g lab=VBP}
 C {lab_pin.sym} 20 630 0 1 {name=lM6d lab=VBNC}
 C {lab_pin.sym} 20 600 0 1 {name=lM6b lab=VDD}
+T {one PMOS unit} 40 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -160,6 +164,7 @@ C {lab_pin.sym} 620 570 0 1 {name=lPD2d lab=VBNC}
 C {lab_pin.sym} 580 600 0 0 {name=lPD2g lab=PD}
 C {lab_pin.sym} 620 630 0 1 {name=lPD2s lab=VSS}
 C {lab_pin.sym} 620 600 0 1 {name=lPD2b lab=VSS}
+T {off in power-down, minimum} 640 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M8 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -167,6 +172,7 @@ C {lab_pin.sym} 920 570 0 1 {name=lM8d lab=VBPC}
 C {lab_pin.sym} 880 600 0 0 {name=lM8g lab=GN}
 C {lab_pin.sym} 920 630 0 1 {name=lM8s lab=VSS}
 C {lab_pin.sym} 920 600 0 1 {name=lM8b lab=VSS}
+T {one NMOS unit} 940 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -190,6 +196,7 @@ C {lab_pin.sym} 20 870 0 1 {name=lM10s lab=VDD}
 C {lab_pin.sym} -20 900 0 0 {name=lM10g lab=VBP}
 C {lab_pin.sym} 20 930 0 1 {name=lM10d lab=VBNS}
 C {lab_pin.sym} 20 900 0 1 {name=lM10b lab=VDD}
+T {one PMOS unit} 40 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M11 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -205,6 +212,7 @@ C {lab_pin.sym} 620 870 0 1 {name=lPD3d lab=VBNS}
 C {lab_pin.sym} 580 900 0 0 {name=lPD3g lab=PD}
 C {lab_pin.sym} 620 930 0 1 {name=lPD3s lab=VSS}
 C {lab_pin.sym} 620 900 0 1 {name=lPD3b lab=VSS}
+T {off in power-down, minimum} 640 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=M12 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -212,6 +220,7 @@ C {lab_pin.sym} 920 870 0 1 {name=lM12d lab=VBPS}
 C {lab_pin.sym} 880 900 0 0 {name=lM12g lab=GN}
 C {lab_pin.sym} 920 930 0 1 {name=lM12s lab=VSS}
 C {lab_pin.sym} 920 900 0 1 {name=lM12b lab=VSS}
+T {one NMOS unit} 940 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M13 l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.544p ad=0.544p ps=3.88u pd=3.88u}
@@ -235,6 +244,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=lM14s lab=VDD}
 C {lab_pin.sym} -20 1200 0 0 {name=lM14g lab=VBP}
 C {lab_pin.sym} 20 1230 0 1 {name=lM14d lab=VBCM}
 C {lab_pin.sym} 20 1200 0 1 {name=lM14b lab=VDD}
+T {one PMOS unit} 40 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=R1 w=0.5u l=13.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1170 0 1 {name=lR1a lab=VBCM}
 C {lab_pin.sym} 300 1230 0 1 {name=lR1b lab=VCMI}

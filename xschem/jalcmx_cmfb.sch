@@ -49,6 +49,7 @@ C {lab_pin.sym} 20 270 0 1 {name=lRAP1Ps lab=RAPO}
 C {lab_pin.sym} -20 300 0 0 {name=lRAP1Pg lab=P1B}
 C {lab_pin.sym} 20 330 0 1 {name=lRAP1Pd lab=OUTP}
 C {lab_pin.sym} 20 300 0 1 {name=lRAP1Pb lab=VDD}
+T {twice the NMOS width for equal conductance} 40 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MRAP2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -64,6 +65,7 @@ C {lab_pin.sym} 20 520 0 1 {name=lRAP2Ps lab=RAPO}
 C {lab_pin.sym} -20 550 0 0 {name=lRAP2Pg lab=P2B}
 C {lab_pin.sym} 20 580 0 1 {name=lRAP2Pd lab=VCM}
 C {lab_pin.sym} 20 550 0 1 {name=lRAP2Pb lab=VDD}
+T {twice the NMOS width for equal conductance} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MRAP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -79,6 +81,7 @@ C {lab_pin.sym} 20 820 0 1 {name=lRAP4d lab=RAPC}
 C {lab_pin.sym} -20 850 0 0 {name=lRAP4g lab=P2}
 C {lab_pin.sym} 20 880 0 1 {name=lRAP4s lab=VBCM}
 C {lab_pin.sym} 20 850 0 1 {name=lRAP4b lab=VSS}
+T {minimum, matched to the VCTRL switch} 40 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CRAN model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=lRANa lab=RANC}
 C {lab_pin.sym} 400 30 0 1 {name=lRANb lab=RANO}
@@ -98,6 +101,7 @@ C {lab_pin.sym} 420 270 0 1 {name=lRAN1Ps lab=RANO}
 C {lab_pin.sym} 380 300 0 0 {name=lRAN1Pg lab=P1B}
 C {lab_pin.sym} 420 330 0 1 {name=lRAN1Pd lab=OUTN}
 C {lab_pin.sym} 420 300 0 1 {name=lRAN1Pb lab=VDD}
+T {twice the NMOS width for equal conductance} 440 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=MRAN2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -113,6 +117,7 @@ C {lab_pin.sym} 420 520 0 1 {name=lRAN2Ps lab=RANO}
 C {lab_pin.sym} 380 550 0 0 {name=lRAN2Pg lab=P2B}
 C {lab_pin.sym} 420 580 0 1 {name=lRAN2Pd lab=VCM}
 C {lab_pin.sym} 420 550 0 1 {name=lRAN2Pb lab=VDD}
+T {twice the NMOS width for equal conductance} 440 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MRAN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -128,6 +133,7 @@ C {lab_pin.sym} 420 820 0 1 {name=lRAN4d lab=RANC}
 C {lab_pin.sym} 380 850 0 0 {name=lRAN4g lab=P2}
 C {lab_pin.sym} 420 880 0 1 {name=lRAN4s lab=VBCM}
 C {lab_pin.sym} 420 850 0 1 {name=lRAN4b lab=VSS}
+T {minimum, matched to the VCTRL switch} 440 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CRBP model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=lRBPa lab=RBPC}
 C {lab_pin.sym} 800 30 0 1 {name=lRBPb lab=RBPO}
@@ -147,6 +153,7 @@ C {lab_pin.sym} 820 270 0 1 {name=lRBP1Ps lab=RBPO}
 C {lab_pin.sym} 780 300 0 0 {name=lRBP1Pg lab=P2B}
 C {lab_pin.sym} 820 330 0 1 {name=lRBP1Pd lab=OUTP}
 C {lab_pin.sym} 820 300 0 1 {name=lRBP1Pb lab=VDD}
+T {twice the NMOS width for equal conductance} 840 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=MRBP2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -162,6 +169,7 @@ C {lab_pin.sym} 820 520 0 1 {name=lRBP2Ps lab=RBPO}
 C {lab_pin.sym} 780 550 0 0 {name=lRBP2Pg lab=P1B}
 C {lab_pin.sym} 820 580 0 1 {name=lRBP2Pd lab=VCM}
 C {lab_pin.sym} 820 550 0 1 {name=lRBP2Pb lab=VDD}
+T {twice the NMOS width for equal conductance} 840 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MRBP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -177,6 +185,7 @@ C {lab_pin.sym} 820 820 0 1 {name=lRBP4d lab=RBPC}
 C {lab_pin.sym} 780 850 0 0 {name=lRBP4g lab=P1}
 C {lab_pin.sym} 820 880 0 1 {name=lRBP4s lab=VBCM}
 C {lab_pin.sym} 820 850 0 1 {name=lRBP4b lab=VSS}
+T {minimum, matched to the VCTRL switch} 840 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CRBN model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=lRBNa lab=RBNC}
 C {lab_pin.sym} 1200 30 0 1 {name=lRBNb lab=RBNO}
@@ -196,6 +205,7 @@ C {lab_pin.sym} 1220 270 0 1 {name=lRBN1Ps lab=RBNO}
 C {lab_pin.sym} 1180 300 0 0 {name=lRBN1Pg lab=P2B}
 C {lab_pin.sym} 1220 330 0 1 {name=lRBN1Pd lab=OUTN}
 C {lab_pin.sym} 1220 300 0 1 {name=lRBN1Pb lab=VDD}
+T {twice the NMOS width for equal conductance} 1240 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=MRBN2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -211,6 +221,7 @@ C {lab_pin.sym} 1220 520 0 1 {name=lRBN2Ps lab=RBNO}
 C {lab_pin.sym} 1180 550 0 0 {name=lRBN2Pg lab=P1B}
 C {lab_pin.sym} 1220 580 0 1 {name=lRBN2Pd lab=VCM}
 C {lab_pin.sym} 1220 550 0 1 {name=lRBN2Pb lab=VDD}
+T {twice the NMOS width for equal conductance} 1240 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MRBN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -226,3 +237,4 @@ C {lab_pin.sym} 1220 820 0 1 {name=lRBN4d lab=RBNC}
 C {lab_pin.sym} 1180 850 0 0 {name=lRBN4g lab=P1}
 C {lab_pin.sym} 1220 880 0 1 {name=lRBN4s lab=VBCM}
 C {lab_pin.sym} 1220 850 0 1 {name=lRBN4b lab=VSS}
+T {minimum, matched to the VCTRL switch} 1240 860 0 0 0.2 0.2 {}

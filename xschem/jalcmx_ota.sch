@@ -280,6 +280,7 @@ C {lab_pin.sym} 220 1470 0 1 {name=lLS2Pd lab=LAP}
 C {lab_pin.sym} 180 1500 0 0 {name=lLS2Pg lab=P2}
 C {lab_pin.sym} 220 1530 0 1 {name=lLS2Ps lab=VBNS}
 C {lab_pin.sym} 220 1500 0 1 {name=lLS2Pb lab=VSS}
+T {minimum, small injection} 240 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MLS3P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -287,6 +288,7 @@ C {lab_pin.sym} 420 1470 0 1 {name=lLS3Pd lab=LBP}
 C {lab_pin.sym} 380 1500 0 0 {name=lLS3Pg lab=P2}
 C {lab_pin.sym} 420 1530 0 1 {name=lLS3Ps lab=AP}
 C {lab_pin.sym} 420 1500 0 1 {name=lLS3Pb lab=VSS}
+T {minimum, small injection} 440 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MLS4P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -294,6 +296,7 @@ C {lab_pin.sym} 620 1470 0 1 {name=lLS4Pd lab=LBP}
 C {lab_pin.sym} 580 1500 0 0 {name=lLS4Pg lab=P1}
 C {lab_pin.sym} 620 1530 0 1 {name=lLS4Ps lab=VBNS}
 C {lab_pin.sym} 620 1500 0 1 {name=lLS4Pb lab=VSS}
+T {minimum, small injection} 640 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MLS5P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -309,6 +312,7 @@ C {lab_pin.sym} 1020 1470 0 1 {name=lLS6Ps lab=HAP}
 C {lab_pin.sym} 980 1500 0 0 {name=lLS6Pg lab=P2B}
 C {lab_pin.sym} 1020 1530 0 1 {name=lLS6Pd lab=VBPS}
 C {lab_pin.sym} 1020 1500 0 1 {name=lLS6Pb lab=VDD}
+T {twice the NMOS width for equal conductance} 1040 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MLS7P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -316,6 +320,7 @@ C {lab_pin.sym} 1220 1470 0 1 {name=lLS7Ps lab=HBP}
 C {lab_pin.sym} 1180 1500 0 0 {name=lLS7Pg lab=P2B}
 C {lab_pin.sym} 1220 1530 0 1 {name=lLS7Pd lab=GPP}
 C {lab_pin.sym} 1220 1500 0 1 {name=lLS7Pb lab=VDD}
+T {twice the NMOS width for equal conductance} 1240 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=MLS8P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -323,6 +328,7 @@ C {lab_pin.sym} 1420 1470 0 1 {name=lLS8Ps lab=HBP}
 C {lab_pin.sym} 1380 1500 0 0 {name=lLS8Pg lab=P1B}
 C {lab_pin.sym} 1420 1530 0 1 {name=lLS8Pd lab=VBPS}
 C {lab_pin.sym} 1420 1500 0 1 {name=lLS8Pb lab=VDD}
+T {twice the NMOS width for equal conductance} 1440 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CLSN model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 1 {name=lCLSNa lab=GPN}
 C {lab_pin.sym} 0 1830 0 1 {name=lCLSNb lab=AN}
@@ -340,6 +346,7 @@ C {lab_pin.sym} 20 1970 0 1 {name=lLS1Nd lab=LAN}
 C {lab_pin.sym} -20 2000 0 0 {name=lLS1Ng lab=P1}
 C {lab_pin.sym} 20 2030 0 1 {name=lLS1Ns lab=AN}
 C {lab_pin.sym} 20 2000 0 1 {name=lLS1Nb lab=VSS}
+T {minimum, small injection} 40 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2000 0 0 {name=MLS2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -347,6 +354,7 @@ C {lab_pin.sym} 220 1970 0 1 {name=lLS2Nd lab=LAN}
 C {lab_pin.sym} 180 2000 0 0 {name=lLS2Ng lab=P2}
 C {lab_pin.sym} 220 2030 0 1 {name=lLS2Ns lab=VBNS}
 C {lab_pin.sym} 220 2000 0 1 {name=lLS2Nb lab=VSS}
+T {minimum, small injection} 240 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=MLS3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -354,6 +362,7 @@ C {lab_pin.sym} 420 1970 0 1 {name=lLS3Nd lab=LBN}
 C {lab_pin.sym} 380 2000 0 0 {name=lLS3Ng lab=P2}
 C {lab_pin.sym} 420 2030 0 1 {name=lLS3Ns lab=AN}
 C {lab_pin.sym} 420 2000 0 1 {name=lLS3Nb lab=VSS}
+T {minimum, small injection} 440 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MLS4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -361,6 +370,7 @@ C {lab_pin.sym} 620 1970 0 1 {name=lLS4Nd lab=LBN}
 C {lab_pin.sym} 580 2000 0 0 {name=lLS4Ng lab=P1}
 C {lab_pin.sym} 620 2030 0 1 {name=lLS4Ns lab=VBNS}
 C {lab_pin.sym} 620 2000 0 1 {name=lLS4Nb lab=VSS}
+T {minimum, small injection} 640 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MLS5N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -368,6 +378,7 @@ C {lab_pin.sym} 820 1970 0 1 {name=lLS5Ns lab=HAN}
 C {lab_pin.sym} 780 2000 0 0 {name=lLS5Ng lab=P1B}
 C {lab_pin.sym} 820 2030 0 1 {name=lLS5Nd lab=GPN}
 C {lab_pin.sym} 820 2000 0 1 {name=lLS5Nb lab=VDD}
+T {twice the NMOS width for equal conductance} 840 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=MLS6N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -375,6 +386,7 @@ C {lab_pin.sym} 1020 1970 0 1 {name=lLS6Ns lab=HAN}
 C {lab_pin.sym} 980 2000 0 0 {name=lLS6Ng lab=P2B}
 C {lab_pin.sym} 1020 2030 0 1 {name=lLS6Nd lab=VBPS}
 C {lab_pin.sym} 1020 2000 0 1 {name=lLS6Nb lab=VDD}
+T {twice the NMOS width for equal conductance} 1040 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=MLS7N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -382,6 +394,7 @@ C {lab_pin.sym} 1220 1970 0 1 {name=lLS7Ns lab=HBN}
 C {lab_pin.sym} 1180 2000 0 0 {name=lLS7Ng lab=P2B}
 C {lab_pin.sym} 1220 2030 0 1 {name=lLS7Nd lab=GPN}
 C {lab_pin.sym} 1220 2000 0 1 {name=lLS7Nb lab=VDD}
+T {twice the NMOS width for equal conductance} 1240 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2000 0 0 {name=MLS8N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -389,3 +402,4 @@ C {lab_pin.sym} 1420 1970 0 1 {name=lLS8Ns lab=HBN}
 C {lab_pin.sym} 1380 2000 0 0 {name=lLS8Ng lab=P1B}
 C {lab_pin.sym} 1420 2030 0 1 {name=lLS8Nd lab=VBPS}
 C {lab_pin.sym} 1420 2000 0 1 {name=lLS8Nb lab=VDD}
+T {twice the NMOS width for equal conductance} 1440 2010 0 0 0.2 0.2 {}
