@@ -87,3 +87,20 @@ Single-unit fold-sink reference
    are now ten units each at 100 uA, the same as the tail and the fold sinks. With the load
    retrimmed to 14.2 um the common mode reads +1.8 mV at typical, -4.5 mV at slow and +6.4 mV
    at fast (function bench, one corner each), for 0.1 mA more supply current.
+
+Held operating point in power-down
+   The first loop deck's .op ran with EN, RUN and the clock at zero, because an operating
+   point takes each PWL source at time zero. The stage was then in power-down and .op missed
+   the transient by 570 mV. EN and RUN are now plain DC sources in the held decks, and the
+   clock level for .op comes from a DC source that the control block switches before .op.
+
+Noise spectrum not found
+   ngspice numbers its noise plots after every earlier analysis, so a fixed plot name such as
+   noise1 found nothing. The noise deck now reads the spectrum from the plot just before the
+   integrated one.
+
+Loop gain with the wrong current sign
+   The first double-injection formula took the current ratio with the wrong sign. It gave the
+   right answer for an ideal break, where that ratio is infinite, and 1111 instead of 909 for
+   a break with 1 kOhm output and 10 kOhm load resistance. The test case with the non-ideal
+   break caught it, and the formula now follows Middlebrook's ratios term by term.

@@ -7,6 +7,12 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 
+# a common mode or bias that moves less than this a clock cycle counts as settled
+SETTLED_DRIFT_V = 0.2e-3
+
+# waveforms are read this long before a clock edge, so the edge itself is never sampled
+EDGE_GUARD = 1e-9
+
 
 class MeasureError(Exception):
     """A waveform or spectrum that cannot give a figure."""

@@ -9,8 +9,6 @@ import numpy as np
 from jalcmx import measure
 
 COMMON_MODE = 0.6
-DRIFT_LIMIT_V = 0.2e-3
-GUARD = 1e-9
 
 
 def figures(data, zero_cycles):
@@ -18,8 +16,8 @@ def figures(data, zero_cycles):
     time = data["time"]
     clock = data["v(clk)"]
     level = 0.5 * clock.max()
-    amplify_ends = measure.crossings(time, clock, level, "fall") - GUARD
-    sample_ends = measure.crossings(time, clock, level, "rise") - GUARD
+    amplify_ends = measure.crossings(time, clock, level, "fall") - measure.EDGE_GUARD
+    sample_ends = measure.crossings(time, clock, level, "rise") - measure.EDGE_GUARD
     sample_ends = sample_ends[sample_ends < amplify_ends[-1]]
     if len(amplify_ends) < zero_cycles + 2 or len(sample_ends) != len(amplify_ends):
         raise measure.MeasureError(f"{len(amplify_ends)} amplify phases, too few for {zero_cycles} settling cycles")
@@ -36,7 +34,7 @@ def figures(data, zero_cycles):
     settling = slice(zero_cycles - 5, zero_cycles)
     for ends in (amplify_ends, sample_ends):
         drift = measure.drift_per_cycle(common(ends[settling]))
-        if drift > DRIFT_LIMIT_V:
+        if drift > measure.SETTLED_DRIFT_V:
             raise measure.MeasureError(f"common mode still moves {drift * 1e3:.3f} mV per cycle after {zero_cycles} cycles")
 
     # judge gain on the full-scale cycles

@@ -4,10 +4,8 @@ import numpy as np
 from jalcmx import measure
 
 NODES = ["v(outp)", "v(outn)", "v(vctrl)", "v(xota.gpp)", "v(xota.gpn)", "v(xota.ap)", "v(xota.an)", "v(xp)", "v(xn)"]
-DRIFT_LIMIT_V = 0.2e-3
 OP_LIMIT_V = 2e-3
 HOLD_START = 2505e-9
-GUARD = 1e-9
 
 
 def check_state(folder, name):
@@ -17,12 +15,12 @@ def check_state(folder, name):
     time = tran["time"]
     level = 0.5 * tran["v(clk)"].max()
     ends = measure.crossings(time, tran["v(clk)"], level, "fall")
-    ends = ends[ends < HOLD_START][-5:] - GUARD
+    ends = ends[ends < HOLD_START][-5:] - measure.EDGE_GUARD
     if ends.size < 5:
         raise measure.MeasureError(f"{name}: too few clocked cycles before the hold")
     for node in ("v(vctrl)", "v(xota.gpp)", "v(xota.gpn)"):
         drift = measure.drift_per_cycle(measure.sample(time, tran[node], ends))
-        if drift > DRIFT_LIMIT_V:
+        if drift > measure.SETTLED_DRIFT_V:
             raise measure.MeasureError(f"{name}: {node} still moves {drift * 1e3:.3f} mV per cycle")
     worst = max(abs(float(operating[node][0]) - float(tran[node][-1])) for node in NODES)
     if worst > OP_LIMIT_V:

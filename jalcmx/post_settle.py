@@ -9,7 +9,6 @@ import numpy as np
 from jalcmx import measure
 
 STRETCHED = 500e-9
-GUARD = 1e-9
 
 
 def step_errors(data, delay):
@@ -24,7 +23,7 @@ def step_errors(data, delay):
     for start in rises:
         later = falls[falls > start]
         if later.size and later[0] - start > STRETCHED:
-            errors.append(measure.settling_error_pct(time, differential, start, delay, later[0] - GUARD, 0.5))
+            errors.append(measure.settling_error_pct(time, differential, start, delay, later[0] - measure.EDGE_GUARD, 0.5))
     if len(errors) != 2:
         raise measure.MeasureError(f"{len(errors)} stretched amplify phases, expected a rising and a falling step")
     return errors

@@ -10,8 +10,6 @@ from jalcmx import measure
 
 PERIOD = 100e-9
 CYCLES = 30
-DRIFT_LIMIT_V = 0.2e-3
-GUARD = 1e-9
 
 
 def figures(data):
@@ -23,8 +21,8 @@ def figures(data):
     falls = measure.crossings(time, data["v(clk)"], level, "fall")
     falls = falls[falls > enable[0]]
     target = enable[0] + CYCLES * PERIOD
-    judged = falls[np.argmin(np.abs(falls - target))] - GUARD
-    if abs(judged + GUARD - target) > 0.1 * PERIOD:
+    judged = falls[np.argmin(np.abs(falls - target))] - measure.EDGE_GUARD
+    if abs(judged + measure.EDGE_GUARD - target) > 0.1 * PERIOD:
         raise measure.MeasureError("no amplify phase ends near 30 cycles after enable")
     if falls.size < CYCLES + 8:
         raise measure.MeasureError(f"{falls.size} cycles after enable, too few to find the steady state")
@@ -33,9 +31,9 @@ def figures(data):
         return 0.5 * (measure.sample(time, data["v(outp)"], times) + measure.sample(time, data["v(outn)"], times))
 
     # check that the end of the record is steady
-    last = falls[-4:] - GUARD
+    last = falls[-4:] - measure.EDGE_GUARD
     drift = measure.drift_per_cycle(common(last))
-    if drift > DRIFT_LIMIT_V:
+    if drift > measure.SETTLED_DRIFT_V:
         raise measure.MeasureError(f"common mode still moves {drift * 1e3:.3f} mV per cycle at the end")
 
     # read the power-down IREF level just before enable

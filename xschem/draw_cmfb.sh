@@ -46,6 +46,21 @@ C {lab_pin.sym} 1800 -370 0 1 {name=lCWVCb lab=VSS}
 T {wire estimate, VCTRL route to the control pair, about 20 um} 1820 -390 0 0 0.2 0.2 {}
 EOF
 
+# write one switch: kind, name, y, upper node, gate, lower node, reason
+switch() {
+  if [ "$1" = nmos ]; then sizes=$N; areas=$JN; body=VSS; else sizes=$P; areas=$JP; body=VDD; fi
+  cat <<EOF
+C {sg13g2_pr/sg13_lv_$1.sym} $x $3 0 0 {name=M$2 $sizes
+$F
+$areas}
+C {lab_pin.sym} $((x+20)) $(($3-30)) 0 1 {name=l$2u lab=$4}
+C {lab_pin.sym} $((x-20)) $3 0 0 {name=l$2g lab=$5}
+C {lab_pin.sym} $((x+20)) $(($3+30)) 0 1 {name=l$2l lab=$6}
+C {lab_pin.sym} $((x+20)) $3 0 1 {name=l$2b lab=$body}
+T {$7} $((x+40)) $(($3+10)) 0 0 0.2 0.2 {}
+EOF
+}
+
 # write one refresh capacitor with its four switches per bank and side
 x=0
 for bank in A B; do
@@ -58,55 +73,13 @@ C {sg13g2_pr/cap_cmim.sym} $x 0 0 0 {name=C$n model=cap_cmim w=5.1u l=5.1u m=1 s
 C {lab_pin.sym} $x -30 0 1 {name=l${n}a lab=${n}C}
 C {lab_pin.sym} $x 30 0 1 {name=l${n}b lab=${n}O}
 T {Cr 40 fF} $((x+20)) 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} $x 200 0 0 {name=M${n}1N $N
-$F
-$JN}
-C {lab_pin.sym} $((x+20)) 170 0 1 {name=l${n}1Nd lab=${n}O}
-C {lab_pin.sym} $((x-20)) 200 0 0 {name=l${n}1Ng lab=$J}
-C {lab_pin.sym} $((x+20)) 230 0 1 {name=l${n}1Ns lab=$port}
-C {lab_pin.sym} $((x+20)) 200 0 1 {name=l${n}1Nb lab=VSS}
-T {gate to the output swing, minimum for low injection} $((x+40)) 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} $x 300 0 0 {name=M${n}1P $P
-$F
-$JP}
-C {lab_pin.sym} $((x+20)) 270 0 1 {name=l${n}1Ps lab=${n}O}
-C {lab_pin.sym} $((x-20)) 300 0 0 {name=l${n}1Pg lab=$JB}
-C {lab_pin.sym} $((x+20)) 330 0 1 {name=l${n}1Pd lab=$port}
-C {lab_pin.sym} $((x+20)) 300 0 1 {name=l${n}1Pb lab=VDD}
-T {twice the NMOS width for equal conductance} $((x+40)) 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} $x 450 0 0 {name=M${n}2N $N
-$F
-$JN}
-C {lab_pin.sym} $((x+20)) 420 0 1 {name=l${n}2Nd lab=${n}O}
-C {lab_pin.sym} $((x-20)) 450 0 0 {name=l${n}2Ng lab=$R}
-C {lab_pin.sym} $((x+20)) 480 0 1 {name=l${n}2Ns lab=VCM}
-C {lab_pin.sym} $((x+20)) 450 0 1 {name=l${n}2Nb lab=VSS}
-T {gate to VCM, minimum} $((x+40)) 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} $x 550 0 0 {name=M${n}2P $P
-$F
-$JP}
-C {lab_pin.sym} $((x+20)) 520 0 1 {name=l${n}2Ps lab=${n}O}
-C {lab_pin.sym} $((x-20)) 550 0 0 {name=l${n}2Pg lab=$RB}
-C {lab_pin.sym} $((x+20)) 580 0 1 {name=l${n}2Pd lab=VCM}
-C {lab_pin.sym} $((x+20)) 550 0 1 {name=l${n}2Pb lab=VDD}
-T {twice the NMOS width for equal conductance} $((x+40)) 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} $x 700 0 0 {name=M${n}3 $N
-$F
-$JN}
-C {lab_pin.sym} $((x+20)) 670 0 1 {name=l${n}3d lab=${n}C}
-C {lab_pin.sym} $((x-20)) 700 0 0 {name=l${n}3g lab=$J}
-C {lab_pin.sym} $((x+20)) 730 0 1 {name=l${n}3s lab=VCTRL}
-C {lab_pin.sym} $((x+20)) 700 0 1 {name=l${n}3b lab=VSS}
-T {VCTRL sits near 0.3 V, so NMOS alone} $((x+40)) 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} $x 850 0 0 {name=M${n}4 $N
-$F
-$JN}
-C {lab_pin.sym} $((x+20)) 820 0 1 {name=l${n}4d lab=${n}C}
-C {lab_pin.sym} $((x-20)) 850 0 0 {name=l${n}4g lab=$R}
-C {lab_pin.sym} $((x+20)) 880 0 1 {name=l${n}4s lab=VBCM}
-C {lab_pin.sym} $((x+20)) 850 0 1 {name=l${n}4b lab=VSS}
-T {minimum, matched to the VCTRL switch} $((x+40)) 860 0 0 0.2 0.2 {}
 EOF
+    switch nmos ${n}1N 200 ${n}O $J $port "gate to the output swing, minimum for low injection"
+    switch pmos ${n}1P 300 ${n}O $JB $port "twice the NMOS width for equal conductance"
+    switch nmos ${n}2N 450 ${n}O $R VCM "gate to VCM, minimum"
+    switch pmos ${n}2P 550 ${n}O $RB VCM "twice the NMOS width for equal conductance"
+    switch nmos ${n}3 700 ${n}C $J VCTRL "VCTRL sits near 0.3 V, so NMOS alone"
+    switch nmos ${n}4 850 ${n}C $R VBCM "minimum, matched to the VCTRL switch"
     x=$((x+400))
   done
 done
