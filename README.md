@@ -48,7 +48,7 @@ no periodic noise analysis.
 
 Figures in bold miss their limit. The tt, slow and fast corners are those of
 `signoff/jalcmx.limits.toml`. The open rows and the parts not built yet are listed in
-`signoff/pending`, which CI prints. The whole CI took 1143 s of wall time on 8 cores. The
+`signoff/pending`, which CI prints. The whole CI took 1052 s of wall time on 8 cores. The
 datasheet is `doc/datasheet.rst`.
 
 ## Running it
