@@ -10,7 +10,12 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 .PHONY: all netlists ctrl schematics test typical check clean
 all: netlists ctrl
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/jalcmx_core.spice
+
+# the drawn core's schematic with its three leaves, for the layout match
+CORE_LEAVES := $(foreach cell,jalcmx_ota jalcmx_cmfb jalcmx_caps,build/xschem/$(cell).spice)
+build/xschem/jalcmx_core.spice: spice/jalcmx_core.spice $(CORE_LEAVES)
+	cat $(CORE_LEAVES) spice/jalcmx_core.spice | grep -v '^\.end$$' > $@
 
 ctrl: build/ctrl/jalcmx_ctrl.spice
 

@@ -1,15 +1,14 @@
 * held-phase bench body
-* The blocks are wired here as in the stage top, because the loop probes must break the
-* connection between each amplifier output and the rest of the stage.
+* The blocks are wired here as in the stage top, with the loop probes between each amplifier
+* output and its loads.
 
 .param hold=1
 Xclk CLK RUN P1 P1B P1E P1EB P2 P2B P2E P2EB VDD 0 jalcmx_clkgen
 Xbias IREF EN VBN VBP VBNC VBPC VBNS VBPS VCMI VBCM PD PDB VDD 0 jalcmx_bias
 Xsampler INP INN OUTP OUTN XP XN BSP BSN BFP BFN TP TN HP HN VCMI P1 P1B P1E P2 P2B P2E VDD 0
 + jalcmx_sampler
-Xcaps BSP BSN BFP BFN TP TN HP HN OUTP OUTN 0 jalcmx_caps
-Xota XN XP AMPP AMPN VCTRL VBCM VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB VDD 0 jalcmx_ota
-Xcmfb OUTP OUTN VCTRL VCM VBCM P1 P1B P2 P2B VDD 0 jalcmx_cmfb
+Xcore XP XN AMPP AMPN OUTP OUTN BSP BSN BFP BFN TP TN HP HN VCTRL VCM VBCM
++ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB AP AN GPP GPN VDD 0 jalcmx_core
 
 * loop probes
 VPRP AMPP OUTP DC 0 AC 0
@@ -77,10 +76,10 @@ RTVP VCTRL TVP 1e12 noisy=0
 VTVP TVP OUTP -0.3
 RTVN VCTRL TVN 1e12 noisy=0
 VTVN TVN OUTN -0.3
-RTGP Xota.GPP TGP 1e12 noisy=0
-VTGP TGP Xota.AP 0.06
-RTGN Xota.GPN TGN 1e12 noisy=0
-VTGN TGN Xota.AN 0.06
+RTGP GPP TGP 1e12 noisy=0
+VTGP TGP AP 0.06
+RTGN GPN TGN 1e12 noisy=0
+VTGN TGN AN 0.06
 RTHP HP THP 1e12 noisy=0
 VTHP THP 0 0.22
 RTHN HN THN 1e12 noisy=0
@@ -92,9 +91,9 @@ VTBN TBN 0 0.6
 
 * The held loops have a second operating point with both outputs at the rail, so the
 * operating point starts from the levels of normal operation.
-.nodeset v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(XP)=0.22 v(XN)=0.22 v(Xota.AP)=0.56 v(Xota.AN)=0.56
-+ v(Xota.GPP)=0.63 v(Xota.GPN)=0.63 v(P2)={hold*vdd} v(P2E)={hold*vdd} v(P1)={(1-hold)*vdd}
+.nodeset v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(XP)=0.22 v(XN)=0.22 v(AP)=0.56 v(AN)=0.56
++ v(GPP)=0.63 v(GPN)=0.63 v(P2)={hold*vdd} v(P2E)={hold*vdd} v(P1)={(1-hold)*vdd}
 + v(P1E)={(1-hold)*vdd} v(P2B)={(1-hold)*vdd} v(P1B)={hold*vdd}
 
 .ic v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(SAMPP)=0.6 v(SAMPN)=0.6
-+ v(Xota.GPP)=0.63 v(Xota.GPN)=0.63
++ v(GPP)=0.63 v(GPN)=0.63

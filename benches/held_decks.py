@@ -3,11 +3,11 @@ import sys
 from pathlib import Path
 
 WRITTEN = "* Written by benches/held_decks.py, edit that script instead"
-SAVED = ("v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) "
+SAVED = ("v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) "
          "v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)")
 # tie name, floating node, node across its capacitor
 TIES = [("xp", "XP", "OUTP"), ("xn", "XN", "OUTN"), ("vp", "VCTRL", "OUTP"), ("vn", "VCTRL", "OUTN"),
-        ("gp", "Xota.GPP", "Xota.AP"), ("gn", "Xota.GPN", "Xota.AN"),
+        ("gp", "GPP", "AP"), ("gn", "GPN", "AN"),
         ("hp", "HP", None), ("hn", "HN", None), ("bp", "BSP", None), ("bn", "BSN", None)]
 MODES = [("amplify", 1), ("hold", 0)]
 

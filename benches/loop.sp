@@ -11,7 +11,7 @@ set wr_vecnames
 
 * run loop_amplify clocked until settled, then held
 tran 0.2n 2800n 0 1n
-wrdata loop_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+wrdata loop_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -35,12 +35,12 @@ set targetvn = $&reached
 set tievn = $&reached
 alter vtvn dc = $tievn
 alter rtvn = 1e9
-let reached = (v(Xota.GPP) - v(Xota.AP))[last]
+let reached = (v(GPP) - v(AP))[last]
 set targetgp = $&reached
 set tiegp = $&reached
 alter vtgp dc = $tiegp
 alter rtgp = 1e9
-let reached = (v(Xota.GPN) - v(Xota.AN))[last]
+let reached = (v(GPN) - v(AN))[last]
 set targetgn = $&reached
 set tiegn = $&reached
 alter vtgn dc = $tiegn
@@ -81,10 +81,10 @@ alter vtvp dc = $tievp
 let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
 set tievn = $&moved
 alter vtvn dc = $tievn
-let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+let moved = $tiegp + $targetgp - (v(GPP) - v(AP))
 set tiegp = $&moved
 alter vtgp dc = $tiegp
-let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+let moved = $tiegn + $targetgn - (v(GPN) - v(AN))
 set tiegn = $&moved
 alter vtgn dc = $tiegn
 let moved = $tiehp + $targethp - v(HP)
@@ -112,10 +112,10 @@ alter vtvp dc = $tievp
 let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
 set tievn = $&moved
 alter vtvn dc = $tievn
-let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+let moved = $tiegp + $targetgp - (v(GPP) - v(AP))
 set tiegp = $&moved
 alter vtgp dc = $tiegp
-let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+let moved = $tiegn + $targetgn - (v(GPN) - v(AN))
 set tiegn = $&moved
 alter vtgn dc = $tiegn
 let moved = $tiehp + $targethp - v(HP)
@@ -143,10 +143,10 @@ alter vtvp dc = $tievp
 let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
 set tievn = $&moved
 alter vtvn dc = $tievn
-let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+let moved = $tiegp + $targetgp - (v(GPP) - v(AP))
 set tiegp = $&moved
 alter vtgp dc = $tiegp
-let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+let moved = $tiegn + $targetgn - (v(GPN) - v(AN))
 set tiegn = $&moved
 alter vtgn dc = $tiegn
 let moved = $tiehp + $targethp - v(HP)
@@ -162,7 +162,7 @@ let moved = $tiebn + $targetbn - v(BSN)
 set tiebn = $&moved
 alter vtbn dc = $tiebn
 op
-wrdata loop_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+wrdata loop_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * inject differentially
 alter @vprp[acmag] = 1
@@ -201,7 +201,7 @@ alterparam hold=0
 reset
 * run loop_hold clocked until settled, then held
 tran 0.2n 2800n 0 1n
-wrdata loop_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+wrdata loop_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -225,12 +225,12 @@ set targetvn = $&reached
 set tievn = $&reached
 alter vtvn dc = $tievn
 alter rtvn = 1e9
-let reached = (v(Xota.GPP) - v(Xota.AP))[last]
+let reached = (v(GPP) - v(AP))[last]
 set targetgp = $&reached
 set tiegp = $&reached
 alter vtgp dc = $tiegp
 alter rtgp = 1e9
-let reached = (v(Xota.GPN) - v(Xota.AN))[last]
+let reached = (v(GPN) - v(AN))[last]
 set targetgn = $&reached
 set tiegn = $&reached
 alter vtgn dc = $tiegn
@@ -271,10 +271,10 @@ alter vtvp dc = $tievp
 let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
 set tievn = $&moved
 alter vtvn dc = $tievn
-let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+let moved = $tiegp + $targetgp - (v(GPP) - v(AP))
 set tiegp = $&moved
 alter vtgp dc = $tiegp
-let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+let moved = $tiegn + $targetgn - (v(GPN) - v(AN))
 set tiegn = $&moved
 alter vtgn dc = $tiegn
 let moved = $tiehp + $targethp - v(HP)
@@ -302,10 +302,10 @@ alter vtvp dc = $tievp
 let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
 set tievn = $&moved
 alter vtvn dc = $tievn
-let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+let moved = $tiegp + $targetgp - (v(GPP) - v(AP))
 set tiegp = $&moved
 alter vtgp dc = $tiegp
-let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+let moved = $tiegn + $targetgn - (v(GPN) - v(AN))
 set tiegn = $&moved
 alter vtgn dc = $tiegn
 let moved = $tiehp + $targethp - v(HP)
@@ -333,10 +333,10 @@ alter vtvp dc = $tievp
 let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
 set tievn = $&moved
 alter vtvn dc = $tievn
-let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+let moved = $tiegp + $targetgp - (v(GPP) - v(AP))
 set tiegp = $&moved
 alter vtgp dc = $tiegp
-let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+let moved = $tiegn + $targetgn - (v(GPN) - v(AN))
 set tiegn = $&moved
 alter vtgn dc = $tiegn
 let moved = $tiehp + $targethp - v(HP)
@@ -352,7 +352,7 @@ let moved = $tiebn + $targetbn - v(BSN)
 set tiebn = $&moved
 alter vtbn dc = $tiebn
 op
-wrdata loop_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+wrdata loop_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * inject differentially
 alter @vprp[acmag] = 1

@@ -12,7 +12,7 @@ set wr_vecnames
 
 * run noise_amplify clocked until settled, then held
 tran 0.2n 2800n 0 1n
-wrdata noise_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+wrdata noise_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -36,12 +36,12 @@ set targetvn = $&reached
 set tievn = $&reached
 alter vtvn dc = $tievn
 alter rtvn = 1e9
-let reached = (v(Xota.GPP) - v(Xota.AP))[last]
+let reached = (v(GPP) - v(AP))[last]
 set targetgp = $&reached
 set tiegp = $&reached
 alter vtgp dc = $tiegp
 alter rtgp = 1e9
-let reached = (v(Xota.GPN) - v(Xota.AN))[last]
+let reached = (v(GPN) - v(AN))[last]
 set targetgn = $&reached
 set tiegn = $&reached
 alter vtgn dc = $tiegn
@@ -82,10 +82,10 @@ alter vtvp dc = $tievp
 let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
 set tievn = $&moved
 alter vtvn dc = $tievn
-let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+let moved = $tiegp + $targetgp - (v(GPP) - v(AP))
 set tiegp = $&moved
 alter vtgp dc = $tiegp
-let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+let moved = $tiegn + $targetgn - (v(GPN) - v(AN))
 set tiegn = $&moved
 alter vtgn dc = $tiegn
 let moved = $tiehp + $targethp - v(HP)
@@ -113,10 +113,10 @@ alter vtvp dc = $tievp
 let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
 set tievn = $&moved
 alter vtvn dc = $tievn
-let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+let moved = $tiegp + $targetgp - (v(GPP) - v(AP))
 set tiegp = $&moved
 alter vtgp dc = $tiegp
-let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+let moved = $tiegn + $targetgn - (v(GPN) - v(AN))
 set tiegn = $&moved
 alter vtgn dc = $tiegn
 let moved = $tiehp + $targethp - v(HP)
@@ -144,10 +144,10 @@ alter vtvp dc = $tievp
 let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
 set tievn = $&moved
 alter vtvn dc = $tievn
-let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+let moved = $tiegp + $targetgp - (v(GPP) - v(AP))
 set tiegp = $&moved
 alter vtgp dc = $tiegp
-let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+let moved = $tiegn + $targetgn - (v(GPN) - v(AN))
 set tiegn = $&moved
 alter vtgn dc = $tiegn
 let moved = $tiehp + $targethp - v(HP)
@@ -163,7 +163,7 @@ let moved = $tiebn + $targetbn - v(BSN)
 set tiebn = $&moved
 alter vtbn dc = $tiebn
 op
-wrdata noise_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+wrdata noise_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * differential output noise, whose spectrum lies one plot before the integrated one
 noise v(OUTP,OUTN) VNREF dec 20 1k 1g
@@ -175,7 +175,7 @@ alterparam hold=0
 reset
 * run noise_hold clocked until settled, then held
 tran 0.2n 2800n 0 1n
-wrdata noise_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+wrdata noise_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -199,12 +199,12 @@ set targetvn = $&reached
 set tievn = $&reached
 alter vtvn dc = $tievn
 alter rtvn = 1e9
-let reached = (v(Xota.GPP) - v(Xota.AP))[last]
+let reached = (v(GPP) - v(AP))[last]
 set targetgp = $&reached
 set tiegp = $&reached
 alter vtgp dc = $tiegp
 alter rtgp = 1e9
-let reached = (v(Xota.GPN) - v(Xota.AN))[last]
+let reached = (v(GPN) - v(AN))[last]
 set targetgn = $&reached
 set tiegn = $&reached
 alter vtgn dc = $tiegn
@@ -245,10 +245,10 @@ alter vtvp dc = $tievp
 let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
 set tievn = $&moved
 alter vtvn dc = $tievn
-let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+let moved = $tiegp + $targetgp - (v(GPP) - v(AP))
 set tiegp = $&moved
 alter vtgp dc = $tiegp
-let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+let moved = $tiegn + $targetgn - (v(GPN) - v(AN))
 set tiegn = $&moved
 alter vtgn dc = $tiegn
 let moved = $tiehp + $targethp - v(HP)
@@ -276,10 +276,10 @@ alter vtvp dc = $tievp
 let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
 set tievn = $&moved
 alter vtvn dc = $tievn
-let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+let moved = $tiegp + $targetgp - (v(GPP) - v(AP))
 set tiegp = $&moved
 alter vtgp dc = $tiegp
-let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+let moved = $tiegn + $targetgn - (v(GPN) - v(AN))
 set tiegn = $&moved
 alter vtgn dc = $tiegn
 let moved = $tiehp + $targethp - v(HP)
@@ -307,10 +307,10 @@ alter vtvp dc = $tievp
 let moved = $tievn + $targetvn - (v(VCTRL) - v(OUTN))
 set tievn = $&moved
 alter vtvn dc = $tievn
-let moved = $tiegp + $targetgp - (v(Xota.GPP) - v(Xota.AP))
+let moved = $tiegp + $targetgp - (v(GPP) - v(AP))
 set tiegp = $&moved
 alter vtgp dc = $tiegp
-let moved = $tiegn + $targetgn - (v(Xota.GPN) - v(Xota.AN))
+let moved = $tiegn + $targetgn - (v(GPN) - v(AN))
 set tiegn = $&moved
 alter vtgn dc = $tiegn
 let moved = $tiehp + $targethp - v(HP)
@@ -326,7 +326,7 @@ let moved = $tiebn + $targetbn - v(BSN)
 set tiebn = $&moved
 alter vtbn dc = $tiebn
 op
-wrdata noise_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(Xota.GPP) v(Xota.GPN) v(Xota.AP) v(Xota.AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+wrdata noise_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * differential output noise, whose spectrum lies one plot before the integrated one
 noise v(OUTP,OUTN) VNREF dec 20 1k 1g

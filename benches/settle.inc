@@ -1,6 +1,7 @@
 * settle bench body, clocked at a period of 2*half
 
 * stage
+.include $ROOT/spice/jalcmx_core.spice
 .include $ROOT/spice/jalcmx.spice
 Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY jalcmx
 
@@ -51,7 +52,7 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
 * start near the negative full-scale output
 .ic v(OUTP)=0.35 v(OUTN)=0.85 v(Xdut.VCTRL)=0.3 v(SAMPP)=0.6 v(SAMPN)=0.6
-+ v(Xdut.Xota.GPP)=0.63 v(Xdut.Xota.GPN)=0.63
++ v(Xdut.GPP)=0.63 v(Xdut.GPN)=0.63
 
 .option method=gear reltol=1e-4 klu
 .control

@@ -2,6 +2,7 @@ jalcmx start-up bench
 .param start_high=0 rail={vdd*start_high}
 
 * stage
+.include $ROOT/spice/jalcmx_core.spice
 .include $ROOT/spice/jalcmx.spice
 Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY jalcmx
 
@@ -42,11 +43,11 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 .ic v(OUTP)={rail} v(OUTN)={rail} v(Xdut.VCTRL)={rail}
 + v(Xdut.XP)={rail} v(Xdut.XN)={rail} v(Xdut.TP)={rail} v(Xdut.TN)={rail} v(Xdut.HP)={rail} v(Xdut.HN)={rail}
 + v(Xdut.BSP)={rail} v(Xdut.BSN)={rail} v(Xdut.BFP)={rail} v(Xdut.BFN)={rail}
-+ v(Xdut.Xota.GPP)={rail} v(Xdut.Xota.GPN)={rail} v(Xdut.Xota.ZP)={rail} v(Xdut.Xota.ZN)={rail}
-+ v(Xdut.Xota.LAP)={rail} v(Xdut.Xota.HAP)={rail} v(Xdut.Xota.LBP)={rail} v(Xdut.Xota.HBP)={rail}
-+ v(Xdut.Xota.LAN)={rail} v(Xdut.Xota.HAN)={rail} v(Xdut.Xota.LBN)={rail} v(Xdut.Xota.HBN)={rail}
-+ v(Xdut.Xcmfb.RAPC)={rail} v(Xdut.Xcmfb.RAPO)={rail} v(Xdut.Xcmfb.RANC)={rail} v(Xdut.Xcmfb.RANO)={rail}
-+ v(Xdut.Xcmfb.RBPC)={rail} v(Xdut.Xcmfb.RBPO)={rail} v(Xdut.Xcmfb.RBNC)={rail} v(Xdut.Xcmfb.RBNO)={rail}
++ v(Xdut.GPP)={rail} v(Xdut.GPN)={rail} v(Xdut.Xcore.Xota.ZP)={rail} v(Xdut.Xcore.Xota.ZN)={rail}
++ v(Xdut.Xcore.Xota.LAP)={rail} v(Xdut.Xcore.Xota.HAP)={rail} v(Xdut.Xcore.Xota.LBP)={rail} v(Xdut.Xcore.Xota.HBP)={rail}
++ v(Xdut.Xcore.Xota.LAN)={rail} v(Xdut.Xcore.Xota.HAN)={rail} v(Xdut.Xcore.Xota.LBN)={rail} v(Xdut.Xcore.Xota.HBN)={rail}
++ v(Xdut.Xcore.Xcmfb.RAPC)={rail} v(Xdut.Xcore.Xcmfb.RAPO)={rail} v(Xdut.Xcore.Xcmfb.RANC)={rail} v(Xdut.Xcore.Xcmfb.RANO)={rail}
++ v(Xdut.Xcore.Xcmfb.RBPC)={rail} v(Xdut.Xcore.Xcmfb.RBPO)={rail} v(Xdut.Xcore.Xcmfb.RBNC)={rail} v(Xdut.Xcore.Xcmfb.RBNO)={rail}
 + v(SAMPP)={rail} v(SAMPN)={rail}
 
 .option method=gear reltol=1e-4 klu

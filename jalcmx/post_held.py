@@ -3,7 +3,7 @@ import numpy as np
 
 from jalcmx import measure
 
-NODES = ["v(outp)", "v(outn)", "v(vctrl)", "v(xota.gpp)", "v(xota.gpn)", "v(xota.ap)", "v(xota.an)", "v(xp)", "v(xn)"]
+NODES = ["v(outp)", "v(outn)", "v(vctrl)", "v(gpp)", "v(gpn)", "v(ap)", "v(an)", "v(xp)", "v(xn)"]
 OP_LIMIT_V = 2e-3
 HOLD_START = 2505e-9
 
@@ -18,7 +18,7 @@ def check_state(folder, name):
     ends = ends[ends < HOLD_START][-5:] - measure.EDGE_GUARD
     if ends.size < 5:
         raise measure.MeasureError(f"{name}: too few clocked cycles before the hold")
-    for node in ("v(vctrl)", "v(xota.gpp)", "v(xota.gpn)"):
+    for node in ("v(vctrl)", "v(gpp)", "v(gpn)"):
         drift = measure.drift_per_cycle(measure.sample(time, tran[node], ends))
         if drift > measure.SETTLED_DRIFT_V:
             raise measure.MeasureError(f"{name}: {node} still moves {drift * 1e3:.3f} mV per cycle")

@@ -26,10 +26,6 @@ C {lab_pin.sym} 300 -430 0 1 {name=lCCNa lab=VCTRL}
 C {lab_pin.sym} 300 -370 0 1 {name=lCCNb lab=OUTN}
 T {matched to CCP} 320 -390 0 0 0.2 0.2 {}
 T {Refresh banks. Bank A joins the outputs in P1 and is charged to VCM - VBCM in P2, bank B the other way round, so the amplifier sees the same load in both phases.} 0 -200 0 0 0.2 0.2 {}
-C {capa.sym} 1800 -400 0 0 {name=CWVC value=5f}
-C {lab_pin.sym} 1800 -430 0 1 {name=lCWVCa lab=VCTRL}
-C {lab_pin.sym} 1800 -370 0 1 {name=lCWVCb lab=VSS}
-T {wire estimate, VCTRL route to the control pair, about 20 um} 1820 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CRAP model=cap_cmim w=5.1u l=5.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=lRAPa lab=RAPC}
 C {lab_pin.sym} 0 30 0 1 {name=lRAPb lab=RAPO}

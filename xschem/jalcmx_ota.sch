@@ -24,6 +24,11 @@ C {ipin.sym} -600 -520 0 0 {name=p17 lab=PD}
 C {ipin.sym} -600 -500 0 0 {name=p18 lab=PDB}
 C {iopin.sym} -500 -760 0 0 {name=p19 lab=VDD}
 C {iopin.sym} -500 -740 0 0 {name=p20 lab=VSS}
+C {opin.sym} -500 -720 0 0 {name=p21 lab=AP}
+C {opin.sym} -500 -700 0 0 {name=p22 lab=AN}
+C {opin.sym} -500 -680 0 0 {name=p23 lab=GPP}
+C {opin.sym} -500 -660 0 0 {name=p24 lab=GPN}
+T {first-stage outputs and output-gate plates brought out for the held-phase benches} -480 -690 0 0 0.2 0.2 {}
 T {Input stage} 0 -900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MT l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -228,29 +233,6 @@ C {lab_pin.sym} 1180 900 0 0 {name=lMPUNg lab=PDB}
 C {lab_pin.sym} 1220 930 0 1 {name=lMPUNd lab=GPN}
 C {lab_pin.sym} 1220 900 0 1 {name=lMPUNb lab=VDD}
 T {minimum size} 1240 910 0 0 0.2 0.2 {}
-T {Wire estimates} 1800 -900 0 0 0.4 0.4 {}
-C {capa.sym} 1800 -800 0 0 {name=CWOP value=10f}
-C {lab_pin.sym} 1800 -830 0 1 {name=lCWOPa lab=OUTP}
-C {lab_pin.sym} 1800 -770 0 1 {name=lCWOPb lab=VSS}
-C {capa.sym} 1900 -800 0 0 {name=CWON value=10f}
-C {lab_pin.sym} 1900 -830 0 1 {name=lCWONa lab=OUTN}
-C {lab_pin.sym} 1900 -770 0 1 {name=lCWONb lab=VSS}
-C {capa.sym} 2000 -800 0 0 {name=CWAP value=5f}
-C {lab_pin.sym} 2000 -830 0 1 {name=lCWAPa lab=AP}
-C {lab_pin.sym} 2000 -770 0 1 {name=lCWAPb lab=VSS}
-C {capa.sym} 2100 -800 0 0 {name=CWAN value=5f}
-C {lab_pin.sym} 2100 -830 0 1 {name=lCWANa lab=AN}
-C {lab_pin.sym} 2100 -770 0 1 {name=lCWANb lab=VSS}
-C {capa.sym} 2200 -800 0 0 {name=CWIP value=3f}
-C {lab_pin.sym} 2200 -830 0 1 {name=lCWIPa lab=INP}
-C {lab_pin.sym} 2200 -770 0 1 {name=lCWIPb lab=VSS}
-C {capa.sym} 2300 -800 0 0 {name=CWIN value=3f}
-C {lab_pin.sym} 2300 -830 0 1 {name=lCWINa lab=INN}
-C {lab_pin.sym} 2300 -770 0 1 {name=lCWINb lab=VSS}
-C {capa.sym} 2400 -800 0 0 {name=CWVC value=5f}
-C {lab_pin.sym} 2400 -830 0 1 {name=lCWVCa lab=VCTRL}
-C {lab_pin.sym} 2400 -770 0 1 {name=lCWVCb lab=VSS}
-T {output and first-stage routes about 50 um, input and VCTRL about 20 um} 1800 -700 0 0 0.2 0.2 {}
 T {Switched-capacitor level shift} 0 1100 0 0 0.4 0.4 {}
 T {Bank A joins the level shift in P1 and is refreshed to VBPS - VBNS in P2, bank B the other way round, so both phases load the stage alike. NMOS switches on the low plates and PMOS on the high plates, because each plate sits one gate-source voltage from a rail.} 0 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CLSP model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
