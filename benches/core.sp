@@ -1,0 +1,83 @@
+jalcmx core loop-gain bench
+
+* core in the amplify phase, bias from its own block
+.include $ROOT/build/xschem/jalcmx_bias.spice
+Xbias IREF EN VBN VBP VBNC VBPC VBNS VBPS VCMI VBCM PD PDB VDD 0 jalcmx_bias
+Xcore XP XN AMPP AMPN OUTP OUTN BSP BSN OUTP OUTN XP XN HP HN VCTRL VCM VBCM
++ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB AP AN GPP GPN VDD 0 jalcmx_core
+
+* loop probes between the amplifier outputs and their loads
+VPRP AMPP OUTP DC 0 AC 0
+VPRN AMPN OUTN DC 0 AC 0
+IPRP 0 OUTP DC 0 AC 0
+IPRN 0 OUTN DC 0 AC 0
+
+* supply, enable and the amplify phase held
+VDD VDD 0 {vdd}
+VEN ENS 0 {vdd}
+REN ENS EN 100
+VP1 P1 0 0
+VP1B P1B 0 {vdd}
+VP2 P2 0 {vdd}
+VP2B P2B 0 0
+
+* references
+IREF VDD IREF 10u
+RIREF VDD IREF 10meg
+VCMS VCMS 0 0.6
+RVCM VCMS VCM 100
+
+* sampling switches of the amplify phase, at the on-resistance of the sampler's gates
+RSHORT BSP BSN 500
+RHP HP VCMI 500
+RHN HN VCMI 500
+
+* ADC sampling load, tracking
+XCSP OUTP 0 cap_cmim w=25.8u l=25.8u
+XCSN OUTN 0 cap_cmim w=25.8u l=25.8u
+
+* ties for the floating nodes, 1 GOhm across the capacitor that holds each one
+* The offsets are the levels of normal operation: X at VCMI, VCTRL at VBCM and the
+* output gate one level-shift above the first-stage output.
+RTXP XP TXP 1e9 noisy=0
+VTXP TXP OUTP -0.38
+RTXN XN TXN 1e9 noisy=0
+VTXN TXN OUTN -0.38
+RTVP VCTRL TVP 1e9 noisy=0
+VTVP TVP OUTP -0.3
+RTVN VCTRL TVN 1e9 noisy=0
+VTVN TVN OUTN -0.3
+RTGP GPP TGP 1e9 noisy=0
+VTGP TGP AP 0.06
+RTGN GPN TGN 1e9 noisy=0
+VTGN TGN AN 0.06
+RTBP BSP TBP 1e9 noisy=0
+VTBP TBP 0 0.6
+
+* start the operating point from normal levels, away from the state with both outputs at a rail
+.nodeset v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(XP)=0.22 v(XN)=0.22 v(AP)=0.56 v(AN)=0.56
++ v(GPP)=0.63 v(GPN)=0.63
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+wrdata core_op.txt v(OUTP) v(OUTN) v(XP) v(XN) v(VCTRL) v(AP) v(AN)
+
+* inject differentially
+alter @vprp[acmag] = 1
+alter @vprn[acmag] = 1
+alter @vprn[acphase] = 180
+ac dec 20 10k 10g
+wrdata core_dm_v.txt v(OUTP) v(OUTN)
+alter @vprp[acmag] = 0
+alter @vprn[acmag] = 0
+alter @iprp[acmag] = 1
+alter @iprn[acmag] = 1
+alter @iprn[acphase] = 180
+ac dec 20 10k 10g
+wrdata core_dm_i.txt i(VPRP) i(VPRN)
+.endc
+.end
