@@ -113,6 +113,36 @@ def settling_error_pct(time, wave, start, delay, final_time, least_step):
     return float(abs(value - final) / abs(final) * 100.0)
 
 
+def worst_error_pct(time, wave, start, delay, final_time):
+    """Largest |v - v_final| from start + delay to final_time, as a share of |v_final|, in percent."""
+    final = sample(time, wave, [final_time])[0]
+    if final == 0:
+        raise MeasureError("final value is zero")
+    inside = (time >= start + delay) & (time <= final_time)
+    values = np.concatenate([sample(time, wave, [start + delay]), wave[inside]])
+    return float(np.max(np.abs(values - final)) / abs(final) * 100.0)
+
+
+def settling_time(time, wave, start, final_time, band_pct):
+    """Time after start at which |v - v_final| last leaves the band of band_pct of |v_final|.
+
+    The crossing is interpolated between samples. A wave that is inside the band at start gives zero."""
+    final = sample(time, wave, [final_time])[0]
+    if final == 0:
+        raise MeasureError("final value is zero")
+    inside = (time > start) & (time <= final_time)
+    times = np.concatenate([[start], time[inside]])
+    excess = np.abs(np.concatenate([sample(time, wave, [start]), wave[inside]]) - final) - abs(final) * band_pct / 100.0
+    outside = np.nonzero(excess > 0)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+
+    # interpolate the last exit from the band
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+
+
 def loop_gain(load_voltage, probe_current):
     """Return ratio T at a loop break, by Middlebrook's double injection.
 

@@ -10,23 +10,36 @@ from jalcmx import measure
 
 STRETCHED = 500e-9
 
+# settling band of the settling time, share of the final value
+BAND_PCT = 0.1
 
-def step_errors(data, delay):
-    """Settling errors of the stretched amplify phases of one run, in order of time."""
+
+def step_figures(data, delay):
+    """Error at delay, worst error after delay and settling time of each stretched amplify phase, in order of time."""
     time = data["time"]
     clock = data["v(clk)"]
     level = 0.5 * clock.max()
     rises = measure.crossings(time, clock, level, "rise")
     falls = measure.crossings(time, clock, level, "fall")
     differential = data["v(outp)"] - data["v(outn)"]
-    errors = []
+    steps = []
     for start in rises:
         later = falls[falls > start]
         if later.size and later[0] - start > STRETCHED:
-            errors.append(measure.settling_error_pct(time, differential, start, delay, later[0] - measure.EDGE_GUARD, 0.5))
-    if len(errors) != 2:
-        raise measure.MeasureError(f"{len(errors)} stretched amplify phases, expected a rising and a falling step")
-    return errors
+            final_time = later[0] - measure.EDGE_GUARD
+            steps.append({
+                "error": measure.settling_error_pct(time, differential, start, delay, final_time, 0.5),
+                "worst": measure.worst_error_pct(time, differential, start, delay, final_time),
+                "time": measure.settling_time(time, differential, start, final_time, BAND_PCT),
+            })
+    if len(steps) != 2:
+        raise measure.MeasureError(f"{len(steps)} stretched amplify phases, expected a rising and a falling step")
+    return steps
+
+
+def step_errors(data, delay):
+    """Settling errors at delay of the rising and the falling step."""
+    return [step["error"] for step in step_figures(data, delay)]
 
 
 def main(argv=None):
@@ -38,12 +51,18 @@ def main(argv=None):
 
     def compute():
         result = {}
+        worst = []
+        times = []
         for load in ("reset", "track"):
             data = measure.read_wrdata(Path(options.folder) / f"settle_{load}.txt", names)
-            rise, fall = step_errors(data, options.delay_ns * 1e-9)
-            result[f"error_rise_{load}_pct"] = rise
-            result[f"error_fall_{load}_pct"] = fall
+            rise, fall = step_figures(data, options.delay_ns * 1e-9)
+            result[f"error_rise_{load}_pct"] = rise["error"]
+            result[f"error_fall_{load}_pct"] = fall["error"]
+            worst += [rise["worst"], fall["worst"]]
+            times += [rise["time"], fall["time"]]
         result["error_pct"] = max(result.values())
+        result["worst_error_pct"] = max(worst)
+        result["settling_time_ns"] = max(times) * 1e9
         return result
 
     return measure.print_figures("settle", compute)

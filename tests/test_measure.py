@@ -202,6 +202,80 @@ def test_settle_finds_both_steps():
     assert fall == pytest.approx(2 * math.exp(-10) * 100, rel=2e-2)
 
 
+def synthetic_settle(errors, half=50e-9):
+    """Two stretched amplify phases, a rising and a falling 1.0 V step, each with its error function of time."""
+    time = np.arange(0, 2500e-9, 0.05e-9)
+    starts = [400e-9, 1450e-9]
+    clock = np.zeros(time.size)
+    wave = np.full(time.size, -0.5)
+    for index, (start, error) in enumerate(zip(starts, errors)):
+        inside = (time >= start) & (time < start + 1e-6)
+        clock[inside] = 1.2
+        target = 0.5 if index == 0 else -0.5
+        after = time >= start
+        wave[after] = target * (1 - error(time[after] - start))
+    return {"time": time, "v(clk)": clock, "v(outp)": 0.6 + wave / 2, "v(outn)": 0.6 - wave / 2}
+
+
+def exponential(tau):
+    return lambda elapsed: 2 * np.exp(-elapsed / tau)
+
+
+def doublet(elapsed):
+    # fast pole from the full step, slow tail of the other sign that cancels it exactly at 40 ns
+    return 2 * np.exp(-elapsed / 5e-9) - 2 * np.exp(-7) * np.exp(-elapsed / 40e-9)
+
+
+@pytest.mark.parametrize("taus", [(4e-9, 5e-9), (5e-9, 4e-9)])
+def test_settling_time_of_known_exponentials(taus):
+    print("settling of exponentials with time constants", taus)
+    steps = post_settle.step_figures(synthetic_settle([exponential(tau) for tau in taus]), 40e-9)
+    for step, tau in zip(steps, taus):
+        # 2 exp(-t / tau) reaches 0.1 % at tau ln(2000)
+        assert step["time"] == pytest.approx(tau * math.log(2000), abs=0.1e-9)
+        assert step["error"] == pytest.approx(200 * math.exp(-40e-9 / tau), rel=3e-2)
+        assert step["worst"] == pytest.approx(step["error"], rel=1e-2)
+
+
+def test_worst_error_sees_the_tail_of_a_doublet():
+    print("settling of a doublet whose error crosses zero at 40 ns")
+    steps = post_settle.step_figures(synthetic_settle([doublet, exponential(4e-9)]), 40e-9)
+    elapsed = np.arange(40e-9, 995e-9, 0.01e-9)
+    tail = np.max(np.abs(doublet(elapsed))) * 100
+    assert steps[0]["error"] < 0.01
+    assert tail > 0.035
+    assert steps[0]["worst"] == pytest.approx(tail, rel=2e-2)
+    assert steps[1]["worst"] < 0.01
+    # the error leaves the 0.1 % band for the last time on the fast pole, where doublet() = 0.001
+    elapsed = np.arange(0, 60e-9, 0.001e-9)
+    exit_time = elapsed[np.nonzero(doublet(elapsed) > 0.001)[0][-1]]
+    assert exit_time == pytest.approx(35.2e-9, abs=0.1e-9)
+    assert steps[0]["time"] == pytest.approx(exit_time, abs=0.1e-9)
+
+
+def test_settling_time_of_a_ramp():
+    # a ramp from zero to its final value at 100 ns enters the 0.1 % band at 99.9 ns
+    time = np.linspace(0, 120e-9, 1201)
+    wave = 0.5 * np.minimum(time / 100e-9, 1.0)
+    assert measure.settling_time(time, wave, 0.0, 110e-9, 0.1) == pytest.approx(99.9e-9, abs=1e-12)
+    assert measure.settling_time(time, wave, 0.0, 110e-9, 0.2) == pytest.approx(99.8e-9, abs=1e-12)
+
+
+def test_settle_refuses_garbled_records(tmp_path):
+    print("settle post-processing of garbled records")
+    data = synthetic_settle([exponential(4e-9), exponential(4e-9)])
+    names = ["time", "v(clk)", "v(outp)", "v(outn)"]
+    for load in ("reset", "track"):
+        write_columns(tmp_path / f"settle_{load}.txt", names, [data[name] for name in names])
+    assert post_settle.main(["--folder", str(tmp_path)]) == 0
+    text = (tmp_path / "settle_track.txt").read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 1)
+    (tmp_path / "settle_track.txt").write_text("\n".join(text) + "\n")
+    assert post_settle.main(["--folder", str(tmp_path)]) == 1
+    (tmp_path / "settle_reset.txt").unlink()
+    assert post_settle.main(["--folder", str(tmp_path)]) == 1
+
+
 def synthetic_startup(offset=0.004, tau=400e-9):
     time = np.arange(0, 4310e-9, 0.5e-9)
     clock = np.where(np.mod(time, 100e-9) >= 50e-9, 1.2, 0.0)
