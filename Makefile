@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl schematics test typical check clean
+.PHONY: all netlists ctrl schematics test typical crossings check clean
 all: netlists ctrl
 
 netlists: $(NETLISTS) build/xschem/jalcmx_core.spice
@@ -36,6 +36,10 @@ test:
 # run the whole stage once at typical
 typical: all
 	signoff sim signoff/jalcmx.toml function --corner tt --samples 0
+
+# run the shortest benches once at the crossings of the ranges, outside CI
+crossings: all
+	python3 scripts/crossings.py --out build/crossings
 
 # everything that CI runs after the installs
 check: all test

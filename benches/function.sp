@@ -18,11 +18,12 @@ RIREF VDD IREF 10meg
 VCMS VCMS 0 0.6
 RVCM VCMS VCM 100
 
-* inputs: 25 cycles at zero, then full scale of alternating sign
-VINP INPS 0 PWL(0 0.6 2500n 0.6 2501n 0.725 2600n 0.725 2601n 0.475 2700n 0.475 2701n 0.725
-+ 2800n 0.725 2801n 0.475 2900n 0.475 2901n 0.725)
-VINN INNS 0 PWL(0 0.6 2500n 0.6 2501n 0.475 2600n 0.475 2601n 0.725 2700n 0.725 2701n 0.475
-+ 2800n 0.475 2801n 0.725 2900n 0.725 2901n 0.475)
+* inputs: 25 cycles at zero, then full scale of alternating sign about vincm
+.param vincm=0.6 vp={vincm+0.125} vn={vincm-0.125}
+VINP INPS 0 PWL(0 {vincm} 2500n {vincm} 2501n {vp} 2600n {vp} 2601n {vn} 2700n {vn} 2701n {vp}
++ 2800n {vp} 2801n {vn} 2900n {vn} 2901n {vp})
+VINN INNS 0 PWL(0 {vincm} 2500n {vincm} 2501n {vn} 2600n {vn} 2601n {vp} 2700n {vp} 2701n {vn}
++ 2800n {vn} 2801n {vp} 2900n {vp} 2901n {vn})
 RINP INPS INP 100
 RINN INNS INN 100
 
@@ -49,8 +50,12 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 .option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
-save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD)
+save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD) v(VDD) v(Xdut.Xcore.Xota.TAIL)
 tran 0.2n 3000n 0 1n
+
+* report the input tail's headroom over the full-scale cycles
+let tail_sd = v(VDD) - v(Xdut.Xcore.Xota.TAIL)
+meas tran tail_headroom_v min tail_sd from=2500n to=3000n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD)
