@@ -108,31 +108,31 @@ C {lab_pin.sym} 620 -30 0 1 {name=lPU1s lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=lPU1g lab=PDB}
 C {lab_pin.sym} 620 30 0 1 {name=lPU1d lab=VBP}
 C {lab_pin.sym} 620 0 0 1 {name=lPU1b lab=VDD}
-T {NMOS reference VBN, low-voltage cascode so the unit sees the fold-node drain voltage} 0 150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M3 l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+T {NMOS reference VBN, a replica of one fold node at VCTRL = VBCM} 0 150 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M3 l=1u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.8p ad=7.6p ps=52.4u pd=43.8u}
+as=7.42p ad=5.32p ps=44.12u pd=29.52u}
 C {lab_pin.sym} 20 270 0 1 {name=lM3s lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=lM3g lab=VBP}
-C {lab_pin.sym} 20 330 0 1 {name=lM3d lab=VBN}
+C {lab_pin.sym} 20 330 0 1 {name=lM3d lab=RL}
 C {lab_pin.sym} 20 300 0 1 {name=lM3b lab=VDD}
-T {ten PMOS units, 100 uA, so its mismatch against the loads is small} 40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M4 l=0.2u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {copy of the load ML1} 40 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M4 l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.1p ad=5.1p ps=30.7u pd=30.7u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 320 270 0 1 {name=lM4d lab=VBN}
 C {lab_pin.sym} 280 300 0 0 {name=lM4g lab=VBNC}
 C {lab_pin.sym} 320 330 0 1 {name=lM4s lab=FR}
 C {lab_pin.sym} 320 300 0 1 {name=lM4b lab=VSS}
-T {density of the fold cascode} 340 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M5 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+T {copy of the fold cascode MNC1 at its current, so FR sits at the fold node's level} 340 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M5 l=3u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.4p ad=3.8p ps=28.4u pd=23.8u}
+as=18.6p ad=18.6p ps=103.7u pd=103.7u}
 C {lab_pin.sym} 620 270 0 1 {name=lM5d lab=FR}
 C {lab_pin.sym} 580 300 0 0 {name=lM5g lab=VBN}
 C {lab_pin.sym} 620 330 0 1 {name=lM5s lab=VSS}
 C {lab_pin.sym} 620 300 0 1 {name=lM5b lab=VSS}
-T {ten NMOS units, a copy of each fold sink} 640 310 0 0 0.2 0.2 {}
+T {copy of the fold sink MS1, carries load, half tail and control share} 640 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MPD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -140,6 +140,46 @@ C {lab_pin.sym} 920 270 0 1 {name=lPD1d lab=VBN}
 C {lab_pin.sym} 880 300 0 0 {name=lPD1g lab=PD}
 C {lab_pin.sym} 920 330 0 1 {name=lPD1s lab=VSS}
 C {lab_pin.sym} 920 300 0 1 {name=lPD1b lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M3C l=0.2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {lab_pin.sym} 1220 270 0 1 {name=lM3Cd lab=RL}
+C {lab_pin.sym} 1180 300 0 0 {name=lM3Cg lab=VBPC}
+C {lab_pin.sym} 1220 330 0 1 {name=lM3Cs lab=VBN}
+C {lab_pin.sym} 1220 300 0 1 {name=lM3Cb lab=VDD}
+T {copy of the load cascode MPC1} 1240 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M3T l=1u w=44u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=9.68p ad=9.68p ps=55u pd=55u}
+C {lab_pin.sym} 1520 270 0 1 {name=lM3Td lab=VDD}
+C {lab_pin.sym} 1480 300 0 0 {name=lM3Tg lab=VBP}
+C {lab_pin.sym} 1520 330 0 1 {name=lM3Ts lab=RT}
+C {lab_pin.sym} 1520 300 0 1 {name=lM3Tb lab=VDD}
+T {half-tail copy, half of MT} 1540 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=M3I l=0.3u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.8p ad=8.8p ps=50.2u pd=50.2u}
+C {lab_pin.sym} 1820 270 0 1 {name=lM3Id lab=RT}
+C {lab_pin.sym} 1780 300 0 0 {name=lM3Ig lab=VCMI}
+C {lab_pin.sym} 1820 330 0 1 {name=lM3Is lab=FR}
+C {lab_pin.sym} 1820 300 0 1 {name=lM3Ib lab=RT}
+T {copy of the input device M1 at the input common mode} 1840 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=M3K l=1u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.8p ad=8.8p ps=50.2u pd=50.2u}
+C {lab_pin.sym} 2120 270 0 1 {name=lM3Kd lab=VDD}
+C {lab_pin.sym} 2080 300 0 0 {name=lM3Kg lab=VBP}
+C {lab_pin.sym} 2120 330 0 1 {name=lM3Ks lab=RK}
+C {lab_pin.sym} 2120 300 0 1 {name=lM3Kb lab=VDD}
+T {control-share copy, a quarter of MTC} 2140 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=M3M l=0.3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=11.52p ad=9.12p ps=66.88u pd=50.28u}
+C {lab_pin.sym} 2420 270 0 1 {name=lM3Md lab=RK}
+C {lab_pin.sym} 2380 300 0 0 {name=lM3Mg lab=VBCM}
+C {lab_pin.sym} 2420 330 0 1 {name=lM3Ms lab=FR}
+C {lab_pin.sym} 2420 300 0 1 {name=lM3Mb lab=RK}
+T {copy of MC2 at VCTRL = VBCM} 2440 310 0 0 0.2 0.2 {}
 T {Cascode gates} 0 450 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

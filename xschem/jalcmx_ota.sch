@@ -30,75 +30,83 @@ C {opin.sym} -500 -680 0 0 {name=p23 lab=GPP}
 C {opin.sym} -500 -660 0 0 {name=p24 lab=GPN}
 T {first-stage outputs and output-gate plates brought out for the held-phase benches} -480 -690 0 0 0.2 0.2 {}
 T {Input stage} 0 -900 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MT l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MT l=1u w=88u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.8p ad=7.6p ps=52.4u pd=43.8u}
+as=19.36p ad=16.72p ps=110u pd=91.8u}
 C {lab_pin.sym} 220 -830 0 1 {name=lMTs lab=VDD}
 C {lab_pin.sym} 180 -800 0 0 {name=lMTg lab=VBP}
 C {lab_pin.sym} 220 -770 0 1 {name=lMTd lab=TAIL}
 C {lab_pin.sym} 220 -800 0 1 {name=lMTb lab=VDD}
-T {tail 100 uA, ten bias units} 240 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.3u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {tail 120 uA, L 1u to match the replica's half-tail copy} 240 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.3u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.42p ad=5.32p ps=44.1u pd=29.5u}
+as=8.8p ad=8.8p ps=50.2u pd=50.2u}
 C {lab_pin.sym} 20 -630 0 1 {name=lM1s lab=TAIL}
 C {lab_pin.sym} -20 -600 0 0 {name=lM1g lab=INP}
 C {lab_pin.sym} 20 -570 0 1 {name=lM1d lab=FP}
 C {lab_pin.sym} 20 -600 0 1 {name=lM1b lab=TAIL}
-T {gm/ID 14 at 50 uA for gm1 0.7 mS} 40 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M2 l=0.3u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {gm/ID 12.6 at 60 uA for gm1 0.75 mS} 40 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M2 l=0.3u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.42p ad=5.32p ps=44.1u pd=29.5u}
+as=8.8p ad=8.8p ps=50.2u pd=50.2u}
 C {lab_pin.sym} 420 -630 0 1 {name=lM2s lab=TAIL}
 C {lab_pin.sym} 380 -600 0 0 {name=lM2g lab=INN}
 C {lab_pin.sym} 420 -570 0 1 {name=lM2d lab=FN}
 C {lab_pin.sym} 420 -600 0 1 {name=lM2b lab=TAIL}
 T {matched to M1} 440 -590 0 0 0.2 0.2 {}
 T {Common-mode control pair} 800 -900 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MTC l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MTC l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.28p ad=6.08p ps=43.6u pd=35u}
+as=33.4p ad=30.4p ps=186.7u pd=166.1u}
 C {lab_pin.sym} 1020 -830 0 1 {name=lMTCs lab=VDD}
 C {lab_pin.sym} 980 -800 0 0 {name=lMTCg lab=VBP}
 C {lab_pin.sym} 1020 -770 0 1 {name=lMTCd lab=TAILC}
 C {lab_pin.sym} 1020 -800 0 1 {name=lMTCb lab=VDD}
-T {80 uA, eight bias units} 1040 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MC1 l=0.3u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {220 uA, L 1u to match the replica's control copy} 1040 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MC1 l=0.3u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.24p ad=3.04p ps=26.1u pd=17.5u}
+as=20.64p ad=18.24p ps=117.2u pd=100.6u}
 C {lab_pin.sym} 820 -630 0 1 {name=lMC1s lab=TAILC}
 C {lab_pin.sym} 780 -600 0 0 {name=lMC1g lab=VCTRL}
-C {lab_pin.sym} 820 -570 0 1 {name=lMC1d lab=VSS}
+C {lab_pin.sym} 820 -570 0 1 {name=lMC1d lab=DC}
 C {lab_pin.sym} 820 -600 0 1 {name=lMC1b lab=TAILC}
-T {gm 0.6 mS, below gm1 so the CM loop crosses over near the DM loop} 840 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MC2 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {as wide as MC2 and MC3 together, so the pair splits evenly at VCTRL = VBCM} 840 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MC2 l=0.3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.4u pd=8.76u}
+as=11.52p ad=9.12p ps=66.88u pd=50.28u}
 C {lab_pin.sym} 1220 -630 0 1 {name=lMC2s lab=TAILC}
 C {lab_pin.sym} 1180 -600 0 0 {name=lMC2g lab=VBCM}
 C {lab_pin.sym} 1220 -570 0 1 {name=lMC2d lab=FP}
 C {lab_pin.sym} 1220 -600 0 1 {name=lMC2b lab=TAILC}
-T {half of the VBCM side, feeds FP} 1240 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MC3 l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {55 uA into FP, control gm about 0.4 mS a fold node} 1240 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MC3 l=0.3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.4u pd=8.76u}
+as=11.52p ad=9.12p ps=66.88u pd=50.28u}
 C {lab_pin.sym} 1620 -630 0 1 {name=lMC3s lab=TAILC}
 C {lab_pin.sym} 1580 -600 0 0 {name=lMC3g lab=VBCM}
 C {lab_pin.sym} 1620 -570 0 1 {name=lMC3d lab=FN}
 C {lab_pin.sym} 1620 -600 0 1 {name=lMC3b lab=TAILC}
 T {half of the VBCM side, feeds FN} 1640 -590 0 0 0.2 0.2 {}
-T {Folded cascode} 0 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS1 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -600 0 0 {name=MCD l=1u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.4p ad=3.8p ps=28.4u pd=23.8u}
+as=14.4p ad=11.4p ps=82.88u pd=62.28u}
+C {lab_pin.sym} 2020 -630 0 1 {name=lMCDd lab=DC}
+C {lab_pin.sym} 1980 -600 0 0 {name=lMCDg lab=DC}
+C {lab_pin.sym} 2020 -570 0 1 {name=lMCDs lab=VSS}
+C {lab_pin.sym} 2020 -600 0 1 {name=lMCDb lab=VSS}
+T {diode that holds MC1's drain near the fold-node level, so channel-length modulation does not unbalance the pair} 2040 -590 0 0 0.2 0.2 {}
+T {Folded cascode} 0 -400 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS1 l=3u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=18.6p ad=18.6p ps=103.7u pd=103.7u}
 C {lab_pin.sym} 20 -30 0 1 {name=lMS1d lab=FP}
 C {lab_pin.sym} -20 0 0 0 {name=lMS1g lab=VBN}
 C {lab_pin.sym} 20 30 0 1 {name=lMS1s lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=lMS1b lab=VSS}
-T {ten units, carries pair, control share and load} 40 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS2 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+T {155 uA at gm/ID 10, large gate for a small current mismatch} 40 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS2 l=3u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.4p ad=3.8p ps=28.4u pd=23.8u}
+as=18.6p ad=18.6p ps=103.7u pd=103.7u}
 C {lab_pin.sym} 420 -30 0 1 {name=lMS2d lab=FN}
 C {lab_pin.sym} 380 0 0 0 {name=lMS2g lab=VBN}
 C {lab_pin.sym} 420 30 0 1 {name=lMS2s lab=VSS}
@@ -120,17 +128,17 @@ C {lab_pin.sym} 380 -200 0 0 {name=lMNC2g lab=VBNC}
 C {lab_pin.sym} 420 -170 0 1 {name=lMNC2s lab=FN}
 C {lab_pin.sym} 420 -200 0 1 {name=lMNC2b lab=VSS}
 T {matched to MNC1} 440 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=ML1 l=0.5u w=14.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=ML1 l=1u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.76p ad=2.7p ps=23.4u pd=15.7u}
+as=7.42p ad=5.32p ps=44.12u pd=29.52u}
 C {lab_pin.sym} 820 -330 0 1 {name=lML1s lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=lML1g lab=VBP}
 C {lab_pin.sym} 820 -270 0 1 {name=lML1d lab=LP}
 C {lab_pin.sym} 820 -300 0 1 {name=lML1b lab=VDD}
-T {load 37 uA, width trimmed against the fold sink at typical} 840 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=ML2 l=0.5u w=14.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {load 38 uA, L 1u to match the replica's load copy} 840 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=ML2 l=1u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.76p ad=2.7p ps=23.4u pd=15.7u}
+as=7.42p ad=5.32p ps=44.12u pd=29.52u}
 C {lab_pin.sym} 1220 -330 0 1 {name=lML2s lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=lML2g lab=VBP}
 C {lab_pin.sym} 1220 -270 0 1 {name=lML2d lab=LN}
@@ -185,7 +193,7 @@ C {lab_pin.sym} 380 400 0 0 {name=lMP2Ng lab=GPN}
 C {lab_pin.sym} 420 430 0 1 {name=lMP2Nd lab=OUTN}
 C {lab_pin.sym} 420 400 0 1 {name=lMP2Nb lab=VDD}
 T {matched to MP2P} 440 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CMP model=cap_cmim w=28.2u l=28.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CMP model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=lCMPa lab=ZP}
 C {lab_pin.sym} 800 430 0 1 {name=lCMPb lab=OUTP}
 T {Cm 1.2 pF, GBW 95 MHz with gm1, sets the noise bandwidth} 820 410 0 0 0.2 0.2 {}
@@ -193,7 +201,7 @@ C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZP w=1u l=3u model=rppd body=VSS spic
 C {lab_pin.sym} 1000 370 0 1 {name=lRZPa lab=AP}
 C {lab_pin.sym} 1000 430 0 1 {name=lRZPb lab=ZP}
 T {about 1/gm2, moves the right-half-plane zero} 1020 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CMN model=cap_cmim w=28.2u l=28.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CMN model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 1 {name=lCMNa lab=ZN}
 C {lab_pin.sym} 1400 430 0 1 {name=lCMNb lab=OUTN}
 T {matched to CMP} 1420 410 0 0 0.2 0.2 {}
