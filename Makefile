@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl schematics test typical check clean
+.PHONY: all netlists ctrl layout plots schematics test typical check clean
 all: netlists ctrl
 
 netlists: $(NETLISTS) build/xschem/jalcmx_core.spice
@@ -18,6 +18,25 @@ build/xschem/jalcmx_core.spice: spice/jalcmx_core.spice $(CORE_LEAVES)
 	cat $(CORE_LEAVES) spice/jalcmx_core.spice | grep -v '^\.end$$' > $@
 
 ctrl: build/ctrl/jalcmx_ctrl.spice
+
+layout: build/layout/jalcmx_core.gds
+
+# draw the core with the kit's device generators
+# Magic's GDS lacks the resistors' EXTBlock, which extblock.py adds.
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+build/layout/jalcmx_core.gds: layout/jalcmx_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/jalcmx_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep 'jalcmx_core:' build/layout/magic.log
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# draw the layout picture for the documents
+plots: doc/plots/jalcmx_core_layout.png
+
+doc/plots/jalcmx_core_layout.png: build/layout/jalcmx_core.gds scripts/layout_plot.py
+	$(PYTHON_EXE) scripts/layout_plot.py $< $@
 
 # map the control logic to the kit cells
 build/ctrl/jalcmx_ctrl.spice: rtl/jalcmx_ctrl.sv scripts/ctrl_netlist.sh

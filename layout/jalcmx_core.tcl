@@ -1,0 +1,507 @@
+# jalcmx core layout
+
+# List every device with its size and nets
+# MOS: drain gate source bulk, with units the gate fingers. cmim: top and bottom plate, with units
+# the unit capacitors. rppd: its two ends and body. Only the P side of a mirrored pair is listed.
+set table {
+    MT       pmos  40     0.5   10  TAIL   VBP    VDD    VDD
+    M1       pmos  28     0.3   4   FP     XN     TAIL   TAIL
+    M2       pmos  28     0.3   4   FN     XP     TAIL   TAIL
+    MTC      pmos  32     0.5   8   TAILC  VBP    VDD    VDD
+    MC1      pmos  16     0.3   4   VSS    VCTRL  TAILC  TAILC
+    MC2      pmos  8      0.3   2   FP     VBCM   TAILC  TAILC
+    MC3      pmos  8      0.3   2   FN     VBCM   TAILC  TAILC
+    MS1      nmos  20     1     10  FP     VBN    VSS    VSS
+    MS2      nmos  20     1     10  FN     VBN    VSS    VSS
+    ML1      pmos  14.2   0.5   4   LP     VBP    VDD    VDD
+    ML2      pmos  14.2   0.5   4   LN     VBP    VDD    VDD
+    MNC1     nmos  6      0.2   1   AP     VBNC   FP     VSS
+    MPC1     pmos  10     0.2   1   AP     VBPC   LP     VDD
+    MN2P     nmos  5      0.2   10  AMPP   AP     VSS    VSS
+    MP2P     pmos  16     0.2   10  AMPP   GPP    VDD    VDD
+    MPDP     nmos  0.5    0.13  1   AP     PD     VSS    VSS
+    MPUP     pmos  0.5    0.13  1   GPP    PDB    VDD    VDD
+    MLS1P    nmos  0.5    0.13  1   LAP    P1     AP     VSS
+    MLS2P    nmos  0.5    0.13  1   LAP    P2     VBNS   VSS
+    MLS3P    nmos  0.5    0.13  1   LBP    P2     AP     VSS
+    MLS4P    nmos  0.5    0.13  1   LBP    P1     VBNS   VSS
+    MLS5P    pmos  1      0.13  1   GPP    P1B    HAP    VDD
+    MLS6P    pmos  1      0.13  1   VBPS   P2B    HAP    VDD
+    MLS7P    pmos  1      0.13  1   GPP    P2B    HBP    VDD
+    MLS8P    pmos  1      0.13  1   VBPS   P1B    HBP    VDD
+    RZP      rppd  1      3     1   AP     ZP     VSS    -
+    CMP      cmim  28.2   28.2  1   ZP     AMPP   -      -
+    CLSP     cmim  18.2   18.2  1   GPP    AP     -      -
+    CRAP     cmim  9.1    9.1   1   HAP    LAP    -      -
+    CRBP     cmim  9.1    9.1   1   HBP    LBP    -      -
+    CCP      cmim  11.5   11.5  1   VCTRL  OUTP   -      -
+    CRAPC    cmim  5.1    5.1   1   RAPC   RAPO   -      -
+    CRBPC    cmim  5.1    5.1   1   RBPC   RBPO   -      -
+    MRAP1N   nmos  0.5    0.13  1   RAPO   P1     OUTP   VSS
+    MRAP1P   pmos  1      0.13  1   OUTP   P1B    RAPO   VDD
+    MRAP2N   nmos  0.5    0.13  1   RAPO   P2     VCM    VSS
+    MRAP2P   pmos  1      0.13  1   VCM    P2B    RAPO   VDD
+    MRAP3    nmos  0.5    0.13  1   RAPC   P1     VCTRL  VSS
+    MRAP4    nmos  0.5    0.13  1   RAPC   P2     VBCM   VSS
+    MRBP1N   nmos  0.5    0.13  1   RBPO   P2     OUTP   VSS
+    MRBP1P   pmos  1      0.13  1   OUTP   P2B    RBPO   VDD
+    MRBP2N   nmos  0.5    0.13  1   RBPO   P1     VCM    VSS
+    MRBP2P   pmos  1      0.13  1   VCM    P1B    RBPO   VDD
+    MRBP3    nmos  0.5    0.13  1   RBPC   P2     VCTRL  VSS
+    MRBP4    nmos  0.5    0.13  1   RBPC   P1     VBCM   VSS
+    CSP      cmim  9.075  9.075 4   TP     BSP    -      -
+    CFP      cmim  9.075  9.075 4   TP     BFP    -      -
+    CHP      cmim  9.075  9.075 2   HP     OUTP   -      -
+    CD       cmim  9.075  9.075 22  VSS    VSS    -      -
+}
+
+# Place the rows, bottom first
+# A row holds the devices centred on the axis, then the P-side devices from the axis outward to
+# the left, which are mirrored to the right. A list of devices shares one diffusion.
+set floorplan {
+    gain
+    {{} {CMP CLSP}}
+    {{} {CCP CRAP CRBP CRAPC CRBPC}}
+    {{} {RZP {MLS1P MLS2P MLS4P MLS3P} {MRAP1N MRAP2N MRBP2N MRBP1N} {MRAP3 MRAP4 MRBP4 MRBP3}}}
+    {{{MS1 MS2}} {MNC1 MN2P MPDP}}
+    {{{MC1 MC2 MC3}} {}}
+    {{MTC} {}}
+    {{{M1 M2}} {}}
+    {{MT} {{MLS5P MLS6P MLS8P MLS7P} {MRAP1P MRAP2P MRBP2P MRBP1P}}}
+    {{{ML1 ML2}} {MPC1 MP2P MPUP}}
+}
+
+# Set the gain array, the guarded pair and the mirrored nets
+set gain {columns 5 side {CSP CFP} centre CHP dummy CD}
+set guarded {M1 M2}
+set pairs {
+    XN XP  AMPP AMPN  OUTP OUTN  BSP BSN  BFP BFN  TP TN  HP HN  AP AN  GPP GPN  FP FN  LP LN
+    ZP ZN  HAP HAN  LAP LAN  HBP HBN  LBP LBN  RAPC RANC  RAPO RANO  RBPC RBNC  RBPO RBNO
+}
+set ports {XP XN AMPP AMPN OUTP OUTN BSP BSN BFP BFN TP TN HP HN VCTRL VCM VBCM VBP VBPC VBN
+    VBNC VBNS VBPS P1 P1B P2 P2B PD PDB AP AN GPP GPN VDD VSS}
+set probes {ZP ZN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO
+    TAIL FP FN LP LN TAILC}
+
+# Set the wiring pitch and clearances (um)
+set pitch 0.8
+set wire 0.5
+set gap 2.0
+set clearance 1.2
+set top jalcmx_core
+
+# Read the table
+foreach {name kind w l units a b c d} $table {
+    dict set devices $name [dict create kind $kind w $w l $l units $units nets [list $a $b $c $d]]
+}
+proc field {name key} { dict get $::devices $name $key }
+foreach {left right} $pairs { dict set mirror $left $right; dict set mirror $right $left; dict set hand $left -1; dict set hand $right 1 }
+proc mirrored {net} { expr {[dict exists $::mirror $net] ? [dict get $::mirror $net] : $net} }
+proc snap {value} { format %.3f [expr {round($value / 0.005) * 0.005}] }
+
+# Draw on the current cell
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+# The via generators read the box in internal units.
+proc via {kind x y {half 0.1}} {
+    set saved [units]
+    units internal
+    set x [snap $x]
+    set y [snap $y]
+    box values [expr {$x - $half}]um [expr {$y - $half}]um [expr {$x + $half}]um [expr {$y + $half}]um
+    if {$kind eq "via1"} { sg13g2::via1_draw horz } else { sg13g2::${kind}_draw }
+    units {*}$saved
+}
+proc spot {label} { findlabel $label; lrange [box values] 0 1 }
+proc bounds {} { select top cell; box values }
+proc finish {cell terms} {
+    set area [bounds]
+    erase labels
+    dict create cell $cell bounds $area terms $terms
+}
+
+# Order array units about the centre
+# Odd unit counts come in pairs, which swap places across the centre.
+proc centroid {names} {
+    set slots {}
+    set odd {}
+    foreach name $names {
+        set units [expr {[field $name units] / 2}]
+        if {[llength $names] == 1} { return [lrepeat $units $name] }
+        set half [expr {$units / 2}]
+        if {$units % 2} {
+            lappend odd $name
+            if {[llength $odd] % 2} { incr half }
+        }
+        for {set k 0} {$k < $half} {incr k} { lappend slots [list [expr {($k + 0.5) / $half}] $name] }
+    }
+    if {[llength $odd] % 2} { error "array [join $names] has an unpaired odd unit count" }
+    set left [lmap slot [lsort -real -index 0 $slots] {lindex $slot 1}]
+    set right {}
+    foreach name [lreverse $left] {
+        set at [lsearch $odd $name]
+        lappend right [expr {$at < 0 ? $name : [lindex $odd [expr {$at ^ 1}]]}]
+    }
+    concat $left $right
+}
+
+# Draw one diffusion of MOS fingers
+# The generator's own vias are left out, and its guard ring moved out, so that every finger gets
+# a via row clear of the ring and of the next finger.
+proc mos {cell kind width length columns gates bulk ring} {
+    set count [llength $gates]
+    load $cell
+    sg13g2::sg13_lv_${kind}_draw [dict merge [sg13g2::sg13_lv_${kind}_defaults] [list w $width l $length \
+        nf $count guard 1 topc 0 botc 1 conn_gates 0 viasrc 0 viadrn 0 viagate 0 set_x_to_guard 0.8 set_y_to_guard 1.2]]
+    if {$count == 1} {
+        lassign [spot G] first low
+        set step [expr {abs([lindex [spot D] 0] - [lindex [spot S] 0])}]
+    } else {
+        lassign [spot G0] first low
+        set step [expr {[lindex [spot G1] 0] - $first}]
+    }
+    set ringy [lindex [spot B] 1]
+    lassign [bounds] x1 y1 x2 y2
+    set ringx [expr {$x1 + $ringy - $y1}]
+    via via1 $ringx $ringy
+    set terms [list [list $ringx $ringy $bulk down m2]]
+
+    # Lift every source and drain to a via row under the top of the ring
+    set upper [expr {$y2 - ($ringy - $y1) - 0.6}]
+    set index 0
+    foreach net $columns {
+        set x [expr {$first - $step / 2.0 + $index * $step}]
+        rect m1 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $upper
+        via via1 $x $upper
+        lappend terms [list $x $upper $net up m2]
+        incr index
+    }
+
+    # Drop every gate to a via row over the bottom of the ring
+    set lower [expr {$ringy + 0.6}]
+    set index 0
+    foreach net $gates {
+        set x [expr {$first + $index * $step}]
+        rect m1 [expr {$x - 0.1}] $lower [expr {$x + 0.1}] $low
+        via via1 $x $lower
+        lappend terms [list $x $lower $net down m2]
+        incr index
+    }
+
+    # Ring the input pair with a substrate tie
+    if {$ring} {
+        set margin 1.0
+        tech unlock *
+        box values [snap [expr {$x1 - $margin}]]um [snap [expr {$y1 - $margin}]]um [snap [expr {$x2 + $margin}]]um [snap [expr {$y2 + $margin}]]um
+        sg13g2::guard_ring_draw psc psd
+        tech revert
+        via via1 [expr {$x1 - $margin}] [expr {$y1 - $margin}]
+        lappend terms [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] VSS down m2]
+    }
+    finish $cell $terms
+}
+
+# Draw a MIM capacitor with its top plate brought down beside the bottom plate
+# The top plate leaves on TopMetal1 and lands on a Metal5 island, so both plates reach Metal4.
+proc cap {cell width length top bottom} {
+    load $cell
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $width l $length]]
+    set plate [expr {$length / 2.0 + 0.6}]
+    set tab [snap [expr {$width / 4.0}]]
+    set island [expr {-$plate - 1.2}]
+    rect m6 [expr {$tab - 0.82}] [expr {$island - 0.82}] [expr {$tab + 0.82}] [expr {-$length / 2.0 + 0.7}]
+    rect m5 [expr {$tab - 0.5}] [expr {$island - 0.5}] [expr {$tab + 1.3}] [expr {$island + 0.5}]
+    via via5 $tab $island 0.31
+    via via4 [expr {$tab + 0.9}] $island
+    via via4 [expr {-$tab}] [expr {-$plate + 0.3}]
+    finish $cell [list [list [expr {$tab + 0.9}] $island $top down m4] [list [expr {-$tab}] [expr {-$plate + 0.3}] $bottom down m4]]
+}
+
+# Draw a poly resistor with its guard ring as the body tie
+proc resistor {cell width length ends body} {
+    load $cell
+    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $width l $length bar 0]]
+    set high [lindex [spot R1] 1]
+    set low [lindex [spot R2] 1]
+    set ringy [lindex [spot B] 1]
+    lassign [bounds] x1 y1 x2 y2
+    set ringx [expr {$x1 + $ringy - $y1}]
+    foreach y [list $high $low] x {0 0} { via via1 $x $y }
+    via via1 $ringx $ringy
+    finish $cell [list [list 0 $low [lindex $ends 0] down m2] [list 0 $high [lindex $ends 1] up m2] [list $ringx $ringy $body down m2]]
+}
+
+# Build the cell of one floorplan item
+# An item is one device, a list of devices that share a diffusion, or a centred array.
+proc segment {item centred} {
+    set key [join $item _]
+    if {[dict exists $::segments $key]} { return [dict get $::segments $key] }
+    set cell ${::top}_$key
+    set first [lindex $item 0]
+    set kind [field $first kind]
+    lassign [field $first nets] drain gate source bulk
+    set width [expr {double([field $first w]) / [field $first units]}]
+    if {$kind eq "cmim"} {
+        set result [cap $cell [field $first w] [field $first l] $drain $gate]
+    } elseif {$kind eq "rppd"} {
+        set result [resistor $cell [field $first w] [field $first l] [list $drain $gate] $source]
+    } elseif {$centred} {
+        set columns [list $source $source]
+        set gates [list $source]
+        foreach name [centroid $item] {
+            lassign [field $name nets] drain gate
+            lappend columns $drain $source
+            lappend gates $gate $gate
+        }
+        lappend columns $source
+        lappend gates $source
+        set ring [expr {[lsearch $::guarded $first] >= 0}]
+        set result [mos $cell $kind $width [field $first l] $columns $gates $bulk $ring]
+    } elseif {[llength $item] == 1} {
+        set columns [list $source]
+        set gates {}
+        for {set k 0} {$k < [field $first units]} {incr k} {
+            lappend columns [expr {$k % 2 ? $source : $drain}]
+            lappend gates $gate
+        }
+        set result [mos $cell $kind $width [field $first l] $columns $gates $bulk 0]
+    } else {
+        # Chain single fingers through the net that each shares with the next
+        set columns {}
+        set gates {}
+        foreach name $item next [lrange $item 1 end] {
+            lassign [field $name nets] drain gate source
+            if {$columns eq {}} {
+                lassign [field $next nets] other - far
+                lappend columns [expr {$drain in [list $other $far] ? $source : $drain}]
+            }
+            set last [lindex $columns end]
+            if {$last ni [list $drain $source]} { error "$name shares no net with the device before it" }
+            lappend columns [expr {$last eq $drain ? $source : $drain}]
+            lappend gates $gate
+        }
+        set result [mos $cell $kind $width [field $first l] $columns $gates $bulk 0]
+    }
+    dict set ::segments $key $result
+    return $result
+}
+
+# Spread the gain capacitors over a common-centroid array ringed by dummies
+# Each side capacitor takes groups of four cells, two per side, placed point-symmetrically; the
+# centre capacitor fills the middle column.
+proc gain_rows {} {
+    set columns [dict get $::gain columns]
+    set units 0
+    foreach name [concat [dict get $::gain side] [dict get $::gain centre]] { incr units [expr {2 * [field $name units]}] }
+    set rows [expr {$units / $columns}]
+    if {$rows * $columns != $units || $rows % 2 || $columns % 2 == 0} { error "the gain array needs an odd column count that divides $units units into an even row count" }
+    set dummy [dict get $::gain dummy]
+    if {[field $dummy units] != 2 * ($columns + $rows) + 4} { error "$dummy must count [expr {2 * ($columns + $rows) + 4}] units" }
+    for {set j -1} {$j <= $rows} {incr j} { for {set i -1} {$i <= $columns} {incr i} { set grid($i,$j) [list $dummy 0] } }
+
+    # Fill the side groups in checkerboard order
+    set groups {}
+    for {set j 0} {$j < $rows / 2} {incr j} { for {set i 0} {$i < $columns / 2} {incr i} { lappend groups [list [expr {($i + $j) % 2}] $i $j] } }
+    set names {}
+    foreach name [dict get $::gain side] { lappend names {*}[lrepeat [expr {[field $name units] / 2}] $name] }
+    if {[llength $names] != [llength $groups]} { error "the side capacitors fill [llength $names] of [llength $groups] groups" }
+    foreach group [lsort -integer -index 0 $groups] name $names {
+        lassign $group - i j
+        set far [expr {$columns - 1 - $i}]
+        set high [expr {$rows - 1 - $j}]
+        set grid($i,$j) [list $name 0]; set grid($far,$high) [list $name 0]
+        set grid($far,$j) [list $name 1]; set grid($i,$high) [list $name 1]
+    }
+
+    # Fill the centre column in pairs
+    set centre [dict get $::gain centre]
+    if {2 * [field $centre units] != $rows} { error "$centre must count [expr {$rows / 2}] units" }
+    set middle [expr {$columns / 2}]
+    for {set j 0} {$j < $rows / 2} {incr j} {
+        set grid($middle,$j) [list $centre [expr {$j % 2}]]
+        set grid($middle,[expr {$rows - 1 - $j}]) [list $centre [expr {$j % 2}]]
+    }
+    set result {}
+    for {set j -1} {$j <= $rows} {incr j} {
+        set row {}
+        for {set i -1} {$i <= $columns} {incr i} { lappend row $grid($i,$j) }
+        lappend result [list $row {}]
+    }
+    return $result
+}
+
+# Expand the floorplan into rows of instances
+set segments {}
+set rows {}
+foreach row $floorplan {
+    if {$row eq "gain"} {
+        lappend rows {*}[gain_rows]
+    } else {
+        lassign $row centre sides
+        lappend rows [list [lmap item $centre {list $item 0}] $sides]
+    }
+}
+
+# Place one instance and collect its terminals
+proc place {segment x y flip swap} {
+    global top
+    load $top
+    box values 0 0 0 0
+    set orientation [expr {$flip ? "h" : "0"}]
+    getcell [dict get $segment cell] $orientation child 0 0 parent [snap $x]um [snap $y]um
+    set result {}
+    foreach term [dict get $segment terms] {
+        lassign $term dx dy net direction layer
+        if {$flip || $swap} { set net [mirrored $net] }
+        lappend result [list [expr {[snap $x] + ($flip ? -$dx : $dx)}] [expr {[snap $y] + $dy}] $net $direction $layer]
+    }
+    return $result
+}
+
+# Stack the rows with a wiring channel under and over each
+set y 0.0
+set extent 0.0
+set channels {}
+foreach row $rows {
+    lassign $row centre sides
+    set placed {}
+    set width [expr {-$gap}]
+    foreach instance $centre {
+        set segment [segment [lindex $instance 0] 1]
+        lappend placed [list $segment [lindex $instance 1]]
+        lassign [dict get $segment bounds] x1 - x2
+        set width [expr {$width + $x2 - $x1 + $gap}]
+    }
+    set outer {}
+    foreach item $sides { lappend outer [segment $item 0] }
+
+    # Find the row height and the nets of both channels
+    set height 0.0
+    set nets(down) {}
+    set nets(up) {}
+    foreach segment [concat [lmap pair $placed {lindex $pair 0}] $outer] {
+        lassign [dict get $segment bounds] - y1 - y2
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+    foreach pair $placed {
+        foreach term [dict get [lindex $pair 0] terms] {
+            set net [lindex $term 2]
+            lappend nets([lindex $term 3]) [expr {[lindex $pair 1] ? [mirrored $net] : $net}]
+        }
+    }
+    foreach segment $outer {
+        foreach term [dict get $segment terms] { lappend nets([lindex $term 3]) [lindex $term 2] [mirrored [lindex $term 2]] }
+    }
+    foreach direction {down up} { set nets($direction) [lsort -unique $nets($direction)] }
+
+    # Place the centred instances, then the mirrored side ones
+    set below [expr {$y + $clearance}]
+    set middle [expr {$below + [llength $nets(down)] * $pitch + $clearance + $height / 2.0}]
+    set found {}
+    set x [expr {-$width / 2.0}]
+    foreach pair $placed {
+        lassign $pair segment swap
+        lassign [dict get $segment bounds] x1 y1 x2 y2
+        lappend found {*}[place $segment [expr {$x - $x1}] [expr {$middle - ($y1 + $y2) / 2.0}] 0 $swap]
+        set x [expr {$x + $x2 - $x1 + $gap}]
+    }
+    set x [expr {$centre eq {} ? $gap / 2.0 : $width / 2.0 + $gap}]
+    foreach segment $outer {
+        lassign [dict get $segment bounds] x1 y1 x2 y2
+        set origin [snap [expr {-$x - $x2}]]
+        set level [expr {$middle - ($y1 + $y2) / 2.0}]
+        lappend found {*}[place $segment $origin $level 0 0]
+        lappend found {*}[place $segment [expr {-$origin}] $level 1 0]
+        set x [expr {$x + $x2 - $x1 + $gap}]
+    }
+    set extent [expr {max($extent, $x, $width / 2.0)}]
+
+    # Give each net of a channel its own track
+    set above [expr {$middle + $height / 2.0 + $clearance}]
+    foreach direction {down up} start [list $below $above] {
+        set index 0
+        foreach net $nets($direction) {
+            set track([llength $channels],$net) [expr {$start + ($index + 0.5) * $pitch}]
+            incr index
+        }
+        set chosen {}
+        foreach term $found { if {[lindex $term 3] eq $direction} { lappend chosen $term } }
+        lappend channels [list $nets($direction) $chosen]
+    }
+    set y [expr {$above + [llength $nets(up)] * $pitch + $clearance}]
+}
+
+# Run each terminal to its track
+load $top
+set index 0
+foreach channel $channels {
+    lassign $channel names found
+    foreach net $names { set reach($index,$net) {} }
+    foreach term $found {
+        lassign $term x ty net - layer
+        set level $track($index,$net)
+        if {$layer eq "m2"} {
+            rect m2 [expr {$x - 0.1}] [expr {min($level, $ty)}] [expr {$x + 0.1}] [expr {max($level, $ty)}]
+            via via2 $x $level
+        } else {
+            rect m4 [expr {$x - 0.15}] [expr {min($level, $ty)}] [expr {$x + 0.15}] [expr {max($level, $ty)}]
+            via via3 $x $level
+        }
+        lappend reach($index,$net) $x
+    }
+    foreach net $names { lappend uses($net) $index }
+    incr index
+}
+
+# Give every net of more than one channel a trunk on its side, or on both for a shared net
+set bus [expr {$extent + $gap}]
+set slot 0
+foreach net [lsort [array names uses]] {
+    if {[llength $uses($net)] < 2} { continue }
+    set key [expr {[dict exists $hand $net] && [dict get $hand $net] > 0 ? [mirrored $net] : $net}]
+    if {![info exists column($key)]} { set column($key) $slot; incr slot }
+    set offset [expr {$bus + $column($key) * $pitch + $wire / 2.0}]
+    set trunks($net) [expr {[dict exists $hand $net] ? [dict get $hand $net] * $offset : [list [expr {-$offset}] $offset]}]
+}
+
+# Draw the tracks and trunks
+set half [expr {$wire / 2.0}]
+foreach name [array names reach] {
+    lassign [split $name ,] index net
+    set level $track($index,$net)
+    set xs $reach($index,$net)
+    if {[info exists trunks($net)]} { lappend xs {*}$trunks($net) }
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {$level - $half}] [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {$level + $half}]
+    lappend levels($net) $level
+    set anchor($net) [list [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}] $level m3]
+}
+foreach net [array names trunks] {
+    set low [tcl::mathfunc::min {*}$levels($net)]
+    set high [tcl::mathfunc::max {*}$levels($net)]
+    foreach x $trunks($net) {
+        rect m4 [expr {$x - $half}] [expr {$low - $half}] [expr {$x + $half}] [expr {$high + $half}]
+        foreach level $levels($net) { via via3 $x $level }
+    }
+    set anchor($net) [list [lindex $trunks($net) 0] [expr {($low + $high) / 2.0}] m4]
+}
+
+# Label the ports in order, then the probed nets
+foreach net [concat $ports $probes] {
+    if {![info exists anchor($net)]} { error "$net is drawn nowhere" }
+    lassign $anchor($net) x level layer
+    box values [snap $x]um [snap $level]um [snap $x]um [snap $level]um
+    label $net c $layer
+    if {$net in $ports} {
+        select area label
+        port make
+    }
+}
+
+# Write the layout
+select top cell
+puts "jalcmx_core: [box width] x [box height] um"
+file mkdir build/layout
+gds write build/layout/jalcmx_core.gds
+quit -noprompt
