@@ -323,13 +323,22 @@ proc gain_rows {} {
         set grid($middle,$j) [list $centre [expr {$j % 2}]]
         set grid($middle,[expr {$rows - 1 - $j}]) [list $centre [expr {$j % 2}]]
     }
+
+    # Give every array row the same channel, so that the rows keep one pitch
     set result {}
+    set widest 0
     for {set j -1} {$j <= $rows} {incr j} {
         set row {}
-        for {set i -1} {$i <= $columns} {incr i} { lappend row $grid($i,$j) }
-        lappend result [list $row {}]
+        set nets {}
+        for {set i -1} {$i <= $columns} {incr i} {
+            lappend row $grid($i,$j)
+            lassign $grid($i,$j) name swap
+            foreach net [lrange [field $name nets] 0 1] { lappend nets [expr {$swap ? [mirrored $net] : $net}] }
+        }
+        set widest [expr {max($widest, [llength [lsort -unique $nets]])}]
+        lappend result $row
     }
-    return $result
+    lmap row $result {list $row {} $widest}
 }
 
 # Expand the floorplan into rows of instances
@@ -340,7 +349,7 @@ foreach row $floorplan {
         lappend rows {*}[gain_rows]
     } else {
         lassign $row centre sides
-        lappend rows [list [lmap item $centre {list $item 0}] $sides]
+        lappend rows [list [lmap item $centre {list $item 0}] $sides 0]
     }
 }
 
@@ -365,7 +374,7 @@ set y 0.0
 set extent 0.0
 set channels {}
 foreach row $rows {
-    lassign $row centre sides
+    lassign $row centre sides reserve
     set placed {}
     set width [expr {-$gap}]
     foreach instance $centre {
@@ -398,7 +407,7 @@ foreach row $rows {
 
     # Place the centred instances, then the mirrored side ones
     set below [expr {$y + $clearance}]
-    set middle [expr {$below + [llength $nets(down)] * $pitch + $clearance + $height / 2.0}]
+    set middle [expr {$below + max([llength $nets(down)], $reserve) * $pitch + $clearance + $height / 2.0}]
     set found {}
     set x [expr {-$width / 2.0}]
     foreach pair $placed {
