@@ -162,14 +162,14 @@ proc mos {cell kind width length columns gates bulk ring} {
         lassign [spot G0] first low
         set step [expr {[lindex [spot G1] 0] - $first}]
     }
-    set ringy [lindex [spot B] 1]
+    set ring_y [lindex [spot B] 1]
     lassign [bounds] x1 y1 x2 y2
-    set ringx [expr {$x1 + $ringy - $y1}]
-    via via1 $ringx $ringy
-    set terms [list [list $ringx $ringy $bulk down m2]]
+    set ring_x [expr {$x1 + $ring_y - $y1}]
+    via via1 $ring_x $ring_y
+    set terms [list [list $ring_x $ring_y $bulk down m2]]
 
     # Lift every source and drain to a via row under the top of the ring
-    set upper [expr {$y2 - ($ringy - $y1) - 0.6}]
+    set upper [expr {$y2 - ($ring_y - $y1) - 0.6}]
     set index 0
     foreach net $columns {
         set x [expr {$first - $step / 2.0 + $index * $step}]
@@ -180,7 +180,7 @@ proc mos {cell kind width length columns gates bulk ring} {
     }
 
     # Drop every gate to a via row over the bottom of the ring
-    set lower [expr {$ringy + 0.6}]
+    set lower [expr {$ring_y + 0.6}]
     set index 0
     foreach net $gates {
         set x [expr {$first + $index * $step}]
@@ -225,12 +225,13 @@ proc resistor {cell width length ends body} {
     sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $width l $length bar 0]]
     set high [lindex [spot R1] 1]
     set low [lindex [spot R2] 1]
-    set ringy [lindex [spot B] 1]
+    set ring_y [lindex [spot B] 1]
     lassign [bounds] x1 y1 x2 y2
-    set ringx [expr {$x1 + $ringy - $y1}]
-    foreach y [list $high $low] x {0 0} { via via1 $x $y }
-    via via1 $ringx $ringy
-    finish $cell [list [list 0 $low [lindex $ends 0] down m2] [list 0 $high [lindex $ends 1] up m2] [list $ringx $ringy $body down m2]]
+    set ring_x [expr {$x1 + $ring_y - $y1}]
+    via via1 0 $high
+    via via1 0 $low
+    via via1 $ring_x $ring_y
+    finish $cell [list [list 0 $low [lindex $ends 0] down m2] [list 0 $high [lindex $ends 1] up m2] [list $ring_x $ring_y $body down m2]]
 }
 
 # Build the cell of one floorplan item
@@ -248,6 +249,13 @@ proc segment {item centred} {
     } elseif {$kind eq "rppd"} {
         set result [resistor $cell [field $first w] [field $first l] [list $drain $gate] $source]
     } elseif {$centred} {
+        foreach name $item {
+            lassign [field $name nets] - - other
+            if {[field $name units] % 2 || $other ne $source || [field $name l] != [field $first l]
+                || double([field $name w]) / [field $name units] != $width} {
+                error "$name needs an even finger count and the finger, length and source of $first"
+            }
+        }
         set columns [list $source $source]
         set gates [list $source]
         foreach name [centroid $item] {
