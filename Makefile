@@ -61,7 +61,8 @@ crossings: all
 	python3 scripts/crossings.py --out build/crossings
 
 # everything that CI runs after the installs
-check: all test
+check: all layout test
+	signoff run signoff/jalcmx_core.toml
 	signoff run signoff/jalcmx.toml
 
 # netlist one leaf cell

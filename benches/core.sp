@@ -36,22 +36,25 @@ RHN HN VCMI 500
 XCSP OUTP 0 cap_cmim w=25.8u l=25.8u
 XCSN OUTN 0 cap_cmim w=25.8u l=25.8u
 
-* ties for the floating nodes, 1 GOhm across the capacitor that holds each one
-* The offsets are the levels of normal operation: X at VCMI, VCTRL at VBCM and the
-* output gate one level-shift above the first-stage output.
-RTXP XP TXP 1e9 noisy=0
-VTXP TXP OUTP -0.38
-RTXN XN TXN 1e9 noisy=0
-VTXN TXN OUTN -0.38
-RTVP VCTRL TVP 1e9 noisy=0
-VTVP TVP OUTP -0.3
-RTVN VCTRL TVN 1e9 noisy=0
-VTVN TVN OUTN -0.3
-RTGP GPP TGP 1e9 noisy=0
-VTGP TGP AP 0.06
-RTGN GPN TGN 1e9 noisy=0
-VTGN TGN AN 0.06
-RTBP BSP TBP 1e9 noisy=0
+* ties for the floating nodes, 10 MOhm across the capacitor that holds each one
+* Junction leakage at 125 C moves a node on 1 GOhm by a few hundred millivolts, so the ties
+* are lower here, which still puts their poles near 30 kHz, far below the crossover.
+* The tie levels are those that the switched capacitors set in operation: X at VCMI and
+* VCTRL at VBCM for an output at VCM, and the output gate VBPS - VBNS above the first-stage
+* output.
+RTXP XP TXP 10meg noisy=0
+BTXP TXP 0 V=v(OUTP)+v(VCMI)-v(VCM)
+RTXN XN TXN 10meg noisy=0
+BTXN TXN 0 V=v(OUTN)+v(VCMI)-v(VCM)
+RTVP VCTRL TVP 10meg noisy=0
+BTVP TVP 0 V=v(OUTP)+v(VBCM)-v(VCM)
+RTVN VCTRL TVN 10meg noisy=0
+BTVN TVN 0 V=v(OUTN)+v(VBCM)-v(VCM)
+RTGP GPP TGP 10meg noisy=0
+BTGP TGP 0 V=v(AP)+v(VBPS)-v(VBNS)
+RTGN GPN TGN 10meg noisy=0
+BTGN TGN 0 V=v(AN)+v(VBPS)-v(VBNS)
+RTBP BSP TBP 10meg noisy=0
 VTBP TBP 0 0.6
 
 * start the operating point from normal levels, away from the state with both outputs at a rail
@@ -64,7 +67,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata core_op.txt v(OUTP) v(OUTN) v(XP) v(XN) v(VCTRL) v(AP) v(AN)
+wrdata core_op.txt v(OUTP) v(OUTN) v(XP) v(XN) v(VCTRL) v(AP) v(AN) v(GPP) v(GPN) v(VBPS) v(VBNS)
 
 * inject differentially
 alter @vprp[acmag] = 1

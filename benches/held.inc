@@ -1,4 +1,5 @@
 * held-phase bench body
+.include $ROOT/spice/jalcmx_core.spice
 * The blocks are wired here as in the stage top, with the loop probes between each amplifier
 * output and its loads.
 

@@ -30,7 +30,8 @@ vb_tn b_tn ns 1m
 vb_hp b_hp ns 1m
 vb_hn b_hn ns 1m
 
-* sampling network with the gain capacitors
+* sampling network with the gain capacitors, whose schematic stands in for the drawn core's
+.include $ROOT/build/xschem/jalcmx_caps.spice
 xs s_inp s_inn s_outp s_outn s_xp s_xn s_bsp s_bsn s_bfp s_bfn s_tp s_tn s_hp s_hn s_vcmi
 + s_p1 s_p1b s_p1e s_p2 s_p2b s_p2e vdd 0 jalcmx_sampler
 xc s_bsp s_bsn s_bfp s_bfn s_tp s_tn s_hp s_hn s_outp s_outn 0 jalcmx_caps

@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each note gives a failure met while the first cut was designed, its cause and its fix.
+Each note gives a failure met while the stage was designed, its cause and its fix. The notes
+after the first cut's come from the redesign of the common-mode path and the drawing of the
+core.
 
 Fold sinks 16% above their design current
    The first bias reference was a single 0.78 um NMOS, copied by 4 um fingers in the fold
@@ -104,3 +106,58 @@ Loop gain with the wrong current sign
    right answer for an ideal break, where that ratio is infinite, and 1111 instead of 909 for
    a break with 1 kOhm output and 10 kOhm load resistance. The test case with the non-ideal
    break caught it, and the formula now follows Middlebrook's ratios term by term.
+
+Control pair unbalanced by its own drains
+   The first run of the redesigned control path read +6.5 mV of common mode at typical. MC1
+   drained into VSS while MC2 and MC3 drained into the fold nodes at about 0.27 V, and at
+   0.3 um length the drain-voltage difference moved several microamps from the VBCM side to
+   the VCTRL side, which the replica did not copy. MC1 now drains into a diode at the fold
+   sink's density (MCD), which sits at the fold-node level, and the common mode read +2.2 mV.
+
+Replica cascode in triode at slow
+   The replica first copied the fold cascode between the sink copy's gate (VBN) and its
+   drain. Both can only be saturated when the sink's Vgs exceeds both saturation voltages,
+   which fails at slow and hot, so the replica's drain sat 49 mV below the fold node at slow
+   and the common mode read +8.1 mV there. The sink copy is now a plain diode, and VBNC comes
+   from a diode at the fold cascode's density stacked on one at the sink's density (M7 and M7B
+   of jalcmx_bias), so the fold node sits at VBN. The common mode then read +1.1, +1.3 and
+   -1.0 mV at typical, slow and fast (function bench, schematic, one run a corner).
+
+Falling step slew-limited at slow
+   With a 120 uA tail, 38 uA loads and Cm of 1.5 pF, the settle bench read 0.158% at slow on
+   the falling step and 0.03% on the rising one. When one input device takes the whole tail,
+   its fold node gets more current than the sink takes, the fold cascode cuts off, and that
+   side's first-stage output rises only with the load current. The loads now carry half the
+   tail (72 uA of 144 uA), so both sides slew at 40 V/us, and Cm is 1.8 pF to hold the noise.
+   Settling at slow then read 0.044% and noise at slow 184 uVrms (settle and noise benches,
+   schematic).
+
+Held decks without the core
+   When the three leaves were grouped as jalcmx_core, the held-phase decks kept their
+   instance of the core but not the include of its subcircuit, so loop and noise stopped with
+   an unknown subcircuit. The held-phase body now includes the core.
+
+Odd finger counts in interdigitated arrays
+   The layout script refused the fold sinks at 9 fingers and the input pair at 5, because an
+   interdigitated array with a dummy at each end needs an even count on each device. The
+   sinks are now 12 fingers and the input pair 6.
+
+Circuit fault lost in the extraction
+   The first planted circuit fault swapped the control pair's gates in the OTA schematic.
+   Once every bench simulates the extracted core, a schematic change to a drawn leaf no longer
+   reaches the simulation, so the circuit fault now sits in the bias block, where the replica's
+   load copy takes its gate from VBPC.
+
+Core bench on the wrong class-AB bias
+   The core's own loop-gain bench first tied its floating nodes through 1 GOhm to typed
+   levels, and read 37 degrees at slow. Junction leakage at 125 C lifted the output-stage gate
+   by 0.26 V on its tie, so the class-AB stage ran far from its bias. The ties are now 10 MOhm
+   to the levels that the switched capacitors set (VBPS - VBNS across the level shift, VBCM
+   and VCMI for an output at VCM), and the bench's operating point agrees with the stage's
+   held transient within 2 mV at slow. The core then reads 79 degrees at every corner.
+
+Step limit of the settle bench
+   The settle bench limits the time step to 0.5 ns. One run at slow with the step limited to
+   0.05 ns (the settle deck with only its tran line changed, schematic) read 0.0465% at 40 ns
+   and a settling time of 36.9 ns, against 0.0436% and 36.7 ns with the bench's own limit,
+   so the figure moves by 0.003% of the final value.

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the
 plan. Each row gives the failing case, its severity, the fix and the test or run that covers
 it. Rows R1 to R12 come from the first review of the plan and rows S1 to S3 from a second
-review, which was also done by reading alone.
+review, which was also done by reading alone. Rows C1 to C4 come from the review of the
+redesigned common-mode path, which worked its cases with single-device ngspice decks at the
+worst corners. Rows F1 to F4 are faults that the first cut's own figures showed.
 
 .. list-table::
    :header-rows: 1
@@ -108,4 +110,62 @@ review, which was also done by reading alone.
      - Serious
      - A configuration of kind analog for the drawn core, running every transistor bench on
        the stage with the extracted core.
-     - Not built yet, listed in ``signoff/pending``
+     - ``signoff/jalcmx_core.toml`` (DRC, LVS and the core's phase margin) and every bench of
+       ``signoff/jalcmx.toml``, which now simulates the extracted core
+   * - C1
+     - The control tail of the changed plan, 176 um by 0.5 um, is a 44 times copy of the
+       4 um VBP diode and carries 417 uA, not 220 uA. Each fold sink then carries 209 uA and
+       leaves saturation at ss, 1.14 V and 125 C, and the supply takes the whole 1.2 mA target.
+     - Serious
+     - The control tail is 160 um by 1 um (220 uA) with a 40 um by 1 um quarter copy in the
+       replica, both at one length.
+     - ``function`` idd_ma and cm_offset_mv at every corner
+   * - C2
+     - The replica's cascode copy drained into VBN, which needs the sink's Vgs to exceed both
+       saturation voltages. At ss and 125 C the sink Vgs is 0.384 V against 0.434 V, the
+       replica node sits 49 mV below the fold node, and the common mode moves by +8 mV at slow
+       and +7.5 mV at ff, 1.14 V and 125 C.
+     - Serious
+     - The replica's sink copy is a plain diode at VBN, and VBNC comes from a diode at the
+       fold cascode's density stacked on one at the sink's density, so the fold node sits at
+       VBN at every corner (3 mV apart at typical and at slow).
+     - ``function`` cm_offset_mv at every corner and ``make crossings``
+   * - C3
+     - At ss, 1.14 V and 125 C the fold node sat at 0.24 to 0.29 V against a sink saturation
+       voltage of 0.247 V, and VBNC did not track the fold cascode's Vgs.
+     - Moderate
+     - With the fold node at VBN, the sinks' drain voltage equals their gate voltage, so they
+       stay saturated at every corner.
+     - ``function`` and ``settle`` at slow, ``make crossings``
+   * - C4
+     - The mismatch budget counted every replica error once and put the control gm too low;
+       recomputed, the common-mode sigma is 1.76 mV against 1.7 mV.
+     - Moderate
+     - Tails, loads and their copies at 1 um length and the sinks at 3 um.
+     - ``function`` cm_offset_mv with 20 samples
+   * - F1
+     - Twenty mismatch samples of the first cut spread the output common mode from -26.3 to
+       +11.5 mV (sigma 11.3 mV), because the fold-current errors met a control gm of about
+       0.12 mS a fold node, and the load width was trimmed at typical.
+     - Serious
+     - Control gm raised to about 0.4 mS a fold node, VBN from a replica of one fold node,
+       larger gates in every current path, and MC1's drain held at the fold-node level.
+     - ``function`` cm_offset_mv at every corner and with 20 samples
+   * - F2
+     - Settling (0.088%) and noise (193 uVrms) at slow left no room for the extracted wiring.
+     - Moderate
+     - Tail 144 uA, loads at half the tail so both sides slew alike, Cm 1.8 pF.
+     - ``settle``, ``noise`` and ``loop`` at every corner
+   * - F3
+     - The settling error at 40 ns crossed zero at typical, so one sample at 40 ns hid a
+       0.03% error just before it and a tail after it.
+     - Moderate
+     - ``settle`` also prints the settling time to 0.1% and the worst error from 40 ns to the
+       end of the stretched phase, which a row of the project's own holds to 0.1%.
+     - ``settle`` worst_error_pct (row ``settling_tail``) and the tests of the measurement
+   * - F4
+     - The corners had not been run at the crossings of the ranges, nor at input common
+       modes of 0.5 and 0.7 V (R2).
+     - Moderate
+     - ``make crossings`` runs the shortest benches there and writes a table.
+     - ``make crossings``, table in the design notes

@@ -161,8 +161,8 @@ def loop_gain(load_voltage, probe_current):
     return (i - v) / denominator
 
 
-def phase_margin_deg(frequency, gain):
-    """Phase margin of return ratio gain at its first unity crossing, in degrees."""
+def unity_crossing(frequency, gain):
+    """Index and interpolation fraction, on a log scale, of the first fall of |gain| through 1."""
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if gain.size < 2:
@@ -174,10 +174,22 @@ def phase_margin_deg(frequency, gain):
     if below.size == 0:
         raise MeasureError("|T| never falls through 1")
     index = below[0]
-    fraction = math.log(magnitude[index]) / math.log(magnitude[index] / magnitude[index + 1])
-    phase = np.unwrap(np.angle(gain))
+    return index, math.log(magnitude[index]) / math.log(magnitude[index] / magnitude[index + 1])
+
+
+def phase_margin_deg(frequency, gain):
+    """Phase margin of return ratio gain at its first unity crossing, in degrees."""
+    index, fraction = unity_crossing(frequency, gain)
+    phase = np.unwrap(np.angle(np.asarray(gain, dtype=complex)))
     crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
     return float(180.0 + math.degrees(crossing_phase))
+
+
+def crossover_hz(frequency, gain):
+    """Frequency of the first unity crossing of return ratio gain, interpolated on log scales."""
+    index, fraction = unity_crossing(frequency, gain)
+    frequency = np.asarray(frequency, dtype=float)
+    return float(frequency[index] * (frequency[index + 1] / frequency[index]) ** fraction)
 
 
 def integrated_rms(frequency, density):

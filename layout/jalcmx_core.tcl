@@ -4,19 +4,20 @@
 # MOS: drain gate source bulk, with units the gate fingers. cmim: top and bottom plate, with units
 # the unit capacitors. rppd: its two ends and body. Only the P side of a mirrored pair is listed.
 set table {
-    MT       pmos  40     0.5   10  TAIL   VBP    VDD    VDD
-    M1       pmos  28     0.3   4   FP     XN     TAIL   TAIL
-    M2       pmos  28     0.3   4   FN     XP     TAIL   TAIL
-    MTC      pmos  32     0.5   8   TAILC  VBP    VDD    VDD
-    MC1      pmos  16     0.3   4   VSS    VCTRL  TAILC  TAILC
-    MC2      pmos  8      0.3   2   FP     VBCM   TAILC  TAILC
-    MC3      pmos  8      0.3   2   FN     VBCM   TAILC  TAILC
-    MS1      nmos  20     1     10  FP     VBN    VSS    VSS
-    MS2      nmos  20     1     10  FN     VBN    VSS    VSS
-    ML1      pmos  14.2   0.5   4   LP     VBP    VDD    VDD
-    ML2      pmos  14.2   0.5   4   LN     VBP    VDD    VDD
-    MNC1     nmos  6      0.2   1   AP     VBNC   FP     VSS
-    MPC1     pmos  10     0.2   1   AP     VBPC   LP     VDD
+    MT       pmos  106    1     12  TAIL   VBP    VDD    VDD
+    M1       pmos  48     0.3   6   FP     XN     TAIL   TAIL
+    M2       pmos  48     0.3   6   FN     XP     TAIL   TAIL
+    MTC      pmos  160    1     16  TAILC  VBP    VDD    VDD
+    MC1      pmos  96     0.3   12  DC     VCTRL  TAILC  TAILC
+    MC2      pmos  48     0.3   6   FP     VBCM   TAILC  TAILC
+    MC3      pmos  48     0.3   6   FN     VBCM   TAILC  TAILC
+    MCD      nmos  64     3     8   DC     DC     VSS    VSS
+    MS1      nmos  116    3     12  FP     VBN    VSS    VSS
+    MS2      nmos  116    3     12  FN     VBN    VSS    VSS
+    ML1      pmos  53     1     6   LP     VBP    VDD    VDD
+    ML2      pmos  53     1     6   LN     VBP    VDD    VDD
+    MNC1     nmos  11.4   0.2   2   AP     VBNC   FP     VSS
+    MPC1     pmos  19     0.2   2   AP     VBPC   LP     VDD
     MN2P     nmos  5      0.2   10  AMPP   AP     VSS    VSS
     MP2P     pmos  16     0.2   10  AMPP   GPP    VDD    VDD
     MPDP     nmos  0.5    0.13  1   AP     PD     VSS    VSS
@@ -30,7 +31,7 @@ set table {
     MLS7P    pmos  1      0.13  1   GPP    P2B    HBP    VDD
     MLS8P    pmos  1      0.13  1   VBPS   P1B    HBP    VDD
     RZP      rppd  1      3     1   AP     ZP     VSS    -
-    CMP      cmim  28.2   28.2  1   ZP     AMPP   -      -
+    CMP      cmim  34.5   34.5  1   ZP     AMPP   -      -
     CLSP     cmim  18.2   18.2  1   GPP    AP     -      -
     CRAP     cmim  9.1    9.1   1   HAP    LAP    -      -
     CRBP     cmim  9.1    9.1   1   HBP    LBP    -      -
@@ -64,7 +65,7 @@ set floorplan {
     {{} {CCP CRAP CRBP CRAPC CRBPC}}
     {{} {RZP {MLS1P MLS2P MLS4P MLS3P} {MRAP1N MRAP2N MRBP2N MRBP1N} {MRAP3 MRAP4 MRBP4 MRBP3}}}
     {{{MS1 MS2}} {MNC1 MN2P MPDP}}
-    {{{MC1 MC2 MC3}} {}}
+    {{{MC1 MC2 MC3} MCD} {}}
     {{MTC} {}}
     {{{M1 M2}} {}}
     {{MT} {{MLS5P MLS6P MLS8P MLS7P} {MRAP1P MRAP2P MRBP2P MRBP1P}}}

@@ -116,6 +116,15 @@ def test_loop_gain_from_ideal_injections():
     assert measure.phase_margin_deg(frequency, found) == pytest.approx(analytic_margin(), abs=0.2)
 
 
+@pytest.mark.parametrize("gain", [10.0, 1000.0])
+def test_crossover_of_an_integrator(gain):
+    # T = gain / (1 + j f / 1 kHz) crosses unity near gain * 1 kHz
+    frequency = np.logspace(1, 8, 141)
+    ratio = gain / (1 + 1j * frequency / 1e3)
+    expected = 1e3 * math.sqrt(gain ** 2 - 1)
+    assert measure.crossover_hz(frequency, ratio) == pytest.approx(expected, rel=1e-2)
+
+
 def test_phase_margin_refuses_positive_feedback_and_no_crossing():
     frequency = np.logspace(1, 8, 201)
     with pytest.raises(measure.MeasureError, match="not negative"):

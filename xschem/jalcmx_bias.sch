@@ -108,31 +108,23 @@ C {lab_pin.sym} 620 -30 0 1 {name=lPU1s lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=lPU1g lab=PDB}
 C {lab_pin.sym} 620 30 0 1 {name=lPU1d lab=VBP}
 C {lab_pin.sym} 620 0 0 1 {name=lPU1b lab=VDD}
-T {NMOS reference VBN, a replica of one fold node at VCTRL = VBCM} 0 150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M3 l=1u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {NMOS reference VBN, a replica of one fold node at VCTRL = VBCM, with the sink copy as a diode} 0 150 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M3 l=1u w=53u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.42p ad=5.32p ps=44.12u pd=29.52u}
+as=12.72p ad=10.07p ps=73.55u pd=55.28u}
 C {lab_pin.sym} 20 270 0 1 {name=lM3s lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=lM3g lab=VBP}
 C {lab_pin.sym} 20 330 0 1 {name=lM3d lab=RL}
 C {lab_pin.sym} 20 300 0 1 {name=lM3b lab=VDD}
 T {copy of the load ML1} 40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M4 l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M5 l=3u w=116u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-C {lab_pin.sym} 320 270 0 1 {name=lM4d lab=VBN}
-C {lab_pin.sym} 280 300 0 0 {name=lM4g lab=VBNC}
-C {lab_pin.sym} 320 330 0 1 {name=lM4s lab=FR}
-C {lab_pin.sym} 320 300 0 1 {name=lM4b lab=VSS}
-T {copy of the fold cascode MNC1 at its current, so FR sits at the fold node's level} 340 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M5 l=3u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=18.6p ad=18.6p ps=103.7u pd=103.7u}
-C {lab_pin.sym} 620 270 0 1 {name=lM5d lab=FR}
+as=24.94p ad=22.04p ps=140.5u pd=120.6u}
+C {lab_pin.sym} 620 270 0 1 {name=lM5d lab=VBN}
 C {lab_pin.sym} 580 300 0 0 {name=lM5g lab=VBN}
 C {lab_pin.sym} 620 330 0 1 {name=lM5s lab=VSS}
 C {lab_pin.sym} 620 300 0 1 {name=lM5b lab=VSS}
-T {copy of the fold sink MS1, carries load, half tail and control share} 640 310 0 0 0.2 0.2 {}
+T {diode copy of the fold sink MS1, carries load, half tail and control share} 640 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MPD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -140,28 +132,28 @@ C {lab_pin.sym} 920 270 0 1 {name=lPD1d lab=VBN}
 C {lab_pin.sym} 880 300 0 0 {name=lPD1g lab=PD}
 C {lab_pin.sym} 920 330 0 1 {name=lPD1s lab=VSS}
 C {lab_pin.sym} 920 300 0 1 {name=lPD1b lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M3C l=0.2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M3C l=0.2u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=6.46p ad=3.61p ps=39.36u pd=19.76u}
 C {lab_pin.sym} 1220 270 0 1 {name=lM3Cd lab=RL}
 C {lab_pin.sym} 1180 300 0 0 {name=lM3Cg lab=VBPC}
 C {lab_pin.sym} 1220 330 0 1 {name=lM3Cs lab=VBN}
 C {lab_pin.sym} 1220 300 0 1 {name=lM3Cb lab=VDD}
 T {copy of the load cascode MPC1} 1240 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M3T l=1u w=44u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M3T l=1u w=53u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.68p ad=9.68p ps=55u pd=55u}
+as=12.72p ad=10.07p ps=73.55u pd=55.28u}
 C {lab_pin.sym} 1520 270 0 1 {name=lM3Td lab=VDD}
 C {lab_pin.sym} 1480 300 0 0 {name=lM3Tg lab=VBP}
 C {lab_pin.sym} 1520 330 0 1 {name=lM3Ts lab=RT}
 C {lab_pin.sym} 1520 300 0 1 {name=lM3Tb lab=VDD}
 T {half-tail copy, half of MT} 1540 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=M3I l=0.3u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=M3I l=0.3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.8p ad=8.8p ps=50.2u pd=50.2u}
+as=11.52p ad=9.12p ps=66.88u pd=50.28u}
 C {lab_pin.sym} 1820 270 0 1 {name=lM3Id lab=RT}
 C {lab_pin.sym} 1780 300 0 0 {name=lM3Ig lab=VCMI}
-C {lab_pin.sym} 1820 330 0 1 {name=lM3Is lab=FR}
+C {lab_pin.sym} 1820 330 0 1 {name=lM3Is lab=VBN}
 C {lab_pin.sym} 1820 300 0 1 {name=lM3Ib lab=RT}
 T {copy of the input device M1 at the input common mode} 1840 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=M3K l=1u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -177,26 +169,26 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=11.52p ad=9.12p ps=66.88u pd=50.28u}
 C {lab_pin.sym} 2420 270 0 1 {name=lM3Md lab=RK}
 C {lab_pin.sym} 2380 300 0 0 {name=lM3Mg lab=VBCM}
-C {lab_pin.sym} 2420 330 0 1 {name=lM3Ms lab=FR}
+C {lab_pin.sym} 2420 330 0 1 {name=lM3Ms lab=VBN}
 C {lab_pin.sym} 2420 300 0 1 {name=lM3Mb lab=RK}
 T {copy of MC2 at VCTRL = VBCM} 2440 310 0 0 0.2 0.2 {}
 T {Cascode gates} 0 450 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 20 570 0 1 {name=lM6s lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=lM6g lab=VBP}
 C {lab_pin.sym} 20 630 0 1 {name=lM6d lab=VBNC}
 C {lab_pin.sym} 20 600 0 1 {name=lM6b lab=VDD}
-T {one PMOS unit} 40 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {two PMOS units, 20 uA} 40 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M7 l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 320 570 0 1 {name=lM7d lab=VBNC}
 C {lab_pin.sym} 280 600 0 0 {name=lM7g lab=VBNC}
-C {lab_pin.sym} 320 630 0 1 {name=lM7s lab=VSS}
+C {lab_pin.sym} 320 630 0 1 {name=lM7s lab=SB}
 C {lab_pin.sym} 320 600 0 1 {name=lM7b lab=VSS}
-T {weak diode, VBNC about 0.74 V keeps the fold node near 0.28 V} 340 610 0 0 0.2 0.2 {}
+T {diode at the fold cascode's density, so the fold node sits one sink Vgs up, at VBN} 340 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MPD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -228,6 +220,14 @@ C {lab_pin.sym} 1520 570 0 1 {name=lPU2s lab=VDD}
 C {lab_pin.sym} 1480 600 0 0 {name=lPU2g lab=PDB}
 C {lab_pin.sym} 1520 630 0 1 {name=lPU2d lab=VBPC}
 C {lab_pin.sym} 1520 600 0 1 {name=lPU2b lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=M7B l=3u w=11.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.944p ad=2.204p ps=24.56u pd=12.36u}
+C {lab_pin.sym} 2120 570 0 1 {name=lM7Bd lab=SB}
+C {lab_pin.sym} 2080 600 0 0 {name=lM7Bg lab=SB}
+C {lab_pin.sym} 2120 630 0 1 {name=lM7Bs lab=VSS}
+C {lab_pin.sym} 2120 600 0 1 {name=lM7Bb lab=VSS}
+T {diode at the fold sink's density, sits at VBN} 2140 610 0 0 0.2 0.2 {}
 T {Class-AB replica} 0 750 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M10 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

@@ -30,25 +30,25 @@ C {opin.sym} -500 -680 0 0 {name=p23 lab=GPP}
 C {opin.sym} -500 -660 0 0 {name=p24 lab=GPN}
 T {first-stage outputs and output-gate plates brought out for the held-phase benches} -480 -690 0 0 0.2 0.2 {}
 T {Input stage} 0 -900 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MT l=1u w=88u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MT l=1u w=106u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=19.36p ad=16.72p ps=110u pd=91.8u}
+as=22.79p ad=20.14p ps=128.8u pd=110.6u}
 C {lab_pin.sym} 220 -830 0 1 {name=lMTs lab=VDD}
 C {lab_pin.sym} 180 -800 0 0 {name=lMTg lab=VBP}
 C {lab_pin.sym} 220 -770 0 1 {name=lMTd lab=TAIL}
 C {lab_pin.sym} 220 -800 0 1 {name=lMTb lab=VDD}
-T {tail 120 uA, L 1u to match the replica's half-tail copy} 240 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.3u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+T {tail 144 uA, L 1u to match the replica's half-tail copy} 240 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.8p ad=8.8p ps=50.2u pd=50.2u}
+as=11.52p ad=9.12p ps=66.88u pd=50.28u}
 C {lab_pin.sym} 20 -630 0 1 {name=lM1s lab=TAIL}
 C {lab_pin.sym} -20 -600 0 0 {name=lM1g lab=INP}
 C {lab_pin.sym} 20 -570 0 1 {name=lM1d lab=FP}
 C {lab_pin.sym} 20 -600 0 1 {name=lM1b lab=TAIL}
-T {gm/ID 12.6 at 60 uA for gm1 0.75 mS} 40 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M2 l=0.3u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+T {gm/ID 12 at 72 uA for gm1 0.85 mS} 40 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M2 l=0.3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.8p ad=8.8p ps=50.2u pd=50.2u}
+as=11.52p ad=9.12p ps=66.88u pd=50.28u}
 C {lab_pin.sym} 420 -630 0 1 {name=lM2s lab=TAIL}
 C {lab_pin.sym} 380 -600 0 0 {name=lM2g lab=INN}
 C {lab_pin.sym} 420 -570 0 1 {name=lM2d lab=FN}
@@ -87,74 +87,74 @@ C {lab_pin.sym} 1580 -600 0 0 {name=lMC3g lab=VBCM}
 C {lab_pin.sym} 1620 -570 0 1 {name=lMC3d lab=FN}
 C {lab_pin.sym} 1620 -600 0 1 {name=lMC3b lab=TAILC}
 T {half of the VBCM side, feeds FN} 1640 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -600 0 0 {name=MCD l=1u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -600 0 0 {name=MCD l=3u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=14.4p ad=11.4p ps=82.88u pd=62.28u}
+as=14.56p ad=12.16p ps=83.64u pd=67.04u}
 C {lab_pin.sym} 2020 -630 0 1 {name=lMCDd lab=DC}
 C {lab_pin.sym} 1980 -600 0 0 {name=lMCDg lab=DC}
 C {lab_pin.sym} 2020 -570 0 1 {name=lMCDs lab=VSS}
 C {lab_pin.sym} 2020 -600 0 1 {name=lMCDb lab=VSS}
-T {diode that holds MC1's drain near the fold-node level, so channel-length modulation does not unbalance the pair} 2040 -590 0 0 0.2 0.2 {}
+T {diode at the fold sink's density, so MC1's drain sits at the fold-node level and channel-length modulation does not unbalance the pair} 2040 -590 0 0 0.2 0.2 {}
 T {Folded cascode} 0 -400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS1 l=3u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS1 l=3u w=116u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=18.6p ad=18.6p ps=103.7u pd=103.7u}
+as=24.94p ad=22.04p ps=140.5u pd=120.6u}
 C {lab_pin.sym} 20 -30 0 1 {name=lMS1d lab=FP}
 C {lab_pin.sym} -20 0 0 0 {name=lMS1g lab=VBN}
 C {lab_pin.sym} 20 30 0 1 {name=lMS1s lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=lMS1b lab=VSS}
-T {155 uA at gm/ID 10, large gate for a small current mismatch} 40 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS2 l=3u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
+T {199 uA, large gate for a small current mismatch, more than tail plus control share so the cascode never cuts off} 40 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS2 l=3u w=116u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=18.6p ad=18.6p ps=103.7u pd=103.7u}
+as=24.94p ad=22.04p ps=140.5u pd=120.6u}
 C {lab_pin.sym} 420 -30 0 1 {name=lMS2d lab=FN}
 C {lab_pin.sym} 380 0 0 0 {name=lMS2g lab=VBN}
 C {lab_pin.sym} 420 30 0 1 {name=lMS2s lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=lMS2b lab=VSS}
 T {matched to MS1} 440 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNC1 l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNC1 l=0.2u w=11.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.7u pd=12.7u}
+as=3.876p ad=2.166p ps=24.16u pd=12.16u}
 C {lab_pin.sym} 20 -230 0 1 {name=lMNC1d lab=AP}
 C {lab_pin.sym} -20 -200 0 0 {name=lMNC1g lab=VBNC}
 C {lab_pin.sym} 20 -170 0 1 {name=lMNC1s lab=FP}
 C {lab_pin.sym} 20 -200 0 1 {name=lMNC1b lab=VSS}
-T {40 uA at gm/ID 14, density of bias reference cascode} 40 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MNC2 l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {density of the VBNC diode, so the fold node sits at VBN} 40 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MNC2 l=0.2u w=11.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.7u pd=12.7u}
+as=3.876p ad=2.166p ps=24.16u pd=12.16u}
 C {lab_pin.sym} 420 -230 0 1 {name=lMNC2d lab=AN}
 C {lab_pin.sym} 380 -200 0 0 {name=lMNC2g lab=VBNC}
 C {lab_pin.sym} 420 -170 0 1 {name=lMNC2s lab=FN}
 C {lab_pin.sym} 420 -200 0 1 {name=lMNC2b lab=VSS}
 T {matched to MNC1} 440 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=ML1 l=1u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=ML1 l=1u w=53u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.42p ad=5.32p ps=44.12u pd=29.52u}
+as=12.72p ad=10.07p ps=73.55u pd=55.28u}
 C {lab_pin.sym} 820 -330 0 1 {name=lML1s lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=lML1g lab=VBP}
 C {lab_pin.sym} 820 -270 0 1 {name=lML1d lab=LP}
 C {lab_pin.sym} 820 -300 0 1 {name=lML1b lab=VDD}
-T {load 38 uA, L 1u to match the replica's load copy} 840 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=ML2 l=1u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {load 72 uA, half the tail, so both first-stage outputs slew at 40 V/us into Cm} 840 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=ML2 l=1u w=53u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.42p ad=5.32p ps=44.12u pd=29.52u}
+as=12.72p ad=10.07p ps=73.55u pd=55.28u}
 C {lab_pin.sym} 1220 -330 0 1 {name=lML2s lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=lML2g lab=VBP}
 C {lab_pin.sym} 1220 -270 0 1 {name=lML2d lab=LN}
 C {lab_pin.sym} 1220 -300 0 1 {name=lML2b lab=VDD}
 T {matched to ML1} 1240 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPC1 l=0.2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPC1 l=0.2u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.7u pd=20.7u}
+as=6.46p ad=3.61p ps=39.36u pd=19.76u}
 C {lab_pin.sym} 820 -130 0 1 {name=lMPC1s lab=LP}
 C {lab_pin.sym} 780 -100 0 0 {name=lMPC1g lab=VBPC}
 C {lab_pin.sym} 820 -70 0 1 {name=lMPC1d lab=AP}
 C {lab_pin.sym} 820 -100 0 1 {name=lMPC1b lab=VDD}
-T {cascode, short for a high fold pole} 840 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MPC2 l=0.2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {density of the replica's load cascode} 840 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MPC2 l=0.2u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.7u pd=20.7u}
+as=6.46p ad=3.61p ps=39.36u pd=19.76u}
 C {lab_pin.sym} 1220 -130 0 1 {name=lMPC2s lab=LN}
 C {lab_pin.sym} 1180 -100 0 0 {name=lMPC2g lab=VBPC}
 C {lab_pin.sym} 1220 -70 0 1 {name=lMPC2d lab=AN}
@@ -193,15 +193,15 @@ C {lab_pin.sym} 380 400 0 0 {name=lMP2Ng lab=GPN}
 C {lab_pin.sym} 420 430 0 1 {name=lMP2Nd lab=OUTN}
 C {lab_pin.sym} 420 400 0 1 {name=lMP2Nb lab=VDD}
 T {matched to MP2P} 440 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CMP model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CMP model=cap_cmim w=34.5u l=34.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=lCMPa lab=ZP}
 C {lab_pin.sym} 800 430 0 1 {name=lCMPb lab=OUTP}
-T {Cm 1.2 pF, GBW 95 MHz with gm1, sets the noise bandwidth} 820 410 0 0 0.2 0.2 {}
+T {Cm 1.8 pF, GBW 75 MHz with gm1, sets the noise bandwidth} 820 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZP w=1u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 370 0 1 {name=lRZPa lab=AP}
 C {lab_pin.sym} 1000 430 0 1 {name=lRZPb lab=ZP}
 T {about 1/gm2, moves the right-half-plane zero} 1020 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CMN model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CMN model=cap_cmim w=34.5u l=34.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 1 {name=lCMNa lab=ZN}
 C {lab_pin.sym} 1400 430 0 1 {name=lCMNb lab=OUTN}
 T {matched to CMP} 1420 410 0 0 0.2 0.2 {}
