@@ -66,11 +66,12 @@ check: all layout test
 	signoff run signoff/jalcmx.toml
 
 # netlist one leaf cell
-# xschem comments out the top .subckt line, so it is restored here for the stage top to include.
+# xschem comments out the top .subckt line and its continuation, so both are restored here for
+# the stage top to include.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.raw.spice $<
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.raw.spice > $@
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.subckt/,/^\*\./ s/^\*+/+/' build/xschem/$*.raw.spice > $@
 	rm -f build/xschem/$*.raw.spice
 
 clean:

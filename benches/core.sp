@@ -4,7 +4,8 @@ jalcmx core loop-gain bench
 .include $ROOT/build/xschem/jalcmx_bias.spice
 Xbias IREF EN VBN VBP VBNC VBPC VBNS VBPS VCMI VBCM PD PDB VDD 0 jalcmx_bias
 Xcore XP XN AMPP AMPN OUTP OUTN BSP BSN OUTP OUTN XP XN HP HN VCTRL VCM VBCM
-+ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB AP AN GPP GPN VDD 0 jalcmx_core
++ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB AP AN GPP GPN VDD 0
++ TAIL ZP ZN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO jalcmx_core
 
 * loop probes between the amplifier outputs and their loads
 VPRP AMPP OUTP DC 0 AC 0

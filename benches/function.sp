@@ -50,11 +50,11 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 .option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
-save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD) v(VDD) v(Xdut.Xcore.Xota.TAIL)
+save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD) v(VDD) v(Xdut.TAIL)
 tran 0.2n 3000n 0 1n
 
 * report the input tail's headroom over the full-scale cycles
-let tail_sd = v(VDD) - v(Xdut.Xcore.Xota.TAIL)
+let tail_sd = v(VDD) - v(Xdut.TAIL)
 meas tran tail_headroom_v min tail_sd from=2500n to=3000n
 set wr_singlescale
 set wr_vecnames

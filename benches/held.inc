@@ -9,7 +9,8 @@ Xbias IREF EN VBN VBP VBNC VBPC VBNS VBPS VCMI VBCM PD PDB VDD 0 jalcmx_bias
 Xsampler INP INN OUTP OUTN XP XN BSP BSN BFP BFN TP TN HP HN VCMI P1 P1B P1E P2 P2B P2E VDD 0
 + jalcmx_sampler
 Xcore XP XN AMPP AMPN OUTP OUTN BSP BSN BFP BFN TP TN HP HN VCTRL VCM VBCM
-+ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB AP AN GPP GPN VDD 0 jalcmx_core
++ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB AP AN GPP GPN VDD 0
++ TAIL ZP ZN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO jalcmx_core
 
 * loop probes
 VPRP AMPP OUTP DC 0 AC 0

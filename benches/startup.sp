@@ -43,11 +43,11 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 .ic v(OUTP)={rail} v(OUTN)={rail} v(Xdut.VCTRL)={rail}
 + v(Xdut.XP)={rail} v(Xdut.XN)={rail} v(Xdut.TP)={rail} v(Xdut.TN)={rail} v(Xdut.HP)={rail} v(Xdut.HN)={rail}
 + v(Xdut.BSP)={rail} v(Xdut.BSN)={rail} v(Xdut.BFP)={rail} v(Xdut.BFN)={rail}
-+ v(Xdut.GPP)={rail} v(Xdut.GPN)={rail} v(Xdut.Xcore.Xota.ZP)={rail} v(Xdut.Xcore.Xota.ZN)={rail}
-+ v(Xdut.Xcore.Xota.LAP)={rail} v(Xdut.Xcore.Xota.HAP)={rail} v(Xdut.Xcore.Xota.LBP)={rail} v(Xdut.Xcore.Xota.HBP)={rail}
-+ v(Xdut.Xcore.Xota.LAN)={rail} v(Xdut.Xcore.Xota.HAN)={rail} v(Xdut.Xcore.Xota.LBN)={rail} v(Xdut.Xcore.Xota.HBN)={rail}
-+ v(Xdut.Xcore.Xcmfb.RAPC)={rail} v(Xdut.Xcore.Xcmfb.RAPO)={rail} v(Xdut.Xcore.Xcmfb.RANC)={rail} v(Xdut.Xcore.Xcmfb.RANO)={rail}
-+ v(Xdut.Xcore.Xcmfb.RBPC)={rail} v(Xdut.Xcore.Xcmfb.RBPO)={rail} v(Xdut.Xcore.Xcmfb.RBNC)={rail} v(Xdut.Xcore.Xcmfb.RBNO)={rail}
++ v(Xdut.GPP)={rail} v(Xdut.GPN)={rail} v(Xdut.ZP)={rail} v(Xdut.ZN)={rail}
++ v(Xdut.LAP)={rail} v(Xdut.HAP)={rail} v(Xdut.LBP)={rail} v(Xdut.HBP)={rail}
++ v(Xdut.LAN)={rail} v(Xdut.HAN)={rail} v(Xdut.LBN)={rail} v(Xdut.HBN)={rail}
++ v(Xdut.RAPC)={rail} v(Xdut.RAPO)={rail} v(Xdut.RANC)={rail} v(Xdut.RANO)={rail}
++ v(Xdut.RBPC)={rail} v(Xdut.RBPO)={rail} v(Xdut.RBNC)={rail} v(Xdut.RBNO)={rail}
 + v(SAMPP)={rail} v(SAMPN)={rail}
 
 .option method=gear reltol=1e-4 klu

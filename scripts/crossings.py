@@ -24,7 +24,9 @@ def cases():
 
 def run(case, out):
     name, bench, corner, at = case
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out / name)]
+    # one nominal run on one core each, since the pool runs several at once
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", str(out / name)]
     if at:
         command += ["--at", at]
     print(f"crossings: running {name}", flush=True)
@@ -56,7 +58,7 @@ def rows(case, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/crossings")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=7)
     options = parser.parse_args(argv)
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)

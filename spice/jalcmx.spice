@@ -15,6 +15,7 @@ Xsampler INP INN OUTP OUTN XP XN BSP BSN BFP BFN TP TN HP HN VCMI P1 P1B P1E P2 
 
 * drawn core: amplifier, common-mode feedback and capacitor array
 Xcore XP XN OUTP OUTN OUTP OUTN BSP BSN BFP BFN TP TN HP HN VCTRL VCM VBCM
-+ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB AP AN GPP GPN VDD VSS jalcmx_core
++ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB AP AN GPP GPN VDD VSS
++ TAIL ZP ZN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO jalcmx_core
 
 .ends jalcmx

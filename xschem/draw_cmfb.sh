@@ -30,6 +30,14 @@ C {ipin.sym} -600 -280 0 0 {name=p8 lab=P2}
 C {ipin.sym} -600 -260 0 0 {name=p9 lab=P2B}
 C {iopin.sym} -500 -380 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -500 -360 0 0 {name=p11 lab=VSS}
+C {opin.sym} -400 -400 0 0 {name=p12 lab=RAPC}
+C {opin.sym} -400 -380 0 0 {name=p13 lab=RAPO}
+C {opin.sym} -400 -360 0 0 {name=p14 lab=RANC}
+C {opin.sym} -400 -340 0 0 {name=p15 lab=RANO}
+C {opin.sym} -400 -320 0 0 {name=p16 lab=RBPC}
+C {opin.sym} -400 -300 0 0 {name=p17 lab=RBPO}
+C {opin.sym} -400 -280 0 0 {name=p18 lab=RBNC}
+C {opin.sym} -400 -260 0 0 {name=p19 lab=RBNO}
 T {Held capacitors} 0 -500 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=CCP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 1 {name=lCCPa lab=VCTRL}

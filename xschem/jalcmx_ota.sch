@@ -28,6 +28,17 @@ C {opin.sym} -500 -720 0 0 {name=p21 lab=AP}
 C {opin.sym} -500 -700 0 0 {name=p22 lab=AN}
 C {opin.sym} -500 -680 0 0 {name=p23 lab=GPP}
 C {opin.sym} -500 -660 0 0 {name=p24 lab=GPN}
+C {opin.sym} -400 -760 0 0 {name=p25 lab=TAIL}
+C {opin.sym} -400 -740 0 0 {name=p26 lab=ZP}
+C {opin.sym} -400 -720 0 0 {name=p27 lab=ZN}
+C {opin.sym} -400 -700 0 0 {name=p28 lab=HAP}
+C {opin.sym} -400 -680 0 0 {name=p29 lab=LAP}
+C {opin.sym} -400 -660 0 0 {name=p30 lab=HBP}
+C {opin.sym} -400 -640 0 0 {name=p31 lab=LBP}
+C {opin.sym} -400 -620 0 0 {name=p32 lab=HAN}
+C {opin.sym} -400 -600 0 0 {name=p33 lab=LAN}
+C {opin.sym} -400 -580 0 0 {name=p34 lab=HBN}
+C {opin.sym} -400 -560 0 0 {name=p35 lab=LBN}
 T {first-stage outputs and output-gate plates brought out for the held-phase benches} -480 -690 0 0 0.2 0.2 {}
 T {Input stage} 0 -900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MT l=1u w=106u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X

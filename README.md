@@ -19,8 +19,12 @@ work on opposite phases, so the amplifier sees the same load in both phases.
   IREF, EN --> [jalcmx_bias] --> VBP, VBPC, VBN, VBNC, VBNS, VBPS, VCMI, VBCM
 ```
 
-This is a first cut: every block is transistors, the stage works at every corner, and no
-block is drawn yet.
+Every block is transistors. The core (jalcmx_ota, jalcmx_cmfb and jalcmx_caps, grouped as
+jalcmx_core) is drawn in Magic by `layout/jalcmx_core.tcl` and measures 185.2 um by 422.6 um
+(78,241 um2, the figure of `signoff run signoff/jalcmx_core.toml`). Every bench of the stage
+simulates the core as its extraction (capacitance only) and the other blocks as schematics.
+
+![Core layout](doc/plots/jalcmx_core_layout.png)
 
 ## Results
 
@@ -53,14 +57,15 @@ datasheet is `doc/datasheet.rst`.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Yosys
-with read_slang, and `signoff`, the project's sign-off command. Only a run whose last line is
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic,
+Yosys with read_slang, the klayout Python module, and `signoff`, the project's sign-off
+command. Only a run whose last line is
 `SIGNOFF PASS` is signed off.
 
 Install the Python packages, build everything and run the whole stage once at typical:
 
 ```
-python3 -m pip install numpy scipy pytest matplotlib && make typical
+python3 -m pip install numpy scipy pytest matplotlib klayout && make typical
 ```
 
 Run the tests and the whole sign-off, as CI does:
@@ -69,9 +74,15 @@ Run the tests and the whole sign-off, as CI does:
 bash .ci/run
 ```
 
-`.ci/run` installs numpy, scipy, pytest and matplotlib with pip, builds the netlists and the
-control logic, runs `make check` (the pytest suite, then `signoff run signoff/jalcmx.toml`)
-and prints `signoff/pending`.
+`.ci/run` installs numpy, scipy, pytest, matplotlib and klayout with pip, builds the
+netlists, the control logic and the core's layout, runs `make check` (the pytest suite, then
+`signoff run signoff/jalcmx_core.toml` for the drawn core and `signoff run
+signoff/jalcmx.toml` for the stage) and prints `signoff/pending`.
+
+`make layout` draws the core into `build/layout/jalcmx_core.gds`, and `make plots` draws its
+picture. `make crossings` runs the shortest benches once at the crossings of the supply,
+temperature and passive ranges and at input common modes of 0.5 and 0.7 V, outside CI, and
+writes `build/crossings/table.rst`.
 
 ## Layout of the project
 
@@ -79,6 +90,8 @@ and prints `signoff/pending`.
 |---|---|
 | `xschem/` | leaf cells; three are typed out by the `draw_*` scripts beside them |
 | `spice/jalcmx.spice` | stage top |
+| `spice/jalcmx_core.spice` | the drawn core, grouping the amplifier, CMFB and capacitors |
+| `layout/` | the core's Magic script and the EXTBlock fix-up of its GDS |
 | `rtl/` | control logic in SystemVerilog |
 | `benches/` | ngspice decks run by signoff |
 | `jalcmx/` | measurement code that turns bench waveforms into figures |
