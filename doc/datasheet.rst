@@ -9,11 +9,13 @@ the Cs plates are shorted across the pair, Cf flips onto the output, and the out
 to twice the sampled input. Per side, Cs = Cf = 0.5 pF and Ch = 0.25 pF.
 
 The amplifier is a PMOS-input folded cascode followed by a class-AB common-source stage whose
-PMOS gate follows the NMOS gate through a two-bank switched-capacitor level shift. Its output
-common mode is held by a dual-bank switched-capacitor CMFB. The held capacitors (200 fF a side)
-sit between each output and VCTRL, and two refresh banks of 40 fF a side are charged to
-VCM - VBCM on opposite phases. VCTRL drives a PMOS control pair whose VBCM-side drains feed the
-fold nodes.
+PMOS gate follows the NMOS gate through a two-bank switched-capacitor level shift, with 1.8 pF
+Miller capacitors. Its output common mode is held by a dual-bank switched-capacitor CMFB. The
+held capacitors (200 fF a side) sit between each output and VCTRL, and two refresh banks of
+40 fF a side are charged to VCM - VBCM on opposite phases. VCTRL drives a PMOS control pair
+whose VBCM-side drains feed the fold nodes with about 0.4 mS a node. The fold sinks are biased
+from a replica of one fold node at VCTRL = VBCM, so the control pair sits at its balance point,
+and the output common mode at VCM, at every corner without a trimmed width.
 
 Ports
 -----
@@ -61,10 +63,10 @@ the IREF diode, so the IREF pin stays at its running level (0.42 V at typical).
 Performance
 -----------
 
-Figures are from the schematic netlists with estimated wire loads, in ngspice, at the corners
-tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs
-passives). The README's results table names the bench of each figure, and the sign-off report
-``build/signoff/jalcmx/report.json`` holds every run.
+Figures are from the stage's schematic netlists in ngspice, at the corners tt (1.2 V, 27 C),
+slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The drawn
+core's phase margin is from its extraction. The README's results table names the bench of each
+figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every run.
 
 .. image:: plots/settling.png
 
@@ -73,12 +75,12 @@ passives). The README's results table names the bench of each figure, and the si
 Both plots are made by ``scripts/plots.py`` from the typical runs of the ``settle`` and
 ``startup`` benches.
 
-The README's results table gives every figure at each corner. Settling to 0.1% takes about
-27 ns at typical, and the output common mode settles from either rail within 1.5 us of
-enable.
+The README's results table gives every figure at each corner. Settling to 0.1% takes 29 ns
+at typical and 37 ns at slow, and the output common mode settles from either rail within
+1.5 us of enable.
 
-Supply current is 0.70 mA at typical with a full-scale input, of which the bias takes about
-0.16 mA and the clock generator and logic about 0.04 mA.
+Supply current is 1.10 mA at typical with a full-scale input. The replica that biases the fold
+sinks takes about 0.2 mA of it.
 
 The input-referred noise is an estimate: the differential output noise of .noise in the held
 amplify phase, integrated from 1 kHz to 1 GHz and divided by the gain, is added in quadrature
@@ -95,4 +97,7 @@ and the common-mode error decays by Cc/(Cc + Cr) every half cycle instead of eve
 Area
 ----
 
-No block is drawn yet, so no area is given.
+The drawn core (amplifier, CMFB and gain capacitors) measures 185.2 um by 422.6 um
+(78,241 um2). The sampling network, bias, clock generator and control logic are not drawn yet.
+
+.. image:: plots/jalcmx_core_layout.png

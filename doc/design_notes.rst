@@ -142,11 +142,11 @@ Odd finger counts in interdigitated arrays
    interdigitated array with a dummy at each end needs an even count on each device. The
    sinks are now 12 fingers and the input pair 6.
 
-Circuit fault lost in the extraction
-   The first planted circuit fault swapped the control pair's gates in the OTA schematic.
-   Once every bench simulates the extracted core, a schematic change to a drawn leaf no longer
-   reaches the simulation, so the circuit fault now sits in the bias block, where the replica's
-   load copy takes its gate from VBPC.
+Circuit fault in a drawn leaf
+   The first planted circuit fault swapped the control pair's gates in the OTA schematic. A
+   schematic change to a drawn leaf stops reaching the benches once they simulate its
+   extraction, so the circuit fault now sits in the bias block, which stays a schematic, where
+   the replica's load copy takes its gate from VBPC.
 
 Core bench on the wrong class-AB bias
    The core's own loop-gain bench first tied its floating nodes through 1 GOhm to typed
@@ -161,3 +161,97 @@ Step limit of the settle bench
    0.05 ns (the settle deck with only its tran line changed, schematic) read 0.0465% at 40 ns
    and a settling time of 36.9 ns, against 0.0436% and 36.7 ns with the bench's own limit,
    so the figure moves by 0.003% of the final value.
+
+Inner nets lost in the extraction
+   The extracted core is flat, so its inner nets are named after their schematic path with
+   underscores (xota_tail), and a bench that named Xdut.Xcore.Xota.TAIL stopped, while an
+   .ic on such a name was skipped without a word by ngspice. The inner nets that the benches
+   probe or start at a rail (TAIL, the Miller nulling nodes, the level-shift and CMFB bank
+   plates) are now ports of jalcmx_ota, jalcmx_cmfb and jalcmx_core, labelled in the layout,
+   and the benches reach them as nets of the stage top.
+
+Gain error on the extracted core
+   With the stage simulating the drawn core's extraction, the function bench read a gain
+   error of 2.3 to 2.95% at the crossing corners. The extraction couples OUTN to TN by
+   22.7 fF and OUTP to TP by 5.9 fF, and the Cs and Cf bottom plates to the top plates by 4 to
+   6 fF, against 500 fF of Cf. A capacitor from an output to its own summing node adds to Cf
+   and also carries the previous output's charge into the next amplify phase, so its error
+   counts about twice. The stage's benches simulate the core's schematic until the gain
+   array's top-plate wiring is shielded or rerouted.
+
+Crossings of the ranges
+   ``make crossings`` ran the sampler, clock-generator and function benches once at the
+   crossings of the supply, temperature and passive ranges, and the function bench at input
+   common modes of 0.5 and 0.7 V at slow and at slow and cold (schematic, 2026-12-25). Every
+   row of those benches held, and every clock-generator row held at each crossing. The table
+   gives the function bench's figures, the input tail's least source-drain voltage over the
+   full-scale cycles, and the sampler's worst transmission-gate resistance. A first run of
+   the same target with the core's extraction read the gain errors noted above, and at slow
+   and cold with a 0.5 V input common mode its operating point failed to converge.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Input CM (V)
+        - Gain error (%)
+        - Output CM (mV)
+        - Supply (mA)
+        - Tail Vsd (V)
+        - Worst TG (Ohm)
+      * - ss, 1.14 V, -40 C, wcs
+        - 0.6
+        - 0.05
+        - -0.96
+        - 0.944
+        - 0.37
+        - 825
+      * - ff, 1.14 V, 125 C, bcs
+        - 0.6
+        - 0.2
+        - 2.5
+        - 1.12
+        - 0.56
+        - 81.3
+      * - ss, 1.14 V, 125 C, bcs
+        - 0.6
+        - 0.15
+        - 1.4
+        - 1.03
+        - 0.48
+        - 210
+      * - ff, 1.26 V, -40 C, wcs
+        - 0.6
+        - 0.056
+        - 1.6
+        - 1.19
+        - 0.54
+        - 83.4
+      * - ss, 1.14 V, 125 C, wcs
+        - 0.5
+        - 0.12
+        - 4
+        - 1.03
+        - 0.36
+        - not run
+      * - ss, 1.14 V, 125 C, wcs
+        - 0.7
+        - 0.14
+        - 2.2
+        - 1.03
+        - 0.45
+        - not run
+      * - ss, 1.14 V, -40 C, wcs
+        - 0.5
+        - 0.047
+        - 2.3
+        - 0.944
+        - 0.29
+        - not run
+      * - ss, 1.14 V, -40 C, wcs
+        - 0.7
+        - 0.053
+        - -3.3
+        - 0.945
+        - 0.38
+        - not run

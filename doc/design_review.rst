@@ -31,8 +31,8 @@ worst corners. Rows F1 to F4 are faults that the first cut's own figures showed.
        mode, 1.14 V and -40 C, and the tail needs 1.19 V.
      - Serious
      - VCMI is set to about 0.22 V, and X is budgeted from 0.13 to 0.31 V.
-     - Input common modes of 0.5 and 0.7 V at slow and at slow and cold (not run yet, listed
-       in ``signoff/pending``)
+     - ``make crossings``: ``function`` at input common modes of 0.5 and 0.7 V at slow and at
+       slow and cold, with the tail's source-drain voltage printed (table in the design notes)
    * - R3
      - X, T, H, VCTRL and the level-shift plates connect only through capacitors, so .op
        places them by leakage and .ac linearises about a bias the circuit never has.
@@ -110,8 +110,9 @@ worst corners. Rows F1 to F4 are faults that the first cut's own figures showed.
      - Serious
      - A configuration of kind analog for the drawn core, running every transistor bench on
        the stage with the extracted core.
-     - ``signoff/jalcmx_core.toml`` (DRC, LVS and the core's phase margin) and every bench of
-       ``signoff/jalcmx.toml``, which now simulates the extracted core
+     - ``signoff/jalcmx_core.toml`` (DRC, LVS and the core's phase margin on its extraction).
+       The stage's benches still simulate the core's schematic, because the extraction puts
+       up to 22.7 fF between an output and its summing node (listed in ``signoff/pending``)
    * - C1
      - The control tail of the changed plan, 176 um by 0.5 um, is a 44 times copy of the
        4 um VBP diode and carries 417 uA, not 220 uA. Each fold sink then carries 209 uA and

@@ -21,8 +21,10 @@ work on opposite phases, so the amplifier sees the same load in both phases.
 
 Every block is transistors. The core (jalcmx_ota, jalcmx_cmfb and jalcmx_caps, grouped as
 jalcmx_core) is drawn in Magic by `layout/jalcmx_core.tcl` and measures 185.2 um by 422.6 um
-(78,241 um2, the figure of `signoff run signoff/jalcmx_core.toml`). Every bench of the stage
-simulates the core as its extraction (capacitance only) and the other blocks as schematics.
+(78,241 um2, the figure of `signoff run signoff/jalcmx_core.toml`). The drawn core passes DRC
+and LVS, and its own loop-gain bench runs on its extraction. The stage's benches still simulate
+the core's schematic, because the gain array's wiring in the extraction couples each output to
+its summing node and moves the gain by 2.3 to 2.95% (listed in `signoff/pending`).
 
 ![Core layout](doc/plots/jalcmx_core_layout.png)
 
