@@ -73,7 +73,7 @@ figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every
 .. image:: plots/startup.png
 
 Both plots are made by ``scripts/plots.py`` from the typical runs of the ``settle`` and
-``startup`` benches.
+``startup`` benches in the CI run that the README's results table names.
 
 The README's results table gives every figure at each corner. Settling to 0.1% takes 29 ns
 at typical and 37 ns at slow, and the output common mode settles from either rail within

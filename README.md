@@ -30,32 +30,44 @@ its summing node and moves the gain by 2.3 to 2.95% (listed in `signoff/pending`
 
 ## Results
 
-Every figure comes from the schematic netlists, with estimated wire loads, in one run of
-`bash .ci/run` (`signoff run signoff/jalcmx.toml`) on a clean clone. The bench of each figure
-is named in the last column. The noise figure is an estimate from .noise, because ngspice has
-no periodic noise analysis.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 1011820
+(`signoff run signoff/jalcmx_core.toml`, then `signoff run signoff/jalcmx.toml`). The core's
+phase margin is from its extraction (capacitance only). Every other figure is from the stage
+with the core's schematic, because the stage does not yet simulate the extraction (see below
+and `signoff/pending`). The bench of each figure is named in the last column. The noise
+figure is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Gain error at full scale (% of 1.0 V) | 0.5 | 0.049 | 0.103 | 0.040 | function |
-| Settling error 40 ns into amplify (% of final) | 0.1 | 0.0016 | 0.088 | 0.0028 | settle |
-| Output common mode less 0.6 V (mV) | +/-10 | 1.8 | -4.5 | 6.4 | function |
-| The same, 20 mismatch samples at tt (mV) | +/-10 | **-26.3 to 11.5** | | | function |
-| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.025 | -0.030 | -0.016 | startup |
-| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.029 | -0.038 | -0.035 | startup |
-| Differential phase margin, amplify (deg) | 60 | 80.5 | 79.8 | 80.5 | loop |
-| Differential phase margin, hold (deg) | 60 | 90.8 | 89.1 | 91.5 | loop |
-| Common-mode phase margin, amplify (deg) | 50 | 87.6 | 86.8 | 88.0 | loop |
-| Common-mode phase margin, hold (deg) | 50 | 90.4 | 90.1 | 90.5 | loop |
-| Supply current (mA) | 2 | 0.70 | | | function |
-| Input-referred noise with kT/C (uVrms, estimate) | 200 | 171 | 193 | 158 | noise |
-| Settling 20 ns into amplify at 20 MHz (% of final, stretch) | 0.1 | **9.0** | **31** | **1.5** | settle20 |
-| Differential offset sigma, 20 samples (mV, stretch) | 3 | **5.2** | | | function |
+| Gain error at full scale (% of 1.0 V) | 0.5 | 0.073 | 0.123 | 0.065 | function |
+| Settling error 40 ns into amplify (% of final) | 0.1 | 0.0013 | 0.044 | 0.0004 | settle |
+| Worst settling error from 40 ns on (% of final, own row) | 0.1 | 0.0013 | 0.044 | 0.0004 | settle |
+| Settling time to 0.1% (ns, printed) | | 29.4 | 36.7 | 24.1 | settle |
+| Output common mode less 0.6 V (mV) | +/-10 | 1.43 | 1.63 | 1.41 | function |
+| The same, 20 mismatch samples at tt (mV) | +/-10 | -5.40 to 5.29 (sigma 2.7) | | | function |
+| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.028 | -0.028 | -0.030 | startup |
+| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.050 | -0.053 | -0.045 | startup |
+| Differential phase margin, amplify (deg) | 60 | 82.2 | 80.8 | 82.5 | loop |
+| Differential phase margin, hold (deg) | 60 | 93.4 | 90.8 | 94.5 | loop |
+| Common-mode phase margin, amplify (deg) | 50 | 86.9 | 85.7 | 87.3 | loop |
+| Common-mode phase margin, hold (deg) | 50 | 88.4 | 87.4 | 88.8 | loop |
+| Common-mode over differential crossover (own row) | 1.8 | 0.58 | 0.58 | 0.57 | loop |
+| Core differential phase margin, extracted (deg) | 60 | 79.4 | 78.5 | 79.4 | core |
+| Supply current (mA) | 2 | 1.10 | | | function |
+| Input-referred noise with kT/C (uVrms, estimate) | 200 | 164 | 184 | 155 | noise |
+| Settling 20 ns into amplify at 20 MHz (% of final, stretch) | 0.1 | **4.0** | **21.5** | **0.65** | settle20 |
+| Differential offset sigma, 20 samples (mV, stretch) | 3 | **3.39** | | | function |
 
 Figures in bold miss their limit. The tt, slow and fast corners are those of
 `signoff/jalcmx.limits.toml`. The open rows and the parts not built yet are listed in
-`signoff/pending`, which CI prints. The whole CI took 1052 s of wall time on 8 cores. The
-datasheet is `doc/datasheet.rst`.
+`signoff/pending`, which CI prints. That CI run took 1257 s of wall time on 8 cores. The
+datasheet is `doc/datasheet.rst`, and the design notes (`doc/design_notes.rst`) hold the runs
+at the crossings of the ranges.
+
+The drawn core passes DRC (zero errors in the kit's KLayout deck) and LVS. Its extraction is
+not yet used by the stage's benches: with it, the gain error read 2.3 to 2.95% at the crossing
+corners (a run of `make crossings`), because the gain array's wiring couples each output to its
+own summing node by up to 22.7 fF. No stage row therefore has an extracted figure yet.
 
 ## Running it
 
