@@ -176,8 +176,11 @@ Gain error on the extracted core
    22.7 fF and OUTP to TP by 5.9 fF, and the Cs and Cf bottom plates to the top plates by 4 to
    6 fF, against 500 fF of Cf. A capacitor from an output to its own summing node adds to Cf
    and also carries the previous output's charge into the next amplify phase, so its error
-   counts about twice. The stage's benches simulate the core's schematic until the gain
-   array's top-plate wiring is shielded or rerouted.
+   counts about twice. A trial layout with two free tracks on each side of the summing-node
+   and output tracks brought the two couplings to 2.8 and 2.2 fF, and the function bench on
+   its extraction then read 0.535% at typical and 0.484% at slow, still at the 0.5% limit.
+   The stage's benches simulate the core's schematic until the gain array's top-plate wiring
+   is shielded or rerouted.
 
 Crossings of the ranges
    ``make crossings`` ran the sampler, clock-generator and function benches once at the
