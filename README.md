@@ -60,7 +60,9 @@ figure is an estimate from .noise, because ngspice has no periodic noise analysi
 
 Figures in bold miss their limit. The tt, slow and fast corners are those of
 `signoff/jalcmx.limits.toml`. The open rows and the parts not built yet are listed in
-`signoff/pending`, which CI prints. That CI run took 1257 s of wall time on 8 cores. The
+`signoff/pending`, which CI prints. That CI run took 1257 s of wall time on 8 cores, and a
+second run on commit c340b8e, which changed only documents and the pending list's reasons,
+took 1585 s with the same verdicts. The
 datasheet is `doc/datasheet.rst`, and the design notes (`doc/design_notes.rst`) hold the runs
 at the crossings of the ranges.
 
