@@ -130,9 +130,10 @@ def settling_time(time, wave, start, final_time, band_pct):
     final = sample(time, wave, [final_time])[0]
     if final == 0:
         raise MeasureError("final value is zero")
-    inside = (time > start) & (time <= final_time)
-    times = np.concatenate([[start], time[inside]])
-    excess = np.abs(np.concatenate([sample(time, wave, [start]), wave[inside]]) - final) - abs(final) * band_pct / 100.0
+    inside = (time > start) & (time < final_time)
+    times = np.concatenate([[start], time[inside], [final_time]])
+    values = np.concatenate([sample(time, wave, [start]), wave[inside], [final]])
+    excess = np.abs(values - final) - abs(final) * band_pct / 100.0
     outside = np.nonzero(excess > 0)[0]
     if outside.size == 0:
         return 0.0

@@ -37,11 +37,6 @@ def step_figures(data, delay):
     return steps
 
 
-def step_errors(data, delay):
-    """Settling errors at delay of the rising and the falling step."""
-    return [step["error"] for step in step_figures(data, delay)]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))

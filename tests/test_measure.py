@@ -205,7 +205,7 @@ def test_settle_finds_both_steps():
         target = 0.5 if index == 0 else -0.5
         wave[time >= start] = target - 2 * target * np.exp(-(time[time >= start] - start) / 4e-9)
     data = {"time": time, "v(clk)": clock, "v(outp)": 0.6 + wave / 2, "v(outn)": 0.6 - wave / 2}
-    rise, fall = post_settle.step_errors(data, 40e-9)
+    rise, fall = [step["error"] for step in post_settle.step_figures(data, 40e-9)]
     # the clock edge falls between two samples, so the start reads 0.05 ns early
     assert rise == pytest.approx(2 * math.exp(-10) * 100, rel=2e-2)
     assert fall == pytest.approx(2 * math.exp(-10) * 100, rel=2e-2)
@@ -260,6 +260,13 @@ def test_worst_error_sees_the_tail_of_a_doublet():
     exit_time = elapsed[np.nonzero(doublet(elapsed) > 0.001)[0][-1]]
     assert exit_time == pytest.approx(35.2e-9, abs=0.1e-9)
     assert steps[0]["time"] == pytest.approx(exit_time, abs=0.1e-9)
+
+
+def test_settling_time_of_a_wave_still_outside_the_band_before_the_end():
+    # the last sample before the final time is still outside the band, so the exit lies between them
+    time = np.linspace(0, 100e-9, 101)
+    wave = 0.5 * np.minimum(time / 99.5e-9, 1.0)
+    assert measure.settling_time(time, wave, 0.0, 99.5e-9, 0.1) == pytest.approx(99.4e-9, abs=0.2e-9)
 
 
 def test_settling_time_of_a_ramp():
