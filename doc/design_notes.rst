@@ -182,6 +182,17 @@ Gain error on the extracted core
    The stage's benches simulate the core's schematic until the gain array's top-plate wiring
    is shielded or rerouted.
 
+Crossing runs with mismatch samples
+   The first ``make crossings`` ran 20 mismatch samples of the function bench at each crossing
+   corner, because the 20-sample row also holds at a non-typical corner that ``signoff sim``
+   is given, and each of four runs at once used every core. The runs crawled and were
+   stopped. The script now asks each run for the nominal sample only, on one core.
+
+Tail headroom measure refused
+   ``meas ... min v(VDD,Xdut.Xcore.Xota.TAIL)`` stopped the function bench, because ngspice
+   takes no node pair with a hierarchical name there. The deck now forms the difference with
+   ``let`` and measures that vector.
+
 Crossings of the ranges
    ``make crossings`` ran the sampler, clock-generator and function benches once at the
    crossings of the supply, temperature and passive ranges, and the function bench at input
