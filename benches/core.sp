@@ -74,14 +74,14 @@ wrdata core_op.txt v(OUTP) v(OUTN) v(XP) v(XN) v(VCTRL) v(AP) v(AN) v(GPP) v(GPN
 alter @vprp[acmag] = 1
 alter @vprn[acmag] = 1
 alter @vprn[acphase] = 180
-ac dec 20 10k 10g
+ac dec 20 100 10g
 wrdata core_dm_v.txt v(OUTP) v(OUTN)
 alter @vprp[acmag] = 0
 alter @vprn[acmag] = 0
 alter @iprp[acmag] = 1
 alter @iprn[acmag] = 1
 alter @iprn[acphase] = 180
-ac dec 20 10k 10g
+ac dec 20 100 10g
 wrdata core_dm_i.txt i(VPRP) i(VPRN)
 .endc
 .end

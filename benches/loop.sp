@@ -168,14 +168,14 @@ wrdata loop_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v
 alter @vprp[acmag] = 1
 alter @vprn[acmag] = 1
 alter @vprn[acphase] = 180
-ac dec 20 10k 10g
+ac dec 20 100 10g
 wrdata loop_amplify_dm_v.txt v(OUTP) v(OUTN)
 alter @vprp[acmag] = 0
 alter @vprn[acmag] = 0
 alter @iprp[acmag] = 1
 alter @iprn[acmag] = 1
 alter @iprn[acphase] = 180
-ac dec 20 10k 10g
+ac dec 20 100 10g
 wrdata loop_amplify_dm_i.txt i(VPRP) i(VPRN)
 alter @iprp[acmag] = 0
 alter @iprn[acmag] = 0
@@ -184,14 +184,14 @@ alter @iprn[acmag] = 0
 alter @vprp[acmag] = 1
 alter @vprn[acmag] = 1
 alter @vprn[acphase] = 0
-ac dec 20 10k 10g
+ac dec 20 100 10g
 wrdata loop_amplify_cm_v.txt v(OUTP) v(OUTN)
 alter @vprp[acmag] = 0
 alter @vprn[acmag] = 0
 alter @iprp[acmag] = 1
 alter @iprn[acmag] = 1
 alter @iprn[acphase] = 0
-ac dec 20 10k 10g
+ac dec 20 100 10g
 wrdata loop_amplify_cm_i.txt i(VPRP) i(VPRN)
 alter @iprp[acmag] = 0
 alter @iprn[acmag] = 0
@@ -358,14 +358,14 @@ wrdata loop_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN
 alter @vprp[acmag] = 1
 alter @vprn[acmag] = 1
 alter @vprn[acphase] = 180
-ac dec 20 10k 10g
+ac dec 20 100 10g
 wrdata loop_hold_dm_v.txt v(OUTP) v(OUTN)
 alter @vprp[acmag] = 0
 alter @vprn[acmag] = 0
 alter @iprp[acmag] = 1
 alter @iprn[acmag] = 1
 alter @iprn[acphase] = 180
-ac dec 20 10k 10g
+ac dec 20 100 10g
 wrdata loop_hold_dm_i.txt i(VPRP) i(VPRN)
 alter @iprp[acmag] = 0
 alter @iprn[acmag] = 0
@@ -374,14 +374,14 @@ alter @iprn[acmag] = 0
 alter @vprp[acmag] = 1
 alter @vprn[acmag] = 1
 alter @vprn[acphase] = 0
-ac dec 20 10k 10g
+ac dec 20 100 10g
 wrdata loop_hold_cm_v.txt v(OUTP) v(OUTN)
 alter @vprp[acmag] = 0
 alter @vprn[acmag] = 0
 alter @iprp[acmag] = 1
 alter @iprn[acmag] = 1
 alter @iprn[acphase] = 0
-ac dec 20 10k 10g
+ac dec 20 100 10g
 wrdata loop_hold_cm_i.txt i(VPRP) i(VPRN)
 alter @iprp[acmag] = 0
 alter @iprn[acmag] = 0

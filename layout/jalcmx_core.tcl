@@ -72,9 +72,17 @@ set floorplan {
     {{{ML1 ML2}} {MPC1 MP2P MPUP}}
 }
 
-# Set the gain array, the guarded pair and the mirrored nets
+# Set the gain array, the guarded pair, the channel order, the shielded nets and the mirrored nets
+# The channel order puts each summing node between its own Cs and Cf bottom plates, whose
+# couplings then cancel in the gain, and each refresh plate beside its own capacitor's other
+# plate, so that no plate couples to the other bank's. The shielded nets are the bias lines,
+# because a clock edge coupled into VBP recovers only through the gate capacitance of every
+# current source, over about 20 ns, and the CMFB reference, which the banks sample in one phase
+# and the control pair uses in the other.
 set gain {columns 5 side {CSP CFP} centre CHP dummy CD}
 set guarded {M1 M2}
+set sequence {BSP TP BFP HP OUTP RAPC RAPO RBPO RBPC HBP LBP LAP HAP AP GPP ZP}
+set shielded {VBCM VBP VBPC VBN VBNC VBNS VBPS}
 set pairs {
     XN XP  AMPP AMPN  OUTP OUTN  BSP BSN  BFP BFN  TP TN  HP HN  AP AN  GPP GPN  FP FN  LP LN
     ZP ZN  HAP HAN  LAP LAN  HBP HBN  LBP LBN  RAPC RANC  RAPO RANO  RBPC RBNC  RBPO RBNO
@@ -98,6 +106,43 @@ foreach {name kind w l units a b c d} $table {
 proc field {name key} { dict get $::devices $name $key }
 foreach {left right} $pairs { dict set mirror $left $right; dict set mirror $right $left; dict set hand $left -1; dict set hand $right 1 }
 proc mirrored {net} { expr {[dict exists $::mirror $net] ? [dict get $::mirror $net] : $net} }
+# Order the nets of a channel as mirror images about its middle
+# The shared nets come first, then VSS or a shield track (|) that parts them from the pairs. The
+# pairs follow, right-hand nets in reverse and left-hand nets in order, so that each net of a
+# pair has the mirror image of its partner's neighbours, and a shield track closes the pairs
+# where a separator opens them. Pairs follow the channel order, and each shielded shared net
+# runs between two shield tracks. A shield counts as a track.
+proc precedes {first second} {
+    set rank [lmap net [list $first $second] {
+        set key [expr {[dict exists $::hand $net] && [dict get $::hand $net] > 0 ? [mirrored $net] : $net}]
+        set at [lsearch $::sequence $key]
+        expr {$at < 0 ? [llength $::sequence] : $at}
+    }]
+    expr {[lindex $rank 0] != [lindex $rank 1] ? [lindex $rank 0] - [lindex $rank 1] : [string compare $first $second]}
+}
+proc arrange {nets} {
+    set shared {}
+    set fenced {}
+    set keys {}
+    foreach net $nets {
+        if {$net eq "VSS"} { continue }
+        if {[dict exists $::hand $net]} {
+            lappend keys [expr {[dict get $::hand $net] < 0 ? $net : [mirrored $net]}]
+        } elseif {$net in $::shielded} {
+            lappend fenced | $net
+        } else {
+            lappend shared $net
+        }
+    }
+    set keys [lsort -unique -command precedes $keys]
+    set order [concat $shared $fenced]
+    if {"VSS" in $nets} { lappend order VSS } elseif {$fenced ne {} || ($shared ne {} && $keys ne {})} { lappend order | }
+    set opened [expr {$order ne {}}]
+    foreach key [lreverse $keys] { if {[mirrored $key] in $nets} { lappend order [mirrored $key] } }
+    foreach key $keys { if {$key in $nets} { lappend order $key } }
+    if {$keys ne {} && $opened} { lappend order | }
+    return $order
+}
 proc snap {value} { format %.3f [expr {round($value / 0.005) * 0.005}] }
 
 # Draw on the current cell
@@ -344,7 +389,7 @@ proc gain_rows {} {
             lassign $grid($i,$j) name swap
             foreach net [lrange [field $name nets] 0 1] { lappend nets [expr {$swap ? [mirrored $net] : $net}] }
         }
-        set widest [expr {max($widest, [llength [lsort -unique $nets]])}]
+        set widest [expr {max($widest, [llength [arrange [lsort -unique $nets]]])}]
         lappend result $row
     }
     lmap row $result {list $row {} $widest}
@@ -382,6 +427,7 @@ proc place {segment x y flip swap} {
 set y 0.0
 set extent 0.0
 set channels {}
+set shields {}
 foreach row $rows {
     lassign $row centre sides reserve
     set placed {}
@@ -412,7 +458,7 @@ foreach row $rows {
     foreach segment $outer {
         foreach term [dict get $segment terms] { lappend nets([lindex $term 3]) [lindex $term 2] [mirrored [lindex $term 2]] }
     }
-    foreach direction {down up} { set nets($direction) [lsort -unique $nets($direction)] }
+    foreach direction {down up} { set nets($direction) [arrange [lsort -unique $nets($direction)]] }
 
     # Place the centred instances, then the mirrored side ones
     set below [expr {$y + $clearance}]
@@ -441,12 +487,13 @@ foreach row $rows {
     foreach direction {down up} start [list $below $above] {
         set index 0
         foreach net $nets($direction) {
-            set track([llength $channels],$net) [expr {$start + ($index + 0.5) * $pitch}]
+            set level [expr {$start + ($index + 0.5) * $pitch}]
+            if {$net eq "|"} { lappend shields $level } else { set track([llength $channels],$net) $level }
             incr index
         }
         set chosen {}
         foreach term $found { if {[lindex $term 3] eq $direction} { lappend chosen $term } }
-        lappend channels [list $nets($direction) $chosen]
+        lappend channels [list [lsearch -all -inline -not -exact $nets($direction) |] $chosen]
     }
     set y [expr {$above + [llength $nets(up)] * $pitch + $clearance}]
 }
@@ -474,9 +521,10 @@ foreach channel $channels {
 }
 
 # Give every net of more than one channel a trunk on its side, or on both for a shared net
+# The columns follow the channel order, so that trunks have the neighbours that their tracks have.
 set bus [expr {$extent + $gap}]
 set slot 0
-foreach net [lsort [array names uses]] {
+foreach net [lsort -command precedes [array names uses]] {
     if {[llength $uses($net)] < 2} { continue }
     set key [expr {[dict exists $hand $net] && [dict get $hand $net] > 0 ? [mirrored $net] : $net}]
     if {![info exists column($key)]} { set column($key) $slot; incr slot }
@@ -495,6 +543,16 @@ foreach name [array names reach] {
     lappend levels($net) $level
     set anchor($net) [list [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}] $level m3]
 }
+
+# Run every shield track between the VSS trunks
+set left [tcl::mathfunc::min {*}$trunks(VSS)]
+set right [tcl::mathfunc::max {*}$trunks(VSS)]
+foreach level $shields {
+    rect m3 [expr {$left - $half}] [expr {$level - $half}] [expr {$right + $half}] [expr {$level + $half}]
+    lappend levels(VSS) $level
+}
+
+# Draw each trunk over its levels
 foreach net [array names trunks] {
     set low [tcl::mathfunc::min {*}$levels($net)]
     set high [tcl::mathfunc::max {*}$levels($net)]
