@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl layout plots schematics test typical crossings check clean
+.PHONY: all netlists ctrl layout plots schematics test typical crossings flow check clean
 all: netlists ctrl
 
 netlists: $(NETLISTS) build/xschem/jalcmx_core.spice
@@ -41,6 +41,10 @@ doc/plots/jalcmx_core_layout.png: build/layout/jalcmx_core.gds scripts/layout_pl
 # map the control logic to the kit cells
 build/ctrl/jalcmx_ctrl.spice: rtl/jalcmx_ctrl.sv scripts/ctrl_netlist.sh
 	scripts/ctrl_netlist.sh
+
+# place and route the control logic with the stock flow
+flow: rtl/jalcmx_ctrl.sv scripts/flow.sh
+	scripts/flow.sh
 
 # rewrite the schematics and decks that scripts type out
 schematics:

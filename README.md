@@ -100,6 +100,12 @@ picture. `make crossings` runs the shortest benches once at the crossings of the
 temperature and passive ranges and at input common modes of 0.5 and 0.7 V, outside CI, and
 writes `build/crossings/table.rst`.
 
+`make flow` places and routes the control logic with the stock OpenROAD flow in `$FLOW_HOME`
+(platform ihp-sg13g2) under `build/flow`, and prints the detailed router's violations, the
+worst setup slack at the slow corner and the worst hold slack at the fast corner, both with a
+5% derate. The flow's settings are in `flow/config.mk` and its constraints in
+`flow/jalcmx_ctrl.sdc`. The same script is the `flow` bench of `signoff/jalcmx.toml`.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -109,6 +115,7 @@ writes `build/crossings/table.rst`.
 | `spice/jalcmx_core.spice` | the drawn core, grouping the amplifier, CMFB and capacitors |
 | `layout/` | the core's Magic script and the EXTBlock fix-up of its GDS |
 | `rtl/` | control logic in SystemVerilog |
+| `flow/` | settings and constraints of the control logic's stock flow |
 | `benches/` | ngspice decks run by signoff |
 | `jalcmx/` | measurement code that turns bench waveforms into figures |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
