@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl layout plots schematics test typical crossings check clean
+.PHONY: all netlists ctrl layout plots schematics test typical model crossings check clean
 all: netlists ctrl
 
 netlists: $(NETLISTS) build/xschem/jalcmx_core.spice
@@ -55,6 +55,10 @@ test:
 # run the whole stage once at typical
 typical: all
 	signoff sim signoff/jalcmx.toml function --corner tt --samples 0
+
+# fit and run the real-number model once at typical
+model: netlists layout
+	signoff sim signoff/jalcmx.toml model --corner tt --samples 0 -j 1 --out build/signoff/model
 
 # run the shortest benches once at the crossings of the ranges, outside CI
 crossings: all

@@ -1,0 +1,319 @@
+"""Model bench: block simulations, parameter fit and the real-number model's figures"""
+import argparse
+import os
+import shutil
+import string
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from jalcmx import measure, model_fit
+
+ROOT = Path(__file__).resolve().parent.parent
+NS = 1e-9
+PERIOD = 100 * NS
+EDGE = 0.2 * NS
+
+# stage record: three cycles, a stretched amplify phase for the step, then a staircase
+STEP_WINDOW = (350 * NS, 550 * NS)
+STEP_DELAY = 40 * NS
+STAIRCASE = np.round(np.linspace(0.25, -0.25, 11), 6)
+STAGE_WINDOWS = ([(50 * NS + k * PERIOD, 100 * NS + k * PERIOD) for k in range(3)] + [STEP_WINDOW]
+                 + [(600 * NS + j * PERIOD, 650 * NS + j * PERIOD) for j in range(len(STAIRCASE))])
+
+# common-mode record: VCM falls by 60 mV after three cycles, then RUN falls after twelve for the leakage
+CM_STEP_V = 0.06
+CM_VCM_FALL = 305 * NS
+CM_CYCLES = 12
+CM_WINDOWS = [(50 * NS + k * PERIOD, 100 * NS + k * PERIOD) for k in range(CM_CYCLES)]
+CM_RUN_LOW = CM_CYCLES * PERIOD + 5 * NS
+CM_STOP = 1600 * NS
+
+# model records in Icarus: coherent sine of 1.0 Vpp differential output
+SINE_POINTS = 1024
+SINE_BIN = 211
+SINE_SETTLE_CYCLES = 32
+STARTUP_CYCLES = 30
+STEADY_CYCLES = 300
+VCM = 0.6
+
+
+def pwl(points):
+    return " ".join(f"{t * 1e9:.4f}n {v:.6g}" for t, v in points)
+
+
+def pulses(windows, high, lead=0.0, lag=0.0):
+    """PWL points of a signal that is high from start + lead to stop + lag of each window."""
+    points = [(0.0, 0.0)]
+    for start, stop in windows:
+        points += [(start + lead, 0.0), (start + lead + EDGE, high), (stop + lag, high), (stop + lag + EDGE, 0.0)]
+    return points
+
+
+def gaps(windows, stop):
+    """The sample phases between the amplify windows, from time zero to stop."""
+    edges = [0.0] + [t for window in windows for t in window] + [stop]
+    return [(edges[2 * k], edges[2 * k + 1]) for k in range(len(edges) // 2) if edges[2 * k + 1] > edges[2 * k]]
+
+
+def load_switches(windows, stop, vdd):
+    """ADC tracking in each amplify phase and reset to VCM in each sample phase, 1 ns in from the opening edge and 0.7 ns from the closing one."""
+    adc = pulses(windows, vdd, 1 * NS, -0.7 * NS)
+    reset = [(0.0, vdd)]
+    for start, end in gaps(windows, stop):
+        if start > 0:
+            reset += [(start + 1 * NS, 0.0), (start + 1 * NS + EDGE, vdd)]
+        if end < stop:
+            reset += [(end - 0.7 * NS - EDGE, vdd), (end - 0.7 * NS, 0.0)]
+    return pwl(adc), pwl(reset)
+
+
+def stage_inputs():
+    """Differential input of the stage record: -0.25 V, +0.25 V for the step, then the staircase."""
+    points = [(0.0, -0.25), (310 * NS, -0.25), (311 * NS, 0.25)]
+    for index, level in enumerate(STAIRCASE):
+        start = 560 * NS + index * PERIOD
+        points += [(start, points[-1][1]), (start + 1 * NS, level)]
+    return points
+
+
+def write_deck(template, folder, name, values):
+    text = string.Template((ROOT / "benches" / template).read_text()).substitute(values)
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def run_ngspice(deck, folder):
+    started = time.time()
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "error" in text.lower() and "simulation(s) aborted" in text.lower():
+        raise measure.MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
+    print(f"model: {deck.name} ran in {time.time() - started:.0f} s", file=sys.stderr)
+
+
+def simulate_transistors(folder, header, netlist, vdd):
+    """Run the stage and common-mode decks and return their records."""
+    common = {"header": header, "netlist": netlist, "root": str(ROOT)}
+
+    stop = STAGE_WINDOWS[-1][1] + 2 * NS
+    inputs = stage_inputs()
+    adc, reset = load_switches(STAGE_WINDOWS, stop, vdd)
+    stage = write_deck("model_stage.sp", folder, "model_stage.sp", dict(common,
+        clock=pwl(pulses(STAGE_WINDOWS, vdd)), adc=adc, reset=reset,
+        inp=pwl([(t, VCM + 0.5 * v) for t, v in inputs]), inn=pwl([(t, VCM - 0.5 * v) for t, v in inputs]),
+        stop=f"{stop * 1e9:.1f}n"))
+
+    adc, reset = load_switches(CM_WINDOWS, CM_STOP, vdd)
+    run = [(0.0, vdd), (CM_RUN_LOW, vdd), (CM_RUN_LOW + EDGE, 0.0)]
+    cm = write_deck("model_cm.sp", folder, "model_cm.sp", dict(common,
+        clock=pwl(pulses(CM_WINDOWS, vdd)), run=pwl(run), adc=adc, reset=reset,
+        vcm=pwl([(0.0, VCM + CM_STEP_V), (CM_VCM_FALL, VCM + CM_STEP_V), (CM_VCM_FALL + 1 * NS, VCM)]),
+        start=f"{VCM + CM_STEP_V:.4g}", stop=f"{CM_STOP * 1e9:.1f}n"))
+
+    for deck in (stage, cm):
+        run_ngspice(deck, folder)
+    stage_data = measure.read_wrdata(folder / "model_stage.txt", ["time", "v(clk)", "v(outp)", "v(outn)"])
+    cm_data = measure.read_wrdata(folder / "model_cm.txt", ["time", "v(clk)", "v(run)", "v(outp)", "v(outn)"])
+    return stage_data, cm_data
+
+
+def edges(data):
+    level = 0.5 * data["v(clk)"].max()
+    rises = measure.crossings(data["time"], data["v(clk)"], level, "rise")
+    falls = measure.crossings(data["time"], data["v(clk)"], level, "fall")
+    return rises, falls
+
+
+def input_at(times):
+    points = stage_inputs()
+    return np.interp(times, [t for t, _ in points], [v for _, v in points])
+
+
+def fit_stage(data, drawn_gain):
+    """Step, hold and transfer parameters from the stage record."""
+    time = data["time"]
+    differential = data["v(outp)"] - data["v(outn)"]
+    rises, falls = edges(data)
+    if rises.size != len(STAGE_WINDOWS) or falls.size != len(STAGE_WINDOWS):
+        raise measure.MeasureError(f"{rises.size} rising and {falls.size} falling clock edges, expected {len(STAGE_WINDOWS)}")
+    ends = falls - measure.EDGE_GUARD
+
+    # step: the stretched amplify phase
+    first, final_time = rises[3], ends[3]
+    inside = (time > first) & (time < final_time)
+    step_time = np.concatenate([[first], time[inside], [final_time]])
+    step_wave = np.concatenate([measure.sample(time, differential, [first]), differential[inside],
+                                measure.sample(time, differential, [final_time])])
+    start, final = step_wave[0], step_wave[-1]
+    step = model_fit.fit_step(step_time - first, step_wave, start, final)
+    step["error_40_v"] = measure.sample(time, differential, [first + STEP_DELAY])[0] - final
+
+    # hold: each sample phase after the first amplify phase
+    held = measure.sample(time, differential, rises[1:] - measure.EDGE_GUARD)
+    ended = measure.sample(time, differential, ends[:-1])
+    hold = model_fit.fit_hold(ended, drawn_gain * input_at(rises[1:] - measure.EDGE_GUARD), held)
+
+    # transfer: the staircase
+    staircase = ends[4:]
+    transfer = model_fit.fit_transfer(drawn_gain * input_at(staircase), measure.sample(time, differential, staircase),
+                                      drawn_gain)
+    return step, hold, transfer
+
+
+def fit_common_mode(data):
+    """Bank transfer ratio, injection offset and leakage drift from the common-mode record."""
+    time = data["time"]
+    common = 0.5 * (data["v(outp)"] + data["v(outn)"])
+    rises, falls = edges(data)
+    if falls.size != CM_CYCLES:
+        raise measure.MeasureError(f"{falls.size} amplify phases in the common-mode record, expected {CM_CYCLES}")
+    level = 0.5 * data["v(run)"].max()
+    run_falls = measure.crossings(time, data["v(run)"], level, "fall")
+    if run_falls.size != 1:
+        raise measure.MeasureError(f"{run_falls.size} falling RUN edges, expected one")
+    held = time > run_falls[0] + 20 * NS
+    leakage = model_fit.fit_leakage(time[held], common[held])
+    after = falls[falls > CM_VCM_FALL] - measure.EDGE_GUARD
+    recursion = model_fit.fit_cm_recursion(measure.sample(time, common, after) - VCM, PERIOD / 2, leakage)
+    recursion["leakage"] = leakage
+    return recursion
+
+
+def model_parameters(drawn_gain, step, hold, transfer, common, vdd):
+    """Parameters of jalcmx_model, in its units of V and ns."""
+    return {
+        "CS_OVER_CF": drawn_gain - 1, "LOOP_GAIN": transfer["loop_gain"], "OFFSET": transfer["offset"],
+        "K2": transfer["k2"], "K3": transfer["k3"],
+        "DELAY": step["delay"] * 1e9, "SLEW_RATE": step["slew_rate"] * 1e-9, "LINEAR_RANGE": step["linear_range"],
+        "TAU1": step["tau1"] * 1e9, "TAU2": step["tau2"] * 1e9, "WEIGHT1": step["weight1"],
+        "RING_FREQ": step["ring_freq"] * 1e-9, "RING_SINE": step["ring_sine"],
+        "HOLD_GAIN": hold["hold_gain"], "HOLD_FEED": hold["hold_feed"], "HOLD_OFFSET": hold["hold_offset"],
+        "VCM": VCM, "VDD": vdd, "CR_OVER_CC": common["cr_over_cc"], "INJECTION": common["injection"],
+        "LEAKAGE": common["leakage"] * 1e-9,
+    }
+
+
+def run_model(folder, parameters):
+    """Compile and run the model's testbench in Icarus and return its sine, step and start-up records."""
+    folder = folder.resolve()
+    binary = folder / "jalcmx_model_tb.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)]
+    command += [f"-Pjalcmx_model_tb.{name}={value:.12g}" for name, value in parameters.items()]
+    command += [f"-Pjalcmx_model_tb.SINE_POINTS={SINE_POINTS}", f"-Pjalcmx_model_tb.SINE_BIN={SINE_BIN}",
+                f"-Pjalcmx_model_tb.SETTLE_CYCLES={SINE_SETTLE_CYCLES}",
+                f"-Pjalcmx_model_tb.STARTUP_CYCLES={STARTUP_CYCLES}", f"-Pjalcmx_model_tb.STEADY_CYCLES={STEADY_CYCLES}"]
+    command += [str(ROOT / "benches" / "jalcmx_model_tb.sv"), str(ROOT / "rtl" / "jalcmx_model.sv")]
+    (folder / "iverilog.cmd").write_text(" ".join(command) + "\n")
+    for step in (command, ["vvp", "-n", str(binary)]):
+        result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise measure.MeasureError(f"{step[0]} failed (exit {result.returncode}): {result.stderr.strip()[-400:]}")
+    (folder / "model_records.txt").write_text(result.stdout)
+    return read_model_records(result.stdout)
+
+
+def read_model_records(text):
+    """Sine samples, step (time in s, value) and start-up (cm at 30 cycles, steady) by rail from the testbench's lines."""
+    sine, step, startup = [], [], {}
+    for line in text.splitlines():
+        words = line.split()
+        try:
+            if words[:1] == ["sine"] and len(words) == 2:
+                sine.append(float(words[1]))
+            elif words[:1] == ["step"] and len(words) == 3:
+                step.append((float(words[1]) * NS, float(words[2])))
+            elif words[:1] == ["startup"] and len(words) == 4:
+                startup[int(words[1])] = (float(words[2]), float(words[3]))
+            elif "$finish" in line or not words:
+                continue
+            else:
+                raise ValueError
+        except ValueError:
+            raise measure.MeasureError(f"unparsed model line: {line.strip()}") from None
+    if len(sine) != SINE_POINTS or len(step) < 100 or sorted(startup) != [0, 1]:
+        raise measure.MeasureError(f"model records incomplete: {len(sine)} sine samples, {len(step)} step points, "
+                                   f"start-up from rails {sorted(startup)}")
+    values = np.array(sine + [v for _, v in step] + [v for pair in startup.values() for v in pair])
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("the model's records are not finite")
+    return np.array(sine), np.array(step), startup
+
+
+def model_error_40(step):
+    """Model's error 40 ns into its stretched amplify phase, against its value 1 ns before the phase ends."""
+    time, value = step[:, 0], step[:, 1]
+    first, final_time = STEP_WINDOW[0], STEP_WINDOW[1] - measure.EDGE_GUARD
+    return measure.sample(time, value, [first + STEP_DELAY])[0] - measure.sample(time, value, [final_time])[0]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--reuse", action="store_true", help="fit the transistor records already in the folder")
+    options = parser.parse_args(argv)
+    missing = [name for name in ("folder", "header", "netlist") if not getattr(options, name)]
+    if missing or not np.isfinite(options.vdd):
+        print(f"model: no {', '.join(missing) or 'supply'} given, and the SIGNOFF_ variables are not set", file=sys.stderr)
+        return 1
+    folder = Path(options.folder)
+    started = time.time()
+
+    def compute():
+        netlist = Path(options.netlist)
+        if not netlist.is_file():
+            raise measure.MeasureError(f"{netlist}: no such file")
+        drawn_gain = 1 + model_fit.read_capacitor_ratio(netlist.read_text())
+        if options.reuse:
+            stage = measure.read_wrdata(folder / "model_stage.txt", ["time", "v(clk)", "v(outp)", "v(outn)"])
+            cm = measure.read_wrdata(folder / "model_cm.txt", ["time", "v(clk)", "v(run)", "v(outp)", "v(outn)"])
+        else:
+            stage, cm = simulate_transistors(folder, options.header, str(netlist), options.vdd)
+
+        # fit the parameters
+        step, hold, transfer = fit_stage(stage, drawn_gain)
+        common = fit_common_mode(cm)
+        parameters = model_parameters(drawn_gain, step, hold, transfer, common, options.vdd)
+        (folder / "model_parameters.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
+        print(f"model: {step['poles']} pole fit of the step, worst residual after slewing "
+              f"{step['settling_residual_v'] * 1e3:.3f} mV (one pole: {step['one_pole_residual_v'] * 1e3:.3f} mV)",
+              file=sys.stderr)
+
+        # run the model
+        sine, model_step, startup = run_model(folder, parameters)
+        model_error = model_error_40(model_step)
+        print(f"model: done in {time.time() - started:.0f} s", file=sys.stderr)
+        return {
+            "sfdr_db": model_fit.sfdr_db(sine, SINE_BIN),
+            "agreement_pct": abs(model_error - step["error_40_v"]) / 1.0 * 100,
+            "cm_30_low_mv": (startup[0][0] - startup[0][1]) * 1e3,
+            "cm_30_high_mv": (startup[1][0] - startup[1][1]) * 1e3,
+            "error_40_transistors_pct": step["error_40_v"] * 100,
+            "error_40_model_pct": model_error * 100,
+            "step_poles": {"one": 1, "two": 2, "ring": 2}[step["poles"]],
+            "step_fit_residual_mv": step["settling_residual_v"] * 1e3,
+            "slew_rate_v_per_us": step["slew_rate"] * 1e-6,
+            "gain": transfer["gain"],
+            "loop_gain": transfer["loop_gain"],
+            "k3_per_v2": transfer["k3"],
+            "hold_gain": hold["hold_gain"],
+            "cr_over_cc": common["cr_over_cc"],
+            "injection_mv": common["injection"] * 1e3,
+            "leakage_mv_per_us": common["leakage"] * 1e-3,
+            "steady_cm_offset_mv": common["steady"] * 1e3,
+        }
+
+    return measure.print_figures("model", compute)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,269 @@
+"""Fits of the real-number model's parameters"""
+import math
+
+import numpy as np
+from scipy import optimize
+
+from jalcmx.measure import MeasureError
+
+# the clock kick at the start of the amplify phase is left out of the fit, s
+KICK = 4e-9
+
+# the fit is judged from this long after slewing ends, s
+SLEW_MARGIN = 2e-9
+
+# a one-pole fit whose worst error after slewing exceeds this takes two poles and a zero, V
+ONE_POLE_TOLERANCE = 0.2e-3
+
+
+def linear_error(t, shape):
+    """Normalised linear-settling error t s after slewing ends, as jalcmx_model computes it."""
+    t = np.asarray(t, dtype=float)
+    if shape.get("ring_freq", 0.0) > 0:
+        phase = 2 * math.pi * shape["ring_freq"] * t
+        return np.exp(-t / shape["tau1"]) * (np.cos(phase) + shape["ring_sine"] * np.sin(phase))
+    weight = shape.get("weight1", 1.0)
+    tau2 = shape.get("tau2", shape["tau1"])
+    return weight * np.exp(-t / shape["tau1"]) + (1 - weight) * np.exp(-t / tau2)
+
+
+def step_response(t, start, target, params):
+    """Differential output t s after the rising clock, from start towards target, as jalcmx_model computes it."""
+    t = np.asarray(t, dtype=float) - params["delay"]
+    error = target - start
+    size = abs(error)
+    sign = 1.0 if error >= 0 else -1.0
+    slewing = max(size - params["linear_range"], 0.0) / params["slew_rate"]
+    linear = target - sign * min(size, params["linear_range"]) * linear_error(np.maximum(t - slewing, 0.0), params)
+    slewed = start + sign * params["slew_rate"] * t
+    return np.where(t <= 0, start, np.where(t < slewing, slewed, linear))
+
+
+def _check_record(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 20 or t.shape != v.shape:
+        raise MeasureError("a step fit needs at least 20 points of equal time and value")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise MeasureError("a step record must be finite and rising in time")
+    return t, v
+
+
+def fit_step(t, v, start, target):
+    """Fit delay, slew rate, linear range and the linear error to a step t s after the rising clock.
+
+    A single pole is tried first. Where its worst error past slewing exceeds ONE_POLE_TOLERANCE,
+    two real poles with a zero, and then a complex pair, are fitted, and the better of them kept."""
+    t, v = _check_record(t, v)
+    size = abs(target - start)
+    if size < 0.1:
+        raise MeasureError(f"step of {target - start:.4g} V is too small to fit slewing")
+    span = t[-1] - t[0]
+
+    def unpack(x, kind):
+        params = {"delay": x[0], "slew_rate": x[1] * 1e9, "linear_range": x[2], "tau1": x[3] * 1e-9}
+        if kind == "two":
+            params.update(tau2=x[4] * 1e-9, weight1=x[5])
+        elif kind == "ring":
+            params.update(ring_freq=x[4] * 1e9, ring_sine=x[5])
+        params["delay"] *= 1e-9
+        return params
+
+    fitted = t >= t[0] + KICK
+
+    def residual(x, kind):
+        return step_response(t[fitted], start, target, unpack(x, kind)) - v[fitted]
+
+    # begin from the slope between 20% and 80% of the step, which the clock kick at the start does not reach
+    progress = (v - start) / (target - start)
+    middle = (progress > 0.2) & (progress < 0.8) & (t > t[0] + KICK)
+    if np.count_nonzero(middle) < 3:
+        raise MeasureError("too few points between 20% and 80% of the step")
+    slope, intercept = np.polyfit(t[middle], v[middle], 1)
+    delay = (start - intercept) / slope
+    low = [-5.0, 1e-4, 1e-3, 0.05]
+    high = [span * 1e9 / 4, 10.0, size, span * 1e9]
+
+    def fit(first, kind, extra_low=(), extra_high=()):
+        first = np.clip(first, np.add(low + list(extra_low), 1e-9), np.subtract(high + list(extra_high), 1e-9))
+        return optimize.least_squares(residual, first, args=(kind,), x_scale="jac", max_nfev=2000, xtol=1e-12, ftol=1e-12, gtol=1e-12,
+                                      bounds=(low + list(extra_low), high + list(extra_high)))
+
+    def settling_residual(result, kind):
+        params = unpack(result.x, kind)
+        slewing = max(size - params["linear_range"], 0.0) / params["slew_rate"]
+        late = t >= t[0] + params["delay"] + slewing + SLEW_MARGIN
+        return float(np.max(np.abs(step_response(t[late], start, target, params) - v[late])))
+
+    # try one pole, then two real poles with a zero, then a complex pair, from several starts
+    # The tail alone cannot tell the linear range from the slew rate times the time constant, where
+    # the gradient vanishes, so the starts lie on either side of that point.
+    starts = [[delay * 1e9, abs(slope) * 1e-9, min(abs(slope) * 1e-9 * tau * factor, 0.9 * size), tau]
+              for tau in (1.0, 3.0, 10.0) for factor in (0.5, 1.5)]
+    one = min((fit(first, "one") for first in starts), key=lambda result: result.cost)
+    if not one.success:
+        raise MeasureError("the one-pole step fit did not converge")
+    candidates = [("one", one)]
+    worst_one = settling_residual(one, "one")
+    if worst_one > ONE_POLE_TOLERANCE:
+        x = list(one.x)
+        for ratio, weight in ((1 / 3, 1.1), (3.0, 0.9), (1 / 3, 0.9)):
+            candidates.append(("two", fit(x + [x[3] * ratio, weight], "two", [0.02, -5.0], [span * 1e9, 5.0])))
+        for frequency in (0.01, 0.02, 0.04, 0.08):
+            for sine in (0.0, 1.0):
+                first = x[:3] + [max(x[3], 2.0), frequency, sine]
+                candidates.append(("ring", fit(first, "ring", [1e-4, -20.0], [5.0, 20.0])))
+    scored = [(settling_residual(result, kind), kind, result) for kind, result in candidates if result.success]
+    worst, kind, best = min(scored, key=lambda item: item[0])
+    fits = {kind: best}
+    params = unpack(fits[kind].x, kind)
+    params.setdefault("tau2", params["tau1"])
+    params.setdefault("weight1", 1.0)
+    params.setdefault("ring_freq", 0.0)
+    params.setdefault("ring_sine", 0.0)
+    params["poles"] = kind
+    params["settling_residual_v"] = worst
+    params["one_pole_residual_v"] = worst_one
+    return params
+
+
+def fit_transfer(ideal, output, drawn_gain):
+    """Offset, loop gain and the output's second- and third-order terms from a static transfer.
+
+    ideal is the drawn gain's output (1 + Cs/Cf times the input) and output the stage's. The
+    cubic output = c0 + c1 ideal + c2 ideal^2 + c3 ideal^3 is rewritten about the linear output
+    c1 ideal, so that output = offset + linear + k2 linear^2 + k3 linear^3."""
+    ideal = np.asarray(ideal, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if ideal.size < 6 or ideal.shape != output.shape:
+        raise MeasureError("a transfer fit needs at least six levels of equal size")
+    if not (np.all(np.isfinite(ideal)) and np.all(np.isfinite(output))):
+        raise MeasureError("a transfer record must be finite")
+    if np.ptp(ideal) < 0.5:
+        raise MeasureError(f"the levels span {np.ptp(ideal):.3g} V, under 0.5 V")
+    c3, c2, c1, c0 = np.polyfit(ideal, output, 3)
+    if not 0.5 < c1 < 1.0:
+        raise MeasureError(f"linear gain {c1:.5g} of the drawn gain {drawn_gain:.4g} cannot come from a finite loop gain")
+    residual = output - np.polyval([c3, c2, c1, c0], ideal)
+    return {
+        "offset": float(c0),
+        "loop_gain": float(1.0 / (1.0 / c1 - 1.0)),
+        "k2": float(c2 / c1**2),
+        "k3": float(c3 / c1**3),
+        "gain": float(c1 * drawn_gain),
+        "worst_residual_v": float(np.max(np.abs(residual))),
+    }
+
+
+def fit_hold(ended, ideal_input, held):
+    """Output in the sample phase as held = gain ended + feed ideal_input + offset.
+
+    ended is the differential output at the end of the amplify phase before, and ideal_input the
+    drawn gain times the input being sampled."""
+    columns = [np.asarray(values, dtype=float) for values in (ended, ideal_input, held)]
+    if columns[0].size < 4 or any(column.shape != columns[0].shape for column in columns):
+        raise MeasureError("a hold fit needs at least four phases of equal size")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise MeasureError("a hold record must be finite")
+    design = np.column_stack([columns[0], columns[1], np.ones_like(columns[0])])
+    if np.linalg.matrix_rank(design) < 3:
+        raise MeasureError("the hold record does not separate the held output from the input")
+    (gain, feed, offset), *_ = np.linalg.lstsq(design, columns[2], rcond=None)
+    return {"hold_gain": float(gain), "hold_feed": float(feed), "hold_offset": float(offset),
+            "worst_residual_v": float(np.max(np.abs(design @ [gain, feed, offset] - columns[2])))}
+
+
+def fit_cm_recursion(per_cycle, half_period, leakage):
+    """Bank transfer ratio and injection offset from the common-mode error at the end of consecutive amplify phases.
+
+    Each cycle has two bank transfers, e -> E + (e - E) / (1 + Cr/Cc), each followed by half a
+    period of drift at the leakage rate (V/s), so e[n+1] = a e[n] + b with a = alpha^2 and
+    b = (1 - alpha^2) E + (1 + alpha) leakage half_period, alpha = 1 / (1 + Cr/Cc)."""
+    error = np.asarray(per_cycle, dtype=float)
+    if error.size < 4 or not np.all(np.isfinite(error)):
+        raise MeasureError("the common-mode recursion needs at least four finite cycles")
+    if np.ptp(error) < 1e-3:
+        raise MeasureError(f"the common mode moves only {np.ptp(error) * 1e3:.3g} mV, too little to fit")
+    a, b = np.polyfit(error[:-1], error[1:], 1)
+    if not 0 < a < 1:
+        raise MeasureError(f"common-mode ratio per cycle {a:.4g} is not a decay")
+    alpha = math.sqrt(a)
+    injection = (b - (1 + alpha) * leakage * half_period) / (1 - a)
+    return {"cr_over_cc": 1 / alpha - 1, "injection": injection, "ratio_per_cycle": a,
+            "steady": injection + leakage * half_period / (1 - alpha)}
+
+
+def fit_leakage(t, common):
+    """Drift of a held common mode (V/s): the slope of a + b t + c exp(-t / tau), which leaves out the last transfer's tail."""
+    t = np.asarray(t, dtype=float)
+    common = np.asarray(common, dtype=float)
+    if t.size < 20 or t.shape != common.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(common))):
+        raise MeasureError("a leakage fit needs at least 20 finite points")
+    microseconds = (t - t[0]) * 1e6
+    span = microseconds[-1]
+    if span <= 0:
+        raise MeasureError("the leakage record has no length")
+
+    def residual(x):
+        return x[0] + x[1] * microseconds + x[2] * np.exp(-microseconds / (x[3] * span)) - common
+
+    guess = [common[-1], (common[-1] - common[0]) / span, common[0] - common[-1], 0.3]
+    fit = optimize.least_squares(residual, guess, x_scale="jac",
+                                 bounds=([-np.inf, -np.inf, -np.inf, 0.02], [np.inf, np.inf, np.inf, 2.0]))
+    if not fit.success:
+        raise MeasureError("the leakage fit did not converge")
+    return float(fit.x[1] * 1e6)
+
+
+def sfdr_db(samples, signal_bin):
+    """SFDR of a coherently sampled sine, rectangular window: the fundamental over the largest other bin, DC left out."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < 16 or not np.all(np.isfinite(samples)):
+        raise MeasureError("a spectrum needs at least 16 finite samples")
+    if not 0 < signal_bin < samples.size // 2:
+        raise MeasureError(f"bin {signal_bin} is outside the spectrum of {samples.size} samples")
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    peak = int(np.argmax(spectrum[1:])) + 1
+    if peak != signal_bin:
+        raise MeasureError(f"the largest bin is {peak}, not the signal's {signal_bin}")
+    others = np.delete(spectrum[1:], signal_bin - 1)
+    spur = others.max()
+    if spur <= 0:
+        raise MeasureError("no spur above zero")
+    return float(20 * math.log10(spectrum[signal_bin] / spur))
+
+
+def read_capacitor_ratio(netlist_text, cell="jalcmx_core"):
+    """Sampling over feedback capacitance drawn in a cell: cap_cmim areas between TP and BSP over TP and BFP, both sides."""
+    inside = False
+    areas = {"sample": 0.0, "feedback": 0.0}
+    pairs = {frozenset(("TP", "BSP")): "sample", frozenset(("TN", "BSN")): "sample",
+             frozenset(("TP", "BFP")): "feedback", frozenset(("TN", "BFN")): "feedback"}
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and "cap_cmim" in words:
+            index = words.index("cap_cmim")
+            values = dict(word.split("=", 1) for word in words[index + 1:] if "=" in word)
+            kind = pairs.get(frozenset(words[1:3]))
+            if kind:
+                try:
+                    areas[kind] += _si(values["w"]) * _si(values["l"])
+                except (KeyError, ValueError):
+                    raise MeasureError(f"unparsed capacitor line: {line.strip()}") from None
+    if areas["sample"] <= 0 or areas["feedback"] <= 0:
+        raise MeasureError(f"no sampling or feedback capacitors found in {cell}")
+    return areas["sample"] / areas["feedback"]
+
+
+def _si(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    text = text.strip().lower()
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)

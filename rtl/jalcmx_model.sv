@@ -1,0 +1,126 @@
+// jalcmx real-number model
+`timescale 1ns / 1ps
+
+// The analog ports are real variables, which Icarus (iverilog -g2012) carries as module ports.
+// Defaults are the tt fit of the model bench (signoff sim signoff/jalcmx.toml model --corner tt).
+module jalcmx_model #(
+    // gain and static nonlinearity
+    parameter real CS_OVER_CF   = 1.0,        // drawn sampling over feedback capacitance
+    parameter real LOOP_GAIN    = 3.6e3,      // loop gain at DC, amplify phase
+    parameter real OFFSET       = 0.0,        // differential output offset, V
+    parameter real K2           = 0.0,        // second-order term of the output, 1/V
+    parameter real K3           = 0.0,        // third-order term of the output, 1/V^2
+
+    // settling in the amplify phase
+    parameter real DELAY        = 0.5,        // from the rising clock to the start of the response, ns
+    parameter real SLEW_RATE    = 0.1,        // V/ns
+    parameter real LINEAR_RANGE = 0.3,        // error below which the response is linear, V
+    parameter real TAU1         = 5.0,        // first time constant, ns
+    parameter real TAU2         = 1.0,        // second time constant, ns
+    parameter real WEIGHT1      = 1.0,        // share of the first pole in the linear error
+    parameter real RING_FREQ    = 0.0,        // ringing of a complex pole pair, GHz (0: two real poles)
+    parameter real RING_SINE    = 0.0,        // sine term of the ringing
+
+    // sample phase: held output and the input's feedthrough
+    parameter real HOLD_GAIN    = 1.0,        // held over amplified output
+    parameter real HOLD_FEED    = 0.0,        // share of the ideal output of the input being sampled
+    parameter real HOLD_OFFSET  = 0.0,        // V
+
+    // common mode and its dual-bank feedback
+    parameter real VCM          = 0.6,        // V
+    parameter real VDD          = 1.2,        // V
+    parameter real CR_OVER_CC   = 0.2,        // refresh over main CMFB capacitance, each bank transfer
+    parameter real INJECTION    = 0.0,        // common-mode offset that charge injection leaves, V
+    parameter real LEAKAGE      = 0.0,        // drift of the common mode from the leakage of the held banks, V/ns
+    parameter real VOCM_START   = 0.6,        // common mode at power-up, V
+
+    parameter real STEP         = 0.1         // output update interval, ns
+) (
+    input  logic clk,
+    input  logic run,
+    input  real  vinp,
+    input  real  vinn,
+    output real  voutp,
+    output real  voutn,
+    output real  vocm
+);
+
+    real vd = OFFSET;
+    real ended = OFFSET;
+    real start = OFFSET;
+    real target = OFFSET;
+    real edge_time = 0.0;
+    real common = VOCM_START;
+    logic amplify = 1'b0;
+
+    // static transfer: ideal gain, loop-gain error, polynomial of the output
+    function automatic real static_output(input real vin);
+        real ideal, linear;
+        ideal = (1.0 + CS_OVER_CF) * vin;
+        linear = ideal / (1.0 + 1.0 / LOOP_GAIN);
+        return OFFSET + linear + K2 * linear * linear + K3 * linear * linear * linear;
+    endfunction
+
+    // normalised linear error t ns after slewing ends
+    function automatic real linear_error(input real t);
+        if (RING_FREQ > 0.0)
+            return $exp(-t / TAU1) * ($cos(6.283185307179586 * RING_FREQ * t)
+                                      + RING_SINE * $sin(6.283185307179586 * RING_FREQ * t));
+        return WEIGHT1 * $exp(-t / TAU1) + (1.0 - WEIGHT1) * $exp(-t / TAU2);
+    endfunction
+
+    // differential output t ns into the amplify phase
+    function automatic real response(input real t, input real from, input real to);
+        real error, size, slewing;
+        error = to - from;
+        size = (error < 0.0) ? -error : error;
+        if (t <= 0.0)
+            return from;
+        slewing = (size > LINEAR_RANGE) ? (size - LINEAR_RANGE) / SLEW_RATE : 0.0;
+        if (t < slewing)
+            return from + ((error < 0.0) ? -SLEW_RATE : SLEW_RATE) * t;
+        return to - ((error < 0.0) ? -1.0 : 1.0) * ((size < LINEAR_RANGE) ? size : LINEAR_RANGE)
+                  * linear_error(t - slewing);
+    endfunction
+
+    // charge sharing of a freshly refreshed bank with the main capacitors
+    function automatic real bank_transfer(input real cm);
+        return VCM + INJECTION + (cm - VCM - INJECTION) / (1.0 + CR_OVER_CC);
+    endfunction
+
+    // end the sample phase: hold the input, switch banks, start amplifying
+    always @(posedge clk) begin
+        if (run) begin
+            target = static_output(vinp - vinn);
+            start = vd;
+            edge_time = $realtime;
+            amplify = 1'b1;
+            common = bank_transfer(common);
+        end
+    end
+
+    // end the amplify phase: hold the output, switch banks
+    always @(negedge clk) begin
+        if (amplify) begin
+            amplify = 1'b0;
+            ended = vd;
+            common = bank_transfer(common);
+        end
+    end
+
+    // update the outputs
+    always begin
+        if (amplify)
+            vd = response($realtime - edge_time - DELAY, start, target);
+        else
+            vd = HOLD_GAIN * ended + HOLD_FEED * (1.0 + CS_OVER_CF) * (vinp - vinn) + HOLD_OFFSET;
+        common = common + LEAKAGE * STEP;
+        if (common < 0.0) common = 0.0;
+        if (common > VDD) common = VDD;
+        vocm = common;
+        voutp = common + 0.5 * vd;
+        voutn = common - 0.5 * vd;
+        #(STEP);
+    end
+
+endmodule

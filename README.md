@@ -100,6 +100,12 @@ picture. `make crossings` runs the shortest benches once at the crossings of the
 temperature and passive ranges and at input common modes of 0.5 and 0.7 V, outside CI, and
 writes `build/crossings/table.rst`.
 
+`make model` runs the model bench once at typical. It simulates a step, a staircase of input
+levels and the common-mode recursion of the stage on the core's extraction, fits the parameters
+of the real-number model `rtl/jalcmx_model.sv`, and runs that model in Icarus for its SFDR, its
+settling error at 40 ns and its common mode 30 cycles after RUN from either rail. The fitted
+parameters are written to `model_parameters.txt` in the bench's run folder.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -108,9 +114,9 @@ writes `build/crossings/table.rst`.
 | `spice/jalcmx.spice` | stage top |
 | `spice/jalcmx_core.spice` | the drawn core, grouping the amplifier, CMFB and capacitors |
 | `layout/` | the core's Magic script and the EXTBlock fix-up of its GDS |
-| `rtl/` | control logic in SystemVerilog |
-| `benches/` | ngspice decks run by signoff |
-| `jalcmx/` | measurement code that turns bench waveforms into figures |
+| `rtl/` | control logic and the real-number model in SystemVerilog |
+| `benches/` | ngspice decks run by signoff, and the model bench's decks and Icarus testbench |
+| `jalcmx/` | measurement code that turns bench waveforms into figures, and the model's fit |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest suite, its cases and the planted faults |
 | `doc/` | datasheet, design review and design notes |
