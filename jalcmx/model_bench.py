@@ -32,7 +32,8 @@ CM_WINDOWS = [(50 * NS + k * PERIOD, 100 * NS + k * PERIOD) for k in range(CM_CY
 CM_RUN_LOW = CM_CYCLES * PERIOD + 5 * NS
 CM_STOP = 1600 * NS
 
-# model records in Icarus: coherent sine of 1.0 Vpp differential output
+# model records in Icarus: a sine of 1.0 Vpp differential output, 1024 samples with the signal in
+# bin 211 (2.06 MHz at 10 MHz), coherent, so the spectrum takes a rectangular window
 SINE_POINTS = 1024
 SINE_BIN = 211
 SINE_SETTLE_CYCLES = 32

@@ -2,39 +2,41 @@
 `timescale 1ns / 1ps
 
 // The analog ports are real variables, which Icarus (iverilog -g2012) carries as module ports.
-// Defaults are the tt fit of the model bench (signoff sim signoff/jalcmx.toml model --corner tt).
+// Defaults are the tt fit of `signoff sim signoff/jalcmx.toml model --corner tt` on commit c7e824e,
+// rounded. The bank ratio is an effective one: the ADC load's reset to VCM also pulls the common
+// mode back each cycle.
 module jalcmx_model #(
     // gain and static nonlinearity
-    parameter real CS_OVER_CF   = 1.0,        // drawn sampling over feedback capacitance
-    parameter real LOOP_GAIN    = 3.6e3,      // loop gain at DC, amplify phase
-    parameter real OFFSET       = 0.0,        // differential output offset, V
-    parameter real K2           = 0.0,        // second-order term of the output, 1/V
-    parameter real K3           = 0.0,        // third-order term of the output, 1/V^2
+    parameter real CS_OVER_CF       = 1.0,      // drawn sampling over feedback capacitance
+    parameter real LOOP_GAIN        = 430.0,    // loop gain at DC, amplify phase
+    parameter real OFFSET           = 0.10e-3,  // differential output offset, V
+    parameter real K2               = -0.16e-3, // second-order term of the output, 1/V
+    parameter real K3               = -0.39e-3, // third-order term of the output, 1/V^2
 
     // settling in the amplify phase
-    parameter real DELAY        = 0.5,        // from the rising clock to the start of the response, ns
-    parameter real SLEW_RATE    = 0.1,        // V/ns
-    parameter real LINEAR_RANGE = 0.3,        // error below which the response is linear, V
-    parameter real TAU1         = 5.0,        // first time constant, ns
-    parameter real TAU2         = 1.0,        // second time constant, ns
-    parameter real WEIGHT1      = 1.0,        // share of the first pole in the linear error
-    parameter real RING_FREQ    = 0.0,        // ringing of a complex pole pair, GHz (0: two real poles)
-    parameter real RING_SINE    = 0.0,        // sine term of the ringing
+    parameter real DELAY            = 1.50,     // from the rising clock to the start of the response, ns
+    parameter real SLEW_RATE        = 0.0621,   // V/ns
+    parameter real LINEAR_RANGE     = 0.205,    // error below which the response is linear, V
+    parameter real TAU1             = 4.13,     // first time constant, ns
+    parameter real TAU2             = 4.13,     // second time constant, ns
+    parameter real WEIGHT1          = 1.0,      // share of the first pole in the linear error
+    parameter real RING_FREQ        = 0.0346,   // ringing of a complex pole pair, GHz (0: two real poles)
+    parameter real RING_SINE        = -0.031,   // sine term of the ringing
 
     // sample phase: held output and the input's feedthrough
-    parameter real HOLD_GAIN    = 1.0,        // held over amplified output
-    parameter real HOLD_FEED    = 0.0,        // share of the ideal output of the input being sampled
-    parameter real HOLD_OFFSET  = 0.0,        // V
+    parameter real HOLD_GAIN        = 1.095,    // held over amplified output
+    parameter real HOLD_FEED        = -0.048,   // share of the ideal output of the input being sampled
+    parameter real HOLD_OFFSET      = -0.61e-3, // V
 
     // common mode and its dual-bank feedback
-    parameter real VCM          = 0.6,        // V
-    parameter real VDD          = 1.2,        // V
-    parameter real CR_OVER_CC   = 0.2,        // refresh over main CMFB capacitance, each bank transfer
-    parameter real INJECTION    = 0.0,        // common-mode offset that charge injection leaves, V
-    parameter real LEAKAGE      = 0.0,        // drift of the common mode from the leakage of the held banks, V/ns
-    parameter real VOCM_START   = 0.6,        // common mode at power-up, V
+    parameter real VCM              = 0.6,      // V
+    parameter real VDD              = 1.2,      // V
+    parameter real CR_OVER_CC       = 0.446,    // refresh over main capacitance, each bank transfer
+    parameter real INJECTION        = 3.38e-3,  // common-mode offset that charge injection leaves, V
+    parameter real LEAKAGE          = 0.40e-6,  // drift of the common mode from the leakage of the held banks, V/ns
+    parameter real VOCM_START       = 0.6,      // common mode at power-up, V
 
-    parameter real STEP         = 0.1         // output update interval, ns
+    parameter real STEP             = 0.1       // output update interval, ns
 ) (
     input  logic clk,
     input  logic run,
