@@ -106,6 +106,12 @@ worst setup slack at the slow corner and the worst hold slack at the fast corner
 5% derate. The flow's settings are in `flow/config.mk` and its constraints in
 `flow/jalcmx_ctrl.sdc`. The same script is the `flow` bench of `signoff/jalcmx.toml`.
 
+`make model` runs the model bench once at typical. It simulates a step, a staircase of input
+levels and the common-mode recursion of the stage on the core's extraction, fits the parameters
+of the real-number model `rtl/jalcmx_model.sv`, and runs that model in Icarus for its SFDR, its
+settling error at 40 ns and its common mode 30 cycles after RUN from either rail. The fitted
+parameters are written to `model_parameters.txt` in the bench's run folder.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -114,10 +120,10 @@ worst setup slack at the slow corner and the worst hold slack at the fast corner
 | `spice/jalcmx.spice` | stage top |
 | `spice/jalcmx_core.spice` | the drawn core, grouping the amplifier, CMFB and capacitors |
 | `layout/` | the core's Magic script and the EXTBlock fix-up of its GDS |
-| `rtl/` | control logic in SystemVerilog |
+| `rtl/` | control logic and the real-number model in SystemVerilog |
 | `flow/` | settings and constraints of the control logic's stock flow |
-| `benches/` | ngspice decks run by signoff |
-| `jalcmx/` | measurement code that turns bench waveforms into figures |
+| `benches/` | ngspice decks run by signoff, and the model bench's decks and Icarus testbench |
+| `jalcmx/` | measurement code that turns bench waveforms into figures, and the model's fit |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest suite, its cases and the planted faults |
 | `doc/` | datasheet, design review and design notes |
