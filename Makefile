@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl layout plots schematics test typical crossings check clean
+.PHONY: all netlists ctrl logic layout plots schematics test typical crossings check clean
 all: netlists ctrl
 
 netlists: $(NETLISTS) build/xschem/jalcmx_core.spice
@@ -18,6 +18,11 @@ build/xschem/jalcmx_core.spice: spice/jalcmx_core.spice $(CORE_LEAVES)
 	cat $(CORE_LEAVES) spice/jalcmx_core.spice | grep -v '^\.end$$' > $@
 
 ctrl: build/ctrl/jalcmx_ctrl.spice
+
+# run the control logic's reset test and its bench around the model in Icarus
+logic:
+	scripts/logic_bench.sh logic_reset
+	scripts/logic_bench.sh logic
 
 layout: build/layout/jalcmx_core.gds
 

@@ -57,8 +57,16 @@ Operation
 EN enables the bias at once. The control logic passes EN through three flip-flops on the
 falling clock edge to RUN, so the clock generator starts 2 to 3 cycles after EN with the rest
 of a sample phase and a full amplify phase. While RUN is low the clock generator holds the
-sample phase. READY rises 32 cycles after RUN. In power-down every bias branch is off except
-the IREF diode, so the IREF pin stays at its running level (0.42 V at typical).
+sample phase. READY rises 32 cycles after RUN, at the 35th falling edge after EN rises.
+When EN falls, READY falls at once. RUN falls only while CLK is low, so an amplify phase is
+never cut short: at once if CLK is low, otherwise at the next falling edge. In power-down
+every bias branch is off except the IREF diode, so the IREF pin stays at its running level
+(0.42 V at typical).
+
+The control logic is checked in Icarus by the ``logic`` bench, which runs it around the
+real-number model, raises EN in the middle of each clock phase and 0.5 ns from each edge, and
+drops it in an amplify phase and raises it again. The ``logic_reset`` test holds EN low
+across a falling edge and fails on any unknown output. You can run both with ``make logic``.
 
 Performance
 -----------

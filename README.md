@@ -109,7 +109,7 @@ writes `build/crossings/table.rst`.
 | `spice/jalcmx_core.spice` | the drawn core, grouping the amplifier, CMFB and capacitors |
 | `layout/` | the core's Magic script and the EXTBlock fix-up of its GDS |
 | `rtl/` | control logic in SystemVerilog |
-| `benches/` | ngspice decks run by signoff |
+| `benches/` | ngspice decks and the control logic's Icarus testbenches, run by signoff |
 | `jalcmx/` | measurement code that turns bench waveforms into figures |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest suite, its cases and the planted faults |
