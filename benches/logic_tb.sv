@@ -30,11 +30,11 @@ module jalcmx_logic_lane #(
 
     jalcmx_ctrl ctrl (.CLK(clk), .EN(en), .RUN(run), .READY(ready));
 
-    jalcmx_model #(.VOCM_START(0.0)) model_low (
+    jalcmx_model #(.VDD(VDD), .VOCM_START(0.0)) model_low (
         .clk(clk), .run(run), .vinp(vinp), .vinn(vinn),
         .voutp(low_p), .voutn(low_n), .vocm(low_cm));
 
-    jalcmx_model #(.VOCM_START(VDD)) model_high (
+    jalcmx_model #(.VDD(VDD), .VOCM_START(VDD)) model_high (
         .clk(clk), .run(run), .vinp(vinp), .vinn(vinn),
         .voutp(high_p), .voutn(high_n), .vocm(high_cm));
 
