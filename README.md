@@ -122,7 +122,7 @@ parameters are written to `model_parameters.txt` in the bench's run folder.
 | `layout/` | the core's Magic script and the EXTBlock fix-up of its GDS |
 | `rtl/` | control logic and the real-number model in SystemVerilog |
 | `flow/` | settings and constraints of the control logic's stock flow |
-| `benches/` | ngspice decks run by signoff, and the model bench's decks and Icarus testbench |
+| `benches/` | ngspice decks run by signoff, the model bench's decks and the Icarus testbenches |
 | `jalcmx/` | measurement code that turns bench waveforms into figures, and the model's fit |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest suite, its cases and the planted faults |
