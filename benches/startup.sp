@@ -55,8 +55,8 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(CLK) v(EN) v(IREF) v(OUTP) v(OUTN)
+save v(CLK) v(EN) v(IREF) v(OUTP) v(OUTN) v(READY)
 tran 0.2n 4310n 0 1n
-wrdata startup.txt v(CLK) v(EN) v(IREF) v(OUTP) v(OUTN)
+wrdata startup.txt v(CLK) v(EN) v(IREF) v(OUTP) v(OUTN) v(READY)
 .endc
 .end

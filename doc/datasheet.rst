@@ -71,9 +71,10 @@ across a falling edge and fails on any unknown output. You can run both with ``m
 Performance
 -----------
 
-Figures are from the stage's schematic netlists in ngspice, at the corners tt (1.2 V, 27 C),
-slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The drawn
-core's phase margin is from its extraction. The README's results table names the bench of each
+Figures are from ngspice with the drawn core's extraction (capacitance only) and the other
+blocks' schematics, at the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives)
+and fast (ff, 1.26 V, -40 C, bcs passives). The SFDR is the real-number model's, with its
+parameters fitted to the extracted stage at the same corner. The README's results table names the bench of each
 figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every run.
 
 .. image:: plots/settling.png
@@ -83,9 +84,11 @@ figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every
 Both plots are made by ``scripts/plots.py`` from the typical runs of the ``settle`` and
 ``startup`` benches in the CI run that the README's results table names.
 
-The README's results table gives every figure at each corner. Settling to 0.1% takes 29 ns
-at typical and 37 ns at slow, and the output common mode settles from either rail within
-1.5 us of enable.
+The README's results table gives every figure at each corner. On the extraction, settling to
+0.1% takes 35 ns at typical and 28 ns at fast. At slow the stage overshoots by 1.7% after a
+full-scale step and settles to 0.1% only after 47 ns, so the error at 40 ns (0.84%) misses the
+specification's 0.1% there. The output common mode settles from either rail within 1.5 us of
+enable. Both plots still show the schematic's runs.
 
 Supply current is 1.10 mA at typical with a full-scale input. The replica that biases the fold
 sinks takes about 0.2 mA of it.
@@ -105,7 +108,7 @@ and the common-mode error decays by Cc/(Cc + Cr) every half cycle instead of eve
 Area
 ----
 
-The drawn core (amplifier, CMFB and gain capacitors) measures 185.2 um by 422.6 um
-(78,241 um2). The sampling network, bias, clock generator and control logic are not drawn yet.
+The drawn core (amplifier, CMFB and gain capacitors) measures 185.2 um by 450.6 um
+(83,426 um2). The sampling network, bias, clock generator and control logic are not drawn yet.
 
 .. image:: plots/jalcmx_core_layout.png

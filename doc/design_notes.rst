@@ -172,15 +172,51 @@ Inner nets lost in the extraction
 
 Gain error on the extracted core
    With the stage simulating the drawn core's extraction, the function bench read a gain
-   error of 2.3 to 2.95% at the crossing corners. The extraction couples OUTN to TN by
-   22.7 fF and OUTP to TP by 5.9 fF, and the Cs and Cf bottom plates to the top plates by 4 to
-   6 fF, against 500 fF of Cf. A capacitor from an output to its own summing node adds to Cf
-   and also carries the previous output's charge into the next amplify phase, so its error
-   counts about twice. A trial layout with two free tracks on each side of the summing-node
-   and output tracks brought the two couplings to 2.8 and 2.2 fF, and the function bench on
-   its extraction then read 0.535% at typical and 0.484% at slow, still at the 0.5% limit.
-   The stage's benches simulate the core's schematic until the gain array's top-plate wiring
-   is shielded or rerouted.
+   error of 2.3 to 2.95% at the crossing corners. The wiring channels took their tracks in
+   alphabetical order, which put OUTN beside TN over two channels (22.7 fF) and OUTP beside
+   TP (5.9 fF), against 500 fF of Cf. A capacitor from an output to its own summing node adds
+   to Cf and also carries the previous output's charge into the next amplify phase, so its
+   error counts about twice. Two free tracks on each side of the summing-node and output
+   tracks brought the couplings to 2.8 and 2.2 fF and the error to 0.535% at typical.
+   The layout script now orders every channel and the trunk columns from one list, as
+   mirror images about the axis, and puts each summing node between its own Cs and Cf bottom
+   plates. Those two couplings (57 fF each) then add to Cs and Cf alike and leave the ratio,
+   and the function bench read 0.157% at typical on the extraction. VSS shield tracks on
+   each side of the summing nodes were tried first. They cut the output coupling to 0.9 fF
+   but added 130 fF from each summing node to VSS, which lowers the feedback factor.
+
+Clock edges in the bias lines
+   On the extraction the output common mode sat 3.5 mV higher in the amplify phase than in
+   the sample phase, and rose through each amplify phase with a time constant near 20 ns.
+   P2B ran beside VBP in one channel (6.9 fF), so every clock edge moved VBP by about 1.4 mV,
+   and VBP recovers only through the gate capacitance of every current source on it. VBN and
+   VBNC moved with it. The bias lines and VBCM now run between VSS shield tracks, and the
+   two phases then read within 0.3 mV of each other.
+
+Refresh plates beside the other bank
+   In one trial order, bank B's VCTRL-side plate ran beside bank A's output-side plate
+   (17.5 fF, against about 40 fF of refresh capacitor). That plate samples the output in one
+   phase and hands the charge to VCTRL in the other, with the opposite sense to the refresh
+   capacitor, so it lowers the CMFB's gain and scales up every offset on VCTRL. The channel
+   order keeps each refresh plate beside its own capacitor's other plate.
+
+Loop sweeps below the dominant pole
+   The loop-gain benches first swept from 10 kHz and refused a loop whose phase there was
+   more than 45 degrees from zero, to catch a wrong sign. On the extraction the dominant
+   pole fell below 10 kHz and the core's bench stopped. Both loop benches now sweep from
+   100 Hz.
+
+Overshoot at slow on the extraction
+   At slow the extracted stage overshoots by 1.7% about 35 ns after a full-scale step and
+   rings out by 50 ns, so the error at 40 ns reads 0.84% against 0.1% (settle bench on the
+   extraction, 2026-12-25). On the schematic the error is 0.17% at 35 ns and 0.044% at
+   40 ns. The small-signal phase margins on the extraction are 75 degrees (differential)
+   and 81 degrees (common mode) at slow. Dropping the extracted capacitance of one group of nets at a time (the gain array,
+   the amplifier's inner nets, the outputs, the CMFB and level-shift plates, the bias lines)
+   lowered the error at 40 ns to between 0.23 and 0.75%, and dropping only the output-stage
+   gates' capacitance halved the overshoot, so no single coupling causes it. Cm at 1.4 and
+   1.15 pF moved the ring in time without damping it. The row stays open in
+   ``signoff/pending``.
 
 Crossing runs with mismatch samples
    The first ``make crossings`` ran 20 mismatch samples of the function bench at each crossing

@@ -6,7 +6,8 @@ plan. Each row gives the failing case, its severity, the fix and the test or run
 it. Rows R1 to R12 come from the first review of the plan and rows S1 to S3 from a second
 review, which was also done by reading alone. Rows C1 to C4 come from the review of the
 redesigned common-mode path, which worked its cases with single-device ngspice decks at the
-worst corners. Rows F1 to F4 are faults that the first cut's own figures showed.
+worst corners. Rows F1 to F4 are faults that the first cut's own figures showed, and rows F5 to F9 faults
+that the extracted core, the model and the control logic's bench showed.
 
 .. list-table::
    :header-rows: 1
@@ -110,9 +111,9 @@ worst corners. Rows F1 to F4 are faults that the first cut's own figures showed.
      - Serious
      - A configuration of kind analog for the drawn core, running every transistor bench on
        the stage with the extracted core.
-     - ``signoff/jalcmx_core.toml`` (DRC, LVS and the core's phase margin on its extraction).
-       The stage's benches still simulate the core's schematic, because the extraction puts
-       up to 22.7 fF between an output and its summing node (listed in ``signoff/pending``)
+     - ``signoff/jalcmx_core.toml`` (DRC, LVS and the core's phase margin on its extraction),
+       and every bench of ``signoff/jalcmx.toml``, which simulates the extracted core through
+       its layout key
    * - C1
      - The control tail of the changed plan, 176 um by 0.5 um, is a 44 times copy of the
        4 um VBP diode and carries 417 uA, not 220 uA. Each fold sink then carries 209 uA and
@@ -170,3 +171,43 @@ worst corners. Rows F1 to F4 are faults that the first cut's own figures showed.
      - Moderate
      - ``make crossings`` runs the shortest benches there and writes a table.
      - ``make crossings``, table in the design notes
+   * - F5
+     - On the extraction the gain error read 2.3 to 2.95%, because alphabetical wiring
+       channels ran OUTN beside TN (22.7 fF against 500 fF of Cf).
+     - Serious
+     - Channels and trunk columns follow one order, as mirror images about the axis, with
+       each summing node between its own Cs and Cf bottom plates.
+     - ``function`` error_pct at every corner on the extraction
+   * - F6
+     - P2B ran beside VBP, so each clock edge moved the bias lines by about 1.4 mV and the
+       output common mode differed by 3.5 mV between the phases.
+     - Moderate
+     - The bias lines and VBCM run between VSS shield tracks.
+     - ``function`` cm_offset_mv at every corner and with 20 samples
+   * - F7
+     - At slow the extracted stage overshoots by 1.7% after a full-scale step, and the error
+       at 40 ns reads 0.84%.
+     - Serious
+     - None yet. Three attempts are recorded in ``signoff/pending``.
+     - ``settle`` at slow (open)
+   * - F8
+     - RUN was cleared at once when EN fell, so an EN drop while CLK was high cut the amplify
+       phase short in the clock generator.
+     - Moderate
+     - RUN is cleared only while CLK and EN are both low, and READY falls at once.
+     - ``logic`` (RUN changes only while CLK is low) and the fault
+       ``ctrl_sync_stage_dropped``
+   * - F9
+     - READY could rise before the output common mode had settled.
+     - Moderate
+     - READY rises 35 falling edges after EN, and a row of the project's own holds the
+       common mode from the rise of READY on to 5 mV of its steady state.
+     - ``startup`` ready_error_mv (row ``ready_common_mode``) at every corner and from both
+       rails, and the common-mode check of ``logic`` around the model
+   * - M1
+     - A one-pole fit of the amplify step left 14 to 18 mV of error after slewing, because
+       the extracted stage overshoots.
+     - Moderate
+     - The model settles through a complex pole pair, fitted to the extracted step at each
+       corner, where one pole does not fit.
+     - ``model`` agreement_pct (row ``model_agreement``) and the tests of the fit

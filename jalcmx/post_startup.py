@@ -36,11 +36,21 @@ def figures(data):
     if drift > measure.SETTLED_DRIFT_V:
         raise measure.MeasureError(f"common mode still moves {drift * 1e3:.3f} mV per cycle at the end")
 
+    # judge the common mode from the rise of READY on
+    ready = measure.crossings(time, data["v(ready)"], level, "rise")
+    ready = ready[ready > enable[0]]
+    if ready.size != 1:
+        raise measure.MeasureError(f"{ready.size} rises of READY after enable, expected one")
+    edges = np.concatenate([falls, measure.crossings(time, data["v(clk)"], level, "rise")])
+    after_ready = np.sort(edges[(edges > ready[0]) & (edges <= falls[-1])]) - measure.EDGE_GUARD
+
     # read the power-down IREF level just before enable
     idle = measure.sample(time, data["v(iref)"], [enable[0] - 10e-9])[0]
     steady = common(last[-1:])[0]
     return {
         "error_mv": (common([judged])[0] - steady) * 1e3,
+        "ready_error_mv": measure.worst_offset(common(after_ready), steady) * 1e3,
+        "ready_cycles": (ready[0] - enable[0]) / PERIOD,
         "steady_cm_v": steady,
         "iref_powerdown_v": idle,
         "iref_running_v": measure.sample(time, data["v(iref)"], [last[-1]])[0],
@@ -51,7 +61,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.txt"))
     options = parser.parse_args(argv)
-    names = ["time", "v(clk)", "v(en)", "v(iref)", "v(outp)", "v(outn)"]
+    names = ["time", "v(clk)", "v(en)", "v(iref)", "v(outp)", "v(outn)", "v(ready)"]
     return measure.print_figures("startup", lambda: figures(measure.read_wrdata(Path(options.file), names)))
 
 

@@ -292,13 +292,14 @@ def test_settle_refuses_garbled_records(tmp_path):
     assert post_settle.main(["--folder", str(tmp_path)]) == 1
 
 
-def synthetic_startup(offset=0.004, tau=400e-9):
+def synthetic_startup(offset=0.004, tau=400e-9, ready_at=3650e-9):
     time = np.arange(0, 4310e-9, 0.5e-9)
     clock = np.where(np.mod(time, 100e-9) >= 50e-9, 1.2, 0.0)
     enable = np.where(time >= 299.5e-9, 1.2, 0.0)
+    ready = np.where(time >= ready_at, 1.2, 0.0)
     common = 0.6 + offset * np.exp(-np.maximum(time - 299.5e-9, 0) / tau)
     return {"time": time, "v(clk)": clock, "v(en)": enable, "v(iref)": np.full(time.size, 0.42),
-            "v(outp)": common + 0.01, "v(outn)": common - 0.01}
+            "v(outp)": common + 0.01, "v(outn)": common - 0.01, "v(ready)": ready}
 
 
 @pytest.mark.parametrize("offset", [0.004, -0.004])
@@ -308,6 +309,21 @@ def test_startup_error_keeps_its_sign(offset):
     expected = offset * (math.exp(-(3298.75e-9 - 299.5e-9) / 400e-9) - math.exp(-(4298.75e-9 - 299.5e-9) / 400e-9)) * 1e3
     assert result["error_mv"] == pytest.approx(expected, rel=2e-2)
     assert result["iref_powerdown_v"] == pytest.approx(0.42)
+
+
+@pytest.mark.parametrize("offset", [0.004, -0.004])
+def test_ready_error_is_the_first_phase_end_after_ready(offset):
+    # an early READY at 1000 ns sees the common mode at the clock edge of 1050 ns, less the guard
+    result = post_startup.figures(synthetic_startup(offset, ready_at=1000e-9))
+    end = 1049.75e-9 - measure.EDGE_GUARD
+    expected = offset * (math.exp(-(end - 299.5e-9) / 400e-9) - math.exp(-(4298.75e-9 - 299.5e-9) / 400e-9)) * 1e3
+    assert result["ready_error_mv"] == pytest.approx(expected, rel=2e-2)
+    assert result["ready_cycles"] == pytest.approx(7.005, abs=0.01)
+
+
+def test_startup_refuses_a_ready_that_never_rises():
+    with pytest.raises(measure.MeasureError, match="rises of READY"):
+        post_startup.figures(synthetic_startup(ready_at=5000e-9))
 
 
 def test_startup_refuses_a_record_that_has_not_settled():

@@ -20,56 +20,63 @@ work on opposite phases, so the amplifier sees the same load in both phases.
 ```
 
 Every block is transistors. The core (jalcmx_ota, jalcmx_cmfb and jalcmx_caps, grouped as
-jalcmx_core) is drawn in Magic by `layout/jalcmx_core.tcl` and measures 185.2 um by 422.6 um
-(78,241 um2, the figure of `signoff run signoff/jalcmx_core.toml`). The drawn core passes DRC
-and LVS, and its own loop-gain bench runs on its extraction. The stage's benches still simulate
-the core's schematic, because the gain array's wiring in the extraction couples each output to
-its summing node and moves the gain by 2.3 to 2.95% (listed in `signoff/pending`).
+jalcmx_core) is drawn in Magic by `layout/jalcmx_core.tcl` and measures 185.2 um by 450.6 um
+(83,426 um2, the figure of `signoff run signoff/jalcmx_core.toml`). The drawn core passes DRC
+and LVS, and every bench of the stage simulates its extraction (capacitance only). The other
+blocks are simulated from their schematics with estimated wire loads.
 
 ![Core layout](doc/plots/jalcmx_core_layout.png)
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 1011820
-(`signoff run signoff/jalcmx_core.toml`, then `signoff run signoff/jalcmx.toml`). The core's
-phase margin is from its extraction (capacitance only). Every other figure is from the stage
-with the core's schematic, because the stage does not yet simulate the extraction (see below
-and `signoff/pending`). The bench of each figure is named in the last column. The noise
-figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+The transistor figures below come from `signoff run signoff/jalcmx.toml` on commit fceae82,
+with the stage on the core's extraction, and the schematic figures beside them from the CI
+run of commit 1011820, where the stage simulated the core's schematic. The core's own phase
+margin is from `signoff run signoff/jalcmx_core.toml` on the same extraction. The model,
+logic and flow figures come from `signoff sim` of their benches on the branch commits that
+added them (43ab551, 72e1d5e and 76e9013). The noise figure is an estimate from
+.noise, because ngspice has no periodic noise analysis. Figures in bold miss their limit.
 
-| Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Gain error at full scale (% of 1.0 V) | 0.5 | 0.073 | 0.123 | 0.065 | function |
-| Settling error 40 ns into amplify (% of final) | 0.1 | 0.0013 | 0.044 | 0.0004 | settle |
-| Worst settling error from 40 ns on (% of final, own row) | 0.1 | 0.0013 | 0.044 | 0.0004 | settle |
-| Settling time to 0.1% (ns, printed) | | 29.4 | 36.7 | 24.1 | settle |
-| Output common mode less 0.6 V (mV) | +/-10 | 1.43 | 1.63 | 1.41 | function |
-| The same, 20 mismatch samples at tt (mV) | +/-10 | -5.40 to 5.29 (sigma 2.7) | | | function |
-| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.028 | -0.028 | -0.030 | startup |
-| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.050 | -0.053 | -0.045 | startup |
-| Differential phase margin, amplify (deg) | 60 | 82.2 | 80.8 | 82.5 | loop |
-| Differential phase margin, hold (deg) | 60 | 93.4 | 90.8 | 94.5 | loop |
-| Common-mode phase margin, amplify (deg) | 50 | 86.9 | 85.7 | 87.3 | loop |
-| Common-mode phase margin, hold (deg) | 50 | 88.4 | 87.4 | 88.8 | loop |
-| Common-mode over differential crossover (own row) | 1.8 | 0.58 | 0.58 | 0.57 | loop |
-| Core differential phase margin, extracted (deg) | 60 | 79.4 | 78.5 | 79.4 | core |
-| Supply current (mA) | 2 | 1.10 | | | function |
-| Input-referred noise with kT/C (uVrms, estimate) | 200 | 164 | 184 | 155 | noise |
-| Settling 20 ns into amplify at 20 MHz (% of final, stretch) | 0.1 | **4.0** | **21.5** | **0.65** | settle20 |
-| Differential offset sigma, 20 samples (mV, stretch) | 3 | **3.39** | | | function |
+| Figure | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Gain error at full scale (% of 1.0 V) | 0.5 | 0.174 | 0.183 | 0.182 | extracted | function |
+| The same on the schematic | 0.5 | 0.073 | 0.123 | 0.065 | schematic | function |
+| Settling error 40 ns into amplify (% of final) | 0.1 | 0.016 | **0.84** | 0.004 | extracted | settle |
+| The same on the schematic | 0.1 | 0.0013 | 0.044 | 0.0004 | schematic | settle |
+| Worst settling error from 40 ns on (%, own row) | 0.1 | 0.019 | **0.84** | 0.004 | extracted | settle |
+| Settling time to 0.1% (ns, printed) | | 35.3 | 46.8 | 27.6 | extracted | settle |
+| The same on the schematic | | 29.4 | 36.7 | 24.1 | schematic | settle |
+| Output common mode less 0.6 V (mV) | +/-10 | 5.77 | 6.08 | 5.05 | extracted | function |
+| The same on the schematic | +/-10 | 1.43 | 1.63 | 1.41 | schematic | function |
+| The same, 20 mismatch samples at tt (mV) | +/-10 | -5.69 to **12.90** (sigma 5.5) | | | extracted | function |
+| The same on the schematic | +/-10 | -5.40 to 5.29 (sigma 2.7) | | | schematic | function |
+| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.0001 | | | extracted | startup |
+| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.0086 | | | extracted | startup |
+| The same on the schematic, from 0 V and from VDD (mV) | +/-5 | -0.028, -0.050 | -0.028, -0.053 | -0.030, -0.045 | schematic | startup |
+| Differential phase margin, amplify (deg) | 60 | 75.8 | 75.4 | 75.2 | extracted | loop |
+| Differential phase margin, hold (deg) | 60 | 86.3 | 84.6 | 86.7 | extracted | loop |
+| Common-mode phase margin, amplify (deg) | 50 | 82.0 | 80.6 | 83.0 | extracted | loop |
+| Common-mode phase margin, hold (deg) | 50 | 82.2 | 81.5 | 82.6 | extracted | loop |
+| Common-mode over differential crossover (own row) | 1.8 | 0.41 | 0.42 | 0.41 | extracted | loop |
+| Core differential phase margin (deg) | 60 | 78.3 | 77.4 | 78.2 | extracted | core |
+| Supply current (mA) | 2 | 1.10 | | | extracted | function |
+| Input-referred noise with kT/C (uVrms, estimate) | 200 | 161 | 181 | 150 | extracted | noise |
+| SFDR at 1.0 Vpp differential output (dB) | 66 | 88.1 | 77.8 | 87.2 | model | model |
+| Model against transistors, error at 40 ns (% of 1.0 V) | 0.05 | 0.0031 | | | model | model |
+| Failed checks of the logic bench | 0 | 0 | | | logic | logic |
+| Unknown outputs after reset | 0 | 0 | | | logic | logic_reset |
+| Routed DRC violations of the control logic | 0 | 0 | | | flow | flow |
+| Setup slack at the slow corner, 5% derate (ns) | 0 | 4.22 | | | flow | flow |
+| Hold slack at the fast corner, 5% derate (ns) | 0 | 0.131 | | | flow | flow |
+| Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **7.7** | **40.6** | **0.77** | extracted | settle20 |
+| Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.11 | | | extracted | function |
 
-Figures in bold miss their limit. The tt, slow and fast corners are those of
-`signoff/jalcmx.limits.toml`. The open rows and the parts not built yet are listed in
-`signoff/pending`, which CI prints. That CI run took 1257 s of wall time on 8 cores, and a
-second run on commit c340b8e, which changed only documents and the pending list's reasons,
-took 1585 s with the same verdicts. The
-datasheet is `doc/datasheet.rst`, and the design notes (`doc/design_notes.rst`) hold the runs
-at the crossings of the ranges.
-
-The drawn core passes DRC (zero errors in the kit's KLayout deck) and LVS. Its extraction is
-not yet used by the stage's benches: with it, the gain error read 2.3 to 2.95% at the crossing
-corners (a run of `make crossings`), because the gain array's wiring couples each output to its
-own summing node by up to 22.7 fF. No stage row therefore has an extracted figure yet.
+The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The start-up figures
+at slow and fast of that run are missing, because the start-up bench's measurement changed
+while it ran (it now also judges the common mode from the rise of READY). The open rows and
+the parts not built yet are listed in `signoff/pending`, which CI prints. The datasheet is
+`doc/datasheet.rst`, and the design notes (`doc/design_notes.rst`) hold the failures met on
+the way and the runs at the crossings of the ranges.
 
 ## Running it
 
