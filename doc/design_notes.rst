@@ -218,6 +218,16 @@ Overshoot at slow on the extraction
    1.15 pF moved the ring in time without damping it. The row stays open in
    ``signoff/pending``.
 
+Circuit fault for the model's rows
+   The fault that the model's SFDR row must catch at every corner took four tries, each
+   applied to a copy and run through the model bench at the three corners. The P-side Cs
+   input switch as an NMOS alone moved the SFDR by 2 dB. Bank B of the level shift on the
+   other phase gave 71.6, 65.6 and 78.2 dB, caught at slow only. The P-side feedback switch
+   as an NMOS alone gave 55.0, 57.5 and 81.1 dB, because at fast the NMOS still passes the top
+   of the output range. The same switch with its PMOS on P2 made the bench stop, since the
+   gain it fitted (1.4) cannot come from a finite loop gain, so no figure moved. The
+   feedback switch as a PMOS alone gave 37.7, 59.1 and 35.6 dB, and is the planted fault.
+
 Crossing runs with mismatch samples
    The first ``make crossings`` ran 20 mismatch samples of the function bench at each crossing
    corner, because the 20-sample row also holds at a non-typical corner that ``signoff sim``

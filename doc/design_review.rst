@@ -211,3 +211,12 @@ that the extracted core, the model and the control logic's bench showed.
      - The model settles through a complex pole pair, fitted to the extracted step at each
        corner, where one pole does not fit.
      - ``model`` agreement_pct (row ``model_agreement``) and the tests of the fit
+   * - M2
+     - No planted fault showed that the model's rows see a circuit slip, and none that the
+       logic bench sees a slip in the control logic.
+     - Moderate
+     - The fault ``sampler_feedback_nmos_tied`` leaves the P-side feedback switch a PMOS
+       alone, and ``ctrl_sync_stage_dropped`` takes RUN from the first synchroniser stage.
+     - ``signoff run`` faults: ``sfdr`` at every corner (37.7, 59.1 and 35.6 dB in trial
+       runs of the model bench at tt, slow and fast) and ``logic_bench``
+
