@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl logic layout plots schematics test typical model crossings flow check clean
+.PHONY: all netlists ctrl logic layout plots datasheet-plots schematics test typical model crossings flow check clean
 all: netlists ctrl
 
 netlists: $(NETLISTS) build/xschem/jalcmx_core.spice
@@ -42,6 +42,15 @@ plots: doc/plots/jalcmx_core_layout.png
 
 doc/plots/jalcmx_core_layout.png: build/layout/jalcmx_core.gds scripts/layout_plot.py
 	$(PYTHON_EXE) scripts/layout_plot.py $< $@
+
+# draw the datasheet's curves from the last signoff run of the stage
+RUNS := build/signoff/jalcmx/spec
+datasheet-plots:
+	python3 scripts/plots.py --settle $(RUNS)/settle/tt/settle_track.txt \
+		--startup-low $(RUNS)/startup/tt_start_high_0/startup.txt \
+		--startup-high $(RUNS)/startup/tt_start_high_1/startup.txt \
+		--loop $(RUNS)/loop/tt --noise $(RUNS)/noise/tt/noise_amplify.txt \
+		--model $(RUNS)/model/tt/model_records.txt
 
 # map the control logic to the kit cells
 build/ctrl/jalcmx_ctrl.spice: rtl/jalcmx_ctrl.sv scripts/ctrl_netlist.sh

@@ -51,6 +51,150 @@ Ports
      - output
      - high 32 cycles after the clock generator starts
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply VDD (V)
+     - 1.14
+     - 1.2
+     - 1.26
+   * - Temperature (C)
+     - -40
+     - 27
+     - 125
+   * - Clock frequency (MHz)
+     -
+     - 10
+     -
+   * - Reference current into IREF (uA)
+     -
+     - 10
+     -
+   * - VCM (V)
+     -
+     - 0.6
+     -
+   * - ADC sampling load per side (pF)
+     -
+     - 1
+     -
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the corners tt, slow and fast, and typical is tt. The
+source says whether a figure comes from the drawn core's extraction with the other blocks'
+schematics, from the schematics alone or from the real-number model. Every figure comes from
+the CI run named in the README's results table (``bash .ci/run`` on commit 6e75f3a).
+Figures that miss the specification are in bold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Specification
+     - Source
+   * - Gain error at full scale (% of 1.0 V)
+     - 0.174
+     - 0.174
+     - 0.183
+     - at most 0.5
+     - extracted
+   * - Settling error 40 ns after a 1.0 V step (% of final)
+     - 0.004
+     - 0.016
+     - **0.84**
+     - at most 0.1
+     - extracted
+   * - Settling time to 0.1% (ns)
+     - 27.6
+     - 35.3
+     - 46.8
+     -
+     - extracted
+   * - Output common mode less 0.6 V (mV)
+     - 5.05
+     - 5.77
+     - 6.08
+     - within +/-10
+     - extracted
+   * - The same, 20 mismatch samples at tt (mV)
+     - -7.57
+     - mean 4.35, sigma 6.1
+     - **13.27**
+     - within +/-10
+     - extracted
+   * - Common mode 30 cycles after enable, from either rail (mV)
+     - -0.019
+     - -0.007
+     - 0.003
+     - within +/-5
+     - extracted
+   * - Common mode from the rise of READY on, from either rail (mV)
+     - -0.035
+     - 0.196
+     - 0.197
+     - within +/-5 (own row)
+     - extracted
+   * - Differential phase margin, amplify and hold (deg)
+     - 75.2
+     - 75.8 (amplify), 86.3 (hold)
+     - 86.7
+     - at least 60
+     - extracted
+   * - Common-mode phase margin, amplify and hold (deg)
+     - 80.6
+     - 82.0 (amplify), 82.2 (hold)
+     - 83.0
+     - at least 50
+     - extracted
+   * - Supply current at tt (mA)
+     - 
+     - 1.10
+     - 
+     - at most 2
+     - extracted
+   * - Input-referred noise with kT/C (uVrms, estimate)
+     - 150
+     - 161
+     - 181
+     - at most 200
+     - extracted
+   * - SFDR at 1.0 Vpp differential output (dB)
+     - 77.8
+     - 88.1
+     - 88.1
+     - at least 66
+     - model
+   * - Model against transistors, error at 40 ns (% of 1.0 V)
+     - 
+     - 0.0031
+     - 
+     - at most 0.05
+     - model
+   * - Differential offset sigma, 20 samples at tt (mV)
+     - 
+     - 2.59
+     - 
+     - at most 3 (stretch)
+     - extracted
+   * - Settling 20 ns into amplify at 20 MHz (%)
+     - **0.77**
+     - **7.7**
+     - **40.6**
+     - at most 0.1 (stretch)
+     - extracted
+
 Operation
 ---------
 
@@ -81,14 +225,27 @@ figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every
 
 .. image:: plots/startup.png
 
-Both plots are made by ``scripts/plots.py`` from the typical runs of the ``settle`` and
-``startup`` benches in the CI run that the README's results table names.
+.. image:: plots/loop_gain.png
+
+.. image:: plots/noise.png
+
+.. image:: plots/model_spectrum.png
+
+The model's common mode 30 cycles after RUN rises is within 0.000002 mV of its steady state
+from either rail, against -0.019 to 0.003 mV for the transistors 30 cycles after EN. The
+model's recursion is linear and leaves out the bias start-up, so it only bounds the
+transistors' start-up from below.
+
+The plots are made by ``make datasheet-plots`` (``scripts/plots.py``) from the typical runs of
+the ``settle``, ``startup``, ``loop``, ``noise`` and ``model`` benches in the CI run named
+above. The model's spectrum is a coherently sampled sine of 1024 points in bin 211, with a
+rectangular window.
 
 The README's results table gives every figure at each corner. On the extraction, settling to
 0.1% takes 35 ns at typical and 28 ns at fast. At slow the stage overshoots by 1.7% after a
 full-scale step and settles to 0.1% only after 47 ns, so the error at 40 ns (0.84%) misses the
 specification's 0.1% there. The output common mode settles from either rail within 1.5 us of
-enable. Both plots still show the schematic's runs.
+enable.
 
 Supply current is 1.10 mA at typical with a full-scale input. The replica that biases the fold
 sinks takes about 0.2 mA of it.
@@ -104,6 +261,8 @@ The second refresh bank costs four 40 fF capacitors, 16 switches and their clock
 10 fF on each phase). In return, the outputs are loaded by one joined bank in either phase, so
 the amplifier's load, feedback factor and common-mode loop gain are the same in both phases,
 and the common-mode error decays by Cc/(Cc + Cr) every half cycle instead of every cycle.
+These gains are not yet measured against a single-bank CMFB of the same capacitance, so the
+comparison stays listed in ``signoff/pending``.
 
 Area
 ----

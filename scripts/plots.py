@@ -10,6 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jalcmx import measure  # noqa: E402
+from jalcmx.model_bench import SINE_BIN, read_model_records  # noqa: E402
+from jalcmx.post_loop import return_ratio  # noqa: E402
+from jalcmx.post_noise import GAIN  # noqa: E402
 
 
 def settling(source, target):
@@ -50,11 +53,56 @@ def startup(sources, target):
     figure.savefig(target, dpi=80)
 
 
+def loops(folder, target):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for kind, label in (("dm", "differential"), ("cm", "common mode")):
+        frequency, gain = return_ratio(folder, "loop_amplify", kind)
+        upper.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=label)
+        lower.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), label=label)
+    upper.axhline(0, color="red", linestyle="--")
+    upper.set_ylabel("loop gain (dB)")
+    upper.set_title("Loop gain in the amplify phase, tt (scripts/plots.py)")
+    upper.legend()
+    lower.axhline(-180, color="red", linestyle="--")
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+
+
+def noise(source, target):
+    data = measure.read_wrdata(source, ["frequency", "onoise_spectrum"])
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.loglog(data["frequency"].real, np.abs(data["onoise_spectrum"]) / GAIN * 1e9)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    axes.set_title("Noise density of the held amplify phase, tt (scripts/plots.py)")
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+
+
+def spectrum(source, target):
+    sine = read_model_records(source.read_text())[0]
+    power = np.abs(np.fft.rfft(sine - np.mean(sine))) ** 2
+    level = 10 * np.log10(np.maximum(power / power[SINE_BIN], 1e-20))
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.plot(np.arange(level.size), level)
+    axes.set_xlabel(f"bin of {sine.size} samples (signal in bin {SINE_BIN})")
+    axes.set_ylabel("dBc")
+    axes.set_ylim(-140, 5)
+    axes.set_title("Model output spectrum, 1.0 Vpp differential, tt (scripts/plots.py)")
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settle", required=True, help="settle_track.txt of a settle run")
     parser.add_argument("--startup-low", required=True, help="startup.txt with start_high = 0")
     parser.add_argument("--startup-high", required=True, help="startup.txt with start_high = 1")
+    parser.add_argument("--loop", required=True, help="folder of a loop run")
+    parser.add_argument("--noise", required=True, help="noise_amplify.txt of a noise run")
+    parser.add_argument("--model", required=True, help="model_records.txt of a model run")
     parser.add_argument("--folder", default="doc/plots")
     options = parser.parse_args()
     folder = Path(options.folder)
@@ -62,6 +110,12 @@ def main():
     settling(Path(options.settle), folder / "settling.png")
     print("plots: start-up")
     startup([("from 0 V", Path(options.startup_low)), ("from VDD", Path(options.startup_high))], folder / "startup.png")
+    print("plots: loop gain")
+    loops(Path(options.loop), folder / "loop_gain.png")
+    print("plots: noise density")
+    noise(Path(options.noise), folder / "noise.png")
+    print("plots: model spectrum")
+    spectrum(Path(options.model), folder / "model_spectrum.png")
 
 
 if __name__ == "__main__":

@@ -29,13 +29,15 @@ blocks are simulated from their schematics with estimated wire loads.
 
 ## Results
 
-The transistor figures below come from `signoff run signoff/jalcmx.toml` on commit fceae82,
-with the stage on the core's extraction, and the schematic figures beside them from the CI
-run of commit 1011820, where the stage simulated the core's schematic. The core's own phase
-margin is from `signoff run signoff/jalcmx_core.toml` on the same extraction. The model,
-logic and flow figures come from `signoff sim` of their benches on the branch commits that
-added them (43ab551, 72e1d5e and 76e9013). The noise figure is an estimate from
-.noise, because ngspice has no periodic noise analysis. Figures in bold miss their limit.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 6e75f3a
+(`signoff run signoff/jalcmx_core.toml`, then `signoff run signoff/jalcmx.toml`), which took
+2299 s of wall time on 8 cores. Every transistor bench of the stage simulates the drawn core's
+extraction (capacitance only) with the other blocks' schematics. signoff's own table marks
+these rows "on the schematic", because the other blocks have no layout, but each run's
+netlist holds the extracted core. The schematic figures beside them come from the CI run of
+commit 1011820, where the stage simulated the core's schematic. The noise figure is an
+estimate from .noise, because ngspice has no periodic noise analysis. Figures in bold miss
+their limit.
 
 | Figure | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -48,17 +50,18 @@ added them (43ab551, 72e1d5e and 76e9013). The noise figure is an estimate from
 | The same on the schematic | | 29.4 | 36.7 | 24.1 | schematic | settle |
 | Output common mode less 0.6 V (mV) | +/-10 | 5.77 | 6.08 | 5.05 | extracted | function |
 | The same on the schematic | +/-10 | 1.43 | 1.63 | 1.41 | schematic | function |
-| The same, 20 mismatch samples at tt (mV) | +/-10 | -5.69 to **12.90** (sigma 5.5) | | | extracted | function |
+| The same, 20 mismatch samples at tt (mV) | +/-10 | -7.57 to **13.27** (sigma 6.1) | | | extracted | function |
 | The same on the schematic | +/-10 | -5.40 to 5.29 (sigma 2.7) | | | schematic | function |
-| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.0001 | | | extracted | startup |
-| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.0086 | | | extracted | startup |
+| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.0031 | -0.0060 | 0.0033 | extracted | startup |
+| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.0068 | -0.0189 | -0.0069 | extracted | startup |
+| Common mode from the rise of READY on, either rail (mV, own row) | +/-5 | 0.196 | -0.035 | 0.197 | extracted | startup |
 | The same on the schematic, from 0 V and from VDD (mV) | +/-5 | -0.028, -0.050 | -0.028, -0.053 | -0.030, -0.045 | schematic | startup |
 | Differential phase margin, amplify (deg) | 60 | 75.8 | 75.4 | 75.2 | extracted | loop |
 | Differential phase margin, hold (deg) | 60 | 86.3 | 84.6 | 86.7 | extracted | loop |
 | Common-mode phase margin, amplify (deg) | 50 | 82.0 | 80.6 | 83.0 | extracted | loop |
 | Common-mode phase margin, hold (deg) | 50 | 82.2 | 81.5 | 82.6 | extracted | loop |
 | Common-mode over differential crossover (own row) | 1.8 | 0.41 | 0.42 | 0.41 | extracted | loop |
-| Core differential phase margin (deg) | 60 | 78.3 | 77.4 | 78.2 | extracted | core |
+| Core differential phase margin (deg) | 60 | 78.2 | 77.4 | 78.3 | extracted | core |
 | Supply current (mA) | 2 | 1.10 | | | extracted | function |
 | Input-referred noise with kT/C (uVrms, estimate) | 200 | 161 | 181 | 150 | extracted | noise |
 | SFDR at 1.0 Vpp differential output (dB) | 66 | 88.1 | 77.8 | 87.2 | model | model |
@@ -66,14 +69,12 @@ added them (43ab551, 72e1d5e and 76e9013). The noise figure is an estimate from
 | Failed checks of the logic bench | 0 | 0 | | | logic | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic | logic_reset |
 | Routed DRC violations of the control logic | 0 | 0 | | | flow | flow |
-| Setup slack at the slow corner, 5% derate (ns) | 0 | 4.22 | | | flow | flow |
-| Hold slack at the fast corner, 5% derate (ns) | 0 | 0.131 | | | flow | flow |
+| Setup slack at the slow corner, 5% derate (ns) | 0 | 4.23 | | | flow | flow |
+| Hold slack at the fast corner, 5% derate (ns) | 0 | 0.126 | | | flow | flow |
 | Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **7.7** | **40.6** | **0.77** | extracted | settle20 |
-| Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.11 | | | extracted | function |
+| Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.59 | | | extracted | function |
 
-The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The start-up figures
-at slow and fast of that run are missing, because the start-up bench's measurement changed
-while it ran (it now also judges the common mode from the rise of READY). The open rows and
+The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The open rows and
 the parts not built yet are listed in `signoff/pending`, which CI prints. The datasheet is
 `doc/datasheet.rst`, and the design notes (`doc/design_notes.rst`) hold the failures met on
 the way and the runs at the crossings of the ranges.
@@ -103,7 +104,8 @@ netlists, the control logic and the core's layout, runs `make check` (the pytest
 signoff/jalcmx.toml` for the stage) and prints `signoff/pending`.
 
 `make layout` draws the core into `build/layout/jalcmx_core.gds`, and `make plots` draws its
-picture. `make crossings` runs the shortest benches once at the crossings of the supply,
+picture. After a `signoff run` of the stage, `make datasheet-plots` draws the datasheet's
+curves from its typical runs into `doc/plots/`. `make crossings` runs the shortest benches once at the crossings of the supply,
 temperature and passive ranges and at input common modes of 0.5 and 0.7 V, outside CI, and
 writes `build/crossings/table.rst`.
 
