@@ -228,6 +228,14 @@ Circuit fault for the model's rows
    gain it fitted (1.4) cannot come from a finite loop gain, so no figure moved. The
    feedback switch as a PMOS alone gave 37.7, 59.1 and 35.6 dB, and is the planted fault.
 
+RUN cleared in an amplify phase
+   The control logic first cleared RUN as soon as EN fell. With EN dropped while CLK was
+   high, RUN fell in the middle of an amplify phase, and the clock generator, which gates
+   CLK with RUN, cut that phase short. The logic bench caught it 12 times around the model.
+   RUN is now cleared only while CLK and EN are both low, and READY still falls at once. The
+   READY counter also waits for the second synchroniser stage, because a short EN drop had
+   let READY rise one edge early.
+
 Crossing runs with mismatch samples
    The first ``make crossings`` ran 20 mismatch samples of the function bench at each crossing
    corner, because the 20-sample row also holds at a non-typical corner that ``signoff sim``

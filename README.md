@@ -75,7 +75,9 @@ their limit.
 | Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.59 | | | extracted | function |
 
 The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The open rows and
-the parts not built yet are listed in `signoff/pending`, which CI prints. The datasheet is
+the parts not built yet are listed in `signoff/pending`, which CI prints. A second CI run, on
+commit 9ee4bb1 (documents, plots and a Makefile target added), gave the same figures and
+verdicts in 2452 s, which is over the 40 minutes that CI aims at. The datasheet is
 `doc/datasheet.rst`, and the design notes (`doc/design_notes.rst`) hold the failures met on
 the way and the runs at the crossings of the ranges.
 
