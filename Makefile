@@ -71,7 +71,7 @@ test:
 	python3 -m pytest -v tests
 
 # run the whole stage once at typical
-typical: all
+typical: all layout
 	signoff sim signoff/jalcmx.toml function --corner tt --samples 0
 
 # fit and run the real-number model once at typical

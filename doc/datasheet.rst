@@ -2,8 +2,10 @@ jalcmx datasheet
 ================
 
 jalcmx is a fully differential switched-capacitor amplifier with a gain of 2 for a 10-bit ADC
-at 10 MHz. It is a flip-around stage with a hold capacitor, so its output is never reset and
-stays valid in both phases. In the sample phase (P1, CLK low) the input is sampled onto Cs and
+at 10 MHz. It is a flip-around stage with a hold capacitor, so its output is never reset. On the
+schematic the output keeps its value through the sample phase within 0.3%, but on the drawn
+core's extraction it moves by up to 14% there, because the hold node's wiring runs beside the
+input plates. Sample the output in the amplify phase. In the sample phase (P1, CLK low) the input is sampled onto Cs and
 Cf while the amplifier holds the last result through Ch. In the amplify phase (P2, CLK high)
 the Cs plates are shorted across the pair, Cf flips onto the output, and the output settles
 to twice the sampled input. Per side, Cs = Cf = 0.5 pF and Ch = 0.25 pF.

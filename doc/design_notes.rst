@@ -193,6 +193,23 @@ Clock edges in the bias lines
    VBNC moved with it. The bias lines and VBCM now run between VSS shield tracks, and the
    two phases then read within 0.3 mV of each other.
 
+Shield trunks between every trunk column
+   A trial layout put a VSS trunk between every two trunk columns, so that no two nets' trunks
+   ran side by side. It widened the core by 42 um and added 90 to 100 fF to VSS on every
+   trunked net (VCTRL, the output-stage gates, the first-stage outputs). The output common
+   mode rose by about 1 mV and the settling at slow grew worse, so the trunks now follow the
+   channel order instead, which gives them the same neighbours as their tracks.
+
+Held output moves on the extraction
+   On the schematic the held output keeps its value through the sample phase within 0.3%.
+   On the extraction it moved from 0.499 to 0.570 V at typical (CI run of commit 6e75f3a),
+   which the function bench does not see, because it judges the end of each amplify phase.
+   The channel order ran the hold node HP beside the Cf input plate BFP (32 fF) and near BSP
+   (19 fF), against 250 fF of Ch, so each new input sample couples into the hold loop. A trial
+   layout with HP beside its own Ch plate OUTP kept the held output at 0.498 V, and the
+   output common mode fell from 5.77 to 3.68 mV at typical (function bench, one run). It is
+   listed in ``signoff/pending`` until a CI run covers it.
+
 Refresh plates beside the other bank
    In one trial order, bank B's VCTRL-side plate ran beside bank A's output-side plate
    (17.5 fF, against about 40 fF of refresh capacitor). That plate samples the output in one

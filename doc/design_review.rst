@@ -219,4 +219,9 @@ that the extracted core, the model and the control logic's bench showed.
        alone, and ``ctrl_sync_stage_dropped`` takes RUN from the first synchroniser stage.
      - ``signoff run`` faults: ``sfdr`` at every corner (37.7, 59.1 and 35.6 dB in trial
        runs of the model bench at tt, slow and fast) and ``logic_bench``
-
+   * - F10
+     - On the extraction the held output moves by 14% during the sample phase, because the
+       hold node HP runs beside the input plates BFP and BSP.
+     - Moderate
+     - HP beside its own Ch plate OUTP in the channel order (trial, not yet in the product).
+     - None yet: no row judges the sample-phase output (open in ``signoff/pending``)
