@@ -74,14 +74,15 @@ set floorplan {
 
 # Set the gain array, the guarded pair, the channel order, the shielded nets and the mirrored nets
 # The channel order puts each summing node between its own Cs and Cf bottom plates, whose
-# couplings then cancel in the gain, and each refresh plate beside its own capacitor's other
-# plate, so that no plate couples to the other bank's. The shielded nets are the bias lines,
+# couplings then cancel in the gain, the hold node beside its own Ch plate at the output, so
+# that no new input sample couples into the held charge, and each refresh plate beside its own
+# capacitor's other plate, so that no plate couples to the other bank's. The shielded nets are the bias lines,
 # because a clock edge coupled into VBP recovers only through the gate capacitance of every
 # current source, over about 20 ns, and the CMFB reference, which the banks sample in one phase
 # and the control pair uses in the other.
 set gain {columns 5 side {CSP CFP} centre CHP dummy CD}
 set guarded {M1 M2}
-set sequence {BSP TP BFP HP OUTP RAPC RAPO RBPO RBPC HBP LBP LAP HAP AP GPP ZP}
+set sequence {BSP TP BFP OUTP HP RAPC RAPO RBPO RBPC HBP LBP LAP HAP AP GPP ZP}
 set shielded {VBCM VBP VBPC VBN VBNC VBNS VBPS}
 set pairs {
     XN XP  AMPP AMPN  OUTP OUTN  BSP BSN  BFP BFN  TP TN  HP HN  AP AN  GPP GPN  FP FN  LP LN

@@ -164,7 +164,7 @@ def test_input_noise_adds_sampled_noise_in_quadrature():
 
 # bench figures on synthetic waveforms
 
-def synthetic_function(cycles=30, zero_cycles=25, gain_error=0.002, common=0.603):
+def synthetic_function(cycles=30, zero_cycles=25, gain_error=0.002, common=0.603, hold_droop=0.0):
     time = np.arange(0, cycles * 100e-9, 0.1e-9)
     phase = np.mod(time, 100e-9)
     clock = np.where(phase >= 50e-9, 1.2, 0.0)
@@ -172,6 +172,8 @@ def synthetic_function(cycles=30, zero_cycles=25, gain_error=0.002, common=0.603
     sign = np.where(cycle >= zero_cycles, np.where((cycle - zero_cycles) % 2 == 0, 1.0, -1.0), 0.0)
     vid = 0.25 * sign
     vod = (2 + gain_error) * vid
+    held = np.roll(vod, 500) * (1 - hold_droop)
+    vod = np.where(phase < 50e-9, held, vod)
     return {"time": time, "v(clk)": clock, "v(inp)": 0.6 + vid / 2, "v(inn)": 0.6 - vid / 2,
             "v(outp)": common + vod / 2, "v(outn)": common - vod / 2, "i(vdd)": np.full(time.size, -0.5e-3)}
 
@@ -182,6 +184,14 @@ def test_function_figures_of_a_known_stage():
     assert result["cm_offset_mv"] == pytest.approx(3.0, rel=1e-3)
     assert result["idd_ma"] == pytest.approx(0.5, rel=1e-3)
     assert result["vod_offset_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert result["hold_change_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("droop", [0.002, -0.02])
+def test_function_finds_the_held_output_change(droop):
+    result = post_function.figures(synthetic_function(hold_droop=droop), 25)
+    assert result["hold_change_pct"] == pytest.approx(abs(droop) * 100, rel=1e-3)
+    assert result["error_pct"] == pytest.approx(0.05, rel=1e-3)
 
 
 def test_function_refuses_a_drifting_common_mode():
