@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl logic layout plots datasheet-plots schematics test typical model crossings flow check clean
+.PHONY: all netlists ctrl logic layout plots datasheet-plots schematics test typical model crossings cmfb-comparison flow check clean
 all: netlists ctrl
 
 netlists: $(NETLISTS) build/xschem/jalcmx_core.spice
@@ -81,6 +81,22 @@ model: netlists layout
 # run the shortest benches once at the crossings of the ranges, outside CI
 crossings: all
 	python3 scripts/crossings.py --out build/crossings
+
+# compare the dual-bank CMFB with a single bank of the same capacitance at typical, outside CI
+# Both cores are the schematic's, so the two CMFBs meet on an equal footing.
+cmfb-comparison: all build/comparison/jalcmx_core_dual.spice build/comparison/jalcmx_core_single.spice
+	PYTHONPATH=. python3 scripts/cmfb_comparison.py --out build/comparison
+
+build/comparison/jalcmx_core_dual.spice: build/xschem/jalcmx_core.spice
+	@mkdir -p build/comparison
+	cp $< $@
+
+# swap the CMFB leaf of the core for the single-bank one
+SINGLE_LEAVES := build/xschem/jalcmx_ota.spice benches/comparison/jalcmx_cmfb_single.spice build/xschem/jalcmx_caps.spice
+build/comparison/jalcmx_core_single.spice: spice/jalcmx_core.spice $(SINGLE_LEAVES)
+	@mkdir -p build/comparison
+	grep -q ' jalcmx_cmfb$$' spice/jalcmx_core.spice
+	{ cat $(SINGLE_LEAVES); sed 's/ jalcmx_cmfb$$/ jalcmx_cmfb_single/' spice/jalcmx_core.spice; } | grep -v '^\.end$$' > $@
 
 # everything that CI runs after the installs
 check: all layout test

@@ -111,6 +111,11 @@ curves from its typical runs into `doc/plots/`. `make crossings` runs the shorte
 temperature and passive ranges and at input common modes of 0.5 and 0.7 V, outside CI, and
 writes `build/crossings/table.rst`.
 
+`make cmfb-comparison` runs the settle, function and start-up benches at typical on the core's
+schematic twice, once with the dual-bank CMFB and once with a conventional single-bank CMFB of
+the same capacitance (`benches/comparison/jalcmx_cmfb_single.spice`), two simulations at a
+time, and writes `build/comparison/table.rst`. The datasheet gives its result.
+
 `make flow` places and routes the control logic with the stock OpenROAD flow in `$FLOW_HOME`
 (platform ihp-sg13g2) under `build/flow`, and prints the detailed router's violations, the
 worst setup slack at the slow corner and the worst hold slack at the fast corner, both with a
