@@ -26,6 +26,7 @@ ROWS = [
     ("startup.cm_sample_mv", "Common mode less 0.6 V at the end of sample, 40 cycles on", "mV"),
     ("startup.cm_convergence_per_cycle", "Common-mode error kept each cycle after enable", ""),
     ("startup.error_mv", "Common mode 30 cycles after enable from 0 V, less steady state", "mV"),
+    ("startup.ready_error_mv", "Common mode from the rise of READY on, less steady state, worst", "mV"),
     ("netlist.capacitor_area_um2", "cap_cmim area of the CMFB", "um2"),
     ("netlist.switches", "Switches of the CMFB", ""),
     ("netlist.switch_width_um", "Total switch width of the CMFB", "um"),
