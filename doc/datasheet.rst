@@ -259,12 +259,82 @@ to the sampled kT/C of 1 pF a side.
 Dual-bank common-mode feedback
 ------------------------------
 
-The second refresh bank costs four 40 fF capacitors, 16 switches and their clock load (about
-10 fF on each phase). In return, the outputs are loaded by one joined bank in either phase, so
-the amplifier's load, feedback factor and common-mode loop gain are the same in both phases,
-and the common-mode error decays by Cc/(Cc + Cr) every half cycle instead of every cycle.
-These gains are not yet measured against a single-bank CMFB of the same capacitance, so the
-comparison stays listed in ``signoff/pending``.
+The two refresh banks load the outputs alike in both phases, so the amplifier's load, feedback
+factor and common-mode loop gain do not change from one phase to the next. This is the
+SC-CMFB with symmetric loading of the differential loop in "Analysis of Switched-Capacitor
+Common-Mode Feedback Circuit" (O. Choksi and L. R. Carley, Section V-D). The table compares
+the CMFB with a conventional single-bank SC-CMFB of the same capacitance, in which the same
+200 fF held capacitors are refreshed by one bank of 80 fF a side (a 7.23 um cap_cmim square,
+the capacitance of both 40 fF banks). The single bank is charged to VCM - VBCM in the sample
+phase and joins the outputs in the amplify phase, so that its charge-sharing step settles out
+before the ADC samples. Its switches are twice as wide as those of one dual bank, which keeps
+the bank's RC time constant. The circuit is ``benches/comparison/jalcmx_cmfb_single.spice``.
+
+Both were simulated at tt on the core's schematic, with the other blocks' schematics, by
+``make cmfb-comparison`` on commit 50b0e1b (2026-12-25). These are schematic figures, not
+those of the drawn core. The ripple is the peak-to-peak output common mode over one clock
+cycle of the function bench, at zero input in steady state and in the worst full-scale cycle.
+Over the whole cycle it is set by switching transients of the whole stage, which last well
+under 1 ns after each clock edge and are about the same with either CMFB, so the table also
+gives it from 5 ns after each clock edge on. The convergence is the factor by which the
+common-mode error at the end of amplify shrinks each cycle after enable from 0 V, read
+between 10 and 0.1 mV of error in the start-up bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic, tt)
+     - Dual bank
+     - Single bank
+   * - Differential settling error 40 ns into amplify (% of final)
+     - 0.0013
+     - 0.0016
+   * - Settling time to 0.1% (ns)
+     - 29.4
+     - 29.0
+   * - Common-mode ripple at zero input, whole cycle (mV pp)
+     - 66.6
+     - 72.6
+   * - The same from 5 ns after each clock edge (mV pp)
+     - 2.4
+     - 7.0
+   * - Common-mode ripple at full scale, worst cycle from 5 ns after each edge (mV pp)
+     - 6.7
+     - 7.7
+   * - Output common mode less 0.6 V at the end of amplify and of sample (mV)
+     - 0.91, 1.42
+     - -0.80, 5.80
+   * - Common mode from the rise of READY on, less its steady state, worst (mV)
+     - 0.51
+     - 6.61
+   * - Common-mode error kept each cycle after enable
+     - 0.715
+     - 0.733
+   * - cap_cmim area of the CMFB (um2)
+     - 368.5
+     - 369.0
+   * - Switches of the CMFB, and their total width (um)
+     - 24, 16
+     - 12, 16
+
+Settling at 40 ns is far inside the specification with either CMFB. The 40 fF that the single
+bank adds to each output in the amplify phase is small beside the 1 pF ADC load. The gain is
+in the common mode. The single bank leaves the output common mode 6.6 mV higher at the
+end of the sample phase than at the end of amplify, against 0.5 mV with two banks, so with one
+bank the stage would miss the project's own +/-5 mV row on the common mode from the rise of
+READY on. The settled ripple at zero input is a third of the single bank's. The common-mode
+error also shrinks a little faster with two banks (0.694 and 0.714 a cycle from the capacitor
+ratios alone). The cost is 12 more switches at the same total width, and so the same clock
+load, and two more capacitors a side at the same cap_cmim area. The spacing and wiring of the
+extra plates in the drawn core are not part of this comparison.
+
+With the single bank the function bench gives no gain error and no common-mode offset, because
+its common mode still moves by 0.225 mV a cycle after the 25 zero-input cycles, over the
+0.2 mV that the bench allows. The table takes the common mode at both phase ends from the
+last cycle of the start-up bench instead, and the make target ends with an error for the two
+missing figures. With two banks the function bench reads a gain error of 0.073% and a
+common-mode offset of 1.43 mV. You can run the comparison with ``make cmfb-comparison``, which writes
+``build/comparison/table.rst`` in about 16 minutes with two simulations at a time.
 
 Area
 ----

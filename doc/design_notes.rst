@@ -264,6 +264,27 @@ Tail headroom measure refused
    takes no node pair with a hierarchical name there. The deck now forms the difference with
    ``let`` and measures that vector.
 
+Spare bank nets of the single-bank CMFB
+   The first single-bank CMFB for ``make cmfb-comparison`` left the four nets of the second
+   bank unconnected inside the leaf. The start-up bench starts every refresh plate at a rail,
+   and ngspice, after a warning about an .ic on a net with no device, stopped with an .ic
+   syntax error. Each spare net is now tied to VSS through 1 GOhm.
+
+Common-mode ripple set by the clock edges
+   Over a whole cycle the output common mode of the function bench swings by 60 to 80 mV with
+   either CMFB, in spikes that last well under 1 ns after each clock edge and come from the
+   switching of the whole stage. The comparison therefore also gives the ripple from 5 ns after
+   each clock edge on, which shows the difference between the two CMFBs (2.4 against 7.0 mV at
+   zero input, schematic, tt).
+
+Single-bank common mode not settled in the function bench
+   With the single-bank CMFB the function bench's common mode still moved by 0.225 mV a cycle
+   after its 25 zero-input cycles, over the 0.2 mV that the bench allows, so the bench gave no
+   figures (``make cmfb-comparison``, 2026-12-25). The bench and its check are the stage's own
+   and were left as they are. The comparison reads the single bank's common mode at both phase
+   ends from the last cycle of the start-up bench, and its gain error at full scale is not
+   measured.
+
 Crossings of the ranges
    ``make crossings`` ran the sampler, clock-generator and function benches once at the
    crossings of the supply, temperature and passive ranges, and the function bench at input
