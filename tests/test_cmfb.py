@@ -1,4 +1,5 @@
 """CMFB comparison tests"""
+import re
 from pathlib import Path
 
 import numpy as np
@@ -174,3 +175,35 @@ def test_command_fails_on_missing_or_garbled_input(tmp_path, option, text):
     if text is not None:
         path.write_text(text)
     assert cmfb.main([option, str(path)]) == 1
+
+
+# comparison table
+
+def comparison_script():
+    import importlib.util
+    path = Path(__file__).parent.parent / "scripts" / "cmfb_comparison.py"
+    spec = importlib.util.spec_from_file_location("cmfb_comparison", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_table_reads_printed_figures_and_marks_missing_ones(tmp_path):
+    print("cmfb: comparison table from printed figures")
+    script = comparison_script()
+    (tmp_path / "post.log").write_text("error_pct = 0.0013\nsettling_time_ns = 29.4\n")
+    found, other = script.printed(tmp_path)
+    assert found == {"error_pct": 0.0013, "settling_time_ns": 29.4} and other == []
+    figures = {"dual": {"settle.error_pct": 0.0013}, "single": {"settle.error_pct": 0.0016}}
+    rows = {re.split(r"\s{2,}", line)[0]: re.split(r"\s{2,}", line)[1:] for line in script.table(figures).splitlines()}
+    assert rows["Differential settling error 40 ns into amplify"] == ["0.0013", "0.0016", "% of final"]
+    assert rows["Settling time to 0.1%"] == ["none", "none", "ns"]
+
+
+def test_table_keeps_the_message_of_a_refused_bench(tmp_path):
+    script = comparison_script()
+    (tmp_path / "post.log").write_text("function: common mode still moves 0.3 mV per cycle\n")
+    found, other = script.printed(tmp_path)
+    assert found == {} and "still moves" in other[0]
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        script.printed(tmp_path / "none")
