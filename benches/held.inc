@@ -25,11 +25,11 @@ REN ENS EN 100
 VRUN RUNS 0 {vdd}
 RRUN RUNS RUN 100
 
-* clock, picked from the free-running pulse to the held level after 25 cycles
+* clock, picked from the free-running pulse to the held level after 20 cycles
 * An operating point takes each waveform at time zero, so the control block sets SELECT to
 * 1 before .op to keep the held level there.
 VNORM NORM 0 PULSE(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
-VPICK PICKT 0 PWL(0 0 2505n 0 2505.2n 1)
+VPICK PICKT 0 PWL(0 0 2005n 0 2005.2n 1)
 VSELECT SELECT 0 0
 BPICK PICK 0 V={max(v(PICKT),v(SELECT))}
 BCLK CLKS 0 V={(1-v(PICK))*v(NORM)+v(PICK)*hold*vdd}

@@ -28,7 +28,7 @@ def held(name, hold):
     lines = []
     if hold == 0:
         lines += ["", "* repeat in the sample and hold phase", "alterparam hold=0", "reset"]
-    lines += [f"* run {name} clocked until settled, then held", "tran 0.2n 2800n 0 1n",
+    lines += [f"* run {name} clocked until settled, then held", "tran 0.2n 2300n 0 1n",
               f"wrdata {name}_tran.txt {SAVED}", "",
               "* tie each floating node at the value it reached", "let last = length(time) - 1"]
     for short, node, across in TIES:
@@ -48,10 +48,10 @@ def held(name, hold):
 def injection(name, kind, phase):
     """Voltage run then current run, with the N side at the given phase."""
     return [f"alter @vprp[acmag] = 1", f"alter @vprn[acmag] = 1", f"alter @vprn[acphase] = {phase}",
-            "ac dec 20 10k 10g", f"wrdata {name}_{kind}_v.txt v(OUTP) v(OUTN)",
+            "ac dec 20 100 10g", f"wrdata {name}_{kind}_v.txt v(OUTP) v(OUTN)",
             "alter @vprp[acmag] = 0", "alter @vprn[acmag] = 0",
             f"alter @iprp[acmag] = 1", f"alter @iprn[acmag] = 1", f"alter @iprn[acphase] = {phase}",
-            "ac dec 20 10k 10g", f"wrdata {name}_{kind}_i.txt i(VPRP) i(VPRN)",
+            "ac dec 20 100 10g", f"wrdata {name}_{kind}_i.txt i(VPRP) i(VPRN)",
             "alter @iprp[acmag] = 0", "alter @iprn[acmag] = 0"]
 
 

@@ -10,7 +10,7 @@ set wr_singlescale
 set wr_vecnames
 
 * run loop_amplify clocked until settled, then held
-tran 0.2n 2800n 0 1n
+tran 0.2n 2300n 0 1n
 wrdata loop_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * tie each floating node at the value it reached
@@ -200,7 +200,7 @@ alter @iprn[acmag] = 0
 alterparam hold=0
 reset
 * run loop_hold clocked until settled, then held
-tran 0.2n 2800n 0 1n
+tran 0.2n 2300n 0 1n
 wrdata loop_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * tie each floating node at the value it reached

@@ -11,7 +11,7 @@ set wr_singlescale
 set wr_vecnames
 
 * run noise_amplify clocked until settled, then held
-tran 0.2n 2800n 0 1n
+tran 0.2n 2300n 0 1n
 wrdata noise_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * tie each floating node at the value it reached
@@ -174,7 +174,7 @@ wrdata noise_amplify.txt onoise_spectrum
 alterparam hold=0
 reset
 * run noise_hold clocked until settled, then held
-tran 0.2n 2800n 0 1n
+tran 0.2n 2300n 0 1n
 wrdata noise_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
 
 * tie each floating node at the value it reached

@@ -340,3 +340,19 @@ Crossings of the ranges
         - 0.945
         - 0.38
         - not run
+
+Bench time on the extraction
+   On the extraction a whole ``signoff run`` of the stage took over 40 minutes on 8 cores,
+   and the settle, loop and noise benches spent most of it before the part they judge. The
+   settle bench's stretched amplify phases, which give the final value, were cut from 1 us to
+   400 ns. At slow the error at 40 ns moved from 0.6202 to 0.6215% (settle bench on the
+   extraction, both lengths), because the output still drifts by about 0.001% between 400 ns
+   and 1 us. The held benches of the loop gain and the noise now hold the clock after 20
+   cycles instead of 25. A first try with 15 cycles was refused by the benches' own check,
+   because the level-shift plates still moved by 0.75 mV per cycle at slow. With 20 cycles
+   the loop bench at slow and the noise bench at fast passed that check and read the phase
+   margins and noise of the longer runs within 0.1 degree and 0.1 uVrms. The function bench
+   keeps its 25 cycles, because with 20 its common mode still moved by 0.24 mV per cycle at
+   typical. The generator of the held decks also wrote the loop sweeps from 10 kHz, which
+   the committed decks had already changed to 100 Hz; it now writes 100 Hz.
+

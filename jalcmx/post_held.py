@@ -5,7 +5,7 @@ from jalcmx import measure
 
 NODES = ["v(outp)", "v(outn)", "v(vctrl)", "v(gpp)", "v(gpn)", "v(ap)", "v(an)", "v(xp)", "v(xn)"]
 OP_LIMIT_V = 2e-3
-HOLD_START = 2505e-9
+HOLD_START = 2005e-9
 
 
 def check_state(folder, name):

@@ -8,7 +8,7 @@ import numpy as np
 
 from jalcmx import measure
 
-STRETCHED = 500e-9
+STRETCHED = 300e-9
 
 # settling band of the settling time, share of the final value
 BAND_PCT = 0.1
