@@ -350,8 +350,9 @@ Bench time on the extraction
    and 1 us. The held benches of the loop gain and the noise now hold the clock after 20
    cycles instead of 25. A first try with 15 cycles was refused by the benches' own check,
    because the level-shift plates still moved by 0.75 mV per cycle at slow. With 20 cycles
-   the loop bench at slow and the noise bench at fast passed that check and read the phase
-   margins and noise of the longer runs within 0.1 degree and 0.1 uVrms. The function bench
+   the loop bench at slow and the noise bench at fast passed that check and read 75.7 and
+   84.6 degrees of differential phase margin and 149.9 uVrms, against 75.4, 84.6 and
+   150 uVrms in the CI run of commit 6e75f3a, whose core differs only in its channel order. The function bench
    keeps its 25 cycles, because with 20 its common mode still moved by 0.24 mV per cycle at
    typical. The generator of the held decks also wrote the loop sweeps from 10 kHz, which
    the committed decks had already changed to 100 Hz; it now writes 100 Hz.
