@@ -47,7 +47,9 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 .ic v(OUTP)=0.6 v(OUTN)=0.6 v(Xdut.VCTRL)=0.3 v(SAMPP)=0.6 v(SAMPN)=0.6
 + v(Xdut.GPP)=0.63 v(Xdut.GPN)=0.63
 
-.option method=gear reltol=1e-4 klu
+* A 1 TOhm shunt on every node lets the operating point converge at slow and cold with a
+* 0.5 V input common mode, where the control logic's cells stopped it otherwise.
+.option method=gear reltol=1e-4 klu rshunt=1e12
 .control
 set num_threads=1
 save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD) v(VDD) v(Xdut.TAIL)

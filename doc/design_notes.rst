@@ -357,3 +357,11 @@ Bench time on the extraction
    typical. The generator of the held decks also wrote the loop sweeps from 10 kHz, which
    the committed decks had already changed to 100 Hz; it now writes 100 Hz.
 
+Operating point at slow and cold with a 0.5 V input
+   On the extraction the function bench at slow and cold with a 0.5 V input common mode
+   stopped before its first time point, with the Newton iteration stuck in a cell of the
+   control logic (``make crossings``, 2026-12-25). A 1 TOhm shunt from every node to ground
+   (``rshunt``) lets it converge. It moves the figures at typical by less than 0.001 mV and
+   0.0001% (function bench before and after), because 1 pA through 200 fF of Cc is 0.5 uV a
+   cycle.
+
