@@ -14,8 +14,10 @@ RIREF VDD IREF 10meg
 VCMS VCMS 0 0.6
 RVCM VCMS VCM 100
 
-* clock: eight normal cycles, then a stretched amplify phase for each step
-.param t1={16*half} t2={t1+half} t3={t2+400n} t4={t3+half} t5={t4+400n}
+* clock: twenty normal cycles, then a stretched amplify phase for each step
+* The common mode and the level shift lose about a third of their error each cycle, so the steps come
+* only after twenty cycles, when both have settled as they have in normal operation.
+.param t1={40*half} t2={t1+half} t3={t2+400n} t4={t3+half} t5={t4+400n}
 VNORM NORM 0 PULSE(0 {vdd} {half} 0.2n 0.2n {half-0.2n} {2*half})
 VLONG LONG 0 PWL(0 0 {t2} 0 {t2+0.2n} {vdd} {t3} {vdd} {t3+0.2n} 0 {t4} 0 {t4+0.2n} {vdd} {t5} {vdd} {t5+0.2n} 0)
 VPICK PICK 0 PWL(0 0 {t1+5n} 0 {t1+5.2n} 1)
@@ -60,10 +62,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(CLK) v(OUTP) v(OUTN)
-tran 0.1n 1760n 0 0.5n
+tran 0.1n 2960n 0 0.5n
 wrdata settle_reset.txt v(CLK) v(OUTP) v(OUTN)
 alterparam track=1
 reset
-tran 0.1n 1760n 0 0.5n
+tran 0.1n 2960n 0 0.5n
 wrdata settle_track.txt v(CLK) v(OUTP) v(OUTN)
 .endc

@@ -262,7 +262,7 @@ Dual-bank common-mode feedback
 The two refresh banks load the outputs alike in both phases, so the amplifier's load, feedback
 factor and common-mode loop gain do not change from one phase to the next. This is the
 SC-CMFB with symmetric loading of the differential loop in "Analysis of Switched-Capacitor
-Common-Mode Feedback Circuit" (O. Choksi and L. R. Carley, Section V-D). The table compares
+Common-Mode Feedback Circuit", Section V-D. The table compares
 the CMFB with a conventional single-bank SC-CMFB of the same capacitance, in which the same
 200 fF held capacitors are refreshed by one bank of 80 fF a side (a 7.23 um cap_cmim square,
 the capacitance of both 40 fF banks). The single bank is charged to VCM - VBCM in the sample

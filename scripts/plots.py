@@ -21,10 +21,10 @@ def settling(source, target):
     level = 0.5 * data["v(clk)"].max()
     falls = measure.crossings(time, data["v(clk)"], level, "fall")
     start = [edge for edge in measure.crossings(time, data["v(clk)"], level, "rise")
-             if falls[falls > edge].size and falls[falls > edge][0] - edge > 500e-9][0]
+             if falls[falls > edge].size and falls[falls > edge][0] - edge > 300e-9][0]
     window = (time > start - 10e-9) & (time < start + 100e-9)
     differential = data["v(outp)"] - data["v(outn)"]
-    final = measure.sample(time, differential, [start + 990e-9])[0]
+    final = measure.sample(time, differential, [start + 390e-9])[0]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     upper.plot((time[window] - start) * 1e9, differential[window])
     upper.set_ylabel("differential output (V)")

@@ -85,14 +85,14 @@ C {lab_pin.sym} 920 -320 0 1 {name=lPD0s lab=VSS}
 C {lab_pin.sym} 920 -350 0 1 {name=lPD0b lab=VSS}
 T {off in power-down} 940 -340 0 0 0.2 0.2 {}
 T {PMOS reference VBP} 0 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=2.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.7344p ad=0.7344p ps=5u pd=5u}
 C {lab_pin.sym} 20 -30 0 1 {name=lM1d lab=VBP}
 C {lab_pin.sym} -20 0 0 0 {name=lM1g lab=GN}
 C {lab_pin.sym} 20 30 0 1 {name=lM1s lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=lM1b lab=VSS}
-T {one unit} 40 10 0 0 0.2 0.2 {}
+T {one unit 8% wide, 10.8 uA into VBP, so every current of the stage is 8% up for settling at slow on the drawn core} 40 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=lM2s lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=lM2g lab=VBP}
 C {lab_pin.sym} 320 30 0 1 {name=lM2d lab=VBP}
 C {lab_pin.sym} 320 0 0 1 {name=lM2b lab=VDD}
-T {PMOS unit, 10 uA at gm/ID 10, finger of every PMOS source} 340 10 0 0 0.2 0.2 {}
+T {PMOS unit, 10.8 uA at gm/ID 10, finger of every PMOS source} 340 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPU1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 20 570 0 1 {name=lM6s lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=lM6g lab=VBP}
 C {lab_pin.sym} 20 630 0 1 {name=lM6d lab=VBNC}
 C {lab_pin.sym} 20 600 0 1 {name=lM6b lab=VDD}
-T {two PMOS units, 20 uA} 40 610 0 0 0.2 0.2 {}
+T {two PMOS units, 21.6 uA} 40 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M7 l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -197,14 +197,14 @@ C {lab_pin.sym} 580 600 0 0 {name=lPD2g lab=PD}
 C {lab_pin.sym} 620 630 0 1 {name=lPD2s lab=VSS}
 C {lab_pin.sym} 620 600 0 1 {name=lPD2b lab=VSS}
 T {off in power-down, minimum} 640 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M8 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M8 l=1u w=2.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.7344p ad=0.7344p ps=5u pd=5u}
 C {lab_pin.sym} 920 570 0 1 {name=lM8d lab=VBPC}
 C {lab_pin.sym} 880 600 0 0 {name=lM8g lab=GN}
 C {lab_pin.sym} 920 630 0 1 {name=lM8s lab=VSS}
 C {lab_pin.sym} 920 600 0 1 {name=lM8b lab=VSS}
-T {one NMOS unit} 940 610 0 0 0.2 0.2 {}
+T {8% wide like M1} 940 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -244,7 +244,7 @@ C {lab_pin.sym} 320 870 0 1 {name=lM11d lab=VBNS}
 C {lab_pin.sym} 280 900 0 0 {name=lM11g lab=VBNS}
 C {lab_pin.sym} 320 930 0 1 {name=lM11s lab=VSS}
 C {lab_pin.sym} 320 900 0 1 {name=lM11b lab=VSS}
-T {one finger of MN2P, 100 uA quiescent} 340 910 0 0 0.2 0.2 {}
+T {one finger of MN2P, 108 uA quiescent} 340 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MPD3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -253,14 +253,14 @@ C {lab_pin.sym} 580 900 0 0 {name=lPD3g lab=PD}
 C {lab_pin.sym} 620 930 0 1 {name=lPD3s lab=VSS}
 C {lab_pin.sym} 620 900 0 1 {name=lPD3b lab=VSS}
 T {off in power-down, minimum} 640 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=M12 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=M12 l=1u w=2.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.7344p ad=0.7344p ps=5u pd=5u}
 C {lab_pin.sym} 920 870 0 1 {name=lM12d lab=VBPS}
 C {lab_pin.sym} 880 900 0 0 {name=lM12g lab=GN}
 C {lab_pin.sym} 920 930 0 1 {name=lM12s lab=VSS}
 C {lab_pin.sym} 920 900 0 1 {name=lM12b lab=VSS}
-T {one NMOS unit} 940 910 0 0 0.2 0.2 {}
+T {8% wide like M1} 940 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M13 l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.544p ad=0.544p ps=3.88u pd=3.88u}

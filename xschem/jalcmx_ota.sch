@@ -48,7 +48,7 @@ C {lab_pin.sym} 220 -830 0 1 {name=lMTs lab=VDD}
 C {lab_pin.sym} 180 -800 0 0 {name=lMTg lab=VBP}
 C {lab_pin.sym} 220 -770 0 1 {name=lMTd lab=TAIL}
 C {lab_pin.sym} 220 -800 0 1 {name=lMTb lab=VDD}
-T {tail 144 uA, L 1u to match the replica's half-tail copy} 240 -790 0 0 0.2 0.2 {}
+T {tail 155 uA, L 1u to match the replica's half-tail copy} 240 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=0.3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=11.52p ad=9.12p ps=66.88u pd=50.28u}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 20 -630 0 1 {name=lM1s lab=TAIL}
 C {lab_pin.sym} -20 -600 0 0 {name=lM1g lab=INP}
 C {lab_pin.sym} 20 -570 0 1 {name=lM1d lab=FP}
 C {lab_pin.sym} 20 -600 0 1 {name=lM1b lab=TAIL}
-T {gm/ID 12 at 72 uA for gm1 0.85 mS} 40 -590 0 0 0.2 0.2 {}
+T {gm/ID 12 at 78 uA for gm1 0.9 mS} 40 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M2 l=0.3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=11.52p ad=9.12p ps=66.88u pd=50.28u}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1020 -830 0 1 {name=lMTCs lab=VDD}
 C {lab_pin.sym} 980 -800 0 0 {name=lMTCg lab=VBP}
 C {lab_pin.sym} 1020 -770 0 1 {name=lMTCd lab=TAILC}
 C {lab_pin.sym} 1020 -800 0 1 {name=lMTCb lab=VDD}
-T {220 uA, L 1u to match the replica's control copy} 1040 -790 0 0 0.2 0.2 {}
+T {238 uA, L 1u to match the replica's control copy} 1040 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MC1 l=0.3u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=20.64p ad=18.24p ps=117.2u pd=100.6u}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1220 -630 0 1 {name=lMC2s lab=TAILC}
 C {lab_pin.sym} 1180 -600 0 0 {name=lMC2g lab=VBCM}
 C {lab_pin.sym} 1220 -570 0 1 {name=lMC2d lab=FP}
 C {lab_pin.sym} 1220 -600 0 1 {name=lMC2b lab=TAILC}
-T {55 uA into FP, control gm about 0.4 mS a fold node} 1240 -590 0 0 0.2 0.2 {}
+T {59 uA into FP, control gm about 0.4 mS a fold node} 1240 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MC3 l=0.3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=11.52p ad=9.12p ps=66.88u pd=50.28u}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=lMS1d lab=FP}
 C {lab_pin.sym} -20 0 0 0 {name=lMS1g lab=VBN}
 C {lab_pin.sym} 20 30 0 1 {name=lMS1s lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=lMS1b lab=VSS}
-T {199 uA, large gate for a small current mismatch, more than tail plus control share so the cascode never cuts off} 40 10 0 0 0.2 0.2 {}
+T {215 uA, large gate for a small current mismatch, more than tail plus control share so the cascode never cuts off} 40 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS2 l=3u w=116u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=24.94p ad=22.04p ps=140.5u pd=120.6u}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 820 -330 0 1 {name=lML1s lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=lML1g lab=VBP}
 C {lab_pin.sym} 820 -270 0 1 {name=lML1d lab=LP}
 C {lab_pin.sym} 820 -300 0 1 {name=lML1b lab=VDD}
-T {load 72 uA, half the tail, so both first-stage outputs slew at 40 V/us into Cm} 840 -290 0 0 0.2 0.2 {}
+T {load 78 uA, half the tail, so both first-stage outputs slew at 43 V/us into Cm} 840 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=ML2 l=1u w=53u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=12.72p ad=10.07p ps=73.55u pd=55.28u}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 20 570 0 1 {name=lMN2Pd lab=OUTP}
 C {lab_pin.sym} -20 600 0 0 {name=lMN2Pg lab=AP}
 C {lab_pin.sym} 20 630 0 1 {name=lMN2Ps lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=lMN2Pb lab=VSS}
-T {100 uA quiescent, ten replica fingers} 40 610 0 0 0.2 0.2 {}
+T {108 uA quiescent, ten replica fingers} 40 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP2P l=0.2u w=16u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.52p ad=3.04p ps=23.6u pd=19.8u}
@@ -207,16 +207,16 @@ T {matched to MP2P} 440 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CMP model=cap_cmim w=34.5u l=34.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=lCMPa lab=ZP}
 C {lab_pin.sym} 800 430 0 1 {name=lCMPb lab=OUTP}
-T {Cm 1.8 pF, GBW 75 MHz with gm1, sets the noise bandwidth} 820 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZP w=1u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Cm 1.8 pF, GBW 80 MHz with gm1, sets the noise bandwidth} 820 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZP w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 370 0 1 {name=lRZPa lab=AP}
 C {lab_pin.sym} 1000 430 0 1 {name=lRZPb lab=ZP}
-T {about 1/gm2, moves the right-half-plane zero} 1020 410 0 0 0.2 0.2 {}
+T {about 1.5/gm2, puts the zero in the left half plane on the second pole, which the output wiring lowers} 1020 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CMN model=cap_cmim w=34.5u l=34.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 1 {name=lCMNa lab=ZN}
 C {lab_pin.sym} 1400 430 0 1 {name=lCMNb lab=OUTN}
 T {matched to CMP} 1420 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RZN w=1u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RZN w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 370 0 1 {name=lRZNa lab=AN}
 C {lab_pin.sym} 1600 430 0 1 {name=lRZNb lab=ZN}
 T {matched to RZP} 1620 410 0 0 0.2 0.2 {}
