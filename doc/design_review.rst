@@ -6,8 +6,8 @@ plan. Each row gives the failing case, its severity, the fix and the test or run
 it. Rows R1 to R12 come from the first review of the plan and rows S1 to S3 from a second
 review, which was also done by reading alone. Rows C1 to C4 come from the review of the
 redesigned common-mode path, which worked its cases with single-device ngspice decks at the
-worst corners. Rows F1 to F4 are faults that the first cut's own figures showed, and rows F5 to F9 faults
-that the extracted core, the model and the control logic's bench showed.
+worst corners. Rows F1 to F4 are faults that the first cut's own figures showed, and rows F5 to F11
+faults that the extracted core, the model and the control logic's bench showed.
 
 .. list-table::
    :header-rows: 1
@@ -186,10 +186,15 @@ that the extracted core, the model and the control logic's bench showed.
      - ``function`` cm_offset_mv at every corner and with 20 samples
    * - F7
      - At slow the extracted stage overshoots by 1.7% after a full-scale step, and the error
-       at 40 ns reads 0.84%.
+       at 40 ns reads 0.84%. A 20 mV step overshoots by 2.2%, so the loop itself is short of
+       damping, and the settle bench stepped after eight cycles, before the level shift and
+       the common mode had settled, which hid 0.15% at slow on the schematic too.
      - Serious
-     - None yet. Three attempts are recorded in ``signoff/pending``.
-     - ``settle`` at slow (open)
+     - Rz is lengthened from 3 to 4 um, which places the zero on the second pole that the
+       output wiring lowers, and every bias current is 8% up. The settle bench steps after
+       twenty cycles.
+     - ``settle`` error_pct and worst_error_pct (rows ``settling`` and ``settling_tail``) at
+       every corner on the extraction
    * - F8
      - RUN was cleared at once when EN fell, so an EN drop while CLK was high cut the amplify
        phase short in the clock generator.
@@ -223,5 +228,11 @@ that the extracted core, the model and the control logic's bench showed.
      - On the extraction the held output moves by 14% during the sample phase, because the
        hold node HP runs beside the input plates BFP and BSP.
      - Moderate
-     - HP beside its own Ch plate OUTP in the channel order (trial, not yet in the product).
-     - None yet: no row judges the sample-phase output (open in ``signoff/pending``)
+     - HP runs beside its own Ch plate OUTP in the channel order.
+     - ``function`` hold_change_pct (row ``hold_output``) at every corner
+   * - F11
+     - At slow and cold with a 0.5 V input common mode the function bench's operating point
+       did not converge on the extraction, so the crossing gave no figure.
+     - Minor
+     - The function bench shunts every node with 1 TOhm.
+     - ``make crossings``, table in the design notes
