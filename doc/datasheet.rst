@@ -94,7 +94,7 @@ Electrical characteristics
 Minimum and maximum are taken over the corners tt, slow and fast, and typical is tt. The
 source says whether a figure comes from the drawn core's extraction with the other blocks'
 schematics, from the schematics alone or from the real-number model. Every figure comes from
-the CI run named in the README's results table (``bash .ci/run`` on commit 6e75f3a).
+the CI run named in the README's results table (``bash .ci/run`` on commit 0cdae8f).
 Figures that miss the specification are in bold.
 
 .. list-table::
@@ -107,93 +107,99 @@ Figures that miss the specification are in bold.
      - Specification
      - Source
    * - Gain error at full scale (% of 1.0 V)
-     - 0.174
-     - 0.174
-     - 0.183
+     - 0.197
+     - 0.197
+     - 0.226
      - at most 0.5
      - extracted
    * - Settling error 40 ns after a 1.0 V step (% of final)
-     - 0.004
-     - 0.016
-     - **0.84**
+     - 0.0008
+     - 0.021
+     - 0.048
      - at most 0.1
      - extracted
    * - Settling time to 0.1% (ns)
-     - 27.6
-     - 35.3
-     - 46.8
-     -
+     - 25.8
+     - 32.8
+     - 38.3
+     - 
      - extracted
    * - Output common mode less 0.6 V (mV)
-     - 5.05
-     - 5.77
-     - 6.08
+     - 3.17
+     - 3.70
+     - 4.04
      - within +/-10
      - extracted
    * - The same, 20 mismatch samples at tt (mV)
-     - -7.57
-     - mean 4.35, sigma 6.1
-     - **13.27**
+     - -5.63
+     - mean 2.83, sigma 4.8
+     - 9.87
      - within +/-10
      - extracted
+   * - Held output change over the sample phase (%)
+     - 0.012
+     - 0.035
+     - 0.129
+     - at most 0.5 (own row)
+     - extracted
    * - Common mode 30 cycles after enable, from either rail (mV)
-     - -0.019
-     - -0.007
-     - 0.003
+     - -0.015
+     - -0.010
+     - -0.002
      - within +/-5
      - extracted
    * - Common mode from the rise of READY on, from either rail (mV)
-     - -0.035
-     - 0.196
-     - 0.197
+     - -0.034
+     - 0.210
+     - 0.254
      - within +/-5 (own row)
      - extracted
    * - Differential phase margin, amplify and hold (deg)
-     - 75.2
-     - 75.8 (amplify), 86.3 (hold)
-     - 86.7
+     - 81.2
+     - 82.1 (amplify), 95.5 (hold)
+     - 96.0
      - at least 60
      - extracted
    * - Common-mode phase margin, amplify and hold (deg)
-     - 80.6
-     - 82.0 (amplify), 82.2 (hold)
-     - 83.0
+     - 83.5
+     - 85.1 (amplify), 85.7 (hold)
+     - 86.4
      - at least 50
      - extracted
    * - Supply current at tt (mA)
      - 
-     - 1.10
+     - 1.19
      - 
      - at most 2
      - extracted
    * - Input-referred noise with kT/C (uVrms, estimate)
-     - 150
-     - 161
-     - 181
+     - 152
+     - 164
+     - 184
      - at most 200
      - extracted
    * - SFDR at 1.0 Vpp differential output (dB)
-     - 77.8
-     - 88.1
-     - 88.1
+     - 84.0
+     - 86.1
+     - 86.1
      - at least 66
      - model
    * - Model against transistors, error at 40 ns (% of 1.0 V)
      - 
-     - 0.0031
+     - 0.0021
      - 
      - at most 0.05
      - model
    * - Differential offset sigma, 20 samples at tt (mV)
      - 
-     - 2.59
+     - **3.01**
      - 
      - at most 3 (stretch)
      - extracted
    * - Settling 20 ns into amplify at 20 MHz (%)
-     - **0.77**
-     - **7.7**
-     - **40.6**
+     - **0.94**
+     - **5.1**
+     - **19.9**
      - at most 0.1 (stretch)
      - extracted
 
@@ -233,8 +239,8 @@ figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every
 
 .. image:: plots/model_spectrum.png
 
-The model's common mode 30 cycles after RUN rises is within 0.000002 mV of its steady state
-from either rail, against -0.019 to 0.003 mV for the transistors 30 cycles after EN. The
+The model's common mode 30 cycles after RUN rises is within 0.00001 mV of its steady state
+from either rail, against -0.015 to -0.002 mV for the transistors 30 cycles after EN. The
 model's recursion is linear and leaves out the bias start-up, so it only bounds the
 transistors' start-up from below.
 
@@ -244,12 +250,11 @@ above. The model's spectrum is a coherently sampled sine of 1024 points in bin 2
 rectangular window.
 
 The README's results table gives every figure at each corner. On the extraction, settling to
-0.1% takes 35 ns at typical and 28 ns at fast. At slow the stage overshoots by 1.7% after a
-full-scale step and settles to 0.1% only after 47 ns, so the error at 40 ns (0.84%) misses the
-specification's 0.1% there. The output common mode settles from either rail within 1.5 us of
-enable.
+0.1% takes 33 ns at typical, 38 ns at slow and 26 ns at fast, and the error 40 ns after a
+full-scale step is at most 0.048%. The output common mode settles from either rail within
+1.5 us of enable.
 
-Supply current is 1.10 mA at typical with a full-scale input. The replica that biases the fold
+Supply current is 1.19 mA at typical with a full-scale input. The replica that biases the fold
 sinks takes about 0.2 mA of it.
 
 The input-referred noise is an estimate: the differential output noise of .noise in the held

@@ -29,55 +29,55 @@ blocks are simulated from their schematics with estimated wire loads.
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 6e75f3a
-(`signoff run signoff/jalcmx_core.toml`, then `signoff run signoff/jalcmx.toml`), which took
-2299 s of wall time on 8 cores. Every transistor bench of the stage simulates the drawn core's
-extraction (capacitance only) with the other blocks' schematics. signoff's own table marks
-these rows "on the schematic", because the other blocks have no layout, but each run's
-netlist holds the extracted core. The schematic figures beside them come from the CI run of
-commit 1011820, where the stage simulated the core's schematic. The noise figure is an
-estimate from .noise, because ngspice has no periodic noise analysis. Figures in bold miss
-their limit.
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 0cdae8f
+(`signoff run signoff/jalcmx_core.toml`, then `signoff run signoff/jalcmx.toml`), which
+printed SIGNOFF PASS for both and took 1715 s of wall time on 8 cores. Every transistor bench
+of the stage simulates the drawn core's extraction (capacitance only) with the other blocks'
+schematics. signoff's own table marks these rows "on the schematic", because the other
+blocks have no layout, but each run's netlist holds the extracted core. The schematic figures
+beside them come from the CI run of commit 1011820, where the stage simulated the core's
+schematic with Rz 3 um long, bias currents 8% lower and a settle bench that stepped after
+eight cycles. The noise figure is an estimate from .noise, because ngspice has no periodic
+noise analysis. Figures in bold miss their limit.
 
 | Figure | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| Gain error at full scale (% of 1.0 V) | 0.5 | 0.174 | 0.183 | 0.182 | extracted | function |
+| Gain error at full scale (% of 1.0 V) | 0.5 | 0.197 | 0.226 | 0.200 | extracted | function |
 | The same on the schematic | 0.5 | 0.073 | 0.123 | 0.065 | schematic | function |
-| Settling error 40 ns into amplify (% of final) | 0.1 | 0.016 | **0.84** | 0.004 | extracted | settle |
-| The same on the schematic | 0.1 | 0.0013 | 0.044 | 0.0004 | schematic | settle |
-| Worst settling error from 40 ns on (%, own row) | 0.1 | 0.019 | **0.84** | 0.004 | extracted | settle |
-| Settling time to 0.1% (ns, printed) | | 35.3 | 46.8 | 27.6 | extracted | settle |
-| The same on the schematic | | 29.4 | 36.7 | 24.1 | schematic | settle |
-| Output common mode less 0.6 V (mV) | +/-10 | 5.77 | 6.08 | 5.05 | extracted | function |
+| Settling error 40 ns into amplify (% of final) | 0.1 | 0.021 | 0.048 | 0.0008 | extracted | settle |
+| Worst settling error from 40 ns on (%, own row) | 0.1 | 0.021 | 0.048 | 0.0010 | extracted | settle |
+| Settling time to 0.1% (ns, printed) | | 32.8 | 38.3 | 25.8 | extracted | settle |
+| Output common mode less 0.6 V (mV) | +/-10 | 3.70 | 4.04 | 3.17 | extracted | function |
 | The same on the schematic | +/-10 | 1.43 | 1.63 | 1.41 | schematic | function |
-| The same, 20 mismatch samples at tt (mV) | +/-10 | -7.57 to **13.27** (sigma 6.1) | | | extracted | function |
+| The same, 20 mismatch samples at tt (mV) | +/-10 | -5.63 to 9.87 (sigma 4.8) | | | extracted | function |
 | The same on the schematic | +/-10 | -5.40 to 5.29 (sigma 2.7) | | | schematic | function |
-| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.0031 | -0.0060 | 0.0033 | extracted | startup |
-| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.0068 | -0.0189 | -0.0069 | extracted | startup |
-| Common mode from the rise of READY on, either rail (mV, own row) | +/-5 | 0.196 | -0.035 | 0.197 | extracted | startup |
-| The same on the schematic, from 0 V and from VDD (mV) | +/-5 | -0.028, -0.050 | -0.028, -0.053 | -0.030, -0.045 | schematic | startup |
-| Differential phase margin, amplify (deg) | 60 | 75.8 | 75.4 | 75.2 | extracted | loop |
-| Differential phase margin, hold (deg) | 60 | 86.3 | 84.6 | 86.7 | extracted | loop |
-| Common-mode phase margin, amplify (deg) | 50 | 82.0 | 80.6 | 83.0 | extracted | loop |
-| Common-mode phase margin, hold (deg) | 50 | 82.2 | 81.5 | 82.6 | extracted | loop |
-| Common-mode over differential crossover (own row) | 1.8 | 0.41 | 0.42 | 0.41 | extracted | loop |
-| Core differential phase margin (deg) | 60 | 78.2 | 77.4 | 78.3 | extracted | core |
-| Supply current (mA) | 2 | 1.10 | | | extracted | function |
-| Input-referred noise with kT/C (uVrms, estimate) | 200 | 161 | 181 | 150 | extracted | noise |
-| SFDR at 1.0 Vpp differential output (dB) | 66 | 88.1 | 77.8 | 87.2 | model | model |
-| Model against transistors, error at 40 ns (% of 1.0 V) | 0.05 | 0.0031 | | | model | model |
+| Held output change over the sample phase (%, own row) | 0.5 | 0.035 | 0.012 | 0.129 | extracted | function |
+| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.0035 | -0.0028 | -0.0023 | extracted | startup |
+| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.0102 | -0.0146 | -0.0045 | extracted | startup |
+| Common mode from the rise of READY on, either rail (mV, own row) | +/-5 | 0.210 | -0.034 | 0.254 | extracted | startup |
+| Differential phase margin, amplify (deg) | 60 | 82.1 | 81.2 | 81.8 | extracted | loop |
+| Differential phase margin, hold (deg) | 60 | 95.5 | 93.3 | 96.0 | extracted | loop |
+| Common-mode phase margin, amplify (deg) | 50 | 85.1 | 83.5 | 86.2 | extracted | loop |
+| Common-mode phase margin, hold (deg) | 50 | 85.7 | 84.7 | 86.4 | extracted | loop |
+| Common-mode over differential crossover (own row) | 1.8 | 0.42 | 0.43 | 0.40 | extracted | loop |
+| Core differential phase margin (deg) | 60 | 84.9 | 83.6 | 85.3 | extracted | core |
+| Supply current (mA) | 2 | 1.19 | | | extracted | function |
+| Input-referred noise with kT/C (uVrms, estimate) | 200 | 164 | 184 | 152 | extracted | noise |
+| SFDR at 1.0 Vpp differential output (dB) | 66 | 86.1 | 84.0 | 86.0 | model | model |
+| Model against transistors, error at 40 ns (% of 1.0 V) | 0.05 | 0.0021 | | | model | model |
 | Failed checks of the logic bench | 0 | 0 | | | logic | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic | logic_reset |
 | Routed DRC violations of the control logic | 0 | 0 | | | flow | flow |
 | Setup slack at the slow corner, 5% derate (ns) | 0 | 4.23 | | | flow | flow |
 | Hold slack at the fast corner, 5% derate (ns) | 0 | 0.126 | | | flow | flow |
-| Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **7.7** | **40.6** | **0.77** | extracted | settle20 |
-| Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.59 | | | extracted | function |
+| Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **5.1** | **19.9** | **0.94** | extracted | settle20 |
+| Differential offset sigma, 20 samples (mV, stretch) | 3 | **3.01** | | | extracted | function |
 
-The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The open rows and
-the parts not built yet are listed in `signoff/pending`, which CI prints. A second CI run, on
-commit 9ee4bb1 (documents, plots and a Makefile target added), gave the same figures and
-verdicts in 2452 s, which is over the 40 minutes that CI aims at. The datasheet is
+The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The sampler and
+clock-generator rows of the project's own, which judge schematics, all hold and are in
+`build/signoff/jalcmx/report.json`. The open rows and the parts not built yet are listed in
+`signoff/pending`, which CI prints. The common mode under mismatch meets its limit by 0.13 mV
+in these 20 samples, and the design notes give its spread. The datasheet is
 `doc/datasheet.rst`, and the design notes (`doc/design_notes.rst`) hold the failures met on
 the way and the runs at the crossings of the ranges.
 
