@@ -72,10 +72,16 @@ noise analysis. Figures in bold miss their limit.
 | Hold slack at the fast corner, 5% derate (ns) | 0 | 0.126 | | | flow | flow |
 | Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **5.1** | **19.9** | **0.94** | extracted | settle20 |
 | Differential offset sigma, 20 samples (mV, stretch) | 3 | **3.01** | | | extracted | function |
+| Gain error at typical, first gate of the stage (%) | 0.5 | 0.197 | | | extracted | function |
+| Worst transmission-gate resistance, 0.35 to 0.85 V (Ohm, own row) | 1000 | 141 | 210 | 83 | schematic | sampler |
+| Sampled-input error after 45 ns (% of 0.25 V, own row) | 0.05 | 0.00002 | 0.0007 | 0.00004 | schematic | sampler |
+| Smallest gap between P1 and P2 (ns, own row) | 0.4 min | 0.575 | 0.746 | 0.448 | schematic | clkgen |
+| Lead of P1E before P1 (ns, own row) | 0.2 min | 0.312 | 0.456 | 0.227 | schematic | clkgen |
+| Lead of P2E before P2 (ns, own row) | 0.2 min | 0.314 | 0.453 | 0.227 | schematic | clkgen |
+| Worst 10 to 90% clock edge into 250 fF (ns, own row) | 0.3 | 0.158 | 0.225 | 0.115 | schematic | clkgen |
+| Phases held in the sample phase while RUN is low (own row) | 1 min | 1 | 1 | 1 | schematic | clkgen |
 
-The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The sampler and
-clock-generator rows of the project's own, which judge schematics, all hold and are in
-`build/signoff/jalcmx/report.json`. The open rows and the parts not built yet are listed in
+The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The open rows and the parts not built yet are listed in
 `signoff/pending`, which CI prints. The common mode under mismatch meets its limit by 0.13 mV
 in these 20 samples, and the design notes give its spread. The datasheet is
 `doc/datasheet.rst`, and the design notes (`doc/design_notes.rst`) hold the failures met on
