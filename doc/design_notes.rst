@@ -441,7 +441,9 @@ Bench time on the extraction
    150 uVrms in the CI run of commit 6e75f3a, whose core differs only in its channel order. The function bench
    keeps its 25 cycles, because with 20 its common mode still moved by 0.24 mV per cycle at
    typical. The generator of the held decks also wrote the loop sweeps from 10 kHz, which
-   the committed decks had already changed to 100 Hz; it now writes 100 Hz.
+   the committed decks had already changed to 100 Hz; it now writes 100 Hz. The settle bench
+   later spent the time it had saved on twenty cycles before its steps, as the note on the
+   overshoot at slow explains. The CI run of commit 0cdae8f took 1715 s on 8 cores.
 
 Operating point at slow and cold with a 0.5 V input
    On the extraction the function bench at slow and cold with a 0.5 V input common mode
