@@ -465,3 +465,11 @@ Common mode under mismatch on the extraction
    differential offset sigma of the same samples rose from 2.1 to 3.0 mV between the two
    runs, which misses the 3 mV stretch row.
 
+   A 5 mV source in series with the gates of the VCTRL-side control device moved the output
+   common mode by 10.5 mV at typical, so the output carries about twice the control path's
+   offset, because Cc drives VCTRL against the control pair's gates. With every extracted
+   capacitance on VCTRL removed, the same source moved it by 9.5 mV and the nominal common
+   mode fell from 3.7 to 3.0 mV (function bench on the extraction of commit 0fc73c1, netlist
+   edited). Wiring on VCTRL therefore explains only a tenth of the spread. Wider spacing of
+   the VCTRL tracks was not tried for that reason.
+
