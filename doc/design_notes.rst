@@ -160,7 +160,10 @@ Step limit of the settle bench
    The settle bench limits the time step to 0.5 ns. One run at slow with the step limited to
    0.05 ns (the settle deck with only its tran line changed, schematic) read 0.0465% at 40 ns
    and a settling time of 36.9 ns, against 0.0436% and 36.7 ns with the bench's own limit,
-   so the figure moves by 0.003% of the final value.
+   so the figure moves by 0.003% of the final value. On the extraction, with the present
+   bench, the same change at slow read 0.053% (rising step) and 0.039% (falling step) with the
+   ADC load reset, and settling times of 38.5 and 38.1 ns, against 0.048 and 0.034% and
+   38.3 ns in the CI run of commit 0cdae8f, so the figure moves by 0.005% of the final value.
 
 Inner nets lost in the extraction
    The extracted core is flat, so its inner nets are named after their schematic path with
