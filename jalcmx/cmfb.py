@@ -1,12 +1,11 @@
 """CMFB comparison figures"""
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from jalcmx import measure
+from jalcmx import measure, netlist
 
 COMMON_MODE = 0.6
 
@@ -22,7 +21,6 @@ SETTLED_GUARD_S = 5e-9
 # common-mode errors inside this window give the convergence factor
 CONVERGENCE_WINDOW_V = (10e-3, 0.1e-3)
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def cycle_ripples(time, clock, outp, outn, inp, inn, guard=0.0):
@@ -93,13 +91,10 @@ def convergence_figures(data):
     """Common-mode convergence factor per cycle after enable, against the last cycle's common mode,
     and the common mode less 0.6 V at the ends of the last amplify and sample phases, in mV."""
     time = data["time"]
-    level = 0.5 * data["v(clk)"].max()
-    enable = measure.crossings(time, data["v(en)"], level, "rise")
-    if enable.size != 1:
-        raise measure.MeasureError(f"{enable.size} enable edges, expected one")
+    level, enabled = measure.enable_edge(time, data["v(clk)"], data["v(en)"])
     falls = measure.crossings(time, data["v(clk)"], level, "fall")
     rises = measure.crossings(time, data["v(clk)"], level, "rise")
-    ends = falls[falls > enable[0]] - measure.EDGE_GUARD
+    ends = falls[falls > enabled] - measure.EDGE_GUARD
     if ends.size < 10:
         raise measure.MeasureError(f"{ends.size} cycles after enable, too few")
     common = 0.5 * (measure.sample(time, data["v(outp)"], ends) + measure.sample(time, data["v(outn)"], ends))
@@ -119,62 +114,10 @@ def convergence_figures(data):
     }
 
 
-def spice_number(text):
-    """Value of a SPICE number with an optional scale suffix (10u, 0.5p, 2meg)."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?", text.strip().lower())
-    if not match:
-        raise measure.MeasureError(f"unparsed number {text!r}")
-    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
-
-
-def subcircuit_lines(text, name):
-    """Joined instance lines of one subcircuit, with continuation lines folded in and comments left out."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
-    inside = None
-    body = []
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            if inside is not None:
-                raise measure.MeasureError(f"subcircuit {name} is defined twice")
-            inside = True
-        elif words[0].lower() == ".ends" and inside:
-            inside = False
-        elif inside:
-            body.append(line)
-    if inside is None:
-        raise measure.MeasureError(f"no subcircuit {name}")
-    if inside:
-        raise measure.MeasureError(f"subcircuit {name} has no .ends")
-    return body
-
-
-def instances(body, model):
-    """Parameters of every instance of a model in the given lines."""
-    found = []
-    for line in body:
-        words = line.split()
-        if words[0][0].lower() != "x" or model not in words:
-            continue
-        parameters = {}
-        for word in words[words.index(model) + 1:]:
-            key, equals, value = word.partition("=")
-            if not equals:
-                raise measure.MeasureError(f"unparsed parameter {word!r} in {words[0]}")
-            parameters[key.lower()] = spice_number(value)
-        found.append(parameters)
-    return found
-
-
 def capacitor_area_um2(text, name):
     """Total cap_cmim area of a subcircuit, from each instance's w, l and m, in um2."""
     area = 0.0
-    capacitors = instances(subcircuit_lines(text, name), "cap_cmim")
+    capacitors = [parameters for _, parameters in netlist.instances(netlist.subcircuit_lines(text, name), "cap_cmim")]
     if not capacitors:
         raise measure.MeasureError(f"subcircuit {name} has no cap_cmim")
     for parameters in capacitors:
@@ -186,8 +129,8 @@ def capacitor_area_um2(text, name):
 
 def switch_figures(text, name):
     """Number of switches and their total gate width in um, over both sg13_lv device types."""
-    body = subcircuit_lines(text, name)
-    devices = instances(body, "sg13_lv_nmos") + instances(body, "sg13_lv_pmos")
+    body = netlist.subcircuit_lines(text, name)
+    devices = [parameters for kind in ("sg13_lv_nmos", "sg13_lv_pmos") for _, parameters in netlist.instances(body, kind)]
     if not devices:
         raise measure.MeasureError(f"subcircuit {name} has no transistor")
     if any("w" not in parameters for parameters in devices):

@@ -66,6 +66,15 @@ def crossings(time, wave, level, edge):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def enable_edge(time, clock, enable):
+    """Half-supply level of the clock and the one rising edge of EN."""
+    level = 0.5 * clock.max()
+    edges = crossings(time, enable, level, "rise")
+    if edges.size != 1:
+        raise MeasureError(f"{edges.size} enable edges, expected one")
+    return level, edges[0]
+
+
 def sample(time, wave, times):
     """Values of wave at the given times, which must lie inside the record."""
     times = np.atleast_1d(np.asarray(times, dtype=float))

@@ -4,6 +4,7 @@ import math
 import numpy as np
 from scipy import optimize
 
+from jalcmx import netlist
 from jalcmx.measure import MeasureError
 
 # the clock kick at the start of the amplify phase is left out of the fit, s
@@ -235,35 +236,15 @@ def sfdr_db(samples, signal_bin):
 
 def read_capacitor_ratio(netlist_text, cell="jalcmx_core"):
     """Sampling over feedback capacitance drawn in a cell: cap_cmim areas between TP and BSP over TP and BFP, both sides."""
-    inside = False
     areas = {"sample": 0.0, "feedback": 0.0}
     pairs = {frozenset(("TP", "BSP")): "sample", frozenset(("TN", "BSN")): "sample",
              frozenset(("TP", "BFP")): "feedback", frozenset(("TN", "BFN")): "feedback"}
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and "cap_cmim" in words:
-            index = words.index("cap_cmim")
-            values = dict(word.split("=", 1) for word in words[index + 1:] if "=" in word)
-            kind = pairs.get(frozenset(words[1:3]))
-            if kind:
-                try:
-                    areas[kind] += _si(values["w"]) * _si(values["l"])
-                except (KeyError, ValueError):
-                    raise MeasureError(f"unparsed capacitor line: {line.strip()}") from None
+    for nodes, parameters in netlist.instances(netlist.subcircuit_lines(netlist_text, cell), "cap_cmim"):
+        kind = pairs.get(frozenset(nodes))
+        if kind:
+            if "w" not in parameters or "l" not in parameters:
+                raise MeasureError(f"a cap_cmim between {' and '.join(nodes)} lacks w or l")
+            areas[kind] += parameters["w"] * parameters["l"]
     if areas["sample"] <= 0 or areas["feedback"] <= 0:
         raise MeasureError(f"no sampling or feedback capacitors found in {cell}")
     return areas["sample"] / areas["feedback"]
-
-
-def _si(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = text.strip().lower()
-    if text and text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)

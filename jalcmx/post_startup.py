@@ -14,13 +14,10 @@ CYCLES = 30
 
 def figures(data):
     time = data["time"]
-    level = 0.5 * data["v(clk)"].max()
-    enable = measure.crossings(time, data["v(en)"], level, "rise")
-    if enable.size != 1:
-        raise measure.MeasureError(f"{enable.size} enable edges, expected one")
+    level, enabled = measure.enable_edge(time, data["v(clk)"], data["v(en)"])
     falls = measure.crossings(time, data["v(clk)"], level, "fall")
-    falls = falls[falls > enable[0]]
-    target = enable[0] + CYCLES * PERIOD
+    falls = falls[falls > enabled]
+    target = enabled + CYCLES * PERIOD
     judged = falls[np.argmin(np.abs(falls - target))] - measure.EDGE_GUARD
     if abs(judged + measure.EDGE_GUARD - target) > 0.1 * PERIOD:
         raise measure.MeasureError("no amplify phase ends near 30 cycles after enable")
@@ -38,19 +35,19 @@ def figures(data):
 
     # judge the common mode from the rise of READY on
     ready = measure.crossings(time, data["v(ready)"], level, "rise")
-    ready = ready[ready > enable[0]]
+    ready = ready[ready > enabled]
     if ready.size != 1:
         raise measure.MeasureError(f"{ready.size} rises of READY after enable, expected one")
     edges = np.concatenate([falls, measure.crossings(time, data["v(clk)"], level, "rise")])
     after_ready = np.sort(edges[(edges > ready[0]) & (edges <= falls[-1])]) - measure.EDGE_GUARD
 
     # read the power-down IREF level just before enable
-    idle = measure.sample(time, data["v(iref)"], [enable[0] - 10e-9])[0]
+    idle = measure.sample(time, data["v(iref)"], [enabled - 10e-9])[0]
     steady = common(last[-1:])[0]
     return {
         "error_mv": (common([judged])[0] - steady) * 1e3,
         "ready_error_mv": measure.worst_offset(common(after_ready), steady) * 1e3,
-        "ready_cycles": (ready[0] - enable[0]) / PERIOD,
+        "ready_cycles": (ready[0] - enabled) / PERIOD,
         "steady_cm_v": steady,
         "iref_powerdown_v": idle,
         "iref_running_v": measure.sample(time, data["v(iref)"], [last[-1]])[0],

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jalcmx import cmfb, measure
+from jalcmx import cmfb, measure, netlist
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 100e-9
@@ -149,9 +149,9 @@ def test_area_refuses_a_garbled_netlist(name, message):
 
 
 def test_spice_numbers():
-    assert cmfb.spice_number("7.23u") == pytest.approx(7.23e-6)
-    assert cmfb.spice_number("2meg") == pytest.approx(2e6)
-    assert cmfb.spice_number("1e-15") == pytest.approx(1e-15)
+    assert netlist.spice_number("7.23u") == pytest.approx(7.23e-6)
+    assert netlist.spice_number("2meg") == pytest.approx(2e6)
+    assert netlist.spice_number("1e-15") == pytest.approx(1e-15)
 
 
 # command line

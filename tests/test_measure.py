@@ -70,6 +70,25 @@ def test_crossings_tell_rising_from_falling():
     assert measure.crossings(time, wave, 0.0, "fall") == pytest.approx([(0.5 - offset) / 2, (1.5 - offset) / 2], abs=1e-4)
 
 
+@pytest.mark.parametrize("edges", [[], [1e-6, 3e-6]])
+def test_enable_edge_needs_exactly_one_rise(edges):
+    time = np.linspace(0, 4e-6, 4001)
+    clock = np.where(np.mod(time, 100e-9) >= 50e-9, 1.2, 0.0)
+    enable = np.zeros(time.size)
+    for edge in edges:
+        enable = np.where((time >= edge) & (time < edge + 1e-6), 1.2, enable)
+    with pytest.raises(measure.MeasureError, match="enable edges"):
+        measure.enable_edge(time, clock, enable)
+
+
+def test_enable_edge_finds_the_rise():
+    time = np.linspace(0, 4e-6, 4001)
+    clock = np.where(np.mod(time, 100e-9) >= 50e-9, 1.2, 0.0)
+    level, edge = measure.enable_edge(time, clock, np.where(time >= 1.3e-6, 1.2, 0.0))
+    assert level == pytest.approx(0.6)
+    assert edge == pytest.approx(1.3e-6, abs=2e-9)
+
+
 def test_sample_refuses_times_outside_the_record():
     with pytest.raises(measure.MeasureError):
         measure.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [1.5])
