@@ -81,7 +81,9 @@ noise analysis. Figures in bold miss their limit.
 | Worst 10 to 90% clock edge into 250 fF (ns, own row) | 0.3 | 0.158 | 0.225 | 0.115 | schematic | clkgen |
 | Phases held in the sample phase while RUN is low (own row) | 1 min | 1 | 1 | 1 | schematic | clkgen |
 
-The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The open rows and the parts not built yet are listed in
+A second run of `bash .ci/run` on a fresh clone of commit fe75708, where the measurement code
+reads netlists in one module, gave the same figures and verdicts in 1689 s. The tt, slow and
+fast corners are those of `signoff/jalcmx.limits.toml`. The open rows and the parts not built yet are listed in
 `signoff/pending`, which CI prints. The common mode under mismatch meets its limit by 0.13 mV
 in these 20 samples, and the design notes give its spread. The datasheet is
 `doc/datasheet.rst`, and the design notes (`doc/design_notes.rst`) hold the failures met on
