@@ -3,12 +3,28 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
+# Python packages in a virtual environment
+# A current Debian python3 refuses pip installs outside one, so every Python step of make and
+# signoff runs from build/venv, whose bin comes first on PATH.
+VENV := $(CURDIR)/build/venv
+PYTHON_PACKAGES := numpy scipy pytest matplotlib klayout
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON_EXE := $(VENV)/bin/python
+
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl logic layout plots datasheet-plots schematics test typical model crossings cmfb-comparison flow check clean
+.PHONY: venv all netlists ctrl logic layout plots datasheet-plots schematics test typical model crossings cmfb-comparison flow check clean
 all: netlists ctrl
+
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q $(PYTHON_PACKAGES)
+	touch $@
 
 netlists: $(NETLISTS) build/xschem/jalcmx_core.spice
 
@@ -28,9 +44,8 @@ layout: build/layout/jalcmx_core.gds
 
 # draw the core with the kit's device generators
 # Magic's GDS lacks the resistors' EXTBlock, which extblock.py adds.
-PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-build/layout/jalcmx_core.gds: layout/jalcmx_core.tcl layout/extblock.py
+build/layout/jalcmx_core.gds: layout/jalcmx_core.tcl layout/extblock.py | venv
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/jalcmx_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
@@ -40,12 +55,12 @@ build/layout/jalcmx_core.gds: layout/jalcmx_core.tcl layout/extblock.py
 # draw the layout picture for the documents
 plots: doc/plots/jalcmx_core_layout.png
 
-doc/plots/jalcmx_core_layout.png: build/layout/jalcmx_core.gds scripts/layout_plot.py
+doc/plots/jalcmx_core_layout.png: build/layout/jalcmx_core.gds scripts/layout_plot.py | venv
 	$(PYTHON_EXE) scripts/layout_plot.py $< $@
 
 # draw the datasheet's curves from the last signoff run of the stage
 RUNS := build/signoff/jalcmx/spec
-datasheet-plots:
+datasheet-plots: venv
 	python3 scripts/plots.py --settle $(RUNS)/settle/tt/settle_track.txt \
 		--startup-low $(RUNS)/startup/tt_start_high_0/startup.txt \
 		--startup-high $(RUNS)/startup/tt_start_high_1/startup.txt \
@@ -57,7 +72,7 @@ build/ctrl/jalcmx_ctrl.spice: rtl/jalcmx_ctrl.sv scripts/ctrl_netlist.sh
 	scripts/ctrl_netlist.sh
 
 # place and route the control logic with the stock flow
-flow: rtl/jalcmx_ctrl.sv scripts/flow.sh
+flow: venv rtl/jalcmx_ctrl.sv scripts/flow.sh
 	scripts/flow.sh
 
 # rewrite the schematics and decks that scripts type out
@@ -67,24 +82,24 @@ schematics:
 	python3 xschem/draw_clkgen.py
 	python3 benches/held_decks.py
 
-test:
+test: venv
 	python3 -m pytest -v tests
 
 # run the whole stage once at typical
-typical: all layout
+typical: venv all layout
 	signoff sim signoff/jalcmx.toml function --corner tt --samples 0
 
 # fit and run the real-number model once at typical
-model: netlists layout
+model: venv netlists layout
 	signoff sim signoff/jalcmx.toml model --corner tt --samples 0 -j 1 --out build/signoff/model
 
 # run the shortest benches once at the crossings of the ranges, outside CI
-crossings: all
+crossings: venv all
 	python3 scripts/crossings.py --out build/crossings
 
 # compare the dual-bank CMFB with a single bank of the same capacitance at typical, outside CI
 # Both cores are the schematic's, so the two CMFBs meet on an equal footing.
-cmfb-comparison: all build/comparison/jalcmx_core_dual.spice build/comparison/jalcmx_core_single.spice
+cmfb-comparison: venv all build/comparison/jalcmx_core_dual.spice build/comparison/jalcmx_core_single.spice
 	PYTHONPATH=. python3 scripts/cmfb_comparison.py --out build/comparison
 
 build/comparison/jalcmx_core_dual.spice: build/xschem/jalcmx_core.spice
@@ -99,7 +114,7 @@ build/comparison/jalcmx_core_single.spice: spice/jalcmx_core.spice $(SINGLE_LEAV
 	{ cat $(SINGLE_LEAVES); sed 's/ jalcmx_cmfb$$/ jalcmx_cmfb_single/' spice/jalcmx_core.spice; } | grep -v '^\.end$$' > $@
 
 # everything that CI runs after the installs
-check: all layout test
+check: venv all layout test
 	signoff run signoff/jalcmx_core.toml
 	signoff run signoff/jalcmx.toml
 

@@ -7,7 +7,11 @@ it. Rows R1 to R12 come from the first review of the plan and rows S1 to S3 from
 review, which was also done by reading alone. Rows C1 to C4 come from the review of the
 redesigned common-mode path, which worked its cases with single-device ngspice decks at the
 worst corners. Rows F1 to F4 are faults that the first cut's own figures showed, and rows F5 to F11
-faults that the extracted core, the model and the control logic's bench showed.
+faults that the extracted core, the model and the control logic's bench showed. Rows B1 to B5
+come from the review, by reading and hand analysis against the extracted stage's figures, of
+the work beyond the specification: the gain bank, the start-up sequencer, the 20 MHz mode and
+the common mode with margin. B1 to B4 guard the gain bank, which is not built yet, so their
+runs do not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -236,3 +240,49 @@ faults that the extracted core, the model and the control logic's bench showed.
      - Minor
      - The function bench shunts every node with 1 TOhm.
      - ``make crossings``, table in the design notes
+   * - B1
+     - A switch in series with a Miller capacitor at its output end adds about 105 Ohm at slow
+       and 410 Ohm at slow and cold, which does not track the nulling resistor. At slow, gain
+       2, settling rests on a zero tuned to the extracted pole (0.5 um more Rz took the error
+       from 0.050 to 0.20%), so the 40 ns row would fail.
+     - Serious
+     - No switch at the output end. Each switched Miller segment is switched at the
+       first-stage output by an NMOS counted inside its nulling resistor.
+     - Not built yet (gain bank). To be covered by the Rz sweep at slow and at slow and cold
+       at every code, and ``settle`` at gain 2 at every corner.
+   * - B2
+     - With four group nets a side, the summing node can run beside only two of them, which
+       reads a gain of 8.91 at gain 8 and 3.63 at gain 4. With balanced coupling the errors
+       referred to X still grow as 1/b2, to about 0.8% at gain 8.
+     - Serious
+     - The summing node couples equally to every unit of the array, and the DC gain rises by
+       about 12 dB.
+     - Not built yet (gain bank). To be covered by the gain error at every code and corner on
+       the extraction.
+   * - B3
+     - Gain 1 with all eight units flipped doubles the Miller capacitance, halves the slew rate
+       and misses 40 ns at typical and slow, and X dips below ground at a 0.7 V input common
+       mode.
+     - Serious
+     - At gain 1 four units sample and flip while the other four stay shorted across the pair,
+       so the loop is that of gain 2. The gain-1 noise (about 290 uVrms) is printed only.
+     - Not built yet (gain bank). To be covered by ``settle`` and ``function`` at gain 1 at
+       every corner.
+   * - B4
+     - At gain 8 with the Miller capacitance cut to a quarter in both phases, the hold loop's
+       crossover rises to about 200 MHz at typical and its margin falls to 50 to 65 degrees.
+     - Serious
+     - The Miller capacitance is chosen by phase as well as by code (the full value in hold),
+       or the hold loop is shown to keep its margins some other way.
+     - Not built yet (gain bank). To be covered by ``loop`` in both phases at every code and
+       corner.
+   * - B5
+     - The output common mode carried about 1.5 times the control path's offset on the
+       extraction, and its mean was +3.7 mV against +1.4 mV on the schematic, so 20 mismatch
+       samples passed the 10 mV row by a small margin.
+     - Serious
+     - The unswitched capacitance on each refresh capacitor's VCTRL-side plate was found to set
+       the factor and is cut by drawing each refresh capacitor beside its own switches. The
+       dominant device groups of the common-mode spread are enlarged at their gm/ID.
+     - The 5 mV test on the extraction and ``make cm-mismatch`` (60 samples over three seeds),
+       both in the design notes, and ``function`` cm_offset_mv with 20 samples in CI
