@@ -62,13 +62,13 @@ set table {
 set floorplan {
     gain
     {{} {CMP CLSP}}
-    {{} {CCP CRAP CRBP CRAPC CRBPC}}
-    {{} {RZP {MLS1P MLS2P MLS4P MLS3P} {MRAP1N MRAP2N MRBP2N MRBP1N} {MRAP3 MRAP4 MRBP4 MRBP3}}}
+    {{} {CCP CRAP CRBP}}
+    {{} {RZP {MLS1P MLS2P MLS4P MLS3P} {MRAP1N MRAP2N MRBP2N MRBP1N} {MRAP1P MRAP2P MRBP2P MRBP1P} CRAPC {MRAP3 MRAP4} {MRBP4 MRBP3} CRBPC}}
     {{{MS1 MS2}} {MNC1 MN2P MPDP}}
     {{{MC1 MC2 MC3} MCD} {}}
     {{MTC} {}}
     {{{M1 M2}} {}}
-    {{MT} {{MLS5P MLS6P MLS8P MLS7P} {MRAP1P MRAP2P MRBP2P MRBP1P}}}
+    {{MT} {{MLS5P MLS6P MLS8P MLS7P}}}
     {{{ML1 ML2}} {MPC1 MP2P MPUP}}
 }
 
@@ -82,7 +82,8 @@ set floorplan {
 # and the control pair uses in the other.
 set gain {columns 5 side {CSP CFP} centre CHP dummy CD}
 set guarded {M1 M2}
-set sequence {BSP TP BFP OUTP HP RAPC RAPO RBPO RBPC HBP LBP LAP HAP AP GPP ZP}
+set raised {CRAPC CRBPC}
+set sequence {RAPC RAPO BSP TP BFP OUTP HP HBP LBP LAP HAP AP GPP ZP RBPO RBPC}
 set shielded {VBCM VBP VBPC VBN VBNC VBNS VBPS}
 set pairs {
     XN XP  AMPP AMPN  OUTP OUTN  BSP BSN  BFP BFN  TP TN  HP HN  AP AN  GPP GPN  FP FN  LP LN
@@ -250,20 +251,24 @@ proc mos {cell kind width length columns gates bulk ring} {
     finish $cell $terms
 }
 
-# Draw a MIM capacitor with its top plate brought down beside the bottom plate
+# Draw a MIM capacitor with its top plate brought out beside the bottom plate
 # The top plate leaves on TopMetal1 and lands on a Metal5 island, so both plates reach Metal4.
-proc cap {cell width length top bottom} {
+# Plates leave downward, or upward for a capacitor that shares its channel with its switches.
+proc cap {cell width length top bottom direction} {
     load $cell
     sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $width l $length]]
+    set sign [expr {$direction eq "up" ? 1 : -1}]
     set plate [expr {$length / 2.0 + 0.6}]
     set tab [snap [expr {$width / 4.0}]]
-    set island [expr {-$plate - 1.2}]
-    rect m6 [expr {$tab - 0.82}] [expr {$island - 0.82}] [expr {$tab + 0.82}] [expr {-$length / 2.0 + 0.7}]
+    set island [expr {$sign * ($plate + 1.2)}]
+    set edge [expr {$sign * ($length / 2.0 - 0.7)}]
+    rect m6 [expr {$tab - 0.82}] [expr {min($island - 0.82, $edge)}] [expr {$tab + 0.82}] [expr {max($island + 0.82, $edge)}]
     rect m5 [expr {$tab - 0.5}] [expr {$island - 0.5}] [expr {$tab + 1.3}] [expr {$island + 0.5}]
     via via5 $tab $island 0.31
     via via4 [expr {$tab + 0.9}] $island
-    via via4 [expr {-$tab}] [expr {-$plate + 0.3}]
-    finish $cell [list [list [expr {$tab + 0.9}] $island $top down m4] [list [expr {-$tab}] [expr {-$plate + 0.3}] $bottom down m4]]
+    set rim [expr {$sign * ($plate - 0.3)}]
+    via via4 [expr {-$tab}] $rim
+    finish $cell [list [list [expr {$tab + 0.9}] $island $top $direction m4] [list [expr {-$tab}] $rim $bottom $direction m4]]
 }
 
 # Draw a poly resistor with its guard ring as the body tie
@@ -292,7 +297,7 @@ proc segment {item centred} {
     lassign [field $first nets] drain gate source bulk
     set width [expr {double([field $first w]) / [field $first units]}]
     if {$kind eq "cmim"} {
-        set result [cap $cell [field $first w] [field $first l] $drain $gate]
+        set result [cap $cell [field $first w] [field $first l] $drain $gate [expr {$first in $::raised ? "up" : "down"}]]
     } elseif {$kind eq "rppd"} {
         set result [resistor $cell [field $first w] [field $first l] [list $drain $gate] $source]
     } elseif {$centred} {
@@ -376,7 +381,7 @@ proc gain_rows {} {
     set middle [expr {$columns / 2}]
     for {set j 0} {$j < $rows / 2} {incr j} {
         set grid($middle,$j) [list $centre [expr {$j % 2}]]
-        set grid($middle,[expr {$rows - 1 - $j}]) [list $centre [expr {$j % 2}]]
+        set grid($middle,[expr {$rows - 1 - $j}]) [list $centre [expr {($rows - 1 - $j) % 2}]]
     }
 
     # Give every array row the same channel, so that the rows keep one pitch
