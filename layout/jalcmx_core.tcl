@@ -72,14 +72,19 @@ set floorplan {
     {{{ML1 ML2}} {MPC1 MP2P MPUP}}
 }
 
-# Set the gain array, the guarded pair, the channel order, the shielded nets and the mirrored nets
+# Set the gain array, the guarded pair, the raised capacitors, the channel order, the shielded
+# nets and the mirrored nets
 # The channel order puts each summing node between its own Cs and Cf bottom plates, whose
-# couplings then cancel in the gain, the hold node beside its own Ch plate at the output, so
-# that no new input sample couples into the held charge, and each refresh plate beside its own
-# capacitor's other plate, so that no plate couples to the other bank's. The shielded nets are the bias lines,
-# because a clock edge coupled into VBP recovers only through the gate capacitance of every
-# current source, over about 20 ns, and the CMFB reference, which the banks sample in one phase
-# and the control pair uses in the other.
+# couplings then cancel in the gain, and the hold node beside its own Ch plate at the output, so
+# that no new input sample couples into the held charge. Any capacitance on a refresh
+# capacitor's VCTRL-side plate other than to its own other plate multiplies every offset of the
+# control path, because the plate carries it from VBCM to VCTRL at each bank swap. The refresh
+# capacitors are therefore raised into their switches' channel, bank A's VCTRL-side plates run
+# at the middle of each channel, beside their mirror twin, which swings with them, and their
+# own other plate, and bank B's run beside their own other plate and the closing shield. The
+# shielded nets are the bias lines, because a clock edge coupled into VBP recovers only through
+# the gate capacitance of every current source, over about 20 ns, and the CMFB reference, which
+# the banks sample in one phase and the control pair uses in the other.
 set gain {columns 5 side {CSP CFP} centre CHP dummy CD}
 set guarded {M1 M2}
 set raised {CRAPC CRBPC}
@@ -375,7 +380,9 @@ proc gain_rows {} {
         set grid($far,$j) [list $name 1]; set grid($i,$high) [list $name 1]
     }
 
-    # Fill the centre column in pairs
+    # Fill the centre column with the sides alternating
+    # Each side then holds one unit beside the dummy row and one inside, which keeps the hold
+    # nodes' wiring alike on both sides.
     set centre [dict get $::gain centre]
     if {2 * [field $centre units] != $rows} { error "$centre must count [expr {$rows / 2}] units" }
     set middle [expr {$columns / 2}]
