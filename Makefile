@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists ctrl logic layout plots datasheet-plots schematics test typical model crossings cmfb-comparison flow check clean
+.PHONY: all netlists ctrl logic layout plots datasheet-plots schematics test typical model crossings cmfb-comparison cm-mismatch flow check clean
 all: netlists ctrl
 
 netlists: $(NETLISTS) build/xschem/jalcmx_core.spice
@@ -97,6 +97,22 @@ build/comparison/jalcmx_core_single.spice: spice/jalcmx_core.spice $(SINGLE_LEAV
 	@mkdir -p build/comparison
 	grep -q ' jalcmx_cmfb$$' spice/jalcmx_core.spice
 	{ cat $(SINGLE_LEAVES); sed 's/ jalcmx_cmfb$$/ jalcmx_cmfb_single/' spice/jalcmx_core.spice; } | grep -v '^\.end$$' > $@
+
+# run the function bench at tt with mismatch at three seeds, one after another, outside CI
+# Seed 0 is the one that signoff run uses. A seed whose run fails a row still goes on to the
+# table, and the script fails on any run or sample that gave no figures.
+CM_SEEDS := 0 1 2
+CM_SAMPLES ?= 20
+CM_JOBS ?= 8
+cm-mismatch: all layout
+	@mkdir -p build/cm-mismatch
+	rm -f build/cm-mismatch/table.rst
+	for seed in $(CM_SEEDS); do \
+		echo "cm-mismatch: seed $$seed, $(CM_SAMPLES) samples"; \
+		signoff sim signoff/jalcmx.toml function --corner tt --samples $(CM_SAMPLES) --seed $$seed \
+			--out build/cm-mismatch/seed-$$seed -j $(CM_JOBS) || echo "cm-mismatch: signoff sim exited $$? at seed $$seed"; \
+	done
+	PYTHONPATH=. python3 scripts/cm_mismatch.py --out build/cm-mismatch --seeds $(CM_SEEDS) --samples $(CM_SAMPLES)
 
 # everything that CI runs after the installs
 check: all layout test

@@ -124,6 +124,19 @@ schematic twice, once with the dual-bank CMFB and once with a conventional singl
 the same capacitance (`benches/comparison/jalcmx_cmfb_single.spice`), two simulations at a
 time, and writes `build/comparison/table.rst`. The datasheet gives its result.
 
+`make cm-mismatch` runs the function bench at tt on the core's extraction with 20 mismatch
+samples at each of three seeds, one seed after another: seed 0, which `signoff run` uses, and
+seeds 1 and 2. Each seed's run goes to `build/cm-mismatch/seed-N`. `scripts/cm_mismatch.py`
+then reads the figures of every sample and writes `build/cm-mismatch/table.rst`, which it also
+prints. The table gives the mean, sigma (sample standard deviation, n - 1), least and greatest
+output common mode less 0.6 V, and the count of samples outside the limits of the
+cm_offset_mismatch row, with the differential offset sigma and the mean and worst gain error,
+over all 60 samples and for each seed, beside the nominal run's figures. A missing run, a
+sample without figures or an unreadable line fails the target. `CM_SAMPLES` sets the samples
+of each seed (2 or more) and `CM_JOBS` the cores (default 8). Each simulation takes about 4
+minutes of one core, so the 63 simulations (a nominal run and 20 samples for each seed) take
+about 35 minutes on 8 cores. The target is not part of CI or of `make check`.
+
 `make flow` places and routes the control logic with the stock OpenROAD flow in `$FLOW_HOME`
 (platform ihp-sg13g2) under `build/flow`, and prints the detailed router's violations, the
 worst setup slack at the slow corner and the worst hold slack at the fast corner, both with a
