@@ -2,6 +2,7 @@
 `timescale 1ns / 1ps
 
 `define FITTED .CS_OVER_CF(CS_OVER_CF), .LOOP_GAIN(LOOP_GAIN), .OFFSET(OFFSET), .K2(K2), .K3(K3), \
+    .MEMORY(MEMORY), .MEMORY3(MEMORY3), \
     .DELAY(DELAY), .SLEW_RATE(SLEW_RATE), .LINEAR_RANGE(LINEAR_RANGE), .TAU1(TAU1), .TAU2(TAU2), \
     .WEIGHT1(WEIGHT1), .RING_FREQ(RING_FREQ), .RING_SINE(RING_SINE), .HOLD_GAIN(HOLD_GAIN), .HOLD_FEED(HOLD_FEED), \
     .HOLD_OFFSET(HOLD_OFFSET), .VCM(VCM), .VDD(VDD), \
@@ -15,6 +16,8 @@ module jalcmx_model_tb #(
     parameter real OFFSET           = 0.10e-3,
     parameter real K2               = -0.16e-3,
     parameter real K3               = -0.39e-3,
+    parameter real MEMORY           = 0.0,
+    parameter real MEMORY3          = 0.0,
     parameter real DELAY            = 1.50,
     parameter real SLEW_RATE        = 0.0621,
     parameter real LINEAR_RANGE     = 0.205,

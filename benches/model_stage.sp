@@ -13,8 +13,8 @@ VRST RST 0 PWL($reset)
 VINP INPS 0 PWL($inp)
 VINN INNS 0 PWL($inn)
 
-* start near the negative full-scale output
-.ic v(OUTP)=0.35 v(OUTN)=0.85 v(VCTRL)=0.3 v(SAMPP)=0.6 v(SAMPN)=0.6 v(GPP)=0.63 v(GPN)=0.63
+* start near the zero output of the first cycles
+.ic v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(SAMPP)=0.6 v(SAMPN)=0.6 v(GPP)=0.63 v(GPN)=0.63
 
 .option method=gear reltol=1e-4 klu
 .control

@@ -17,12 +17,43 @@ NS = 1e-9
 PERIOD = 100 * NS
 EDGE = 0.2 * NS
 
-# stage record: three cycles, a stretched amplify phase for the step, then a staircase
-STEP_WINDOW = (350 * NS, 550 * NS)
+# stage record, in differential output levels (twice the input), one level an amplify phase:
+# six cycles at zero, in which the common mode settles from the initial conditions; steps of
+# +0.25, -0.25, +0.5 and -0.5 V, each from zero and back, for the step fit; a staircase for the
+# transfer, up from -0.5 to +0.5 V and down again in steps of 0.125 V, so that each level but the
+# ends is reached once from below and once from above; then the 1.0 V step from -0.5 V in a
+# stretched amplify phase, which the fit never sees and the model must predict
+WARM_LEVELS = (0.0,) * 6
+FIT_STEP_LEVELS = (0.25, 0.0, -0.25, 0.0, 0.5, 0.0, -0.5)
+STAIRCASE_LEVELS = tuple(float(level) for level in np.round(np.concatenate([np.linspace(-0.375, 0.5, 8),
+                                                                            np.linspace(0.375, -0.5, 8)]), 6))
+PREDICTED_LEVEL = 0.5
+STRETCH = 150 * NS
 STEP_DELAY = 40 * NS
-STAIRCASE = np.round(np.linspace(0.25, -0.25, 11), 6)
-STAGE_WINDOWS = ([(50 * NS + k * PERIOD, 100 * NS + k * PERIOD) for k in range(3)] + [STEP_WINDOW]
-                 + [(600 * NS + j * PERIOD, 650 * NS + j * PERIOD) for j in range(len(STAIRCASE))])
+
+
+def stage_plan():
+    """Amplify windows and output levels of the stage record, and the index of the predicted step."""
+    levels = list(WARM_LEVELS + FIT_STEP_LEVELS + STAIRCASE_LEVELS) + [PREDICTED_LEVEL]
+    predicted = len(levels) - 1
+    windows, start = [], 50 * NS
+    for index in range(len(levels)):
+        stop = start + PERIOD / 2 + (STRETCH if index == predicted else 0.0)
+        windows.append((start, stop))
+        start = stop + PERIOD / 2
+    return windows, levels, predicted
+
+
+STAGE_WINDOWS, STAGE_LEVELS, PREDICTED = stage_plan()
+# the fit takes the steps that leave a zero output, where the ADC load, which is reset to VCM and
+# pulls the output towards zero when it connects, gives no kick that the model leaves out
+FIT_STEPS = [k for k in range(len(WARM_LEVELS), len(WARM_LEVELS) + len(FIT_STEP_LEVELS))
+             if STAGE_LEVELS[k - 1] == 0 and STAGE_LEVELS[k] != 0]
+STAIRCASE = range(len(WARM_LEVELS) + len(FIT_STEP_LEVELS), PREDICTED)
+
+# the model testbench's own step: three cycles at negative full scale, then a stretched amplify
+# phase at positive full scale, as the stage record's predicted step
+MODEL_STEP_WINDOW = (350 * NS, 550 * NS)
 
 # common-mode record: VCM falls by 60 mV after three cycles, then RUN falls after twelve for the leakage
 CM_STEP_V = 0.06
@@ -73,11 +104,10 @@ def load_switches(windows, stop, vdd):
 
 
 def stage_inputs():
-    """Differential input of the stage record: -0.25 V, +0.25 V for the step, then the staircase."""
-    points = [(0.0, -0.25), (310 * NS, -0.25), (311 * NS, 0.25)]
-    for index, level in enumerate(STAIRCASE):
-        start = 560 * NS + index * PERIOD
-        points += [(start, points[-1][1]), (start + 1 * NS, level)]
+    """Differential input of the stage record, which moves 10 ns into each sample phase to the next level."""
+    points = [(0.0, 0.5 * STAGE_LEVELS[0])]
+    for (_, stop), level in zip(STAGE_WINDOWS[:-1], STAGE_LEVELS[1:]):
+        points += [(stop + 10 * NS, points[-1][1]), (stop + 11 * NS, 0.5 * level)]
     return points
 
 
@@ -137,8 +167,21 @@ def input_at(times):
     return np.interp(times, [t for t, _ in points], [v for _, v in points])
 
 
+def step_record(time, differential, first, final_time):
+    """A step from the rising clock to the end of its amplify phase: t from the clock, v, start and final value."""
+    inside = (time > first) & (time < final_time)
+    step_time = np.concatenate([[first], time[inside], [final_time]])
+    step_wave = np.concatenate([measure.sample(time, differential, [first]), differential[inside],
+                                measure.sample(time, differential, [final_time])])
+    return step_time - first, step_wave, step_wave[0], step_wave[-1]
+
+
 def fit_stage(data, drawn_gain):
-    """Step, hold and transfer parameters from the stage record."""
+    """Step, hold and transfer parameters from the stage record, and the predicted step.
+
+    The step parameters come from the four steps of 0.25 and 0.5 V from zero alone; of the 1.0 V
+    step in the stretched amplify phase only its error at 40 ns and its distance from the fitted
+    response are returned, for the model to predict."""
     time = data["time"]
     differential = data["v(outp)"] - data["v(outn)"]
     rises, falls = edges(data)
@@ -146,26 +189,28 @@ def fit_stage(data, drawn_gain):
         raise measure.MeasureError(f"{rises.size} rising and {falls.size} falling clock edges, expected {len(STAGE_WINDOWS)}")
     ends = falls - measure.EDGE_GUARD
 
-    # step: the stretched amplify phase
-    first, final_time = rises[3], ends[3]
-    inside = (time > first) & (time < final_time)
-    step_time = np.concatenate([[first], time[inside], [final_time]])
-    step_wave = np.concatenate([measure.sample(time, differential, [first]), differential[inside],
-                                measure.sample(time, differential, [final_time])])
-    start, final = step_wave[0], step_wave[-1]
-    step = model_fit.fit_step(step_time - first, step_wave, start, final)
-    step["error_40_v"] = measure.sample(time, differential, [first + STEP_DELAY])[0] - final
+    # step: the steps from zero, each to the end of its amplify phase
+    step = model_fit.fit_steps([step_record(time, differential, rises[k], ends[k]) for k in FIT_STEPS])
+
+    # predicted: the 1.0 V step in the stretched amplify phase, its error at 40 ns and how far the
+    # fitted response strays from it after slewing
+    predicted = step_record(time, differential, rises[PREDICTED], ends[PREDICTED])
+    predicted_error = measure.sample(time, differential, [rises[PREDICTED] + STEP_DELAY])[0] - predicted[3]
+    prediction = {"error_40_v": predicted_error, "size_v": predicted[3] - predicted[2],
+                  "late_residual_v": model_fit.late_residual(*predicted, step)}
 
     # hold: each sample phase after the first amplify phase
     held = measure.sample(time, differential, rises[1:] - measure.EDGE_GUARD)
     ended = measure.sample(time, differential, ends[:-1])
     hold = model_fit.fit_hold(ended, drawn_gain * input_at(rises[1:] - measure.EDGE_GUARD), held)
 
-    # transfer: the staircase
-    staircase = ends[4:]
+    # transfer: the staircase, with the output at the end of the amplify phase before each level,
+    # so that what the output keeps of the phase before is not read as nonlinearity
+    staircase = ends[list(STAIRCASE)]
+    before = ends[[k - 1 for k in STAIRCASE]]
     transfer = model_fit.fit_transfer(drawn_gain * input_at(staircase), measure.sample(time, differential, staircase),
-                                      drawn_gain)
-    return step, hold, transfer
+                                      drawn_gain, measure.sample(time, differential, before))
+    return step, prediction, hold, transfer
 
 
 def fit_common_mode(data):
@@ -191,7 +236,7 @@ def model_parameters(drawn_gain, step, hold, transfer, common, vdd):
     """Parameters of jalcmx_model, in its units of V and ns."""
     return {
         "CS_OVER_CF": drawn_gain - 1, "LOOP_GAIN": transfer["loop_gain"], "OFFSET": transfer["offset"],
-        "K2": transfer["k2"], "K3": transfer["k3"],
+        "K2": transfer["k2"], "K3": transfer["k3"], "MEMORY": transfer["memory"], "MEMORY3": transfer["memory3"],
         "DELAY": step["delay"] * 1e9, "SLEW_RATE": step["slew_rate"] * 1e-9, "LINEAR_RANGE": step["linear_range"],
         "TAU1": step["tau1"] * 1e9, "TAU2": step["tau2"] * 1e9, "WEIGHT1": step["weight1"],
         "RING_FREQ": step["ring_freq"] * 1e-9, "RING_SINE": step["ring_sine"],
@@ -250,7 +295,7 @@ def read_model_records(text):
 def model_error_40(step):
     """Model's error 40 ns into its stretched amplify phase, against its value 1 ns before the phase ends."""
     time, value = step[:, 0], step[:, 1]
-    first, final_time = STEP_WINDOW[0], STEP_WINDOW[1] - measure.EDGE_GUARD
+    first, final_time = MODEL_STEP_WINDOW[0], MODEL_STEP_WINDOW[1] - measure.EDGE_GUARD
     return measure.sample(time, value, [first + STEP_DELAY])[0] - measure.sample(time, value, [final_time])[0]
 
 
@@ -281,13 +326,14 @@ def main(argv=None):
             stage, cm = simulate_transistors(folder, options.header, str(netlist), options.vdd)
 
         # fit the parameters
-        step, hold, transfer = fit_stage(stage, drawn_gain)
+        step, prediction, hold, transfer = fit_stage(stage, drawn_gain)
         common = fit_common_mode(cm)
         parameters = model_parameters(drawn_gain, step, hold, transfer, common, options.vdd)
         (folder / "model_parameters.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
-        print(f"model: {step['poles']} pole fit of the step, worst residual after slewing "
-              f"{step['settling_residual_v'] * 1e3:.3f} mV (one pole: {step['one_pole_residual_v'] * 1e3:.3f} mV)",
-              file=sys.stderr)
+        print(f"model: {step['poles']} pole fit of the {len(FIT_STEPS)} steps of 0.25 and 0.5 V from zero, "
+              f"worst residual after slewing {step['settling_residual_v'] * 1e3:.3f} mV "
+              f"(one pole: {step['one_pole_residual_v'] * 1e3:.3f} mV); on the predicted {prediction['size_v']:.3f} V "
+              f"step {prediction['late_residual_v'] * 1e3:.3f} mV", file=sys.stderr)
 
         # run the model
         sine, model_step, startup = run_model(folder, parameters)
@@ -295,17 +341,22 @@ def main(argv=None):
         print(f"model: done in {time.time() - started:.0f} s", file=sys.stderr)
         return {
             "sfdr_db": model_fit.sfdr_db(sine, SINE_BIN),
-            "agreement_pct": abs(model_error - step["error_40_v"]) / 1.0 * 100,
+            "agreement_pct": abs(model_error - prediction["error_40_v"]) / 1.0 * 100,
             "cm_30_low_mv": (startup[0][0] - startup[0][1]) * 1e3,
             "cm_30_high_mv": (startup[1][0] - startup[1][1]) * 1e3,
-            "error_40_transistors_pct": step["error_40_v"] * 100,
+            "error_40_transistors_pct": prediction["error_40_v"] * 100,
             "error_40_model_pct": model_error * 100,
             "step_poles": {"one": 1, "two": 2, "ring": 2}[step["poles"]],
             "step_fit_residual_mv": step["settling_residual_v"] * 1e3,
+            "step_prediction_residual_mv": prediction["late_residual_v"] * 1e3,
             "slew_rate_v_per_us": step["slew_rate"] * 1e-6,
             "gain": transfer["gain"],
             "loop_gain": transfer["loop_gain"],
+            "k2_per_v": transfer["k2"],
             "k3_per_v2": transfer["k3"],
+            "memory": transfer["memory"],
+            "memory3_per_v2": transfer["memory3"],
+            "transfer_fit_residual_uv": transfer["worst_residual_v"] * 1e6,
             "hold_gain": hold["hold_gain"],
             "cr_over_cc": common["cr_over_cc"],
             "injection_mv": common["injection"] * 1e3,

@@ -16,6 +16,10 @@ SLEW_MARGIN = 2e-9
 # a one-pole fit whose worst error after slewing exceeds this takes two poles and a zero, V
 ONE_POLE_TOLERANCE = 0.2e-3
 
+# largest condition number of the transfer fit's columns, each scaled to unit length; the
+# staircase up and down gives about 7, one way only with noise of 1 uV about a million
+TRANSFER_CONDITION = 1e4
+
 
 def linear_error(t, shape):
     """Normalised linear-settling error t s after slewing ends, as jalcmx_model computes it."""
@@ -51,15 +55,29 @@ def _check_record(t, v):
 
 
 def fit_step(t, v, start, target):
-    """Fit delay, slew rate, linear range and the linear error to a step t s after the rising clock.
+    """Fit delay, slew rate, linear range and the linear error to one step t s after the rising clock."""
+    return fit_steps([(t, v, start, target)])
 
-    A single pole is tried first. Where its worst error past slewing exceeds ONE_POLE_TOLERANCE,
-    two real poles with a zero, and then a complex pair, are fitted, and the better of them kept."""
-    t, v = _check_record(t, v)
-    size = abs(target - start)
+
+def fit_steps(records):
+    """Fit one set of delay, slew rate, linear range and linear error to steps of several sizes.
+
+    Each record is (t, v, start, target), t in s after its rising clock. A single pole is tried
+    first. Where its worst error past slewing exceeds ONE_POLE_TOLERANCE, two real poles with a
+    zero, and then a complex pair, are fitted, and the better of them kept."""
+    if not records:
+        raise MeasureError("a step fit needs at least one record")
+    checked = []
+    for t, v, start, target in records:
+        t, v = _check_record(t, v)
+        if not (math.isfinite(start) and math.isfinite(target)):
+            raise MeasureError("a step's start and target must be finite")
+        checked.append((t, v, float(start), float(target)))
+    sizes = [abs(target - start) for _, _, start, target in checked]
+    size = max(sizes)
     if size < 0.1:
-        raise MeasureError(f"step of {target - start:.4g} V is too small to fit slewing")
-    span = t[-1] - t[0]
+        raise MeasureError(f"the largest step, {size:.4g} V, is too small to fit slewing")
+    span = min(t[-1] - t[0] for t, *_ in checked)
 
     def unpack(x, kind):
         params = {"delay": x[0], "slew_rate": x[1] * 1e9, "linear_range": x[2], "tau1": x[3] * 1e-9}
@@ -70,12 +88,15 @@ def fit_step(t, v, start, target):
         params["delay"] *= 1e-9
         return params
 
-    fitted = t >= t[0] + KICK
+    fitted = [t >= t[0] + KICK for t, *_ in checked]
 
     def residual(x, kind):
-        return step_response(t[fitted], start, target, unpack(x, kind)) - v[fitted]
+        params = unpack(x, kind)
+        return np.concatenate([step_response(t[keep], start, target, params) - v[keep]
+                               for (t, v, start, target), keep in zip(checked, fitted)])
 
-    # begin from the slope between 20% and 80% of the step, which the clock kick at the start does not reach
+    # begin from the slope between 20% and 80% of the largest step, which the clock kick at the start does not reach
+    t, v, start, target = checked[int(np.argmax(sizes))]
     progress = (v - start) / (target - start)
     middle = (progress > 0.2) & (progress < 0.8) & (t > t[0] + KICK)
     if np.count_nonzero(middle) < 3:
@@ -92,9 +113,7 @@ def fit_step(t, v, start, target):
 
     def settling_residual(result, kind):
         params = unpack(result.x, kind)
-        slewing = max(size - params["linear_range"], 0.0) / params["slew_rate"]
-        late = t >= t[0] + params["delay"] + slewing + SLEW_MARGIN
-        return float(np.max(np.abs(step_response(t[late], start, target, params) - v[late])))
+        return max(late_residual(t, v, start, target, params) for t, v, start, target in checked)
 
     # try one pole, then two real poles with a zero, then a complex pair, from several starts
     # The tail alone cannot tell the linear range from the slew rate times the time constant, where
@@ -116,8 +135,7 @@ def fit_step(t, v, start, target):
                 candidates.append(("ring", fit(first, "ring", [1e-4, -20.0], [5.0, 20.0])))
     scored = [(settling_residual(result, kind), kind, result) for kind, result in candidates if result.success]
     worst, kind, best = min(scored, key=lambda item: item[0])
-    fits = {kind: best}
-    params = unpack(fits[kind].x, kind)
+    params = unpack(best.x, kind)
     params.setdefault("tau2", params["tau1"])
     params.setdefault("weight1", 1.0)
     params.setdefault("ring_freq", 0.0)
@@ -128,12 +146,29 @@ def fit_step(t, v, start, target):
     return params
 
 
-def fit_transfer(ideal, output, drawn_gain):
-    """Offset, loop gain and the output's second- and third-order terms from a static transfer.
+def late_residual(t, v, start, target, params):
+    """Worst |model - record| of a step from SLEW_MARGIN after the model's slewing ends, V."""
+    t, v = _check_record(t, v)
+    slewing = max(abs(target - start) - params["linear_range"], 0.0) / params["slew_rate"]
+    late = t >= t[0] + params["delay"] + slewing + SLEW_MARGIN
+    if not np.any(late):
+        raise MeasureError("the step record ends before the model's slewing does")
+    return float(np.max(np.abs(step_response(t[late], start, target, params) - v[late])))
 
-    ideal is the drawn gain's output (1 + Cs/Cf times the input) and output the stage's. The
-    cubic output = c0 + c1 ideal + c2 ideal^2 + c3 ideal^3 is rewritten about the linear output
-    c1 ideal, so that output = offset + linear + k2 linear^2 + k3 linear^3."""
+
+def fit_transfer(ideal, output, drawn_gain, previous=None):
+    """Offset, loop gain, the output's second- and third-order terms and its memory from a static transfer.
+
+    ideal is the drawn gain's output (1 + Cs/Cf times the input) and output the stage's at the end
+    of each amplify phase. previous, where given, is the stage's output at the end of the amplify
+    phase before each, and the fit is
+
+        output = c(ideal) + memory (previous - ideal) + memory3 (previous^3 - ideal^3)
+
+    with a cubic c, the output of a held input, so that the share of the last output that the
+    stage keeps, which grows towards the ends of the range, is not read as nonlinearity. The
+    levels must then be reached from either side. c = c0 + c1 ideal + c2 ideal^2 + c3 ideal^3 is
+    rewritten about the linear output c1 ideal, so that c = offset + linear + k2 linear^2 + k3 linear^3."""
     ideal = np.asarray(ideal, dtype=float)
     output = np.asarray(output, dtype=float)
     if ideal.size < 6 or ideal.shape != output.shape:
@@ -142,17 +177,31 @@ def fit_transfer(ideal, output, drawn_gain):
         raise MeasureError("a transfer record must be finite")
     if np.ptp(ideal) < 0.5:
         raise MeasureError(f"the levels span {np.ptp(ideal):.3g} V, under 0.5 V")
-    c3, c2, c1, c0 = np.polyfit(ideal, output, 3)
+    columns = [ideal**3, ideal**2, ideal, np.ones_like(ideal)]
+    if previous is not None:
+        previous = np.asarray(previous, dtype=float)
+        if previous.shape != ideal.shape or not np.all(np.isfinite(previous)):
+            raise MeasureError("the previous outputs must be finite and one for each level")
+        if ideal.size < 8:
+            raise MeasureError("a transfer fit with memory needs at least eight levels")
+        columns += [previous - ideal, previous**3 - ideal**3]
+    design = np.column_stack(columns)
+    if np.linalg.cond(design / np.linalg.norm(design, axis=0)) > TRANSFER_CONDITION:
+        raise MeasureError("the levels do not separate the memory of the phase before from the transfer")
+    solution, *_ = np.linalg.lstsq(design, output, rcond=None)
+    c3, c2, c1, c0 = solution[:4]
+    memory, memory3 = (float(solution[4]), float(solution[5])) if previous is not None else (0.0, 0.0)
     if not 0.5 < c1 < 1.0:
         raise MeasureError(f"linear gain {c1:.5g} of the drawn gain {drawn_gain:.4g} cannot come from a finite loop gain")
-    residual = output - np.polyval([c3, c2, c1, c0], ideal)
     return {
         "offset": float(c0),
         "loop_gain": float(1.0 / (1.0 / c1 - 1.0)),
         "k2": float(c2 / c1**2),
         "k3": float(c3 / c1**3),
+        "memory": memory,
+        "memory3": memory3,
         "gain": float(c1 * drawn_gain),
-        "worst_residual_v": float(np.max(np.abs(residual))),
+        "worst_residual_v": float(np.max(np.abs(output - design @ solution))),
     }
 
 

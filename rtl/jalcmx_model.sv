@@ -3,8 +3,8 @@
 
 // The analog ports are real variables, which Icarus (iverilog -g2012) carries as module ports.
 // Defaults are the tt fit of `signoff sim signoff/jalcmx.toml model --corner tt` on commit c7e824e,
-// rounded. The bank ratio is an effective one: the ADC load's reset to VCM also pulls the common
-// mode back each cycle.
+// rounded; that fit had no memory terms, so MEMORY and MEMORY3 default to zero. The bank ratio is
+// an effective one: the ADC load's reset to VCM also pulls the common mode back each cycle.
 module jalcmx_model #(
     // gain and static nonlinearity
     parameter real CS_OVER_CF       = 1.0,      // drawn sampling over feedback capacitance
@@ -12,6 +12,8 @@ module jalcmx_model #(
     parameter real OFFSET           = 0.10e-3,  // differential output offset, V
     parameter real K2               = -0.16e-3, // second-order term of the output, 1/V
     parameter real K3               = -0.39e-3, // third-order term of the output, 1/V^2
+    parameter real MEMORY           = 0.0,      // share of the last amplified output kept in the next one
+    parameter real MEMORY3          = 0.0,      // its third-order term, 1/V^2, larger towards the ends of the range
 
     // settling in the amplify phase
     parameter real DELAY            = 1.50,     // from the rising clock to the start of the response, ns
@@ -55,12 +57,15 @@ module jalcmx_model #(
     real common = VOCM_START;
     logic amplify = 1'b0;
 
-    // static transfer: ideal gain, loop-gain error, polynomial of the output
-    function automatic real static_output(input real vin);
+    // static transfer: ideal gain, loop-gain error, polynomial of the output, and what is kept of
+    // the last amplified output, MEMORY (last - ideal) + MEMORY3 (last^3 - ideal^3), which a held
+    // input leaves all but zero
+    function automatic real static_output(input real vin, input real last);
         real ideal, linear;
         ideal = (1.0 + CS_OVER_CF) * vin;
         linear = ideal / (1.0 + 1.0 / LOOP_GAIN);
-        return OFFSET + linear + K2 * linear * linear + K3 * linear * linear * linear;
+        return OFFSET + linear + K2 * linear * linear + K3 * linear * linear * linear
+               + MEMORY * (last - ideal) + MEMORY3 * (last * last * last - ideal * ideal * ideal);
     endfunction
 
     // normalised linear error t ns after slewing ends
@@ -93,7 +98,7 @@ module jalcmx_model #(
     // end the sample phase: hold the input, switch banks, start amplifying
     always @(posedge clk) begin
         if (run) begin
-            target = static_output(vinp - vinn);
+            target = static_output(vinp - vinn, ended);
             start = vd;
             edge_time = $realtime;
             amplify = 1'b1;

@@ -73,6 +73,139 @@ def test_step_fit_refuses_bad_records(damage):
         model_fit.fit_step(t, v, v[0], 0.5 if damage == "flat" else v[-1])
 
 
+def slew_then_exponential(t, start, target, delay, slew_rate, linear_range, tau):
+    """A step written out by hand: still until delay, slewing until the error is linear_range, then one pole."""
+    error = target - start
+    sign = math.copysign(1.0, error)
+    slewing = max(abs(error) - linear_range, 0.0) / slew_rate
+    after = np.asarray(t, dtype=float) - delay
+    tail = target - sign * min(abs(error), linear_range) * np.exp(-np.maximum(after - slewing, 0.0) / tau)
+    return np.where(after <= 0, start, np.where(after < slewing, start + sign * slew_rate * after, tail))
+
+
+KNOWN_STEP = {"delay": 1.0 * NS, "slew_rate": 40e6, "linear_range": 0.2, "tau": 4.0 * NS}
+
+
+def test_steps_of_half_and_quarter_scale_predict_the_full_scale_step():
+    # fit on steps of 0.25 and 0.5 V of either sign from zero, 49 ns each, as the bench records them
+    t = np.arange(0.0, 49 * NS, 0.1 * NS)
+    records = [(t, slew_then_exponential(t, 0.0, target, **KNOWN_STEP), 0.0, target)
+               for target in (0.25, -0.25, 0.5, -0.5)]
+    fitted = model_fit.fit_steps(records)
+    assert fitted["poles"] == "one"
+
+    # the 1.0 V step from -0.5 V, which the fit never saw: 20 ns of slewing, so its error at 40 ns
+    # (1.73 mV) moves twelvefold with a slew rate twice too high and fivefold with a linear range
+    # or time constant twice too large
+    t = np.arange(0.0, 200 * NS, 0.1 * NS)
+    known = slew_then_exponential(t, -0.5, 0.5, **KNOWN_STEP)
+    predicted = model_fit.step_response(t, -0.5, 0.5, fitted)
+    at_40 = np.searchsorted(t, 40 * NS)
+    assert known[at_40] - 0.5 == pytest.approx(-1.73e-3, rel=0.01)
+    assert predicted[at_40] - predicted[-1] == pytest.approx(known[at_40] - known[-1], rel=0.05)
+    assert np.max(np.abs(predicted - known)[t > 5 * NS]) < 1e-3
+    assert model_fit.late_residual(t, known, -0.5, 0.5, fitted) < 1e-3
+
+
+def test_a_step_fit_of_one_sign_and_size_alone_is_refused_below_slewing():
+    t = np.arange(0.0, 49 * NS, 0.1 * NS)
+    records = [(t, slew_then_exponential(t, 0.0, 0.05, **KNOWN_STEP), 0.0, 0.05)]
+    with pytest.raises(measure.MeasureError, match="too small"):
+        model_fit.fit_steps(records)
+
+
+def synthetic_stage(step, cubic=0.0, memory=0.0, memory3=0.0, predicted_slowdown=1.0, loop_gain=500.0):
+    """A stage record on the bench's clock: each amplify phase steps from the held output to
+    u + cubic u^3, u the level less the loop-gain error, and keeps memory (last - level) +
+    memory3 (last^3 - level^3) of the output at the end of the phase before."""
+    windows, levels = model_bench.STAGE_WINDOWS, model_bench.STAGE_LEVELS
+    time = np.arange(0.0, windows[-1][1] + 2 * NS, 0.05 * NS)
+    clock_points = model_bench.pulses(windows, 1.2)
+    clock = np.interp(time, [p[0] for p in clock_points], [p[1] for p in clock_points])
+    differential = np.zeros_like(time)
+    held = ended = 0.0
+    for index, ((start, stop), level) in enumerate(zip(windows, levels)):
+        rise, fall = start + model_bench.EDGE / 2, stop + model_bench.EDGE / 2
+        linear = level / (1 + 1 / loop_gain)
+        target = linear + cubic * linear**3 + memory * (ended - level) + memory3 * (ended**3 - level**3)
+        scale = predicted_slowdown if index == model_bench.PREDICTED else 1.0
+        amplify = (time >= rise) & (time < fall)
+        differential[amplify] = slew_then_exponential((time[amplify] - rise) / scale, held, target, **step)
+        ended = held = float(slew_then_exponential((fall - rise) / scale, held, target, **step))
+        following = windows[index + 1][0] + model_bench.EDGE / 2 if index + 1 < len(windows) else time[-1] + 1
+        differential[(time >= fall) & (time < following)] = held
+    return {"time": time, "v(clk)": clock, "v(outp)": 0.6 + differential / 2, "v(outn)": 0.6 - differential / 2}
+
+
+STAGE_STEP = {"delay": 1.0 * NS, "slew_rate": 60e6, "linear_range": 0.2, "tau": 3.0 * NS}
+
+
+def test_stage_fit_never_sees_the_predicted_step():
+    clean = model_bench.fit_stage(synthetic_stage(STAGE_STEP), 2.0)
+    slowed = model_bench.fit_stage(synthetic_stage(STAGE_STEP, predicted_slowdown=2.0), 2.0)
+    step, prediction = clean[0], clean[1]
+    assert step["slew_rate"] == pytest.approx(60e6, rel=0.01)
+    assert step["linear_range"] == pytest.approx(0.2, rel=0.02)
+    assert step["tau1"] == pytest.approx(3.0 * NS, rel=0.02)
+    assert prediction["size_v"] == pytest.approx(1.0, abs=3e-3)
+
+    # the stretched step twice as slow leaves every fitted parameter as it was, and shows only in the prediction
+    assert slowed[0] == step
+    slewing_ns = (prediction["size_v"] - 0.2) / 0.06
+    assert prediction["error_40_v"] == pytest.approx(-0.2 * math.exp(-(39 - slewing_ns) / 3), rel=0.01)
+    assert abs(slowed[1]["error_40_v"]) > 100 * abs(prediction["error_40_v"])
+    assert slowed[1]["late_residual_v"] > 0.1
+
+
+@pytest.mark.parametrize("memory, memory3", [(0.0, 0.0), (1e-3, 0.0), (7e-4, 1.2e-3)])
+def test_staircase_reads_memory_as_memory_not_as_nonlinearity(memory, memory3):
+    # each level keeps a share of the last output that grows towards the ends of the range, as
+    # the stage does; the staircase reaches each level from below and from above
+    transfer = model_bench.fit_stage(synthetic_stage(STAGE_STEP, cubic=-1e-3, memory=memory, memory3=memory3), 2.0)[3]
+    assert transfer["k3"] == pytest.approx(-1e-3, rel=0.01)
+    assert abs(transfer["k2"]) < 1e-6
+    assert transfer["memory"] == pytest.approx(memory, abs=1e-6)
+    assert transfer["memory3"] == pytest.approx(memory3, abs=1e-5)
+    assert transfer["worst_residual_v"] < 1e-7
+
+
+def test_staircase_one_way_reads_memory_as_nonlinearity():
+    # the staircase of the bench before went down alone, so every level followed the same step
+    # and the share of the last output, larger towards the ends of the range, bent the cubic into
+    # an even term that a sine does not show
+    def stage(levels, last):
+        linear = levels / (1 + 1 / 500.0)
+        return linear - 1e-3 * linear**3 + 7e-4 * (last - levels) + 1.2e-3 * (last**3 - levels**3)
+
+    down = np.round(np.linspace(0.5, -0.5, 11), 6)
+    output = np.zeros_like(down)
+    last = 0.6
+    for index, level in enumerate(down):
+        output[index] = last = stage(level, last)
+    one_way = model_fit.fit_transfer(down, output, 2.0)
+    assert one_way["k2"] == pytest.approx(3 * 1.2e-3 * 0.1, rel=0.05)
+
+    # down and up again, with the last outputs, gives the cubic back
+    both = np.concatenate([down, down[::-1][1:]])
+    output, previous = np.zeros_like(both), np.zeros_like(both)
+    last = 0.6
+    for index, level in enumerate(both):
+        previous[index] = last
+        output[index] = last = stage(level, last)
+    fitted = model_fit.fit_transfer(both, output, 2.0, previous)
+    assert fitted["k3"] == pytest.approx(-1e-3, rel=1e-3)
+    assert fitted["memory3"] == pytest.approx(1.2e-3, rel=1e-6)
+
+
+def test_transfer_fit_refuses_memory_it_cannot_separate():
+    # a staircase one way only: every level follows the same step, so memory and cubic are one,
+    # even where 1 uV of noise on the last outputs keeps the columns apart in floating point
+    levels = np.linspace(0.5, -0.5, 11)
+    noise = 1e-6 * np.random.default_rng(1).standard_normal(levels.size)
+    with pytest.raises(measure.MeasureError, match="do not separate"):
+        model_fit.fit_transfer(levels, 0.998 * levels, 2.0, 0.998 * levels + 0.1 + noise)
+
+
 # transfer and spectrum
 
 def cubic_sfdr_db(amplitude, k3):
@@ -242,3 +375,23 @@ def test_model_follows_its_equations(tmp_path):
 
     # a stage without static nonlinearity, settled to 1e-6 at the end of amplify, has no spur above -120 dB
     assert model_fit.sfdr_db(sine, model_bench.SINE_BIN) > 120
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_model_keeps_its_memory_of_the_last_output(tmp_path):
+    parameters = {"CS_OVER_CF": 1.0, "LOOP_GAIN": 1000.0, "OFFSET": 0.0, "K2": 0.0, "K3": 0.0,
+                  "MEMORY": 7e-4, "MEMORY3": 1.2e-3,
+                  "DELAY": 1.0, "SLEW_RATE": 0.08, "LINEAR_RANGE": 0.2, "TAU1": 3.0, "TAU2": 3.0, "WEIGHT1": 1.0,
+                  "RING_FREQ": 0.0, "RING_SINE": 0.0, "HOLD_GAIN": 1.0, "HOLD_FEED": 0.0, "HOLD_OFFSET": 0.0,
+                  "VCM": 0.6, "VDD": 1.2, "CR_OVER_CC": 0.25, "INJECTION": 1e-3, "LEAKAGE": 0.0}
+    _, step, _ = model_bench.run_model(tmp_path, parameters)
+
+    # three settled cycles at -0.5 V of ideal output from a zero start, then the stretched one at +0.5 V
+    def target(ideal, last):
+        return ideal / (1 + 1 / 1000.0) + 7e-4 * (last - ideal) + 1.2e-3 * (last**3 - ideal**3)
+
+    last = 0.0
+    for _ in range(3):
+        last = target(-0.5, last)
+    assert step[-1, 1] == pytest.approx(target(0.5, last), abs=1e-7)
+    assert target(0.5, last) - 0.5 / (1 + 1 / 1000.0) == pytest.approx(-7e-4 - 1.2e-3 * 0.25, rel=0.01)
