@@ -476,3 +476,87 @@ Common mode under mismatch on the extraction
    edited). Wiring on VCTRL therefore explains only a tenth of the spread. Wider spacing of
    the VCTRL tracks was not tried for that reason.
 
+
+Control-path offset multiplied by the refresh plates
+   On the extraction of commit a1967c7 the output common mode carried about 1.5 times any
+   offset of the control path. Charge balance at each bank swap gives
+   Vocm - VCM = (1 + Cpv/Cr) (VCTRL - VBCM), where Cpv is the capacitance on a refresh
+   capacitor's VCTRL-side plate to anything but its own other plate, because the plate carries
+   Cpv from VBCM to VCTRL at every swap. Each such plate had 23 to 29 fF of it (15 fF to OUTP,
+   21 fF to bank B's level-shift plates, the rest to VSS, VBCM and VCTRL), besides 22 fF to its
+   own other plate, because the plate ran through two channels and a trunk column. A 5 mV source
+   in series with the gates of MC1 moved the output common mode by 7.25 mV at the end of
+   amplify and 7.56 mV at the end of sample (the function deck with zero input for 25 cycles,
+   tt). With every extracted capacitance on those plates removed except that to their own other
+   plate, the same source moved it by 5.01 and 5.17 mV, and with all of it removed by 5.04 mV,
+   which leaves no other candidate. The nominal common mode also fell from 2.46 to 1.66 mV.
+
+   The refresh capacitors are now drawn in the row of their switches, with both plates leaving
+   upward into the switches' channel, and the CMFB's PMOS switches moved into that row too, so
+   neither plate of a refresh capacitor needs a trunk. Bank A's VCTRL-side plates run at the
+   middle of each channel, beside their mirror twin, which carries no charge between them, and
+   bank B's beside the closing shield. Each VCTRL-side plate now has 5.4 to 7.4 fF besides
+   1.5 to 1.9 fF to its own other plate, the output-side plates fell from about 107 to 17 to
+   21 fF, and OUTP from 147 to 130 fF. The 5 mV test now reads 5.80 mV at the end of amplify
+   and 6.00 mV at the end of sample in the zero-input deck, and 6.00 mV at the end of amplify
+   over the full-scale cycles of the function deck (extraction of commit 812056b, tt). The
+   10.5 mV of the earlier note came from the function bench's worst common mode over both
+   phases, which also held the side-to-side imbalance of the next note.
+
+Hold units on one side beside the dummy rows
+   Over the full-scale cycles of the function bench the output common mode at the end of
+   amplify alternated with the output's sign, +2.8 and +0.2 mV at tt, where the zero-input
+   cycles read +1.5 mV (extraction, with the refresh plates already redrawn). The P side swung
+   by 250.3 mV and the N side by 247.8 mV. The centre column of the gain array put both P-side
+   hold units in the rows beside the dummies and both N-side units inside, so HP coupled
+   35.5 fF to OUTP and HN only 26.9 fF to OUTN. With the extracted capacitance on HP and HN
+   removed, both sides swung by 248.8 to 249.2 mV. The centre column now alternates the
+   sides, so each side holds one outer and one inner unit, and the two couplings agree within
+   1.2 fF. The alternation fell to +1.2 to +1.7 mV, and the worst common mode of the function
+   bench from 2.80 to about 2.0 mV, now set by the end of the sample phase.
+
+Model agreement read on the fitted step
+   The model bench fitted the step parameters to the stretched 1.0 V step and then compared the
+   model's error 40 ns into that same step, so its agreement (0.0021% at typical) was a fit
+   residual. The bench now fits one set of step parameters to steps of +0.25, -0.25, +0.5 and
+   -0.5 V from zero output and predicts the 1.0 V step at the end of the same transient. The
+   prediction agreed within 0.0113% at typical, 0.0105% at slow and 0.00013% at fast (model
+   bench on the extraction of commit a1967c7, one run a corner). The model's shape in the middle
+   of the full-scale step is poor: it lags the transistors by up to about 110 mV between 3 and
+   20 ns, because it leaves out the kick of the ADC load and the small steps slew only gently.
+   The curves meet by 30 ns, and the bench prints the gap as ``step_prediction_residual_mv``.
+
+Model SFDR set by the staircase's history
+   The model's SFDR at typical was 86.1 dB, and both spurs came from the cubic fitted to the
+   staircase: K2 (-0.20e-3 /V) set the second harmonic at -86.1 dB and K3 (-0.76e-3 /V2) the
+   third at -86.5 dB. With K3 at zero the third harmonic fell to -132 dB, so slewing and settling
+   added nothing. The staircase did not read settling residue, because a rerun with 100 ns
+   amplify phases read the same cubic at 49 ns as at 99 ns. It read the phases before each
+   level. Each output keeps about 1e-3 of the output at the end of the phase before, and that
+   share grows towards the ends of the range. The first level followed the stretched step at
+   the same level and alone missed the 0.1 mV that the -0.1 V step left in every other level,
+   all other levels came after the same -0.1 V step, so the growing share looked like an
+   even-order term, and the common mode was still settling through the staircase. A
+   transistor-level sine of the extracted stage at typical (1.0 Vpp, 2.03 MHz, 64 coherent
+   samples, a deck outside the project) read 91.4 dB, limited by its third harmonic, with the
+   second at -129 dB. The staircase now runs up and down, so that each level is reached from
+   both sides, and the fit takes the output of the phase before each level as well, as
+   c(ideal) + MEMORY (last - ideal) + MEMORY3 (last^3 - ideal^3). At typical it gives K2 5e-6 /V,
+   K3 2e-5 /V2, MEMORY 0.73e-3 and MEMORY3 0.30e-3 /V2, with a worst residual of 6 uV over the
+   16 levels against 137 uV for a cubic alone. MEMORY3 sets the third harmonic, and the model
+   reads 89.3 dB at typical, 77.2 dB at slow and 91.4 dB at fast. The planted fault
+   ``sampler_feedback_nmos_tied`` reads 36.4, 53.7 and 34.5 dB (model bench on copies with the
+   patch applied, one run a corner).
+
+Wider control pair
+   The control pair's gm divides every current error at the fold nodes, so a pair of twice the
+   width at the same current (MC1 192 um, MC2 and MC3 96 um each, with M3M of the bias to
+   match) was tried on the redrawn core. A DC deck of the amplifier and bias with ideal
+   differential and common-mode loops read the control path's offset sigma falling from 1.78 to
+   1.42 mV and its systematic offset from 1.73 to 1.37 mV at tt. The stage then missed two
+   margins. The noise estimate at slow rose from 184.6 to 185.2 uVrms, because MC2 and MC3
+   feed the fold nodes with uncorrelated noise that grows with their gm, and the common mode of
+   the function bench still moved by 0.232 mV per cycle after 25 cycles at tt, against 0.2 mV
+   allowed. MC1's gate doubles the capacitance on VCTRL, which slows the refresh of the
+   common-mode loop. The pair stays at its first size (noise and function benches on the
+   extraction, 2026-12-25).

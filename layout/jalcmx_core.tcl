@@ -30,7 +30,7 @@ set table {
     MLS6P    pmos  1      0.13  1   VBPS   P2B    HAP    VDD
     MLS7P    pmos  1      0.13  1   GPP    P2B    HBP    VDD
     MLS8P    pmos  1      0.13  1   VBPS   P1B    HBP    VDD
-    RZP      rppd  1      4     1   AP     ZP     VSS    -
+    RZP      rppd  1      3.75  1   AP     ZP     VSS    -
     CMP      cmim  34.5   34.5  1   ZP     AMPP   -      -
     CLSP     cmim  18.2   18.2  1   GPP    AP     -      -
     CRAP     cmim  9.1    9.1   1   HAP    LAP    -      -

@@ -208,15 +208,15 @@ C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CMP model=cap_cmim w=34.5u l=34.5u 
 C {lab_pin.sym} 800 370 0 1 {name=lCMPa lab=ZP}
 C {lab_pin.sym} 800 430 0 1 {name=lCMPb lab=OUTP}
 T {Cm 1.8 pF, GBW 80 MHz with gm1, sets the noise bandwidth} 820 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZP w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZP w=1u l=3.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 370 0 1 {name=lRZPa lab=AP}
 C {lab_pin.sym} 1000 430 0 1 {name=lRZPb lab=ZP}
-T {about 1.5/gm2, puts the zero in the left half plane on the second pole, which the output wiring lowers} 1020 410 0 0 0.2 0.2 {}
+T {about 1.4/gm2, puts the zero in the left half plane on the second pole, which the output wiring lowers, tuned at slow on the extraction} 1020 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CMN model=cap_cmim w=34.5u l=34.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 1 {name=lCMNa lab=ZN}
 C {lab_pin.sym} 1400 430 0 1 {name=lCMNb lab=OUTN}
 T {matched to CMP} 1420 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RZN w=1u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RZN w=1u l=3.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 370 0 1 {name=lRZNa lab=AN}
 C {lab_pin.sym} 1600 430 0 1 {name=lRZNb lab=ZN}
 T {matched to RZP} 1620 410 0 0 0.2 0.2 {}

@@ -154,6 +154,19 @@ of the real-number model `rtl/jalcmx_model.sv`, and runs that model in Icarus fo
 settling error at 40 ns and its common mode 30 cycles after RUN from either rail. The fitted
 parameters are written to `model_parameters.txt` in the bench's run folder.
 
+The agreement row compares a step that the fit never sees. The step parameters (delay, slew
+rate, linear range and linear settling) are fitted to four steps of the extracted stage, of
++0.25, -0.25, +0.5 and -0.5 V differential output, each from zero output and recorded up to
+1 ns before the end of its 50 ns amplify phase. The steps start from zero because the ADC load,
+reset to VCM, pulls any other output towards zero when it connects, and the model leaves that
+kick out. The 1.0 V step from -0.5 to +0.5 V closes the same transient in an amplify phase
+stretched to 200 ns. The model predicts it, and the bench compares the model's error 40 ns into
+that step with the transistors' at every corner it runs at, each against the value 1 ns before
+the phase ends. The static transfer and the memory of the last output come from a staircase in
+the same transient, from -0.5 V up to +0.5 V and back down in steps of 0.125 V. The hold
+parameters come from every sample phase, and the common-mode parameters from a second
+transient.
+
 ## Exceptions
 
 The specification asks for a script of the project's own that measures two of the kit's rules
