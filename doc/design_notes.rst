@@ -560,3 +560,38 @@ Wider control pair
    allowed. MC1's gate doubles the capacitance on VCTRL, which slows the refresh of the
    common-mode loop. The pair stays at its first size (noise and function benches on the
    extraction, 2026-12-25).
+
+Settling at slow after the refresh capacitors moved
+   With the refresh capacitors and the CMFB's PMOS switches redrawn, the settle bench read
+   0.085% at slow against 0.048% on the core before, with a settling time of 39.6 ns. The
+   output approached its final value from below and then overshot by 0.03% near 50 ns. The
+   output-side plates of the banks lost about 90 fF each, most of which had coupled OUTP to VCM
+   in one phase, so the output stage's pole rose above the zero that Rz had been tuned onto.
+   Rz was swept on the extraction at slow (the settle deck with Rz edited in the extracted
+   netlist):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Rz length (um)
+        - Error at 40 ns (%)
+        - Worst from 40 ns on (%)
+        - Settling time (ns)
+      * - 4
+        - 0.085
+        - 0.085
+        - 39.6
+      * - 3.75
+        - 0.017
+        - 0.041
+        - 37.6
+      * - 3.5
+        - 0.060
+        - 0.069
+        - 35.6
+      * - 3
+        - 0.171
+        - 0.171
+        - 44.6
+
+   Rz is now 3.75 um long.
