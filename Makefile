@@ -15,7 +15,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: venv all netlists ctrl logic layout plots datasheet-plots schematics test typical model crossings cmfb-comparison cm-mismatch flow check clean
+.PHONY: venv all netlists ctrl logic layout plots datasheet-plots schematics test typical model crossings cmfb-comparison cm-mismatch cm-shares flow check clean
 all: netlists ctrl
 
 venv: $(VENV)/installed
@@ -128,6 +128,10 @@ cm-mismatch: venv all layout
 			--out build/cm-mismatch/seed-$$seed -j $(CM_JOBS) || echo "cm-mismatch: signoff sim exited $$? at seed $$seed"; \
 	done
 	PYTHONPATH=. python3 scripts/cm_mismatch.py --out build/cm-mismatch --seeds $(CM_SEEDS) --samples $(CM_SAMPLES)
+
+# tabulate each device group's share of the control path's offset sigma, outside CI
+cm-shares: venv netlists
+	for corner in tt slow fast; do python3 scripts/cm_shares.py --corner $$corner || exit 1; done
 
 # everything that CI runs after the installs
 check: venv all layout test

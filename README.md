@@ -142,6 +142,13 @@ of each seed (2 or more) and `CM_JOBS` the cores (default 8). Each simulation ta
 minutes of one core, so the 63 simulations (a nominal run and 20 samples for each seed) take
 about 35 minutes on 8 cores. The target is not part of CI or of `make check`.
 
+`make cm-shares` gives each device group's share of the control path's offset sigma at tt,
+slow and fast, outside CI. A DC deck of the amplifier and bias schematics, with ideal
+differential and common-mode loops, shifts the gate of each device by 1 mV in turn, and each
+shift's effect on the offset is weighed by the device's threshold sigma from its gate area and
+the kit's Pelgrom coefficient. The stage's output carries that offset times (1 + Cpv/Cr), and
+the table leaves out the mobility and length terms of the kit's mismatch model.
+
 `make flow` places and routes the control logic with the stock OpenROAD flow in `$FLOW_HOME`
 (platform ihp-sg13g2) under `build/flow`, and prints the detailed router's violations, the
 worst setup slack at the slow corner and the worst hold slack at the fast corner, both with a
