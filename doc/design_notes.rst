@@ -595,3 +595,72 @@ Settling at slow after the refresh capacitors moved
         - 44.6
 
    Rz is now 3.75 um long.
+
+Shares of the common-mode spread
+   ``make cm-shares`` gives each device group's share of the control path's offset sigma, from
+   DC sensitivities and the kit's Pelgrom coefficients (threshold terms only). The output
+   carries that offset times (1 + Cpv/Cr), about 1.2 on the redrawn core. At tt on the
+   schematics of commit 9b6a831:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group
+        - Devices
+        - Sigma at VCTRL (mV)
+        - Share (%)
+      * - VBN replica diode
+        - M5 of the bias
+        - 0.975
+        - 29.9
+      * - Replica copies
+        - M3, M3C, M3T, M3I, M3K, M3M of the bias
+        - 0.787
+        - 19.5
+      * - Fold sinks
+        - MS1, MS2
+        - 0.713
+        - 16.0
+      * - VBNC diodes
+        - M6, M7, M7B of the bias
+        - 0.629
+        - 12.4
+      * - Control pair
+        - MC1, MC2, MC3
+        - 0.583
+        - 10.7
+      * - Input tail
+        - MT
+        - 0.352
+        - 3.9
+      * - PMOS loads
+        - ML1, ML2
+        - 0.350
+        - 3.9
+      * - Cascodes
+        - MNC1, MNC2, MPC1, MPC2
+        - 0.240
+        - 1.8
+      * - Control tail
+        - MTC
+        - 0.220
+        - 1.5
+      * - Rest
+        - output stage, input pair, MCD, other bias devices
+        - 0.11
+        - 0.3
+      * - Total
+        -
+        - 1.783
+        - 100
+
+   The totals at slow and fast are 1.706 and 1.850 mV, with the same order. The bias replica
+   (M5, its copies and the VBNC diodes) holds 62% of the variance, because its error moves both
+   fold sinks at once. A replica device can only be scaled with the core device that it copies:
+   M5 alone at twice its width and length moved the control path's systematic offset from
+   1.7 mV to the end of its range, the replica's PMOS copies alone at 1.41 times added 13 mV,
+   and M7 alone at twice its size took 12 mV off, because their thresholds at the longer lengths
+   no longer match the core's. The fold sinks with M5, all at 1.41 times, lowered the sigma to
+   1.55 mV but raised the systematic offset by 2 mV and the fold nodes' capacitance by about a
+   third. The groups were therefore left at their sizes, and the margin comes from the refresh
+   plates and the symmetry of the hold units instead.
