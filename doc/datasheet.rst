@@ -334,7 +334,9 @@ of READY on. The settled ripple at zero input is a third of the single bank's. T
 common-mode error also shrinks a little faster with two banks (0.694 and 0.714 a cycle from
 the capacitor ratios alone). The cost is 12 more switches at the same total width, and so
 the same clock load, and two more capacitors a side at the same cap_cmim area. The spacing
-and wiring of the extra plates in the drawn core are not part of this comparison.
+and wiring of the extra plates in the drawn core are not part of this comparison, and in the
+drawn core every capacitance on a refresh capacitor's VCTRL-side plate other than to its own
+other plate multiplies the control path's offset by (1 + Cpv/Cr) in either CMFB.
 
 You can run the comparison with ``make cmfb-comparison``, which writes
 ``build/comparison/table.rst`` in about 16 minutes with two simulations at a time. In an
@@ -345,7 +347,10 @@ bench allows. On commit 0fc73c1 it moved less and the bench gave its figures.
 Area
 ----
 
-The drawn core (amplifier, CMFB and gain capacitors) measures 185.2 um by 451.6 um
-(83,611 um2). The sampling network, bias, clock generator and control logic are not drawn yet.
+The drawn core (amplifier, CMFB and gain capacitors) measures 180.4 um by 443.4 um
+(79,968 um2). The sampling network, bias, clock generator and control logic are not drawn yet.
+Each refresh capacitor of the CMFB is drawn in the row of its own switches, so that its
+VCTRL-side plate carries no more than about 7 fF besides the capacitor itself, which keeps the
+output common mode within 1.2 times the control path's offset.
 
 .. image:: plots/jalcmx_core_layout.png

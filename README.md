@@ -20,8 +20,8 @@ work on opposite phases, so the amplifier sees the same load in both phases.
 ```
 
 Every block is transistors. The core (jalcmx_ota, jalcmx_cmfb and jalcmx_caps, grouped as
-jalcmx_core) is drawn in Magic by `layout/jalcmx_core.tcl` and measures 185.2 um by 451.6 um
-(83,611 um2, the figure of `signoff run signoff/jalcmx_core.toml`). The drawn core passes DRC
+jalcmx_core) is drawn in Magic by `layout/jalcmx_core.tcl` and measures 180.4 um by 443.4 um
+(79,968 um2, the figure of `signoff run signoff/jalcmx_core.toml`). The drawn core passes DRC
 and LVS, and every bench of the stage simulates its extraction (capacitance only). The other
 blocks are simulated from their schematics with estimated wire loads.
 
