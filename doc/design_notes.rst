@@ -664,3 +664,90 @@ Shares of the common-mode spread
    1.55 mV but raised the systematic offset by 2 mV and the fold nodes' capacitance by about a
    third. The groups were therefore left at their sizes, and the margin comes from the refresh
    plates and the symmetry of the hold units instead.
+
+Common-mode goal missed after three attempts
+   The goal for the output common mode on the extraction was a sigma of at most 2.5 mV, a mean
+   within +/-2 mV and every one of 60 mismatch samples within +/-10 mV at tt, with the nominal
+   figure within +/-2 mV at tt, slow and fast. Three attempts were made, all on 2026-12-25:
+
+   1. The refresh capacitors were drawn in the row of their own switches (commit 75e951c), which
+      cut the capacitance on their VCTRL-side plates. The 5 mV test fell from 7.25 to 5.80 mV
+      and the function bench's nominal common mode at tt from 3.70 to 2.80 mV (function bench
+      on the extraction).
+   2. The centre column of the hold units alternated its sides (commit 75e951c), which took the
+      P/N alternation out of the full-scale cycles. The nominal common mode read 2.10, 2.33
+      and 1.82 mV at tt, slow and fast (function bench on the extraction of commit 9b6a831,
+      which also holds Rz at 3.75 um).
+   3. A control pair of twice the width lowered the control path's offset sigma from 1.78 to
+      1.42 mV in the DC deck, but the noise estimate at slow rose to 185.2 uVrms and the
+      function bench's common mode moved by 0.232 mV per cycle after 25 cycles (note "Wider
+      control pair"). It was not kept.
+
+   ``make cm-mismatch`` on the final netlist (the core of commit 9b6a831, which later commits
+   did not change; run of 2026-12-25, 63 simulations, 6 at a time) wrote:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (mV unless given)
+        - All 60
+        - Seed 0
+        - Seed 1
+        - Seed 2
+      * - Output common mode less 0.6 V, mean
+        - 2.257
+        - 1.84
+        - 2.336
+        - 2.595
+      * - The same, sigma (n - 1)
+        - 2.468
+        - 2.941
+        - 2.12
+        - 2.336
+      * - The same, least
+        - -4.177
+        - -4.177
+        - -2.039
+        - -2.539
+      * - The same, greatest
+        - 7.765
+        - 6.039
+        - 5.476
+        - 7.765
+      * - Samples outside -10 to 10 mV
+        - 0
+        - 0
+        - 0
+        - 0
+      * - Differential offset, sigma (n - 1)
+        - 3.11
+        - 2.819
+        - 3.578
+        - 3.007
+      * - Gain error at full scale, mean (%)
+        - 0.4554
+        - 0.4225
+        - 0.4944
+        - 0.4494
+      * - Gain error at full scale, worst (%)
+        - 0.8934
+        - 0.8024
+        - 0.8934
+        - 0.7917
+
+   The nominal run of each seed read 2.096 mV, a differential offset of 0.018 mV and a gain
+   error of 0.198%. Against the 40 draws of commit a1967c7 (CI's 20 and the 20 of seed 7:
+   sigma 4.0 mV, mean +3.1 mV), the sigma fell to 2.47 mV and meets its goal, and no sample
+   lies outside +/-10 mV. The mean of 2.26 mV misses +/-2 mV by 0.26 mV, and the nominal
+   figure misses at tt (2.10 mV) and slow (2.33 mV). The mean follows the systematic offset of
+   the control path: 1.73 mV at VCTRL at tt in the DC deck of ``make cm-shares``, which the
+   factor of about 1.2 turns into 2.07 mV at the output. That offset comes from the bias
+   replica's copies, whose thresholds at their lengths differ from the core's, and scaling a
+   replica device alone moved it by 2 to 13 mV (note "Shares of the common-mode spread"). The
+   goal stays in ``signoff/pending`` as ``cm_margin_goal`` with these figures.
+   The locked 20-sample row reads -4.18 to 6.04 mV at seed 0, CI's seed.
+
+   The differential offset sigma reads 2.82 mV over CI's 20 draws, under the 3 mV stretch row,
+   but 3.11 mV over the 60 draws, so the stretch row stays in ``signoff/pending``. The gain
+   error at full scale carries that offset: its mean over the 60 samples is 0.455% and its worst
+   0.893%, against 0.198% at the nominal point. The locked gain row judges the corners only.

@@ -282,7 +282,11 @@ runs do not exist yet.
        samples passed the 10 mV row by a small margin.
      - Serious
      - The unswitched capacitance on each refresh capacitor's VCTRL-side plate was found to set
-       the factor and is cut by drawing each refresh capacitor beside its own switches. The
-       dominant device groups of the common-mode spread are enlarged at their gm/ID.
+       the factor and is cut by drawing each refresh capacitor in the row of its own switches
+       (factor about 1.2). The centre column of hold units alternates the sides, so that the
+       P and N outputs carry the same capacitance. The device groups were not enlarged: the
+       shares table of ``make cm-shares`` puts 62% of the variance in the bias replica, which
+       can only be scaled with the devices it copies, and a wider control pair cost the noise
+       margin at slow (design notes).
      - The 5 mV test on the extraction and ``make cm-mismatch`` (60 samples over three seeds),
        both in the design notes, and ``function`` cm_offset_mv with 20 samples in CI

@@ -142,6 +142,17 @@ of each seed (2 or more) and `CM_JOBS` the cores (default 8). Each simulation ta
 minutes of one core, so the 63 simulations (a nominal run and 20 samples for each seed) take
 about 35 minutes on 8 cores. The target is not part of CI or of `make check`.
 
+On the final netlist (the core of commit 9b6a831, which later commits did not change; run of
+2026-12-25, six simulations at a time) `make cm-mismatch` read, over the 60 samples, a mean
+output common mode less 0.6 V of 2.257 mV with a sigma of 2.468 mV, a least of -4.177 mV and a
+greatest of 7.765 mV, no sample outside +/-10 mV, a differential offset sigma of 3.11 mV, and a
+full-scale gain error of 0.455% on average and 0.893% at worst. The goal of the common-mode
+work (sigma at most 2.5 mV, mean within +/-2 mV, all 60 samples within +/-10 mV, and the
+nominal figure within +/-2 mV at tt, slow and fast) is met for the sigma and the count and
+missed for the mean and for the nominal figure at tt (2.10 mV) and slow (2.33 mV). It stands
+in `signoff/pending` as `cm_margin_goal`, and the design notes give the table of each seed and
+the three attempts.
+
 `make cm-shares` gives each device group's share of the control path's offset sigma at tt,
 slow and fast, outside CI. A DC deck of the amplifier and bias schematics, with ideal
 differential and common-mode loops, shifts the gate of each device by 1 mV in turn, and each
