@@ -7,7 +7,8 @@ export PDK_ROOT PDK
 # A current Debian python3 refuses pip installs outside one, so every Python step of make and
 # signoff runs from build/venv, whose bin comes first on PATH.
 VENV := $(CURDIR)/build/venv
-PYTHON_PACKAGES := numpy scipy pytest matplotlib klayout
+# The stock flow's scripts import yaml and run on the python3 that PATH gives, so pyyaml is here too.
+PYTHON_PACKAGES := numpy scipy pytest matplotlib klayout pyyaml
 export PATH := $(VENV)/bin:$(PATH)
 PYTHON_EXE := $(VENV)/bin/python
 
@@ -20,7 +21,7 @@ all: netlists ctrl
 
 venv: $(VENV)/installed
 
-$(VENV)/installed:
+$(VENV)/installed: Makefile
 	rm -rf $(VENV)
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q $(PYTHON_PACKAGES)

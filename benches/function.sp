@@ -5,11 +5,14 @@ jalcmx function bench
 .include $ROOT/spice/jalcmx.spice
 Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY jalcmx
 
-* supply, clock and enable with 0.2 ns edges through 100 Ohm
+* supply and clock with 0.2 ns edges through 100 Ohm
 VDD VDD 0 {vdd}
 VCLK CLKS 0 PULSE(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 RCLK CLKS CLK 100
-VEN ENS 0 PWL(0 0 1n 0 1.2n {vdd})
+
+* EN is high from the start, so the operating point is that of the running stage. Start-up from
+* power-down is the startup bench's.
+VEN ENS 0 {vdd}
 REN ENS EN 100
 
 * references: 10 uA sunk with a 10 MOhm shunt, VCM through 100 Ohm
@@ -18,12 +21,12 @@ RIREF VDD IREF 10meg
 VCMS VCMS 0 0.6
 RVCM VCMS VCM 100
 
-* inputs: 25 cycles at zero, then full scale of alternating sign about vincm
+* inputs: 21 cycles at zero, then full scale of alternating sign about vincm
 .param vincm=0.6 vp={vincm+0.125} vn={vincm-0.125}
-VINP INPS 0 PWL(0 {vincm} 2500n {vincm} 2501n {vp} 2600n {vp} 2601n {vn} 2700n {vn} 2701n {vp}
-+ 2800n {vp} 2801n {vn} 2900n {vn} 2901n {vp})
-VINN INNS 0 PWL(0 {vincm} 2500n {vincm} 2501n {vn} 2600n {vn} 2601n {vp} 2700n {vp} 2701n {vn}
-+ 2800n {vn} 2801n {vp} 2900n {vp} 2901n {vn})
+VINP INPS 0 PWL(0 {vincm} 2100n {vincm} 2101n {vp} 2200n {vp} 2201n {vn} 2300n {vn} 2301n {vp}
++ 2400n {vp} 2401n {vn} 2500n {vn} 2501n {vp})
+VINN INNS 0 PWL(0 {vincm} 2100n {vincm} 2101n {vn} 2200n {vn} 2201n {vp} 2300n {vp} 2301n {vn}
++ 2400n {vn} 2401n {vp} 2500n {vp} 2501n {vn})
 RINP INPS INP 100
 RINN INNS INN 100
 
@@ -43,9 +46,38 @@ XRPN SAMPN RSTB VCM VDD sg13_lv_pmos w=4u l=0.13u
 XCSP SAMPP 0 cap_cmim w=25.8u l=25.8u
 XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
-* start near the steady state
-.ic v(OUTP)=0.6 v(OUTN)=0.6 v(Xdut.VCTRL)=0.3 v(SAMPP)=0.6 v(SAMPN)=0.6
-+ v(Xdut.GPP)=0.63 v(Xdut.GPN)=0.63
+* start from the sample phase's steady state, read from earlier runs at each corner
+* The common-mode loop removes only about a third of its error each cycle, so a start from
+* power-down needed 25 cycles. A mismatch sample still starts up to about 40 mV away and takes
+* most of the 21 cycles. The supply picks the corner's set.
+.if (vdd < 1.17)
+.ic v(OUTP)=0.6033 v(OUTN)=0.6033 v(SAMPP)=0.6 v(SAMPN)=0.6 v(Xdut.VCTRL)=0.3589
++ v(Xdut.XP)=0.2582 v(Xdut.XN)=0.2582 v(Xdut.TP)=0.2606 v(Xdut.TN)=0.2606 v(Xdut.HP)=0.2582 v(Xdut.HN)=0.2582
++ v(Xdut.BSP)=0.6 v(Xdut.BSN)=0.6 v(Xdut.BFP)=0.6 v(Xdut.BFN)=0.6
++ v(Xdut.GPP)=0.6167 v(Xdut.GPN)=0.6167 v(Xdut.ZP)=0.6003 v(Xdut.ZN)=0.6003
++ v(Xdut.LAP)=0.6003 v(Xdut.HAP)=0.6167 v(Xdut.LBP)=0.6011 v(Xdut.HBP)=0.6171
++ v(Xdut.LAN)=0.6003 v(Xdut.HAN)=0.6167 v(Xdut.LBN)=0.6011 v(Xdut.HBN)=0.6171
++ v(Xdut.RAPC)=0.3589 v(Xdut.RAPO)=0.6033 v(Xdut.RANC)=0.3589 v(Xdut.RANO)=0.6033
++ v(Xdut.RBPC)=0.3564 v(Xdut.RBPO)=0.6 v(Xdut.RBNC)=0.3564 v(Xdut.RBNO)=0.6
+.elseif (vdd > 1.23)
+.ic v(OUTP)=0.6015 v(OUTN)=0.6015 v(SAMPP)=0.6 v(SAMPN)=0.6 v(Xdut.VCTRL)=0.3082
++ v(Xdut.XP)=0.2198 v(Xdut.XN)=0.2198 v(Xdut.TP)=0.2236 v(Xdut.TN)=0.2236 v(Xdut.HP)=0.2198 v(Xdut.HN)=0.2198
++ v(Xdut.BSP)=0.6 v(Xdut.BSN)=0.6 v(Xdut.BFP)=0.6 v(Xdut.BFN)=0.6
++ v(Xdut.GPP)=0.6501 v(Xdut.GPN)=0.6501 v(Xdut.ZP)=0.5415 v(Xdut.ZN)=0.5415
++ v(Xdut.LAP)=0.5416 v(Xdut.HAP)=0.6501 v(Xdut.LBP)=0.5441 v(Xdut.HBP)=0.6516
++ v(Xdut.LAN)=0.5416 v(Xdut.HAN)=0.6501 v(Xdut.LBN)=0.5441 v(Xdut.HBN)=0.6516
++ v(Xdut.RAPC)=0.3082 v(Xdut.RAPO)=0.6015 v(Xdut.RANC)=0.3082 v(Xdut.RANO)=0.6015
++ v(Xdut.RBPC)=0.3062 v(Xdut.RBPO)=0.6 v(Xdut.RBNC)=0.3062 v(Xdut.RBNO)=0.6
+.else
+.ic v(OUTP)=0.602 v(OUTN)=0.602 v(SAMPP)=0.6 v(SAMPN)=0.6 v(Xdut.VCTRL)=0.33
++ v(Xdut.XP)=0.2365 v(Xdut.XN)=0.2365 v(Xdut.TP)=0.2396 v(Xdut.TN)=0.2396 v(Xdut.HP)=0.2365 v(Xdut.HN)=0.2365
++ v(Xdut.BSP)=0.6 v(Xdut.BSN)=0.6 v(Xdut.BFP)=0.6 v(Xdut.BFN)=0.6
++ v(Xdut.GPP)=0.6219 v(Xdut.GPN)=0.6219 v(Xdut.ZP)=0.5746 v(Xdut.ZN)=0.5746
++ v(Xdut.LAP)=0.5746 v(Xdut.HAP)=0.6219 v(Xdut.LBP)=0.5762 v(Xdut.HBP)=0.623
++ v(Xdut.LAN)=0.5746 v(Xdut.HAN)=0.6219 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.623
++ v(Xdut.RAPC)=0.33 v(Xdut.RAPO)=0.602 v(Xdut.RANC)=0.33 v(Xdut.RANO)=0.602
++ v(Xdut.RBPC)=0.3279 v(Xdut.RBPO)=0.6 v(Xdut.RBNC)=0.3279 v(Xdut.RBNO)=0.6
+.endif
 
 * A 1 TOhm shunt on every node lets the operating point converge at slow and cold with a
 * 0.5 V input common mode, where the control logic's cells stopped it otherwise.
@@ -53,11 +85,11 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 .control
 set num_threads=1
 save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD) v(VDD) v(Xdut.TAIL)
-tran 0.2n 3000n 0 1n
+tran 0.2n 2600n 0 1n
 
 * report the input tail's headroom over the full-scale cycles
 let tail_sd = v(VDD) - v(Xdut.TAIL)
-meas tran tail_headroom_v min tail_sd from=2500n to=3000n
+meas tran tail_headroom_v min tail_sd from=2100n to=2600n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD)

@@ -684,7 +684,8 @@ Common-mode goal missed after three attempts
       control pair"). It was not kept.
 
    ``make cm-mismatch`` on the final netlist (the core of commit 9b6a831, which later commits
-   did not change; run of 2026-12-25, 63 simulations, 6 at a time) wrote:
+   did not change; run of 2026-12-25, 63 simulations, 6 at a time, with the function deck of
+   commit d016f5e, which started from power-down) wrote:
 
    .. list-table::
       :header-rows: 1
@@ -751,3 +752,86 @@ Common-mode goal missed after three attempts
    but 3.11 mV over the 60 draws, so the stretch row stays in ``signoff/pending``. The gain
    error at full scale carries that offset: its mean over the 60 samples is 0.455% and its worst
    0.893%, against 0.198% at the nominal point. The locked gain row judges the corners only.
+
+Stock flow without PyYAML in the virtual environment
+   The first CI run of commit d016f5e, with only the system's directories on PATH, gave the
+   flow bench no figures. The stock flow's own scripts run on the python3 that PATH gives,
+   which was now the virtual environment's, and one of them imports yaml, which that
+   environment did not hold. The virtual environment now installs pyyaml too, and is rebuilt
+   whenever the Makefile changes. The flow bench then read 0 violations, 4.23 ns of setup
+   slack and 0.126 ns of hold slack, as before (``signoff sim`` of the flow bench, 43 s).
+
+CI over 30 minutes on the redrawn core
+   The same CI run took 2106 s on 8 cores: 1687 s for the stage's rows and 342 s for its
+   planted faults. Each transistor run took about a fifth longer than in the CI run of commit
+   a1967c7, which took 1672 s, and the model bench had grown with its out-of-sample fit. Three
+   changes bring it back:
+
+   - The model bench ran its stage and common-mode decks one after the other. It now runs them
+     side by side, one ngspice each. At typical it read the same figures to the last digit as
+     in the CI run, in 143 s instead of 202 s. The planted fault of the model's row runs this
+     bench at every corner, two at a time, so that part of CI shortens by about a minute.
+   - The function and settle benches started from power-down and clocked the stage for 25 and
+     20 cycles until the common mode and the level shift had settled, because the common-mode
+     loop removes only about a third of its error each cycle. They now start with EN high,
+     from the sample phase's state that longer runs of the same deck left at each corner, and
+     the supply picks the corner's set. The settle benches then need 6 cycles before their
+     steps. A mismatch sample of the function bench still starts up to about 40 mV away, and
+     with 19 cycles sample 4 of CI's 20 still moved by 0.197 mV a cycle at the end of the
+     sample phase, just under the 0.2 mV that the bench allows, so the function bench runs 21.
+     The start-up from power-down stays the startup bench's.
+   - The settle20 deck ran to 2960 ns, the settle deck's end, though its last stretched phase
+     ends at 1850 ns. Each settle deck now ends 60 ns after its last stretched phase.
+
+   The figures before (CI run of commit d016f5e) and after (the function bench with 19 cycles
+   and the settle benches, ``signoff sim`` at each corner on the same netlist; the CI run in
+   the README has the function bench with 21):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Before
+        - After
+      * - Gain error at full scale (%)
+        - tt, slow, fast
+        - 0.19844, 0.21554, 0.20332
+        - 0.19844, 0.21463, 0.20333
+      * - Output common mode less 0.6 V (mV)
+        - tt, slow, fast
+        - 2.096, 2.328, 1.821
+        - 2.137, 2.330, 1.911
+      * - Held output change (%)
+        - tt, slow, fast
+        - 0.0301, 0.0090, 0.1215
+        - 0.0298, 0.0095, 0.1193
+      * - Supply current (mA)
+        - tt
+        - 1.1928
+        - 1.1918
+      * - Settling error at 40 ns (%)
+        - tt, slow, fast
+        - 0.01242, 0.01666, 0.00185
+        - 0.01242, 0.01818, 0.00189
+      * - Worst settling error from 40 ns on (%)
+        - tt, slow, fast
+        - 0.01242, 0.04119, 0.00185
+        - 0.01242, 0.04069, 0.00189
+      * - Settling error at 20 ns, 20 MHz (%)
+        - tt, slow, fast
+        - 5.062, 20.070, 0.9407
+        - 5.086, 20.071, 0.9417
+      * - Output common mode, 20 samples at tt (mV)
+        - tt
+        - -4.177 to 6.039, sigma 2.94
+        - -4.148 to 6.159, sigma 2.94
+      * - Differential offset sigma, 20 samples (mV)
+        - tt
+        - 2.818589
+        - 2.818588
+
+   The common mode moved by up to 0.11 mV. The old deck read it while it still approached
+   from below, at 0.05 mV a cycle at fast, and the new deck reads it from nearer its steady
+   state. The gain and settling figures moved by at most 0.0015% of full scale. The planted
+   fault ``replica_load_gate`` still reads a gain error of 50.0% at tt on the new deck.

@@ -101,8 +101,9 @@ runs do not exist yet.
      - The function deck read the common mode after a few cycles. With 2.1 mV of injection
        a half cycle the true steady state is 12.5 mV, but the deck reads 6.5 mV.
      - Serious
-     - ``function`` runs 25 cycles before the common mode is judged and fails when the
-       common mode still moves by more than 0.2 mV a cycle.
+     - ``function`` starts from each corner's steady state with EN high, runs 21 cycles
+       before the common mode is judged, and fails when the common mode still moves by more
+       than 0.2 mV a cycle.
      - ``function`` at every corner and sample
    * - S2
      - The held decks kept a typed class-AB bias, so gm2 and the phase margin read high.

@@ -118,15 +118,23 @@ def write_deck(template, folder, name, values):
     return path
 
 
-def run_ngspice(deck, folder):
+def run_ngspice(decks, folder):
+    """Run the decks side by side, one ngspice each, and fail on any that fails."""
     started = time.time()
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "error" in text.lower() and "simulation(s) aborted" in text.lower():
-        raise measure.MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode}), see {log}")
-    print(f"model: {deck.name} ran in {time.time() - started:.0f} s", file=sys.stderr)
+    runs = []
+    for deck in decks:
+        handle = open(deck.with_suffix(".log"), "w")
+        runs.append((deck, handle, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
+                                                    stdout=handle, stderr=subprocess.STDOUT)))
+    for deck, handle, process in runs:
+        process.wait()
+        handle.close()
+        print(f"model: {deck.name} ended after {time.time() - started:.0f} s", file=sys.stderr)
+    for deck, _, process in runs:
+        log = deck.with_suffix(".log")
+        text = log.read_text(errors="replace")
+        if process.returncode != 0 or "error" in text.lower() and "simulation(s) aborted" in text.lower():
+            raise measure.MeasureError(f"ngspice failed on {deck.name} (exit {process.returncode}), see {log}")
 
 
 def simulate_transistors(folder, header, netlist, vdd):
@@ -148,8 +156,7 @@ def simulate_transistors(folder, header, netlist, vdd):
         vcm=pwl([(0.0, VCM + CM_STEP_V), (CM_VCM_FALL, VCM + CM_STEP_V), (CM_VCM_FALL + 1 * NS, VCM)]),
         start=f"{VCM + CM_STEP_V:.4g}", stop=f"{CM_STOP * 1e9:.1f}n"))
 
-    for deck in (stage, cm):
-        run_ngspice(deck, folder)
+    run_ngspice([stage, cm], folder)
     stage_data = measure.read_wrdata(folder / "model_stage.txt", ["time", "v(clk)", "v(outp)", "v(outn)"])
     cm_data = measure.read_wrdata(folder / "model_cm.txt", ["time", "v(clk)", "v(run)", "v(outp)", "v(outn)"])
     return stage_data, cm_data

@@ -65,7 +65,7 @@ def figures(data, zero_cycles):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "function.txt"))
-    parser.add_argument("--zero-cycles", type=int, default=25)
+    parser.add_argument("--zero-cycles", type=int, default=21)
     options = parser.parse_args(argv)
     names = ["time", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "i(vdd)"]
     return measure.print_figures(

@@ -128,6 +128,10 @@ writes `build/crossings/table.rst`.
 schematic twice, once with the dual-bank CMFB and once with a conventional single-bank CMFB of
 the same capacitance (`benches/comparison/jalcmx_cmfb_single.spice`), two simulations at a
 time, and writes `build/comparison/table.rst`. The datasheet gives its result.
+The datasheet's result comes from the run of commit 0fc73c1, whose function and settle decks
+started from power-down. Those decks now start with EN high from the dual-bank core's steady
+state at each corner (design notes, "CI over 30 minutes on the redrawn core"), and the
+comparison has not been run with them.
 
 `make cm-mismatch` runs the function bench at tt on the core's extraction with 20 mismatch
 samples at each of three seeds, one seed after another: seed 0, which `signoff run` uses, and
