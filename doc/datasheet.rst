@@ -94,7 +94,7 @@ Electrical characteristics
 Minimum and maximum are taken over the corners tt, slow and fast, and typical is tt. The
 source says whether a figure comes from the drawn core's extraction with the other blocks'
 schematics, from the schematics alone or from the real-number model. Every figure comes from
-the CI run named in the README's results table (``bash .ci/run`` on commit 0cdae8f).
+the CI run named in the README's results table (``bash .ci/run`` on commit 3e0a389).
 Figures that miss the specification are in bold.
 
 .. list-table::
@@ -107,63 +107,63 @@ Figures that miss the specification are in bold.
      - Specification
      - Source
    * - Gain error at full scale (% of 1.0 V)
-     - 0.197
-     - 0.197
-     - 0.226
+     - 0.198
+     - 0.198
+     - 0.216
      - at most 0.5
      - extracted
    * - Settling error 40 ns after a 1.0 V step (% of final)
-     - 0.0008
-     - 0.021
-     - 0.048
+     - 0.0019
+     - 0.0124
+     - 0.0182
      - at most 0.1
      - extracted
    * - Settling time to 0.1% (ns)
-     - 25.8
-     - 32.8
-     - 38.3
+     - 25.7
+     - 32.2
+     - 37.6
      - 
      - extracted
    * - Output common mode less 0.6 V (mV)
-     - 3.17
-     - 3.70
-     - 4.04
+     - 1.89
+     - 2.14
+     - 2.33
      - within +/-10
      - extracted
    * - The same, 20 mismatch samples at tt (mV)
-     - -5.63
-     - mean 2.83, sigma 4.8
-     - 9.87
+     - -4.12
+     - mean 1.94, sigma 2.90
+     - 6.12
      - within +/-10
      - extracted
    * - Held output change over the sample phase (%)
-     - 0.012
-     - 0.035
-     - 0.129
+     - 0.009
+     - 0.030
+     - 0.120
      - at most 0.5 (own row)
      - extracted
    * - Common mode 30 cycles after enable, from either rail (mV)
-     - -0.015
+     - -0.095
+     - -0.083
      - -0.010
-     - -0.002
      - within +/-5
      - extracted
    * - Common mode from the rise of READY on, from either rail (mV)
-     - -0.034
-     - 0.210
-     - 0.254
+     - 0.476
+     - 0.542
+     - 0.542
      - within +/-5 (own row)
      - extracted
    * - Differential phase margin, amplify and hold (deg)
-     - 81.2
-     - 82.1 (amplify), 95.5 (hold)
-     - 96.0
+     - 81.0
+     - 81.9 (amplify), 94.1 (hold)
+     - 94.8
      - at least 60
      - extracted
    * - Common-mode phase margin, amplify and hold (deg)
-     - 83.5
-     - 85.1 (amplify), 85.7 (hold)
-     - 86.4
+     - 85.3
+     - 86.9 (amplify), 86.8 (hold)
+     - 87.5
      - at least 50
      - extracted
    * - Supply current at tt (mA)
@@ -179,27 +179,27 @@ Figures that miss the specification are in bold.
      - at most 200
      - extracted
    * - SFDR at 1.0 Vpp differential output (dB)
-     - 84.0
-     - 86.1
-     - 86.1
+     - 84.5
+     - 85.2
+     - 86.4
      - at least 66
      - model
-   * - Model against transistors, error at 40 ns (% of 1.0 V)
-     - 
-     - 0.0021
-     - 
-     - at most 0.05
+   * - Model against transistors, error at 40 ns on the predicted 1.0 V step (% of 1.0 V)
+     - 0.0008
+     - 0.0071
+     - 0.0130
+     - at most 0.05 at tt
      - model
    * - Differential offset sigma, 20 samples at tt (mV)
      - 
-     - **3.01**
+     - 2.82
      - 
      - at most 3 (stretch)
      - extracted
    * - Settling 20 ns into amplify at 20 MHz (%)
      - **0.94**
-     - **5.1**
-     - **19.9**
+     - **5.09**
+     - **20.07**
      - at most 0.1 (stretch)
      - extracted
 
@@ -239,8 +239,8 @@ figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every
 
 .. image:: plots/model_spectrum.png
 
-The model's common mode 30 cycles after RUN rises is within 0.00001 mV of its steady state
-from either rail, against -0.015 to -0.002 mV for the transistors 30 cycles after EN. The
+The model's common mode 30 cycles after RUN rises is within 0.0025 mV of its steady state
+from either rail, against -0.095 to -0.010 mV for the transistors 30 cycles after EN. The
 model's recursion is linear and leaves out the bias start-up, so it only bounds the
 transistors' start-up from below.
 

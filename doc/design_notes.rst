@@ -740,13 +740,14 @@ Common-mode goal missed after three attempts
    error of 0.198%. Against the 40 draws of commit a1967c7 (CI's 20 and the 20 of seed 7:
    sigma 4.0 mV, mean +3.1 mV), the sigma fell to 2.47 mV and meets its goal, and no sample
    lies outside +/-10 mV. The mean of 2.26 mV misses +/-2 mV by 0.26 mV, and the nominal
-   figure misses at tt (2.10 mV) and slow (2.33 mV). The mean follows the systematic offset of
-   the control path: 1.73 mV at VCTRL at tt in the DC deck of ``make cm-shares``, which the
-   factor of about 1.2 turns into 2.07 mV at the output. That offset comes from the bias
+   figure misses at tt (2.10 mV, 2.14 mV in the CI run of commit 3e0a389) and slow (2.33 mV).
+   The mean follows the systematic offset of the control path: 1.73 mV at VCTRL at tt in the DC
+   deck of ``make cm-shares``, which the factor of about 1.2 turns into 2.07 mV at the output. That offset comes from the bias
    replica's copies, whose thresholds at their lengths differ from the core's, and scaling a
    replica device alone moved it by 2 to 13 mV (note "Shares of the common-mode spread"). The
    goal stays in ``signoff/pending`` as ``cm_margin_goal`` with these figures.
-   The locked 20-sample row reads -4.18 to 6.04 mV at seed 0, CI's seed.
+   The locked 20-sample row reads -4.18 to 6.04 mV at seed 0, CI's seed (-4.12 to 6.12 mV in
+   the CI run of commit 3e0a389, whose function deck starts from the steady state).
 
    The differential offset sigma reads 2.82 mV over CI's 20 draws, under the 3 mV stretch row,
    but 3.11 mV over the 60 draws, so the stretch row stays in ``signoff/pending``. The gain
@@ -835,3 +836,8 @@ CI over 30 minutes on the redrawn core
    from below, at 0.05 mV a cycle at fast, and the new deck reads it from nearer its steady
    state. The gain and settling figures moved by at most 0.0015% of full scale. The planted
    fault ``replica_load_gate`` still reads a gain error of 50.0% at tt on the new deck.
+
+   With 21 cycles the CI run of commit 3e0a389 read a gain error of 0.1984, 0.2158 and 0.2033%
+   and a common mode of 2.137, 2.335 and 1.889 mV at tt, slow and fast, -4.12 to 6.12 mV with
+   a sigma of 2.90 mV over the 20 samples, and a differential offset sigma of 2.819 mV. It took
+   1653 s, with 1331 s for the stage's rows and 269 s for its planted faults.

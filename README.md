@@ -29,50 +29,53 @@ blocks are simulated from their schematics with estimated wire loads.
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 0cdae8f
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 3e0a389
 (`signoff run signoff/jalcmx_core.toml`, then `signoff run signoff/jalcmx.toml`), which
-printed SIGNOFF PASS for both and took 1715 s of wall time on 8 cores. Every transistor bench
-of the stage simulates the drawn core's extraction (capacitance only) with the other blocks'
-schematics. signoff's own table marks these rows "on the schematic", because the other
-blocks have no layout, but each run's netlist holds the extracted core. The schematic figures
-beside them come from the CI run of commit 1011820, where the stage simulated the core's
-schematic with Rz 3 um long, bias currents 8% lower and a settle bench that stepped after
+printed SIGNOFF PASS for both and took 1653 s of wall time on 8 cores. It ran as a new user
+would, with an empty HOME and only the system's own directories on PATH, so python3 was
+Debian's 3.13, which refuses pip installs outside a virtual environment (PEP 668). `make venv`
+installed the packages into `build/venv` and every Python step ran from there. Every
+transistor bench of the stage simulates the drawn core's extraction (capacitance only) with
+the other blocks' schematics. signoff's own table marks these rows "on the schematic", because
+the other blocks have no layout, but each run's netlist holds the extracted core. The schematic
+figures beside them come from the CI run of commit 1011820, where the stage simulated the
+core's schematic with Rz 3 um long, bias currents 8% lower and a settle bench that stepped after
 eight cycles. The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis. Figures in bold miss their limit.
 
 | Figure | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| Gain error at full scale (% of 1.0 V) | 0.5 | 0.197 | 0.226 | 0.200 | extracted | function |
+| Gain error at full scale (% of 1.0 V) | 0.5 | 0.198 | 0.216 | 0.203 | extracted | function |
 | The same on the schematic | 0.5 | 0.073 | 0.123 | 0.065 | schematic | function |
-| Settling error 40 ns into amplify (% of final) | 0.1 | 0.021 | 0.048 | 0.0008 | extracted | settle |
-| Worst settling error from 40 ns on (%, own row) | 0.1 | 0.021 | 0.048 | 0.0010 | extracted | settle |
-| Settling time to 0.1% (ns, printed) | | 32.8 | 38.3 | 25.8 | extracted | settle |
-| Output common mode less 0.6 V (mV) | +/-10 | 3.70 | 4.04 | 3.17 | extracted | function |
+| Settling error 40 ns into amplify (% of final) | 0.1 | 0.0124 | 0.0182 | 0.0019 | extracted | settle |
+| Worst settling error from 40 ns on (%, own row) | 0.1 | 0.0124 | 0.0407 | 0.0019 | extracted | settle |
+| Settling time to 0.1% (ns, printed) | | 32.2 | 37.6 | 25.7 | extracted | settle |
+| Output common mode less 0.6 V (mV) | +/-10 | 2.14 | 2.33 | 1.89 | extracted | function |
 | The same on the schematic | +/-10 | 1.43 | 1.63 | 1.41 | schematic | function |
-| The same, 20 mismatch samples at tt (mV) | +/-10 | -5.63 to 9.87 (sigma 4.8) | | | extracted | function |
+| The same, 20 mismatch samples at tt (mV) | +/-10 | -4.12 to 6.12 (mean 1.94, sigma 2.90) | | | extracted | function |
 | The same on the schematic | +/-10 | -5.40 to 5.29 (sigma 2.7) | | | schematic | function |
-| Held output change over the sample phase (%, own row) | 0.5 | 0.035 | 0.012 | 0.129 | extracted | function |
-| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.0035 | -0.0028 | -0.0023 | extracted | startup |
-| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.0102 | -0.0146 | -0.0045 | extracted | startup |
-| Common mode from the rise of READY on, either rail (mV, own row) | +/-5 | 0.210 | -0.034 | 0.254 | extracted | startup |
-| Differential phase margin, amplify (deg) | 60 | 82.1 | 81.2 | 81.8 | extracted | loop |
-| Differential phase margin, hold (deg) | 60 | 95.5 | 93.3 | 96.0 | extracted | loop |
-| Common-mode phase margin, amplify (deg) | 50 | 85.1 | 83.5 | 86.2 | extracted | loop |
-| Common-mode phase margin, hold (deg) | 50 | 85.7 | 84.7 | 86.4 | extracted | loop |
-| Common-mode over differential crossover (own row) | 1.8 | 0.42 | 0.43 | 0.40 | extracted | loop |
-| Core differential phase margin (deg) | 60 | 84.9 | 83.6 | 85.3 | extracted | core |
+| Held output change over the sample phase (%, own row) | 0.5 | 0.030 | 0.009 | 0.120 | extracted | function |
+| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.019 | -0.010 | -0.016 | extracted | startup |
+| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.083 | -0.095 | -0.069 | extracted | startup |
+| Common mode from the rise of READY on, either rail (mV, own row) | +/-5 | 0.542 | 0.492 | 0.477 | extracted | startup |
+| Differential phase margin, amplify (deg) | 60 | 81.9 | 81.0 | 81.7 | extracted | loop |
+| Differential phase margin, hold (deg) | 60 | 94.1 | 92.0 | 94.8 | extracted | loop |
+| Common-mode phase margin, amplify (deg) | 50 | 86.9 | 85.3 | 87.5 | extracted | loop |
+| Common-mode phase margin, hold (deg) | 50 | 86.8 | 85.9 | 87.0 | extracted | loop |
+| Common-mode over differential crossover (own row) | 1.8 | 0.44 | 0.45 | 0.42 | extracted | loop |
+| Core differential phase margin (deg) | 60 | 84.7 | 83.3 | 85.2 | extracted | core |
 | Supply current (mA) | 2 | 1.19 | | | extracted | function |
 | Input-referred noise with kT/C (uVrms, estimate) | 200 | 164 | 184 | 152 | extracted | noise |
-| SFDR at 1.0 Vpp differential output (dB) | 66 | 86.1 | 84.0 | 86.0 | model | model |
-| Model against transistors, error at 40 ns (% of 1.0 V) | 0.05 | 0.0021 | | | model | model |
+| SFDR at 1.0 Vpp differential output (dB) | 66 | 85.2 | 86.4 | 84.5 | model | model |
+| Model against transistors, error at 40 ns on the predicted 1.0 V step (% of 1.0 V; slow and fast printed) | 0.05 | 0.0071 | 0.0130 | 0.0008 | model | model |
 | Failed checks of the logic bench | 0 | 0 | | | logic | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic | logic_reset |
 | Routed DRC violations of the control logic | 0 | 0 | | | flow | flow |
 | Setup slack at the slow corner, 5% derate (ns) | 0 | 4.23 | | | flow | flow |
 | Hold slack at the fast corner, 5% derate (ns) | 0 | 0.126 | | | flow | flow |
-| Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **5.1** | **19.9** | **0.94** | extracted | settle20 |
-| Differential offset sigma, 20 samples (mV, stretch) | 3 | **3.01** | | | extracted | function |
-| Gain error at typical, first gate of the stage (%) | 0.5 | 0.197 | | | extracted | function |
+| Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **5.09** | **20.07** | **0.94** | extracted | settle20 |
+| Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.82 | | | extracted | function |
+| Gain error at typical, first gate of the stage (%) | 0.5 | 0.198 | | | extracted | function |
 | Worst transmission-gate resistance, 0.35 to 0.85 V (Ohm, own row) | 1000 | 141 | 210 | 83 | schematic | sampler |
 | Sampled-input error after 45 ns (% of 0.25 V, own row) | 0.05 | 0.00002 | 0.0007 | 0.00004 | schematic | sampler |
 | Smallest gap between P1 and P2 (ns, own row) | 0.4 min | 0.575 | 0.746 | 0.448 | schematic | clkgen |
@@ -81,13 +84,14 @@ noise analysis. Figures in bold miss their limit.
 | Worst 10 to 90% clock edge into 250 fF (ns, own row) | 0.3 | 0.158 | 0.225 | 0.115 | schematic | clkgen |
 | Phases held in the sample phase while RUN is low (own row) | 1 min | 1 | 1 | 1 | schematic | clkgen |
 
-A second run of `bash .ci/run` on a fresh clone of commit fe75708, where the measurement code
-reads netlists in one module, gave the same figures and verdicts in 1689 s. The tt, slow and
-fast corners are those of `signoff/jalcmx.limits.toml`. The open rows and the parts not built yet are listed in
-`signoff/pending`, which CI prints. The common mode under mismatch meets its limit by 0.13 mV
-in these 20 samples, and the design notes give its spread. The datasheet is
-`doc/datasheet.rst`, and the design notes (`doc/design_notes.rst`) hold the failures met on
-the way and the runs at the crossings of the ranges.
+The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The open rows and the
+parts not built yet are listed in `signoff/pending`, which CI prints. The differential offset
+sigma meets its 3 mV stretch row in CI's 20 draws, but reads 3.11 mV over the 60 draws of
+`make cm-mismatch` below, so it stays open. The full-scale gain error carries that offset: its
+worst over the 20 draws is 0.80%, against 0.198% at the nominal point, and the locked row
+judges the corners only. The datasheet is `doc/datasheet.rst`, and the design notes
+(`doc/design_notes.rst`) hold the failures met on the way and the runs at the crossings of the
+ranges.
 
 ## Running it
 
@@ -147,15 +151,16 @@ minutes of one core, so the 63 simulations (a nominal run and 20 samples for eac
 about 35 minutes on 8 cores. The target is not part of CI or of `make check`.
 
 On the final netlist (the core of commit 9b6a831, which later commits did not change; run of
-2026-12-25, six simulations at a time) `make cm-mismatch` read, over the 60 samples, a mean
+2026-12-25, six simulations at a time, with the function deck of commit d016f5e, which started
+from power-down) `make cm-mismatch` read, over the 60 samples, a mean
 output common mode less 0.6 V of 2.257 mV with a sigma of 2.468 mV, a least of -4.177 mV and a
 greatest of 7.765 mV, no sample outside +/-10 mV, a differential offset sigma of 3.11 mV, and a
 full-scale gain error of 0.455% on average and 0.893% at worst. The goal of the common-mode
 work (sigma at most 2.5 mV, mean within +/-2 mV, all 60 samples within +/-10 mV, and the
 nominal figure within +/-2 mV at tt, slow and fast) is met for the sigma and the count and
-missed for the mean and for the nominal figure at tt (2.10 mV) and slow (2.33 mV). It stands
-in `signoff/pending` as `cm_margin_goal`, and the design notes give the table of each seed and
-the three attempts.
+missed for the mean and for the nominal figure at tt (2.14 mV) and slow (2.33 mV) in the CI run
+of commit 3e0a389. It stands in `signoff/pending` as `cm_margin_goal`, and the design notes give
+the table of each seed and the three attempts.
 
 `make cm-shares` gives each device group's share of the control path's offset sigma at tt,
 slow and fast, outside CI. A DC deck of the amplifier and bias schematics, with ideal
@@ -199,7 +204,9 @@ already runs the kit's own KLayout deck on `build/layout/jalcmx_core.gds`, and t
 writes no check that signoff makes. That deck holds LU.b, M1.e, M1.f, M2.e to M5.f and TM2.bR,
 with thresholds stricter than the specification's (M1.e flags lines wider than 0.15 um and
 TM2.bR lines wider than 2.5 um). Its reports are written to `build/signoff/jalcmx_core/drc/`.
-DRC_RUN_SENTENCE
+In the CI run of commit 3e0a389 named under Results, the deck's three reports held no item:
+`front.lyrdb`, which holds LU.b, `back.lyrdb`, which holds M1.e to M5.f and TM2.bR, and
+`extra.lyrdb`.
 
 ## Layout of the project
 
