@@ -777,7 +777,8 @@ CI over 30 minutes on the redrawn core
      loop removes only about a third of its error each cycle. They now start with EN high,
      from the sample phase's state that longer runs of the same deck left at each corner, and
      the supply picks the corner's set. The settle benches then need 6 cycles before their
-     steps. A mismatch sample of the function bench still starts up to about 40 mV away, and
+     steps. A mismatch sample of the function bench still starts up to about 40 mV away. With
+     14 cycles two of CI's first four samples still moved by up to 0.68 mV a cycle, and
      with 19 cycles sample 4 of CI's 20 still moved by 0.197 mV a cycle at the end of the
      sample phase, just under the 0.2 mV that the bench allows, so the function bench runs 21.
      The start-up from power-down stays the startup bench's.

@@ -1,4 +1,5 @@
 """Mismatch spread tests"""
+import csv
 import math
 import os
 import shutil
@@ -14,15 +15,28 @@ CASES = Path(__file__).parent / "cases" / "cm_mismatch"
 ROOT = Path(__file__).parent.parent
 LIMITS = ROOT / "signoff" / "jalcmx.limits.toml"
 
+# what the function bench's post prints when its common mode has not settled, and a cut line
+FAILED_REPORT = "function: common mode still moves 0.412 mV per cycle after 25 cycles\n"
+GARBLED_REPORT = "error_pct = 0.19687\nidd_ma = 1.18794\ncm_offs"
 
-def runs(folder=CASES, seeds=(0, 1), samples=3):
+
+def write_runs(out):
+    """Lay the figures out as signoff sim's run folders, one post.log a run."""
+    with open(CASES / "figures.csv", newline="") as handle:
+        for row in csv.DictReader(handle):
+            folder = out / f"seed-{row.pop('seed')}" / "spec" / "function" / row.pop("run")
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in row.items()))
+    return out
+
+
+def runs(folder, seeds=(0, 1), samples=3):
     return {seed: mismatch.read_run(folder / f"seed-{seed}", samples) for seed in seeds}
 
 
 @pytest.fixture
 def copied(tmp_path):
-    shutil.copytree(CASES, tmp_path / "out")
-    return tmp_path / "out"
+    return write_runs(tmp_path / "out")
 
 
 def run_script(out, *seeds):
@@ -34,8 +48,8 @@ def run_script(out, *seeds):
 
 # known spread
 
-def test_common_mode_over_all_samples():
-    figures = mismatch.summary(runs(), -10, 10)["All"]
+def test_common_mode_over_all_samples(copied):
+    figures = mismatch.summary(runs(copied), -10, 10)["All"]
     assert figures["samples"] == 6
     assert figures["cm_mean"] == pytest.approx(2.0, abs=1e-12)
     assert figures["cm_sigma"] == pytest.approx(math.sqrt(280 / 5), rel=1e-12)
@@ -44,8 +58,8 @@ def test_common_mode_over_all_samples():
     assert figures["cm_outside"] == 2
 
 
-def test_common_mode_of_each_seed():
-    columns = mismatch.summary(runs(), -10, 10)
+def test_common_mode_of_each_seed(copied):
+    columns = mismatch.summary(runs(copied), -10, 10)
     first, second = columns["Seed 0"], columns["Seed 1"]
     assert first["cm_mean"] == pytest.approx(-2.0, abs=1e-12)
     assert first["cm_sigma"] == pytest.approx(math.sqrt(61), rel=1e-12)
@@ -55,23 +69,23 @@ def test_common_mode_of_each_seed():
     assert (second["cm_least"], second["cm_greatest"], second["cm_outside"]) == (1, 12, 1)
 
 
-def test_differential_offset_sigma():
-    columns = mismatch.summary(runs(), -10, 10)
+def test_differential_offset_sigma(copied):
+    columns = mismatch.summary(runs(copied), -10, 10)
     assert columns["Seed 0"]["vod_sigma"] == pytest.approx(2.0, rel=1e-12)
     assert columns["Seed 1"]["vod_sigma"] == pytest.approx(3.0, rel=1e-12)
     assert columns["All"]["vod_sigma"] == pytest.approx(math.sqrt(5.5), rel=1e-12)
 
 
-def test_gain_error_worst_first_and_last():
-    columns = mismatch.summary(runs(), -10, 10)
+def test_gain_error_worst_first_and_last(copied):
+    columns = mismatch.summary(runs(copied), -10, 10)
     assert columns["Seed 0"]["error_worst"] == pytest.approx(0.3)
     assert columns["Seed 1"]["error_worst"] == pytest.approx(0.4)
     assert columns["All"]["error_worst"] == pytest.approx(0.4)
     assert columns["All"]["error_mean"] == pytest.approx(1.4 / 6, rel=1e-12)
 
 
-def test_nominal_figures_of_each_seed():
-    columns = mismatch.summary(runs(), -10, 10)
+def test_nominal_figures_of_each_seed(copied):
+    columns = mismatch.summary(runs(copied), -10, 10)
     assert "nominal_cm_offset_mv" not in columns["All"]
     assert columns["Seed 0"]["nominal_cm_offset_mv"] == 3.5
     assert columns["Seed 1"]["nominal_vod_offset_mv"] == 0.01
@@ -140,13 +154,13 @@ def test_missing_nominal_fails(copied):
 
 
 def test_sample_without_figures_fails(copied):
-    shutil.copy(CASES / "failed_post.log", copied / "seed-1" / "spec" / "function" / "tt_sample_10003" / "post.log")
+    (copied / "seed-1" / "spec" / "function" / "tt_sample_10003" / "post.log").write_text(FAILED_REPORT)
     with pytest.raises(measure.MeasureError, match="no figures.*still moves"):
         runs(copied)
 
 
 def test_garbled_report_fails(copied):
-    shutil.copy(CASES / "garbled_post.log", copied / "seed-0" / "spec" / "function" / "tt_sample_1" / "post.log")
+    (copied / "seed-0" / "spec" / "function" / "tt_sample_1" / "post.log").write_text(GARBLED_REPORT)
     with pytest.raises(measure.MeasureError, match="unparsed line 'cm_offs'"):
         runs(copied)
 
