@@ -841,4 +841,11 @@ CI over 30 minutes on the redrawn core
    With 21 cycles the CI run of commit 3e0a389 read a gain error of 0.1984, 0.2158 and 0.2033%
    and a common mode of 2.137, 2.335 and 1.889 mV at tt, slow and fast, -4.12 to 6.12 mV with
    a sigma of 2.90 mV over the 20 samples, and a differential offset sigma of 2.819 mV. It took
-   1653 s, with 1331 s for the stage's rows and 269 s for its planted faults.
+   1653 s, with 1331 s for the stage's rows and 269 s for its planted faults. A second CI run,
+   on commit 72cd5d6, which changed only the mismatch tests' inputs, read the same figures but
+   took 2154 s, with 1728 s for the rows and 361 s for the faults, because every simulation ran
+   about 30% longer (a function sample about 260 s against 205 s) with nothing else running.
+   The margin of the first run does not cover that spread, so CI's time stays open in
+   ``signoff/pending``. The held decks of the loop and noise benches still clock the stage for
+   20 cycles from a partial start, and the model's stage record runs as one deck of 3.2 us,
+   which sets the time of the planted fault on the model's row.

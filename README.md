@@ -84,6 +84,13 @@ noise analysis. Figures in bold miss their limit.
 | Worst 10 to 90% clock edge into 250 fF (ns, own row) | 0.3 | 0.158 | 0.225 | 0.115 | schematic | clkgen |
 | Phases held in the sample phase while RUN is low (own row) | 1 min | 1 | 1 | 1 | schematic | clkgen |
 
+A second run of `bash .ci/run` in the same way, on a fresh clone of commit 72cd5d6, which
+changed only the mismatch tests' inputs, gave the same figures and verdicts to the last digit
+but took 2154 s, over the 30 minutes that CI aims at. Every simulation took about 30% longer
+than in the first run (a function sample about 260 s against 205 s), with nothing else running
+on the machine, so the first run's 147 s of margin does not cover the machine's own spread.
+`signoff/pending` keeps CI's time open as `ci_time`.
+
 The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The open rows and the
 parts not built yet are listed in `signoff/pending`, which CI prints. The differential offset
 sigma meets its 3 mV stretch row in CI's 20 draws, but reads 3.11 mV over the 60 draws of
