@@ -81,7 +81,9 @@ schematics:
 	sh xschem/draw_cmfb.sh
 	python3 xschem/draw_sampler_caps.py
 	python3 xschem/draw_clkgen.py
+	python3 xschem/draw_gdrv.py
 	python3 benches/held_decks.py
+	python3 benches/gain_deck.py
 
 test: venv
 	python3 -m pytest -v tests

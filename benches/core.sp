@@ -3,9 +3,12 @@ jalcmx core loop-gain bench
 * core in the amplify phase, bias from its own block
 .include $ROOT/build/xschem/jalcmx_bias.spice
 Xbias IREF EN VBN VBP VBNC VBPC VBNS VBPS VCMI VBCM PD PDB VDD 0 jalcmx_bias
-Xcore XP XN AMPP AMPN OUTP OUTN BSP BSN OUTP OUTN XP XN HP HN VCTRL VCM VBCM
-+ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB AP AN GPP GPN VDD 0
-+ TAIL ZP ZN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO jalcmx_core
+* gain 2: group 4 flipped onto the outputs, groups 1 to 3 shorted across the pair, every Miller
+* segment on
+Xcore XP XN AMPP AMPN OUTP OUTN B1P B2P B3P OUTP B1N B2N B3N OUTN XP XN HP HN VCTRL VCM VBCM
++ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB VDD VDD AP AN GPP GPN VDD 0
++ TAIL ZP ZN ZBP ZBN ZCP ZCN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO
++ jalcmx_core
 
 * loop probes between the amplifier outputs and their loads
 VPRP AMPP OUTP DC 0 AC 0
@@ -29,7 +32,9 @@ VCMS VCMS 0 0.6
 RVCM VCMS VCM 100
 
 * sampling switches of the amplify phase, at the on-resistance of the sampler's gates
-RSHORT BSP BSN 500
+RSHORT1 B1P B1N 2k
+RSHORT2 B2P B2N 2k
+RSHORT3 B3P B3N 1k
 RHP HP VCMI 500
 RHN HN VCMI 500
 
@@ -55,8 +60,10 @@ RTGP GPP TGP 10meg noisy=0
 BTGP TGP 0 V=v(AP)+v(VBPS)-v(VBNS)
 RTGN GPN TGN 10meg noisy=0
 BTGN TGN 0 V=v(AN)+v(VBPS)-v(VBNS)
-RTBP BSP TBP 10meg noisy=0
-VTBP TBP 0 0.6
+RTB1 B1P TB 10meg noisy=0
+RTB2 B2P TB 10meg noisy=0
+RTB3 B3P TB 10meg noisy=0
+VTB TB 0 0.6
 
 * start the operating point from normal levels, away from the state with both outputs at a rail
 .nodeset v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(XP)=0.22 v(XN)=0.22 v(AP)=0.56 v(AN)=0.56

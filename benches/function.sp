@@ -3,7 +3,11 @@ jalcmx function bench
 * stage
 .include $ROOT/spice/jalcmx_core.spice
 .include $ROOT/spice/jalcmx.spice
-Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY jalcmx
+Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY G1 G0 jalcmx
+* gain code (gain 2^gcode), 1 for the specification's stage
+.param gcode=1
+VG1 G1 0 {floor(gcode/2)*vdd}
+VG0 G0 0 {(gcode-2*floor(gcode/2))*vdd}
 
 * supply and clock with 0.2 ns edges through 100 Ohm
 VDD VDD 0 {vdd}
@@ -46,42 +50,47 @@ XRPN SAMPN RSTB VCM VDD sg13_lv_pmos w=4u l=0.13u
 XCSP SAMPP 0 cap_cmim w=25.8u l=25.8u
 XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
-* start from the sample phase's steady state, read from earlier runs at each corner
+* start from the sample phase's steady state, read at 2049 ns of a 21-cycle run of this deck
+* at each corner on the gain-bank core
 * The common-mode loop removes only about a third of its error each cycle, so a start from
 * power-down needed 25 cycles. A mismatch sample still starts up to about 40 mV away and takes
 * most of the 21 cycles. The supply picks the corner's set.
 .if (vdd < 1.17)
-.ic v(OUTP)=0.6033 v(OUTN)=0.6033 v(SAMPP)=0.6 v(SAMPN)=0.6 v(Xdut.VCTRL)=0.3589
-+ v(Xdut.XP)=0.2582 v(Xdut.XN)=0.2582 v(Xdut.TP)=0.2606 v(Xdut.TN)=0.2606 v(Xdut.HP)=0.2582 v(Xdut.HN)=0.2582
-+ v(Xdut.BSP)=0.6 v(Xdut.BSN)=0.6 v(Xdut.BFP)=0.6 v(Xdut.BFN)=0.6
-+ v(Xdut.GPP)=0.6167 v(Xdut.GPN)=0.6167 v(Xdut.ZP)=0.6003 v(Xdut.ZN)=0.6003
-+ v(Xdut.LAP)=0.6003 v(Xdut.HAP)=0.6167 v(Xdut.LBP)=0.6011 v(Xdut.HBP)=0.6171
-+ v(Xdut.LAN)=0.6003 v(Xdut.HAN)=0.6167 v(Xdut.LBN)=0.6011 v(Xdut.HBN)=0.6171
-+ v(Xdut.RAPC)=0.3589 v(Xdut.RAPO)=0.6033 v(Xdut.RANC)=0.3589 v(Xdut.RANO)=0.6033
-+ v(Xdut.RBPC)=0.3564 v(Xdut.RBPO)=0.6 v(Xdut.RBNC)=0.3564 v(Xdut.RBNO)=0.6
+.ic v(OUTP)=0.6029 v(OUTN)=0.6028 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3521
++ v(Xdut.XP)=0.2554 v(Xdut.XN)=0.2554 v(Xdut.TP)=0.2555 v(Xdut.TN)=0.2555 v(Xdut.HP)=0.2554
++ v(Xdut.HN)=0.2554 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
++ v(Xdut.B1N)=0.6000 v(Xdut.B2N)=0.6000 v(Xdut.B3N)=0.6000 v(Xdut.B4N)=0.6000 v(Xdut.GPP)=0.5578
++ v(Xdut.GPN)=0.5579 v(Xdut.ZP)=0.5971 v(Xdut.ZN)=0.5970 v(Xdut.ZBP)=0.5971 v(Xdut.ZBN)=0.5970
++ v(Xdut.ZCP)=0.5971 v(Xdut.ZCN)=0.5970 v(Xdut.LAP)=0.5971 v(Xdut.HAP)=0.5578 v(Xdut.LBP)=0.5982
++ v(Xdut.HBP)=0.5591 v(Xdut.LAN)=0.5971 v(Xdut.HAN)=0.5579 v(Xdut.LBN)=0.5982 v(Xdut.HBN)=0.5591
++ v(Xdut.RAPC)=0.3521 v(Xdut.RAPO)=0.6029 v(Xdut.RANC)=0.3521 v(Xdut.RANO)=0.6028 v(Xdut.RBPC)=0.3496
++ v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3496 v(Xdut.RBNO)=0.6000
 .elseif (vdd > 1.23)
-.ic v(OUTP)=0.6015 v(OUTN)=0.6015 v(SAMPP)=0.6 v(SAMPN)=0.6 v(Xdut.VCTRL)=0.3082
-+ v(Xdut.XP)=0.2198 v(Xdut.XN)=0.2198 v(Xdut.TP)=0.2236 v(Xdut.TN)=0.2236 v(Xdut.HP)=0.2198 v(Xdut.HN)=0.2198
-+ v(Xdut.BSP)=0.6 v(Xdut.BSN)=0.6 v(Xdut.BFP)=0.6 v(Xdut.BFN)=0.6
-+ v(Xdut.GPP)=0.6501 v(Xdut.GPN)=0.6501 v(Xdut.ZP)=0.5415 v(Xdut.ZN)=0.5415
-+ v(Xdut.LAP)=0.5416 v(Xdut.HAP)=0.6501 v(Xdut.LBP)=0.5441 v(Xdut.HBP)=0.6516
-+ v(Xdut.LAN)=0.5416 v(Xdut.HAN)=0.6501 v(Xdut.LBN)=0.5441 v(Xdut.HBN)=0.6516
-+ v(Xdut.RAPC)=0.3082 v(Xdut.RAPO)=0.6015 v(Xdut.RANC)=0.3082 v(Xdut.RANO)=0.6015
-+ v(Xdut.RBPC)=0.3062 v(Xdut.RBPO)=0.6 v(Xdut.RBNC)=0.3062 v(Xdut.RBNO)=0.6
+.ic v(OUTP)=0.6017 v(OUTN)=0.6017 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3145
++ v(Xdut.XP)=0.2282 v(Xdut.XN)=0.2282 v(Xdut.TP)=0.2284 v(Xdut.TN)=0.2284 v(Xdut.HP)=0.2282
++ v(Xdut.HN)=0.2282 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
++ v(Xdut.B1N)=0.6000 v(Xdut.B2N)=0.6000 v(Xdut.B3N)=0.6000 v(Xdut.B4N)=0.6000 v(Xdut.GPP)=0.7083
++ v(Xdut.GPN)=0.7083 v(Xdut.ZP)=0.5452 v(Xdut.ZN)=0.5452 v(Xdut.ZBP)=0.5452 v(Xdut.ZBN)=0.5452
++ v(Xdut.ZCP)=0.5452 v(Xdut.ZCN)=0.5452 v(Xdut.LAP)=0.5452 v(Xdut.HAP)=0.7083 v(Xdut.LBP)=0.5465
++ v(Xdut.HBP)=0.7099 v(Xdut.LAN)=0.5452 v(Xdut.HAN)=0.7083 v(Xdut.LBN)=0.5465 v(Xdut.HBN)=0.7099
++ v(Xdut.RAPC)=0.3145 v(Xdut.RAPO)=0.6017 v(Xdut.RANC)=0.3145 v(Xdut.RANO)=0.6017 v(Xdut.RBPC)=0.3128
++ v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3128 v(Xdut.RBNO)=0.6000
 .else
-.ic v(OUTP)=0.602 v(OUTN)=0.602 v(SAMPP)=0.6 v(SAMPN)=0.6 v(Xdut.VCTRL)=0.33
-+ v(Xdut.XP)=0.2365 v(Xdut.XN)=0.2365 v(Xdut.TP)=0.2396 v(Xdut.TN)=0.2396 v(Xdut.HP)=0.2365 v(Xdut.HN)=0.2365
-+ v(Xdut.BSP)=0.6 v(Xdut.BSN)=0.6 v(Xdut.BFP)=0.6 v(Xdut.BFN)=0.6
-+ v(Xdut.GPP)=0.6219 v(Xdut.GPN)=0.6219 v(Xdut.ZP)=0.5746 v(Xdut.ZN)=0.5746
-+ v(Xdut.LAP)=0.5746 v(Xdut.HAP)=0.6219 v(Xdut.LBP)=0.5762 v(Xdut.HBP)=0.623
-+ v(Xdut.LAN)=0.5746 v(Xdut.HAN)=0.6219 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.623
-+ v(Xdut.RAPC)=0.33 v(Xdut.RAPO)=0.602 v(Xdut.RANC)=0.33 v(Xdut.RANO)=0.602
-+ v(Xdut.RBPC)=0.3279 v(Xdut.RBPO)=0.6 v(Xdut.RBNC)=0.3279 v(Xdut.RBNO)=0.6
+.ic v(OUTP)=0.6021 v(OUTN)=0.6020 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3295
++ v(Xdut.XP)=0.2392 v(Xdut.XN)=0.2392 v(Xdut.TP)=0.2394 v(Xdut.TN)=0.2394 v(Xdut.HP)=0.2392
++ v(Xdut.HN)=0.2392 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
++ v(Xdut.B1N)=0.6000 v(Xdut.B2N)=0.6000 v(Xdut.B3N)=0.6000 v(Xdut.B4N)=0.6000 v(Xdut.GPP)=0.6215
++ v(Xdut.GPN)=0.6216 v(Xdut.ZP)=0.5750 v(Xdut.ZN)=0.5750 v(Xdut.ZBP)=0.5750 v(Xdut.ZBN)=0.5750
++ v(Xdut.ZCP)=0.5750 v(Xdut.ZCN)=0.5750 v(Xdut.LAP)=0.5750 v(Xdut.HAP)=0.6215 v(Xdut.LBP)=0.5762
++ v(Xdut.HBP)=0.6230 v(Xdut.LAN)=0.5750 v(Xdut.HAN)=0.6216 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.6230
++ v(Xdut.RAPC)=0.3295 v(Xdut.RAPO)=0.6021 v(Xdut.RANC)=0.3295 v(Xdut.RANO)=0.6020 v(Xdut.RBPC)=0.3277
++ v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3277 v(Xdut.RBNO)=0.6000
 .endif
 
 * A 1 TOhm shunt on every node lets the operating point converge at slow and cold with a
 * 0.5 V input common mode, where the control logic's cells stopped it otherwise.
-.option method=gear reltol=1e-4 klu rshunt=1e12
+* A charge tolerance of 0.1 pC halves the time points at the logic's edges (design notes).
+.option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12
 .control
 set num_threads=1
 save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD) v(VDD) v(Xdut.TAIL)

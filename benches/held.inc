@@ -5,12 +5,26 @@
 
 .param hold=1
 Xclk CLK RUN P1 P1B P1E P1EB P2 P2B P2E P2EB VDD 0 jalcmx_clkgen
+Xgdrv P1 P2 GS1 GSH GF1 GR1 GF3 GR3 GF4 GR4 S1 S1B F1 F1B F3 F3B F4 F4B
++ R1 R1B R2 R2B R3 R3B R4 R4B MGB MGC VDD 0 jalcmx_gdrv
 Xbias IREF EN VBN VBP VBNC VBPC VBNS VBPS VCMI VBCM PD PDB VDD 0 jalcmx_bias
-Xsampler INP INN OUTP OUTN XP XN BSP BSN BFP BFN TP TN HP HN VCMI P1 P1B P1E P2 P2B P2E VDD 0
-+ jalcmx_sampler
-Xcore XP XN AMPP AMPN OUTP OUTN BSP BSN BFP BFN TP TN HP HN VCTRL VCM VBCM
-+ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB AP AN GPP GPN VDD 0
-+ TAIL ZP ZN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO jalcmx_core
+Xsampler INP INN OUTP OUTN XP XN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCMI P1 P1B P1E P2 P2E
++ S1 S1B F1 F1B F3 F3B F4 F4B R1 R1B R2 R2B R3 R3B R4 R4B VDD 0 jalcmx_sampler
+Xcore XP XN AMPP AMPN OUTP OUTN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCTRL VCM VBCM
++ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB MGB MGC AP AN GPP GPN VDD 0
++ TAIL ZP ZN ZBP ZBN ZCP ZCN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO
++ jalcmx_core
+
+* gain selects, static levels as the control logic decodes the code (gain 2^gcode)
+.param gcode=1
+VGSH GSH 0 {gcode == 0 ? vdd : 0}
+VGS1 GS1 0 {gcode == 0 ? 0 : vdd}
+VGF1 GF1 0 {gcode == 3 ? vdd : 0}
+VGR1 GR1 0 {gcode == 3 ? 0 : vdd}
+VGF3 GF3 0 {gcode == 2 ? vdd : 0}
+VGR3 GR3 0 {gcode == 2 ? 0 : vdd}
+VGF4 GF4 0 {gcode < 2 ? vdd : 0}
+VGR4 GR4 0 {gcode < 2 ? 0 : vdd}
 
 * loop probes
 VPRP AMPP OUTP DC 0 AC 0
@@ -25,11 +39,11 @@ REN ENS EN 100
 VRUN RUNS 0 {vdd}
 RRUN RUNS RUN 100
 
-* clock, picked from the free-running pulse to the held level after 20 cycles
+* clock, picked from the free-running pulse to the held level after the deck's cycles
 * An operating point takes each waveform at time zero, so the control block sets SELECT to
 * 1 before .op to keep the held level there.
 VNORM NORM 0 PULSE(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
-VPICK PICKT 0 PWL(0 0 2005n 0 2005.2n 1)
+VPICK PICKT 0 PWL(0 0 {cycles*100n+5n} 0 {cycles*100n+5.2n} 1)
 VSELECT SELECT 0 0
 BPICK PICK 0 V={max(v(PICKT),v(SELECT))}
 BCLK CLKS 0 V={(1-v(PICK))*v(NORM)+v(PICK)*hold*vdd}
@@ -86,10 +100,32 @@ RTHP HP THP 1e12 noisy=0
 VTHP THP 0 0.22
 RTHN HN THN 1e12 noisy=0
 VTHN THN 0 0.22
-RTBP BSP TBP 1e12 noisy=0
-VTBP TBP 0 0.6
-RTBN BSN TBN 1e12 noisy=0
-VTBN TBN 0 0.6
+* bottom plates of the four groups
+RTB1P B1P TB1P 1e12 noisy=0
+VTB1P TB1P 0 0.6
+RTB1N B1N TB1N 1e12 noisy=0
+VTB1N TB1N 0 0.6
+RTB2P B2P TB2P 1e12 noisy=0
+VTB2P TB2P 0 0.6
+RTB2N B2N TB2N 1e12 noisy=0
+VTB2N TB2N 0 0.6
+RTB3P B3P TB3P 1e12 noisy=0
+VTB3P TB3P 0 0.6
+RTB3N B3N TB3N 1e12 noisy=0
+VTB3N TB3N 0 0.6
+RTB4P B4P TB4P 1e12 noisy=0
+VTB4P TB4P 0 0.6
+RTB4N B4N TB4N 1e12 noisy=0
+VTB4N TB4N 0 0.6
+* Miller segments B and C, which float in the amplify phase at gains 4 and 8
+RTZBP ZBP TZBP 1e12 noisy=0
+VTZBP TZBP OUTP -0.03
+RTZBN ZBN TZBN 1e12 noisy=0
+VTZBN TZBN OUTN -0.03
+RTZCP ZCP TZCP 1e12 noisy=0
+VTZCP TZCP OUTP -0.03
+RTZCN ZCN TZCN 1e12 noisy=0
+VTZCN TZCN OUTN -0.03
 
 * The held loops have a second operating point with both outputs at the rail, so the
 * operating point starts from the levels of normal operation.
@@ -97,5 +133,31 @@ VTBN TBN 0 0.6
 + v(GPP)=0.63 v(GPN)=0.63 v(P2)={hold*vdd} v(P2E)={hold*vdd} v(P1)={(1-hold)*vdd}
 + v(P1E)={(1-hold)*vdd} v(P2B)={(1-hold)*vdd} v(P1B)={hold*vdd}
 
-.ic v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(SAMPP)=0.6 v(SAMPN)=0.6
-+ v(GPP)=0.63 v(GPN)=0.63
+* start from the sample phase's steady state at zero input, read at each corner late in the
+* 30th sample phase of a clocked run of this bench, so that a few cycles settle what is left.
+* The supply picks the corner's set.
+.if (vdd < 1.17)
+.ic v(OUTP)=0.5912 v(OUTN)=0.5912 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3406 v(XP)=0.2552
++ v(XN)=0.2552 v(TP)=0.2551 v(TN)=0.2551 v(HP)=0.2552 v(HN)=0.2552 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.5584
++ v(GPN)=0.5584 v(ZP)=0.5976 v(ZN)=0.5976 v(ZBP)=0.5976 v(ZBN)=0.5976 v(ZCP)=0.5976 v(ZCN)=0.5976
++ v(LAP)=0.5976 v(HAP)=0.5584 v(LBP)=0.5984 v(HBP)=0.5591 v(LAN)=0.5976 v(HAN)=0.5584 v(LBN)=0.5984
++ v(HBN)=0.5591 v(RAPC)=0.3406 v(RAPO)=0.5913 v(RANC)=0.3406 v(RANO)=0.5913 v(RBPC)=0.3491
++ v(RBPO)=0.6000 v(RBNC)=0.3491 v(RBNO)=0.6000
+.elseif (vdd > 1.23)
+.ic v(OUTP)=0.5977 v(OUTN)=0.5977 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3101 v(XP)=0.2290
++ v(XN)=0.2290 v(TP)=0.2279 v(TN)=0.2279 v(HP)=0.2290 v(HN)=0.2290 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.7086
++ v(GPN)=0.7086 v(ZP)=0.5452 v(ZN)=0.5452 v(ZBP)=0.5452 v(ZBN)=0.5452 v(ZCP)=0.5452 v(ZCN)=0.5452
++ v(LAP)=0.5452 v(HAP)=0.7086 v(LBP)=0.5465 v(HBP)=0.7099 v(LAN)=0.5452 v(HAN)=0.7086 v(LBN)=0.5465
++ v(HBN)=0.7099 v(RAPC)=0.3101 v(RAPO)=0.5977 v(RANC)=0.3101 v(RANO)=0.5977 v(RBPC)=0.3123
++ v(RBPO)=0.6000 v(RBNC)=0.3123 v(RBNO)=0.6000
+.else
+.ic v(OUTP)=0.5954 v(OUTN)=0.5954 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3226 v(XP)=0.2395
++ v(XN)=0.2395 v(TP)=0.2389 v(TN)=0.2389 v(HP)=0.2395 v(HN)=0.2395 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.6219
++ v(GPN)=0.6219 v(ZP)=0.5751 v(ZN)=0.5751 v(ZBP)=0.5751 v(ZBN)=0.5751 v(ZCP)=0.5751 v(ZCN)=0.5751
++ v(LAP)=0.5751 v(HAP)=0.6219 v(LBP)=0.5762 v(HBP)=0.6230 v(LAN)=0.5751 v(HAN)=0.6219 v(LBN)=0.5762
++ v(HBN)=0.6230 v(RAPC)=0.3226 v(RAPO)=0.5954 v(RANC)=0.3226 v(RANO)=0.5954 v(RBPC)=0.3272
++ v(RBPO)=0.6000 v(RBNC)=0.3272 v(RBNO)=0.6000
+.endif

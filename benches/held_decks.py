@@ -1,15 +1,32 @@
-"""Loop-gain and noise deck writer"""
+"""Held-phase deck writer"""
 import sys
 from pathlib import Path
 
 WRITTEN = "* Written by benches/held_decks.py, edit that script instead"
 SAVED = ("v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) "
-         "v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)")
+         "v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)")
+
 # tie name, floating node, node across its capacitor
 TIES = [("xp", "XP", "OUTP"), ("xn", "XN", "OUTN"), ("vp", "VCTRL", "OUTP"), ("vn", "VCTRL", "OUTN"),
-        ("gp", "GPP", "AP"), ("gn", "GPN", "AN"),
-        ("hp", "HP", None), ("hn", "HN", None), ("bp", "BSP", None), ("bn", "BSN", None)]
-MODES = [("amplify", 1), ("hold", 0)]
+        ("gp", "GPP", "AP"), ("gn", "GPN", "AN"), ("hp", "HP", None), ("hn", "HN", None)]
+TIES += [(f"b{group}{side.lower()}", f"B{group}{side}", None) for group in range(1, 5) for side in "PN"]
+TIES += [(f"z{segment.lower()}{side.lower()}", f"Z{segment}{side}", f"OUT{side}")
+         for segment in "BC" for side in "PN"]
+
+# clocked cycles from the steady-state start, held time and tie corrections
+CYCLES = 8
+HELD_NS = 95
+TIE_ROUNDS = 3
+
+# held state name, clock level held (1 amplify, 0 sample and hold) and gain code
+PHASES = [("amplify", 1, 1), ("hold", 0, 1)]
+
+# Only gain 1 changes a switch in the sample and hold phase, where GSH holds R1 to R3 on and S1
+# off. With P2 low, the F switches and R4 are off and MGB and MGC high at every code, and GS1 and
+# GSH stand as at gain 2 at gains 4 and 8, so their hold-phase loop is the loop bench's. In the
+# amplify phase gain 1 has the switch states of gain 2 and differs only in the levels that its
+# sample phase leaves on groups 1 to 3.
+BANK = [("amplify_g1", 1, 0), ("amplify_g4", 1, 2), ("amplify_g8", 1, 3), ("hold_g1", 0, 0)]
 
 
 def branch(node, across):
@@ -17,32 +34,30 @@ def branch(node, across):
 
 
 def header(title, note=None):
-    lines = [title, WRITTEN, "", ".include $ROOT/benches/held.inc", ""]
+    lines = [title, WRITTEN, "", ".include $ROOT/benches/held.inc", f".param cycles={CYCLES}", ""]
     if note:
-        lines.append(note)
+        lines += [note]
     return lines + [".option method=gear reltol=1e-4", ".control",
-                    "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ""]
+                    "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
 
-def held(name, hold):
-    lines = []
-    if hold == 0:
-        lines += ["", "* repeat in the sample and hold phase", "alterparam hold=0", "reset"]
-    lines += [f"* run {name} clocked until settled, then held", "tran 0.2n 2300n 0 1n",
-              f"wrdata {name}_tran.txt {SAVED}", "",
-              "* tie each floating node at the value it reached", "let last = length(time) - 1"]
+def held(name, hold, code):
+    stop = CYCLES * 100 + 5 + HELD_NS
+    lines = ["", f"* run {name} clocked from the steady state, then held",
+             f"alterparam hold={hold}", f"alterparam gcode={code}", "reset",
+             f"tran 0.2n {stop}n 0 1n", f"wrdata {name}_tran.txt {SAVED}", "",
+             "* tie each floating node at the value it reached", "let last = length(time) - 1"]
     for short, node, across in TIES:
         lines += [f"let reached = {branch(node, across)}[last]", f"set target{short} = $&reached",
                   f"set tie{short} = $&reached", f"alter vt{short} dc = $tie{short}", f"alter rt{short} = 1e9"]
     lines += ["alter vselect dc = 1", "op", "",
               "* move each tie source by the leakage error, so the node sits where the transient left it"]
-    for iteration in range(3):
+    for _ in range(TIE_ROUNDS):
         for short, node, across in TIES:
-            lines += [f"let moved = $tie{short} + $target{short} - {branch(node, across)}", f"set tie{short} = $&moved",
-                      f"alter vt{short} dc = $tie{short}"]
+            lines += [f"let moved = $tie{short} + $target{short} - {branch(node, across)}",
+                      f"set tie{short} = $&moved", f"alter vt{short} dc = $tie{short}"]
         lines += ["op"]
-    lines += [f"wrdata {name}_op.txt {SAVED}"]
-    return lines
+    return lines + [f"wrdata {name}_op.txt {SAVED}"]
 
 
 def injection(name, kind, phase):
@@ -55,29 +70,47 @@ def injection(name, kind, phase):
             "alter @iprp[acmag] = 0", "alter @iprn[acmag] = 0"]
 
 
+def injections(name):
+    return (["", "* inject differentially"] + injection(name, "dm", 180)
+            + ["", "* inject in common mode"] + injection(name, "cm", 0))
+
+
+def noise(name):
+    return ["", "* differential output noise, whose spectrum lies one plot before the integrated one",
+            "noise v(OUTP,OUTN) VNREF dec 20 1k 1g", "setplot previous", f"wrdata {name}.txt onoise_spectrum"]
+
+
 def loop_deck():
     lines = header("jalcmx loop-gain bench")
-    for mode, hold in MODES:
-        name = f"loop_{mode}"
-        lines += held(name, hold)
-        lines += ["", "* inject differentially"] + injection(name, "dm", 180)
-        lines += ["", "* inject in common mode"] + injection(name, "cm", 0)
+    for phase, hold, code in PHASES:
+        name = f"loop_{phase}"
+        lines += held(name, hold, code) + injections(name)
     return lines + [".endc", ".end", ""]
 
 
 def noise_deck():
     lines = header("jalcmx noise bench", "* KLU is left off here because it breaks .noise")
-    for mode, hold in MODES:
-        name = f"noise_{mode}"
-        lines += held(name, hold)
-        lines += ["", "* differential output noise, whose spectrum lies one plot before the integrated one",
-              "noise v(OUTP,OUTN) VNREF dec 20 1k 1g",
-                  "setplot previous", f"wrdata {name}.txt onoise_spectrum"]
+    for phase, hold, code in PHASES:
+        name = f"noise_{phase}"
+        lines += held(name, hold, code) + noise(name)
+    return lines + [".endc", ".end", ""]
+
+
+def bank_deck():
+    lines = header("jalcmx gain-bank loop-gain and noise bench",
+                   "* KLU is left off here because it breaks .noise\n"
+                   "* The sample and hold phase at gains 4 and 8 has the switch states of gain 2,\n"
+                   "* so the loop bench covers it. Noise is taken in the amplify phase alone.")
+    for state, hold, code in BANK:
+        name = f"bank_{state}"
+        lines += held(name, hold, code) + injections(name)
+        if hold:
+            lines += noise(f"{name}_noise")
     return lines + [".endc", ".end", ""]
 
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")
-    for name, lines in (("loop.sp", loop_deck()), ("noise.sp", noise_deck())):
+    for name, lines in (("loop.sp", loop_deck()), ("noise.sp", noise_deck()), ("bank.sp", bank_deck())):
         (folder / name).write_text("\n".join(lines))
         print(f"wrote {folder / name}")

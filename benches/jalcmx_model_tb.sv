@@ -1,17 +1,20 @@
 // jalcmx model records for the model bench
 `timescale 1ns / 1ps
 
-`define FITTED .CS_OVER_CF(CS_OVER_CF), .LOOP_GAIN(LOOP_GAIN), .OFFSET(OFFSET), .K2(K2), .K3(K3), \
-    .MEMORY(MEMORY), .MEMORY3(MEMORY3), \
+`define FITTED .GROUP1(GROUP1), .GROUP2(GROUP2), .GROUP3(GROUP3), .GROUP4(GROUP4), \
+    .LOOP_GAIN(LOOP_GAIN), .OFFSET(OFFSET), .K2(K2), .K3(K3), .MEMORY(MEMORY), .MEMORY3(MEMORY3), \
     .DELAY(DELAY), .SLEW_RATE(SLEW_RATE), .LINEAR_RANGE(LINEAR_RANGE), .TAU1(TAU1), .TAU2(TAU2), \
     .WEIGHT1(WEIGHT1), .RING_FREQ(RING_FREQ), .RING_SINE(RING_SINE), .HOLD_GAIN(HOLD_GAIN), .HOLD_FEED(HOLD_FEED), \
     .HOLD_OFFSET(HOLD_OFFSET), .VCM(VCM), .VDD(VDD), \
     .CR_OVER_CC(CR_OVER_CC), .INJECTION(INJECTION), .LEAKAGE(LEAKAGE)
 
-// Prints "sine V" at the end of each recorded amplify phase, "step T V" through the stretched
-// step, and "startup RAIL CM30 STEADY" for each rail, all in V and ns.
+// Prints "sine CODE V" at the end of each recorded amplify phase for codes 1 (gain 2), 0 and 3,
+// "step T V" through the stretched step, and "startup RAIL CM30 STEADY" for each rail, all in V and ns.
 module jalcmx_model_tb #(
-    parameter real CS_OVER_CF       = 1.0,
+    parameter real GROUP1           = 1.0,
+    parameter real GROUP2           = 1.0,
+    parameter real GROUP3           = 2.0,
+    parameter real GROUP4           = 4.0,
     parameter real LOOP_GAIN        = 430.0,
     parameter real OFFSET           = 0.10e-3,
     parameter real K2               = -0.16e-3,
@@ -42,7 +45,7 @@ module jalcmx_model_tb #(
 );
 
     localparam real PERIOD = 100.0;
-    localparam real AMPLITUDE = 0.125;   // each side, for 1.0 Vpp differential at the output
+    localparam real AMPLITUDE = 0.125;   // each side at gain 2, for 1.0 Vpp differential at the output
 
     logic clk = 1'b0;
     logic step_clk = 1'b0;
@@ -51,18 +54,23 @@ module jalcmx_model_tb #(
     logic run_startup = 1'b0;
     logic sine_done = 1'b0;
     real low_at, high_at;
-    real sine_p, sine_n, step_p, step_n, quiet = VCM;
+    real sine_p, sine_n, unity_p, unity_n, eight_p, eight_n, step_p, step_n, quiet = VCM;
     real sine_outp, sine_outn, sine_cm, step_outp, step_outn, step_cm;
+    real unity_outp, unity_outn, unity_cm, eight_outp, eight_outn, eight_cm;
     real low_outp, low_outn, low_cm, high_outp, high_outn, high_cm;
 
-    jalcmx_model #(`FITTED, .VOCM_START(VCM)) sine (.clk(clk), .run(run_high), .vinp(sine_p), .vinn(sine_n),
-        .voutp(sine_outp), .voutn(sine_outn), .vocm(sine_cm));
-    jalcmx_model #(`FITTED, .VOCM_START(VCM)) step (.clk(step_clk), .run(run_high), .vinp(step_p), .vinn(step_n),
-        .voutp(step_outp), .voutn(step_outn), .vocm(step_cm));
-    jalcmx_model #(`FITTED, .VOCM_START(0.0)) from_low (.clk(clk), .run(run_startup), .vinp(quiet), .vinn(quiet),
-        .voutp(low_outp), .voutn(low_outn), .vocm(low_cm));
-    jalcmx_model #(`FITTED, .VOCM_START(VDD)) from_high (.clk(clk), .run(run_startup), .vinp(quiet), .vinn(quiet),
-        .voutp(high_outp), .voutn(high_outn), .vocm(high_cm));
+    jalcmx_model #(`FITTED, .VOCM_START(VCM)) sine (.clk(clk), .run(run_high), .code(2'd1),
+        .vinp(sine_p), .vinn(sine_n), .voutp(sine_outp), .voutn(sine_outn), .vocm(sine_cm));
+    jalcmx_model #(`FITTED, .VOCM_START(VCM)) unity (.clk(clk), .run(run_high), .code(2'd0),
+        .vinp(unity_p), .vinn(unity_n), .voutp(unity_outp), .voutn(unity_outn), .vocm(unity_cm));
+    jalcmx_model #(`FITTED, .VOCM_START(VCM)) eight (.clk(clk), .run(run_high), .code(2'd3),
+        .vinp(eight_p), .vinn(eight_n), .voutp(eight_outp), .voutn(eight_outn), .vocm(eight_cm));
+    jalcmx_model #(`FITTED, .VOCM_START(VCM)) step (.clk(step_clk), .run(run_high), .code(2'd1),
+        .vinp(step_p), .vinn(step_n), .voutp(step_outp), .voutn(step_outn), .vocm(step_cm));
+    jalcmx_model #(`FITTED, .VOCM_START(0.0)) from_low (.clk(clk), .run(run_startup), .code(2'd1),
+        .vinp(quiet), .vinn(quiet), .voutp(low_outp), .voutn(low_outn), .vocm(low_cm));
+    jalcmx_model #(`FITTED, .VOCM_START(VDD)) from_high (.clk(clk), .run(run_startup), .code(2'd1),
+        .vinp(quiet), .vinn(quiet), .voutp(high_outp), .voutn(high_outn), .vocm(high_cm));
 
     // clock: amplify from 50 to 100 ns of each period
     always begin
@@ -70,19 +78,26 @@ module jalcmx_model_tb #(
         #(PERIOD / 2) clk = 1'b0;
     end
 
-    // sine inputs, coherent with the clock
+    // sine inputs, coherent with the clock, at the same output at gains 2, 1 and 8
     always begin
         sine_p = VCM + AMPLITUDE * $sin(6.283185307179586 * SINE_BIN * $realtime / (SINE_POINTS * PERIOD));
         sine_n = 2.0 * VCM - sine_p;
+        unity_p = VCM + 2.0 * (sine_p - VCM);
+        unity_n = 2.0 * VCM - unity_p;
+        eight_p = VCM + 0.25 * (sine_p - VCM);
+        eight_n = 2.0 * VCM - eight_p;
         #0.1;
     end
 
-    // record the sine at the end of each amplify phase
+    // record the sines at the end of each amplify phase
     initial begin
         repeat (SETTLE_CYCLES) @(negedge clk);
         repeat (SINE_POINTS) begin
             @(posedge clk);
-            #(PERIOD / 2 - 1.0) $display("sine %.9f", sine_outp - sine_outn);
+            #(PERIOD / 2 - 1.0);
+            $display("sine 1 %.9f", sine_outp - sine_outn);
+            $display("sine 0 %.9f", unity_outp - unity_outn);
+            $display("sine 3 %.9f", eight_outp - eight_outn);
         end
         sine_done = 1'b1;
     end

@@ -2,6 +2,7 @@ jalcmx noise bench
 * Written by benches/held_decks.py, edit that script instead
 
 .include $ROOT/benches/held.inc
+.param cycles=8
 
 * KLU is left off here because it breaks .noise
 .option method=gear reltol=1e-4
@@ -10,9 +11,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* run noise_amplify clocked until settled, then held
-tran 0.2n 2300n 0 1n
-wrdata noise_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+* run noise_amplify clocked from the steady state, then held
+alterparam hold=1
+alterparam gcode=1
+reset
+tran 0.2n 900n 0 1n
+wrdata noise_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -56,16 +60,66 @@ set targethn = $&reached
 set tiehn = $&reached
 alter vthn dc = $tiehn
 alter rthn = 1e9
-let reached = v(BSP)[last]
-set targetbp = $&reached
-set tiebp = $&reached
-alter vtbp dc = $tiebp
-alter rtbp = 1e9
-let reached = v(BSN)[last]
-set targetbn = $&reached
-set tiebn = $&reached
-alter vtbn dc = $tiebn
-alter rtbn = 1e9
+let reached = v(B1P)[last]
+set targetb1p = $&reached
+set tieb1p = $&reached
+alter vtb1p dc = $tieb1p
+alter rtb1p = 1e9
+let reached = v(B1N)[last]
+set targetb1n = $&reached
+set tieb1n = $&reached
+alter vtb1n dc = $tieb1n
+alter rtb1n = 1e9
+let reached = v(B2P)[last]
+set targetb2p = $&reached
+set tieb2p = $&reached
+alter vtb2p dc = $tieb2p
+alter rtb2p = 1e9
+let reached = v(B2N)[last]
+set targetb2n = $&reached
+set tieb2n = $&reached
+alter vtb2n dc = $tieb2n
+alter rtb2n = 1e9
+let reached = v(B3P)[last]
+set targetb3p = $&reached
+set tieb3p = $&reached
+alter vtb3p dc = $tieb3p
+alter rtb3p = 1e9
+let reached = v(B3N)[last]
+set targetb3n = $&reached
+set tieb3n = $&reached
+alter vtb3n dc = $tieb3n
+alter rtb3n = 1e9
+let reached = v(B4P)[last]
+set targetb4p = $&reached
+set tieb4p = $&reached
+alter vtb4p dc = $tieb4p
+alter rtb4p = 1e9
+let reached = v(B4N)[last]
+set targetb4n = $&reached
+set tieb4n = $&reached
+alter vtb4n dc = $tieb4n
+alter rtb4n = 1e9
+let reached = (v(ZBP) - v(OUTP))[last]
+set targetzbp = $&reached
+set tiezbp = $&reached
+alter vtzbp dc = $tiezbp
+alter rtzbp = 1e9
+let reached = (v(ZBN) - v(OUTN))[last]
+set targetzbn = $&reached
+set tiezbn = $&reached
+alter vtzbn dc = $tiezbn
+alter rtzbn = 1e9
+let reached = (v(ZCP) - v(OUTP))[last]
+set targetzcp = $&reached
+set tiezcp = $&reached
+alter vtzcp dc = $tiezcp
+alter rtzcp = 1e9
+let reached = (v(ZCN) - v(OUTN))[last]
+set targetzcn = $&reached
+set tiezcn = $&reached
+alter vtzcn dc = $tiezcn
+alter rtzcn = 1e9
 alter vselect dc = 1
 op
 
@@ -94,12 +148,42 @@ alter vthp dc = $tiehp
 let moved = $tiehn + $targethn - v(HN)
 set tiehn = $&moved
 alter vthn dc = $tiehn
-let moved = $tiebp + $targetbp - v(BSP)
-set tiebp = $&moved
-alter vtbp dc = $tiebp
-let moved = $tiebn + $targetbn - v(BSN)
-set tiebn = $&moved
-alter vtbn dc = $tiebn
+let moved = $tieb1p + $targetb1p - v(B1P)
+set tieb1p = $&moved
+alter vtb1p dc = $tieb1p
+let moved = $tieb1n + $targetb1n - v(B1N)
+set tieb1n = $&moved
+alter vtb1n dc = $tieb1n
+let moved = $tieb2p + $targetb2p - v(B2P)
+set tieb2p = $&moved
+alter vtb2p dc = $tieb2p
+let moved = $tieb2n + $targetb2n - v(B2N)
+set tieb2n = $&moved
+alter vtb2n dc = $tieb2n
+let moved = $tieb3p + $targetb3p - v(B3P)
+set tieb3p = $&moved
+alter vtb3p dc = $tieb3p
+let moved = $tieb3n + $targetb3n - v(B3N)
+set tieb3n = $&moved
+alter vtb3n dc = $tieb3n
+let moved = $tieb4p + $targetb4p - v(B4P)
+set tieb4p = $&moved
+alter vtb4p dc = $tieb4p
+let moved = $tieb4n + $targetb4n - v(B4N)
+set tieb4n = $&moved
+alter vtb4n dc = $tieb4n
+let moved = $tiezbp + $targetzbp - (v(ZBP) - v(OUTP))
+set tiezbp = $&moved
+alter vtzbp dc = $tiezbp
+let moved = $tiezbn + $targetzbn - (v(ZBN) - v(OUTN))
+set tiezbn = $&moved
+alter vtzbn dc = $tiezbn
+let moved = $tiezcp + $targetzcp - (v(ZCP) - v(OUTP))
+set tiezcp = $&moved
+alter vtzcp dc = $tiezcp
+let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
+set tiezcn = $&moved
+alter vtzcn dc = $tiezcn
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -125,12 +209,42 @@ alter vthp dc = $tiehp
 let moved = $tiehn + $targethn - v(HN)
 set tiehn = $&moved
 alter vthn dc = $tiehn
-let moved = $tiebp + $targetbp - v(BSP)
-set tiebp = $&moved
-alter vtbp dc = $tiebp
-let moved = $tiebn + $targetbn - v(BSN)
-set tiebn = $&moved
-alter vtbn dc = $tiebn
+let moved = $tieb1p + $targetb1p - v(B1P)
+set tieb1p = $&moved
+alter vtb1p dc = $tieb1p
+let moved = $tieb1n + $targetb1n - v(B1N)
+set tieb1n = $&moved
+alter vtb1n dc = $tieb1n
+let moved = $tieb2p + $targetb2p - v(B2P)
+set tieb2p = $&moved
+alter vtb2p dc = $tieb2p
+let moved = $tieb2n + $targetb2n - v(B2N)
+set tieb2n = $&moved
+alter vtb2n dc = $tieb2n
+let moved = $tieb3p + $targetb3p - v(B3P)
+set tieb3p = $&moved
+alter vtb3p dc = $tieb3p
+let moved = $tieb3n + $targetb3n - v(B3N)
+set tieb3n = $&moved
+alter vtb3n dc = $tieb3n
+let moved = $tieb4p + $targetb4p - v(B4P)
+set tieb4p = $&moved
+alter vtb4p dc = $tieb4p
+let moved = $tieb4n + $targetb4n - v(B4N)
+set tieb4n = $&moved
+alter vtb4n dc = $tieb4n
+let moved = $tiezbp + $targetzbp - (v(ZBP) - v(OUTP))
+set tiezbp = $&moved
+alter vtzbp dc = $tiezbp
+let moved = $tiezbn + $targetzbn - (v(ZBN) - v(OUTN))
+set tiezbn = $&moved
+alter vtzbn dc = $tiezbn
+let moved = $tiezcp + $targetzcp - (v(ZCP) - v(OUTP))
+set tiezcp = $&moved
+alter vtzcp dc = $tiezcp
+let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
+set tiezcn = $&moved
+alter vtzcn dc = $tiezcn
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -156,26 +270,56 @@ alter vthp dc = $tiehp
 let moved = $tiehn + $targethn - v(HN)
 set tiehn = $&moved
 alter vthn dc = $tiehn
-let moved = $tiebp + $targetbp - v(BSP)
-set tiebp = $&moved
-alter vtbp dc = $tiebp
-let moved = $tiebn + $targetbn - v(BSN)
-set tiebn = $&moved
-alter vtbn dc = $tiebn
+let moved = $tieb1p + $targetb1p - v(B1P)
+set tieb1p = $&moved
+alter vtb1p dc = $tieb1p
+let moved = $tieb1n + $targetb1n - v(B1N)
+set tieb1n = $&moved
+alter vtb1n dc = $tieb1n
+let moved = $tieb2p + $targetb2p - v(B2P)
+set tieb2p = $&moved
+alter vtb2p dc = $tieb2p
+let moved = $tieb2n + $targetb2n - v(B2N)
+set tieb2n = $&moved
+alter vtb2n dc = $tieb2n
+let moved = $tieb3p + $targetb3p - v(B3P)
+set tieb3p = $&moved
+alter vtb3p dc = $tieb3p
+let moved = $tieb3n + $targetb3n - v(B3N)
+set tieb3n = $&moved
+alter vtb3n dc = $tieb3n
+let moved = $tieb4p + $targetb4p - v(B4P)
+set tieb4p = $&moved
+alter vtb4p dc = $tieb4p
+let moved = $tieb4n + $targetb4n - v(B4N)
+set tieb4n = $&moved
+alter vtb4n dc = $tieb4n
+let moved = $tiezbp + $targetzbp - (v(ZBP) - v(OUTP))
+set tiezbp = $&moved
+alter vtzbp dc = $tiezbp
+let moved = $tiezbn + $targetzbn - (v(ZBN) - v(OUTN))
+set tiezbn = $&moved
+alter vtzbn dc = $tiezbn
+let moved = $tiezcp + $targetzcp - (v(ZCP) - v(OUTP))
+set tiezcp = $&moved
+alter vtzcp dc = $tiezcp
+let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
+set tiezcn = $&moved
+alter vtzcn dc = $tiezcn
 op
-wrdata noise_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+wrdata noise_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
 
 * differential output noise, whose spectrum lies one plot before the integrated one
 noise v(OUTP,OUTN) VNREF dec 20 1k 1g
 setplot previous
 wrdata noise_amplify.txt onoise_spectrum
 
-* repeat in the sample and hold phase
+* run noise_hold clocked from the steady state, then held
 alterparam hold=0
+alterparam gcode=1
 reset
-* run noise_hold clocked until settled, then held
-tran 0.2n 2300n 0 1n
-wrdata noise_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+tran 0.2n 900n 0 1n
+wrdata noise_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -219,16 +363,66 @@ set targethn = $&reached
 set tiehn = $&reached
 alter vthn dc = $tiehn
 alter rthn = 1e9
-let reached = v(BSP)[last]
-set targetbp = $&reached
-set tiebp = $&reached
-alter vtbp dc = $tiebp
-alter rtbp = 1e9
-let reached = v(BSN)[last]
-set targetbn = $&reached
-set tiebn = $&reached
-alter vtbn dc = $tiebn
-alter rtbn = 1e9
+let reached = v(B1P)[last]
+set targetb1p = $&reached
+set tieb1p = $&reached
+alter vtb1p dc = $tieb1p
+alter rtb1p = 1e9
+let reached = v(B1N)[last]
+set targetb1n = $&reached
+set tieb1n = $&reached
+alter vtb1n dc = $tieb1n
+alter rtb1n = 1e9
+let reached = v(B2P)[last]
+set targetb2p = $&reached
+set tieb2p = $&reached
+alter vtb2p dc = $tieb2p
+alter rtb2p = 1e9
+let reached = v(B2N)[last]
+set targetb2n = $&reached
+set tieb2n = $&reached
+alter vtb2n dc = $tieb2n
+alter rtb2n = 1e9
+let reached = v(B3P)[last]
+set targetb3p = $&reached
+set tieb3p = $&reached
+alter vtb3p dc = $tieb3p
+alter rtb3p = 1e9
+let reached = v(B3N)[last]
+set targetb3n = $&reached
+set tieb3n = $&reached
+alter vtb3n dc = $tieb3n
+alter rtb3n = 1e9
+let reached = v(B4P)[last]
+set targetb4p = $&reached
+set tieb4p = $&reached
+alter vtb4p dc = $tieb4p
+alter rtb4p = 1e9
+let reached = v(B4N)[last]
+set targetb4n = $&reached
+set tieb4n = $&reached
+alter vtb4n dc = $tieb4n
+alter rtb4n = 1e9
+let reached = (v(ZBP) - v(OUTP))[last]
+set targetzbp = $&reached
+set tiezbp = $&reached
+alter vtzbp dc = $tiezbp
+alter rtzbp = 1e9
+let reached = (v(ZBN) - v(OUTN))[last]
+set targetzbn = $&reached
+set tiezbn = $&reached
+alter vtzbn dc = $tiezbn
+alter rtzbn = 1e9
+let reached = (v(ZCP) - v(OUTP))[last]
+set targetzcp = $&reached
+set tiezcp = $&reached
+alter vtzcp dc = $tiezcp
+alter rtzcp = 1e9
+let reached = (v(ZCN) - v(OUTN))[last]
+set targetzcn = $&reached
+set tiezcn = $&reached
+alter vtzcn dc = $tiezcn
+alter rtzcn = 1e9
 alter vselect dc = 1
 op
 
@@ -257,12 +451,42 @@ alter vthp dc = $tiehp
 let moved = $tiehn + $targethn - v(HN)
 set tiehn = $&moved
 alter vthn dc = $tiehn
-let moved = $tiebp + $targetbp - v(BSP)
-set tiebp = $&moved
-alter vtbp dc = $tiebp
-let moved = $tiebn + $targetbn - v(BSN)
-set tiebn = $&moved
-alter vtbn dc = $tiebn
+let moved = $tieb1p + $targetb1p - v(B1P)
+set tieb1p = $&moved
+alter vtb1p dc = $tieb1p
+let moved = $tieb1n + $targetb1n - v(B1N)
+set tieb1n = $&moved
+alter vtb1n dc = $tieb1n
+let moved = $tieb2p + $targetb2p - v(B2P)
+set tieb2p = $&moved
+alter vtb2p dc = $tieb2p
+let moved = $tieb2n + $targetb2n - v(B2N)
+set tieb2n = $&moved
+alter vtb2n dc = $tieb2n
+let moved = $tieb3p + $targetb3p - v(B3P)
+set tieb3p = $&moved
+alter vtb3p dc = $tieb3p
+let moved = $tieb3n + $targetb3n - v(B3N)
+set tieb3n = $&moved
+alter vtb3n dc = $tieb3n
+let moved = $tieb4p + $targetb4p - v(B4P)
+set tieb4p = $&moved
+alter vtb4p dc = $tieb4p
+let moved = $tieb4n + $targetb4n - v(B4N)
+set tieb4n = $&moved
+alter vtb4n dc = $tieb4n
+let moved = $tiezbp + $targetzbp - (v(ZBP) - v(OUTP))
+set tiezbp = $&moved
+alter vtzbp dc = $tiezbp
+let moved = $tiezbn + $targetzbn - (v(ZBN) - v(OUTN))
+set tiezbn = $&moved
+alter vtzbn dc = $tiezbn
+let moved = $tiezcp + $targetzcp - (v(ZCP) - v(OUTP))
+set tiezcp = $&moved
+alter vtzcp dc = $tiezcp
+let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
+set tiezcn = $&moved
+alter vtzcn dc = $tiezcn
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -288,12 +512,42 @@ alter vthp dc = $tiehp
 let moved = $tiehn + $targethn - v(HN)
 set tiehn = $&moved
 alter vthn dc = $tiehn
-let moved = $tiebp + $targetbp - v(BSP)
-set tiebp = $&moved
-alter vtbp dc = $tiebp
-let moved = $tiebn + $targetbn - v(BSN)
-set tiebn = $&moved
-alter vtbn dc = $tiebn
+let moved = $tieb1p + $targetb1p - v(B1P)
+set tieb1p = $&moved
+alter vtb1p dc = $tieb1p
+let moved = $tieb1n + $targetb1n - v(B1N)
+set tieb1n = $&moved
+alter vtb1n dc = $tieb1n
+let moved = $tieb2p + $targetb2p - v(B2P)
+set tieb2p = $&moved
+alter vtb2p dc = $tieb2p
+let moved = $tieb2n + $targetb2n - v(B2N)
+set tieb2n = $&moved
+alter vtb2n dc = $tieb2n
+let moved = $tieb3p + $targetb3p - v(B3P)
+set tieb3p = $&moved
+alter vtb3p dc = $tieb3p
+let moved = $tieb3n + $targetb3n - v(B3N)
+set tieb3n = $&moved
+alter vtb3n dc = $tieb3n
+let moved = $tieb4p + $targetb4p - v(B4P)
+set tieb4p = $&moved
+alter vtb4p dc = $tieb4p
+let moved = $tieb4n + $targetb4n - v(B4N)
+set tieb4n = $&moved
+alter vtb4n dc = $tieb4n
+let moved = $tiezbp + $targetzbp - (v(ZBP) - v(OUTP))
+set tiezbp = $&moved
+alter vtzbp dc = $tiezbp
+let moved = $tiezbn + $targetzbn - (v(ZBN) - v(OUTN))
+set tiezbn = $&moved
+alter vtzbn dc = $tiezbn
+let moved = $tiezcp + $targetzcp - (v(ZCP) - v(OUTP))
+set tiezcp = $&moved
+alter vtzcp dc = $tiezcp
+let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
+set tiezcn = $&moved
+alter vtzcn dc = $tiezcn
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -319,14 +573,44 @@ alter vthp dc = $tiehp
 let moved = $tiehn + $targethn - v(HN)
 set tiehn = $&moved
 alter vthn dc = $tiehn
-let moved = $tiebp + $targetbp - v(BSP)
-set tiebp = $&moved
-alter vtbp dc = $tiebp
-let moved = $tiebn + $targetbn - v(BSN)
-set tiebn = $&moved
-alter vtbn dc = $tiebn
+let moved = $tieb1p + $targetb1p - v(B1P)
+set tieb1p = $&moved
+alter vtb1p dc = $tieb1p
+let moved = $tieb1n + $targetb1n - v(B1N)
+set tieb1n = $&moved
+alter vtb1n dc = $tieb1n
+let moved = $tieb2p + $targetb2p - v(B2P)
+set tieb2p = $&moved
+alter vtb2p dc = $tieb2p
+let moved = $tieb2n + $targetb2n - v(B2N)
+set tieb2n = $&moved
+alter vtb2n dc = $tieb2n
+let moved = $tieb3p + $targetb3p - v(B3P)
+set tieb3p = $&moved
+alter vtb3p dc = $tieb3p
+let moved = $tieb3n + $targetb3n - v(B3N)
+set tieb3n = $&moved
+alter vtb3n dc = $tieb3n
+let moved = $tieb4p + $targetb4p - v(B4P)
+set tieb4p = $&moved
+alter vtb4p dc = $tieb4p
+let moved = $tieb4n + $targetb4n - v(B4N)
+set tieb4n = $&moved
+alter vtb4n dc = $tieb4n
+let moved = $tiezbp + $targetzbp - (v(ZBP) - v(OUTP))
+set tiezbp = $&moved
+alter vtzbp dc = $tiezbp
+let moved = $tiezbn + $targetzbn - (v(ZBN) - v(OUTN))
+set tiezbn = $&moved
+alter vtzbn dc = $tiezbn
+let moved = $tiezcp + $targetzcp - (v(ZCP) - v(OUTP))
+set tiezcp = $&moved
+alter vtzcp dc = $tiezcp
+let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
+set tiezcn = $&moved
+alter vtzcn dc = $tiezcn
 op
-wrdata noise_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(BSP) v(BSN)
+wrdata noise_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
 
 * differential output noise, whose spectrum lies one plot before the integrated one
 noise v(OUTP,OUTN) VNREF dec 20 1k 1g

@@ -3,7 +3,11 @@
 * stage
 .include $ROOT/spice/jalcmx_core.spice
 .include $ROOT/spice/jalcmx.spice
-Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY jalcmx
+Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY G1 G0 jalcmx
+* gain code (gain 2^gcode), 1 for the specification's stage
+.param gcode=1
+VG1 G1 0 {floor(gcode/2)*vdd}
+VG0 G0 0 {(gcode-2*floor(gcode/2))*vdd}
 
 * supply and references
 VDD VDD 0 {vdd}
@@ -50,39 +54,45 @@ XRPN SAMPN RSTB VCM VDD sg13_lv_pmos w=4u l=0.13u
 XCSP SAMPP 0 cap_cmim w=25.8u l=25.8u
 XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
-* start with EN high, from the state of the sample phase after twenty cycles at negative full scale
-* from power-down, as a longer run at each corner left it. The common mode and the level shift lose
-* only about a third of their error each cycle, and the supply picks the corner's set.
+* start with EN high, from the state of the sample phase after twenty cycles at negative full scale,
+* read at 1949 ns of a 20-cycle run of this deck at each corner on the gain-bank core. The common
+* mode and the level shift lose only about a third of their error each cycle, and the supply picks
+* the corner's set.
 .if (vdd < 1.17)
-.ic v(OUTP)=0.3535 v(OUTN)=0.8520 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3518
-+ v(Xdut.XP)=0.2542 v(Xdut.XN)=0.2539 v(Xdut.TP)=0.2557 v(Xdut.TN)=0.2557 v(Xdut.HP)=0.2542
-+ v(Xdut.HN)=0.2539 v(Xdut.BSP)=0.4750 v(Xdut.BSN)=0.7250 v(Xdut.BFP)=0.4750 v(Xdut.BFN)=0.7250
-+ v(Xdut.GPP)=0.5681 v(Xdut.GPN)=0.5488 v(Xdut.ZP)=0.6114 v(Xdut.ZN)=0.5812 v(Xdut.LAP)=0.6110
-+ v(Xdut.HAP)=0.5682 v(Xdut.LBP)=0.5987 v(Xdut.HBP)=0.5590 v(Xdut.LAN)=0.5815 v(Xdut.HAN)=0.5487
-+ v(Xdut.LBN)=0.5977 v(Xdut.HBN)=0.5593 v(Xdut.RAPC)=0.3518 v(Xdut.RAPO)=0.3535
-+ v(Xdut.RANC)=0.3518 v(Xdut.RANO)=0.8520 v(Xdut.RBPC)=0.3497 v(Xdut.RBPO)=0.6000
-+ v(Xdut.RBNC)=0.3497 v(Xdut.RBNO)=0.6000
+.ic v(OUTP)=0.3538 v(OUTN)=0.8533 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3521
++ v(Xdut.XP)=0.2557 v(Xdut.XN)=0.2554 v(Xdut.TP)=0.2555 v(Xdut.TN)=0.2555 v(Xdut.HP)=0.2557
++ v(Xdut.HN)=0.2554 v(Xdut.B1P)=0.4750 v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750
++ v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250 v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.5669
++ v(Xdut.GPN)=0.5479 v(Xdut.ZP)=0.6127 v(Xdut.ZN)=0.5820 v(Xdut.ZBP)=0.6127 v(Xdut.ZBN)=0.5820
++ v(Xdut.ZCP)=0.6127 v(Xdut.ZCN)=0.5820 v(Xdut.LAP)=0.6121 v(Xdut.HAP)=0.5671 v(Xdut.LBP)=0.5988
++ v(Xdut.HBP)=0.5589 v(Xdut.LAN)=0.5823 v(Xdut.HAN)=0.5477 v(Xdut.LBN)=0.5978 v(Xdut.HBN)=0.5593
++ v(Xdut.RAPC)=0.3521 v(Xdut.RAPO)=0.3538 v(Xdut.RANC)=0.3521 v(Xdut.RANO)=0.8533 v(Xdut.RBPC)=0.3496
++ v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3496 v(Xdut.RBNO)=0.6000
 .elseif (vdd > 1.23)
-.ic v(OUTP)=0.3530 v(OUTN)=0.8507 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3153
-+ v(Xdut.XP)=0.2251 v(Xdut.XN)=0.2249 v(Xdut.TP)=0.2287 v(Xdut.TN)=0.2287 v(Xdut.HP)=0.2251
-+ v(Xdut.HN)=0.2249 v(Xdut.BSP)=0.4750 v(Xdut.BSN)=0.7250 v(Xdut.BFP)=0.4750 v(Xdut.BFN)=0.7250
-+ v(Xdut.GPP)=0.7165 v(Xdut.GPN)=0.7018 v(Xdut.ZP)=0.5564 v(Xdut.ZN)=0.5334 v(Xdut.LAP)=0.5564
-+ v(Xdut.HAP)=0.7165 v(Xdut.LBP)=0.5465 v(Xdut.HBP)=0.7099 v(Xdut.LAN)=0.5334 v(Xdut.HAN)=0.7018
-+ v(Xdut.LBN)=0.5465 v(Xdut.HBN)=0.7099 v(Xdut.RAPC)=0.3153 v(Xdut.RAPO)=0.3530
-+ v(Xdut.RANC)=0.3153 v(Xdut.RANO)=0.8507 v(Xdut.RBPC)=0.3131 v(Xdut.RBPO)=0.6000
-+ v(Xdut.RBNC)=0.3131 v(Xdut.RBNO)=0.6000
+.ic v(OUTP)=0.3526 v(OUTN)=0.8524 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3145
++ v(Xdut.XP)=0.2284 v(Xdut.XN)=0.2283 v(Xdut.TP)=0.2284 v(Xdut.TN)=0.2284 v(Xdut.HP)=0.2284
++ v(Xdut.HN)=0.2283 v(Xdut.B1P)=0.4750 v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750
++ v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250 v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.7159
++ v(Xdut.GPN)=0.7012 v(Xdut.ZP)=0.5571 v(Xdut.ZN)=0.5339 v(Xdut.ZBP)=0.5571 v(Xdut.ZBN)=0.5339
++ v(Xdut.ZCP)=0.5571 v(Xdut.ZCN)=0.5339 v(Xdut.LAP)=0.5571 v(Xdut.HAP)=0.7159 v(Xdut.LBP)=0.5465
++ v(Xdut.HBP)=0.7099 v(Xdut.LAN)=0.5339 v(Xdut.HAN)=0.7012 v(Xdut.LBN)=0.5465 v(Xdut.HBN)=0.7099
++ v(Xdut.RAPC)=0.3145 v(Xdut.RAPO)=0.3526 v(Xdut.RANC)=0.3145 v(Xdut.RANO)=0.8524 v(Xdut.RBPC)=0.3128
++ v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3128 v(Xdut.RBNO)=0.6000
 .else
-.ic v(OUTP)=0.3531 v(OUTN)=0.8514 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3300
-+ v(Xdut.XP)=0.2371 v(Xdut.XN)=0.2369 v(Xdut.TP)=0.2396 v(Xdut.TN)=0.2396 v(Xdut.HP)=0.2371
-+ v(Xdut.HN)=0.2369 v(Xdut.BSP)=0.4750 v(Xdut.BSN)=0.7250 v(Xdut.BFP)=0.4750 v(Xdut.BFN)=0.7250
-+ v(Xdut.GPP)=0.6305 v(Xdut.GPN)=0.6139 v(Xdut.ZP)=0.5873 v(Xdut.ZN)=0.5622 v(Xdut.LAP)=0.5873
-+ v(Xdut.HAP)=0.6305 v(Xdut.LBP)=0.5762 v(Xdut.HBP)=0.6230 v(Xdut.LAN)=0.5622 v(Xdut.HAN)=0.6139
-+ v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.6230 v(Xdut.RAPC)=0.3300 v(Xdut.RAPO)=0.3531
-+ v(Xdut.RANC)=0.3300 v(Xdut.RANO)=0.8514 v(Xdut.RBPC)=0.3279 v(Xdut.RBPO)=0.6000
-+ v(Xdut.RBNC)=0.3279 v(Xdut.RBNO)=0.6000
+.ic v(OUTP)=0.3529 v(OUTN)=0.8526 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3295
++ v(Xdut.XP)=0.2394 v(Xdut.XN)=0.2392 v(Xdut.TP)=0.2394 v(Xdut.TN)=0.2394 v(Xdut.HP)=0.2394
++ v(Xdut.HN)=0.2392 v(Xdut.B1P)=0.4750 v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750
++ v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250 v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.6300
++ v(Xdut.GPN)=0.6134 v(Xdut.ZP)=0.5879 v(Xdut.ZN)=0.5626 v(Xdut.ZBP)=0.5879 v(Xdut.ZBN)=0.5626
++ v(Xdut.ZCP)=0.5879 v(Xdut.ZCN)=0.5626 v(Xdut.LAP)=0.5879 v(Xdut.HAP)=0.6300 v(Xdut.LBP)=0.5762
++ v(Xdut.HBP)=0.6230 v(Xdut.LAN)=0.5626 v(Xdut.HAN)=0.6134 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.6230
++ v(Xdut.RAPC)=0.3295 v(Xdut.RAPO)=0.3529 v(Xdut.RANC)=0.3295 v(Xdut.RANO)=0.8526 v(Xdut.RBPC)=0.3277
++ v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3277 v(Xdut.RBNO)=0.6000
 .endif
 
-.option method=gear reltol=1e-4 klu
+* A charge tolerance of 0.1 pC halves the time points at the logic's edges and moves no figure
+* by more than a few thousandths of a percent (design notes).
+.option method=gear reltol=1e-4 chgtol=1e-13 klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -90,8 +100,14 @@ set wr_vecnames
 save v(CLK) v(OUTP) v(OUTN)
 tran 0.1n $stop_time 0 0.5n
 wrdata settle_reset.txt v(CLK) v(OUTP) v(OUTN)
-alterparam track=1
-reset
-tran 0.1n $stop_time 0 0.5n
-wrdata settle_track.txt v(CLK) v(OUTP) v(OUTN)
+
+* repeat with the load tracking, unless the deck asks for the reset load alone
+if $?reset_only
+  echo "settle: reset load only"
+else
+  alterparam track=1
+  reset
+  tran 0.1n $stop_time 0 0.5n
+  wrdata settle_track.txt v(CLK) v(OUTP) v(OUTN)
+end
 .endc

@@ -4,7 +4,11 @@ jalcmx start-up bench
 * stage
 .include $ROOT/spice/jalcmx_core.spice
 .include $ROOT/spice/jalcmx.spice
-Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY jalcmx
+Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY G1 G0 jalcmx
+* gain code (gain 2^gcode), 1 for the specification's stage
+.param gcode=1
+VG1 G1 0 {floor(gcode/2)*vdd}
+VG0 G0 0 {(gcode-2*floor(gcode/2))*vdd}
 
 * supply, clock, and enable raised just before a falling clock edge
 VDD VDD 0 {vdd}
@@ -42,15 +46,16 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 * start every floating capacitor node at the chosen rail
 .ic v(OUTP)={rail} v(OUTN)={rail} v(Xdut.VCTRL)={rail}
 + v(Xdut.XP)={rail} v(Xdut.XN)={rail} v(Xdut.TP)={rail} v(Xdut.TN)={rail} v(Xdut.HP)={rail} v(Xdut.HN)={rail}
-+ v(Xdut.BSP)={rail} v(Xdut.BSN)={rail} v(Xdut.BFP)={rail} v(Xdut.BFN)={rail}
-+ v(Xdut.GPP)={rail} v(Xdut.GPN)={rail} v(Xdut.ZP)={rail} v(Xdut.ZN)={rail}
++ v(Xdut.B1P)={rail} v(Xdut.B2P)={rail} v(Xdut.B3P)={rail} v(Xdut.B4P)={rail} v(Xdut.B1N)={rail} v(Xdut.B2N)={rail} v(Xdut.B3N)={rail} v(Xdut.B4N)={rail}
++ v(Xdut.GPP)={rail} v(Xdut.GPN)={rail} v(Xdut.ZP)={rail} v(Xdut.ZN)={rail} v(Xdut.ZBP)={rail} v(Xdut.ZBN)={rail} v(Xdut.ZCP)={rail} v(Xdut.ZCN)={rail}
 + v(Xdut.LAP)={rail} v(Xdut.HAP)={rail} v(Xdut.LBP)={rail} v(Xdut.HBP)={rail}
 + v(Xdut.LAN)={rail} v(Xdut.HAN)={rail} v(Xdut.LBN)={rail} v(Xdut.HBN)={rail}
 + v(Xdut.RAPC)={rail} v(Xdut.RAPO)={rail} v(Xdut.RANC)={rail} v(Xdut.RANO)={rail}
 + v(Xdut.RBPC)={rail} v(Xdut.RBPO)={rail} v(Xdut.RBNC)={rail} v(Xdut.RBNO)={rail}
 + v(SAMPP)={rail} v(SAMPN)={rail}
 
-.option method=gear reltol=1e-4 klu
+* A charge tolerance of 0.1 pC halves the time points at the logic's edges (design notes).
+.option method=gear reltol=1e-4 chgtol=1e-13 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -20,8 +20,14 @@ set_input_delay 0 -clock clk [get_ports EN]
 set_max_delay 5 -ignore_clock_latency -from [get_ports EN]
 set_false_path -hold -from [get_ports EN]
 
+# G is asynchronous to CLK as well and enters through its own sampling flip-flop, so it is bound
+# the same way.
+set_input_delay 0 -clock clk [get_ports {G[*]}]
+set_max_delay 5 -ignore_clock_latency -from [get_ports {G[*]}]
+set_false_path -hold -from [get_ports {G[*]}]
+
 # budget the outputs
-# RUN and READY change after the falling edge and must settle before the next rising edge, while
-# the clock generator holds its phases.
+# RUN, READY and the gain selects change after the falling edge and must settle before the next
+# rising edge, while the clock generator and the gain-bank drivers hold their phases.
 set_output_delay -max 20 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]

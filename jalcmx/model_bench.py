@@ -63,8 +63,10 @@ CM_WINDOWS = [(50 * NS + k * PERIOD, 100 * NS + k * PERIOD) for k in range(CM_CY
 CM_RUN_LOW = CM_CYCLES * PERIOD + 5 * NS
 CM_STOP = 1600 * NS
 
-# model records in Icarus: a sine of 1.0 Vpp differential output, 1024 samples with the signal in
-# bin 211 (2.06 MHz at 10 MHz), coherent, so the spectrum takes a rectangular window
+# model records in Icarus: a sine of 1.0 Vpp differential output at gains 2, 1 and 8 (codes 1, 0
+# and 3), 1024 samples with the signal in bin 211 (2.06 MHz at 10 MHz), coherent, so the spectrum
+# takes a rectangular window
+SINE_CODES = (1, 0, 3)
 SINE_POINTS = 1024
 SINE_BIN = 211
 SINE_SETTLE_CYCLES = 32
@@ -239,10 +241,11 @@ def fit_common_mode(data):
     return recursion
 
 
-def model_parameters(drawn_gain, step, hold, transfer, common, vdd):
-    """Parameters of jalcmx_model, in its units of V and ns."""
+def model_parameters(areas, step, hold, transfer, common, vdd):
+    """Parameters of jalcmx_model, in its units of V and ns, the group areas in units of group 1."""
     return {
-        "CS_OVER_CF": drawn_gain - 1, "LOOP_GAIN": transfer["loop_gain"], "OFFSET": transfer["offset"],
+        "GROUP1": 1.0, "GROUP2": areas[2] / areas[1], "GROUP3": areas[3] / areas[1], "GROUP4": areas[4] / areas[1],
+        "LOOP_GAIN": transfer["loop_gain"], "OFFSET": transfer["offset"],
         "K2": transfer["k2"], "K3": transfer["k3"], "MEMORY": transfer["memory"], "MEMORY3": transfer["memory3"],
         "DELAY": step["delay"] * 1e9, "SLEW_RATE": step["slew_rate"] * 1e-9, "LINEAR_RANGE": step["linear_range"],
         "TAU1": step["tau1"] * 1e9, "TAU2": step["tau2"] * 1e9, "WEIGHT1": step["weight1"],
@@ -254,7 +257,7 @@ def model_parameters(drawn_gain, step, hold, transfer, common, vdd):
 
 
 def run_model(folder, parameters):
-    """Compile and run the model's testbench in Icarus and return its sine, step and start-up records."""
+    """Compile and run the model's testbench in Icarus and return its sines by code, step and start-up records."""
     folder = folder.resolve()
     binary = folder / "jalcmx_model_tb.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary)]
@@ -273,13 +276,13 @@ def run_model(folder, parameters):
 
 
 def read_model_records(text):
-    """Sine samples, step (time in s, value) and start-up (cm at 30 cycles, steady) by rail from the testbench's lines."""
-    sine, step, startup = [], [], {}
+    """Sine samples by code, step (time in s, value) and start-up (cm at 30 cycles, steady) by rail from the testbench's lines."""
+    sines, step, startup = {code: [] for code in SINE_CODES}, [], {}
     for line in text.splitlines():
         words = line.split()
         try:
-            if words[:1] == ["sine"] and len(words) == 2:
-                sine.append(float(words[1]))
+            if words[:1] == ["sine"] and len(words) == 3 and int(words[1]) in sines:
+                sines[int(words[1])].append(float(words[2]))
             elif words[:1] == ["step"] and len(words) == 3:
                 step.append((float(words[1]) * NS, float(words[2])))
             elif words[:1] == ["startup"] and len(words) == 4:
@@ -290,13 +293,16 @@ def read_model_records(text):
                 raise ValueError
         except ValueError:
             raise measure.MeasureError(f"unparsed model line: {line.strip()}") from None
-    if len(sine) != SINE_POINTS or len(step) < 100 or sorted(startup) != [0, 1]:
-        raise measure.MeasureError(f"model records incomplete: {len(sine)} sine samples, {len(step)} step points, "
+    counts = [len(samples) for samples in sines.values()]
+    if any(count != SINE_POINTS for count in counts) or len(step) < 100 or sorted(startup) != [0, 1]:
+        raise measure.MeasureError(f"model records incomplete: {'/'.join(map(str, counts))} sine samples at codes "
+                                   f"{'/'.join(map(str, SINE_CODES))}, {len(step)} step points, "
                                    f"start-up from rails {sorted(startup)}")
-    values = np.array(sine + [v for _, v in step] + [v for pair in startup.values() for v in pair])
+    values = np.array([v for samples in sines.values() for v in samples] + [v for _, v in step]
+                      + [v for pair in startup.values() for v in pair])
     if not np.all(np.isfinite(values)):
         raise measure.MeasureError("the model's records are not finite")
-    return np.array(sine), np.array(step), startup
+    return {code: np.array(samples) for code, samples in sines.items()}, np.array(step), startup
 
 
 def model_error_40(step):
@@ -325,7 +331,8 @@ def main(argv=None):
         netlist = Path(options.netlist)
         if not netlist.is_file():
             raise measure.MeasureError(f"{netlist}: no such file")
-        drawn_gain = 1 + model_fit.read_capacitor_ratio(netlist.read_text())
+        areas = model_fit.read_group_areas(netlist.read_text())
+        drawn_gain = model_fit.drawn_gain(areas)
         if options.reuse:
             stage = measure.read_wrdata(folder / "model_stage.txt", ["time", "v(clk)", "v(outp)", "v(outn)"])
             cm = measure.read_wrdata(folder / "model_cm.txt", ["time", "v(clk)", "v(run)", "v(outp)", "v(outn)"])
@@ -335,7 +342,7 @@ def main(argv=None):
         # fit the parameters
         step, prediction, hold, transfer = fit_stage(stage, drawn_gain)
         common = fit_common_mode(cm)
-        parameters = model_parameters(drawn_gain, step, hold, transfer, common, options.vdd)
+        parameters = model_parameters(areas, step, hold, transfer, common, options.vdd)
         (folder / "model_parameters.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
         print(f"model: {step['poles']} pole fit of the {len(FIT_STEPS)} steps of 0.25 and 0.5 V from zero, "
               f"worst residual after slewing {step['settling_residual_v'] * 1e3:.3f} mV "
@@ -343,11 +350,13 @@ def main(argv=None):
               f"step {prediction['late_residual_v'] * 1e3:.3f} mV", file=sys.stderr)
 
         # run the model
-        sine, model_step, startup = run_model(folder, parameters)
+        sines, model_step, startup = run_model(folder, parameters)
         model_error = model_error_40(model_step)
         print(f"model: done in {time.time() - started:.0f} s", file=sys.stderr)
         return {
-            "sfdr_db": model_fit.sfdr_db(sine, SINE_BIN),
+            "sfdr_db": model_fit.sfdr_db(sines[1], SINE_BIN),
+            "sfdr_gain1_db": model_fit.sfdr_db(sines[0], SINE_BIN),
+            "sfdr_gain8_db": model_fit.sfdr_db(sines[3], SINE_BIN),
             "agreement_pct": abs(model_error - prediction["error_40_v"]) / 1.0 * 100,
             "cm_30_low_mv": (startup[0][0] - startup[0][1]) * 1e3,
             "cm_30_high_mv": (startup[1][0] - startup[1][1]) * 1e3,

@@ -8,7 +8,11 @@ from jalcmx import netlist
 from jalcmx.measure import MeasureError
 
 # the clock kick at the start of the amplify phase is left out of the fit, s
-KICK = 4e-9
+# A step from zero output shows no kick past the delay of about 1.5 ns, while a 0.5 V step slews
+# for only 2 to 3 ns after it. A longer window hides all slewing from the fit, which then leaves
+# the slew rate free and predicts the 1.0 V step far too slow (9 V/us and a 65% error at 40 ns
+# with 4 ns on the gain-bank core).
+KICK = 2e-9
 
 # the fit is judged from this long after slewing ends, s
 SLEW_MARGIN = 2e-9
@@ -283,17 +287,70 @@ def sfdr_db(samples, signal_bin):
     return float(20 * math.log10(spectrum[signal_bin] / spur))
 
 
-def read_capacitor_ratio(netlist_text, cell="jalcmx_core"):
-    """Sampling over feedback capacitance drawn in a cell: cap_cmim areas between TP and BSP over TP and BFP, both sides."""
-    areas = {"sample": 0.0, "feedback": 0.0}
-    pairs = {frozenset(("TP", "BSP")): "sample", frozenset(("TN", "BSN")): "sample",
-             frozenset(("TP", "BFP")): "feedback", frozenset(("TN", "BFN")): "feedback"}
-    for nodes, parameters in netlist.instances(netlist.subcircuit_lines(netlist_text, cell), "cap_cmim"):
-        kind = pairs.get(frozenset(nodes))
-        if kind:
+def _subcircuit_ports(netlist_text):
+    """Port lists of every subcircuit in a netlist, continuation lines folded in."""
+    ports = {}
+    lines = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            ports[words[1]] = [word for word in words[2:] if "=" not in word]
+    return ports
+
+
+def _flat_instances(netlist_text, cell, model, ports, nets=None, depth=0):
+    """Nodes and parameters of every instance of a model in a cell and the subcircuits below it, named in the cell's nets."""
+    if depth > 20:
+        raise MeasureError(f"subcircuits nest too deep below {cell}")
+    body = netlist.subcircuit_lines(netlist_text, cell)
+    found = [([nets.get(node, node) for node in nodes] if nets else nodes, parameters)
+             for nodes, parameters in netlist.instances(body, model)]
+    for line in body:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0].lower() != "x" or words[-1] == model or words[-1] not in ports:
+            continue
+        child = words[-1]
+        connected = words[1:-1]
+        if len(connected) != len(ports[child]):
+            raise MeasureError(f"{words[0]} in {cell} connects {len(connected)} nets to the {len(ports[child])} ports of {child}")
+        mapping = {port: (nets.get(net, net) if nets else net) for port, net in zip(ports[child], connected)}
+        found += _flat_instances(netlist_text, child, model, ports, mapping, depth + 1)
+    return found
+
+
+def read_group_areas(netlist_text, cell="jalcmx_core"):
+    """Drawn area of each gain-bank group, both sides: cap_cmim between TP and BkP and between TN and BkN, k = 1 to 4.
+
+    The capacitors are looked for in the cell and in every subcircuit below it, so the schematic
+    core, which holds them in jalcmx_caps, and the flat extracted core give the same areas."""
+    pairs = {}
+    for group in range(1, 5):
+        pairs[frozenset(("TP", f"B{group}P"))] = group
+        pairs[frozenset(("TN", f"B{group}N"))] = group
+    areas = dict.fromkeys(range(1, 5), 0.0)
+    ports = _subcircuit_ports(netlist_text)
+    for nodes, parameters in _flat_instances(netlist_text, cell, "cap_cmim", ports):
+        group = pairs.get(frozenset(nodes))
+        if group:
             if "w" not in parameters or "l" not in parameters:
                 raise MeasureError(f"a cap_cmim between {' and '.join(nodes)} lacks w or l")
-            areas[kind] += parameters["w"] * parameters["l"]
-    if areas["sample"] <= 0 or areas["feedback"] <= 0:
-        raise MeasureError(f"no sampling or feedback capacitors found in {cell}")
-    return areas["sample"] / areas["feedback"]
+            areas[group] += parameters["w"] * parameters["l"]
+    missing = [group for group, area in areas.items() if area <= 0]
+    if missing:
+        raise MeasureError(f"no capacitors of group {', '.join(map(str, missing))} found in {cell}")
+    return areas
+
+
+def drawn_gain(areas, code=1):
+    """Ideal gain of the flip-around stage at a code: sampling over flipped area.
+
+    Every group samples and one flips (group 4 at code 1, group 3 at code 2, group 1 at code 3),
+    and at code 0 group 4 alone samples and flips while the others stay shorted."""
+    flipped = {0: 4, 1: 4, 2: 3, 3: 1}[code]
+    sampled = areas[4] if code == 0 else sum(areas.values())
+    return sampled / areas[flipped]

@@ -1,11 +1,10 @@
-"""Checks shared by the loop-gain and noise benches"""
+"""Checks shared by the held-phase benches"""
 import numpy as np
 
 from jalcmx import measure
 
 NODES = ["v(outp)", "v(outn)", "v(vctrl)", "v(gpp)", "v(gpn)", "v(ap)", "v(an)", "v(xp)", "v(xn)"]
 OP_LIMIT_V = 2e-3
-HOLD_START = 2005e-9
 
 
 def check_state(folder, name):
@@ -14,8 +13,9 @@ def check_state(folder, name):
     operating = measure.read_wrdata(folder / f"{name}_op.txt", NODES)
     time = tran["time"]
     level = 0.5 * tran["v(clk)"].max()
-    ends = measure.crossings(time, tran["v(clk)"], level, "fall")
-    ends = ends[ends < HOLD_START][-5:] - measure.EDGE_GUARD
+
+    # sample at the last five ends of the amplify phase, none of which falls in the hold
+    ends = measure.crossings(time, tran["v(clk)"], level, "fall")[-5:] - measure.EDGE_GUARD
     if ends.size < 5:
         raise measure.MeasureError(f"{name}: too few clocked cycles before the hold")
     for node in ("v(vctrl)", "v(gpp)", "v(gpn)"):

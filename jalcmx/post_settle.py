@@ -41,6 +41,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--delay-ns", type=float, default=40.0)
+    parser.add_argument("--loads", default="reset,track", help="ADC loads the deck ran, comma-separated")
     options = parser.parse_args(argv)
     names = ["time", "v(clk)", "v(outp)", "v(outn)"]
 
@@ -48,7 +49,7 @@ def main(argv=None):
         result = {}
         worst = []
         times = []
-        for load in ("reset", "track"):
+        for load in options.loads.split(","):
             data = measure.read_wrdata(Path(options.folder) / f"settle_{load}.txt", names)
             rise, fall = step_figures(data, options.delay_ns * 1e-9)
             result[f"error_rise_{load}_pct"] = rise["error"]

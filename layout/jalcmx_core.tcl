@@ -16,8 +16,8 @@ set table {
     MS2      nmos  116    3     12  FN     VBN    VSS    VSS
     ML1      pmos  53     1     6   LP     VBP    VDD    VDD
     ML2      pmos  53     1     6   LN     VBP    VDD    VDD
-    MNC1     nmos  11.4   0.2   2   AP     VBNC   FP     VSS
-    MPC1     pmos  19     0.2   2   AP     VBPC   LP     VDD
+    MNC1     nmos  28.5   0.5   4   AP     VBNC   FP     VSS
+    MPC1     pmos  47.5   0.5   4   AP     VBPC   LP     VDD
     MN2P     nmos  5      0.2   10  AMPP   AP     VSS    VSS
     MP2P     pmos  16     0.2   10  AMPP   GPP    VDD    VDD
     MPDP     nmos  0.5    0.13  1   AP     PD     VSS    VSS
@@ -30,8 +30,15 @@ set table {
     MLS6P    pmos  1      0.13  1   VBPS   P2B    HAP    VDD
     MLS7P    pmos  1      0.13  1   GPP    P2B    HBP    VDD
     MLS8P    pmos  1      0.13  1   VBPS   P1B    HBP    VDD
-    RZP      rppd  1      3.75  1   AP     ZP     VSS    -
-    CMP      cmim  34.5   34.5  1   ZP     AMPP   -      -
+    RZ0P     rppd  1      0.62   1   AP     YP     VSS    -
+    RZAP     rppd  1      9.62   1   YP     ZP     VSS    -
+    CMAP     cmim  17.25  17.25 1   ZP     AMPP   -      -
+    RZBP     rppd  1      9.39   1   ZBP    YBP    VSS    -
+    CMBP     cmim  17.25  17.25 1   ZBP    AMPP   -      -
+    MSBP     nmos  10     0.13  2   YBP    MGB    YP     VSS
+    RZCP     rppd  1      4.56   1   ZCP    YCP    VSS    -
+    CMCP     cmim  24.4   24.4  1   ZCP    AMPP   -      -
+    MSCP     nmos  20     0.13  4   YCP    MGC    YP     VSS
     CLSP     cmim  18.2   18.2  1   GPP    AP     -      -
     CRAP     cmim  9.1    9.1   1   HAP    LAP    -      -
     CRBP     cmim  9.1    9.1   1   HBP    LBP    -      -
@@ -50,20 +57,25 @@ set table {
     MRBP2P   pmos  1      0.13  1   VCM    P1B    RBPO   VDD
     MRBP3    nmos  0.5    0.13  1   RBPC   P2     VCTRL  VSS
     MRBP4    nmos  0.5    0.13  1   RBPC   P1     VBCM   VSS
-    CSP      cmim  9.075  9.075 4   TP     BSP    -      -
-    CFP      cmim  9.075  9.075 4   TP     BFP    -      -
+    C1P      cmim  9.075  9.075 1   TP     B1P    -      -
+    C2P      cmim  9.075  9.075 1   TP     B2P    -      -
+    C3P      cmim  9.075  9.075 2   TP     B3P    -      -
+    C4P      cmim  9.075  9.075 4   TP     B4P    -      -
     CHP      cmim  9.075  9.075 2   HP     OUTP   -      -
     CD       cmim  9.075  9.075 22  VSS    VSS    -      -
 }
 
 # Place the rows, bottom first
 # A row holds the devices centred on the axis, then the P-side devices from the axis outward to
-# the left, which are mirrored to the right. A list of devices shares one diffusion.
+# the left, which are mirrored to the right. A list of devices shares one diffusion. The nulling
+# resistors and Miller switches share the row of the largest Miller capacitor, whose height
+# leaves each resistor about 10 um to grow without moving any other row.
 set floorplan {
     gain
-    {{} {CMP CLSP}}
+    {{} {CMAP CMBP CLSP}}
+    {{} {RZ0P RZAP RZBP MSBP RZCP MSCP CMCP}}
     {{} {CCP CRAP CRBP}}
-    {{} {RZP {MLS1P MLS2P MLS4P MLS3P} {MRAP1N MRAP2N MRBP2N MRBP1N} {MRAP1P MRAP2P MRBP2P MRBP1P} CRAPC {MRAP3 MRAP4} {MRBP4 MRBP3} CRBPC}}
+    {{} {{MLS1P MLS2P MLS4P MLS3P} {MRAP1N MRAP2N MRBP2N MRBP1N} {MRAP1P MRAP2P MRBP2P MRBP1P} CRAPC {MRAP3 MRAP4} {MRBP4 MRBP3} CRBPC}}
     {{{MS1 MS2}} {MNC1 MN2P MPDP}}
     {{{MC1 MC2 MC3} MCD} {}}
     {{MTC} {}}
@@ -72,10 +84,14 @@ set floorplan {
     {{{ML1 ML2}} {MPC1 MP2P MPUP}}
 }
 
-# Set the gain array, the guarded pair, the raised capacitors, the channel order, the shielded
-# nets and the mirrored nets
-# The channel order puts each summing node between its own Cs and Cf bottom plates, whose
-# couplings then cancel in the gain, and the hold node beside its own Ch plate at the output, so
+# Set the gain array, the guarded pair, the raised capacitors, the channel order, the fenced and
+# shielded nets and the mirrored nets
+# Any capacitance from a summing node to one group's bottom plate changes the gain of each code
+# by a different amount, so the summing nodes run at the middle of the array channels with a
+# free track on each side and a shield beyond the outer one, and their trunks beside the array
+# behind a VSS guard. They then reach the group plates only inside the unit cells, in
+# proportion to each group's units. The amplifier outputs run at the middle of the Miller
+# channels, which keeps them from lying along one segment's nulling node. The hold node runs beside its own Ch plate at the output, so
 # that no new input sample couples into the held charge. Any capacitance on a refresh
 # capacitor's VCTRL-side plate other than to its own other plate multiplies every offset of the
 # control path, because the plate carries it from VBCM to VCTRL at each bank swap. The refresh
@@ -85,18 +101,20 @@ set floorplan {
 # shielded nets are the bias lines, because a clock edge coupled into VBP recovers only through
 # the gate capacitance of every current source, over about 20 ns, and the CMFB reference, which
 # the banks sample in one phase and the control pair uses in the other.
-set gain {columns 5 side {CSP CFP} centre CHP dummy CD}
+set gain {columns 5 side {C4P C3P C1P C2P} centre CHP dummy CD}
 set guarded {M1 M2}
 set raised {CRAPC CRBPC}
-set sequence {RAPC RAPO BSP TP BFP OUTP HP HBP LBP LAP HAP AP GPP ZP RBPO RBPC}
+set sequence {RAPC RAPO AMPP TP B4P B3P B2P B1P OUTP HP HBP LBP LAP HAP AP YP GPP ZP ZBP YBP ZCP YCP RBPO RBPC}
+set fenced {TP}
 set shielded {VBCM VBP VBPC VBN VBNC VBNS VBPS}
 set pairs {
-    XN XP  AMPP AMPN  OUTP OUTN  BSP BSN  BFP BFN  TP TN  HP HN  AP AN  GPP GPN  FP FN  LP LN
-    ZP ZN  HAP HAN  LAP LAN  HBP HBN  LBP LBN  RAPC RANC  RAPO RANO  RBPC RBNC  RBPO RBNO
+    XN XP  AMPP AMPN  OUTP OUTN  B1P B1N  B2P B2N  B3P B3N  B4P B4N  TP TN  HP HN  AP AN  GPP GPN
+    FP FN  LP LN  ZP ZN  ZBP ZBN  ZCP ZCN  YP YN  YBP YBN  YCP YCN  HAP HAN  LAP LAN  HBP HBN  LBP LBN
+    RAPC RANC  RAPO RANO  RBPC RBNC  RBPO RBNO
 }
-set ports {XP XN AMPP AMPN OUTP OUTN BSP BSN BFP BFN TP TN HP HN VCTRL VCM VBCM VBP VBPC VBN
-    VBNC VBNS VBPS P1 P1B P2 P2B PD PDB AP AN GPP GPN VDD VSS TAIL ZP ZN HAP LAP HBP LBP HAN LAN
-    HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO}
+set ports {XP XN AMPP AMPN OUTP OUTN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCTRL VCM VBCM
+    VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB MGB MGC AP AN GPP GPN VDD VSS TAIL ZP ZN ZBP ZBN
+    ZCP ZCN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO}
 set probes {FP FN LP LN TAILC}
 
 # Set the wiring pitch and clearances (um)
@@ -117,8 +135,9 @@ proc mirrored {net} { expr {[dict exists $::mirror $net] ? [dict get $::mirror $
 # The shared nets come first, then VSS or a shield track (|) that parts them from the pairs. The
 # pairs follow, right-hand nets in reverse and left-hand nets in order, so that each net of a
 # pair has the mirror image of its partner's neighbours, and a shield track closes the pairs
-# where a separator opens them. Pairs follow the channel order, and each shielded shared net
-# runs between two shield tracks. A shield counts as a track.
+# where a separator opens them. Pairs follow the channel order, each fenced pair has a free
+# track (.) on each side of both nets and a shield beyond, and each shielded shared net runs
+# between two shield tracks. A shield or a free track counts as a track.
 proc precedes {first second} {
     set rank [lmap net [list $first $second] {
         set key [expr {[dict exists $::hand $net] && [dict get $::hand $net] > 0 ? [mirrored $net] : $net}]
@@ -141,12 +160,12 @@ proc arrange {nets} {
             lappend shared $net
         }
     }
-    set keys [lsort -unique -command precedes $keys]
+    set keys [concat {*}[lmap key [lsort -unique -command precedes $keys] {expr {$key in $::fenced ? [list . $key . . |] : $key}}]]
     set order [concat $shared $fenced]
     if {"VSS" in $nets} { lappend order VSS } elseif {$fenced ne {} || ($shared ne {} && $keys ne {})} { lappend order | }
     set opened [expr {$order ne {}}]
-    foreach key [lreverse $keys] { if {[mirrored $key] in $nets} { lappend order [mirrored $key] } }
-    foreach key $keys { if {$key in $nets} { lappend order $key } }
+    foreach key [lreverse $keys] { if {$key in {. |} || [mirrored $key] in $nets} { lappend order [mirrored $key] } }
+    foreach key $keys { if {$key in {. |} || $key in $nets} { lappend order $key } }
     if {$keys ne {} && $opened} { lappend order | }
     return $order
 }
@@ -354,8 +373,8 @@ proc segment {item centred} {
 }
 
 # Spread the gain capacitors over a common-centroid array ringed by dummies
-# Each side capacitor takes groups of four cells, two per side, placed point-symmetrically; the
-# centre capacitor fills the middle column.
+# The side groups fill the columns left and right of the middle one in the order listed, so
+# that the groups of one unit sit nearest the centre. The hold capacitors fill the middle column.
 proc gain_rows {} {
     set columns [dict get $::gain columns]
     set units 0
@@ -366,18 +385,20 @@ proc gain_rows {} {
     if {[field $dummy units] != 2 * ($columns + $rows) + 4} { error "$dummy must count [expr {2 * ($columns + $rows) + 4}] units" }
     for {set j -1} {$j <= $rows} {incr j} { for {set i -1} {$i <= $columns} {incr i} { set grid($i,$j) [list $dummy 0] } }
 
-    # Fill the side groups in checkerboard order
-    set groups {}
-    for {set j 0} {$j < $rows / 2} {incr j} { for {set i 0} {$i < $columns / 2} {incr i} { lappend groups [list [expr {($i + $j) % 2}] $i $j] } }
+    # Fill the side slots with pairs of units, each pair point-symmetric about the centre
+    # The mirror-image slot in the same row takes the N side. A pair of two groups of one unit
+    # swaps them across the centre.
+    set slots {}
+    for {set i 0} {$i < $columns / 2} {incr i} { for {set j 0} {$j < $rows / 2} {incr j} { lappend slots [list $i $j] } }
     set names {}
-    foreach name [dict get $::gain side] { lappend names {*}[lrepeat [expr {[field $name units] / 2}] $name] }
-    if {[llength $names] != [llength $groups]} { error "the side capacitors fill [llength $names] of [llength $groups] groups" }
-    foreach group [lsort -integer -index 0 $groups] name $names {
-        lassign $group - i j
+    foreach name [dict get $::gain side] { lappend names {*}[lrepeat [field $name units] $name] }
+    if {[llength $names] != 2 * [llength $slots]} { error "the side capacitors fill [llength $names] of [expr {2 * [llength $slots]}] cells" }
+    foreach slot $slots {first second} $names {
+        lassign $slot i j
         set far [expr {$columns - 1 - $i}]
         set high [expr {$rows - 1 - $j}]
-        set grid($i,$j) [list $name 0]; set grid($far,$high) [list $name 0]
-        set grid($far,$j) [list $name 1]; set grid($i,$high) [list $name 1]
+        set grid($i,$j) [list $first 0]; set grid($far,$high) [list $second 0]
+        set grid($far,$j) [list $first 1]; set grid($i,$high) [list $second 1]
     }
 
     # Fill the centre column with the sides alternating
@@ -439,6 +460,8 @@ proc place {segment x y flip swap} {
 # Stack the rows with a wiring channel under and over each
 set y 0.0
 set extent 0.0
+set inner 0.0
+set ceiling 0.0
 set channels {}
 set shields {}
 foreach row $rows {
@@ -494,6 +517,7 @@ foreach row $rows {
         set x [expr {$x + $x2 - $x1 + $gap}]
     }
     set extent [expr {max($extent, $x, $width / 2.0)}]
+    if {$reserve > 0} { set inner [expr {max($inner, $x, $width / 2.0)}] }
 
     # Give each net of a channel its own track
     set above [expr {$middle + $height / 2.0 + $clearance}]
@@ -501,14 +525,15 @@ foreach row $rows {
         set index 0
         foreach net $nets($direction) {
             set level [expr {$start + ($index + 0.5) * $pitch}]
-            if {$net eq "|"} { lappend shields $level } else { set track([llength $channels],$net) $level }
+            if {$net eq "|"} { lappend shields $level } elseif {$net ne "."} { set track([llength $channels],$net) $level }
             incr index
         }
         set chosen {}
         foreach term $found { if {[lindex $term 3] eq $direction} { lappend chosen $term } }
-        lappend channels [list [lsearch -all -inline -not -exact $nets($direction) |] $chosen]
+        lappend channels [list [lmap net $nets($direction) {if {$net in {. |}} continue; set net}] $chosen]
     }
     set y [expr {$above + [llength $nets(up)] * $pitch + $clearance}]
+    if {$reserve > 0} { set ceiling $y }
 }
 
 # Run each terminal to its track
@@ -535,15 +560,27 @@ foreach channel $channels {
 
 # Give every net of more than one channel a trunk on its side, or on both for a shared net
 # The columns follow the channel order, so that trunks have the neighbours that their tracks have.
-set bus [expr {$extent + $gap}]
-set slot 0
+# The summing nodes take their trunks beside the gain array, which keeps their tracks short.
+array set edge [list array [expr {$inner + $gap}] outer [expr {$extent + $gap}]]
+array set slot {array 0 outer 0}
+set guards {}
 foreach net [lsort -command precedes [array names uses]] {
     if {[llength $uses($net)] < 2} { continue }
     set key [expr {[dict exists $hand $net] && [dict get $hand $net] > 0 ? [mirrored $net] : $net}]
-    if {![info exists column($key)]} { set column($key) $slot; incr slot }
-    set offset [expr {$bus + $column($key) * $pitch + $wire / 2.0}]
+    if {![info exists column($key)]} {
+        set bus [expr {$key in $fenced ? "array" : "outer"}]
+        if {$key in $fenced && [tcl::mathfunc::max {*}[lmap index $uses($net) {set track($index,$net)}]] > $ceiling} { error "$net leaves the gain array" }
+        set column($key) [expr {$edge($bus) + $slot($bus) * $pitch + $wire / 2.0}]
+        if {$key in $fenced} {
+            incr slot($bus) 3
+            lappend guards $key [expr {$column($key) + 3 * $pitch}]
+        }
+        incr slot($bus)
+    }
+    set offset $column($key)
     set trunks($net) [expr {[dict exists $hand $net] ? [dict get $hand $net] * $offset : [list [expr {-$offset}] $offset]}]
 }
+if {$edge(array) + $slot(array) * $pitch > $edge(outer) - $pitch} { error "the array's trunks reach the outer trunks" }
 
 # Draw the tracks and trunks
 set half [expr {$wire / 2.0}]
@@ -574,6 +611,20 @@ foreach net [array names trunks] {
         foreach level $levels($net) { via via3 $x $level }
     }
     set anchor($net) [list [lindex $trunks($net) 0] [expr {($low + $high) / 2.0}] m4]
+}
+
+# Guard a trunk with VSS where the channel order shields its tracks
+# The guard reaches the shield tracks next to the trunk's own tracks and ties to them.
+foreach {key offset} $guards {
+    foreach net [list $key [mirrored $key]] sign {-1 1} {
+        set low [expr {[tcl::mathfunc::min {*}$levels($net)] - 3 * $pitch}]
+        set high [expr {[tcl::mathfunc::max {*}$levels($net)] + 3 * $pitch}]
+        set ties [lmap level $shields {if {$level < $low || $level > $high} continue; set level}]
+        if {$ties eq {}} { error "the guard of $net meets no shield track" }
+        set x [expr {$sign * $offset}]
+        rect m4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ties] - $half}] [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ties] + $half}]
+        foreach level $ties { via via3 $x $level }
+    }
 }
 
 # Label the ports in order, then the probed nets

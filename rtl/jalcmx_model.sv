@@ -5,9 +5,16 @@
 // Defaults are the tt fit of `signoff sim signoff/jalcmx.toml model --corner tt` on commit c7e824e,
 // rounded; that fit had no memory terms, so MEMORY and MEMORY3 default to zero. The bank ratio is
 // an effective one: the ADC load's reset to VCM also pulls the common mode back each cycle.
+// Every fitted parameter is the stage's at gain 2 (code 1). The comments above the functions below
+// say how each code derives its own from them and from the capacitor groups.
 module jalcmx_model #(
+    // capacitor bank, drawn, in any one unit
+    parameter real GROUP1           = 1.0,      // flips at gain 8
+    parameter real GROUP2           = 1.0,      // never flips
+    parameter real GROUP3           = 2.0,      // flips at gain 4
+    parameter real GROUP4           = 4.0,      // flips at gains 1 and 2, alone samples at gain 1
+
     // gain and static nonlinearity
-    parameter real CS_OVER_CF       = 1.0,      // drawn sampling over feedback capacitance
     parameter real LOOP_GAIN        = 430.0,    // loop gain at DC, amplify phase
     parameter real OFFSET           = 0.10e-3,  // differential output offset, V
     parameter real K2               = -0.16e-3, // second-order term of the output, 1/V
@@ -27,7 +34,7 @@ module jalcmx_model #(
 
     // sample phase: held output and the input's feedthrough
     parameter real HOLD_GAIN        = 1.095,    // held over amplified output
-    parameter real HOLD_FEED        = -0.048,   // share of the ideal output of the input being sampled
+    parameter real HOLD_FEED        = -0.048,   // share of the ideal output of the input being sampled, any code
     parameter real HOLD_OFFSET      = -0.61e-3, // V
 
     // common mode and its dual-bank feedback
@@ -40,13 +47,14 @@ module jalcmx_model #(
 
     parameter real STEP             = 0.1       // output update interval, ns
 ) (
-    input  logic clk,
-    input  logic run,
-    input  real  vinp,
-    input  real  vinn,
-    output real  voutp,
-    output real  voutn,
-    output real  vocm
+    input  logic       clk,
+    input  logic       run,
+    input  logic [1:0] code,    // gain 2^code, as the control logic's selects apply it
+    input  real        vinp,
+    input  real        vinn,
+    output real        voutp,
+    output real        voutn,
+    output real        vocm
 );
 
     real vd = OFFSET;
@@ -55,20 +63,55 @@ module jalcmx_model #(
     real target = OFFSET;
     real edge_time = 0.0;
     real common = VOCM_START;
+    real share = 1.0;
     logic amplify = 1'b0;
+
+    // units that flip onto the output in the amplify phase
+    function automatic real flipped(input logic [1:0] gain_code);
+        case (gain_code)
+            2'd0, 2'd1: return GROUP4;
+            2'd2:       return GROUP3;
+            2'd3:       return GROUP1;
+            default:    return 0.0;
+        endcase
+    endfunction
+
+    // units that sample the input; at gain 1 groups 1 to 3 stay shorted across the pair
+    function automatic real sampled(input logic [1:0] gain_code);
+        return (gain_code == 2'd0) ? GROUP4 : GROUP1 + GROUP2 + GROUP3 + GROUP4;
+    endfunction
+
+    // ideal gain of the flip-around stage: the charge of every sampling unit lands on the flipped ones
+    // An unknown code gives zero here, so that the held output stays finite before the control logic
+    // resets, while the amplify phase of an unknown code gives no finite output at all.
+    function automatic real ideal_gain(input logic [1:0] gain_code);
+        return $isunknown(gain_code) ? 0.0 : sampled(gain_code) / flipped(gain_code);
+    endfunction
+
+    // feedback factor over that of gain 2
+    // b2 = flipped Cu / (all units + Cx). All eight units load the summing node at every code, the
+    // shorted ones at gain 1 too, so the ratio is flipped / GROUP4 whatever Cx is.
+    function automatic real feedback_share(input logic [1:0] gain_code);
+        return flipped(gain_code) / GROUP4;
+    endfunction
 
     // static transfer: ideal gain, loop-gain error, polynomial of the output, and what is kept of
     // the last amplified output, MEMORY (last - ideal) + MEMORY3 (last^3 - ideal^3), which a held
     // input leaves all but zero
-    function automatic real static_output(input real vin, input real last);
-        real ideal, linear;
-        ideal = (1.0 + CS_OVER_CF) * vin;
-        linear = ideal / (1.0 + 1.0 / LOOP_GAIN);
-        return OFFSET + linear + K2 * linear * linear + K3 * linear * linear * linear
-               + MEMORY * (last - ideal) + MEMORY3 * (last * last * last - ideal * ideal * ideal);
+    // The loop gain is A0 b2, so it scales with the share. Offset, nonlinearity and memory are
+    // errors at the summing node, which reach the output divided by b2, so they scale with 1 / share.
+    function automatic real static_output(input real vin, input real last, input logic [1:0] gain_code);
+        real ideal, linear, scale;
+        scale = 1.0 / feedback_share(gain_code);
+        ideal = ideal_gain(gain_code) * vin;
+        linear = ideal / (1.0 + scale / LOOP_GAIN);
+        return scale * OFFSET + linear + scale * (K2 * linear * linear + K3 * linear * linear * linear
+               + MEMORY * (last - ideal) + MEMORY3 * (last * last * last - ideal * ideal * ideal));
     endfunction
 
     // normalised linear error t ns after slewing ends
+    // The Miller capacitance follows b2, so the closed-loop time constants and the ringing, Cm / (gm b2),
+    // are those of gain 2 at every code.
     function automatic real linear_error(input real t);
         if (RING_FREQ > 0.0)
             return $exp(-t / TAU1) * ($cos(6.283185307179586 * RING_FREQ * t)
@@ -77,16 +120,21 @@ module jalcmx_model #(
     endfunction
 
     // differential output t ns into the amplify phase
+    // The first stage slews its tail current into Cm, and its pair leaves its linear range at a fixed
+    // input, b2 times the output error, so slew rate and linear range scale with 1 / share. The
+    // output stage is taken not to limit the slewing at the smaller Cm of gains 4 and 8.
     function automatic real response(input real t, input real from, input real to);
-        real error, size, slewing;
+        real error, size, slewing, slew_rate, linear_range;
         error = to - from;
         size = (error < 0.0) ? -error : error;
         if (t <= 0.0)
             return from;
-        slewing = (size > LINEAR_RANGE) ? (size - LINEAR_RANGE) / SLEW_RATE : 0.0;
+        slew_rate = SLEW_RATE / share;
+        linear_range = LINEAR_RANGE / share;
+        slewing = (size > linear_range) ? (size - linear_range) / slew_rate : 0.0;
         if (t < slewing)
-            return from + ((error < 0.0) ? -SLEW_RATE : SLEW_RATE) * t;
-        return to - ((error < 0.0) ? -1.0 : 1.0) * ((size < LINEAR_RANGE) ? size : LINEAR_RANGE)
+            return from + ((error < 0.0) ? -slew_rate : slew_rate) * t;
+        return to - ((error < 0.0) ? -1.0 : 1.0) * ((size < linear_range) ? size : linear_range)
                   * linear_error(t - slewing);
     endfunction
 
@@ -96,9 +144,13 @@ module jalcmx_model #(
     endfunction
 
     // end the sample phase: hold the input, switch banks, start amplifying
+    // The selects change only on the falling edge, so the code here is that of the whole cycle.
     always @(posedge clk) begin
         if (run) begin
-            target = static_output(vinp - vinn, ended);
+            if ($isunknown(code))
+                $display("jalcmx_model: unknown gain code %b at %0.1f ns", code, $realtime);
+            share = feedback_share(code);
+            target = static_output(vinp - vinn, ended, code);
             start = vd;
             edge_time = $realtime;
             amplify = 1'b1;
@@ -120,7 +172,7 @@ module jalcmx_model #(
         if (amplify)
             vd = response($realtime - edge_time - DELAY, start, target);
         else
-            vd = HOLD_GAIN * ended + HOLD_FEED * (1.0 + CS_OVER_CF) * (vinp - vinn) + HOLD_OFFSET;
+            vd = HOLD_GAIN * ended + HOLD_FEED * ideal_gain(code) * (vinp - vinn) + HOLD_OFFSET;
         common = common + LEAKAGE * STEP;
         if (common < 0.0) common = 0.0;
         if (common > VDD) common = VDD;

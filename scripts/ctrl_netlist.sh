@@ -41,7 +41,9 @@ import re
 import sys
 
 netlist_path, cells_path, spice_path = sys.argv[1:]
-PORTS = ["CLK", "EN", "RUN", "READY"]
+# G[1:0] comes out as G0 and G1, in the order of the stage top's instance
+PORTS = ["CLK", "EN", "G0", "G1", "GF1", "GF3", "GF4", "GR1", "GR3", "GR4", "GS1", "GSH", "RUN", "READY"]
+BUSES = {"G": ["G0", "G1"]}
 
 # read the pin order of every kit cell
 pins = {}
@@ -51,16 +53,19 @@ for line in open(cells_path):
         pins[fields[1]] = fields[2:]
 
 module = json.load(open(netlist_path))["modules"]["jalcmx_ctrl"]
-if sorted(module["ports"]) != sorted(PORTS):
-    sys.exit("ctrl_netlist: ports %s, expected %s" % (sorted(module["ports"]), PORTS))
+expected = sorted(set(PORTS) - {b for bits in BUSES.values() for b in bits} | set(BUSES))
+if sorted(module["ports"]) != expected:
+    sys.exit("ctrl_netlist: ports %s, expected %s" % (sorted(module["ports"]), expected))
 
 # name every net, ports first
 names = {}
-for port in PORTS:
+for port in module["ports"]:
     bits = module["ports"][port]["bits"]
-    if len(bits) != 1:
-        sys.exit("ctrl_netlist: port %s is not one bit" % port)
-    names[bits[0]] = port
+    labels = BUSES.get(port, [port])
+    if len(bits) != len(labels):
+        sys.exit("ctrl_netlist: port %s has %d bits, expected %d" % (port, len(bits), len(labels)))
+    for bit, label in zip(bits, labels):
+        names[bit] = label
 for name, net in sorted(module["netnames"].items(), key=lambda item: item[1]["hide_name"]):
     for index, bit in enumerate(net["bits"]):
         if isinstance(bit, int) and bit not in names:

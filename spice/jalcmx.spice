@@ -1,21 +1,29 @@
 * jalcmx stage top
 
-.subckt jalcmx VDD VSS INP INN OUTP OUTN CLK EN IREF VCM READY
+* G1 G0 select the gain 2^G: 1, 2 (the specification's stage), 4 and 8.
+.subckt jalcmx VDD VSS INP INN OUTP OUTN CLK EN IREF VCM READY G1 G0
 
 * control and clocks
-Xctrl CLK EN RUN READY VDD VSS jalcmx_ctrl
+* The control logic passes G through two flip-flops and gives the decoded group and Miller
+* selects as static levels, changed only on the falling CLK edge that starts a sample phase.
+Xctrl CLK EN G0 G1 GF1 GF3 GF4 GR1 GR3 GR4 GS1 GSH RUN READY VDD VSS jalcmx_ctrl
 Xclk CLK RUN P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS jalcmx_clkgen
+
+* gain-bank switch drivers: the selects gated with the clock phases
+Xgdrv P1 P2 GS1 GSH GF1 GR1 GF3 GR3 GF4 GR4 S1 S1B F1 F1B F3 F3B F4 F4B
++ R1 R1B R2 R2B R3 R3B R4 R4B MGB MGC VDD VSS jalcmx_gdrv
 
 * bias
 Xbias IREF EN VBN VBP VBNC VBPC VBNS VBPS VCMI VBCM PD PDB VDD VSS jalcmx_bias
 
 * sampling network
-Xsampler INP INN OUTP OUTN XP XN BSP BSN BFP BFN TP TN HP HN VCMI P1 P1B P1E P2 P2B P2E VDD VSS
-+ jalcmx_sampler
+Xsampler INP INN OUTP OUTN XP XN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCMI P1 P1B P1E P2 P2E
++ S1 S1B F1 F1B F3 F3B F4 F4B R1 R1B R2 R2B R3 R3B R4 R4B VDD VSS jalcmx_sampler
 
 * drawn core: amplifier, common-mode feedback and capacitor array
-Xcore XP XN OUTP OUTN OUTP OUTN BSP BSN BFP BFN TP TN HP HN VCTRL VCM VBCM
-+ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB AP AN GPP GPN VDD VSS
-+ TAIL ZP ZN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO jalcmx_core
+Xcore XP XN OUTP OUTN OUTP OUTN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCTRL VCM VBCM
++ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB MGB MGC AP AN GPP GPN VDD VSS
++ TAIL ZP ZN ZBP ZBN ZCP ZCN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO
++ jalcmx_core
 
 .ends jalcmx

@@ -1,4 +1,5 @@
 """Stock flow figure tests"""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -129,3 +130,28 @@ def test_missing_report_prints_no_figure(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "flow: cannot read" in result.stderr
+
+
+# constraints of the control logic's ports
+
+def rtl_ports(direction):
+    text = (ROOT / "rtl" / "jalcmx_ctrl.sv").read_text()
+    return re.findall(rf"^\s*{direction}\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", text, re.MULTILINE)
+
+
+def test_every_asynchronous_input_is_bound_without_hold():
+    sdc = (ROOT / "flow" / "jalcmx_ctrl.sdc").read_text()
+    inputs = [port for port in rtl_ports("input") if port != "CLK"]
+    assert set(inputs) == {"EN", "G"}
+    for port in inputs:
+        name = re.escape(port) + (r"\[\*\]" if port == "G" else "")
+        for command in (r"set_input_delay 0 -clock clk", r"set_max_delay \d+ -ignore_clock_latency -from",
+                        r"set_false_path -hold -from"):
+            assert re.search(rf"^{command} \[get_ports \{{?{name}\}}?\]", sdc, re.MULTILINE), (port, command)
+
+
+def test_every_output_is_budgeted():
+    sdc = (ROOT / "flow" / "jalcmx_ctrl.sdc").read_text()
+    assert len(rtl_ports("output")) == 10
+    assert "set_output_delay -max 20 -clock clk [all_outputs]" in sdc
+    assert "set_output_delay -min 0 -clock clk [all_outputs]" in sdc

@@ -293,34 +293,86 @@ def test_leakage_is_the_slope_under_a_decaying_tail():
 
 # capacitors from the netlist
 
-def test_capacitor_ratio_is_read_from_the_core():
-    text = """.subckt other TP BSP
-X1 TP BSP cap_cmim w=20u l=20u
+GROUPS_FLAT = """.subckt other TP B1P
+X1 TP B1P cap_cmim w=20u l=20u
 .ends
-.subckt jalcmx_core TP TN BSP BSN BFP BFN
-X1 TP BSP cap_cmim l=9u w=9u
-X2 BSN TN cap_cmim l=9u w=9u
-X3 TP BFP cap_cmim l=9u w=4.5u
-X4 TN BFN cap_cmim l=9u w=4.5u
+.subckt jalcmx_core TP TN B1P B2P B3P B4P B1N B2N B3N B4N
+X1 TP B1P cap_cmim l=9u w=9u
+X2 B1N TN cap_cmim l=9u w=9u
+X3 TP B2P cap_cmim l=9u w=9u
+X4 TN B2N cap_cmim l=9u w=9u
+X5 TP B3P cap_cmim l=9u w=18u
+X6 TN B3N cap_cmim l=9u w=18u
+X7 TP B4P cap_cmim l=18u w=18u
+X8 TN B4N cap_cmim l=18u w=18u
+X9 HP OUTP cap_cmim l=9u w=18u
 .ends
 """
-    assert model_fit.read_capacitor_ratio(text) == pytest.approx(2.0)
+
+# the schematic core holds its capacitors one level down, on nets of other names
+GROUPS_NESTED = """.subckt bank A1 A2 A3 A4 TOP
+X1 TOP A1 cap_cmim w=9u l=9u
+X2 TOP A2 cap_cmim w=9u l=9u
+X3 TOP A3 cap_cmim w=9u l=9u
+X4 TOP A3 cap_cmim w=9u l=9u
+X5 TOP A4 cap_cmim w=9u l=9u
+X6 TOP A4 cap_cmim w=9u l=9u
+X7 TOP A4 cap_cmim w=9u l=9u
+X8 TOP A4 cap_cmim w=9u l=9u
+.ends
+.subckt jalcmx_core TP TN B1P B2P B3P B4P B1N B2N B3N B4N
+Xbankp B1P B2P B3P B4P TP bank
+Xbankn B1N B2N B3N
++ B4N TN bank
+XM1 TP B1P TN VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
 
 
-def test_capacitor_ratio_refuses_a_netlist_without_the_array():
-    with pytest.raises(measure.MeasureError, match="no sampling or feedback"):
-        model_fit.read_capacitor_ratio(".subckt jalcmx_core A B\nR1 A B 1k\n.ends\n")
+@pytest.mark.parametrize("text", [GROUPS_FLAT, GROUPS_NESTED], ids=["flat", "nested"])
+def test_group_areas_are_read_from_the_core(text):
+    areas = model_fit.read_group_areas(text)
+    assert [areas[group] / areas[1] for group in range(1, 5)] == pytest.approx([1, 1, 2, 4])
+    assert [model_fit.drawn_gain(areas, code) for code in range(4)] == pytest.approx([1, 2, 4, 8])
+
+
+def test_group_areas_refuse_a_netlist_without_the_bank():
+    with pytest.raises(measure.MeasureError, match="no capacitors of group 1, 2, 3, 4"):
+        model_fit.read_group_areas(".subckt jalcmx_core A B\nR1 A B 1k\n.ends\n")
+
+
+def test_group_areas_refuse_a_missing_group():
+    with pytest.raises(measure.MeasureError, match="no capacitors of group 3"):
+        model_fit.read_group_areas(GROUPS_FLAT.replace("B3P", "B5P").replace("B3N", "B5N"))
 
 
 # records and the bench's entry
 
-def test_model_records_refuse_an_unparsed_line():
+def complete_records(points=model_bench.SINE_POINTS):
+    sines = "".join(f"sine {code} 0.1\n" for _ in range(points) for code in model_bench.SINE_CODES)
+    return sines + "step 350.0 -0.5\n" * 200 + "startup 0 0.6 0.6\nstartup 1 0.6 0.6\n"
+
+
+@pytest.mark.parametrize("line", ["sine 1 x", "sine 0.1", "sine 2 0.1"])
+def test_model_records_refuse_an_unparsed_line(line):
     with pytest.raises(measure.MeasureError, match="unparsed"):
-        model_bench.read_model_records("sine 0.1\nsine x\n")
+        model_bench.read_model_records(complete_records() + line + "\n")
+
+
+def test_model_records_are_read_by_code():
+    sines, step, startup = model_bench.read_model_records(complete_records())
+    assert sorted(sines) == [0, 1, 3]
+    assert all(samples.size == model_bench.SINE_POINTS for samples in sines.values())
+    assert step.shape == (200, 2) and sorted(startup) == [0, 1]
 
 
 def test_model_records_refuse_a_short_record():
-    text = "sine 0.1\n" * 10 + "step 350.0 -0.5\n" * 200 + "startup 0 0.6 0.6\nstartup 1 0.6 0.6\n"
+    with pytest.raises(measure.MeasureError, match="incomplete"):
+        model_bench.read_model_records(complete_records(10))
+
+
+def test_model_records_refuse_a_missing_code():
+    text = "".join(line + "\n" for line in complete_records().splitlines() if not line.startswith("sine 3"))
     with pytest.raises(measure.MeasureError, match="incomplete"):
         model_bench.read_model_records(text)
 
@@ -333,7 +385,7 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
 
 def test_bench_fails_on_garbled_simulator_output(tmp_path, capsys):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt jalcmx_core TP BSP BFP\nX1 TP BSP cap_cmim w=9u l=9u\nX2 TP BFP cap_cmim w=9u l=9u\n.ends\n")
+    netlist.write_text(GROUPS_FLAT)
     (tmp_path / "model_stage.txt").write_text("time v(clk) v(outp) v(outn)\n0 0 0.6 garbled\n")
     (tmp_path / "model_cm.txt").write_text("time v(clk) v(run) v(outp) v(outn)\n0 0 1.2 0.6 0.6\n")
     code = model_bench.main(["--folder", str(tmp_path), "--header", "h", "--netlist", str(netlist), "--vdd", "1.2", "--reuse"])
@@ -343,7 +395,7 @@ def test_bench_fails_on_garbled_simulator_output(tmp_path, capsys):
 
 def test_bench_fails_on_missing_simulator_output(tmp_path, capsys):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt jalcmx_core TP BSP BFP\nX1 TP BSP cap_cmim w=9u l=9u\nX2 TP BFP cap_cmim w=9u l=9u\n.ends\n")
+    netlist.write_text(GROUPS_FLAT)
     code = model_bench.main(["--folder", str(tmp_path), "--header", "h", "--netlist", str(netlist), "--vdd", "1.2", "--reuse"])
     assert code == 1
     assert "no such file" in capsys.readouterr().err
@@ -353,11 +405,11 @@ def test_bench_fails_on_missing_simulator_output(tmp_path, capsys):
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_model_follows_its_equations(tmp_path):
-    parameters = {"CS_OVER_CF": 1.0, "LOOP_GAIN": 1000.0, "OFFSET": 0.0, "K2": 0.0, "K3": 0.0,
+    parameters = {"GROUP1": 1.0, "GROUP2": 1.0, "GROUP3": 2.0, "GROUP4": 4.0, "LOOP_GAIN": 1000.0, "OFFSET": 0.0, "K2": 0.0, "K3": 0.0,
                   "DELAY": 1.0, "SLEW_RATE": 0.08, "LINEAR_RANGE": 0.2, "TAU1": 3.0, "TAU2": 3.0, "WEIGHT1": 1.0,
                   "RING_FREQ": 0.0, "RING_SINE": 0.0, "HOLD_GAIN": 1.0, "HOLD_FEED": 0.0, "HOLD_OFFSET": 0.0,
                   "VCM": 0.6, "VDD": 1.2, "CR_OVER_CC": 0.25, "INJECTION": 1e-3, "LEAKAGE": 0.0}
-    sine, step, startup = model_bench.run_model(tmp_path, parameters)
+    sines, step, startup = model_bench.run_model(tmp_path, parameters)
 
     # step from -0.25 V to +0.25 V of input: slewing then one pole, as the fit computes it
     gain = 2.0 / (1 + 1 / 1000.0)
@@ -374,12 +426,13 @@ def test_model_follows_its_equations(tmp_path):
         assert at_30 - steady == pytest.approx((1.2 * rail - 0.601) * alpha**59, rel=1e-2)
 
     # a stage without static nonlinearity, settled to 1e-6 at the end of amplify, has no spur above -120 dB
-    assert model_fit.sfdr_db(sine, model_bench.SINE_BIN) > 120
+    for samples in sines.values():
+        assert model_fit.sfdr_db(samples, model_bench.SINE_BIN) > 120
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_model_keeps_its_memory_of_the_last_output(tmp_path):
-    parameters = {"CS_OVER_CF": 1.0, "LOOP_GAIN": 1000.0, "OFFSET": 0.0, "K2": 0.0, "K3": 0.0,
+    parameters = {"GROUP1": 1.0, "GROUP2": 1.0, "GROUP3": 2.0, "GROUP4": 4.0, "LOOP_GAIN": 1000.0, "OFFSET": 0.0, "K2": 0.0, "K3": 0.0,
                   "MEMORY": 7e-4, "MEMORY3": 1.2e-3,
                   "DELAY": 1.0, "SLEW_RATE": 0.08, "LINEAR_RANGE": 0.2, "TAU1": 3.0, "TAU2": 3.0, "WEIGHT1": 1.0,
                   "RING_FREQ": 0.0, "RING_SINE": 0.0, "HOLD_GAIN": 1.0, "HOLD_FEED": 0.0, "HOLD_OFFSET": 0.0,
@@ -395,3 +448,26 @@ def test_model_keeps_its_memory_of_the_last_output(tmp_path):
         last = target(-0.5, last)
     assert step[-1, 1] == pytest.approx(target(0.5, last), abs=1e-7)
     assert target(0.5, last) - 0.5 / (1 + 1 / 1000.0) == pytest.approx(-7e-4 - 1.2e-3 * 0.25, rel=0.01)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_model_derives_gains_1_and_8_from_the_gain_2_fit(tmp_path):
+    # the same 1.0 Vpp output at every code, with a cubic and an offset at the summing node
+    parameters = {"GROUP1": 1.0, "GROUP2": 1.0, "GROUP3": 2.0, "GROUP4": 4.0, "LOOP_GAIN": 400.0,
+                  "OFFSET": 1e-3, "K2": 0.0, "K3": -1e-3,
+                  "DELAY": 1.0, "SLEW_RATE": 0.08, "LINEAR_RANGE": 0.2, "TAU1": 3.0, "TAU2": 3.0, "WEIGHT1": 1.0,
+                  "RING_FREQ": 0.0, "RING_SINE": 0.0, "HOLD_GAIN": 1.0, "HOLD_FEED": 0.0, "HOLD_OFFSET": 0.0,
+                  "VCM": 0.6, "VDD": 1.2, "CR_OVER_CC": 0.25, "INJECTION": 1e-3, "LEAKAGE": 0.0}
+    sines, _, _ = model_bench.run_model(tmp_path, parameters)
+
+    # gain 1 keeps the feedback factor of gain 2, so its output matches gain 2's
+    assert np.max(np.abs(sines[0] - sines[1])) < 1e-9
+
+    # gain 8 has a quarter of the feedback factor: a quarter of the loop gain, four times the
+    # offset and four times the cubic, with slewing and settling scaled to match
+    for code, share in ((1, 1.0), (3, 0.25)):
+        samples = sines[code]
+        amplitude = 0.5 / (1 + 1 / (400.0 * share))
+        assert np.mean(samples) == pytest.approx(1e-3 / share, abs=2e-5)
+        assert model_fit.sfdr_db(samples, model_bench.SINE_BIN) == pytest.approx(
+            cubic_sfdr_db(amplitude, -1e-3 / share), abs=0.2)

@@ -80,18 +80,22 @@ def caps(path, unit_w):
     sh.text("c0 is the MIM top plate (TopMetal1 side, no substrate parasitic) and goes to T and H.", 0, -250)
     sh.text("c1 is the Metal5 bottom plate and goes to the driven nodes.", 0, -225)
     sh.text("Units are %s x %s, 125 fF each. 20 active units in a 4 x 5 centroid, ringed to 6 x 7, so 22 dummies." % (unit_w, unit_w), 0, -200)
+    sh.text("Each side's eight units form the gain bank's groups of 1, 1, 2 and 4 units (G1 to G4).", 0, -175)
 
-    ports = ["BSP", "BSN", "BFP", "BFN", "TP", "TN", "HP", "HN", "OUTP", "OUTN", "VSS"]
+    ports = ["B1P", "B2P", "B3P", "B4P", "B1N", "B2N", "B3N", "B4N", "TP", "TN", "HP", "HN",
+             "OUTP", "OUTN", "VSS"]
     for i, p in enumerate(ports):
         sh.port("iopin", -300, -100 + 30 * i, p)
 
     x0 = 0
-    groups = [("CSP", 4, "TP", "BSP", "Cs side P, 4 x 125f"),
-              ("CSN", 4, "TN", "BSN", "Cs side N, 4 x 125f"),
-              ("CFP", 4, "TP", "BFP", "Cf side P, 4 x 125f"),
-              ("CFN", 4, "TN", "BFN", "Cf side N, 4 x 125f"),
-              ("CHP", 2, "HP", "OUTP", "Ch side P, 2 x 125f"),
-              ("CHN", 2, "HN", "OUTN", "Ch side N, 2 x 125f")]
+    groups = []
+    for side in "PN":
+        for g, count, use in ((1, 1, "flips at gain 8"), (2, 1, "never flips"),
+                              (3, 2, "flips at gain 4"), (4, 4, "flips at gains 1 and 2")):
+            groups.append(("C%d%s" % (g, side), count, "T" + side, "B%d%s" % (g, side),
+                           "group %d side %s, %d x 125f, %s" % (g, side, count, use)))
+    groups += [("CHP", 2, "HP", "OUTP", "Ch side P, 2 x 125f"),
+               ("CHN", 2, "HN", "OUTN", "Ch side N, 2 x 125f")]
     y = 0
     for prefix, count, top, bottom, note in groups:
         sh.text(note, x0 - 60, y - 60, 0.2)
@@ -106,61 +110,92 @@ def caps(path, unit_w):
     sh.write(path)
 
 
-def sampler(path, w_tg, ng_tg, w_sw):
+# the gain bank's groups: number, units, and whether the group has a flip switch
+GROUPS = ((1, 1, True), (2, 1, False), (3, 2, True), (4, 4, True))
+
+# transmission gates of a group: width (um), fingers and reason
+# A unit's share of the 4-unit group's 45 um would be 11.25 um, 840 Ohm at slow, so the small
+# groups get more than their share to keep every gate under 1 kOhm with margin.
+GATES = {1: (15.0, 3, "15u for one unit: about 630 Ohm at slow, under the 1 kOhm row, RC under the 4-unit group's"),
+         2: (22.5, 3, "22.5u for two units: half the 4-unit group's, equal RC"),
+         4: (45.0, 5, "45u in five fingers: under 1 kOhm at mid-rail, ss 1.14 V -40 C, clock load under 250 fF")}
+
+
+def sampler(path, w_sw):
     sh = Sheet()
-    sh.text("jalcmx sampling network", 0, -350, 0.4)
+    sh.text("jalcmx sampling network with the gain bank's group switches", 0, -350, 0.4)
     sh.text(WRITTEN, 0, -390, 0.3)
+    sh.text("Each group's switches are driven by jalcmx_gdrv: S (input, sample phase), F (flip to the"
+            " output, amplify phase) and R (short across the pair).", 0, -320, 0.2)
     ports = [("ipin", "INP"), ("ipin", "INN"), ("iopin", "OUTP"), ("iopin", "OUTN"),
-             ("iopin", "XP"), ("iopin", "XN"), ("iopin", "BSP"), ("iopin", "BSN"),
-             ("iopin", "BFP"), ("iopin", "BFN"), ("iopin", "TP"), ("iopin", "TN"),
-             ("iopin", "HP"), ("iopin", "HN"), ("ipin", "VCMI"),
-             ("ipin", "P1"), ("ipin", "P1B"), ("ipin", "P1E"),
-             ("ipin", "P2"), ("ipin", "P2B"), ("ipin", "P2E"),
-             ("iopin", "VDD"), ("iopin", "VSS")]
+             ("iopin", "XP"), ("iopin", "XN")]
+    ports += [("iopin", "B%d%s" % (g, side)) for side in "PN" for g, _, _ in GROUPS]
+    ports += [("iopin", "TP"), ("iopin", "TN"), ("iopin", "HP"), ("iopin", "HN"), ("ipin", "VCMI"),
+              ("ipin", "P1"), ("ipin", "P1E"), ("ipin", "P2"), ("ipin", "P2E")]
+    ports.insert(ports.index(("ipin", "P1E")), ("ipin", "P1B"))
+    for name in ("S1", "F1", "F3", "F4", "R1", "R2", "R3", "R4"):
+        ports += [("ipin", name), ("ipin", name + "B")]
+    ports += [("iopin", "VDD"), ("iopin", "VSS")]
     for i, (kind, p) in enumerate(ports):
         sh.port(kind, -400, -250 + 30 * i, p)
 
-    tg_note = "%gu in %gu fingers: under 1 kOhm at mid-rail, ss 1.14 V -40 C, clock load under 250 fF" % (w_tg, w_tg / ng_tg)
     sw_note = "%gu: about 1 kOhm near VCMI, pole above 1.5 GHz in the OTA loops, small injection" % w_sw
     x = 0
     for side in "PN":
-        inp, out, bs, bf, t, h, xn = ("IN" + side, "OUT" + side, "BS" + side, "BF" + side,
-                                      "T" + side, "H" + side, "X" + side)
+        inp, out, t, h, xn = "IN" + side, "OUT" + side, "T" + side, "H" + side, "X" + side
         y = 0
         sh.text("side %s, P1" % side, x - 40, y - 100, 0.25)
-        # input to Cs bottom plate
-        sh.mos("nmos", "MNIS" + side, x, y, bs, "P1", inp, "VSS", w_tg, ng_tg, tg_note)
-        sh.mos("pmos", "MPIS" + side, x + 200, y, bs, "P1B", inp, "VDD", w_tg, ng_tg, "TG PMOS, equal to NMOS for balanced injection")
-        # input to Cf bottom plate
-        sh.mos("nmos", "MNIF" + side, x + 400, y, bf, "P1", inp, "VSS", w_tg, ng_tg, tg_note)
-        sh.mos("pmos", "MPIF" + side, x + 600, y, bf, "P1B", inp, "VDD", w_tg, ng_tg, "TG PMOS, equal to NMOS for balanced injection")
+        col = 0
+        for g, units, flips in GROUPS:
+            w, ng, note = GATES[units]
+            # group 4 samples at every code, on the clock generator's phase
+            sel, selb = ("P1", "P1B") if g == 4 else ("S1", "S1B")
+            bot = "B%d%s" % (g, side)
+            # input to the group's bottom plate
+            sh.mos("nmos", "MNI%d%s" % (g, side), x + 200 * col, y, bot, sel, inp, "VSS", w, ng, note)
+            sh.mos("pmos", "MPI%d%s" % (g, side), x + 200 * col + 200, y, bot, selb, inp, "VDD", w, ng,
+                   "TG PMOS, equal to NMOS for balanced injection")
+            col += 2
         # top plate to VCMI on the early phase
-        sh.mos("nmos", "MNTV" + side, x + 800, y, t, "P1E", "VCMI", "VSS", w_sw, 1, sw_note)
+        sh.mos("nmos", "MNTV" + side, x + 200 * col, y, t, "P1E", "VCMI", "VSS", w_sw, 1, sw_note)
         # hold plate to OTA input
-        sh.mos("nmos", "MNHX" + side, x + 1000, y, h, "P1", xn, "VSS", w_sw, 1, sw_note)
+        sh.mos("nmos", "MNHX" + side, x + 200 * col + 200, y, h, "P1", xn, "VSS", w_sw, 1, sw_note)
 
         y = 250
         sh.text("side %s, P2" % side, x - 40, y - 100, 0.25)
-        # Cf bottom plate to output
-        sh.mos("nmos", "MNFO" + side, x, y, out, "P2", bf, "VSS", w_tg, ng_tg, tg_note)
-        sh.mos("pmos", "MPFO" + side, x + 200, y, out, "P2B", bf, "VDD", w_tg, ng_tg, "TG PMOS, equal to NMOS for balanced injection")
+        col = 0
+        for g, units, flips in GROUPS:
+            if not flips:
+                continue
+            w, ng, _ = GATES[units]
+            bot = "B%d%s" % (g, side)
+            # group bottom plate to the output when the group is Cf
+            sh.mos("nmos", "MNF%d%s" % (g, side), x + 200 * col, y, out, "F%d" % g, bot, "VSS", w, ng,
+                   "%gu: as the group's input gate, in the feedback path" % w)
+            sh.mos("pmos", "MPF%d%s" % (g, side), x + 200 * col + 200, y, out, "F%dB" % g, bot, "VDD", w, ng,
+                   "TG PMOS, equal to NMOS for balanced injection")
+            col += 2
         # top plate to OTA input
-        sh.mos("nmos", "MNTX" + side, x + 400, y, t, "P2", xn, "VSS", w_sw, 1, sw_note)
+        sh.mos("nmos", "MNTX" + side, x + 200 * col, y, t, "P2", xn, "VSS", w_sw, 1, sw_note)
         # hold plate to VCMI on the early phase
-        sh.mos("nmos", "MNHV" + side, x + 600, y, h, "P2E", "VCMI", "VSS", w_sw, 1, sw_note)
-        x += 1400
+        sh.mos("nmos", "MNHV" + side, x + 200 * col + 200, y, h, "P2E", "VCMI", "VSS", w_sw, 1, sw_note)
+        x += 2000
 
-    # Cs short across the pair, odd finger count so both sides see equal junctions
+    # each group's bottom plates shorted across the pair when the group is Cs, odd finger count so
+    # that both sides see equal junctions
     y = 550
-    sh.text("P2, Cs bottom plates shorted across the pair", -40, y - 100, 0.25)
-    sh.mos("nmos", "MNSH", 0, y, "BSP", "P2", "BSN", "VSS", w_tg, ng_tg,
-           "same TG as the others, odd ng keeps BSP and BSN junctions equal")
-    sh.mos("pmos", "MPSH", 200, y, "BSP", "P2B", "BSN", "VDD", w_tg, ng_tg, "TG PMOS, equal to NMOS")
+    sh.text("Group bottom plates shorted across the pair (Cs in P2, and groups 1 to 3 at gain 1)", -40, y - 100, 0.25)
+    for k, (g, units, flips) in enumerate(GROUPS):
+        w, ng, _ = GATES[units]
+        sh.mos("nmos", "MNR%d" % g, 400 * k, y, "B%dP" % g, "R%d" % g, "B%dN" % g, "VSS", w, ng,
+               "same TG as the group's others, odd ng keeps both sides' junctions equal")
+        sh.mos("pmos", "MPR%d" % g, 400 * k + 200, y, "B%dP" % g, "R%dB" % g, "B%dN" % g, "VDD", w, ng,
+               "TG PMOS, equal to NMOS")
 
     # wire estimates
     y = 850
     sh.text("Wire estimates (not MIM)", -40, y - 100, 0.25)
-    loads = [("P1", "8f"), ("P1B", "8f"), ("P2", "8f"), ("P2B", "8f"), ("P1E", "4f"), ("P2E", "4f"),
+    loads = [("P1", "6f"), ("P1B", "6f"), ("P2", "4f"), ("P1E", "4f"), ("P2E", "4f"),
              ("TP", "3f"), ("TN", "3f"), ("XP", "3f"), ("XN", "3f"), ("HP", "3f"), ("HN", "3f")]
     for k, (net, value) in enumerate(loads):
         sh.capa("CW" + net, 160 * k, y, net, "VSS", value, "wire estimate")
@@ -170,7 +205,7 @@ def sampler(path, w_tg, ng_tg, w_sw):
 if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else "xschem"
 
-    # write both sheets with the transmission gates at 45 um in five fingers and 2 um NMOS switches
+    # write both sheets with 2 um NMOS switches on the top and hold plates
     caps(folder + "/jalcmx_caps.sch", "9.075u")
-    sampler(folder + "/jalcmx_sampler.sch", 45.0, 5, 2.0)
+    sampler(folder + "/jalcmx_sampler.sch", 2.0)
     print(f"wrote {folder}/jalcmx_caps.sch and {folder}/jalcmx_sampler.sch")

@@ -132,14 +132,14 @@ C {lab_pin.sym} 920 270 0 1 {name=lPD1d lab=VBN}
 C {lab_pin.sym} 880 300 0 0 {name=lPD1g lab=PD}
 C {lab_pin.sym} 920 330 0 1 {name=lPD1s lab=VSS}
 C {lab_pin.sym} 920 300 0 1 {name=lPD1b lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M3C l=0.2u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M3C l=0.5u w=47.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.46p ad=3.61p ps=39.36u pd=19.76u}
+as=12.59p ad=9.025p ps=73.37u pd=49.02u}
 C {lab_pin.sym} 1220 270 0 1 {name=lM3Cd lab=RL}
 C {lab_pin.sym} 1180 300 0 0 {name=lM3Cg lab=VBPC}
 C {lab_pin.sym} 1220 330 0 1 {name=lM3Cs lab=VBN}
 C {lab_pin.sym} 1220 300 0 1 {name=lM3Cb lab=VDD}
-T {copy of the load cascode MPC1} 1240 310 0 0 0.2 0.2 {}
+T {copy of the load cascode MPC1 (47.5 um, L 0.5)} 1240 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M3T l=1u w=53u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=12.72p ad=10.07p ps=73.55u pd=55.28u}
@@ -181,14 +181,14 @@ C {lab_pin.sym} -20 600 0 0 {name=lM6g lab=VBP}
 C {lab_pin.sym} 20 630 0 1 {name=lM6d lab=VBNC}
 C {lab_pin.sym} 20 600 0 1 {name=lM6b lab=VDD}
 T {two PMOS units, 21.6 uA} 40 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M7 l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M7 l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=2.55p ad=2.55p ps=15.68u pd=15.68u}
 C {lab_pin.sym} 320 570 0 1 {name=lM7d lab=VBNC}
 C {lab_pin.sym} 280 600 0 0 {name=lM7g lab=VBNC}
 C {lab_pin.sym} 320 630 0 1 {name=lM7s lab=SB}
 C {lab_pin.sym} 320 600 0 1 {name=lM7b lab=VSS}
-T {diode at the fold cascode's density, so the fold node sits one sink Vgs up, at VBN} 340 610 0 0 0.2 0.2 {}
+T {diode at the fold cascode's density (7.5 um at L 0.5), so the fold node sits one sink Vgs up, at VBN} 340 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MPD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}

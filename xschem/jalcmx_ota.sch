@@ -39,6 +39,12 @@ C {opin.sym} -400 -620 0 0 {name=p32 lab=HAN}
 C {opin.sym} -400 -600 0 0 {name=p33 lab=LAN}
 C {opin.sym} -400 -580 0 0 {name=p34 lab=HBN}
 C {opin.sym} -400 -560 0 0 {name=p35 lab=LBN}
+C {ipin.sym} -400 -540 0 0 {name=p36 lab=MGB}
+C {ipin.sym} -400 -520 0 0 {name=p37 lab=MGC}
+C {opin.sym} -400 -500 0 0 {name=p38 lab=ZBP}
+C {opin.sym} -400 -480 0 0 {name=p39 lab=ZBN}
+C {opin.sym} -400 -460 0 0 {name=p40 lab=ZCP}
+C {opin.sym} -400 -440 0 0 {name=p41 lab=ZCN}
 T {first-stage outputs and output-gate plates brought out for the held-phase benches} -480 -690 0 0 0.2 0.2 {}
 T {Input stage} 0 -900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MT l=1u w=106u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -123,17 +129,17 @@ C {lab_pin.sym} 380 0 0 0 {name=lMS2g lab=VBN}
 C {lab_pin.sym} 420 30 0 1 {name=lMS2s lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=lMS2b lab=VSS}
 T {matched to MS1} 440 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNC1 l=0.2u w=11.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNC1 l=0.5u w=28.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.876p ad=2.166p ps=24.16u pd=12.16u}
+as=7.553p ad=5.415p ps=44.87u pd=30.02u}
 C {lab_pin.sym} 20 -230 0 1 {name=lMNC1d lab=AP}
 C {lab_pin.sym} -20 -200 0 0 {name=lMNC1g lab=VBNC}
 C {lab_pin.sym} 20 -170 0 1 {name=lMNC1s lab=FP}
 C {lab_pin.sym} 20 -200 0 1 {name=lMNC1b lab=VSS}
-T {density of the VBNC diode, so the fold node sits at VBN} 40 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MNC2 l=0.2u w=11.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {L 0.5 for gm/gds 15 against 10 at 0.2, W/L kept: DC gain +3.9 dB for the gain bank; the fold node stays at VBN} 40 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MNC2 l=0.5u w=28.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.876p ad=2.166p ps=24.16u pd=12.16u}
+as=7.553p ad=5.415p ps=44.87u pd=30.02u}
 C {lab_pin.sym} 420 -230 0 1 {name=lMNC2d lab=AN}
 C {lab_pin.sym} 380 -200 0 0 {name=lMNC2g lab=VBNC}
 C {lab_pin.sym} 420 -170 0 1 {name=lMNC2s lab=FN}
@@ -155,17 +161,17 @@ C {lab_pin.sym} 1180 -300 0 0 {name=lML2g lab=VBP}
 C {lab_pin.sym} 1220 -270 0 1 {name=lML2d lab=LN}
 C {lab_pin.sym} 1220 -300 0 1 {name=lML2b lab=VDD}
 T {matched to ML1} 1240 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPC1 l=0.2u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPC1 l=0.5u w=47.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.46p ad=3.61p ps=39.36u pd=19.76u}
+as=12.59p ad=9.025p ps=73.37u pd=49.02u}
 C {lab_pin.sym} 820 -130 0 1 {name=lMPC1s lab=LP}
 C {lab_pin.sym} 780 -100 0 0 {name=lMPC1g lab=VBPC}
 C {lab_pin.sym} 820 -70 0 1 {name=lMPC1d lab=AP}
 C {lab_pin.sym} 820 -100 0 1 {name=lMPC1b lab=VDD}
-T {density of the replica's load cascode} 840 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MPC2 l=0.2u w=19u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {L 0.5 for the DC gain of the gain bank, W/L of the replica's load cascode} 840 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MPC2 l=0.5u w=47.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.46p ad=3.61p ps=39.36u pd=19.76u}
+as=12.59p ad=9.025p ps=73.37u pd=49.02u}
 C {lab_pin.sym} 1220 -130 0 1 {name=lMPC2s lab=LN}
 C {lab_pin.sym} 1180 -100 0 0 {name=lMPC2g lab=VBPC}
 C {lab_pin.sym} 1220 -70 0 1 {name=lMPC2d lab=AN}
@@ -204,22 +210,95 @@ C {lab_pin.sym} 380 400 0 0 {name=lMP2Ng lab=GPN}
 C {lab_pin.sym} 420 430 0 1 {name=lMP2Nd lab=OUTN}
 C {lab_pin.sym} 420 400 0 1 {name=lMP2Nb lab=VDD}
 T {matched to MP2P} 440 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CMP model=cap_cmim w=34.5u l=34.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 370 0 1 {name=lCMPa lab=ZP}
-C {lab_pin.sym} 800 430 0 1 {name=lCMPb lab=OUTP}
-T {Cm 1.8 pF, GBW 80 MHz with gm1, sets the noise bandwidth} 820 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZP w=1u l=3.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 370 0 1 {name=lRZPa lab=AP}
-C {lab_pin.sym} 1000 430 0 1 {name=lRZPb lab=ZP}
-T {about 1.4/gm2, puts the zero in the left half plane on the second pole, which the output wiring lowers, tuned at slow on the extraction} 1020 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=CMN model=cap_cmim w=34.5u l=34.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 370 0 1 {name=lCMNa lab=ZN}
-C {lab_pin.sym} 1400 430 0 1 {name=lCMNb lab=OUTN}
-T {matched to CMP} 1420 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RZN w=1u l=3.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 370 0 1 {name=lRZNa lab=AN}
-C {lab_pin.sym} 1600 430 0 1 {name=lRZNb lab=ZN}
-T {matched to RZP} 1620 410 0 0 0.2 0.2 {}
+T {Miller bank: segments A (0.45 pF, always on), B (0.45 pF) and C (0.9 pF), 1.8 pF at gains 1 and 2 and in every hold phase, 0.9 pF at gain 4 and 0.45 pF at gain 8 in the amplify phase, so Cm follows the feedback factor. A common resistor feeds branches of one time constant, so the active branches act as one capacitor with one nulling resistor at every code and leave no doublet; the sweep at slow set the two values.} 800 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CMAP model=cap_cmim w=17.25u l=17.25u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 370 0 1 {name=lCMAPa lab=ZP}
+C {lab_pin.sym} 800 430 0 1 {name=lCMAPb lab=OUTP}
+T {segment A, a quarter of 1.8 pF, the whole Cm at gain 8} 820 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RZ0P w=1u l=0.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 570 0 1 {name=lRZ0Pa lab=AP}
+C {lab_pin.sym} 1000 630 0 1 {name=lRZ0Pb lab=YP}
+T {230 Ohm shared by every branch: Rz 870 Ohm at gains 1 and 2 and 2.8 kOhm at gain 8, from the Rz sweep on the extraction at slow} 1020 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZAP w=1u l=9.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 370 0 1 {name=lRZAPa lab=YP}
+C {lab_pin.sym} 1000 430 0 1 {name=lRZAPb lab=ZP}
+T {2.55 kOhm, 1.15 ns with 0.45 pF, the time constant every branch shares} 1020 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CMBP model=cap_cmim w=17.25u l=17.25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 370 0 1 {name=lCMBPa lab=ZBP}
+C {lab_pin.sym} 1200 430 0 1 {name=lCMBPb lab=OUTP}
+T {segment B, on at gains 1, 2 and 4} 1220 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RZBP w=1u l=9.39u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 370 0 1 {name=lRZBPa lab=YBP}
+C {lab_pin.sym} 1400 430 0 1 {name=lRZBPb lab=ZBP}
+T {as branch A less its switch's 60 Ohm} 1420 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MSBP l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+C {lab_pin.sym} 1620 370 0 1 {name=lMSBPd lab=YBP}
+C {lab_pin.sym} 1580 400 0 0 {name=lMSBPg lab=MGB}
+C {lab_pin.sym} 1620 430 0 1 {name=lMSBPs lab=YP}
+C {lab_pin.sym} 1620 400 0 1 {name=lMSBPb lab=VSS}
+T {10 um: about 60 Ohm at 0.45 V, 2% of RZB, no switch at the output end} 1640 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 400 0 0 {name=CMCP model=cap_cmim w=24.4u l=24.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 370 0 1 {name=lCMCPa lab=ZCP}
+C {lab_pin.sym} 1800 430 0 1 {name=lCMCPb lab=OUTP}
+T {segment C, half of 1.8 pF, on at gains 1 and 2} 1820 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=RZCP w=1u l=4.56u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 370 0 1 {name=lRZCPa lab=YCP}
+C {lab_pin.sym} 2000 430 0 1 {name=lRZCPb lab=ZCP}
+T {half of branch A for twice the capacitance, less its switch's 30 Ohm} 2020 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=MSCP l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+C {lab_pin.sym} 2220 370 0 1 {name=lMSCPd lab=YCP}
+C {lab_pin.sym} 2180 400 0 0 {name=lMSCPg lab=MGC}
+C {lab_pin.sym} 2220 430 0 1 {name=lMSCPs lab=YP}
+C {lab_pin.sym} 2220 400 0 1 {name=lMSCPb lab=VSS}
+T {20 um: about 30 Ohm at 0.45 V, 1% of RZC, no switch at the output end} 2240 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 400 0 0 {name=CMAN model=cap_cmim w=17.25u l=17.25u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 370 0 1 {name=lCMANa lab=ZN}
+C {lab_pin.sym} 2600 430 0 1 {name=lCMANb lab=OUTN}
+T {segment A, a quarter of 1.8 pF, the whole Cm at gain 8} 2620 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 600 0 0 {name=RZ0N w=1u l=0.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 570 0 1 {name=lRZ0Na lab=AN}
+C {lab_pin.sym} 2800 630 0 1 {name=lRZ0Nb lab=YN}
+T {230 Ohm shared by every branch: Rz 870 Ohm at gains 1 and 2 and 2.8 kOhm at gain 8, from the Rz sweep on the extraction at slow} 2820 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 400 0 0 {name=RZAN w=1u l=9.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 370 0 1 {name=lRZANa lab=YN}
+C {lab_pin.sym} 2800 430 0 1 {name=lRZANb lab=ZN}
+T {2.55 kOhm, 1.15 ns with 0.45 pF, the time constant every branch shares} 2820 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 400 0 0 {name=CMBN model=cap_cmim w=17.25u l=17.25u m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 370 0 1 {name=lCMBNa lab=ZBN}
+C {lab_pin.sym} 3000 430 0 1 {name=lCMBNb lab=OUTN}
+T {segment B, on at gains 1, 2 and 4} 3020 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 400 0 0 {name=RZBN w=1u l=9.39u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 370 0 1 {name=lRZBNa lab=YBN}
+C {lab_pin.sym} 3200 430 0 1 {name=lRZBNb lab=ZBN}
+T {as branch A less its switch's 60 Ohm} 3220 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 400 0 0 {name=MSBN l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+C {lab_pin.sym} 3420 370 0 1 {name=lMSBNd lab=YBN}
+C {lab_pin.sym} 3380 400 0 0 {name=lMSBNg lab=MGB}
+C {lab_pin.sym} 3420 430 0 1 {name=lMSBNs lab=YN}
+C {lab_pin.sym} 3420 400 0 1 {name=lMSBNb lab=VSS}
+T {10 um: about 60 Ohm at 0.45 V, 2% of RZB, no switch at the output end} 3440 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 400 0 0 {name=CMCN model=cap_cmim w=24.4u l=24.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 370 0 1 {name=lCMCNa lab=ZCN}
+C {lab_pin.sym} 3600 430 0 1 {name=lCMCNb lab=OUTN}
+T {segment C, half of 1.8 pF, on at gains 1 and 2} 3620 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3800 400 0 0 {name=RZCN w=1u l=4.56u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 370 0 1 {name=lRZCNa lab=YCN}
+C {lab_pin.sym} 3800 430 0 1 {name=lRZCNb lab=ZCN}
+T {half of branch A for twice the capacitance, less its switch's 30 Ohm} 3820 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 400 0 0 {name=MSCN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+C {lab_pin.sym} 4020 370 0 1 {name=lMSCNd lab=YCN}
+C {lab_pin.sym} 3980 400 0 0 {name=lMSCNg lab=MGC}
+C {lab_pin.sym} 4020 430 0 1 {name=lMSCNs lab=YN}
+C {lab_pin.sym} 4020 400 0 1 {name=lMSCNb lab=VSS}
+T {20 um: about 30 Ohm at 0.45 V, 1% of RZC, no switch at the output end} 4040 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MPDP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
