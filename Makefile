@@ -66,7 +66,7 @@ datasheet-plots: venv
 		--startup-low $(RUNS)/startup/tt_start_high_0/startup.txt \
 		--startup-high $(RUNS)/startup/tt_start_high_1/startup.txt \
 		--loop $(RUNS)/loop/tt --noise $(RUNS)/noise/tt/noise_amplify.txt \
-		--model $(RUNS)/model/tt/model_records.txt
+		--model $(RUNS)/model/tt/model_records.txt --gain $(RUNS)/gain/tt/gain.txt
 
 # map the control logic to the kit cells
 build/ctrl/jalcmx_ctrl.spice: rtl/jalcmx_ctrl.sv scripts/ctrl_netlist.sh

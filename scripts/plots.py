@@ -13,6 +13,7 @@ from jalcmx import measure  # noqa: E402
 from jalcmx.model_bench import SINE_BIN, read_model_records  # noqa: E402
 from jalcmx.post_loop import return_ratio  # noqa: E402
 from jalcmx.post_noise import GAIN  # noqa: E402
+from jalcmx import post_gain  # noqa: E402
 
 
 def settling(source, target):
@@ -35,6 +36,33 @@ def settling(source, target):
     lower.set_ylabel("error (% of final)")
     lower.set_xlabel("time after the amplify edge (ns)")
     upper.set_title("Rising 1.0 V step, ADC load tracking, tt (scripts/plots.py)")
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+
+
+def gain_codes(source, target):
+    data = measure.read_wrdata(source, ["time", "v(outp)", "v(outn)"])
+    time = data["time"]
+    differential = data["v(outp)"] - data["v(outn)"]
+    starts = post_gain.edges()
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    drawn = set()
+    for number, (code, role, _, _, _) in enumerate(post_gain.schedule()):
+        if role != "step" or code in drawn:
+            continue
+        drawn.add(code)
+        start = starts[number] + post_gain.HALF
+        final = measure.sample(time, differential, [starts[number + 1] - measure.EDGE_GUARD])[0]
+        window = (time > start) & (time < start + 100e-9)
+        error = np.abs(differential[window] - final) / abs(final) * 100
+        axis.semilogy((time[window] - start) * 1e9, np.maximum(error, 1e-4),
+                      label="gain %d" % post_gain.gain_of(code))
+    axis.axhline(0.1, color="red", linestyle="--")
+    axis.axvline(40, color="red", linestyle="--")
+    axis.set_ylabel("error (% of final)")
+    axis.set_xlabel("time after the amplify edge (ns)")
+    axis.set_title("Falling 1.0 V output step at each code, tt (scripts/plots.py)")
+    axis.legend()
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
@@ -103,11 +131,14 @@ def main():
     parser.add_argument("--loop", required=True, help="folder of a loop run")
     parser.add_argument("--noise", required=True, help="noise_amplify.txt of a noise run")
     parser.add_argument("--model", required=True, help="model_records.txt of a model run")
+    parser.add_argument("--gain", required=True, help="gain.txt of a gain run")
     parser.add_argument("--folder", default="doc/plots")
     options = parser.parse_args()
     folder = Path(options.folder)
     print("plots: settling")
     settling(Path(options.settle), folder / "settling.png")
+    print("plots: settling at each gain code")
+    gain_codes(Path(options.gain), folder / "gain_settling.png")
     print("plots: start-up")
     startup([("from 0 V", Path(options.startup_low)), ("from VDD", Path(options.startup_high))], folder / "startup.png")
     print("plots: loop gain")
