@@ -2,17 +2,17 @@ jalcmx datasheet
 ================
 
 jalcmx is a fully differential switched-capacitor amplifier with a gain of 2 for a 10-bit ADC
-at 10 MHz. It is a flip-around stage with a hold capacitor, so its output is never reset and
+at 10 MHz, which a gain bank also sets to 1, 4 or 8 (see Gain bank). It is a flip-around stage with a hold capacitor, so its output is never reset and
 keeps its value through the sample phase within 0.5%. The amplifier's input offset moves the
 held value by a few millivolts, so sample the output at the end of the amplify phase, where
 the specification holds. In the sample phase (P1, CLK low) the input is sampled onto Cs and
 Cf while the amplifier holds the last result through Ch. In the amplify phase (P2, CLK high)
 the Cs plates are shorted across the pair, Cf flips onto the output, and the output settles
-to twice the sampled input. Per side, Cs = Cf = 0.5 pF and Ch = 0.25 pF.
+to twice the sampled input. Per side, Cs = Cf = 0.5 pF and Ch = 0.25 pF at gain 2.
 
 The amplifier is a PMOS-input folded cascode followed by a class-AB common-source stage whose
 PMOS gate follows the NMOS gate through a two-bank switched-capacitor level shift, with 1.8 pF
-Miller capacitors. Its output common mode is held by a dual-bank switched-capacitor CMFB. The
+of Miller capacitance at gain 2. Its output common mode is held by a dual-bank switched-capacitor CMFB. The
 held capacitors (200 fF a side) sit between each output and VCTRL, and two refresh banks of
 40 fF a side are charged to VCM - VBCM on opposite phases. VCTRL drives a PMOS control pair
 whose VBCM-side drains feed the fold nodes with about 0.4 mS a node. The fold sinks are biased
@@ -52,6 +52,9 @@ Ports
    * - READY
      - output
      - high 32 cycles after the clock generator starts
+   * - G1, G0
+     - input
+     - gain code, gain 2^G, asynchronous; applied at the second falling CLK edge
 
 Operating conditions
 --------------------
@@ -91,10 +94,11 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Minimum and maximum are taken over the corners tt, slow and fast, and typical is tt. The
-source says whether a figure comes from the drawn core's extraction with the other blocks'
+The figures are at gain 2 (G = 1), the specification's stage; the gain bank's figures
+follow under Gain bank. Minimum and maximum are taken over the corners tt, slow and fast, and
+typical is tt. The source says whether a figure comes from the drawn core's extraction with the other blocks'
 schematics, from the schematics alone or from the real-number model. Every figure comes from
-the CI run named in the README's results table (``bash .ci/run`` on commit 3e0a389).
+the CI run named in the README's results table (``bash .ci/run`` on commit fce5478).
 Figures that miss the specification are in bold.
 
 .. list-table::
@@ -107,101 +111,102 @@ Figures that miss the specification are in bold.
      - Specification
      - Source
    * - Gain error at full scale (% of 1.0 V)
-     - 0.198
-     - 0.198
-     - 0.216
+     - 0.098
+     - 0.099
+     - 0.118
      - at most 0.5
      - extracted
    * - Settling error 40 ns after a 1.0 V step (% of final)
-     - 0.0019
-     - 0.0124
-     - 0.0182
+     - 0.0008
+     - 0.0076
+     - 0.0393
      - at most 0.1
      - extracted
    * - Settling time to 0.1% (ns)
+     - 19.2
      - 25.7
-     - 32.2
-     - 37.6
+     - 38.2
      - 
      - extracted
    * - Output common mode less 0.6 V (mV)
-     - 1.89
-     - 2.14
-     - 2.33
+     - 2.00
+     - 2.24
+     - 3.82
      - within +/-10
      - extracted
    * - The same, 20 mismatch samples at tt (mV)
-     - -4.12
-     - mean 1.94, sigma 2.90
-     - 6.12
+     - -3.85
+     - mean 1.14, sigma 2.13
+     - 5.29
      - within +/-10
      - extracted
    * - Held output change over the sample phase (%)
-     - 0.009
-     - 0.030
-     - 0.120
+     - 0.116
+     - 0.148
+     - 0.169
      - at most 0.5 (own row)
      - extracted
    * - Common mode 30 cycles after enable, from either rail (mV)
-     - -0.095
-     - -0.083
-     - -0.010
+     - -0.094
+     - -0.082
+     - -0.013
      - within +/-5
      - extracted
    * - Common mode from the rise of READY on, from either rail (mV)
-     - 0.476
-     - 0.542
-     - 0.542
+     - -0.307
+     - -0.102
+     - 0.068
      - within +/-5 (own row)
      - extracted
    * - Differential phase margin, amplify and hold (deg)
-     - 81.0
-     - 81.9 (amplify), 94.1 (hold)
-     - 94.8
+     - 76.0
+     - 77.7 (amplify), 89.8 (hold)
+     - 92.2
      - at least 60
      - extracted
    * - Common-mode phase margin, amplify and hold (deg)
-     - 85.3
-     - 86.9 (amplify), 86.8 (hold)
-     - 87.5
+     - 84.1
+     - 84.7 (amplify), 84.6 (hold)
+     - 85.6
      - at least 50
      - extracted
    * - Supply current at tt (mA)
      - 
-     - 1.19
+     - 1.20
      - 
      - at most 2
      - extracted
    * - Input-referred noise with kT/C (uVrms, estimate)
-     - 152
-     - 164
-     - 184
+     - 154
+     - 165
+     - 186
      - at most 200
      - extracted
    * - SFDR at 1.0 Vpp differential output (dB)
-     - 84.5
-     - 85.2
-     - 86.4
+     - 86.8
+     - 98.8
+     - 98.8
      - at least 66
      - model
    * - Model against transistors, error at 40 ns on the predicted 1.0 V step (% of 1.0 V)
-     - 0.0008
-     - 0.0071
-     - 0.0130
+     - 0.00004
+     - 0.0431
+     - 0.0431
      - at most 0.05 at tt
      - model
    * - Differential offset sigma, 20 samples at tt (mV)
      - 
-     - 2.82
+     - 2.17
      - 
      - at most 3 (stretch)
      - extracted
    * - Settling 20 ns into amplify at 20 MHz (%)
-     - **0.94**
-     - **5.09**
-     - **20.07**
+     - 0.044
+     - **3.68**
+     - **20.36**
      - at most 0.1 (stretch)
      - extracted
+
 
 Operation
 ---------
@@ -219,6 +224,160 @@ The control logic is checked in Icarus by the ``logic`` bench, which runs it aro
 real-number model, raises EN in the middle of each clock phase and 0.5 ns from each edge, and
 drops it in an amplify phase and raises it again. The ``logic_reset`` test holds EN low
 across a falling edge and fails on any unknown output. You can run both with ``make logic``.
+
+Gain bank
+---------
+
+G1 and G0 select the gain. Each side's eight units of 125 fF form groups of 1, 1, 2 and 4
+units (G1 to G4), and the code decides which group flips onto the output in the amplify phase.
+The Miller capacitance of the amplify phase follows the feedback factor, so the loop's
+crossover and margins stay near those of gain 2. Every hold phase has the full 1.8 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - G1, G0
+     - Gain
+     - Full-scale input (V differential, peak to peak)
+     - Units that sample
+     - Group that flips
+     - Miller capacitance in amplify (pF)
+   * - 0, 0
+     - 1
+     - 1.0
+     - 4 (G4)
+     - G4, the others shorted in both phases
+     - 1.8
+   * - 0, 1
+     - 2
+     - 0.5
+     - 8
+     - G4
+     - 1.8
+   * - 1, 0
+     - 4
+     - 0.25
+     - 8
+     - G3
+     - 0.9
+   * - 1, 1
+     - 8
+     - 0.125
+     - 8
+     - G1
+     - 0.45
+
+The control logic samples G on a falling CLK edge and applies its decoded selects on the next
+one, which starts a sample phase, so a code never changes inside a phase and the first
+amplify phase after a change is valid. A G change that meets a falling edge can apply a code
+that mixes its old and new bits for one cycle. While EN is low the selects rest at gain 2, and
+a code set then takes effect before RUN rises. jalcmx_gdrv gates the selects with P1 and P2.
+
+The gain bank's figures, from the same CI run on the drawn core's extraction, at gains 1, 4
+and 8. Gain 2 is the stage of the electrical characteristics above. These limits are the
+project's own rows, not the specification's. Minimum and maximum are taken over tt, slow and
+fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Gain
+     - Min
+     - Typ
+     - Max
+     - Limit
+   * - Settling error 40 ns after a full-scale step (% of final)
+     - 1, 4, 8
+     - 0.0001, 0.0008, 0.0010
+     - 0.0081, 0.0036, 0.0061
+     - 0.0298, 0.0694, 0.0226
+     - at most 0.1
+   * - Worst settling error from 40 ns on (%)
+     - 1, 4, 8
+     - 0.0003, 0.0008, 0.0010
+     - 0.0081, 0.0036, 0.0061
+     - 0.0298, 0.0694, 0.0398
+     - at most 0.1
+   * - Settling time to 0.1% (ns)
+     - 1, 4, 8
+     - 23.9, 18.7, 23.0
+     - 24.9, 26.9, 30.1
+     - 38.1, 38.9, 37.7
+     -
+   * - Gain error at full scale (% of 1.0 V)
+     - 1, 4, 8
+     - 0.086, 0.171, 0.331
+     - 0.089, 0.175, 0.341
+     - 0.108, 0.233, 0.454
+     - at most 0.5
+   * - Error of the first amplify phase after a change of G (%)
+     - 8 to 1, 1 to 8
+     - 0.0006, 0.0033
+     - 0.0009, 0.0033
+     - 0.0013, 0.0087
+     - at most 0.1
+   * - Differential phase margin, amplify (deg)
+     - 1, 4, 8
+     - 76.0, 78.9, 80.1
+     - 77.7, 80.4, 81.1
+     - 79.8, 81.7, 81.1
+     - at least 60
+   * - Differential phase margin, hold (deg)
+     - 1
+     - 88.7
+     - 89.8
+     - 92.2
+     - at least 60
+   * - Common-mode phase margin, amplify (deg)
+     - 1, 4, 8
+     - 84.6, 82.5, 72.8
+     - 84.7, 83.6, 75.9
+     - 84.7, 84.6, 77.5
+     - at least 50
+   * - Common-mode phase margin, hold (deg)
+     - 1
+     - 84.4
+     - 84.9
+     - 85.8
+     - at least 50
+   * - Input-referred noise with kT/C (uVrms, estimate)
+     - 4, 8
+     - 147, 138
+     - 156, 147
+     - 175, 165
+     - at most 200
+   * - The same at gain 1 (uVrms, estimate)
+     - 1
+     - **287**
+     - **303**
+     - **340**
+     - at most 200 (stretch)
+   * - Supply current at tt with a full-scale input (mA)
+     - 8
+     -
+     - 1.20
+     -
+     - at most 2
+   * - SFDR of the model at 1.0 Vpp output (dB, printed)
+     - 1, 8
+     - 86.8, 79.1
+     - 98.8, 87.4
+     - 98.8, 87.4
+     -
+
+The hold phase at gains 4 and 8 has the switch states of gain 2, whose figures stand for it. At
+gain 1 only four units sample, so kT/C is twice that of gain 2 at twice the full-scale input,
+and the input-referred noise misses the stretch row; it is 303 uVrms against a full-scale
+input of 1.0 V peak to peak. The gain error grows as 1/b2 with the loop gain's share (0.34% at
+gain 8 at typical). At ss, 1.14 V and
+-40 C, a crossing outside the three corners, the Miller switches are nearly off, and the
+settling misses its row there (see the README's pending list and the design notes).
+
+The plot shows the error of the differential output after the full-scale step of each code
+in the gain bench at typical, as a share of its final value.
+
+.. image:: plots/gain_settling.png
 
 Performance
 -----------
@@ -239,22 +398,22 @@ figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every
 
 .. image:: plots/model_spectrum.png
 
-The model's common mode 30 cycles after RUN rises is within 0.0025 mV of its steady state
-from either rail, against -0.095 to -0.010 mV for the transistors 30 cycles after EN. The
+The model's common mode 30 cycles after RUN rises is within 0.0023 mV of its steady state
+from either rail, against -0.094 to -0.013 mV for the transistors 30 cycles after EN. The
 model's recursion is linear and leaves out the bias start-up, so it only bounds the
 transistors' start-up from below.
 
 The plots are made by ``make datasheet-plots`` (``scripts/plots.py``) from the typical runs of
-the ``settle``, ``startup``, ``loop``, ``noise`` and ``model`` benches in the CI run named
-above. The model's spectrum is a coherently sampled sine of 1024 points in bin 211, with a
-rectangular window.
+the ``settle``, ``gain``, ``startup``, ``loop``, ``noise`` and ``model`` benches in the CI run
+named above (commit fce5478). The model's spectrum is a coherently sampled sine of 1024 points
+in bin 211 at gain 2, with a rectangular window.
 
 The README's results table gives every figure at each corner. On the extraction, settling to
-0.1% takes 33 ns at typical, 38 ns at slow and 26 ns at fast, and the error 40 ns after a
-full-scale step is at most 0.048%. The output common mode settles from either rail within
+0.1% takes 26 ns at typical, 38 ns at slow and 19 ns at fast, and the error 40 ns after a
+full-scale step is at most 0.039%. The output common mode settles from either rail within
 1.5 us of enable.
 
-Supply current is 1.19 mA at typical with a full-scale input. The replica that biases the fold
+Supply current is 1.20 mA at typical with a full-scale input. The replica that biases the fold
 sinks takes about 0.2 mA of it.
 
 The input-referred noise is an estimate: the differential output noise of .noise in the held
@@ -347,8 +506,9 @@ bench allows. On commit 0fc73c1 it moved less and the bench gave its figures.
 Area
 ----
 
-The drawn core (amplifier, CMFB and gain capacitors) measures 180.4 um by 443.4 um
-(79,968 um2). The sampling network, bias, clock generator and control logic are not drawn yet.
+The drawn core (amplifier with its Miller bank, CMFB and gain capacitors) measures 186.7 um by
+515.5 um (96,230 um2, against 79,968 um2 before the gain bank). The sampling network, the
+gain-bank switch driver, the bias, the clock generator and the control logic are not drawn yet.
 Each refresh capacitor of the CMFB is drawn in the row of its own switches, so that its
 VCTRL-side plate carries no more than about 7 fF besides the capacitor itself, which keeps the
 output common mode within 1.2 times the control path's offset.

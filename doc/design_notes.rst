@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each note gives a failure met while the stage was designed, its cause and its fix. The notes
-after the first cut's come from the redesign of the common-mode path and the drawing of the
-core.
+after the first cut's come from the redesign of the common-mode path, the drawing of the core
+and the gain bank, whose notes come last.
 
 Fold sinks 16% above their design current
    The first bias reference was a single 0.78 um NMOS, copied by 4 um fingers in the fold
@@ -849,3 +849,348 @@ CI over 30 minutes on the redrawn core
    ``signoff/pending``. The held decks of the loop and noise benches still clock the stage for
    20 cycles from a partial start, and the model's stage record runs as one deck of 3.2 us,
    which sets the time of the planted fault on the model's row.
+
+Switch drivers that doubled the stage's simulation time
+   The first gain-bank driver gave each group signal a three-stage splitter with keepers, as
+   the clock generator does (214 transistors), and the control logic registered all eight
+   selects (21 flip-flops in all). A function run at typical on the core's schematic took
+   500 s, against about 150 s before. Timing 500 ns of the control logic, the clock generator
+   and the driver alone showed that they took 63 to 77 s of it, and an ideal driver took
+   28 s off. The driver is now an AOI21 and three inverters a signal (112 transistors), group
+   4's input gates take P1 and P1B directly, and only the four selects GSH, GF1, GF3 and GF4
+   are registered (15 flip-flops), with their complements from inverters. The function run
+   then took 360 s.
+
+Miller segments of unequal time constant
+   The first Miller bank gave each segment its own nulling resistor, chosen so that each
+   code's Cm (Rz - 1/gm2) held the gain-2 value. The three segments then had time constants of
+   1.1, 1.8 and 3.1 ns, and at gains 1 and 2, where all three are on, they formed pole-zero
+   doublets. The settle bench read 0.88% at slow on the schematic and 0.80% on the extraction
+   (54 ns to settle), and the gain bench read 0.89% at gain 1. The bank now has one common
+   resistor from the first-stage output to the branches, and the three branches share one
+   time constant, so the branches that are on act as one capacitor with one resistor at every
+   code.
+
+Nulling resistors swept on the extraction
+   On the schematic the stage before the gain bank read 0.23% at slow, against 0.018% on its
+   extraction, because Rz had been tuned onto the extracted output pole. The common resistor
+   and the branch time constant were therefore swept on the extraction at slow, with the
+   settle bench (gain 2) and the gain bench (gains 1, 4 and 8):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Common resistor (um, Ohm)
+        - Branch A (um, time constant)
+        - Rz at gain 2, gain 8 (Ohm)
+        - Gain 2 at 40 ns (%)
+        - Gains 1, 4, 8 at 40 ns (%)
+      * - 2.6, 742
+        - 4.4, 0.54 ns
+        - 1044, 1949
+        - 0.20
+        -
+      * - 3.6, 1000
+        - 4.4, 0.54 ns
+        - 1302, 2207
+        - 0.56
+        -
+      * - 1.6, 483
+        - 4.4, 0.54 ns
+        - 785, 1690
+        - 0.085
+        - 0.099, 0.130, 0.292
+      * - 0.8, 277
+        - 4.4, 0.54 ns
+        - 579, 1484
+        - 0.25
+        -
+      * - 1.6, 483
+        - 3.0, 0.38 ns
+        - 694, 1328
+        - 0.17
+        -
+      * - 2.0, 587
+        - 4.4, 0.54 ns
+        - 889, 1794
+        - 0.020
+        - 0.008, 0.102, 0.267
+      * - 1.6, 483
+        - 5.5, 0.67 ns
+        - 856, 1974
+        - 0.008
+        - 0.019, 0.087, 0.228
+      * - 0.95, 315
+        - 8.33, 1.00 ns
+        - 870, 2537
+        - 0.023
+        - 0.013, 0.013, 0.081
+      * - 0.5, 199
+        - 10.9, 1.30 ns
+        - 921, 3086
+        - 0.092
+        - 0.084, 0.085, 0.098
+      * - 0.62, 230
+        - 9.62, 1.15 ns
+        - 869, 2786
+        - 0.029
+        - 0.019, 0.023, 0.009
+
+   Gains 4 and 8 overshot by 0.2 to 0.5% near 35 ns and then crept back with a time constant
+   near 12 ns, so the error there fell as the branch time constant grew, while gain 2 wanted Rz
+   near 870 Ohm. The common resistor is now 0.62 um (230 Ohm) and the branches 1.15 ns
+   (branch A 9.62 um, B 9.39 um, C 4.56 um), which read at most 0.029% at 40 ns and 0.048%
+   from 40 ns on over the four gains at slow. The bias of that sweep still had the fold node
+   60 mV under VBN (next note); with it restored the same sizes read 0.033% at gain 2 and at
+   most 0.028% and 0.042% over gains 1, 4 and 8.
+
+Fold node moved off VBN
+   To give the longer fold cascode more drain voltage, its bias diode was first made 12 um at
+   L 0.2 on a 23.2 um sink diode, which put the fold node about 40 mV under VBN. The core bench
+   read 73.4 dB of loop gain at typical against 72.6 dB with the fold node at VBN, but the
+   function bench read an output common mode of -5.28 mV at typical on the extraction, against
+   +2.24 mV with the fold node at VBN. The replica that biases the fold sinks holds its own sink
+   at VBN, so a sink at another drain voltage carries another current, which the control pair
+   must absorb. The diode is again at the fold cascode's density (7.5 um at L 0.5) on the
+   original 11.6 um sink diode.
+
+DC gain for the gain bank
+   Errors referred to the summing node grow as 1/b2, so the plan asked for about 12 dB more
+   DC gain. The fold cascode's gm/gds was 10 at L 0.2, with 0.195 V of drain against 0.156 V of
+   saturation, and the NMOS side set the first stage's output resistance (85 kOhm against
+   955 kOhm on the PMOS side). Both cascodes at L 0.5 with W/L kept raised the core bench's
+   loop gain at typical from 68.7 to 72.6 dB (core bench on the schematic). The output stage at
+   L 0.4 added 1.9 dB more at four times the gate area on the level shift, and a gain-boosted
+   cascode has no room at a first-stage output near 0.55 V, so neither was taken. At gain 8
+   the gain bench reads a gain error of 0.34% at typical and 0.45% at slow on the extraction,
+   under the 0.5% row, and the shortfall is symmetric in sign, the mark of finite loop gain.
+
+Miller switches at slow and cold
+   The Miller switches sit at the first-stage output, which idles at 0.55 to 0.60 V at the three
+   corners, not near
+   0.45 V as planned. A 20 um NMOS at 0.62 V reads 470 Ohm at typical but 10.8 kOhm at ss,
+   1.14 V and -40 C (a DC operating point of the device alone), so at slow and cold
+   branches B and C hang on a resistance many times their own, and their time constants split
+   from branch A's. The settle bench at slow and cold (20 warm-up cycles, reset load) read
+   2.58% at 40 ns and 131 ns to settle, against 0.036% for the core before the gain bank.
+   Restoring the L 0.2 cascodes gave 2.64%, which rules them out. The crossing corner is not
+   one of the three signed-off corners. A transmission gate does not cure it (10 um NMOS with
+   30 um PMOS reads 2.47 kOhm there), nor does a first-stage output at 0.45 V (521 Ohm), while
+   gates bootstrapped to VDD above their source would hold a 10 um switch at 57 to 102 Ohm
+   (single-device decks of the review of the bank as built). It is open in signoff/pending as
+   slow_cold_settling.
+
+   The sweep of the common resistor and the branch time constant at slow and cold was run
+   after the sizes were fixed, with the gain bench on the extraction of commit fce5478 at
+   ss, 1.14 V and -40 C (``signoff sim`` with the corner of ``benches/crossings.toml``, runs of
+   2026-12-26). Each variant scales the resistors of the extracted core; the last doubles the
+   width of every Miller switch without its junction area, which flatters it. The gain deck
+   starts from its slow corner's state, read at 125 C, and clocks six cycles before the first
+   step, so the gain-4 figures, whose block comes first, carry some of that start.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - Error 40 ns into amplify at gains 1, 4, 8 (%)
+        - Settling time to 0.1% at gains 1, 4, 8 (ns)
+        - Gain error at gains 1, 4, 8 (%)
+      * - As built
+        - 2.27, 0.71, 0.18
+        - 84.8, 65.8, 60.8
+        - 0.67, 0.34, 0.92
+      * - Common resistor halved (0.31 um)
+        - 1.71, 0.60, 0.18
+        - 82.2, 64.9, 60.6
+        - 0.49, 0.31, 0.91
+      * - Common resistor doubled (1.24 um)
+        - 3.00, 1.07, 0.18
+        - 91.1, 68.4, 61.1
+        - 1.08, 0.41, 0.93
+      * - Branch resistors at 0.6 times
+        - 2.09, 0.52, 0.21
+        - 82.1, 62.2, 59.5
+        - 0.60, 0.29, 0.91
+      * - Branch resistors at 1.5 times
+        - 2.46, 0.95, 0.21
+        - 88.2, 70.1, 61.9
+        - 0.75, 0.40, 0.93
+      * - Miller switches twice as wide
+        - 0.33, 0.17, 0.18
+        - 54.4, 47.1, 60.4
+        - 0.14, 0.17, 0.35
+
+   No resistor of the sweep brings any code under 0.1% at 40 ns there. Switches twice as wide
+   cut gains 1 and 4 to a seventh and a quarter, and the settle bench at gain 2 with them read
+   0.337% and 58 ns to settle, so the switch's resistance is what sets gains 1, 2 and 4. Gain 8,
+   whose amplify phase has branches B and C off and so no switch in its Miller path, reads
+   0.18% and 60 ns in every variant, so at slow and cold gain 8 misses for another cause, which
+   has not been found. Its main response is faster than at slow (125 C): within 3 mV of the
+   final value by 25 ns, against 22 mV at slow. A tail of 0.87 mV at 40 ns then decays slowly,
+   to 0.50 mV at 60 ns and 0.23 mV at 100 ns, where at slow the output is within 0.2 mV from
+   40 ns on (differential output of the gain bench against its value at the end of the
+   stretched phase). The settle deck at gain 2 of the as-built core, with its slow corner's
+   starting state or with none and 40 warm-up cycles, stopped in its operating point at this
+   corner ('timestep too small'), so its 2.58% above stands for it.
+
+Summing node beside one group's trunk
+   With TP's trunk three columns from the next group trunk and nothing between them, TP coupled
+   2.7 fF more to B4P than its unit share, about 0.27% of gain at gains 2 and 8. Moving B3P
+   first moved the excess to B3P, which showed the trunk-to-trunk coupling as the cause. A VSS
+   guard trunk between them, tied to the shield tracks, brings the excess to about 0.1 fF.
+
+Summing nodes side by side
+   With TN and TP adjacent at the middle of each array channel they coupled 14.7 fF, about
+   29 fF of differential input capacitance. Two free tracks between them bring this to 2.3 fF.
+
+Hold node beside a group trunk
+   Drawing every array-only trunk next to the array put HP's trunk beside B3P's (10.7 fF), and
+   HP to OUTP fell from 34 to 16 fF. Only TP and TN take the trunks next to the array now,
+   which gives back 33.9 fF from HP to OUTP and 0.17 fF from HP to B3P.
+
+Model step fit without slewing
+   On the gain-bank core a 0.5 V step from zero slews for only about 2 ns after a 1.5 ns delay,
+   so with the fit's kick window at 4 ns it saw no slewing, fitted 9 V/us and predicted the
+   1.0 V step far too slow: an agreement of 64.6% and an SFDR of 74.8 dB from the unsettled
+   sine (model bench at typical on the schematic core). The kick window is now 2 ns, and the
+   fit gives 77.6 V/us and an agreement of 0.025% on that netlist, 0.043% on the extraction.
+   The 1.0 V step from -0.5 V jumps by 0.22 V within about 1 ns of the rising clock, which the
+   model leaves out and which makes most of the step's prediction residual.
+
+Held decks started from the function bench's levels
+   The shortened held decks first started from the function bench's starting levels. At slow
+   their drift check failed with GPP still moving 2.1 mV a cycle, because GPP started at
+   0.6167 V against 0.558 V in this bench's steady state and VCTRL at 0.3589 V against
+   0.341 V. The held decks now start from levels read in the 30th sample phase of a clocked
+   run of their own deck at each corner.
+
+Charge tolerance
+   Half of a function run's time points fell at the control logic's and clock generator's
+   edges. At ngspice's default charge tolerance of 0.01 pC, 500 ns of the logic, the clock
+   generator and the switch driver alone took 2269 time points and 70 s, and at 0.1 pC 1220
+   points and 41 s. A voltage tolerance of 10 uV changed nothing. On the extraction with the
+   final Miller sizes, the function bench at typical read a gain error of 0.09251 and 0.09249%,
+   an output common mode of -5.2793 and -5.2812 mV and a held output change of 0.1493 and
+   0.1500% at the two tolerances, and the settle bench at slow 0.02916 and 0.02960% (runs of
+   2026-12-26 with the fold node still 40 mV under VBN). The function, settle, start-up and
+   gain decks use 0.1 pC.
+
+Time for the gain rows in CI
+   The gain bank adds a gain bench and a bank bench at every corner, a planted fault, and a
+   switch driver and six flip-flops to every run of the stage. The time came from four changes,
+   each measured on one netlist before and after.
+
+   The held loop and noise decks now clock 8 cycles from each corner's steady state, read from
+   a 30-cycle run of the same deck, instead of 20 cycles from power-down levels, and hold for
+   95 ns instead of 295 ns. On the core's schematic (netlist of 02:55, 2026-12-26) the figures
+   before and after were:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, corner
+        - DM margin amplify, hold (deg), before and after
+        - CM margin amplify, hold (deg), before and after
+        - Noise (uVrms), before and after
+        - CPU (s), before and after
+      * - loop, tt
+        - 87.890, 103.68 and 87.896, 103.69
+        - 90.299, 92.75 and 90.303, 92.753
+        -
+        - 254 and 123
+      * - loop, slow
+        - 88.905, 105.10 and 88.906, 105.10
+        - 90.287, 93.16 and 90.287, 93.159
+        -
+        - 296 and 125
+      * - noise, tt
+        -
+        -
+        - 170.33 and 170.34
+        - 261 and 111
+      * - noise, slow
+        -
+        -
+        - 192.96 and 192.93
+        - 233 and 123
+
+   The settle20 deck, whose stretch row is printed only, runs the reset load alone. In the CI
+   run of commit 3e0a389 the reset load alone read 0.9397, 20.071 and 5.0857% at fast, slow and
+   tt against 0.9417, 20.071 and 5.0857% for the worse of both loads.
+
+   The planted gain-bank fault is judged by a row at typical alone (bank_gain_error_typical),
+   as the stage's replica fault is, so it costs one run of the gain bench instead of three.
+
+   The charge tolerance of the function, settle, start-up and gain decks (previous note)
+   halves the time points at the logic's edges.
+
+   With these four changes, ``bash .ci/run`` on a clean clone of commit fce5478 took 1965 s,
+   of which the stage's rows took 1488 s and its four planted faults 398 s, against 1653 and
+   2154 s for two runs of the stage before the gain bank. One run took, from its deck's
+   writing to its figures, 184 to 194 s for the function bench (23 runs with the 20 mismatch
+   samples), 173 to 198 s for settle, 158 to 175 s for gain, 272 to 282 s for bank, 128 to
+   167 s for loop, 146 to 162 s for noise, 84 to 103 s for settle20 and 240 to 255 s for the
+   model bench. CI's time stays open in ``signoff/pending`` as ``ci_time``.
+
+Common mode under mismatch on the gain-bank core
+   ``make cm-mismatch``'s three seeds were read on the netlist of commit fce5478: seed 0 is the
+   20 samples of that commit's CI run, and seeds 1 and 2 ran afterwards with ``signoff sim`` as
+   the target runs them (runs of 2026-12-26, 8 at a time). ``scripts/cm_mismatch.py`` wrote:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (mV unless given)
+        - All 60
+        - Seed 0
+        - Seed 1
+        - Seed 2
+      * - Output common mode less 0.6 V, mean
+        - 1.867
+        - 1.135
+        - 2.472
+        - 1.993
+      * - The same, sigma (n - 1)
+        - 2.183
+        - 2.131
+        - 2.197
+        - 2.115
+      * - The same, least
+        - -3.853
+        - -3.853
+        - -0.7801
+        - -3.005
+      * - The same, greatest
+        - 8.199
+        - 5.291
+        - 8.199
+        - 4.964
+      * - Samples outside -10 to 10 mV
+        - 0
+        - 0
+        - 0
+        - 0
+      * - Differential offset, sigma (n - 1)
+        - 2.198
+        - 2.174
+        - 2.287
+        - 2.074
+      * - Gain error at full scale, mean (%)
+        - 0.2793
+        - 0.269
+        - 0.2814
+        - 0.2875
+      * - Gain error at full scale, worst (%)
+        - 0.629
+        - 0.6192
+        - 0.629
+        - 0.5004
+
+   The nominal run read 2.243 mV, a differential offset of 0.024 mV and a gain error of
+   0.099%. Against the core before the gain bank (2.257 mV mean, 2.468 mV sigma, 3.11 mV
+   differential offset sigma, note above) the mean now meets its +/-2 mV goal and the
+   differential offset sigma its 3 mV stretch row over all 60 samples, so that row left
+   ``signoff/pending``. The nominal figure at slow rose from 2.33 to 3.82 mV and still misses
+   the +/-2 mV goal, as does tt (2.24 mV), so ``cm_margin_goal`` stays open. The runs did not
+   separate the causes of these changes; the fold node's bias and the longer cascodes of the
+   gain bank are the changes to the common-mode path's devices.

@@ -10,8 +10,12 @@ worst corners. Rows F1 to F4 are faults that the first cut's own figures showed,
 faults that the extracted core, the model and the control logic's bench showed. Rows B1 to B5
 come from the review, by reading and hand analysis against the extracted stage's figures, of
 the work beyond the specification: the gain bank, the start-up sequencer, the 20 MHz mode and
-the common mode with margin. B1 to B4 guard the gain bank, which is not built yet, so their
-runs do not exist yet.
+the common mode with margin. B1 to B4 guard the gain bank. Rows B6 onwards come from the gain
+bank as built: B6 is a fault that the sweep at slow and cold showed, F12 and F13 faults that the
+extraction showed while the bank was designed, and B7 to B9 come from a review of the bank as
+built by a reviewer who had only the specification and the changed plan and worked its cases
+with single-device and half-circuit ngspice decks at the worst corners. That review also found
+B6 and the gain-8 margin under B2.
 
 .. list-table::
    :header-rows: 1
@@ -247,19 +251,25 @@ runs do not exist yet.
        2, settling rests on a zero tuned to the extracted pole (0.5 um more Rz took the error
        from 0.050 to 0.20%), so the 40 ns row would fail.
      - Serious
-     - No switch at the output end. Each switched Miller segment is switched at the
-       first-stage output by an NMOS counted inside its nulling resistor.
-     - Not built yet (gain bank). To be covered by the Rz sweep at slow and at slow and cold
-       at every code, and ``settle`` at gain 2 at every corner.
+     - No switch at the output end. Each switched Miller branch is switched at its first-stage
+       end by an NMOS counted inside its resistor. The branches share one time constant behind
+       a common resistor, whose value and the branch time constant were set by the sweep, so
+       the rule Cm (Rz - 1/gm2) is not kept exactly (design notes).
+     - The sweep of the common resistor and the branch time constant on the extraction at slow
+       (settle at gain 2 and ``gain`` at gains 1, 4 and 8; table in the design notes, runs of
+       2026-12-26), ``settle`` at gain 2 and ``gain`` (rows ``bank_settling`` and
+       ``bank_settling_tail``) at every corner in the CI run of commit fce5478. The run at slow and cold showed B6.
    * - B2
      - With four group nets a side, the summing node can run beside only two of them, which
        reads a gain of 8.91 at gain 8 and 3.63 at gain 4. With balanced coupling the errors
        referred to X still grow as 1/b2, to about 0.8% at gain 8.
      - Serious
-     - The summing node couples equally to every unit of the array, and the DC gain rises by
-       about 12 dB.
-     - Not built yet (gain bank). To be covered by the gain error at every code and corner on
-       the extraction.
+     - The summing node runs at the middle of each array channel between free tracks and
+       reaches the group plates only inside the unit cells (0.96 to 1.19 fF a unit on every
+       group, extracted). The fold cascodes at L 0.5 raise the loop gain by 3.9 dB, not 12 dB,
+       and the gain error at gain 8 stays under its row (design notes).
+     - ``gain`` error_g1, error_g4 and error_g8 (row ``bank_gain_error``) at every corner in
+       the CI run of commit fce5478, and the planted fault ``gain_flip_selects_swapped``.
    * - B3
      - Gain 1 with all eight units flipped doubles the Miller capacitance, halves the slew rate
        and misses 40 ns at typical and slow, and X dips below ground at a 0.7 V input common
@@ -267,16 +277,16 @@ runs do not exist yet.
      - Serious
      - At gain 1 four units sample and flip while the other four stay shorted across the pair,
        so the loop is that of gain 2. The gain-1 noise (about 290 uVrms) is printed only.
-     - Not built yet (gain bank). To be covered by ``settle`` and ``function`` at gain 1 at
-       every corner.
+     - ``gain`` at gain 1 (settle_g1, tail_g1 and error_g1) and ``bank`` at gain 1 in both
+       phases at every corner in the CI run of commit fce5478. noise_g1 is the stretch row ``bank_noise_gain1``.
    * - B4
      - At gain 8 with the Miller capacitance cut to a quarter in both phases, the hold loop's
        crossover rises to about 200 MHz at typical and its margin falls to 50 to 65 degrees.
      - Serious
-     - The Miller capacitance is chosen by phase as well as by code (the full value in hold),
-       or the hold loop is shown to keep its margins some other way.
-     - Not built yet (gain bank). To be covered by ``loop`` in both phases at every code and
-       corner.
+     - The Miller capacitance is chosen by phase as well as by code: every branch is on in the
+       hold phase, whose switch states at gains 4 and 8 are those of gain 2.
+     - ``loop`` (gain 2) and ``bank`` (amplify at gains 1, 4 and 8, hold at gain 1) at every
+       corner in the CI run of commit fce5478.
    * - B5
      - The output common mode carried about 1.5 times the control path's offset on the
        extraction, and its mean was +3.7 mV against +1.4 mV on the schematic, so 20 mismatch
@@ -291,3 +301,58 @@ runs do not exist yet.
        margin at slow (design notes).
      - The 5 mV test on the extraction and ``make cm-mismatch`` (60 samples over three seeds),
        both in the design notes, and ``function`` cm_offset_mv with 20 samples in CI
+   * - B6
+     - At ss, 1.14 V and -40 C the first-stage output idles near 0.6 V, where a 20 um NMOS
+       Miller switch reads 10.8 kOhm against 470 Ohm at typical. The switched branches then
+       hang on far more than their own resistance, and a full-scale step at gain 2 reads 2.58%
+       at 40 ns and settles in 131 ns.
+     - Serious at that crossing, which is not one of the signed-off corners
+     - Not fixed. The review of the bank as built found that a transmission gate (10 um NMOS
+       with 30 um PMOS, 2.47 kOhm) or a first-stage output at 0.45 V (521 Ohm) does not cure it,
+       and that gates bootstrapped to VDD above their source keep a 10 um switch at 57 to
+       102 Ohm over the corners. The item stands in ``signoff/pending`` as
+       ``slow_cold_settling``.
+     - ``settle`` at ss, 1.14 V, -40 C on the extraction with 20 warm-up cycles, and ``gain``
+       there with the resistors and switches swept (design notes, runs of 2026-12-26: 2.27, 0.71
+       and 0.18% at gains 1, 4 and 8 as built), and the review's half-circuit decks (0.26 to 1.5%
+       at gain 2)
+   * - F12
+     - A fold cascode bias that put the fold node 40 mV under VBN, for more cascode drain
+       voltage, moved the output common mode from +2.24 to -5.28 mV at typical, because the
+       replica holds its own sink at VBN.
+     - Serious
+     - The VBNC diode is again at the fold cascode's density, so the fold node sits at VBN.
+     - ``function`` cm_offset_mv at every corner and with 20 samples in the CI run of commit fce5478, and
+       ``make cm-mismatch``
+   * - F13
+     - Miller segments with their own nulling resistors had time constants of 1.1, 1.8 and
+       3.1 ns, which formed doublets where they were on together: 0.80% at 40 ns at slow on
+       the extraction at gain 2, 0.89% at gain 1 on the schematic.
+     - Serious
+     - A common resistor feeds branches of one time constant.
+     - ``settle`` and ``gain`` at every corner in the CI run of commit fce5478
+   * - B7
+     - The select register takes the falling CLK edge that ends the amplify phase. Its
+       clock-to-Q (0.12 ns at fast, 0.27 to 0.29 ns at slow) is close to the clock generator's
+       delay to P2 falling, so after a change of G the flip and short gates can switch while P2
+       is still high, and the output moves in the last fraction of a nanosecond of that phase.
+     - Minor while the next stage samples ahead of the falling edge
+     - Not changed. The output is valid until the falling CLK edge less the driver's delay, and
+       the benches' ADC load opens 0.5 ns ahead of the edge, as the datasheet asks of the next
+       stage. No bench reads the output inside that last half nanosecond.
+     - Review of the gain bank as built (a flip-flop of the kit timed alone, 2026-12-26); the
+       ``gain`` bench reads the phases on either side of each change
+   * - B8
+     - Each bit of G is sampled by its own flip-flop, so a change from 3 to 0 that meets an edge
+       can apply 1 or 2 for one cycle.
+     - Minor
+     - Stated in the datasheet: G is a static setting, and a change that meets an edge can
+       apply a code that mixes its old and new bits for one cycle.
+     - ``logic`` bench, whose gain lane changes G 0.5 ns either side of each edge
+   * - B9
+     - In an overload at gain 8, the floating nodes of the Miller branches that are off follow
+       the output and can fall to about -0.45 V, which forward-biases the off switch's drain.
+       Within the full-scale range the lowest point is +0.05 V.
+     - Minor
+     - None. Overload is outside the specification.
+     - Review of the gain bank as built (hand analysis, 2026-12-26)

@@ -110,7 +110,8 @@ def noise(source, target):
 
 
 def spectrum(source, target):
-    sine = read_model_records(source.read_text())[0]
+    # the sine at gain 2 (code 1), the specification's stage
+    sine = read_model_records(source.read_text())[0][1]
     power = np.abs(np.fft.rfft(sine - np.mean(sine))) ** 2
     level = 10 * np.log10(np.maximum(power / power[SINE_BIN], 1e-20))
     figure, axes = plt.subplots(figsize=(6, 3.5))
@@ -118,7 +119,7 @@ def spectrum(source, target):
     axes.set_xlabel(f"bin of {sine.size} samples (signal in bin {SINE_BIN})")
     axes.set_ylabel("dBc")
     axes.set_ylim(-140, 5)
-    axes.set_title("Model output spectrum, 1.0 Vpp differential, tt (scripts/plots.py)")
+    axes.set_title("Model spectrum at gain 2, 1.0 Vpp differential, tt (scripts/plots.py)")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

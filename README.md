@@ -1,15 +1,19 @@
 # jalcmx
 
-jalcmx is a fully differential switched-capacitor gain-of-2 stage for the 10-bit ADC of a
+jalcmx is a fully differential switched-capacitor gain stage for the 10-bit ADC of a
 motor-inverter current-sense chip. It is built on IHP SG13G2 with sg13_lv transistors and
 cap_cmim capacitors, runs from 1.14 to 1.26 V over -40 to 125 C, and is clocked at 10 MHz.
-Its output common mode is held by a dual-bank switched-capacitor CMFB whose two refresh banks
-work on opposite phases, so the amplifier sees the same load in both phases.
+Its gain is 2^G for the code on G1 and G0: 1, 2, 4 or 8. Gain 2 (G = 1) is the
+specification's stage, and every locked row is judged there. Its output common mode is held
+by a dual-bank switched-capacitor CMFB whose two refresh banks work on opposite phases, so the
+amplifier sees the same load in both phases.
 
 ```
               P1/P2, P1E/P2E                   +--------------------+
-  CLK --> [jalcmx_clkgen] <-- RUN -- [jalcmx_ctrl] <-- EN   READY <--+
-                  |                                                   |
+  CLK --> [jalcmx_clkgen] <-- RUN -- [jalcmx_ctrl] <-- EN, G1, G0     |
+                  |                       | selects         READY <--+
+                  +---> [jalcmx_gdrv] <---+                          |
+                  |          | group and Miller switch gates          |
   INP,INN --> [jalcmx_sampler] <--> [jalcmx_caps]                     |
                   |  XP,XN                 ^                          |
                   v                        | OUTP,OUTN                |
@@ -20,85 +24,136 @@ work on opposite phases, so the amplifier sees the same load in both phases.
 ```
 
 Every block is transistors. The core (jalcmx_ota, jalcmx_cmfb and jalcmx_caps, grouped as
-jalcmx_core) is drawn in Magic by `layout/jalcmx_core.tcl` and measures 180.4 um by 443.4 um
-(79,968 um2, the figure of `signoff run signoff/jalcmx_core.toml`). The drawn core passes DRC
+jalcmx_core) is drawn in Magic by `layout/jalcmx_core.tcl` and measures 186.7 um by 515.5 um
+(96,230 um2, the figure of `signoff run signoff/jalcmx_core.toml`). The drawn core passes DRC
 and LVS, and every bench of the stage simulates its extraction (capacitance only). The other
 blocks are simulated from their schematics with estimated wire loads.
 
 ![Core layout](doc/plots/jalcmx_core_layout.png)
 
+### Gain bank
+
+Each side's eight 125 fF units form four groups of 1, 1, 2 and 4 units in the common-centroid
+array. At gains 2, 4 and 8 every unit samples the input, and the 4-, 2- or 1-unit group flips
+onto the output while the others are shorted across the pair, so kT/C is that of gain 2. At
+gain 1 the 4-unit group samples and flips, and the other four units stay shorted across the
+pair in both phases, so the loop is that of gain 2. The full-scale input is 1.0/2^G V
+differential peak to peak, and the input common-mode range does not change.
+
+The Miller capacitance follows the feedback factor in the amplify phase: 1.8 pF at gains 1 and
+2, 0.9 pF at gain 4 and 0.45 pF at gain 8, and the full 1.8 pF in every hold phase. A common
+nulling resistor feeds three branches of one time constant, and the switched branches are
+opened by NMOS switches at the first-stage end. jalcmx_ctrl passes G through two flip-flops on
+the falling CLK edge, which starts a sample phase, so a code never changes inside a phase, and
+jalcmx_gdrv gates its static selects with the clock phases. A change of G takes effect at the
+second falling edge, and the first amplify phase after it is valid. G set while EN is low takes
+effect as the stage starts.
+
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 3e0a389
+The figures below come from one run of `bash .ci/run` on a clean clone of commit fce5478
 (`signoff run signoff/jalcmx_core.toml`, then `signoff run signoff/jalcmx.toml`), which
-printed SIGNOFF PASS for both and took 1653 s of wall time on 8 cores. It ran as a new user
+printed SIGNOFF PASS for both and took 1965 s of wall time on 8 cores. It ran as a new user
 would, with an empty HOME and only the system's own directories on PATH, so python3 was
 Debian's 3.13, which refuses pip installs outside a virtual environment (PEP 668). `make venv`
 installed the packages into `build/venv` and every Python step ran from there. Every
 transistor bench of the stage simulates the drawn core's extraction (capacitance only) with
 the other blocks' schematics. signoff's own table marks these rows "on the schematic", because
-the other blocks have no layout, but each run's netlist holds the extracted core. The schematic
-figures beside them come from the CI run of commit 1011820, where the stage simulated the
-core's schematic with Rz 3 um long, bias currents 8% lower and a settle bench that stepped after
-eight cycles. The noise figure is an estimate from .noise, because ngspice has no periodic
-noise analysis. Figures in bold miss their limit.
+the other blocks have no layout, but each run's netlist holds the extracted core. The noise
+figures are estimates from .noise, because ngspice has no periodic noise analysis. Figures in
+bold miss their limit.
 
-| Figure | Limit | tt | slow | fast | Source | Bench |
+The specification's rows, at gain 2 (G = 1):
+
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Gain error at full scale (% of 1.0 V) | 0.5 | 0.099 | 0.118 | 0.098 | function |
+| Settling error 40 ns into amplify (% of final) | 0.1 | 0.0076 | 0.0393 | 0.0008 | settle |
+| Worst settling error from 40 ns on (%, own row) | 0.1 | 0.0076 | 0.0393 | 0.0008 | settle |
+| Settling time to 0.1% (ns, printed) | | 25.7 | 38.2 | 19.2 | settle |
+| Output common mode less 0.6 V (mV) | +/-10 | 2.24 | 3.82 | 2.00 | function |
+| The same, 20 mismatch samples at tt (mV) | +/-10 | -3.85 to 5.29 (mean 1.14, sigma 2.13) | | | function |
+| Held output change over the sample phase (%, own row) | 0.5 | 0.148 | 0.116 | 0.169 | function |
+| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.020 | -0.013 | -0.020 | startup |
+| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.082 | -0.094 | -0.068 | startup |
+| Common mode from the rise of READY on, worse rail (mV, own row) | +/-5 | -0.102 | 0.068 | -0.307 | startup |
+| Differential phase margin, amplify (deg) | 60 | 77.7 | 79.8 | 76.0 | loop |
+| Differential phase margin, hold (deg) | 60 | 89.8 | 92.2 | 88.7 | loop |
+| Common-mode phase margin, amplify (deg) | 50 | 84.7 | 84.6 | 84.6 | loop |
+| Common-mode phase margin, hold (deg) | 50 | 84.6 | 85.6 | 84.1 | loop |
+| Common-mode over differential crossover (own row) | 1.8 | 0.46 | 0.46 | 0.45 | loop |
+| Core differential phase margin (deg) | 60 | 81.1 | 82.9 | 80.3 | core |
+| Supply current (mA) | 2 | 1.20 | | | function |
+| Input-referred noise with kT/C (uVrms, estimate) | 200 | 165 | 186 | 154 | noise |
+| SFDR at 1.0 Vpp differential output (dB) | 66 | 98.8 | 86.8 | 96.6 | model |
+| Model against transistors, error at 40 ns on the predicted 1.0 V step (% of 1.0 V; slow and fast printed) | 0.05 | 0.0431 | 0.0125 | 0.00004 | model |
+| Failed checks of the logic bench | 0 | 0 | | | logic |
+| Unknown outputs after reset | 0 | 0 | | | logic_reset |
+| Routed DRC violations of the control logic | 0 | 0 | | | flow |
+| Setup slack at the slow corner, 5% derate (ns) | 0 | 4.03 | | | flow |
+| Hold slack at the fast corner, 5% derate (ns) | 0 | 0.104 | | | flow |
+| Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **3.68** | **20.36** | 0.044 | settle20 |
+| Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.17 | | | function |
+| Gain error at typical, first gate of the stage (%) | 0.5 | 0.099 | | | function |
+| Worst transmission-gate resistance, 0.35 to 0.85 V (Ohm, own row) | 1000 | 452 | 682 | 263 | sampler |
+| Sampled-input error after 45 ns (% of 0.25 V, own row) | 0.05 | 0.00002 | 0.0010 | 0.00004 | sampler |
+| Smallest gap between P1 and P2 (ns, own row) | 0.4 min | 0.575 | 0.746 | 0.448 | clkgen |
+| Lead of P1E before P1 (ns, own row) | 0.2 min | 0.312 | 0.456 | 0.227 | clkgen |
+| Lead of P2E before P2 (ns, own row) | 0.2 min | 0.314 | 0.453 | 0.227 | clkgen |
+| Worst 10 to 90% clock edge into 250 fF (ns, own row) | 0.3 | 0.158 | 0.225 | 0.115 | clkgen |
+| Phases held in the sample phase while RUN is low (own row) | 1 min | 1 | 1 | 1 | clkgen |
+
+The gain bank's rows, of the project's own, at gains 1, 4 and 8 (G = 0, 2 and 3). Each row
+judges the worst of its gains; the figures of each gain are printed by the gain and bank benches
+of the same run.
+
+| Figure | Limit | Gain | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
-| Gain error at full scale (% of 1.0 V) | 0.5 | 0.198 | 0.216 | 0.203 | extracted | function |
-| The same on the schematic | 0.5 | 0.073 | 0.123 | 0.065 | schematic | function |
-| Settling error 40 ns into amplify (% of final) | 0.1 | 0.0124 | 0.0182 | 0.0019 | extracted | settle |
-| Worst settling error from 40 ns on (%, own row) | 0.1 | 0.0124 | 0.0407 | 0.0019 | extracted | settle |
-| Settling time to 0.1% (ns, printed) | | 32.2 | 37.6 | 25.7 | extracted | settle |
-| Output common mode less 0.6 V (mV) | +/-10 | 2.14 | 2.33 | 1.89 | extracted | function |
-| The same on the schematic | +/-10 | 1.43 | 1.63 | 1.41 | schematic | function |
-| The same, 20 mismatch samples at tt (mV) | +/-10 | -4.12 to 6.12 (mean 1.94, sigma 2.90) | | | extracted | function |
-| The same on the schematic | +/-10 | -5.40 to 5.29 (sigma 2.7) | | | schematic | function |
-| Held output change over the sample phase (%, own row) | 0.5 | 0.030 | 0.009 | 0.120 | extracted | function |
-| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.019 | -0.010 | -0.016 | extracted | startup |
-| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.083 | -0.095 | -0.069 | extracted | startup |
-| Common mode from the rise of READY on, either rail (mV, own row) | +/-5 | 0.542 | 0.492 | 0.477 | extracted | startup |
-| Differential phase margin, amplify (deg) | 60 | 81.9 | 81.0 | 81.7 | extracted | loop |
-| Differential phase margin, hold (deg) | 60 | 94.1 | 92.0 | 94.8 | extracted | loop |
-| Common-mode phase margin, amplify (deg) | 50 | 86.9 | 85.3 | 87.5 | extracted | loop |
-| Common-mode phase margin, hold (deg) | 50 | 86.8 | 85.9 | 87.0 | extracted | loop |
-| Common-mode over differential crossover (own row) | 1.8 | 0.44 | 0.45 | 0.42 | extracted | loop |
-| Core differential phase margin (deg) | 60 | 84.7 | 83.3 | 85.2 | extracted | core |
-| Supply current (mA) | 2 | 1.19 | | | extracted | function |
-| Input-referred noise with kT/C (uVrms, estimate) | 200 | 164 | 184 | 152 | extracted | noise |
-| SFDR at 1.0 Vpp differential output (dB) | 66 | 85.2 | 86.4 | 84.5 | model | model |
-| Model against transistors, error at 40 ns on the predicted 1.0 V step (% of 1.0 V; slow and fast printed) | 0.05 | 0.0071 | 0.0130 | 0.0008 | model | model |
-| Failed checks of the logic bench | 0 | 0 | | | logic | logic |
-| Unknown outputs after reset | 0 | 0 | | | logic | logic_reset |
-| Routed DRC violations of the control logic | 0 | 0 | | | flow | flow |
-| Setup slack at the slow corner, 5% derate (ns) | 0 | 4.23 | | | flow | flow |
-| Hold slack at the fast corner, 5% derate (ns) | 0 | 0.126 | | | flow | flow |
-| Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **5.09** | **20.07** | **0.94** | extracted | settle20 |
-| Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.82 | | | extracted | function |
-| Gain error at typical, first gate of the stage (%) | 0.5 | 0.198 | | | extracted | function |
-| Worst transmission-gate resistance, 0.35 to 0.85 V (Ohm, own row) | 1000 | 141 | 210 | 83 | schematic | sampler |
-| Sampled-input error after 45 ns (% of 0.25 V, own row) | 0.05 | 0.00002 | 0.0007 | 0.00004 | schematic | sampler |
-| Smallest gap between P1 and P2 (ns, own row) | 0.4 min | 0.575 | 0.746 | 0.448 | schematic | clkgen |
-| Lead of P1E before P1 (ns, own row) | 0.2 min | 0.312 | 0.456 | 0.227 | schematic | clkgen |
-| Lead of P2E before P2 (ns, own row) | 0.2 min | 0.314 | 0.453 | 0.227 | schematic | clkgen |
-| Worst 10 to 90% clock edge into 250 fF (ns, own row) | 0.3 | 0.158 | 0.225 | 0.115 | schematic | clkgen |
-| Phases held in the sample phase while RUN is low (own row) | 1 min | 1 | 1 | 1 | schematic | clkgen |
+| Settling error 40 ns into amplify (% of final) | 0.1 | 1 | 0.0081 | 0.0298 | 0.0001 | gain |
+| | | 4 | 0.0036 | 0.0694 | 0.0008 | gain |
+| | | 8 | 0.0061 | 0.0226 | 0.0010 | gain |
+| Worst settling error from 40 ns on (%) | 0.1 | 1 | 0.0081 | 0.0298 | 0.0003 | gain |
+| | | 4 | 0.0036 | 0.0694 | 0.0008 | gain |
+| | | 8 | 0.0061 | 0.0398 | 0.0010 | gain |
+| Settling time to 0.1% (ns, printed) | | 1 | 24.9 | 38.1 | 23.9 | gain |
+| | | 4 | 26.9 | 38.9 | 18.7 | gain |
+| | | 8 | 30.1 | 37.7 | 23.0 | gain |
+| Gain error at full scale (% of 1.0 V) | 0.5 | 1 | 0.089 | 0.108 | 0.086 | gain |
+| | | 4 | 0.175 | 0.233 | 0.171 | gain |
+| | | 8 | 0.341 | 0.454 | 0.331 | gain |
+| Error of the first amplify phase after a change of G (%) | 0.1 | 8 to 1 | 0.0009 | 0.0006 | 0.0013 | gain |
+| | | 1 to 8 | 0.0033 | 0.0087 | 0.0037 | gain |
+| Supply current at gain 8 (mA) | 2 | 8 | 1.20 | | | gain |
+| Differential phase margin, amplify (deg) | 60 | 1 | 77.7 | 79.8 | 76.0 | bank |
+| | | 4 | 80.4 | 81.7 | 78.9 | bank |
+| | | 8 | 81.1 | 81.1 | 80.1 | bank |
+| Differential phase margin, hold (deg) | 60 | 1 | 89.8 | 92.2 | 88.7 | bank |
+| Common-mode phase margin, amplify (deg) | 50 | 1 | 84.7 | 84.7 | 84.6 | bank |
+| | | 4 | 83.6 | 84.6 | 82.5 | bank |
+| | | 8 | 75.9 | 77.5 | 72.8 | bank |
+| Common-mode phase margin, hold (deg) | 50 | 1 | 84.9 | 85.8 | 84.4 | bank |
+| Input-referred noise with kT/C (uVrms, estimate) | 200 | 4 | 156 | 175 | 147 | bank |
+| | | 8 | 147 | 165 | 138 | bank |
+| The same at gain 1 (uVrms, estimate, stretch) | 200 | 1 | **303** | **340** | **287** | bank |
+| SFDR of the model at 1.0 Vpp output (dB, printed) | | 1 | 98.8 | 86.8 | 96.6 | model |
+| | | 8 | 87.4 | 79.1 | 84.6 | model |
 
-A second run of `bash .ci/run` in the same way, on a fresh clone of commit 72cd5d6, which
-changed only the mismatch tests' inputs, gave the same figures and verdicts to the last digit
-but took 2154 s, over the 30 minutes that CI aims at. Every simulation took about 30% longer
-than in the first run (a function sample about 260 s against 205 s), with nothing else running
-on the machine, so the first run's 147 s of margin does not cover the machine's own spread.
-`signoff/pending` keeps CI's time open as `ci_time`.
+The hold phase at gains 4 and 8 has gain 2's switch states (every Miller branch on, every unit
+shorted across the pair), so the bank bench runs the hold phase at gain 1 alone, and the loop
+bench's hold figures stand for gains 2, 4 and 8. The model gives gain 1 the loop and settling of
+gain 2, which its transistors share, so its SFDR at gain 1 is that of gain 2.
 
 The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The open rows and the
-parts not built yet are listed in `signoff/pending`, which CI prints. The differential offset
-sigma meets its 3 mV stretch row in CI's 20 draws, but reads 3.11 mV over the 60 draws of
-`make cm-mismatch` below, so it stays open. The full-scale gain error carries that offset: its
-worst over the 20 draws is 0.80%, against 0.198% at the nominal point, and the locked row
-judges the corners only. The datasheet is `doc/datasheet.rst`, and the design notes
-(`doc/design_notes.rst`) hold the failures met on the way and the runs at the crossings of the
-ranges.
+parts not built yet are listed in `signoff/pending`, which CI prints. CI's wall time of 1965 s is
+over the 30 minutes that CI aims at, and stays open there as `ci_time`. The differential offset
+sigma meets its 3 mV stretch row in CI's 20 draws (2.17 mV) and reads 2.198 mV over the 60
+draws of `make cm-mismatch` below. The full-scale gain error carries that offset: over CI's 20
+draws its mean is 0.269% and its worst 0.619%, against 0.099% at the nominal point, and the
+locked row judges the corners only. At the crossing ss, 1.14 V and -40 C, outside the three
+signed-off corners, the Miller switches of the gain bank are nearly off and the stage misses
+its settling there (`slow_cold_settling` in `signoff/pending`, design notes). The datasheet is
+`doc/datasheet.rst`, and the design notes (`doc/design_notes.rst`) hold the failures met on the
+way and the runs at the crossings of the ranges.
 
 ## Running it
 
@@ -113,7 +168,7 @@ Build everything and run the whole stage once at typical:
 make typical
 ```
 
-The Python packages (numpy, scipy, pytest, matplotlib and klayout) are installed by `make venv`
+The Python packages (numpy, scipy, pytest, matplotlib, klayout and pyyaml) are installed by `make venv`
 into a virtual environment under `build/venv`, on which every target depends, and every Python
 step of make and of signoff runs from there, with its `bin` first on `PATH`. A current Debian
 python3 refuses pip installs outside a virtual environment.
@@ -153,20 +208,19 @@ output common mode less 0.6 V, and the count of samples outside the limits of th
 cm_offset_mismatch row, with the differential offset sigma and the mean and worst gain error,
 over all 60 samples and for each seed, beside the nominal run's figures. A missing run, a
 sample without figures or an unreadable line fails the target. `CM_SAMPLES` sets the samples
-of each seed (2 or more) and `CM_JOBS` the cores (default 8). Each simulation takes about 4
-minutes of one core, so the 63 simulations (a nominal run and 20 samples for each seed) take
-about 35 minutes on 8 cores. The target is not part of CI or of `make check`.
+of each seed (2 or more) and `CM_JOBS` the cores (default 8). Each simulation takes about 3
+minutes of one core, and seeds 1 and 2 took 11 and 9 minutes on 8 cores. The target is not part of CI or of `make check`.
 
-On the final netlist (the core of commit 9b6a831, which later commits did not change; run of
-2026-12-25, six simulations at a time, with the function deck of commit d016f5e, which started
-from power-down) `make cm-mismatch` read, over the 60 samples, a mean
-output common mode less 0.6 V of 2.257 mV with a sigma of 2.468 mV, a least of -4.177 mV and a
-greatest of 7.765 mV, no sample outside +/-10 mV, a differential offset sigma of 3.11 mV, and a
-full-scale gain error of 0.455% on average and 0.893% at worst. The goal of the common-mode
-work (sigma at most 2.5 mV, mean within +/-2 mV, all 60 samples within +/-10 mV, and the
-nominal figure within +/-2 mV at tt, slow and fast) is met for the sigma and the count and
-missed for the mean and for the nominal figure at tt (2.14 mV) and slow (2.33 mV) in the CI run
-of commit 3e0a389. It stands in `signoff/pending` as `cm_margin_goal`, and the design notes give
+On the gain-bank core (commit fce5478) the 60 samples read a mean output common mode less
+0.6 V of 1.867 mV with a sigma of 2.183 mV, a least of -3.853 mV and a greatest of 8.199 mV,
+no sample outside +/-10 mV, a differential offset sigma of 2.198 mV, and a full-scale gain
+error of 0.279% on average and 0.629% at worst. Seed 0 is the 20 samples of the CI run named
+under Results; seeds 1 and 2 ran afterwards on the same netlist with `signoff sim` as the
+target runs them, and `scripts/cm_mismatch.py` read all three (runs of 2026-12-26). The goal
+of the common-mode work (sigma at most 2.5 mV, mean within +/-2 mV, all 60 samples within
++/-10 mV, and the nominal figure within +/-2 mV at tt, slow and fast) is met for the sigma,
+the mean and the count, and missed for the nominal figure at tt (2.24 mV) and slow (3.82 mV)
+in the CI run. It stands in `signoff/pending` as `cm_margin_goal`, and the design notes give
 the table of each seed and the three attempts.
 
 `make cm-shares` gives each device group's share of the control path's offset sigma at tt,
@@ -211,7 +265,7 @@ already runs the kit's own KLayout deck on `build/layout/jalcmx_core.gds`, and t
 writes no check that signoff makes. That deck holds LU.b, M1.e, M1.f, M2.e to M5.f and TM2.bR,
 with thresholds stricter than the specification's (M1.e flags lines wider than 0.15 um and
 TM2.bR lines wider than 2.5 um). Its reports are written to `build/signoff/jalcmx_core/drc/`.
-In the CI run of commit 3e0a389 named under Results, the deck's three reports held no item:
+In the CI run of commit fce5478 named under Results, the deck's three reports held no item:
 `front.lyrdb`, which holds LU.b, `back.lyrdb`, which holds M1.e to M5.f and TM2.bR, and
 `extra.lyrdb`.
 
@@ -219,13 +273,13 @@ In the CI run of commit 3e0a389 named under Results, the deck's three reports he
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells; three are typed out by the `draw_*` scripts beside them |
+| `xschem/` | leaf cells; five are typed out by the four `draw_*` scripts beside them |
 | `spice/jalcmx.spice` | stage top |
 | `spice/jalcmx_core.spice` | the drawn core, grouping the amplifier, CMFB and capacitors |
 | `layout/` | the core's Magic script and the EXTBlock fix-up of its GDS |
 | `rtl/` | control logic and the real-number model in SystemVerilog |
 | `flow/` | settings and constraints of the control logic's stock flow |
-| `benches/` | ngspice decks run by signoff, the model bench's decks and the Icarus testbenches |
+| `benches/` | ngspice decks run by signoff (the held-phase and gain-code decks typed out by `held_decks.py` and `gain_deck.py`), the model bench's decks and the Icarus testbenches |
 | `jalcmx/` | measurement code that turns bench waveforms into figures, and the model's fit |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest suite, its cases and the planted faults |
