@@ -1029,7 +1029,19 @@ Miller switches at slow and cold
    final value by 25 ns, against 22 mV at slow. A tail of 0.87 mV at 40 ns then decays slowly,
    to 0.50 mV at 60 ns and 0.23 mV at 100 ns, where at slow the output is within 0.2 mV from
    40 ns on (differential output of the gain bench against its value at the end of the
-   stretched phase). The settle deck at gain 2 of the as-built core, with its slow corner's
+   stretched phase). Level-shift switches four times as wide, alone and with the wider Miller
+   switches, left gain 8 at 0.22%, which rules out the level shift's 0.5 um NMOS switches,
+   which also sit at the first-stage output's level.
+
+   The core bench (all Miller branches on, as at gains 1 and 2) at slow and cold reads a
+   differential phase margin of 62.4 degrees against 82.9 at slow, and its loop gain shows the
+   doublet of the switched branches: the phase climbs back from -85 to -62 degrees between
+   100 kHz and 3 MHz, and the crossover is at 130 MHz against 27 MHz at slow. Above about
+   1/(2 pi Rsw Cbranch), branches B and C drop out behind their switches, so the full Miller
+   capacitance acts only at low frequencies. The bank bench could not run at this corner,
+   because its held decks start from the slow corner's state and its drift check stopped the
+   run with GPP still moving 1.5 mV a cycle (runs of 2026-12-26 on the extraction of commit
+   fce5478). The settle deck at gain 2 of the as-built core, with its slow corner's
    starting state or with none and 40 warm-up cycles, stopped in its operating point at this
    corner ('timestep too small'), so its 2.58% above stands for it.
 
