@@ -1041,7 +1041,13 @@ Miller switches at slow and cold
    capacitance acts only at low frequencies. The bank bench could not run at this corner,
    because its held decks start from the slow corner's state and its drift check stopped the
    run with GPP still moving 1.5 mV a cycle (runs of 2026-12-26 on the extraction of commit
-   fce5478). The settle deck at gain 2 of the as-built core, with its slow corner's
+   fce5478).
+
+   A fix that drives MGB and MGC from a pumped rail VPP = VDD + VREF was reviewed before any
+   design work. With its gates at VPP, a 20 um switch reads 34 to 45 Ohm at every corner, but
+   the pump as planned cannot feed the switch gates that toggle at gains 4 and 8, kicks its
+   reference below ground, and puts 1.8 V across its level shifter's PMOS (design review, rows
+   B10 to B15). The fix is not built. The settle deck at gain 2 of the as-built core, with its slow corner's
    starting state or with none and 40 warm-up cycles, stopped in its operating point at this
    corner ('timestep too small'), so its 2.58% above stands for it.
 

@@ -15,7 +15,14 @@ bank as built: B6 is a fault that the sweep at slow and cold showed, F12 and F13
 extraction showed while the bank was designed, and B7 to B9 come from a review of the bank as
 built by a reviewer who had only the specification and the changed plan and worked its cases
 with single-device and half-circuit ngspice decks at the worst corners. That review also found
-B6 and the gain-8 margin under B2.
+B6 and the gain-8 margin under B2. Rows B10 to B15 come from a review, before design work, of a
+proposed fix for B6 that is not built: MGB and MGC would be driven to a rail VPP = VDD + VREF
+when on, with VREF a diode bias near the first-stage output's level, made by a charge pump in
+the switch driver (0.5 pF flying and 2 pF reservoir capacitor) and applied through
+cross-coupled PMOS level shifters with cascoded NMOS pull-downs. The reviewer had only the
+specification and that plan and worked its cases with pump, level-shifter and single-device
+ngspice decks, with ideal 100 Ohm pump switches. The same decks read 34 to 45 Ohm for a 20 um
+switch with its gate at VPP at every corner, 3 to 8% of the branch resistors.
 
 .. list-table::
    :header-rows: 1
@@ -356,3 +363,51 @@ B6 and the gain-8 margin under B2.
      - Minor
      - None. Overload is outside the specification.
      - Review of the gain bank as built (hand analysis, 2026-12-26)
+   * - B10
+     - With the plan's pump, VPP falls to 1.09 to 1.15 V at ss, 1.14 V, -40 C at gain 4 and to
+       0.67 to 0.80 V at every corner at gain 8, because the toggled switch gates take 0.13 to
+       0.15 pC a cycle, which is about all that 3 uA of VREF bias can give in 50 ns, and the
+       0.5 pF flying capacitor returns too little even from an ideal VREF (VPP 1.15 V at
+       gain 8). Branch C's switch then stays off at gain 8 in P1.
+     - Serious
+     - Not built. The flying capacitor's bottom plate must take its charge from a
+       low-impedance source, and the flying capacitor must be sized to the toggled charge over
+       the allowed droop (about 5 pF for 0.25 pC at 50 mV).
+     - Review of the switch-drive plan (pump decks at every corner, 2026-12-26)
+   * - B11
+     - The pump kicks VREF every cycle: 25 mV at gain 2, and below ground (-0.02 to -0.46 V)
+       at gains 4 and 8, where the reference mirror's current falls to zero. A 1 pF
+       decoupling capacitor still leaves it at 0.49 V against 0.55 V.
+     - Serious
+     - Not built. The pump needs its own buffered reference, apart from any bias node.
+     - Review of the switch-drive plan (pump decks, 2026-12-26)
+   * - B12
+     - Starting from VPP = 0, VREF and the flying capacitor's bottom plate fall to -0.86 to
+       -1.07 V at every corner, which forward-biases the n+ diffusions on that node by about
+       1 V.
+     - Serious
+     - Not built. VPP is precharged to VDD before the pump starts (lowest VREF then +0.03 V).
+     - Review of the switch-drive plan (pump decks, 2026-12-26)
+   * - B13
+     - The cross-coupled PMOS of the level shifter sees VSG or VSD equal to VPP, 1.80 V at ss,
+       1.26 V, 125 C, above the 1.65 V gate-source limit at 125 C of the thin-oxide devices
+       (SG13G2 Process Specification, sections 2.1 and 2.2) and above the plan's own
+       bound of VDD.
+     - Serious
+     - Not built. PMOS cascodes with their gates at VPP - VDD limit the latch's swing.
+     - Review of the switch-drive plan (level-shifter decks, 2026-12-26)
+   * - B14
+     - From VPP = 0, VPP takes 33 to 35 cycles to reach 99% of its final value, against the 32
+       cycles before READY, and the 20 um switch falls under 120 Ohm only after 15 to 19
+       cycles.
+     - Minor
+     - Not built. The precharge of B12 brings this to 18 to 21 cycles, with the switch under
+       120 Ohm within 1 to 5 cycles.
+     - Review of the switch-drive plan (pump decks, 2026-12-26)
+   * - B15
+     - The plan does not say how the flying capacitor's top plate is switched to VDD in P1. In
+       P2 that plate sits 0.42 to 0.55 V above VDD, which would forward-bias the drain of a
+       PMOS whose n-well is on VDD.
+     - Minor
+     - Not built. The switch's well goes on the top plate or on VPP.
+     - Review of the switch-drive plan (hand analysis and pump decks, 2026-12-26)
