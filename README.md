@@ -138,8 +138,8 @@ of the same run.
 | SFDR of the model at 1.0 Vpp output (dB, printed) | | 1 | 98.8 | 86.8 | 96.6 | model |
 | | | 8 | 87.4 | 79.1 | 84.6 | model |
 
-The hold phase at gains 4 and 8 has gain 2's switch states (every Miller branch on, every unit
-shorted across the pair), so the bank bench runs the hold phase at gain 1 alone, and the loop
+The hold phase at gains 4 and 8 has gain 2's switch states (every Miller branch on, all eight
+units sampling the input), so the bank bench runs the hold phase at gain 1 alone, and the loop
 bench's hold figures stand for gains 2, 4 and 8. The model gives gain 1 the loop and settling of
 gain 2, which its transistors share, so its SFDR at gain 1 is that of gain 2.
 
