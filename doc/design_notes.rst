@@ -1148,7 +1148,10 @@ Time for the gain rows in CI
    writing to its figures, 184 to 194 s for the function bench (23 runs with the 20 mismatch
    samples), 173 to 198 s for settle, 158 to 175 s for gain, 272 to 282 s for bank, 128 to
    167 s for loop, 146 to 162 s for noise, 84 to 103 s for settle20 and 240 to 255 s for the
-   model bench. CI's time stays open in ``signoff/pending`` as ``ci_time``.
+   model bench. A second run on a clean clone of commit 34aef0d, whose changes from fce5478
+   were in the documents, the pending list and the datasheet's plots and their script, gave the same figures in 1748 s (rows 1296 s, faults 364 s). CI's time
+   stays open in ``signoff/pending`` as ``ci_time``, because the machine's own spread between
+   runs (1748 to 1965 s here) is larger than the margin under 30 minutes.
 
 Common mode under mismatch on the gain-bank core
    ``make cm-mismatch``'s three seeds were read on the netlist of commit fce5478: seed 0 is the

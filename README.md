@@ -144,8 +144,11 @@ bench's hold figures stand for gains 2, 4 and 8. The model gives gain 1 the loop
 gain 2, which its transistors share, so its SFDR at gain 1 is that of gain 2.
 
 The tt, slow and fast corners are those of `signoff/jalcmx.limits.toml`. The open rows and the
-parts not built yet are listed in `signoff/pending`, which CI prints. CI's wall time of 1965 s is
-over the 30 minutes that CI aims at, and stays open there as `ci_time`. The differential offset
+parts not built yet are listed in `signoff/pending`, which CI prints. A second run in the same way,
+on a clean clone of commit 34aef0d, which changed only the documents, the pending list and
+the datasheet's plots and their script, gave the same figures to the last digit in 1748 s. CI's wall time
+thus falls on either side of the 30 minutes that CI aims at, and stays open there as
+`ci_time`. The differential offset
 sigma meets its 3 mV stretch row in CI's 20 draws (2.17 mV) and reads 2.198 mV over the 60
 draws of `make cm-mismatch` below. The full-scale gain error carries that offset: over CI's 20
 draws its mean is 0.269% and its worst 0.619%, against 0.099% at the nominal point, and the
