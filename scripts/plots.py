@@ -16,6 +16,15 @@ from jalcmx.post_noise import GAIN  # noqa: E402
 from jalcmx import post_gain  # noqa: E402
 
 
+def settling_error(axis, elapsed, output, final, label=None):
+    error = np.abs(output - final) / abs(final) * 100
+    axis.semilogy(elapsed * 1e9, np.maximum(error, 1e-4), label=label)
+    axis.axhline(0.1, color="red", linestyle="--")
+    axis.axvline(40, color="red", linestyle="--")
+    axis.set_ylabel("error (% of final)")
+    axis.set_xlabel("time after the amplify edge (ns)")
+
+
 def settling(source, target):
     data = measure.read_wrdata(source, ["time", "v(clk)", "v(outp)", "v(outn)"])
     time = data["time"]
@@ -29,12 +38,7 @@ def settling(source, target):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     upper.plot((time[window] - start) * 1e9, differential[window])
     upper.set_ylabel("differential output (V)")
-    error = np.abs(differential[window] - final) / abs(final) * 100
-    lower.semilogy((time[window] - start) * 1e9, np.maximum(error, 1e-4))
-    lower.axhline(0.1, color="red", linestyle="--")
-    lower.axvline(40, color="red", linestyle="--")
-    lower.set_ylabel("error (% of final)")
-    lower.set_xlabel("time after the amplify edge (ns)")
+    settling_error(lower, time[window] - start, differential[window], final)
     upper.set_title("Rising 1.0 V step, ADC load tracking, tt (scripts/plots.py)")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
@@ -54,13 +58,8 @@ def gain_codes(source, target):
         start = starts[number] + post_gain.HALF
         final = measure.sample(time, differential, [starts[number + 1] - measure.EDGE_GUARD])[0]
         window = (time > start) & (time < start + 100e-9)
-        error = np.abs(differential[window] - final) / abs(final) * 100
-        axis.semilogy((time[window] - start) * 1e9, np.maximum(error, 1e-4),
-                      label="gain %d" % post_gain.gain_of(code))
-    axis.axhline(0.1, color="red", linestyle="--")
-    axis.axvline(40, color="red", linestyle="--")
-    axis.set_ylabel("error (% of final)")
-    axis.set_xlabel("time after the amplify edge (ns)")
+        settling_error(axis, time[window] - start, differential[window], final,
+                       label="gain %d" % post_gain.gain_of(code))
     axis.set_title("Falling 1.0 V output step at each code, tt (scripts/plots.py)")
     axis.legend()
     figure.tight_layout()

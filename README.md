@@ -42,8 +42,9 @@ differential peak to peak, and the input common-mode range does not change.
 
 The Miller capacitance follows the feedback factor in the amplify phase: 1.8 pF at gains 1 and
 2, 0.9 pF at gain 4 and 0.45 pF at gain 8, and the full 1.8 pF in every hold phase. A common
-nulling resistor feeds three branches of one time constant, and the switched branches are
-opened by NMOS switches at the first-stage end. jalcmx_ctrl passes G through two flip-flops on
+nulling resistor feeds three branches sized for one time constant, and the switched branches
+are opened by NMOS switches at the first-stage end. Those switches sit near 0.58 V and read
+278 to 556 Ohm at typical, so branches B and C are about a fifth slower than branch A there. jalcmx_ctrl passes G through two flip-flops on
 the falling CLK edge, which starts a sample phase, so a code never changes inside a phase, and
 jalcmx_gdrv gates its static selects with the clock phases. A change of G takes effect at the
 second falling edge, and the first amplify phase after it is valid. G set while EN is low takes
@@ -276,7 +277,7 @@ In the CI run of commit fce5478 named under Results, the deck's three reports he
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells; five are typed out by the four `draw_*` scripts beside them |
+| `xschem/` | leaf cells; five are typed out by the four `draw_*` scripts beside them, two of which share `sheet.py` |
 | `spice/jalcmx.spice` | stage top |
 | `spice/jalcmx_core.spice` | the drawn core, grouping the amplifier, CMFB and capacitors |
 | `layout/` | the core's Magic script and the EXTBlock fix-up of its GDS |
