@@ -867,9 +867,9 @@ Miller segments of unequal time constant
    1.1, 1.8 and 3.1 ns, and at gains 1 and 2, where all three are on, they formed pole-zero
    doublets. The settle bench read 0.88% at slow on the schematic and 0.80% on the extraction
    (54 ns to settle), and the gain bench read 0.89% at gain 1. The bank now has one common
-   resistor from the first-stage output to the branches, and the three branches share one
-   time constant, so the branches that are on act as one capacitor with one resistor at every
-   code.
+   resistor from the first-stage output to the branches, and the three branches are sized for
+   one time constant, so the branches that are on act nearly as one capacitor with one resistor
+   at every code (next notes for the switches' share).
 
 Nulling resistors swept on the extraction
    On the schematic the stage before the gain bank read 0.23% at slow, against 0.018% on its
@@ -967,9 +967,13 @@ DC gain for the gain bank
 
 Miller switches at slow and cold
    The Miller switches sit at the first-stage output, which idles at 0.55 to 0.60 V at the three
-   corners, not near
-   0.45 V as planned. A 20 um NMOS at 0.62 V reads 470 Ohm at typical but 10.8 kOhm at ss,
-   1.14 V and -40 C (a DC operating point of the device alone), so at slow and cold
+   corners, not near 0.45 V as planned, and the branch resistors were sized for 60 and 30 Ohm
+   of switch. At each corner's idle level (a DC operating point of the device alone, runs of
+   2026-12-26) the 10 um switch of branch B reads 556 Ohm at typical, 1.64 kOhm at slow and
+   229 Ohm at fast, and the 20 um switch of branch C 278, 819 and 114 Ohm, so B and C are
+   about a fifth slower than A at typical. The sweep on the extraction, which holds the real
+   switches, set the resistors so that every row holds at the three corners. A 20 um NMOS at
+   0.62 V reads 10.8 kOhm at ss, 1.14 V and -40 C, so at slow and cold
    branches B and C hang on a resistance many times their own, and their time constants split
    from branch A's. The settle bench at slow and cold (20 warm-up cycles, reset load) read
    2.58% at 40 ns and 131 ns to settle, against 0.036% for the core before the gain bank.

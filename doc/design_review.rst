@@ -259,8 +259,8 @@ switch with its gate at VPP at every corner, 3 to 8% of the branch resistors.
        from 0.050 to 0.20%), so the 40 ns row would fail.
      - Serious
      - No switch at the output end. Each switched Miller branch is switched at its first-stage
-       end by an NMOS counted inside its resistor. The branches share one time constant behind
-       a common resistor, whose value and the branch time constant were set by the sweep, so
+       end by an NMOS counted inside its resistor. The branches are sized for one time constant
+       behind a common resistor (the switches make B and C about a fifth slower at tt), whose value and the branch time constant were set by the sweep, so
        the rule Cm (Rz - 1/gm2) is not kept exactly (design notes).
      - The sweep of the common resistor and the branch time constant on the extraction at slow
        (settle at gain 2 and ``gain`` at gains 1, 4 and 8; table in the design notes, runs of
@@ -336,7 +336,7 @@ switch with its gate at VPP at every corner, 3 to 8% of the branch resistors.
        3.1 ns, which formed doublets where they were on together: 0.80% at 40 ns at slow on
        the extraction at gain 2, 0.89% at gain 1 on the schematic.
      - Serious
-     - A common resistor feeds branches of one time constant.
+     - A common resistor feeds branches sized for one time constant.
      - ``settle`` and ``gain`` at every corner in the CI run of commit fce5478
    * - B7
      - The select register takes the falling CLK edge that ends the amplify phase. Its

@@ -210,7 +210,7 @@ C {lab_pin.sym} 380 400 0 0 {name=lMP2Ng lab=GPN}
 C {lab_pin.sym} 420 430 0 1 {name=lMP2Nd lab=OUTN}
 C {lab_pin.sym} 420 400 0 1 {name=lMP2Nb lab=VDD}
 T {matched to MP2P} 440 410 0 0 0.2 0.2 {}
-T {Miller bank: segments A (0.45 pF, always on), B (0.45 pF) and C (0.9 pF), 1.8 pF at gains 1 and 2 and in every hold phase, 0.9 pF at gain 4 and 0.45 pF at gain 8 in the amplify phase, so Cm follows the feedback factor. A common resistor feeds branches of one time constant, so the active branches act as one capacitor with one nulling resistor at every code and leave no doublet; the sweep at slow set the two values.} 800 300 0 0 0.25 0.25 {}
+T {Miller bank: segments A (0.45 pF, always on), B (0.45 pF) and C (0.9 pF), 1.8 pF at gains 1 and 2 and in every hold phase, 0.9 pF at gain 4 and 0.45 pF at gain 8 in the amplify phase, so Cm follows the feedback factor. A common resistor feeds branches sized for one time constant with their switches' resistance planned at 0.45 V, so the active branches act nearly as one capacitor with one nulling resistor. At the real first-stage level near 0.58 V the switches make branches B and C about a fifth slower than A at tt and more at slow; the sweep on the extraction at slow set the two values with the real switches.} 800 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CMAP model=cap_cmim w=17.25u l=17.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=lCMAPa lab=ZP}
 C {lab_pin.sym} 800 430 0 1 {name=lCMAPb lab=OUTP}
@@ -222,7 +222,7 @@ T {230 Ohm shared by every branch: Rz 870 Ohm at gains 1 and 2 and 2.8 kOhm at g
 C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZAP w=1u l=9.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 370 0 1 {name=lRZAPa lab=YP}
 C {lab_pin.sym} 1000 430 0 1 {name=lRZAPb lab=ZP}
-T {2.55 kOhm, 1.15 ns with 0.45 pF, the time constant every branch shares} 1020 410 0 0 0.2 0.2 {}
+T {2.55 kOhm, 1.15 ns with 0.45 pF, the time constant the branches are sized for} 1020 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CMBP model=cap_cmim w=17.25u l=17.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 1 {name=lCMBPa lab=ZBP}
 C {lab_pin.sym} 1200 430 0 1 {name=lCMBPb lab=OUTP}
@@ -230,7 +230,7 @@ T {segment B, on at gains 1, 2 and 4} 1220 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RZBP w=1u l=9.39u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 370 0 1 {name=lRZBPa lab=YBP}
 C {lab_pin.sym} 1400 430 0 1 {name=lRZBPb lab=ZBP}
-T {as branch A less its switch's 60 Ohm} 1420 410 0 0 0.2 0.2 {}
+T {branch A less 60 Ohm, the switch's on-resistance planned at 0.45 V, kept by the Rz sweep on the extraction with the real switch} 1420 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MSBP l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.9p ps=21.36u pd=10.76u}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 1620 370 0 1 {name=lMSBPd lab=YBP}
 C {lab_pin.sym} 1580 400 0 0 {name=lMSBPg lab=MGB}
 C {lab_pin.sym} 1620 430 0 1 {name=lMSBPs lab=YP}
 C {lab_pin.sym} 1620 400 0 1 {name=lMSBPb lab=VSS}
-T {10 um: about 60 Ohm at 0.45 V, 2% of RZB, no switch at the output end} 1640 410 0 0 0.2 0.2 {}
+T {10 um: 556 Ohm at tt, 1.6 kOhm at slow, 10 kOhm at ss 1.14 V -40 C, because the first-stage output sits near 0.58 V, not 0.45 V as planned; no switch at the output end} 1640 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 400 0 0 {name=CMCP model=cap_cmim w=24.4u l=24.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 370 0 1 {name=lCMCPa lab=ZCP}
 C {lab_pin.sym} 1800 430 0 1 {name=lCMCPb lab=OUTP}
@@ -246,7 +246,7 @@ T {segment C, half of 1.8 pF, on at gains 1 and 2} 1820 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=RZCP w=1u l=4.56u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 370 0 1 {name=lRZCPa lab=YCP}
 C {lab_pin.sym} 2000 430 0 1 {name=lRZCPb lab=ZCP}
-T {half of branch A for twice the capacitance, less its switch's 30 Ohm} 2020 410 0 0 0.2 0.2 {}
+T {half of branch A for twice the capacitance, less 30 Ohm planned for its switch, kept by the Rz sweep on the extraction} 2020 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=MSCP l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.3p ad=3.8p ps=32.12u pd=21.52u}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 2220 370 0 1 {name=lMSCPd lab=YCP}
 C {lab_pin.sym} 2180 400 0 0 {name=lMSCPg lab=MGC}
 C {lab_pin.sym} 2220 430 0 1 {name=lMSCPs lab=YP}
 C {lab_pin.sym} 2220 400 0 1 {name=lMSCPb lab=VSS}
-T {20 um: about 30 Ohm at 0.45 V, 1% of RZC, no switch at the output end} 2240 410 0 0 0.2 0.2 {}
+T {20 um: 278 Ohm at tt, 820 Ohm at slow, 5.2 kOhm at ss 1.14 V -40 C, near 0.58 V; no switch at the output end} 2240 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 400 0 0 {name=CMAN model=cap_cmim w=17.25u l=17.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 370 0 1 {name=lCMANa lab=ZN}
 C {lab_pin.sym} 2600 430 0 1 {name=lCMANb lab=OUTN}
@@ -266,7 +266,7 @@ T {230 Ohm shared by every branch: Rz 870 Ohm at gains 1 and 2 and 2.8 kOhm at g
 C {sg13g2_pr/rppd.sym} 2800 400 0 0 {name=RZAN w=1u l=9.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 370 0 1 {name=lRZANa lab=YN}
 C {lab_pin.sym} 2800 430 0 1 {name=lRZANb lab=ZN}
-T {2.55 kOhm, 1.15 ns with 0.45 pF, the time constant every branch shares} 2820 410 0 0 0.2 0.2 {}
+T {2.55 kOhm, 1.15 ns with 0.45 pF, the time constant the branches are sized for} 2820 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 400 0 0 {name=CMBN model=cap_cmim w=17.25u l=17.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 370 0 1 {name=lCMBNa lab=ZBN}
 C {lab_pin.sym} 3000 430 0 1 {name=lCMBNb lab=OUTN}
@@ -274,7 +274,7 @@ T {segment B, on at gains 1, 2 and 4} 3020 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3200 400 0 0 {name=RZBN w=1u l=9.39u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 370 0 1 {name=lRZBNa lab=YBN}
 C {lab_pin.sym} 3200 430 0 1 {name=lRZBNb lab=ZBN}
-T {as branch A less its switch's 60 Ohm} 3220 410 0 0 0.2 0.2 {}
+T {branch A less 60 Ohm, the switch's on-resistance planned at 0.45 V, kept by the Rz sweep on the extraction with the real switch} 3220 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 400 0 0 {name=MSBN l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.9p ps=21.36u pd=10.76u}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 3420 370 0 1 {name=lMSBNd lab=YBN}
 C {lab_pin.sym} 3380 400 0 0 {name=lMSBNg lab=MGB}
 C {lab_pin.sym} 3420 430 0 1 {name=lMSBNs lab=YN}
 C {lab_pin.sym} 3420 400 0 1 {name=lMSBNb lab=VSS}
-T {10 um: about 60 Ohm at 0.45 V, 2% of RZB, no switch at the output end} 3440 410 0 0 0.2 0.2 {}
+T {10 um: 556 Ohm at tt, 1.6 kOhm at slow, 10 kOhm at ss 1.14 V -40 C, because the first-stage output sits near 0.58 V, not 0.45 V as planned; no switch at the output end} 3440 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 400 0 0 {name=CMCN model=cap_cmim w=24.4u l=24.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 370 0 1 {name=lCMCNa lab=ZCN}
 C {lab_pin.sym} 3600 430 0 1 {name=lCMCNb lab=OUTN}
@@ -290,7 +290,7 @@ T {segment C, half of 1.8 pF, on at gains 1 and 2} 3620 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3800 400 0 0 {name=RZCN w=1u l=4.56u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3800 370 0 1 {name=lRZCNa lab=YCN}
 C {lab_pin.sym} 3800 430 0 1 {name=lRZCNb lab=ZCN}
-T {half of branch A for twice the capacitance, less its switch's 30 Ohm} 3820 410 0 0 0.2 0.2 {}
+T {half of branch A for twice the capacitance, less 30 Ohm planned for its switch, kept by the Rz sweep on the extraction} 3820 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 400 0 0 {name=MSCN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.3p ad=3.8p ps=32.12u pd=21.52u}
@@ -298,7 +298,7 @@ C {lab_pin.sym} 4020 370 0 1 {name=lMSCNd lab=YCN}
 C {lab_pin.sym} 3980 400 0 0 {name=lMSCNg lab=MGC}
 C {lab_pin.sym} 4020 430 0 1 {name=lMSCNs lab=YN}
 C {lab_pin.sym} 4020 400 0 1 {name=lMSCNb lab=VSS}
-T {20 um: about 30 Ohm at 0.45 V, 1% of RZC, no switch at the output end} 4040 410 0 0 0.2 0.2 {}
+T {20 um: 278 Ohm at tt, 820 Ohm at slow, 5.2 kOhm at ss 1.14 V -40 C, near 0.58 V; no switch at the output end} 4040 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MPDP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
