@@ -16,7 +16,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: venv all netlists ctrl logic layout plots datasheet-plots schematics test typical model crossings cmfb-comparison cm-mismatch cm-shares flow check clean
+.PHONY: venv all netlists ctrl logic layout plots datasheet-plots schematics test typical model crossings miller-sweep cmfb-comparison cm-mismatch cm-shares flow check clean
 all: netlists ctrl
 
 venv: $(VENV)/installed
@@ -34,7 +34,7 @@ CORE_LEAVES := $(foreach cell,jalcmx_ota jalcmx_cmfb jalcmx_caps,build/xschem/$(
 build/xschem/jalcmx_core.spice: spice/jalcmx_core.spice $(CORE_LEAVES)
 	cat $(CORE_LEAVES) spice/jalcmx_core.spice | grep -v '^\.end$$' > $@
 
-ctrl: build/ctrl/jalcmx_ctrl.spice
+ctrl: build/ctrl/jalcmx_ctrl.spice build/ctrl/jalcmx_ctrl_cosim.spice build/ctrl/jalcmx_ctrl_cosim.vvp
 
 # run the control logic's reset test and its bench around the model in Icarus
 logic:
@@ -62,7 +62,7 @@ doc/plots/jalcmx_core_layout.png: build/layout/jalcmx_core.gds scripts/layout_pl
 # draw the datasheet's curves from the last signoff run of the stage
 RUNS := build/signoff/jalcmx/spec
 datasheet-plots: venv
-	python3 scripts/plots.py --settle $(RUNS)/settle/tt/settle_track.txt \
+	python3 scripts/plots.py --settle $(RUNS)/settle/tt/settle.txt \
 		--startup-low $(RUNS)/startup/tt_start_high_0/startup.txt \
 		--startup-high $(RUNS)/startup/tt_start_high_1/startup.txt \
 		--loop $(RUNS)/loop/tt --noise $(RUNS)/noise/tt/noise_amplify.txt \
@@ -71,6 +71,18 @@ datasheet-plots: venv
 # map the control logic to the kit cells
 build/ctrl/jalcmx_ctrl.spice: rtl/jalcmx_ctrl.sv scripts/ctrl_netlist.sh
 	scripts/ctrl_netlist.sh
+
+# compile the control logic for ngspice's d_cosim
+build/ctrl/jalcmx_ctrl_cosim.vvp: rtl/jalcmx_ctrl.sv benches/jalcmx_ctrl_cosim.sv
+	@mkdir -p build/ctrl
+	iverilog -g2012 -o $@ -s jalcmx_ctrl_cosim benches/jalcmx_ctrl_cosim.sv rtl/jalcmx_ctrl.sv
+
+# time its outputs from the kit's Liberty
+# The decks find the compiled model under $$ROOT, which signoff sets to the project's root.
+STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
+build/ctrl/jalcmx_ctrl_cosim.spice: build/ctrl/jalcmx_ctrl.spice scripts/ctrl_cosim.py | venv
+	python3 scripts/ctrl_cosim.py --liberty $(STDCELL)/lib --cells $(STDCELL)/spice/sg13g2_stdcell.spice \
+		--netlist $< --vvp '$$ROOT/build/ctrl/jalcmx_ctrl_cosim.vvp' --out $@
 
 # place and route the control logic with the stock flow
 flow: venv rtl/jalcmx_ctrl.sv scripts/flow.sh
@@ -100,10 +112,16 @@ model: venv netlists layout
 crossings: venv all
 	python3 scripts/crossings.py --out build/crossings
 
-# compare the dual-bank CMFB with a single bank of the same capacitance at typical, outside CI
+# run the gain bench on the extraction with the Miller bank's resistors and switches scaled, at slow
+# and cold, outside CI
+miller-sweep: venv all layout
+	PYTHONPATH=. python3 scripts/miller_sweep.py --out build/miller-sweep -j 2
+
+# compare the dual-bank CMFB with a single bank of the same capacitance at one corner, outside CI
 # Both cores are the schematic's, so the two CMFBs meet on an equal footing.
+CMFB_CORNER ?= tt
 cmfb-comparison: venv all build/comparison/jalcmx_core_dual.spice build/comparison/jalcmx_core_single.spice
-	PYTHONPATH=. python3 scripts/cmfb_comparison.py --out build/comparison
+	PYTHONPATH=. python3 scripts/cmfb_comparison.py --corner $(CMFB_CORNER) --out build/comparison/$(CMFB_CORNER)
 
 build/comparison/jalcmx_core_dual.spice: build/xschem/jalcmx_core.spice
 	@mkdir -p build/comparison

@@ -2,6 +2,7 @@ jalcmx gain-code bench
 * Written by benches/gain_deck.py, edit that script instead
 
 * stage
+.include $ROOT/build/ctrl/jalcmx_ctrl_cosim.spice
 .include $ROOT/spice/jalcmx_core.spice
 .include $ROOT/spice/jalcmx.spice
 Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY G1 G0 jalcmx
@@ -107,22 +108,14 @@ XCSP SAMPP 0 cap_cmim w=25.8u l=25.8u
 XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
 * start from the function bench's steady state at gain 2
-* start from the sample phase's steady state, read at 2049 ns of a 21-cycle run of this deck
-* at each corner on the gain-bank core
+* start from the sample phase's steady state, read at 2049 ns of a run of this deck at each
+* corner by scripts/read_state.py
 * The common-mode loop removes only about a third of its error each cycle, so a start from
 * power-down needed 25 cycles. A mismatch sample still starts up to about 40 mV away and takes
-* most of the 21 cycles. The supply picks the corner's set.
-.if (vdd < 1.17)
-.ic v(OUTP)=0.6029 v(OUTN)=0.6028 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3521
-+ v(Xdut.XP)=0.2554 v(Xdut.XN)=0.2554 v(Xdut.TP)=0.2555 v(Xdut.TN)=0.2555 v(Xdut.HP)=0.2554
-+ v(Xdut.HN)=0.2554 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
-+ v(Xdut.B1N)=0.6000 v(Xdut.B2N)=0.6000 v(Xdut.B3N)=0.6000 v(Xdut.B4N)=0.6000 v(Xdut.GPP)=0.5578
-+ v(Xdut.GPN)=0.5579 v(Xdut.ZP)=0.5971 v(Xdut.ZN)=0.5970 v(Xdut.ZBP)=0.5971 v(Xdut.ZBN)=0.5970
-+ v(Xdut.ZCP)=0.5971 v(Xdut.ZCN)=0.5970 v(Xdut.LAP)=0.5971 v(Xdut.HAP)=0.5578 v(Xdut.LBP)=0.5982
-+ v(Xdut.HBP)=0.5591 v(Xdut.LAN)=0.5971 v(Xdut.HAN)=0.5579 v(Xdut.LBN)=0.5982 v(Xdut.HBN)=0.5591
-+ v(Xdut.RAPC)=0.3521 v(Xdut.RAPO)=0.6029 v(Xdut.RANC)=0.3521 v(Xdut.RANO)=0.6028 v(Xdut.RBPC)=0.3496
-+ v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3496 v(Xdut.RBNO)=0.6000
-.elseif (vdd > 1.23)
+* most of the 21 cycles. The supply picks the corner's set, and the control section raises
+* corner_cold at -40 C to tell slow and cold from slow.
+.param corner_cold=0
+.if (vdd > 1.23)
 .ic v(OUTP)=0.6017 v(OUTN)=0.6017 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3145
 + v(Xdut.XP)=0.2282 v(Xdut.XN)=0.2282 v(Xdut.TP)=0.2284 v(Xdut.TN)=0.2284 v(Xdut.HP)=0.2282
 + v(Xdut.HN)=0.2282 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
@@ -130,9 +123,9 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 + v(Xdut.GPN)=0.7083 v(Xdut.ZP)=0.5452 v(Xdut.ZN)=0.5452 v(Xdut.ZBP)=0.5452 v(Xdut.ZBN)=0.5452
 + v(Xdut.ZCP)=0.5452 v(Xdut.ZCN)=0.5452 v(Xdut.LAP)=0.5452 v(Xdut.HAP)=0.7083 v(Xdut.LBP)=0.5465
 + v(Xdut.HBP)=0.7099 v(Xdut.LAN)=0.5452 v(Xdut.HAN)=0.7083 v(Xdut.LBN)=0.5465 v(Xdut.HBN)=0.7099
-+ v(Xdut.RAPC)=0.3145 v(Xdut.RAPO)=0.6017 v(Xdut.RANC)=0.3145 v(Xdut.RANO)=0.6017 v(Xdut.RBPC)=0.3128
-+ v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3128 v(Xdut.RBNO)=0.6000
-.else
++ v(Xdut.RAPC)=0.3145 v(Xdut.RAPO)=0.6017 v(Xdut.RANC)=0.3145 v(Xdut.RANO)=0.6017
++ v(Xdut.RBPC)=0.3128 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3128 v(Xdut.RBNO)=0.6000
+.elseif (vdd > 1.17)
 .ic v(OUTP)=0.6021 v(OUTN)=0.6020 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3295
 + v(Xdut.XP)=0.2392 v(Xdut.XN)=0.2392 v(Xdut.TP)=0.2394 v(Xdut.TN)=0.2394 v(Xdut.HP)=0.2392
 + v(Xdut.HN)=0.2392 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
@@ -140,14 +133,41 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 + v(Xdut.GPN)=0.6216 v(Xdut.ZP)=0.5750 v(Xdut.ZN)=0.5750 v(Xdut.ZBP)=0.5750 v(Xdut.ZBN)=0.5750
 + v(Xdut.ZCP)=0.5750 v(Xdut.ZCN)=0.5750 v(Xdut.LAP)=0.5750 v(Xdut.HAP)=0.6215 v(Xdut.LBP)=0.5762
 + v(Xdut.HBP)=0.6230 v(Xdut.LAN)=0.5750 v(Xdut.HAN)=0.6216 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.6230
-+ v(Xdut.RAPC)=0.3295 v(Xdut.RAPO)=0.6021 v(Xdut.RANC)=0.3295 v(Xdut.RANO)=0.6020 v(Xdut.RBPC)=0.3277
-+ v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3277 v(Xdut.RBNO)=0.6000
++ v(Xdut.RAPC)=0.3295 v(Xdut.RAPO)=0.6021 v(Xdut.RANC)=0.3295 v(Xdut.RANO)=0.6020
++ v(Xdut.RBPC)=0.3277 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3277 v(Xdut.RBNO)=0.6000
+.elseif (corner_cold == 1)
+.ic v(OUTP)=0.6005 v(OUTN)=0.6005 v(SAMPP)=0.6001 v(SAMPN)=0.6001 v(Xdut.VCTRL)=0.3367
++ v(Xdut.XP)=0.2453 v(Xdut.XN)=0.2453 v(Xdut.TP)=0.2456 v(Xdut.TN)=0.2456 v(Xdut.HP)=0.2453
++ v(Xdut.HN)=0.2453 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
++ v(Xdut.B1N)=0.6000 v(Xdut.B2N)=0.6000 v(Xdut.B3N)=0.6000 v(Xdut.B4N)=0.6000 v(Xdut.GPP)=0.5070
++ v(Xdut.GPN)=0.5070 v(Xdut.ZP)=0.6479 v(Xdut.ZN)=0.6479 v(Xdut.ZBP)=0.6475 v(Xdut.ZBN)=0.6475
++ v(Xdut.ZCP)=0.6475 v(Xdut.ZCN)=0.6475 v(Xdut.LAP)=0.6503 v(Xdut.HAP)=0.5044 v(Xdut.LBP)=0.6496
++ v(Xdut.HBP)=0.5040 v(Xdut.LAN)=0.6503 v(Xdut.HAN)=0.5044 v(Xdut.LBN)=0.6496 v(Xdut.HBN)=0.5040
++ v(Xdut.RAPC)=0.3367 v(Xdut.RAPO)=0.6005 v(Xdut.RANC)=0.3367 v(Xdut.RANO)=0.6005
++ v(Xdut.RBPC)=0.3362 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3362 v(Xdut.RBNO)=0.6000
+.else
+.ic v(OUTP)=0.6029 v(OUTN)=0.6029 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3521
++ v(Xdut.XP)=0.2554 v(Xdut.XN)=0.2554 v(Xdut.TP)=0.2555 v(Xdut.TN)=0.2555 v(Xdut.HP)=0.2554
++ v(Xdut.HN)=0.2554 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
++ v(Xdut.B1N)=0.6000 v(Xdut.B2N)=0.6000 v(Xdut.B3N)=0.6000 v(Xdut.B4N)=0.6000 v(Xdut.GPP)=0.5578
++ v(Xdut.GPN)=0.5578 v(Xdut.ZP)=0.5971 v(Xdut.ZN)=0.5971 v(Xdut.ZBP)=0.5971 v(Xdut.ZBN)=0.5971
++ v(Xdut.ZCP)=0.5971 v(Xdut.ZCN)=0.5971 v(Xdut.LAP)=0.5971 v(Xdut.HAP)=0.5578 v(Xdut.LBP)=0.5982
++ v(Xdut.HBP)=0.5591 v(Xdut.LAN)=0.5971 v(Xdut.HAN)=0.5578 v(Xdut.LBN)=0.5982 v(Xdut.HBN)=0.5591
++ v(Xdut.RAPC)=0.3521 v(Xdut.RAPO)=0.6029 v(Xdut.RANC)=0.3521 v(Xdut.RANO)=0.6029
++ v(Xdut.RBPC)=0.3496 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3496 v(Xdut.RBNO)=0.6000
 .endif
 
 * shunts and charge tolerance as in the function bench
 .option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12
 .control
 set num_threads=1
+
+* take slow and cold's starting state
+if $temp < 0
+  alterparam corner_cold=1
+  reset
+end
+
 save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD)
 tran 0.2n 2500n 0 1n
 set wr_singlescale

@@ -67,6 +67,7 @@ def deck(function_deck, codes=CODES):
     lines = [
         "jalcmx gain-code bench", WRITTEN, "",
         "* stage",
+        ".include $ROOT/build/ctrl/jalcmx_ctrl_cosim.spice",
         ".include $ROOT/spice/jalcmx_core.spice",
         ".include $ROOT/spice/jalcmx.spice",
         "Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY G1 G0 jalcmx", "",
@@ -91,7 +92,9 @@ def deck(function_deck, codes=CODES):
         initial.rstrip(), "",
         "* shunts and charge tolerance as in the function bench",
         ".option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12",
-        ".control", "set num_threads=1",
+        ".control", "set num_threads=1", "",
+        "* take slow and cold's starting state",
+        "if $temp < 0", "  alterparam corner_cold=1", "  reset", "end", "",
         "save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD)",
         "tran 0.2n %s 0 1n" % ns(stop),
         "set wr_singlescale", "set wr_vecnames",

@@ -135,16 +135,10 @@ VTZCN TZCN OUTN -0.03
 
 * start from the sample phase's steady state at zero input, read at each corner late in the
 * 30th sample phase of a clocked run of this bench, so that a few cycles settle what is left.
-* The supply picks the corner's set.
-.if (vdd < 1.17)
-.ic v(OUTP)=0.5912 v(OUTN)=0.5912 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3406 v(XP)=0.2552
-+ v(XN)=0.2552 v(TP)=0.2551 v(TN)=0.2551 v(HP)=0.2552 v(HN)=0.2552 v(B1P)=0.6000 v(B2P)=0.6000
-+ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.5584
-+ v(GPN)=0.5584 v(ZP)=0.5976 v(ZN)=0.5976 v(ZBP)=0.5976 v(ZBN)=0.5976 v(ZCP)=0.5976 v(ZCN)=0.5976
-+ v(LAP)=0.5976 v(HAP)=0.5584 v(LBP)=0.5984 v(HBP)=0.5591 v(LAN)=0.5976 v(HAN)=0.5584 v(LBN)=0.5984
-+ v(HBN)=0.5591 v(RAPC)=0.3406 v(RAPO)=0.5913 v(RANC)=0.3406 v(RANO)=0.5913 v(RBPC)=0.3491
-+ v(RBPO)=0.6000 v(RBNC)=0.3491 v(RBNO)=0.6000
-.elseif (vdd > 1.23)
+* The supply picks the corner's set, and the control section raises corner_cold at -40 C to
+* tell slow and cold from slow.
+.param corner_cold=0
+.if (vdd > 1.23)
 .ic v(OUTP)=0.5977 v(OUTN)=0.5977 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3101 v(XP)=0.2290
 + v(XN)=0.2290 v(TP)=0.2279 v(TN)=0.2279 v(HP)=0.2290 v(HN)=0.2290 v(B1P)=0.6000 v(B2P)=0.6000
 + v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.7086
@@ -152,7 +146,7 @@ VTZCN TZCN OUTN -0.03
 + v(LAP)=0.5452 v(HAP)=0.7086 v(LBP)=0.5465 v(HBP)=0.7099 v(LAN)=0.5452 v(HAN)=0.7086 v(LBN)=0.5465
 + v(HBN)=0.7099 v(RAPC)=0.3101 v(RAPO)=0.5977 v(RANC)=0.3101 v(RANO)=0.5977 v(RBPC)=0.3123
 + v(RBPO)=0.6000 v(RBNC)=0.3123 v(RBNO)=0.6000
-.else
+.elseif (vdd > 1.17)
 .ic v(OUTP)=0.5954 v(OUTN)=0.5954 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3226 v(XP)=0.2395
 + v(XN)=0.2395 v(TP)=0.2389 v(TN)=0.2389 v(HP)=0.2395 v(HN)=0.2395 v(B1P)=0.6000 v(B2P)=0.6000
 + v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.6219
@@ -160,4 +154,20 @@ VTZCN TZCN OUTN -0.03
 + v(LAP)=0.5751 v(HAP)=0.6219 v(LBP)=0.5762 v(HBP)=0.6230 v(LAN)=0.5751 v(HAN)=0.6219 v(LBN)=0.5762
 + v(HBN)=0.6230 v(RAPC)=0.3226 v(RAPO)=0.5954 v(RANC)=0.3226 v(RANO)=0.5954 v(RBPC)=0.3272
 + v(RBPO)=0.6000 v(RBNC)=0.3272 v(RBNO)=0.6000
+.elseif (corner_cold == 1)
+.ic v(OUTP)=0.6005 v(OUTN)=0.6005 v(SAMPP)=0.6001 v(SAMPN)=0.6001 v(VCTRL)=0.3367 v(XP)=0.2453
++ v(XN)=0.2453 v(TP)=0.2456 v(TN)=0.2456 v(HP)=0.2453 v(HN)=0.2453 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.5089
++ v(GPN)=0.5090 v(ZP)=0.6458 v(ZN)=0.6458 v(ZBP)=0.6454 v(ZBN)=0.6454 v(ZCP)=0.6454 v(ZCN)=0.6454
++ v(LAP)=0.6487 v(HAP)=0.5057 v(LBP)=0.6478 v(HBP)=0.5053 v(LAN)=0.6487 v(HAN)=0.5057 v(LBN)=0.6478
++ v(HBN)=0.5052 v(RAPC)=0.3367 v(RAPO)=0.6005 v(RANC)=0.3367 v(RANO)=0.6005 v(RBPC)=0.3362
++ v(RBPO)=0.6000 v(RBNC)=0.3362 v(RBNO)=0.6000
+.else
+.ic v(OUTP)=0.5912 v(OUTN)=0.5912 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3406 v(XP)=0.2552
++ v(XN)=0.2552 v(TP)=0.2551 v(TN)=0.2551 v(HP)=0.2552 v(HN)=0.2552 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.5584
++ v(GPN)=0.5584 v(ZP)=0.5976 v(ZN)=0.5976 v(ZBP)=0.5976 v(ZBN)=0.5976 v(ZCP)=0.5976 v(ZCN)=0.5976
++ v(LAP)=0.5976 v(HAP)=0.5584 v(LBP)=0.5984 v(HBP)=0.5591 v(LAN)=0.5976 v(HAN)=0.5584 v(LBN)=0.5984
++ v(HBN)=0.5591 v(RAPC)=0.3406 v(RAPO)=0.5913 v(RANC)=0.3406 v(RANO)=0.5913 v(RBPC)=0.3491
++ v(RBPO)=0.6000 v(RBNC)=0.3491 v(RBNO)=0.6000
 .endif

@@ -38,7 +38,9 @@ def header(title, note=None):
     if note:
         lines += [note]
     return lines + [".option method=gear reltol=1e-4", ".control",
-                    "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+                    "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "",
+                    "* take slow and cold's starting state at the next reset",
+                    "if $temp < 0", "  alterparam corner_cold=1", "end"]
 
 
 def held(name, hold, code):

@@ -10,6 +10,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* take slow and cold's starting state at the next reset
+if $temp < 0
+  alterparam corner_cold=1
+end
+
 * run loop_amplify clocked from the steady state, then held
 alterparam hold=1
 alterparam gcode=1

@@ -1,6 +1,7 @@
 * settle bench body, clocked at a period of 2*half
 
 * stage
+.include $ROOT/build/ctrl/jalcmx_ctrl_cosim.spice
 .include $ROOT/spice/jalcmx_core.spice
 .include $ROOT/spice/jalcmx.spice
 Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY G1 G0 jalcmx
@@ -18,29 +19,36 @@ RIREF VDD IREF 10meg
 VCMS VCMS 0 0.6
 RVCM VCMS VCM 100
 
-* clock: six normal cycles, then a stretched amplify phase for each step
+* clock: six normal cycles, then a stretched amplify phase for each step of the reset load, then
+* four normal cycles with the load tracking and a stretched amplify phase for each of its steps
+* One transient carries both loads, because the control logic's Icarus model runs only once in
+* an ngspice process.
 .param t1={12*half} t2={t1+half} t3={t2+400n} t4={t3+half} t5={t4+400n}
+.param s1={t5+8*half} s2={s1+half} s3={s2+400n} s4={s3+half} s5={s4+400n}
 VNORM NORM 0 PULSE(0 {vdd} {half} 0.2n 0.2n {half-0.2n} {2*half})
-VLONG LONG 0 PWL(0 0 {t2} 0 {t2+0.2n} {vdd} {t3} {vdd} {t3+0.2n} 0 {t4} 0 {t4+0.2n} {vdd} {t5} {vdd} {t5+0.2n} 0)
-VPICK PICK 0 PWL(0 0 {t1+5n} 0 {t1+5.2n} 1)
+VLONG LONG 0 PWL(0 0 {t2} 0 {t2+0.2n} {vdd} {t3} {vdd} {t3+0.2n} 0 {t4} 0 {t4+0.2n} {vdd} {t5} {vdd} {t5+0.2n} 0
++ {s2} 0 {s2+0.2n} {vdd} {s3} {vdd} {s3+0.2n} 0 {s4} 0 {s4+0.2n} {vdd} {s5} {vdd} {s5+0.2n} 0)
+VPICK PICK 0 PWL(0 0 {t1+5n} 0 {t1+5.2n} 1 {t5+5n} 1 {t5+5.2n} 0 {s1+5n} 0 {s1+5.2n} 1)
 BCLK CLKS 0 V={(1-v(PICK))*v(NORM)+v(PICK)*v(LONG)}
 RCLK CLKS CLK 100
 
-* inputs: negative full scale, a rising step at t1, a falling step at t3
-VINP INPS 0 PWL(0 0.475 {t1} 0.475 {t1+1n} 0.725 {t3} 0.725 {t3+1n} 0.475)
-VINN INNS 0 PWL(0 0.725 {t1} 0.725 {t1+1n} 0.475 {t3} 0.475 {t3+1n} 0.725)
+* inputs: negative full scale, a rising step at t1 and s1, a falling step at t3 and s3
+VINP INPS 0 PWL(0 0.475 {t1} 0.475 {t1+1n} 0.725 {t3} 0.725 {t3+1n} 0.475
++ {s1} 0.475 {s1+1n} 0.725 {s3} 0.725 {s3+1n} 0.475)
+VINN INNS 0 PWL(0 0.725 {t1} 0.725 {t1+1n} 0.475 {t3} 0.475 {t3+1n} 0.725
++ {s1} 0.725 {s1+1n} 0.475 {s3} 0.475 {s3+1n} 0.725)
 RINP INPS INP 100
 RINN INNS INN 100
 
-* ADC sampling load, reset to VCM in each sample phase or tracking throughout (track = 1)
-.param track=0
+* ADC sampling load, reset to VCM in each sample phase up to t5, then tracking throughout
 VANORM ANORM 0 PULSE(0 {vdd} {half+1n} 0.2n 0.2n {half-1.9n} {2*half})
 VALONG ALONG 0 PWL(0 0 {t2+1n} 0 {t2+1.2n} {vdd} {t3-0.5n} {vdd} {t3-0.3n} 0 {t4+1n} 0 {t4+1.2n} {vdd})
 VRNORM RNORM 0 PULSE(0 {vdd} 1n 0.2n 0.2n {half-1.9n} {2*half})
 VRLONG RLONG 0 PWL(0 0 {t1+1n} 0 {t1+1.2n} {vdd} {t2-0.5n} {vdd} {t2-0.3n} 0 {t3+1n} 0 {t3+1.2n} {vdd}
 + {t4-0.5n} {vdd} {t4-0.3n} 0)
-BADC ADC 0 V={track*vdd+(1-track)*((1-v(PICK))*v(ANORM)+v(PICK)*v(ALONG))}
-BRST RST 0 V={(1-track)*((1-v(PICK))*v(RNORM)+v(PICK)*v(RLONG))}
+VTRACK TRACK 0 PWL(0 0 {t5+1n} 0 {t5+1.2n} 1)
+BADC ADC 0 V={v(TRACK)*vdd+(1-v(TRACK))*((1-v(PICK))*v(ANORM)+v(PICK)*v(ALONG))}
+BRST RST 0 V={(1-v(TRACK))*((1-v(PICK))*v(RNORM)+v(PICK)*v(RLONG))}
 EADCB ADCB 0 VDD ADC 1
 ERSTB RSTB 0 VDD RST 1
 XSNP OUTP ADC SAMPP 0 sg13_lv_nmos w=4u l=0.13u
@@ -54,60 +62,72 @@ XRPN SAMPN RSTB VCM VDD sg13_lv_pmos w=4u l=0.13u
 XCSP SAMPP 0 cap_cmim w=25.8u l=25.8u
 XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
-* start with EN high, from the state of the sample phase after twenty cycles at negative full scale,
-* read at 1949 ns of a 20-cycle run of this deck at each corner on the gain-bank core. The common
-* mode and the level shift lose only about a third of their error each cycle, and the supply picks
-* the corner's set.
-.if (vdd < 1.17)
-.ic v(OUTP)=0.3538 v(OUTN)=0.8533 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3521
-+ v(Xdut.XP)=0.2557 v(Xdut.XN)=0.2554 v(Xdut.TP)=0.2555 v(Xdut.TN)=0.2555 v(Xdut.HP)=0.2557
-+ v(Xdut.HN)=0.2554 v(Xdut.B1P)=0.4750 v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750
-+ v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250 v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.5669
-+ v(Xdut.GPN)=0.5479 v(Xdut.ZP)=0.6127 v(Xdut.ZN)=0.5820 v(Xdut.ZBP)=0.6127 v(Xdut.ZBN)=0.5820
-+ v(Xdut.ZCP)=0.6127 v(Xdut.ZCN)=0.5820 v(Xdut.LAP)=0.6121 v(Xdut.HAP)=0.5671 v(Xdut.LBP)=0.5988
-+ v(Xdut.HBP)=0.5589 v(Xdut.LAN)=0.5823 v(Xdut.HAN)=0.5477 v(Xdut.LBN)=0.5978 v(Xdut.HBN)=0.5593
-+ v(Xdut.RAPC)=0.3521 v(Xdut.RAPO)=0.3538 v(Xdut.RANC)=0.3521 v(Xdut.RANO)=0.8533 v(Xdut.RBPC)=0.3496
-+ v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3496 v(Xdut.RBNO)=0.6000
-.elseif (vdd > 1.23)
-.ic v(OUTP)=0.3526 v(OUTN)=0.8524 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3145
-+ v(Xdut.XP)=0.2284 v(Xdut.XN)=0.2283 v(Xdut.TP)=0.2284 v(Xdut.TN)=0.2284 v(Xdut.HP)=0.2284
-+ v(Xdut.HN)=0.2283 v(Xdut.B1P)=0.4750 v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750
-+ v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250 v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.7159
-+ v(Xdut.GPN)=0.7012 v(Xdut.ZP)=0.5571 v(Xdut.ZN)=0.5339 v(Xdut.ZBP)=0.5571 v(Xdut.ZBN)=0.5339
-+ v(Xdut.ZCP)=0.5571 v(Xdut.ZCN)=0.5339 v(Xdut.LAP)=0.5571 v(Xdut.HAP)=0.7159 v(Xdut.LBP)=0.5465
-+ v(Xdut.HBP)=0.7099 v(Xdut.LAN)=0.5339 v(Xdut.HAN)=0.7012 v(Xdut.LBN)=0.5465 v(Xdut.HBN)=0.7099
-+ v(Xdut.RAPC)=0.3145 v(Xdut.RAPO)=0.3526 v(Xdut.RANC)=0.3145 v(Xdut.RANO)=0.8524 v(Xdut.RBPC)=0.3128
-+ v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3128 v(Xdut.RBNO)=0.6000
+* start with EN high, from the state of the sample phase at negative full scale, read at 1949 ns
+* of a 20-cycle run of this deck at each corner by scripts/read_state.py
+* The common mode and the level shift lose only about a third of their error each cycle. The
+* supply picks the corner's set, and the control section raises corner_cold at -40 C to tell slow
+* and cold from slow.
+.param corner_cold=0
+.if (vdd > 1.23)
+.ic v(OUTP)=0.3526 v(OUTN)=0.8524 v(Xdut.VCTRL)=0.3145 v(Xdut.XP)=0.2284 v(Xdut.XN)=0.2283
++ v(Xdut.TP)=0.2284 v(Xdut.TN)=0.2284 v(Xdut.HP)=0.2284 v(Xdut.HN)=0.2283 v(Xdut.B1P)=0.4750
++ v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750 v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250
++ v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.7159 v(Xdut.GPN)=0.7012 v(Xdut.ZP)=0.5571
++ v(Xdut.ZN)=0.5339 v(Xdut.ZBP)=0.5571 v(Xdut.ZBN)=0.5339 v(Xdut.ZCP)=0.5571 v(Xdut.ZCN)=0.5339
++ v(Xdut.LAP)=0.5571 v(Xdut.HAP)=0.7159 v(Xdut.LBP)=0.5465 v(Xdut.HBP)=0.7099 v(Xdut.LAN)=0.5339
++ v(Xdut.HAN)=0.7012 v(Xdut.LBN)=0.5465 v(Xdut.HBN)=0.7099 v(Xdut.RAPC)=0.3145 v(Xdut.RAPO)=0.3526
++ v(Xdut.RANC)=0.3145 v(Xdut.RANO)=0.8524 v(Xdut.RBPC)=0.3128 v(Xdut.RBPO)=0.6000
++ v(Xdut.RBNC)=0.3128 v(Xdut.RBNO)=0.6000
+.elseif (vdd > 1.17)
+.ic v(OUTP)=0.3529 v(OUTN)=0.8526 v(Xdut.VCTRL)=0.3295 v(Xdut.XP)=0.2394 v(Xdut.XN)=0.2392
++ v(Xdut.TP)=0.2394 v(Xdut.TN)=0.2394 v(Xdut.HP)=0.2394 v(Xdut.HN)=0.2392 v(Xdut.B1P)=0.4750
++ v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750 v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250
++ v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.6300 v(Xdut.GPN)=0.6134 v(Xdut.ZP)=0.5879
++ v(Xdut.ZN)=0.5626 v(Xdut.ZBP)=0.5879 v(Xdut.ZBN)=0.5626 v(Xdut.ZCP)=0.5879 v(Xdut.ZCN)=0.5626
++ v(Xdut.LAP)=0.5879 v(Xdut.HAP)=0.6300 v(Xdut.LBP)=0.5762 v(Xdut.HBP)=0.6230 v(Xdut.LAN)=0.5626
++ v(Xdut.HAN)=0.6134 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.6230 v(Xdut.RAPC)=0.3295 v(Xdut.RAPO)=0.3529
++ v(Xdut.RANC)=0.3295 v(Xdut.RANO)=0.8526 v(Xdut.RBPC)=0.3276 v(Xdut.RBPO)=0.6000
++ v(Xdut.RBNC)=0.3276 v(Xdut.RBNO)=0.6000
+.elseif (corner_cold == 1)
+.ic v(OUTP)=0.3512 v(OUTN)=0.8509 v(Xdut.VCTRL)=0.3370 v(Xdut.XP)=0.2454 v(Xdut.XN)=0.2453
++ v(Xdut.TP)=0.2458 v(Xdut.TN)=0.2458 v(Xdut.HP)=0.2454 v(Xdut.HN)=0.2453 v(Xdut.B1P)=0.4750
++ v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750 v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250
++ v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.5055 v(Xdut.GPN)=0.5004 v(Xdut.ZP)=0.6701
++ v(Xdut.ZN)=0.6342 v(Xdut.ZBP)=0.6704 v(Xdut.ZBN)=0.6336 v(Xdut.ZCP)=0.6705 v(Xdut.ZCN)=0.6337
++ v(Xdut.LAP)=0.6593 v(Xdut.HAP)=0.5014 v(Xdut.LBP)=0.6572 v(Xdut.HBP)=0.5086 v(Xdut.LAN)=0.6458
++ v(Xdut.HAN)=0.5009 v(Xdut.LBN)=0.6325 v(Xdut.HBN)=0.5015 v(Xdut.RAPC)=0.3370 v(Xdut.RAPO)=0.3512
++ v(Xdut.RANC)=0.3370 v(Xdut.RANO)=0.8509 v(Xdut.RBPC)=0.3364 v(Xdut.RBPO)=0.5998
++ v(Xdut.RBNC)=0.3364 v(Xdut.RBNO)=0.5999
 .else
-.ic v(OUTP)=0.3529 v(OUTN)=0.8526 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3295
-+ v(Xdut.XP)=0.2394 v(Xdut.XN)=0.2392 v(Xdut.TP)=0.2394 v(Xdut.TN)=0.2394 v(Xdut.HP)=0.2394
-+ v(Xdut.HN)=0.2392 v(Xdut.B1P)=0.4750 v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750
-+ v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250 v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.6300
-+ v(Xdut.GPN)=0.6134 v(Xdut.ZP)=0.5879 v(Xdut.ZN)=0.5626 v(Xdut.ZBP)=0.5879 v(Xdut.ZBN)=0.5626
-+ v(Xdut.ZCP)=0.5879 v(Xdut.ZCN)=0.5626 v(Xdut.LAP)=0.5879 v(Xdut.HAP)=0.6300 v(Xdut.LBP)=0.5762
-+ v(Xdut.HBP)=0.6230 v(Xdut.LAN)=0.5626 v(Xdut.HAN)=0.6134 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.6230
-+ v(Xdut.RAPC)=0.3295 v(Xdut.RAPO)=0.3529 v(Xdut.RANC)=0.3295 v(Xdut.RANO)=0.8526 v(Xdut.RBPC)=0.3277
-+ v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3277 v(Xdut.RBNO)=0.6000
+.ic v(OUTP)=0.3538 v(OUTN)=0.8533 v(Xdut.VCTRL)=0.3521 v(Xdut.XP)=0.2557 v(Xdut.XN)=0.2554
++ v(Xdut.TP)=0.2555 v(Xdut.TN)=0.2555 v(Xdut.HP)=0.2557 v(Xdut.HN)=0.2554 v(Xdut.B1P)=0.4750
++ v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750 v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250
++ v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.5669 v(Xdut.GPN)=0.5478 v(Xdut.ZP)=0.6127
++ v(Xdut.ZN)=0.5820 v(Xdut.ZBP)=0.6126 v(Xdut.ZBN)=0.5820 v(Xdut.ZCP)=0.6126 v(Xdut.ZCN)=0.5820
++ v(Xdut.LAP)=0.6120 v(Xdut.HAP)=0.5671 v(Xdut.LBP)=0.5988 v(Xdut.HBP)=0.5589 v(Xdut.LAN)=0.5823
++ v(Xdut.HAN)=0.5477 v(Xdut.LBN)=0.5978 v(Xdut.HBN)=0.5593 v(Xdut.RAPC)=0.3521 v(Xdut.RAPO)=0.3538
++ v(Xdut.RANC)=0.3521 v(Xdut.RANO)=0.8533 v(Xdut.RBPC)=0.3496 v(Xdut.RBPO)=0.6000
++ v(Xdut.RBNC)=0.3496 v(Xdut.RBNO)=0.6000
 .endif
+
+* start the ADC load at VCM, where its reset leaves it
+.ic v(SAMPP)=0.6 v(SAMPN)=0.6
 
 * A charge tolerance of 0.1 pC halves the time points at the logic's edges and moves no figure
 * by more than a few thousandths of a percent (design notes).
 .option method=gear reltol=1e-4 chgtol=1e-13 klu
 .control
 set num_threads=1
+
+* take slow and cold's starting state
+if $temp < 0
+  alterparam corner_cold=1
+  reset
+end
+
 set wr_singlescale
 set wr_vecnames
 save v(CLK) v(OUTP) v(OUTN)
 tran 0.1n $stop_time 0 0.5n
-wrdata settle_reset.txt v(CLK) v(OUTP) v(OUTN)
-
-* repeat with the load tracking, unless the deck asks for the reset load alone
-if $?reset_only
-  echo "settle: reset load only"
-else
-  alterparam track=1
-  reset
-  tran 0.1n $stop_time 0 0.5n
-  wrdata settle_track.txt v(CLK) v(OUTP) v(OUTN)
-end
+wrdata settle.txt v(CLK) v(OUTP) v(OUTN)
 .endc

@@ -2,6 +2,7 @@ jalcmx start-up bench
 .param start_high=0 rail={vdd*start_high}
 
 * stage
+.include $ROOT/build/ctrl/jalcmx_ctrl_cosim.spice
 .include $ROOT/spice/jalcmx_core.spice
 .include $ROOT/spice/jalcmx.spice
 Xdut VDD 0 INP INN OUTP OUTN CLK EN IREF VCM READY G1 G0 jalcmx

@@ -1219,3 +1219,78 @@ Common mode under mismatch on the gain-bank core
    the +/-2 mV goal, as does tt (2.24 mV), so ``cm_margin_goal`` stays open. The runs did not
    separate the causes of these changes; the fold node's bias and the longer cascodes of the
    gain bank are the changes to the common-mode path's devices.
+
+Control logic as a register model in the stage decks
+   At four corners the CI run would have cost about 15,600 CPU-seconds (design review, D3),
+   and the control logic's 40 cells are about half of the transistors in every run of the
+   stage. Every stage deck but the supply bench now includes
+   ``build/ctrl/jalcmx_ctrl_cosim.spice``, in which ngspice's d_cosim runs the SystemVerilog of
+   ``rtl/jalcmx_ctrl.sv`` in Icarus behind input bridges at half supply and a buffer and a
+   ramp on each output. ``scripts/ctrl_cosim.py`` takes each output's delay from the falling
+   CLK edge and its edge rate from the kit's Liberty at the nearest corner (slow_1p08V_125C for
+   slow and slow_cold, which the kit does not cover, typ_1p20V_25C and fast_1p32V_m40C), through
+   the mapped netlist's own cells: the clock inverter, the flip-flop and, for the complements,
+   the output inverter, into 10 fF. The input pins carry the mapped cells' pin capacitance.
+   The supply bench includes the mapped cells instead (``build/ctrl/jalcmx_ctrl.spice``), which
+   share the subcircuit's name, so the logic is no library cell of ``signoff/jalcmx.toml``.
+
+   Three things went wrong on the way. The function deck at tt took 238 s of CPU with the
+   logic's transistors (deck of commit bd36ab0) and still 180 s with the model, because
+   ngspice cuts the truncation-error tolerance trtol from 7 to 1 wherever an XSPICE device is
+   present ('Reducing trtol to 1 for xspice A devices'). ``set xtrtol=7`` in the
+   configuration's ``[spice]`` init keeps the tolerance that the transistor logic ran at, and
+   the gain deck at tt then took 83 s against 158 to 175 s before. Second, the register model's
+   flip-flops are unknown until EN falls, and the decks hold EN high from the start, so every
+   select came out at half supply. The Icarus wrapper (``benches/jalcmx_ctrl_cosim.sv``) now
+   waits for the first inputs and, where EN is high, starts the registers in the running state
+   at the code on G. Third, Icarus runs once in an ngspice process ('This VVP simulation has
+   already run and can not be reused'), so the settle deck's second transient after ``reset``
+   had no logic. That deck now runs both ADC loads in one transient (below).
+
+   On the same extraction, the gain bench at tt read 0.3407% of gain error at gain 8, 0.0061,
+   0.0036 and 0.0081% at 40 ns at gains 8, 4 and 1 and 0.0012% after a change of code, against
+   0.341, 0.0061, 0.0036, 0.0081 and 0.0033% in the CI run of commit fce5478, and the start-up
+   bench read -0.024 and -0.085 mV 30 cycles after EN and -0.101 mV from READY on, against
+   -0.020, -0.082 and -0.102 mV (``signoff sim`` at tt, 2026-12-26). The supply bench, with the
+   logic's transistors, read 1.2012 mA at gain 2 and 1.2019 mA at gain 8, and a gain error of
+   0.0992 and 0.3416%.
+
+Track load at fast held beyond full scale
+   The settle bench's warm-up at fast, with the logic's transistors, put the output at about
+   -1.05 V of differential output from 200 to 300 ns, twice its steady -0.5 V, with either
+   load. A short run of that deck (commit bd36ab0) that saved the selects showed the cause:
+   the operating point left the flip-flops with GF1 and GF3 high and GF4 low, a code that
+   flips two groups, so the first amplify phases ran near gain 4, and RUN then fell for one
+   cycle while the synchroniser filled, so the clock generator held the sample phase and the
+   output kept that level until about 320 ns. The register model starts in the running state
+   at G (previous note), and the same deck at fast now holds -0.4992 to -0.4996 V from 299 ns
+   to the first step. The stage itself never left full scale.
+
+Settle bench in one transient
+   Because Icarus runs once in an ngspice process, the settle deck runs the reset load's two
+   steps, then four normal cycles with the load tracking, then the tracking load's two steps,
+   in one transient of 2860 ns at 10 MHz. ``jalcmx.post_settle`` reads the steps of each load in
+   order. The settle20 deck keeps the reset load's steps alone. The two runs of the former
+   deck took 3120 ns of simulated time between them. At fast the bench read 0.00065 and
+   0.00097% at 40 ns for the rising steps of the reset and tracking loads, against 0.00084 and
+   0.00082% in the CI run of commit fce5478.
+
+Starting states at slow and cold
+   The decks chose their starting states by supply alone, so slow_cold (1.14 V, -40 C) took
+   slow's state, read at 125 C. The first-stage output sits about 50 mV higher at -40 C and
+   the level shift's PMOS gate about 50 mV lower, and the level shift's refresh switches
+   take microseconds there (switch bench), so the held decks' drift check stopped the bank
+   bench. ngspice's ``.if`` sees parameters only, not the temperature, so each deck's control
+   section raises ``corner_cold`` when ``$temp`` is below zero and resets the circuit before its
+   transient. The held decks' generator writes the same lines.
+
+   Each set is read by ``scripts/read_state.py`` from a run folder that ``signoff sim`` wrote for
+   the deck at that corner: it runs the deck's first transient up to the reading time and
+   writes the node values into that corner's branch. The function sets were read at 2049 ns
+   and the settle sets at 549 ns at tt, slow and fast. At slow and cold the level shift
+   settles slowly, so the held set was read after 120 clocked cycles of the loop deck
+   (``--set cycles=120``). Even there its plates stood 3 mV from the first-stage output. The
+   function set then started from the held set's levels and was read at 2049 ns, and the
+   settle set, started from the function set with slow's differential levels, was read after
+   40 cycles (``--set t1=4000n``). The sets at tt, slow and fast moved by at most 0.1 mV
+   against the earlier ones.

@@ -22,7 +22,11 @@ the switch driver (0.5 pF flying and 2 pF reservoir capacitor) and applied throu
 cross-coupled PMOS level shifters with cascoded NMOS pull-downs. The reviewer had only the
 specification and that plan and worked its cases with pump, level-shifter and single-device
 ngspice decks, with ideal 100 Ohm pump switches. The same decks read 34 to 45 Ohm for a 20 um
-switch with its gate at VPP at every corner, 3 to 8% of the branch resistors.
+switch with its gate at VPP at every corner, 3 to 8% of the branch resistors. Rows D1 to D5
+come from the review of the plan for every corner of the range, a fourth signed-off corner at
+ss, 1.14 V and -40 C (slow_cold), by reading, hand analysis and single-device operating points
+at ss, against the stage as built on its extraction. D3 and D4 are built; D1, D2 and D5 belong
+to the boosted switch drive, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -411,3 +415,48 @@ switch with its gate at VPP at every corner, 3 to 8% of the branch resistors.
      - Minor
      - Not built. The switch's well goes on the top plate or on VPP.
      - Review of the switch-drive plan (hand analysis and pump decks, 2026-12-26)
+   * - D1
+     - Strong Miller switches would break the 40 ns row at slow. The nulling resistors were
+       tuned with the weak switches inside them, so the branches give about 1,130 Ohm at gain
+       2 at slow, and about 880 Ohm with switches of 60 to 130 Ohm, which the resistor sweep
+       puts near 0.18% at 40 ns.
+     - Serious
+     - Not built yet. The resistors are tuned again on the extraction at slow and slow_cold with
+       the boosted switches, and each Miller switch stays within 50 Ohm of the resistance its
+       branch is tuned for.
+     - Not built yet
+   * - D2
+     - A pumped rail of VDD + VREF reaches 1.8 to 1.9 V at 1.26 V, so a Miller switch whose node
+       falls to about 0.05 V (overload at gains 1 and 2, the floating plate of an off branch
+       at gains 4 and 8, power-down) sees 1.75 V of gate-source voltage, over the kit's 1.65 V
+       at 125 C (SG13G2 Process Specification, sections 2.1 and 2.2).
+     - Serious
+     - Not built yet. VPP is regulated to about 1.5 V, no device sees over 1.55 V, and VPP is
+       tied to VDD with MGB and MGC low while EN is low.
+     - Not built yet
+   * - D3
+     - At four corners the CI budget reached about 15,600 CPU-seconds, past CI's 120 minutes on
+       a 2-core machine. The supply rows cannot take the logic's current from another run, and
+       the model's fault reran the model at every corner.
+     - Serious
+     - The control logic runs as its register model in Icarus through ngspice's d_cosim in every
+       stage deck but the new supply bench, which runs it as its cells' transistors and feeds
+       the supply rows. The model's fault is aimed at sfdr_typical. Each bench's CPU share is
+       tabulated in the design notes ("CI at four corners").
+     - ``time bash .ci/run`` on a clean clone, in the README (CI_RUN_PLACEHOLDER)
+   * - D4
+     - The level shift's refresh switches are nearly off at slow and cold: 2.4 MOhm for the
+       0.5 um NMOS at the first-stage output and 0.57 MOhm for the 1 um PMOS at the output PMOS
+       gate, so each 125 fF refresh takes 70 to 300 ns against a 50 ns phase.
+     - Serious
+     - Measured, not yet mended. The switch bench prints every mid-rail switch's resistance and
+       RC at its node's own level at every corner (SWITCH_PLACEHOLDER). The boosted drive
+       that mends it is not built yet.
+     - switch bench at slow_cold (CI_RUN_PLACEHOLDER)
+   * - D5
+     - Gain 8 misses at slow and cold with no switch in its amplify-phase Miller path, so
+       mending the Miller switches alone may leave it at 0.18%.
+     - Moderate
+     - Not built yet. The cause is found first, with each candidate switch made ideal in turn
+       in the gain bench at slow_cold.
+     - Not built yet

@@ -42,8 +42,6 @@ def figures(data, zero_cycles):
     sampled = at("v(inp)", sample_ends[loaded]) - at("v(inn)", sample_ends[loaded])
     if np.min(np.abs(sampled)) < 0.2:
         raise measure.MeasureError("the full-scale cycles carry no full-scale input")
-    window = (time >= sample_ends[zero_cycles] - 49e-9) & (time <= amplify_ends[-1])
-    supply = -np.trapezoid(data["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
 
     # judge the held output over each following sample phase
     held = differential(sample_ends[zero_cycles + 1:])
@@ -55,7 +53,6 @@ def figures(data, zero_cycles):
     both_phases = np.concatenate([common(amplify_ends[steady.start:]), common(sample_ends[steady.start:])])
     return {
         "error_pct": measure.gain_error_pct(output, sampled),
-        "idd_ma": supply * 1e3,
         "cm_offset_mv": measure.worst_offset(both_phases, COMMON_MODE) * 1e3,
         "vod_offset_mv": float(np.mean(differential(amplify_ends[steady]))) * 1e3,
         "hold_change_pct": float(hold_change),

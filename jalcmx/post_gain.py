@@ -93,12 +93,6 @@ def figures(data, codes=CODES):
                 (f"settling_time_{label}_ns", measure.settling_time(time, differential, start, final_time, 0.1) * 1e9)):
             result[name] = max(result.get(name, 0.0), value)
 
-        # take the supply over the two full-scale cycles of normal length at gain 8
-        if code == 3 and "idd_g8_ma" not in result:
-            window = (time >= starts[block["gain"]]) & (time <= starts[block["reference"] + 1])
-            supply = -np.trapezoid(data["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
-            result["idd_g8_ma"] = supply * 1e3
-
     for (previous, code), value in firsts.items():
         result[f"first_{int(gain_of(previous))}to{int(gain_of(code))}_pct"] = value
     if codes != CODES:

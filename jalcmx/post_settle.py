@@ -32,8 +32,6 @@ def step_figures(data, delay):
                 "worst": measure.worst_error_pct(time, differential, start, delay, final_time),
                 "time": measure.settling_time(time, differential, start, final_time, BAND_PCT),
             })
-    if len(steps) != 2:
-        raise measure.MeasureError(f"{len(steps)} stretched amplify phases, expected a rising and a falling step")
     return steps
 
 
@@ -41,24 +39,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--delay-ns", type=float, default=40.0)
-    parser.add_argument("--loads", default="reset,track", help="ADC loads the deck ran, comma-separated")
+    parser.add_argument("--loads", default="reset,track", help="ADC loads of the deck's steps, in order")
     options = parser.parse_args(argv)
     names = ["time", "v(clk)", "v(outp)", "v(outn)"]
 
     def compute():
+        loads = options.loads.split(",")
+        data = measure.read_wrdata(Path(options.folder) / "settle.txt", names)
+        steps = step_figures(data, options.delay_ns * 1e-9)
+        if len(steps) != 2 * len(loads):
+            raise measure.MeasureError(f"{len(steps)} stretched amplify phases, expected a rising and a "
+                                       f"falling step for each of {len(loads)} loads")
         result = {}
-        worst = []
-        times = []
-        for load in options.loads.split(","):
-            data = measure.read_wrdata(Path(options.folder) / f"settle_{load}.txt", names)
-            rise, fall = step_figures(data, options.delay_ns * 1e-9)
+        for index, load in enumerate(loads):
+            rise, fall = steps[2 * index:2 * index + 2]
             result[f"error_rise_{load}_pct"] = rise["error"]
             result[f"error_fall_{load}_pct"] = fall["error"]
-            worst += [rise["worst"], fall["worst"]]
-            times += [rise["time"], fall["time"]]
         result["error_pct"] = max(result.values())
-        result["worst_error_pct"] = max(worst)
-        result["settling_time_ns"] = max(times) * 1e9
+        result["worst_error_pct"] = max(step["worst"] for step in steps)
+        result["settling_time_ns"] = max(step["time"] for step in steps) * 1e9
         return result
 
     return measure.print_figures("settle", compute)

@@ -1,4 +1,4 @@
-"""Dual-bank against single-bank CMFB at typical"""
+"""Dual-bank against single-bank CMFB at one corner"""
 import argparse
 import re
 import subprocess
@@ -33,12 +33,12 @@ ROWS = [
 ]
 
 
-def run(job, out):
+def run(job, out, corner):
     variant, bench = job
     name = f"{variant}_{bench}"
 
     # run one nominal simulation on one core
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "-j", "1",
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
                "-D", f"cmfb={variant}", "--out", str(out / name)]
     if BENCHES[bench]:
         command += ["--at", BENCHES[bench]]
@@ -49,11 +49,14 @@ def run(job, out):
     return result.returncode
 
 
-def run_folder(out, variant, bench):
-    """The one run folder of a bench at tt."""
-    folders = sorted((out / f"{variant}_{bench}" / "spec" / bench).glob("tt*"))
+def run_folder(out, variant, bench, corner):
+    """The one run folder of a bench at one corner (tt, or tt_start_high_0.0 with a parameter)."""
+    at = BENCHES[bench]
+    prefix = f"{corner}_{at.partition('=')[0]}_" if at else None
+    folders = [folder for folder in (out / f"{variant}_{bench}" / "spec" / bench).glob(f"{corner}*")
+               if folder.name == corner or (prefix and folder.name.startswith(prefix))]
     if len(folders) != 1:
-        raise measure.MeasureError(f"{len(folders)} run folders of {bench} for the {variant} CMFB")
+        raise measure.MeasureError(f"{len(folders)} run folders of {bench} at {corner} for the {variant} CMFB")
     return folders[0]
 
 
@@ -72,21 +75,21 @@ def printed(folder):
     return found, other
 
 
-def figures(out, variant, notes):
+def figures(out, variant, notes, corner):
     """Every figure of one variant, keyed bench.name; a bench that printed no figures adds its message to notes."""
     result = {}
     for bench in BENCHES:
-        found, other = printed(run_folder(out, variant, bench))
+        found, other = printed(run_folder(out, variant, bench, corner))
         if not found:
             notes.append(f"The {bench} bench gave the {variant}-bank CMFB no figures: {' '.join(other) or 'no message'}")
         result.update({f"{bench}.{name}": value for name, value in found.items()})
 
     # measure the common mode from the waveforms
     names = ["time", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
-    data = measure.read_wrdata(run_folder(out, variant, "function") / "function.txt", names)
+    data = measure.read_wrdata(run_folder(out, variant, "function", corner) / "function.txt", names)
     result.update({f"function.{name}": value for name, value in cmfb.ripple_figures(data).items()})
     names = ["time", "v(clk)", "v(en)", "v(outp)", "v(outn)"]
-    data = measure.read_wrdata(run_folder(out, variant, "startup") / "startup.txt", names)
+    data = measure.read_wrdata(run_folder(out, variant, "startup", corner) / "startup.txt", names)
     result.update({f"startup.{name}": value for name, value in cmfb.convergence_figures(data).items()})
 
     # size the capacitors from the core's netlist
@@ -112,17 +115,18 @@ def table(found):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/comparison")
+    parser.add_argument("--corner", default="tt", help="a corner of benches/comparison.toml")
+    parser.add_argument("--out", help="default build/comparison/CORNER")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--table-only", action="store_true", help="remake the table from the last runs")
     options = parser.parse_args(argv)
-    out = Path(options.out)
+    out = Path(options.out or f"build/comparison/{options.corner}")
     out.mkdir(parents=True, exist_ok=True)
 
     # run both variants, two simulations at a time
     jobs = [(variant, bench) for bench in BENCHES for variant in VARIANTS]
     if not options.table_only:
-        codes = list(ThreadPoolExecutor(options.jobs).map(lambda job: run(job, out), jobs))
+        codes = list(ThreadPoolExecutor(options.jobs).map(lambda job: run(job, out, options.corner), jobs))
         failed = [f"{variant}_{bench}" for (variant, bench), code in zip(jobs, codes) if code != 0]
         if failed:
             print(f"cmfb-comparison: non-zero exit from {', '.join(failed)}, see their logs in {out}", file=sys.stderr)
@@ -130,14 +134,14 @@ def main(argv=None):
     # gather the figures and write the table
     notes = []
     try:
-        found = {variant: figures(out, variant, notes) for variant in VARIANTS}
+        found = {variant: figures(out, variant, notes, options.corner) for variant in VARIANTS}
     except (measure.MeasureError, OSError) as error:
         print(f"cmfb-comparison: {error}", file=sys.stderr)
         return 1
-    text = table(found) + "".join(f"\n{note}\n" for note in notes)
+    text = table(found) + f"\nBoth CMFBs on the core's schematic at {options.corner}.\n" + "".join(f"\n{note}\n" for note in notes)
     (out / "table.rst").write_text(text)
     print(text, end="")
-    print(f"cmfb-comparison: both CMFBs on the core's schematic at tt; table in {out / 'table.rst'}")
+    print(f"cmfb-comparison: both CMFBs on the core's schematic at {options.corner}; table in {out / 'table.rst'}")
     missing = [f"{variant} {key}" for variant in VARIANTS for key, _, _ in ROWS if key not in found[variant]]
     if missing:
         print(f"cmfb-comparison: no figure for {', '.join(missing)}", file=sys.stderr)

@@ -30,8 +30,9 @@ def settling(source, target):
     time = data["time"]
     level = 0.5 * data["v(clk)"].max()
     falls = measure.crossings(time, data["v(clk)"], level, "fall")
+    # take the third stretched amplify phase, the rising step with the load tracking
     start = [edge for edge in measure.crossings(time, data["v(clk)"], level, "rise")
-             if falls[falls > edge].size and falls[falls > edge][0] - edge > 300e-9][0]
+             if falls[falls > edge].size and falls[falls > edge][0] - edge > 300e-9][2]
     window = (time > start - 10e-9) & (time < start + 100e-9)
     differential = data["v(outp)"] - data["v(outn)"]
     final = measure.sample(time, differential, [start + 390e-9])[0]
@@ -125,7 +126,7 @@ def spectrum(source, target):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--settle", required=True, help="settle_track.txt of a settle run")
+    parser.add_argument("--settle", required=True, help="settle.txt of a settle run")
     parser.add_argument("--startup-low", required=True, help="startup.txt with start_high = 0")
     parser.add_argument("--startup-high", required=True, help="startup.txt with start_high = 1")
     parser.add_argument("--loop", required=True, help="folder of a loop run")

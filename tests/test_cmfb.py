@@ -207,3 +207,16 @@ def test_table_keeps_the_message_of_a_refused_bench(tmp_path):
     assert found == {} and "still moves" in other[0]
     with pytest.raises(measure.MeasureError, match="no such file"):
         script.printed(tmp_path / "none")
+
+
+def test_run_folder_keeps_slow_and_slow_cold_apart(tmp_path):
+    print("cmfb: run folders of two corners that share a prefix")
+    script = comparison_script()
+    for folder in ("dual_settle/spec/settle/slow", "dual_settle/spec/settle/slow_cold",
+                   "dual_startup/spec/startup/slow_start_high_0.0", "dual_startup/spec/startup/slow_cold_start_high_0.0"):
+        (tmp_path / folder).mkdir(parents=True)
+    assert script.run_folder(tmp_path, "dual", "settle", "slow").name == "slow"
+    assert script.run_folder(tmp_path, "dual", "startup", "slow").name == "slow_start_high_0.0"
+    assert script.run_folder(tmp_path, "dual", "startup", "slow_cold").name == "slow_cold_start_high_0.0"
+    with pytest.raises(measure.MeasureError, match="0 run folders of settle at tt"):
+        script.run_folder(tmp_path, "dual", "settle", "tt")

@@ -43,7 +43,6 @@ def test_ideal_stage_reads_clean(tmp_path):
     assert figures["error_pct"] < 1e-3
     assert figures["settle_pct"] < 0.01
     assert figures["first_change_pct"] < 1e-3
-    assert figures["idd_g8_ma"] == pytest.approx(1.2, rel=1e-3)
 
 
 def test_gain_error_is_read(tmp_path):

@@ -201,7 +201,6 @@ def test_function_figures_of_a_known_stage():
     result = post_function.figures(synthetic_function(), 25)
     assert result["error_pct"] == pytest.approx(0.05, rel=1e-3)
     assert result["cm_offset_mv"] == pytest.approx(3.0, rel=1e-3)
-    assert result["idd_ma"] == pytest.approx(0.5, rel=1e-3)
     assert result["vod_offset_mv"] == pytest.approx(0.0, abs=1e-9)
     assert result["hold_change_pct"] == pytest.approx(0.0, abs=1e-9)
 
@@ -310,15 +309,38 @@ def test_settle_refuses_garbled_records(tmp_path):
     print("settle post-processing of garbled records")
     data = synthetic_settle([exponential(4e-9), exponential(4e-9)])
     names = ["time", "v(clk)", "v(outp)", "v(outn)"]
-    for load in ("reset", "track"):
-        write_columns(tmp_path / f"settle_{load}.txt", names, [data[name] for name in names])
-    assert post_settle.main(["--folder", str(tmp_path)]) == 0
-    text = (tmp_path / "settle_track.txt").read_text().splitlines()
+    write_columns(tmp_path / "settle.txt", names, [data[name] for name in names])
+    assert post_settle.main(["--folder", str(tmp_path), "--loads", "reset"]) == 0
+    assert post_settle.main(["--folder", str(tmp_path), "--loads", "reset,track"]) == 1
+    text = (tmp_path / "settle.txt").read_text().splitlines()
     text[100] = text[100].replace("e", "x", 1)
-    (tmp_path / "settle_track.txt").write_text("\n".join(text) + "\n")
-    assert post_settle.main(["--folder", str(tmp_path)]) == 1
-    (tmp_path / "settle_reset.txt").unlink()
-    assert post_settle.main(["--folder", str(tmp_path)]) == 1
+    (tmp_path / "settle.txt").write_text("\n".join(text) + "\n")
+    assert post_settle.main(["--folder", str(tmp_path), "--loads", "reset"]) == 1
+    (tmp_path / "settle.txt").unlink()
+    assert post_settle.main(["--folder", str(tmp_path), "--loads", "reset"]) == 1
+
+
+@pytest.mark.parametrize("taus", [(3e-9, 4e-9, 5e-9, 6e-9), (6e-9, 5e-9, 4e-9, 3e-9)])
+def test_settle_gives_each_load_its_own_steps(tmp_path, taus, monkeypatch):
+    print("settle figures of two loads in one record, time constants", taus)
+    time = np.arange(0, 4500e-9, 0.05e-9)
+    clock = np.zeros(time.size)
+    wave = np.full(time.size, -0.5)
+    for index, (start, tau) in enumerate(zip([400e-9, 1450e-9, 2500e-9, 3550e-9], taus)):
+        clock[(time >= start) & (time < start + 900e-9)] = 1.2
+        target = 0.5 if index % 2 == 0 else -0.5
+        after = time >= start
+        wave[after] = target * (1 - exponential(tau)(time[after] - start))
+    names = ["time", "v(clk)", "v(outp)", "v(outn)"]
+    write_columns(tmp_path / "settle.txt", names, [time, clock, 0.6 + wave / 2, 0.6 - wave / 2])
+    result = {}
+    monkeypatch.setattr(post_settle.measure, "print_figures", lambda bench, compute: result.update(compute()))
+    post_settle.main(["--folder", str(tmp_path)])
+    expected = [200 * math.exp(-40e-9 / tau) for tau in taus]
+    for key, value in zip(["error_rise_reset_pct", "error_fall_reset_pct", "error_rise_track_pct",
+                           "error_fall_track_pct"], expected):
+        assert result[key] == pytest.approx(value, rel=3e-2)
+    assert result["error_pct"] == pytest.approx(max(expected), rel=3e-2)
 
 
 def synthetic_startup(offset=0.004, tau=400e-9, ready_at=3650e-9):

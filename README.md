@@ -194,14 +194,26 @@ curves from its typical runs into `doc/plots/`. `make crossings` runs the shorte
 temperature and passive ranges and at input common modes of 0.5 and 0.7 V, outside CI, and
 writes `build/crossings/table.rst`.
 
-`make cmfb-comparison` runs the settle, function and start-up benches at typical on the core's
-schematic twice, once with the dual-bank CMFB and once with a conventional single-bank CMFB of
-the same capacitance (`benches/comparison/jalcmx_cmfb_single.spice`), two simulations at a
-time, and writes `build/comparison/table.rst`. The datasheet gives its result.
-The datasheet's result comes from the run of commit 0fc73c1, whose function and settle decks
-started from power-down. Those decks now start with EN high from the dual-bank core's steady
-state at each corner (design notes, "CI over 30 minutes on the redrawn core"), and the
-comparison has not been run with them.
+`make miller-sweep` extracts the drawn core and runs the gain bench on it at slow and cold
+(ss, 1.14 V, -40 C) once as drawn and once for each variant of the Miller bank: the common
+resistor at half and twice its length, the branch resistors at 0.6 and 1.5 times theirs, and
+the Miller switches at twice their width. A wider switch has its junction areas and perimeters
+scaled with it. `scripts/miller_sweep.py` finds each device in the extraction by the nets and
+size that the amplifier's schematic gives it, and stops if one is missing. It runs two
+simulations at a time, outside CI, and writes `build/miller-sweep/table.rst`, where a variant
+that gave no figures is listed as failed.
+
+`make cmfb-comparison` runs the settle, function and start-up benches at one corner on the
+core's schematic twice, once with the dual-bank CMFB and once with a conventional single-bank
+CMFB of the same capacitance (`benches/comparison/jalcmx_cmfb_single.spice`), two simulations
+at a time, and writes `build/comparison/CORNER/table.rst`. The corner is tt unless you give
+another of the stage's four, for example `make cmfb-comparison CMFB_CORNER=slow_cold`. The
+datasheet gives its result at tt and slow_cold.
+
+`scripts/read_state.py` reads a deck's starting state at one corner. Give it a run folder that
+`signoff sim` wrote for the deck, the time of the reading and, with `--deck` and `--corner`,
+the file whose branch for that corner takes the values. It runs the deck's first transient up
+to the reading time, and `--set NAME=VALUE` changes a deck parameter for a longer run.
 
 `make cm-mismatch` runs the function bench at tt on the core's extraction with 20 mismatch
 samples at each of three seeds, one seed after another: seed 0, which `signoff run` uses, and
