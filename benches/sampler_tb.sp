@@ -128,8 +128,9 @@ let nsw_rmax_ohm = rns
 print nsw_rmax_ohm
 
 * run P1, P2 and a second P1
-* Tighten the tolerances because the settling error is read at the 1e-6 V level.
-option reltol=1e-5 abstol=1e-14 vntol=1e-8
+* Tighten the tolerances because the settling error is read at the 1e-6 V level. An absolute
+* current tolerance of 1e-14 A held the transient at slow and cold for over 10 minutes.
+option reltol=1e-5 abstol=1e-13 vntol=1e-8
 echo "sampler_tb: sampling transient"
 save v(s_b1p) v(s_b2p) v(s_b3p) v(s_b4p) v(s_tp) v(src_inp) v(src_vcmi) v(vdd) i(vp1) i(vp1b) i(vp1e) i(vp2) i(vp2b) i(vp2e)
 tran 10p 146n 0 50p

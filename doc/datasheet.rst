@@ -434,74 +434,101 @@ phase and joins the outputs in the amplify phase, so that its charge-sharing ste
 before the ADC samples. Its switches are twice as wide as those of one dual bank, which keeps
 the bank's RC time constant. The circuit is ``benches/comparison/jalcmx_cmfb_single.spice``.
 
-Both were simulated at tt on the core's schematic, with the other blocks' schematics, by
-``make cmfb-comparison`` on commit 0fc73c1 (2026-12-25). These are schematic figures, not
-those of the drawn core. The ripple is the peak-to-peak output common mode over one clock
-cycle of the function bench, at zero input in steady state and in the worst full-scale cycle.
-Over the whole cycle it is set by switching transients of the whole stage, which last well
-under 1 ns after each clock edge and are about the same with either CMFB, so the table also
-gives it from 5 ns after each clock edge on. The convergence is the factor by which the
-common-mode error at the end of amplify shrinks each cycle after enable from 0 V, read
-between 10 and 0.1 mV of error in the start-up bench.
+Both were simulated at tt and at slow_cold (ss, 1.14 V, -40 C) on the core's schematic, with
+the other blocks' schematics, by ``make cmfb-comparison`` and ``make cmfb-comparison
+CMFB_CORNER=slow_cold`` on commit 3b7a100 (2026-12-26). These are schematic figures, not those
+of the drawn core. The ripple is the peak-to-peak output common mode over one clock cycle of
+the function bench, at zero input in steady state and in the worst full-scale cycle. Over the
+whole cycle it is set by switching transients of the whole stage, which last well under 1 ns
+after each clock edge and are about the same with either CMFB, so the table also gives it from
+5 ns after each clock edge on. The convergence is the factor by which the common-mode error at
+the end of amplify shrinks each cycle after enable from 0 V, read between 10 and 0.1 mV of
+error in the start-up bench.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (schematic, tt)
-     - Dual bank
-     - Single bank
+   * - Figure (schematic)
+     - Dual bank, tt
+     - Single bank, tt
+     - Dual bank, slow_cold
+     - Single bank, slow_cold
    * - Differential settling error 40 ns into amplify (% of final)
-     - 0.032
-     - 0.030
+     - 0.0101
+     - 0.0093
+     - **2.33**
+     - **2.31**
    * - Settling time to 0.1% (ns)
-     - 35.4
-     - 35.3
+     - 32.1
+     - 31.9
+     - 364
+     - 364
    * - Gain error at full scale (% of 1.0 V)
-     - 0.075
-     - 0.076
+     - 0.048
+     - 0.048
+     - **0.96**
+     - **0.95**
    * - Common-mode ripple at zero input, whole cycle (mV pp)
-     - 68.0
-     - 73.8
+     - 104.8
+     - 108.5
+     - 113.0
+     - 114.1
    * - The same from 5 ns after each clock edge (mV pp)
-     - 2.5
-     - 6.7
+     - 2.3
+     - 5.9
+     - 3.1
+     - 5.0
    * - Common-mode ripple at full scale, worst cycle from 5 ns after each edge (mV pp)
-     - 6.2
-     - 7.3
-   * - Output common mode less 0.6 V at the end of amplify and of sample (mV)
-     - 0.99, 1.44
-     - -0.64, 5.71
+     - 5.9
+     - 5.9
+     - 39.6
+     - 39.2
+   * - Output common mode less 0.6 V at the end of amplify and of sample, 40 cycles on (mV)
+     - 1.65, 1.46
+     - 0.60, 6.28
+     - -0.03, -0.18
+     - -0.97, 3.24
    * - Common mode from the rise of READY on, less its steady state, worst (mV)
-     - 0.45
-     - 6.36
+     - -0.20
+     - 5.71
+     - -0.19
+     - 4.21
    * - Common-mode error kept each cycle after enable
-     - 0.715
-     - 0.736
+     - 0.716
+     - 0.721
+     - 0.772
+     - 0.804
    * - cap_cmim area of the CMFB (um2)
+     - 368.5
+     - 369.0
      - 368.5
      - 369.0
    * - Switches of the CMFB, and their total width (um)
      - 24, 16
      - 12, 16
+     - 24, 16
+     - 12, 16
 
-Settling at 40 ns is inside the specification with either CMFB. The 40 fF that the single
-bank adds to each output in the amplify phase is small beside the 1 pF ADC load. The gain is
-in the common mode. The single bank leaves the output common mode 6.4 mV higher at the
-end of the sample phase than at the end of amplify, against 0.45 mV with two banks, so with
-one bank the stage would miss the project's own +/-5 mV row on the common mode from the rise
-of READY on. The settled ripple at zero input is a third of the single bank's. The
-common-mode error also shrinks a little faster with two banks (0.694 and 0.714 a cycle from
-the capacitor ratios alone). The cost is 12 more switches at the same total width, and so
+Settling at 40 ns is inside the specification with either CMFB at tt, and the 40 fF that the
+single bank adds to each output in the amplify phase is small beside the 1 pF ADC load. At
+slow_cold both miss it alike, because the Miller switches are nearly off there (see
+Corners), so the CMFB plays no part in that miss. The gain is in the common mode. At tt the
+single bank leaves the output common mode 5.7 mV higher at the end of the sample phase than at
+the end of amplify, against 0.2 mV with two banks, so with one bank the stage would miss the
+project's own +/-5 mV row on the common mode from the rise of READY on. At slow_cold the
+single bank's step is 4.2 mV, still over four fifths of that row. The settled ripple at zero
+input is about half of the single bank's at both corners, and the common-mode error shrinks a
+little faster with two banks. The cost is 12 more switches at the same total width, and so
 the same clock load, and two more capacitors a side at the same cap_cmim area. The spacing
 and wiring of the extra plates in the drawn core are not part of this comparison, and in the
 drawn core every capacitance on a refresh capacitor's VCTRL-side plate other than to its own
 other plate multiplies the control path's offset by (1 + Cpv/Cr) in either CMFB.
 
 You can run the comparison with ``make cmfb-comparison``, which writes
-``build/comparison/table.rst`` in about 16 minutes with two simulations at a time. In an
-earlier run (commit 50b0e1b) the function bench refused the single bank, because its common
-mode still moved by 0.225 mV a cycle after the 25 zero-input cycles, over the 0.2 mV that the
-bench allows. On commit 0fc73c1 it moved less and the bench gave its figures.
+``build/comparison/CORNER/table.rst`` in about 5 minutes with two simulations at a time. The
+decks start from each corner's steady state with EN high and run the control logic's Icarus
+model. The figures of the earlier run on commit 0fc73c1, whose decks started from power-down,
+read 6.4 mV for the single bank's step and 0.45 mV for the dual bank's.
 
 Area
 ----

@@ -984,13 +984,15 @@ Miller switches at slow and cold
    (single-device decks of the review of the bank as built). It is open in signoff/pending as
    slow_cold_settling.
 
-   The sweep of the common resistor and the branch time constant at slow and cold was run
-   after the sizes were fixed, with the gain bench on the extraction of commit fce5478 at
-   ss, 1.14 V and -40 C (``signoff sim`` with the corner of ``benches/crossings.toml``, runs of
-   2026-12-26). Each variant scales the resistors of the extracted core; the last doubles the
-   width of every Miller switch without its junction area, which flatters it. The gain deck
-   starts from its slow corner's state, read at 125 C, and clocks six cycles before the first
-   step, so the gain-4 figures, whose block comes first, carry some of that start.
+   The sweep of the common resistor and the branch time constant at slow and cold is
+   ``make miller-sweep``. ``scripts/miller_sweep.py`` extracts the drawn core, writes one netlist a
+   variant with the resistors' lengths or the Miller switches' widths, junction areas and
+   perimeters scaled, and runs the gain bench on each at slow_cold. The first run, on the
+   extraction of commit fce5478 with the logic's transistors and the gain deck started from
+   slow's state read at 125 C, read 2.27, 0.71 and 0.18% at 40 ns at gains 1, 4 and 8 as built,
+   1.71% at best over the resistor variants and 0.33, 0.17 and 0.18% with switches twice as
+   wide. The same target on commit 3b7a100, whose gain deck starts from slow_cold's own state
+   and runs the logic's Icarus model, wrote:
 
    .. list-table::
       :header-rows: 1
@@ -1000,42 +1002,37 @@ Miller switches at slow and cold
         - Settling time to 0.1% at gains 1, 4, 8 (ns)
         - Gain error at gains 1, 4, 8 (%)
       * - As built
-        - 2.27, 0.71, 0.18
-        - 84.8, 65.8, 60.8
-        - 0.67, 0.34, 0.92
+        - 2.04, 1.19, 0.068
+        - 187, 184, 32.8
+        - 1.06, 0.92, 0.75
       * - Common resistor halved (0.31 um)
-        - 1.71, 0.60, 0.18
-        - 82.2, 64.9, 60.6
-        - 0.49, 0.31, 0.91
+        - 2.04, 1.19, 0.066
+        - 185, 184, 27.9
+        - 1.03, 0.91, 0.75
       * - Common resistor doubled (1.24 um)
-        - 3.00, 1.07, 0.18
-        - 91.1, 68.4, 61.1
-        - 1.08, 0.41, 0.93
+        - 2.01, 1.18, 0.074
+        - 189, 182, 35.8
+        - 1.10, 0.93, 0.74
       * - Branch resistors at 0.6 times
-        - 2.09, 0.52, 0.21
-        - 82.1, 62.2, 59.5
-        - 0.60, 0.29, 0.91
+        - 1.99, 1.14, 0.062
+        - 187, 184, 31.1
+        - 1.03, 0.90, 0.74
       * - Branch resistors at 1.5 times
-        - 2.46, 0.95, 0.21
-        - 88.2, 70.1, 61.9
-        - 0.75, 0.40, 0.93
+        - 2.10, 1.24, 0.145
+        - 187, 183, 43.2
+        - 1.08, 0.94, 0.76
       * - Miller switches twice as wide
-        - 0.33, 0.17, 0.18
-        - 54.4, 47.1, 60.4
-        - 0.14, 0.17, 0.35
+        - 1.74, 1.68, 0.068
+        - 72.6, 72.8, 26.6
+        - 0.50, 0.80, 0.85
 
-   No resistor of the sweep brings any code under 0.1% at 40 ns there. Switches twice as wide
-   cut gains 1 and 4 to a seventh and a quarter, and the settle bench at gain 2 with them read
-   0.337% and 58 ns to settle, so the switch's resistance is what sets gains 1, 2 and 4. Gain 8,
-   whose amplify phase has branches B and C off and so no switch in its Miller path, reads
-   0.18% and 60 ns in every variant, so at slow and cold gain 8 misses for another cause, which
-   has not been found. Its main response is faster than at slow (125 C): within 3 mV of the
-   final value by 25 ns, against 22 mV at slow. A tail of 0.87 mV at 40 ns then decays slowly,
-   to 0.50 mV at 60 ns and 0.23 mV at 100 ns, where at slow the output is within 0.2 mV from
-   40 ns on (differential output of the gain bench against its value at the end of the
-   stretched phase). Level-shift switches four times as wide, alone and with the wider Miller
-   switches, left gain 8 at 0.22%, which rules out the level shift's 0.5 um NMOS switches,
-   which also sit at the first-stage output's level.
+   No resistor of the sweep brings gain 1 or 4 under 0.1% at 40 ns there, and switches twice
+   as wide still leave them near 73 ns to settle. Gain 8, whose amplify phase has branches B
+   and C off and so no switch in its Miller path, now meets 0.1% at 40 ns as built (0.068%)
+   and settles in 33 ns. Its 0.18% and slow tail in the first run came with the start from
+   slow's state: the level shift's PMOS-gate plates started about 50 mV from their levels at
+   -40 C and their refresh switches take microseconds there (switch bench), so the tail was
+   the level shift still relaxing. Its gain error (0.75%) still misses.
 
    The core bench (all Miller branches on, as at gains 1 and 2) at slow and cold reads a
    differential phase margin of 62.4 degrees against 82.9 at slow, and its loop gain shows the
@@ -1043,9 +1040,10 @@ Miller switches at slow and cold
    100 kHz and 3 MHz, and the crossover is at 130 MHz against 27 MHz at slow. Above about
    1/(2 pi Rsw Cbranch), branches B and C drop out behind their switches, so the full Miller
    capacitance acts only at low frequencies. The bank bench could not run at this corner,
-   because its held decks start from the slow corner's state and its drift check stopped the
+   because its held decks started from the slow corner's state and its drift check stopped the
    run with GPP still moving 1.5 mV a cycle (runs of 2026-12-26 on the extraction of commit
-   fce5478).
+   fce5478). With slow_cold's own starting state (note "Starting states at slow and cold") it
+   runs, and its hold loop at gain 1 has 33 degrees of margin there.
 
    A fix that drives MGB and MGC from a pumped rail VPP = VDD + VREF was reviewed before any
    design work. With its gates at VPP, a 20 um switch reads 34 to 45 Ohm at every corner, but
@@ -1053,7 +1051,9 @@ Miller switches at slow and cold
    reference below ground, and puts 1.8 V across its level shifter's PMOS (design review, rows
    B10 to B15). The fix is not built. The settle deck at gain 2 of the as-built core, with its slow corner's
    starting state or with none and 40 warm-up cycles, stopped in its operating point at this
-   corner ('timestep too small'), so its 2.58% above stands for it.
+   corner ('timestep too small') in a cell of the control logic, so its 2.58% above stood for
+   it. With the logic's Icarus model and slow_cold's own state the settle bench runs there
+   and reads 2.43% at 40 ns (``signoff sim`` at slow_cold on commit 3b7a100).
 
 Summing node beside one group's trunk
    With TP's trunk three columns from the next group trunk and nothing between them, TP coupled
