@@ -16,7 +16,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: venv all netlists ctrl logic layout plots datasheet-plots schematics test typical model crossings miller-sweep cmfb-comparison cm-mismatch cm-shares flow check clean
+.PHONY: venv all netlists ctrl logic layout plots datasheet-plots schematics test typical model switches crossings miller-sweep cmfb-comparison cm-mismatch cm-shares flow check clean
 all: netlists ctrl
 
 venv: $(VENV)/installed
@@ -154,10 +154,16 @@ cm-mismatch: venv all layout
 cm-shares: venv netlists
 	for corner in tt slow fast; do python3 scripts/cm_shares.py --corner $$corner || exit 1; done
 
+# print each mid-rail switch's resistance and RC at the four corners
+# The switch bench has no rows yet, so signoff run leaves it out.
+switches: venv all layout
+	signoff sim signoff/jalcmx.toml switch --corner tt,slow,slow_cold,fast --out build/switches
+
 # everything that CI runs after the installs
 check: venv all layout test
 	signoff run signoff/jalcmx_core.toml
 	signoff run signoff/jalcmx.toml
+	$(MAKE) switches
 
 # netlist one leaf cell
 # xschem comments out the top .subckt line and its continuation, so both are restored here for

@@ -22,7 +22,7 @@ end
 alterparam hold=1
 alterparam gcode=0
 reset
-tran 0.2n 900n 0 1n
+tran 0.2n 900n 0 2n
 wrdata bank_amplify_g1_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
 
 * tie each floating node at the value it reached
@@ -357,7 +357,7 @@ wrdata bank_amplify_g1_noise.txt onoise_spectrum
 alterparam hold=1
 alterparam gcode=2
 reset
-tran 0.2n 900n 0 1n
+tran 0.2n 900n 0 2n
 wrdata bank_amplify_g4_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
 
 * tie each floating node at the value it reached
@@ -692,7 +692,7 @@ wrdata bank_amplify_g4_noise.txt onoise_spectrum
 alterparam hold=1
 alterparam gcode=3
 reset
-tran 0.2n 900n 0 1n
+tran 0.2n 900n 0 2n
 wrdata bank_amplify_g8_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
 
 * tie each floating node at the value it reached
@@ -1027,7 +1027,7 @@ wrdata bank_amplify_g8_noise.txt onoise_spectrum
 alterparam hold=0
 alterparam gcode=0
 reset
-tran 0.2n 900n 0 1n
+tran 0.2n 900n 0 2n
 wrdata bank_hold_g1_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
 
 * tie each floating node at the value it reached

@@ -102,7 +102,8 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
 * A 1 TOhm shunt on every node lets the operating point converge at slow and cold with a
 * 0.5 V input common mode, where the control logic's cells stopped it otherwise.
-* A charge tolerance of 0.1 pC halves the time points at the logic's edges (design notes).
+* A charge tolerance of 0.1 pC halves the time points at the logic's edges, and a step limit of
+* 2 ns cuts the quiet parts of each phase (design notes).
 .option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12
 .control
 set num_threads=1
@@ -114,7 +115,7 @@ if $temp < 0
 end
 
 save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD) v(VDD) v(Xdut.TAIL)
-tran 0.2n 2600n 0 1n
+tran 0.2n 2600n 0 2n
 
 * report the input tail's headroom over the full-scale cycles
 let tail_sd = v(VDD) - v(Xdut.TAIL)

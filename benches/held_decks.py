@@ -47,7 +47,7 @@ def held(name, hold, code):
     stop = CYCLES * 100 + 5 + HELD_NS
     lines = ["", f"* run {name} clocked from the steady state, then held",
              f"alterparam hold={hold}", f"alterparam gcode={code}", "reset",
-             f"tran 0.2n {stop}n 0 1n", f"wrdata {name}_tran.txt {SAVED}", "",
+             f"tran 0.2n {stop}n 0 2n", f"wrdata {name}_tran.txt {SAVED}", "",
              "* tie each floating node at the value it reached", "let last = length(time) - 1"]
     for short, node, across in TIES:
         lines += [f"let reached = {branch(node, across)}[last]", f"set target{short} = $&reached",

@@ -20,7 +20,7 @@ end
 alterparam hold=1
 alterparam gcode=1
 reset
-tran 0.2n 900n 0 1n
+tran 0.2n 900n 0 2n
 wrdata noise_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
 
 * tie each floating node at the value it reached
@@ -323,7 +323,7 @@ wrdata noise_amplify.txt onoise_spectrum
 alterparam hold=0
 alterparam gcode=1
 reset
-tran 0.2n 900n 0 1n
+tran 0.2n 900n 0 2n
 wrdata noise_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
 
 * tie each floating node at the value it reached

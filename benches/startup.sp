@@ -55,14 +55,15 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 + v(Xdut.RBPC)={rail} v(Xdut.RBPO)={rail} v(Xdut.RBNC)={rail} v(Xdut.RBNO)={rail}
 + v(SAMPP)={rail} v(SAMPN)={rail}
 
-* A charge tolerance of 0.1 pC halves the time points at the logic's edges (design notes).
+* A charge tolerance of 0.1 pC halves the time points at the logic's edges, and a step limit of
+* 2 ns cuts the quiet parts of each phase (design notes).
 .option method=gear reltol=1e-4 chgtol=1e-13 klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(CLK) v(EN) v(IREF) v(OUTP) v(OUTN) v(READY)
-tran 0.2n 4310n 0 1n
+tran 0.2n 4310n 0 2n
 wrdata startup.txt v(CLK) v(EN) v(IREF) v(OUTP) v(OUTN) v(READY)
 .endc
 .end

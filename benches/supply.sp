@@ -75,7 +75,7 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 .control
 set num_threads=1
 save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD) v(READY) v(Xdut.RUN)
-tran 0.2n 1705n 0 1n
+tran 0.2n 1705n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata supply.txt v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD) v(Xdut.RUN)

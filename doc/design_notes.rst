@@ -1294,3 +1294,87 @@ Starting states at slow and cold
    settle set, started from the function set with slow's differential levels, was read after
    40 cycles (``--set t1=4000n``). The sets at tt, slow and fast moved by at most 0.1 mV
    against the earlier ones.
+
+Sampler transient at slow and cold
+   The sampler bench's transient ran for over 10 minutes at slow_cold without reaching 10 ns,
+   where it takes 8 s at tt. Its tolerances are tight because the sampled-input error is read at
+   the 1e-6 V level, and at -40 C no time point met the absolute current tolerance of 1e-14 A.
+   At 1e-13 A the first 10 ns took 1 s and the whole bench 7 s. At tt the bench read the same
+   figures at both tolerances (a sampled-input error of 1.7735e-05% and 452 Ohm, ``signoff sim``
+   at tt). At slow_cold the transmission gates read 3.05 kOhm at their worst point between 0.35
+   and 0.85 V, against the 1 kOhm of the project's own row, while the sampled input still
+   settles to 4.0e-6% of 0.25 V in 45 ns. The row stands in ``signoff/pending``.
+
+Switch resistance at each corner
+   The switch bench holds the stage in the amplify phase at gain 2 with every Miller branch on,
+   finds each mid-rail node's level from the stage's own operating point at the corner, and
+   biases a copy of each switch there, with its gate at its on level, 5 mV either side of the
+   node. The copies have the core's W, L, fingers, junction areas and bulk. At slow_cold the
+   first-stage output sits at 0.656 V and the output PMOS gate at 0.499 V (``signoff sim`` at
+   slow_cold on commit 3b7a100):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Switch, node
+        - tt (Ohm, ns)
+        - slow (Ohm, ns)
+        - slow_cold (Ohm, ns)
+        - fast (Ohm, ns)
+      * - Miller switch B, 10 um, first-stage output
+        - 553, 0.25
+        - 1,623, 0.80
+        - 91,800, 45.3
+        - 228, 0.09
+      * - Miller switch C, 20 um, first-stage output
+        - 277, 0.25
+        - 812, 0.80
+        - 45,900, 45.2
+        - 114, 0.09
+      * - Level-shift NMOS, 0.5 um, first-stage output
+        - 18,800, 2.36
+        - 69,600, 9.62
+        - 9.05 M, 1,249
+        - 6,552, 0.74
+      * - Level-shift PMOS, 1 um, output PMOS gate
+        - 15,200, 1.90
+        - 34,000, 4.70
+        - 3.46 M, 478
+        - 5,879, 0.67
+      * - Level-shift NMOS at VBNS
+        - 19,100, 2.40
+        - 71,500, 9.88
+        - 9.17 M, 1,266
+        - 6,618, 0.75
+      * - Level-shift PMOS at VBPS
+        - 14,900, 1.88
+        - 33,500, 4.63
+        - 3.42 M, 472
+        - 5,827, 0.66
+      * - CMFB transmission gate at the output
+        - 11,000, 0.44
+        - 16,100, 0.70
+        - 80,700, 3.53
+        - 5,930, 0.21
+      * - CMFB transmission gate at VCM
+        - 11,000, 0.44
+        - 16,300, 0.71
+        - 83,300, 3.64
+        - 5,925, 0.21
+      * - CMFB NMOS at VCTRL
+        - 3,464, 0.14
+        - 6,239, 0.27
+        - 6,626, 0.29
+        - 2,278, 0.08
+      * - CMFB NMOS at VBCM
+        - 3,438, 0.14
+        - 6,158, 0.27
+        - 6,600, 0.29
+        - 2,267, 0.08
+
+   The RC is each switch's resistance with the capacitance it charges: 449 and 897 fF for the
+   Miller branches B and C, 126 fF for a level-shift refresh capacitor and 40 fF for a CMFB
+   refresh capacitor. At slow_cold the level shift's refresh takes 25 phases and the Miller
+   branches about one, and the level-shift NMOS is already near a fifth of a phase at slow.
+   The design review's estimate for slow and cold (D4: 2.4 and 0.57 MOhm, 70 to 300 ns) took
+   nodes at 0.62 and 0.55 V, and the stage's own levels put them 4 to 6 times higher.
