@@ -96,10 +96,11 @@ Electrical characteristics
 
 The figures are at gain 2 (G = 1), the specification's stage; the gain bank's figures
 follow under Gain bank. Minimum and maximum are taken over the corners tt, slow and fast, and
-typical is tt. The source says whether a figure comes from the drawn core's extraction with the other blocks'
-schematics, from the schematics alone or from the real-number model. Every figure comes from
-the CI run named in the README's results table (``bash .ci/run`` on commit fce5478).
-Figures that miss the specification are in bold.
+typical is tt. The slow_cold column gives the fourth corner (ss, 1.14 V, -40 C), where the
+stage misses several rows (see Slow and cold). The source says whether a figure comes from
+the drawn core's extraction with the other blocks' schematics, from the schematics alone or
+from the real-number model. Every figure comes from the CI run named in the README's results
+table (``bash .ci/run`` on commit 952037a). Figures that miss the specification are in bold.
 
 .. list-table::
    :header-rows: 1
@@ -108,104 +109,122 @@ Figures that miss the specification are in bold.
      - Min
      - Typ
      - Max
+     - slow_cold
      - Specification
      - Source
    * - Gain error at full scale (% of 1.0 V)
-     - 0.098
-     - 0.099
-     - 0.118
+     - 0.0982
+     - 0.0991
+     - 0.115
+     - **1.032**
      - at most 0.5
      - extracted
    * - Settling error 40 ns after a 1.0 V step (% of final)
-     - 0.0008
-     - 0.0076
-     - 0.0393
+     - 0.0010
+     - 0.0077
+     - 0.0391
+     - **2.425**
      - at most 0.1
      - extracted
    * - Settling time to 0.1% (ns)
-     - 19.2
-     - 25.7
-     - 38.2
+     - 22.31
+     - 25.73
+     - 38.23
+     - 315.2
      - 
      - extracted
    * - Output common mode less 0.6 V (mV)
-     - 2.00
-     - 2.24
-     - 3.82
+     - 2.003
+     - 2.248
+     - 3.833
+     - -3.168
      - within +/-10
      - extracted
    * - The same, 20 mismatch samples at tt (mV)
-     - -3.85
-     - mean 1.14, sigma 2.13
-     - 5.29
+     - 0.229
+     - mean 2.466, sigma 1.126
+     - 4.158
+     - 
      - within +/-10
      - extracted
    * - Held output change over the sample phase (%)
      - 0.116
-     - 0.148
+     - 0.147
      - 0.169
+     - 0.134
      - at most 0.5 (own row)
      - extracted
    * - Common mode 30 cycles after enable, from either rail (mV)
-     - -0.094
-     - -0.082
-     - -0.013
+     - -0.0924
+     - -0.0792
+     - -0.0131
+     - -0.0729, -0.165
      - within +/-5
      - extracted
    * - Common mode from the rise of READY on, from either rail (mV)
-     - -0.307
+     - -0.318
      - -0.102
-     - 0.068
+     - 0.0573
+     - 0.142, 0.142
      - within +/-5 (own row)
      - extracted
    * - Differential phase margin, amplify and hold (deg)
-     - 76.0
-     - 77.7 (amplify), 89.8 (hold)
-     - 92.2
+     - 76.01
+     - 77.67 (amplify), 89.76 (hold)
+     - 92.20
+     - 63.68, **33.00**
      - at least 60
      - extracted
    * - Common-mode phase margin, amplify and hold (deg)
-     - 84.1
-     - 84.7 (amplify), 84.6 (hold)
-     - 85.6
+     - 84.06
+     - 84.71 (amplify), 84.59 (hold)
+     - 85.56
+     - 94.73, 94.04
      - at least 50
      - extracted
-   * - Supply current at tt (mA)
+   * - Supply current at tt, logic as transistors (mA)
      - 
-     - 1.20
+     - 1.201
+     - 
      - 
      - at most 2
      - extracted
    * - Input-referred noise with kT/C (uVrms, estimate)
-     - 154
-     - 165
-     - 186
+     - 154.2
+     - 164.5
+     - 185.6
+     - **254.6**
      - at most 200
      - extracted
    * - SFDR at 1.0 Vpp differential output (dB)
-     - 86.8
-     - 98.8
-     - 98.8
+     - 86.75
+     - 98.83
+     - 98.83
+     - 72.64
      - at least 66
      - model
    * - Model against transistors, error at 40 ns on the predicted 1.0 V step (% of 1.0 V)
      - 0.00004
      - 0.0431
      - 0.0431
+     - 0.690
      - at most 0.05 at tt
      - model
    * - Differential offset sigma, 20 samples at tt (mV)
      - 
-     - 2.17
+     - 2.690
+     - 
      - 
      - at most 3 (stretch)
      - extracted
    * - Settling 20 ns into amplify at 20 MHz (%)
-     - 0.044
-     - **3.68**
+     - 0.0713
+     - **3.680**
      - **20.36**
+     - **5.891**
      - at most 0.1 (stretch)
      - extracted
+
 
 
 Operation
@@ -276,7 +295,7 @@ a code set then takes effect before RUN rises. jalcmx_gdrv gates the selects wit
 The gain bank's figures, from the same CI run on the drawn core's extraction, at gains 1, 4
 and 8. Gain 2 is the stage of the electrical characteristics above. These limits are the
 project's own rows, not the specification's. Minimum and maximum are taken over tt, slow and
-fast.
+fast, and slow_cold has a column of its own.
 
 .. list-table::
    :header-rows: 1
@@ -286,105 +305,138 @@ fast.
      - Min
      - Typ
      - Max
+     - slow_cold
      - Limit
    * - Settling error 40 ns after a full-scale step (% of final)
      - 1, 4, 8
-     - 0.0001, 0.0008, 0.0010
+     - 0.00015, 0.00082, 0.00096
      - 0.0081, 0.0036, 0.0061
-     - 0.0298, 0.0694, 0.0226
+     - 0.0305, 0.0694, 0.0221
+     - **2.043**, **1.190**, 0.0680
      - at most 0.1
    * - Worst settling error from 40 ns on (%)
      - 1, 4, 8
-     - 0.0003, 0.0008, 0.0010
+     - 0.00033, 0.00082, 0.0010
      - 0.0081, 0.0036, 0.0061
-     - 0.0298, 0.0694, 0.0398
+     - 0.0305, 0.0694, 0.0397
+     - **2.043**, **1.190**, 0.0680
      - at most 0.1
    * - Settling time to 0.1% (ns)
      - 1, 4, 8
-     - 23.9, 18.7, 23.0
-     - 24.9, 26.9, 30.1
-     - 38.1, 38.9, 37.7
-     -
+     - 23.92, 18.73, 23.00
+     - 24.96, 26.88, 30.08
+     - 38.15, 38.92, 37.74
+     - 186.9, 183.9, 32.79
+     - 
    * - Gain error at full scale (% of 1.0 V)
      - 1, 4, 8
-     - 0.086, 0.171, 0.331
-     - 0.089, 0.175, 0.341
-     - 0.108, 0.233, 0.454
+     - 0.0867, 0.171, 0.332
+     - 0.0892, 0.175, 0.341
+     - 0.108, 0.235, 0.456
+     - **1.057**, **0.916**, **0.745**
      - at most 0.5
    * - Error of the first amplify phase after a change of G (%)
      - 8 to 1, 1 to 8
-     - 0.0006, 0.0033
-     - 0.0009, 0.0033
-     - 0.0013, 0.0087
+     - 0.00013, 0.00048
+     - 0.00015, 0.0012
+     - 0.0014, 0.0234
+     - 0.0122, **0.364**
      - at most 0.1
    * - Differential phase margin, amplify (deg)
      - 1, 4, 8
-     - 76.0, 78.9, 80.1
-     - 77.7, 80.4, 81.1
-     - 79.8, 81.7, 81.1
+     - 76.02, 78.91, 80.05
+     - 77.68, 80.42, 81.09
+     - 79.80, 81.71, 81.09
+     - 63.71, 79.03, 84.83
      - at least 60
    * - Differential phase margin, hold (deg)
      - 1
-     - 88.7
-     - 89.8
-     - 92.2
+     - 88.67
+     - 89.76
+     - 92.21
+     - **33.00**
      - at least 60
    * - Common-mode phase margin, amplify (deg)
      - 1, 4, 8
-     - 84.6, 82.5, 72.8
-     - 84.7, 83.6, 75.9
-     - 84.7, 84.6, 77.5
+     - 84.64, 82.51, 72.81
+     - 84.71, 83.58, 75.88
+     - 84.71, 84.59, 77.48
+     - 94.72, 89.57, 88.30
      - at least 50
    * - Common-mode phase margin, hold (deg)
      - 1
-     - 84.4
-     - 84.9
-     - 85.8
+     - 84.43
+     - 84.93
+     - 85.85
+     - 94.27
      - at least 50
    * - Input-referred noise with kT/C (uVrms, estimate)
      - 4, 8
-     - 147, 138
-     - 156, 147
-     - 175, 165
+     - 146.6, 137.5
+     - 156.1, 147.2
+     - 175.2, 164.7
+     - 182.5, 138.0
      - at most 200
    * - The same at gain 1 (uVrms, estimate)
      - 1
-     - **287**
-     - **303**
-     - **340**
+     - **286.9**
+     - **302.8**
+     - **340.1**
+     - **495.4**
      - at most 200 (stretch)
-   * - Supply current at tt with a full-scale input (mA)
+   * - Supply current at tt with a full-scale input, logic as transistors (mA)
      - 8
      -
-     - 1.20
+     - 1.202
+     -
      -
      - at most 2
    * - SFDR of the model at 1.0 Vpp output (dB, printed)
      - 1, 8
-     - 86.8, 79.1
-     - 98.8, 87.4
-     - 98.8, 87.4
-     -
+     - 86.75, 79.06
+     - 98.83, 87.37
+     - 98.83, 87.37
+     - 72.64, 60.55
+     - 
+
 
 The hold phase at gains 4 and 8 has the switch states of gain 2, whose figures stand for it. At
 gain 1 only four units sample, so kT/C is twice that of gain 2 at twice the full-scale input,
 and the input-referred noise misses the stretch row; it is 303 uVrms against a full-scale
-input of 1.0 V peak to peak. The gain error grows as 1/b2 with the loop gain's share (0.34% at
-gain 8 at typical). At ss, 1.14 V and
--40 C, a crossing outside the three corners, the Miller switches are nearly off, and the
-settling misses its row there (see the README's pending list and the design notes).
+input of 1.0 V peak to peak. The gain error grows as 1/b2 with the loop gain's share (0.341% at
+gain 8 at typical). At slow_cold the Miller switches are nearly off, and gains 1 and 4 miss
+their settling there (see Slow and cold).
 
 The plot shows the error of the differential output after the full-scale step of each code
 in the gain bench at typical, as a share of its final value.
 
 .. image:: plots/gain_settling.png
 
+Slow and cold
+-------------
+
+At slow_cold (ss, 1.14 V, -40 C) VDD is about two NMOS thresholds, and the switches whose
+node sits near mid-rail with their gate at a rail are nearly off. The switch bench reads each
+of them at its node's own level. The gain bank's Miller switches sit at the first-stage
+output, 0.656 V there, and read 91.78 and 45.89 kOhm (10 and 20 um) against 553.3 and 276.7 Ohm at tt, so
+Miller branches B and C hang behind a time constant of about one phase. The level shift's
+refresh switches read 9.048 and 3.463 MOhm, so each refresh takes about 10 to 25 phases, and the level
+shift holds its charge from many cycles of partial refresh. The sampling network's
+transmission gates read up to 3.052 kOhm between 0.35 and 0.85 V, yet the sampled input settles
+to 4.0e-06% of 0.25 V in 45 ns.
+
+The stage therefore misses at slow_cold: the settling error at 40 ns reads 2.425% and the gain
+error 1.032% at gain 2, the differential phase margin of the hold phase 33.00 degrees, which also
+raises the noise estimate to 254.6 uVrms, and gains 1 and 4 settle to 2.043 and 1.190% at 40 ns. The
+common mode, start-up, amplify-phase margins and the model's SFDR hold there. These rows are
+open in the project's pending list and wait for a boosted gate drive for these switches.
+
 Performance
 -----------
 
 Figures are from ngspice with the drawn core's extraction (capacitance only) and the other
-blocks' schematics, at the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives)
-and fast (ff, 1.26 V, -40 C, bcs passives). The SFDR is the real-number model's, with its
+blocks' schematics, at the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives),
+slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The SFDR is the real-number model's, with its
 parameters fitted to the extracted stage at the same corner. The README's results table names the bench of each
 figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every run.
 
@@ -399,22 +451,23 @@ figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every
 .. image:: plots/model_spectrum.png
 
 The model's common mode 30 cycles after RUN rises is within 0.0023 mV of its steady state
-from either rail, against -0.094 to -0.013 mV for the transistors 30 cycles after EN. The
+from either rail, against -0.0924 to -0.0131 mV for the transistors 30 cycles after EN. The
 model's recursion is linear and leaves out the bias start-up, so it only bounds the
 transistors' start-up from below.
 
 The plots are made by ``make datasheet-plots`` (``scripts/plots.py``) from the typical runs of
 the ``settle``, ``gain``, ``startup``, ``loop``, ``noise`` and ``model`` benches in the CI run
-named above (commit fce5478). The model's spectrum is a coherently sampled sine of 1024 points
+named above (commit 952037a). The model's spectrum is a coherently sampled sine of 1024 points
 in bin 211 at gain 2, with a rectangular window.
 
 The README's results table gives every figure at each corner. On the extraction, settling to
-0.1% takes 26 ns at typical, 38 ns at slow and 19 ns at fast, and the error 40 ns after a
-full-scale step is at most 0.039%. The output common mode settles from either rail within
-1.5 us of enable.
+0.1% takes 25.73 ns at typical, 38.23 ns at slow and 22.31 ns at fast, and the error 40 ns after a
+full-scale step is at most 0.0391% at those three corners. The output common mode settles from
+either rail within 1.5 us of enable.
 
-Supply current is 1.20 mA at typical with a full-scale input. The replica that biases the fold
-sinks takes about 0.2 mA of it.
+Supply current is 1.201 mA at typical with a full-scale input, with the control logic as its
+cells' transistors (supply bench). The replica that biases the fold sinks takes about 0.2 mA
+of it.
 
 The input-referred noise is an estimate: the differential output noise of .noise in the held
 amplify phase, integrated from 1 kHz to 1 GHz and divided by the gain, is added in quadrature

@@ -1310,8 +1310,8 @@ Switch resistance at each corner
    finds each mid-rail node's level from the stage's own operating point at the corner, and
    biases a copy of each switch there, with its gate at its on level, 5 mV either side of the
    node. The copies have the core's W, L, fingers, junction areas and bulk. At slow_cold the
-   first-stage output sits at 0.656 V and the output PMOS gate at 0.499 V (``signoff sim`` at
-   slow_cold on commit 3b7a100):
+   first-stage output sits at 0.656 V and the output PMOS gate at 0.499 V (``make switches`` in
+   the CI run of commit 952037a):
 
    .. list-table::
       :header-rows: 1
@@ -1378,3 +1378,231 @@ Switch resistance at each corner
    branches about one, and the level-shift NMOS is already near a fifth of a phase at slow.
    The design review's estimate for slow and cold (D4: 2.4 and 0.57 MOhm, 70 to 300 ns) took
    nodes at 0.62 and 0.55 V, and the stage's own levels put them 4 to 6 times higher.
+
+Step limit of the stage decks
+   With the logic's model and ``xtrtol``, the CI run of commit e89ab51 cost 9,247 CPU-seconds,
+   just over the 9,000 that CI's time allows on a 2-core machine. Most of a cycle between the
+   clock edges is quiet, and there the transient's 1 ns step limit set the time points. At 2 ns
+   the function deck at tt took 88 s against 99 s and read a gain error of 0.099086% against
+   0.099202%, an output common mode of 2.2479 against 2.2471 mV and a held output change of
+   0.14722 against 0.14711%. The start-up bench at tt took 303 s against 337 s for its two runs
+   and read -0.0168 and -0.0792 mV 30 cycles after EN from 0 V and from VDD against -0.0235
+   and -0.0853 mV, and -0.1024 against -0.1007 mV from READY on. The loop bench's clocked runs
+   read the same margins to 0.001 degree and took 181 against 187 s, because most of that bench
+   is its operating points and sweeps (``signoff sim`` at tt, both step limits side by side,
+   2026-12-26). The function, start-up, supply and held decks use 2 ns. The settle, settle20,
+   gain and model decks keep their limits, because they read settling errors inside the
+   amplify phase.
+
+   Clocking the held decks 4 cycles instead of 8 from their starting states was tried first.
+   The benches' own check refused it, because it reads the drift over the last five amplify
+   phases before the hold, and the loop bench still took 116 s at tt and 143 s at slow_cold
+   against 187 and 180 s, since its operating points and sweeps do not shrink with the cycles.
+   The decks keep 8 cycles.
+
+CI at four corners
+   CI's cost is counted in CPU-seconds, the user and system time that bash's ``time`` gives for
+   the whole of ``bash .ci/run``, because CI may run on a 2-core machine and is cut off at 120
+   minutes. The table gives, for each bench, its runs and the sum of their times from the
+   deck's writing to the last figure, each run on one core (the model bench runs its two decks
+   side by side, so its CPU time is up to twice its figure). The first column is the CI run of
+   commit e89ab51, with the logic's Icarus model, the settle deck in one transient and the
+   model's fault at typical; the second is the run of commit 952037a, which added the 2 ns step
+   limit and ``make switches``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - e89ab51 (s)
+        - 952037a (s)
+      * - function, 4 corners and 20 samples at tt
+        - 24
+        - 2,332
+        - 2,598
+      * - model
+        - 4
+        - 1,199
+        - 1,607
+      * - startup, both rails
+        - 8
+        - 1,111
+        - 1,545
+      * - bank
+        - 4
+        - 1,268
+        - 1,312
+      * - noise
+        - 4
+        - 789
+        - 999
+      * - loop
+        - 4
+        - 646
+        - 969
+      * - gain
+        - 4
+        - 340
+        - 497
+      * - settle
+        - 4
+        - 368
+        - 441
+      * - settle20
+        - 4
+        - 204
+        - 287
+      * - supply, logic as transistors
+        - 1
+        - 148
+        - 182
+      * - flow, logic, logic_reset, sampler, clkgen, core
+        - 15
+        - 130
+        - 179
+      * - the stage's four planted faults (wall time, side by side)
+        -
+        - 249
+        - 250
+      * - whole of ``bash .ci/run``: wall time
+        -
+        - 1,589
+        - 1,856
+      * - whole of ``bash .ci/run``: CPU-seconds (user + system)
+        -
+        - 9,247
+        - 11,317
+
+   The CI run of commit bd36ab0, before this work, took 2172 s at three corners, and its run
+   folders added up to about 11,200 s of the stage's benches. The gain, settle20 and model
+   decks did not change between the two runs above, yet took 46, 41 and 34% longer in the
+   second, and the function and start-up decks, whose step limit went from 1 to 2 ns and which
+   took 11 and 10% less at tt side by side (note "Step limit of the stage decks"), took 11 and
+   39% longer. The machine ran that much slower during the second run, with nothing else of
+   this work on it, so one run's CPU-seconds carry a spread of about a third. The 9,000
+   CPU-seconds of CI's budget are missed in both runs, and ``ci_time`` stays open in
+   ``signoff/pending`` with the three attempts.
+
+   On one netlist the figures moved far less than a tenth of their margins. Against the CI run
+   of commit fce5478 (transistor logic, the same extracted core), the run of commit 952037a read
+   at tt, slow and fast:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Before (fce5478)
+        - After (952037a)
+        - Largest move, share of margin
+      * - Gain error at full scale (% of 1.0 V)
+        - 0.099, 0.118, 0.098
+        - 0.09909, 0.1147, 0.09816
+        - 0.009
+      * - Settling error 40 ns into amplify (% of final)
+        - 0.0076, 0.0393, 0.0008
+        - 0.007652, 0.03909, 0.001016
+        - 0.003
+      * - Worst settling error from 40 ns on (%, own row)
+        - 0.0076, 0.0393, 0.0008
+        - 0.007652, 0.03909, 0.001016
+        - 0.003
+      * - Output common mode less 0.6 V (mV)
+        - 2.24, 3.82, 2.00
+        - 2.248, 3.833, 2.003
+        - 0.002
+      * - Held output change over the sample phase (%, own row)
+        - 0.148, 0.116, 0.169
+        - 0.1472, 0.1162, 0.1686
+        - 0.002
+      * - Differential phase margin, amplify (deg)
+        - 77.7, 79.8, 76.0
+        - 77.67, 79.77, 76.01
+        - 0.001
+      * - Differential phase margin, hold (deg)
+        - 89.8, 92.2, 88.7
+        - 89.76, 92.2, 88.67
+        - 0.001
+      * - Common-mode phase margin, amplify (deg)
+        - 84.7, 84.6, 84.6
+        - 84.71, 84.65, 84.64
+        - 0.001
+      * - Common-mode phase margin, hold (deg)
+        - 84.6, 85.6, 84.1
+        - 84.59, 85.56, 84.06
+        - 0.001
+      * - Common-mode over differential crossover (own row)
+        - 0.46, 0.46, 0.45
+        - 0.4577, 0.4621, 0.4454
+        - 0.003
+      * - Input-referred noise with kT/C (uVrms, estimate)
+        - 165, 186, 154
+        - 164.5, 185.6, 154.2
+        - 0.029
+      * - SFDR at 1.0 Vpp differential output (dB)
+        - 98.8, 86.8, 96.6
+        - 98.83, 86.75, 96.63
+        - 0.002
+      * - Settling error 40 ns into amplify (% of final), gain 1
+        - 0.0081, 0.0298, 0.0001
+        - 0.00811, 0.03051, 0.0001506
+        - 0.010
+      * - Settling error 40 ns into amplify (% of final), gain 4
+        - 0.0036, 0.0694, 0.0008
+        - 0.003602, 0.06942, 0.0008167
+        - 0.001
+      * - Settling error 40 ns into amplify (% of final), gain 8
+        - 0.0061, 0.0226, 0.0010
+        - 0.006095, 0.02207, 0.0009595
+        - 0.007
+      * - Gain error at full scale (% of 1.0 V), gain 1
+        - 0.089, 0.108, 0.086
+        - 0.08918, 0.1084, 0.08667
+        - 0.002
+      * - Gain error at full scale (% of 1.0 V), gain 4
+        - 0.175, 0.233, 0.171
+        - 0.1753, 0.2346, 0.1715
+        - 0.006
+      * - Gain error at full scale (% of 1.0 V), gain 8
+        - 0.341, 0.454, 0.331
+        - 0.3407, 0.4561, 0.3316
+        - 0.045
+      * - Differential phase margin, amplify (deg), gain 1
+        - 77.7, 79.8, 76.0
+        - 77.68, 79.8, 76.02
+        - 0.002
+      * - Differential phase margin, amplify (deg), gain 8
+        - 81.1, 81.1, 80.1
+        - 81.09, 81.08, 80.05
+        - 0.002
+      * - Common-mode phase margin, amplify (deg), gain 8
+        - 75.9, 77.5, 72.8
+        - 75.88, 77.48, 72.81
+        - 0.001
+      * - Input-referred noise with kT/C (uVrms, estimate), gain 4
+        - 156, 175, 147
+        - 156.1, 175.2, 146.6
+        - 0.010
+
+   The before figures are the README's of that run, rounded to three or four digits, which
+   accounts for part of each move. The largest, 0.045 of the margin, is the gain-8 gain error at
+   slow (0.454 before, 0.4561 after). The mismatch rows are not in the table, because the 20
+   samples are a new set of draws on the changed netlist (README, Results).
+
+   The settle20 bench at fast, whose stretch row is printed only, moved from 0.044% in the run
+   of commit fce5478 to 0.0713% at 20 ns, more than a tenth of its margin. The same deck with
+   twelve warm-up cycles instead of six (``t1`` at 24 half periods) also read 0.0713% (a run of
+   ``benches/settle20.sp`` at fast with that one change, 2026-12-26), so 0.0713% is the settled
+   figure, and 0.044% came from the transistor logic's start at fast, which ran the first
+   cycles near gain 4 and then held the sample phase (note "Track load at fast held beyond full
+   scale").
+
+Common mode under mismatch with the logic's model
+   The stage's netlist lost the logic's 40 cells, so seed 0 draws a new set of mismatch
+   values. CI's 20 samples of commit 952037a read 0.23 to 4.16 mV of output common mode less
+   0.6 V (mean 2.47, sigma 1.13 mV) and seed 1 (``signoff sim signoff/jalcmx.toml function
+   --corner tt --samples 20 --seed 1`` on the same commit) -1.18 to 10.37 mV (mean 1.75, sigma
+   2.72 mV), one sample outside +/-10 mV. Over the 40 samples the mean is 2.11 mV and the sigma
+   2.09 mV, against 1.867 and 2.183 mV over the 60 samples of the earlier netlist, so the spread
+   is the same, yet one sample in 40 lies outside the row's limit, 3.8 sigma from the mean.
+   Seed 2 was not run, and ``make cm-mismatch`` has not been rerun on this netlist.

@@ -443,16 +443,21 @@ to the boosted switch drive, which is not built yet.
        stage deck but the new supply bench, which runs it as its cells' transistors and feeds
        the supply rows. The model's fault is aimed at sfdr_typical. Each bench's CPU share is
        tabulated in the design notes ("CI at four corners").
-     - ``time bash .ci/run`` on a clean clone, in the README (CI_RUN_PLACEHOLDER)
+     - ``time bash .ci/run`` on clean clones of commits e89ab51 (9,247 CPU-seconds) and 952037a
+       (11,317 CPU-seconds, on a machine that ran the unchanged decks a third slower), both
+       over the 9,000 of the budget, so ``ci_time`` stays open with three attempts (README and
+       design notes, "CI at four corners")
    * - D4
      - The level shift's refresh switches are nearly off at slow and cold: 2.4 MOhm for the
        0.5 um NMOS at the first-stage output and 0.57 MOhm for the 1 um PMOS at the output PMOS
        gate, so each 125 fF refresh takes 70 to 300 ns against a 50 ns phase.
      - Serious
      - Measured, not yet mended. The switch bench prints every mid-rail switch's resistance and
-       RC at its node's own level at every corner (SWITCH_PLACEHOLDER). The boosted drive
-       that mends it is not built yet.
-     - switch bench at slow_cold (CI_RUN_PLACEHOLDER)
+       RC at its node's own level at every corner. At slow_cold, where the first-stage output
+       sits at 0.656 V and the PMOS gate at 0.499 V, they read 9.05 and 3.46 MOhm, an RC of
+       1,249 and 478 ns, 4 to 6 times the review's estimate. The boosted drive that mends it is
+       not built yet.
+     - switch bench at the four corners (``make switches`` in the CI run of commit 952037a)
    * - D5
      - Gain 8 misses at slow and cold with no switch in its amplify-phase Miller path, so
        mending the Miller switches alone may leave it at 0.18%.

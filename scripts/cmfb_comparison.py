@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from jalcmx import cmfb, measure
+from jalcmx.rst import simple_table
 
 CONFIG = "benches/comparison.toml"
 VARIANTS = {"dual": "jalcmx_cmfb", "single": "jalcmx_cmfb_single"}
@@ -105,12 +106,7 @@ def table(found):
     for key, label, unit in ROWS:
         cells = [f"{found[variant][key]:.4g}" if key in found[variant] else "none" for variant in VARIANTS]
         lines.append((label, *cells, unit))
-    widths = [max(len(line[column]) for line in lines) for column in range(4)]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(lines[0], widths)).rstrip(), rule]
-    text += ["  ".join((cell or "..").ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines[1:]]
-    text.append(rule)
-    return "\n".join(text) + "\n"
+    return simple_table(lines)
 
 
 def main(argv=None):

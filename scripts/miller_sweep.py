@@ -10,6 +10,7 @@ from pathlib import Path
 
 from jalcmx.measure import MeasureError
 from jalcmx.netlist import spice_number
+from jalcmx.rst import simple_table
 
 CONFIG = "signoff/jalcmx.toml"
 CORNER = "slow_cold"
@@ -217,15 +218,6 @@ def cells(out, variant):
     return [label] + [", ".join(f"{found[pattern.format(gain)]:#.3g}" for gain in GAINS) for _, pattern in COLUMNS], True
 
 
-def table(lines):
-    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(lines[0], widths)).rstrip(), rule]
-    text += ["  ".join((cell or "..").ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines[1:]]
-    text.append(rule)
-    return "\n".join(text) + "\n"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/miller-sweep")
@@ -265,7 +257,7 @@ def main(argv=None):
         lines.append(row)
         if not good:
             failed.append(variant[0])
-    text = (table(lines) + f"\nGain bench at {CORNER} on the extracted core, one variant a run, "
+    text = (simple_table(lines) + f"\nGain bench at {CORNER} on the extracted core, one variant a run, "
             "written by scripts/miller_sweep.py. The wiring capacitance is that of the drawn core in every variant.\n")
     (out / "table.rst").write_text(text)
     print(text, end="")
