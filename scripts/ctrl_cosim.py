@@ -232,6 +232,7 @@ def write(path, vvp, corners, input_loads):
     # output stages
     lines.append("* output stages: each port's cell, its delay from the falling CLK edge to the midpoint of")
     lines.append("* a full-swing ramp")
+    lines.append("* The ramps swing from ground (node 0), which every stage deck ties VSS to.")
     for port in OUTPUTS:
         lower = port.lower()
         lines.append(f".model ctrl_{lower}_delay d_buffer(rise_delay={{ctrl_{lower}_rise}} "
