@@ -1264,16 +1264,17 @@ Track load at fast held beyond full scale
    cycle while the synchroniser filled, so the clock generator held the sample phase and the
    output kept that level until about 320 ns. The register model starts in the running state
    at G (previous note), and the same deck at fast now holds -0.4992 to -0.4996 V from 299 ns
-   to the first step. The stage itself never left full scale.
+   to the first step. The amplifier played no part in it.
 
 Settle bench in one transient
    Because Icarus runs once in an ngspice process, the settle deck runs the reset load's two
    steps, then four normal cycles with the load tracking, then the tracking load's two steps,
    in one transient of 2860 ns at 10 MHz. ``jalcmx.post_settle`` reads the steps of each load in
    order. The settle20 deck keeps the reset load's steps alone. The two runs of the former
-   deck took 3120 ns of simulated time between them. At fast the bench read 0.00065 and
-   0.00097% at 40 ns for the rising steps of the reset and tracking loads, against 0.00084 and
-   0.00082% in the CI run of commit fce5478.
+   deck took 3120 ns of simulated time between them. In the CI run of commit 952037a the bench
+   read 0.00102 and 0.00099% at 40 ns for the rising steps of the reset and tracking loads at
+   fast, against 0.00084 and 0.00082% in the CI run of commit fce5478, and 22.3 ns to settle to
+   0.1% against 19.2 ns, a printed figure.
 
 Starting states at slow and cold
    The decks chose their starting states by supply alone, so slow_cold (1.14 V, -40 C) took
@@ -1408,7 +1409,8 @@ CI at four corners
    side by side, so its CPU time is up to twice its figure). The first column is the CI run of
    commit e89ab51, with the logic's Icarus model, the settle deck in one transient and the
    model's fault at typical; the second is the run of commit 952037a, which added the 2 ns step
-   limit and ``make switches``.
+   limit and ``make switches``; the third is the run of commit 5921bd8, whose decks are those of
+   952037a.
 
    .. list-table::
       :header-rows: 1
@@ -1417,62 +1419,77 @@ CI at four corners
         - Runs
         - e89ab51 (s)
         - 952037a (s)
+        - 5921bd8 (s)
       * - function, 4 corners and 20 samples at tt
         - 24
         - 2,332
         - 2,598
+        - 1,809
       * - model
         - 4
         - 1,199
         - 1,607
+        - 950
       * - startup, both rails
         - 8
         - 1,111
         - 1,545
+        - 900
       * - bank
         - 4
         - 1,268
         - 1,312
+        - 1,007
       * - noise
         - 4
         - 789
         - 999
+        - 542
       * - loop
         - 4
         - 646
         - 969
+        - 491
       * - gain
         - 4
         - 340
         - 497
+        - 295
       * - settle
         - 4
         - 368
         - 441
+        - 312
       * - settle20
         - 4
         - 204
         - 287
+        - 188
       * - supply, logic as transistors
         - 1
         - 148
         - 182
+        - 115
       * - flow, logic, logic_reset, sampler, clkgen, core
         - 15
         - 130
         - 179
+        - 119
       * - the stage's four planted faults (wall time, side by side)
         -
         - 249
         - 250
+        - 270
       * - whole of ``bash .ci/run``: wall time
         -
         - 1,589
         - 1,856
+        - 1,360
       * - whole of ``bash .ci/run``: CPU-seconds (user + system)
         -
         - 9,247
         - 11,317
+        - 7,473
 
    The CI run of commit bd36ab0, before this work, took 2172 s at three corners, and its run
    folders added up to about 11,200 s of the stage's benches. The gain, settle20 and model
@@ -1480,9 +1497,11 @@ CI at four corners
    second, and the function and start-up decks, whose step limit went from 1 to 2 ns and which
    took 11 and 10% less at tt side by side (note "Step limit of the stage decks"), took 11 and
    39% longer. The machine ran that much slower during the second run, with nothing else of
-   this work on it, so one run's CPU-seconds carry a spread of about a third. The 9,000
-   CPU-seconds of CI's budget are missed in both runs, and ``ci_time`` stays open in
-   ``signoff/pending`` with the three attempts.
+   this work on it. The third run, of the same decks and figures as the second to the last
+   digit, took 66% of the second's CPU-seconds, so one run's CPU-seconds carry a spread of
+   about half as much again. The 9,000 CPU-seconds of CI's budget are met in the third run and
+   missed in the first two, so ``ci_time`` stays open in ``signoff/pending`` with the three
+   attempts and each run.
 
    On one netlist the figures moved far less than a tenth of their margins. Against the CI run
    of commit fce5478 (transistor logic, the same extracted core), the run of commit 952037a read

@@ -443,10 +443,10 @@ to the boosted switch drive, which is not built yet.
        stage deck but the new supply bench, which runs it as its cells' transistors and feeds
        the supply rows. The model's fault is aimed at sfdr_typical. Each bench's CPU share is
        tabulated in the design notes ("CI at four corners").
-     - ``time bash .ci/run`` on clean clones of commits e89ab51 (9,247 CPU-seconds) and 952037a
-       (11,317 CPU-seconds, on a machine that ran the unchanged decks a third slower), both
-       over the 9,000 of the budget, so ``ci_time`` stays open with three attempts (README and
-       design notes, "CI at four corners")
+     - ``time bash .ci/run`` on clean clones of commits e89ab51 (9,247 CPU-seconds), 952037a
+       (11,317) and 5921bd8 (7,473, the same decks and figures as 952037a). The machine's
+       spread straddles the budget of 9,000, so ``ci_time`` stays open with three attempts
+       (README and design notes, "CI at four corners")
    * - D4
      - The level shift's refresh switches are nearly off at slow and cold: 2.4 MOhm for the
        0.5 um NMOS at the first-stage output and 0.57 MOhm for the 1 um PMOS at the output PMOS

@@ -64,7 +64,9 @@ The figures below come from one run of `bash .ci/run` on a clean clone of commit
 `make switches`), which printed SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the stage,
 whose only failures are the rows in `signoff/pending`. It took 1856 s of wall time on 8 cores
 and 11,317 CPU-seconds (user 11,254 s and system 64 s, from bash's `time` on the whole
-run). It ran as a new user would, with an empty HOME and only the system's own directories on
+run). A run in the same way on a clean clone of commit 5921bd8, which changed only documents
+and a comment, gave the same 658 figures and took 1360 s and 7,473 CPU-seconds (user 7,428 s
+and system 45 s). It ran as a new user would, with an empty HOME and only the system's own directories on
 PATH, so python3 was Debian's 3.13, which refuses pip installs outside a virtual environment
 (PEP 668). `make venv` installed the packages into `build/venv` and every Python step ran from
 there. Every transistor bench of the stage simulates the drawn core's extraction (capacitance
@@ -176,12 +178,13 @@ level-shift refresh capacitor and 40 fF for a CMFB refresh capacitor, against a 
 | CMFB NMOS (VBCM) | 3438.1 Ohm, 0.137 ns at 0.327 V | 6157.6 Ohm, 0.269 ns at 0.349 V | 6600.2 Ohm, 0.289 ns at 0.336 V | 2267.0 Ohm, 0.0814 ns at 0.312 V |
 
 The open rows and the parts not built yet are listed in `signoff/pending`, which CI prints.
-CI's cost at four corners is open there as `ci_time`. The run of commit e89ab51, before the 2 ns
-step limit, took 1589 s and 9,247 CPU-seconds, and the run above 1856 s and 11,317 CPU-seconds,
-although the benches whose decks did not change between the two (gain, settle20, model) took
-34 to 46% longer in it. Both are over the 9,000 CPU-seconds that a 2-core machine allows within
-CI's 120 minutes, and the second over the 30 minutes that CI aims at on 8 cores. The design
-notes ("CI at four corners") give each bench's share.
+CI's cost at four corners stays open there as `ci_time`. The run of commit e89ab51, before the
+2 ns step limit, took 1589 s and 9,247 CPU-seconds, the run of commit 952037a 1856 s and 11,317
+CPU-seconds, and the run of commit 5921bd8, with the same decks, 1360 s and 7,473 CPU-seconds.
+The last is within the 9,000 CPU-seconds that a 2-core machine allows within CI's 120 minutes
+and the 30 minutes that CI aims at on 8 cores, but the same work cost half as much again in the
+run before it, so the machine's own spread straddles the budget. The design notes ("CI at four
+corners") give each bench's share.
 
 The 20 mismatch samples are a new set of draws. A netlist change draws new mismatch values for
 the same seed, and the stage's netlist lost the logic's 40 cells, so seed 0 no longer gives
