@@ -110,7 +110,7 @@ model: venv netlists layout
 
 # run the shortest benches once at the crossings of the ranges, outside CI
 crossings: venv all
-	python3 scripts/crossings.py --out build/crossings
+	PYTHONPATH=. python3 scripts/crossings.py --out build/crossings
 
 # run the gain bench on the extraction with the Miller bank's resistors and switches scaled, at slow
 # and cold, outside CI

@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 from jalcmx.measure import MeasureError
+from jalcmx.rst import simple_table
 
 FIGURES = ("cm_offset_mv", "vod_offset_mv", "error_pct")
 
@@ -140,9 +141,4 @@ def table(columns, low, high):
 
     lines = [("Figure", "Unit", *columns)]
     lines += [(label, unit, *(cell(figures.get(key)) for figures in columns.values())) for key, label, unit in rows]
-    widths = [max(len(line[index]) for line in lines) for index in range(len(lines[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(word.ljust(width) for word, width in zip(lines[0], widths)).rstrip(), rule]
-    text += ["  ".join((word or "..").ljust(width) for word, width in zip(line, widths)).rstrip() for line in lines[1:]]
-    text.append(rule)
-    return "\n".join(text) + "\n"
+    return simple_table(lines)

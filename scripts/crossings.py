@@ -6,8 +6,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from jalcmx.rst import simple_table
+
 CONFIG = "benches/crossings.toml"
-CROSSINGS = ["slow_cold", "fast_hot_low", "slow_bcs", "fast_wcs"]
+# slow_cold is a signed-off corner, which CI runs, so it stays here only for the input common modes
+CROSSINGS = ["fast_hot_low", "slow_bcs", "fast_wcs"]
 BLOCK_BENCHES = ["sampler", "clkgen", "function"]
 INPUT_COMMON_MODES = ["0.5", "0.7"]
 INPUT_CORNERS = ["slow", "slow_cold"]
@@ -71,14 +74,9 @@ def main(argv=None):
     table = [("Case", "Row", "Limit", "Figure", "Unit", "Status")]
     for case in cases():
         table += rows(case, out)
-    widths = [max(len(line[column]) for line in table) for column in range(6)]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(table[0], widths)).rstrip(), rule]
-    text += ["  ".join(cell.ljust(width) if cell else "..".ljust(width) for cell, width in zip(line, widths)).rstrip()
-             for line in table[1:]]
-    text.append(rule)
-    (out / "table.rst").write_text("\n".join(text) + "\n")
-    print("\n".join(text))
+    text = simple_table(table)
+    (out / "table.rst").write_text(text)
+    print(text, end="")
     missing = [case[0] for case in cases() if not (out / case[0] / "spec" / "table.md").is_file()]
     print(f"crossings: {len(codes)} runs, {sum(code != 0 for code in codes)} with a non-zero exit; table in {out / 'table.rst'}")
     if missing:

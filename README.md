@@ -235,8 +235,9 @@ and writes its figures to `build/switches`.
 `make layout` draws the core into `build/layout/jalcmx_core.gds`, and `make plots` draws its
 picture. After a `signoff run` of the stage, `make datasheet-plots` draws the datasheet's
 curves from its typical runs into `doc/plots/`. `make crossings` runs the shortest benches once at the crossings of the supply,
-temperature and passive ranges and at input common modes of 0.5 and 0.7 V, outside CI, and
-writes `build/crossings/table.rst`.
+temperature and passive ranges that are not signed-off corners (fast and hot at 1.14 V, and
+passives against transistors) and at input common modes of 0.5 and 0.7 V at slow and slow_cold,
+outside CI, and writes `build/crossings/table.rst`.
 
 `make miller-sweep` extracts the drawn core and runs the gain bench on it at slow and cold
 (ss, 1.14 V, -40 C) once as drawn and once for each variant of the Miller bank: the common
