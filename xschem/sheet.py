@@ -21,9 +21,14 @@ def fmt(x):
     return ("%.4f" % x).rstrip("0").rstrip(".")
 
 
-def write(target, script, title, ports, devices, caps, resistors=()):
-    """Place devices (name, kind, w, l, ng, d, g, s, reason) on a grid with net labels."""
-    names = [d[0] for d in devices] + [c[0] for c in caps] + [r[0] for r in resistors]
+def write(target, script, title, ports, devices, caps, resistors=(), mims=()):
+    """Place devices (name, kind, w, l, ng, d, g, s, reason[, body]) on a grid with net labels.
+
+    A device's body defaults to VSS for NMOS and VDD for PMOS. Resistors are (name, a, b, w, l,
+    reason[, model]) of model rppd unless named, and mims are kit MIM capacitors (name, top,
+    bottom, w, l, reason).
+    """
+    names = [d[0] for d in devices] + [c[0] for c in caps] + [r[0] for r in resistors] + [m[0] for m in mims]
     assert len(names) == len(set(names)), "duplicate instance names"
 
     out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
@@ -40,12 +45,12 @@ def write(target, script, title, ports, devices, caps, resistors=()):
 
     # transistors
     cols = 8
-    for i, (name, kind, w, l, ng, d, g, s, reason) in enumerate(devices):
+    for i, (name, kind, w, l, ng, d, g, s, reason, *rest) in enumerate(devices):
         x = 200 + (i % cols) * 420
         y = 100 + (i // cols) * 220
         a_s, a_d, p_s, p_d = junction(w, ng)
         model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
-        body = "VSS" if kind == "n" else "VDD"
+        body = rest[0] if rest else ("VSS" if kind == "n" else "VDD")
         attrs = ("name=%s l=%su w=%su ng=%d m=1 model=%s spiceprefix=X\n"
                  "format=\"@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m "
                  "as=@as ad=@ad ps=@ps pd=@pd\"\n"
@@ -61,14 +66,26 @@ def write(target, script, title, ports, devices, caps, resistors=()):
 
     # resistors in one row, then the wire estimates
     base = 100 + (len(devices) // cols + 1) * 220
-    for i, (name, a, b, w, l, reason) in enumerate(resistors):
+    for i, (name, a, b, w, l, reason, *rest) in enumerate(resistors):
         x = 200 + i * 420
-        out.append("C {sg13g2_pr/rppd.sym} %d %d 0 0 {name=%s w=%se-6 l=%se-6 model=rppd body=VSS "
-                   "spiceprefix=X b=0 m=1}" % (x, base, name, fmt(w), fmt(l)))
+        model = rest[0] if rest else "rppd"
+        out.append("C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s w=%se-6 l=%se-6 model=%s body=VSS "
+                   "spiceprefix=X b=0 m=1}" % (model, x, base, name, fmt(w), fmt(l), model))
         lab(x, base - 30, a, 0)
         lab(x, base + 30, b, 0)
         out.append("T {%s} %d %d 0 0 0.15 0.15 {}" % (reason, x - 90, base + 45))
     if resistors:
+        base += 220
+
+    # MIM capacitors in one row
+    for i, (name, top, bottom, w, l, reason) in enumerate(mims):
+        x = 200 + i * 420
+        out.append("C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%su l=%su m=1 "
+                   "spiceprefix=X}" % (x, base, name, fmt(w), fmt(l)))
+        lab(x, base - 30, top, 0)
+        lab(x, base + 30, bottom, 0)
+        out.append("T {%s} %d %d 0 0 0.15 0.15 {}" % (reason, x - 90, base + 45))
+    if mims:
         base += 220
     for i, (name, a, b, val, reason) in enumerate(caps):
         x = 200 + (i % cols) * 420
