@@ -40,7 +40,7 @@ def mos(name, kind, w, d, g, s, reason, l=0.13, ng=1, body=None):
 
 def inv(name, a, y, wn, wp, reason, l=0.13):
     mos("MN" + name, "n", wn, y, a, "VSS", reason, l)
-    mos("MP" + name, "p", wp, y, a, "VDD", "2x NMOS", l)
+    mos("MP" + name, "p", wp, y, a, "VDD", "pull-up, %gx the NMOS" % (wp / wn), l)
 
 
 def mim(name, top, bottom, farads_pf, reason):
@@ -97,7 +97,7 @@ def comparator(tag, clock, decision, reason):
     mos(f"MP{tag}8", "p", S["arm_reset_p"], o2, clock, "VDD", "reset")
     mos(f"MP{tag}9", "p", S["arm_reset_p"], x1, clock, "VDD", "reset")
     mos(f"MP{tag}10", "p", S["arm_reset_p"], x2, clock, "VDD", "reset")
-    inv(f"{tag}O", o1, decision, S["arm_inv_n"], S["arm_inv_p"], reason)
+    inv(f"{tag}O", o1, decision, S["arm_inv_n"], S["arm_inv_p"], reason + ", low threshold ignores the latch's common-mode dip")
     inv(f"{tag}D", o2, f"{t}_dummy", S["arm_inv_n"], S["arm_inv_p"], "balances the latch's load")
 
 
@@ -105,7 +105,7 @@ def tg(name, a, b, on_n, on_p, reason, w=None):
     """Transmission gate between a and b, on while on_n is high and on_p is low."""
     width = w or S["tg_n"]
     mos(f"MN{name}", "n", width, b, on_n, a, reason)
-    mos(f"MP{name}", "p", 2 * width, b, on_p, a, "2x NMOS")
+    mos(f"MP{name}", "p", 2 * width, b, on_p, a, "twice the NMOS")
 
 
 def level_shifter(tag, out, out_x, low, low_x):
@@ -214,7 +214,7 @@ mos("MPSI", "p", S["ff_p"], "pd_i", "PD", "VDD", "local complement of PD")
 mos("MNSJ", "n", S["slow_n"], "pd_j", "pd_i", "VSS", "long channel", S["slow_l"])
 mos("MPSJ", "p", S["ff_p"], "pd_j", "pd_i", "VDD", "local copy of PD")
 level_shifter("S", "gpd", "gpd_x", "pd_j", "pd_i")
-mos("MPS", "p", S["park_p"], "VPP", "gpd", "VDD", "ties VPP to VDD in power-down, empties 15 pF in 100 ns", body="VPP")
+mos("MPS", "p", S["park_p"], "VPP", "gpd", "VDD", "ties VPP to VDD in power-down, empties the 18 pF in about 100 ns", body="VPP")
 
 # reservoir
 for k in range(S["reservoir_units"]):
