@@ -114,8 +114,9 @@ crossings: venv all
 
 # run the gain bench on the extraction with the Miller bank's resistors and switches scaled, at slow
 # and cold, outside CI
+MILLER_CORNER ?= slow_cold
 miller-sweep: venv all layout
-	PYTHONPATH=. python3 scripts/miller_sweep.py --out build/miller-sweep -j 2
+	PYTHONPATH=. python3 scripts/miller_sweep.py --corner $(MILLER_CORNER) --out build/miller-sweep/$(MILLER_CORNER) -j 2
 
 # compare the dual-bank CMFB with a single bank of the same capacitance at one corner, outside CI
 # Both cores are the schematic's, so the two CMFBs meet on an equal footing.

@@ -13,9 +13,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* take slow and cold's starting state at the next reset
+* take the starting state of the low supply's temperature at the next reset
 if $temp < 0
   alterparam corner_cold=1
+else
+  if $temp < 75
+    alterparam corner_mid=1
+  end
 end
 
 * run bank_amplify_g1 clocked from the steady state, then held
@@ -23,7 +27,7 @@ alterparam hold=1
 alterparam gcode=0
 reset
 tran 0.2n 900n 0 2n
-wrdata bank_amplify_g1_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata bank_amplify_g1_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -127,6 +131,11 @@ set targetzcn = $&reached
 set tiezcn = $&reached
 alter vtzcn dc = $tiezcn
 alter rtzcn = 1e9
+let reached = v(VPP)[last]
+set targetpp = $&reached
+set tiepp = $&reached
+alter vtpp dc = $tiepp
+alter rtpp = 1000
 alter vselect dc = 1
 op
 
@@ -191,6 +200,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -252,6 +264,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -313,8 +328,11 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
-wrdata bank_amplify_g1_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata bank_amplify_g1_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * inject differentially
 alter @vprp[acmag] = 1
@@ -358,7 +376,7 @@ alterparam hold=1
 alterparam gcode=2
 reset
 tran 0.2n 900n 0 2n
-wrdata bank_amplify_g4_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata bank_amplify_g4_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -462,6 +480,11 @@ set targetzcn = $&reached
 set tiezcn = $&reached
 alter vtzcn dc = $tiezcn
 alter rtzcn = 1e9
+let reached = v(VPP)[last]
+set targetpp = $&reached
+set tiepp = $&reached
+alter vtpp dc = $tiepp
+alter rtpp = 1000
 alter vselect dc = 1
 op
 
@@ -526,6 +549,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -587,6 +613,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -648,8 +677,11 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
-wrdata bank_amplify_g4_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata bank_amplify_g4_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * inject differentially
 alter @vprp[acmag] = 1
@@ -693,7 +725,7 @@ alterparam hold=1
 alterparam gcode=3
 reset
 tran 0.2n 900n 0 2n
-wrdata bank_amplify_g8_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata bank_amplify_g8_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -797,6 +829,11 @@ set targetzcn = $&reached
 set tiezcn = $&reached
 alter vtzcn dc = $tiezcn
 alter rtzcn = 1e9
+let reached = v(VPP)[last]
+set targetpp = $&reached
+set tiepp = $&reached
+alter vtpp dc = $tiepp
+alter rtpp = 1000
 alter vselect dc = 1
 op
 
@@ -861,6 +898,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -922,6 +962,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -983,8 +1026,11 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
-wrdata bank_amplify_g8_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata bank_amplify_g8_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * inject differentially
 alter @vprp[acmag] = 1
@@ -1028,7 +1074,7 @@ alterparam hold=0
 alterparam gcode=0
 reset
 tran 0.2n 900n 0 2n
-wrdata bank_hold_g1_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata bank_hold_g1_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -1132,6 +1178,11 @@ set targetzcn = $&reached
 set tiezcn = $&reached
 alter vtzcn dc = $tiezcn
 alter rtzcn = 1e9
+let reached = v(VPP)[last]
+set targetpp = $&reached
+set tiepp = $&reached
+alter vtpp dc = $tiepp
+alter rtpp = 1000
 alter vselect dc = 1
 op
 
@@ -1196,6 +1247,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -1257,6 +1311,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -1318,8 +1375,11 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
-wrdata bank_hold_g1_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata bank_hold_g1_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * inject differentially
 alter @vprp[acmag] = 1

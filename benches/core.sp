@@ -6,8 +6,9 @@ Xbias IREF EN VBN VBP VBNC VBPC VBNS VBPS VCMI VBCM PD PDB VDD 0 jalcmx_bias
 * gain 2: group 4 flipped onto the outputs, groups 1 to 3 shorted across the pair, every Miller
 * segment on
 Xcore XP XN AMPP AMPN OUTP OUTN B1P B2P B3P OUTP B1N B2N B3N OUTN XP XN HP HN VCTRL VCM VBCM
-+ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB VDD VDD AP AN GPP GPN VDD 0
++ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B P1H P2H PD PDB VPP VPP AP AN GPP GPN VDD 0
 + TAIL ZP ZN ZBP ZBN ZCP ZCN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO
++ YP YN YBP YBN YCP YCN
 + jalcmx_core
 
 * loop probes between the amplifier outputs and their loads
@@ -24,6 +25,10 @@ VP1 P1 0 0
 VP1B P1B 0 {vdd}
 VP2 P2 0 {vdd}
 VP2B P2B 0 0
+* the boosted rail of the switch driver, 1.5 V
+VPP VPP 0 1.5
+VP1H P1H 0 0
+VP2H P2H 0 1.5
 
 * references
 IREF VDD IREF 10u

@@ -125,6 +125,7 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 + v(Xdut.HBP)=0.7099 v(Xdut.LAN)=0.5452 v(Xdut.HAN)=0.7083 v(Xdut.LBN)=0.5465 v(Xdut.HBN)=0.7099
 + v(Xdut.RAPC)=0.3145 v(Xdut.RAPO)=0.6017 v(Xdut.RANC)=0.3145 v(Xdut.RANO)=0.6017
 + v(Xdut.RBPC)=0.3128 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3128 v(Xdut.RBNO)=0.6000
++ v(Xdut.VPP)=1.4900
 .elseif (vdd > 1.17)
 .ic v(OUTP)=0.6021 v(OUTN)=0.6020 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3295
 + v(Xdut.XP)=0.2392 v(Xdut.XN)=0.2392 v(Xdut.TP)=0.2394 v(Xdut.TN)=0.2394 v(Xdut.HP)=0.2392
@@ -135,6 +136,7 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 + v(Xdut.HBP)=0.6230 v(Xdut.LAN)=0.5750 v(Xdut.HAN)=0.6216 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.6230
 + v(Xdut.RAPC)=0.3295 v(Xdut.RAPO)=0.6021 v(Xdut.RANC)=0.3295 v(Xdut.RANO)=0.6020
 + v(Xdut.RBPC)=0.3277 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3277 v(Xdut.RBNO)=0.6000
++ v(Xdut.VPP)=1.4900
 .elseif (corner_cold == 1)
 .ic v(OUTP)=0.6005 v(OUTN)=0.6005 v(SAMPP)=0.6001 v(SAMPN)=0.6001 v(Xdut.VCTRL)=0.3367
 + v(Xdut.XP)=0.2453 v(Xdut.XN)=0.2453 v(Xdut.TP)=0.2456 v(Xdut.TN)=0.2456 v(Xdut.HP)=0.2453
@@ -145,6 +147,7 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 + v(Xdut.HBP)=0.5040 v(Xdut.LAN)=0.6503 v(Xdut.HAN)=0.5044 v(Xdut.LBN)=0.6496 v(Xdut.HBN)=0.5040
 + v(Xdut.RAPC)=0.3367 v(Xdut.RAPO)=0.6005 v(Xdut.RANC)=0.3367 v(Xdut.RANO)=0.6005
 + v(Xdut.RBPC)=0.3362 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3362 v(Xdut.RBNO)=0.6000
++ v(Xdut.VPP)=1.4900
 .else
 .ic v(OUTP)=0.6029 v(OUTN)=0.6029 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3521
 + v(Xdut.XP)=0.2554 v(Xdut.XN)=0.2554 v(Xdut.TP)=0.2555 v(Xdut.TN)=0.2555 v(Xdut.HP)=0.2554
@@ -155,6 +158,7 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 + v(Xdut.HBP)=0.5591 v(Xdut.LAN)=0.5971 v(Xdut.HAN)=0.5578 v(Xdut.LBN)=0.5982 v(Xdut.HBN)=0.5591
 + v(Xdut.RAPC)=0.3521 v(Xdut.RAPO)=0.6029 v(Xdut.RANC)=0.3521 v(Xdut.RANO)=0.6029
 + v(Xdut.RBPC)=0.3496 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3496 v(Xdut.RBNO)=0.6000
++ v(Xdut.VPP)=1.4900
 .endif
 
 * shunts and charge tolerance as in the function bench

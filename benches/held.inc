@@ -5,14 +5,16 @@
 
 .param hold=1
 Xclk CLK RUN P1 P1B P1E P1EB P2 P2B P2E P2EB VDD 0 jalcmx_clkgen
-Xgdrv P1 P2 GS1 GSH GF1 GR1 GF3 GR3 GF4 GR4 S1 S1B F1 F1B F3 F3B F4 F4B
-+ R1 R1B R2 R2B R3 R3B R4 R4B MGB MGC VDD 0 jalcmx_gdrv
+Xpump CLK PD PDB VCM VPP VDD 0 jalcmx_pump
+Xgdrv P1 P1B P2 P2B PDB GS1 GSH GF1 GR1 GF3 GR3 GF4 GR4 S1 S1B F1 F1B F3 F3B F4 F4B
++ R1 R1B R2 R2B R3 R3B R4 R4B MGB MGC P1H P2H VPP VDD 0 jalcmx_gdrv
 Xbias IREF EN VBN VBP VBNC VBPC VBNS VBPS VCMI VBCM PD PDB VDD 0 jalcmx_bias
 Xsampler INP INN OUTP OUTN XP XN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCMI P1 P1B P1E P2 P2E
 + S1 S1B F1 F1B F3 F3B F4 F4B R1 R1B R2 R2B R3 R3B R4 R4B VDD 0 jalcmx_sampler
 Xcore XP XN AMPP AMPN OUTP OUTN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCTRL VCM VBCM
-+ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB MGB MGC AP AN GPP GPN VDD 0
++ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B P1H P2H PD PDB MGB MGC AP AN GPP GPN VDD 0
 + TAIL ZP ZN ZBP ZBN ZCP ZCN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO
++ YP YN YBP YBN YCP YCN
 + jalcmx_core
 
 * gain selects, static levels as the control logic decodes the code (gain 2^gcode)
@@ -127,17 +129,32 @@ VTZCP TZCP OUTP -0.03
 RTZCN ZCN TZCN 1e12 noisy=0
 VTZCN TZCN OUTN -0.03
 
+* boosted rail, open in the transient and tied for .op, .ac and .noise at the level it reached
+RTPP VPP TPP 1e12 noisy=0
+VTPP TPP 0 1.5
+
 * The held loops have a second operating point with both outputs at the rail, so the
-* operating point starts from the levels of normal operation.
+* operating point starts from the levels of normal operation, and the pump's latches from a
+* state of their own.
 .nodeset v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(XP)=0.22 v(XN)=0.22 v(AP)=0.56 v(AN)=0.56
 + v(GPP)=0.63 v(GPN)=0.63 v(P2)={hold*vdd} v(P2E)={hold*vdd} v(P1)={(1-hold)*vdd}
-+ v(P1E)={(1-hold)*vdd} v(P2B)={(1-hold)*vdd} v(P1B)={hold*vdd}
++ v(P1E)={(1-hold)*vdd} v(P2B)={(1-hold)*vdd} v(P1B)={hold*vdd} v(P2H)={hold*1.5} v(P1H)={(1-hold)*1.5}
++ v(Xpump.top_b)={vdd} v(Xpump.top_a)={vdd} v(Xpump.bot_b)={vdd} v(Xpump.bot_a)=0
++ v(Xpump.tr_s)={vdd} v(Xpump.tr_m)={vdd} v(Xpump.tr_mb)=0 v(Xpump.tr_mf)={vdd} v(Xpump.q_r)=0
++ v(Xpump.q_r_b)={vdd} v(Xpump.tf_s)={vdd} v(Xpump.tf_m)={vdd} v(Xpump.tf_mb)=0
++ v(Xpump.tf_mf)={vdd} v(Xpump.q_f)=0 v(Xpump.q_f_b)={vdd} v(Xpump.phase)=0 v(Xpump.phase_n)={vdd}
++ v(Xpump.timer_a)=0 v(Xpump.timer_b)=0 v(Xpump.late_a)={vdd} v(Xpump.late_b)={vdd}
++ v(Xpump.en_a)={vdd} v(Xpump.en_b)={vdd} v(Xpump.gp_a)=0 v(Xpump.gp_b)=0 v(Xpump.gpd)=1.5
++ v(Xpump.gpd_x)=0 v(Xgdrv.p1h_a)={hold*1.5} v(Xgdrv.p1h_b)={(1-hold)*1.5}
++ v(Xgdrv.p1h_c)={hold*1.5} v(Xgdrv.p2h_a)={(1-hold)*1.5} v(Xgdrv.p2h_b)={hold*1.5}
++ v(Xgdrv.p2h_c)={(1-hold)*1.5} v(Xgdrv.mgb_a)=0 v(Xgdrv.mgb_b)=1.5 v(Xgdrv.mgb_c)=0 v(Xgdrv.mgc_a)=0
++ v(Xgdrv.mgc_b)=1.5 v(Xgdrv.mgc_c)=0 v(MGB)=1.5 v(MGC)=1.5
 
 * start from the sample phase's steady state at zero input, read at each corner late in the
 * 30th sample phase of a clocked run of this bench, so that a few cycles settle what is left.
-* The supply picks the corner's set, and the control section raises corner_cold at -40 C to
-* tell slow and cold from slow.
-.param corner_cold=0
+* The supply picks the corner's set. At 1.14 V the control section raises corner_cold below 0 C
+* and corner_mid from 0 to 75 C, whose set is read at ss, 1.14 V and 27 C.
+.param corner_cold=0 corner_mid=0
 .if (vdd > 1.23)
 .ic v(OUTP)=0.5977 v(OUTN)=0.5977 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3101 v(XP)=0.2290
 + v(XN)=0.2290 v(TP)=0.2279 v(TN)=0.2279 v(HP)=0.2290 v(HN)=0.2290 v(B1P)=0.6000 v(B2P)=0.6000
@@ -146,28 +163,37 @@ VTZCN TZCN OUTN -0.03
 + v(LAP)=0.5452 v(HAP)=0.7086 v(LBP)=0.5465 v(HBP)=0.7099 v(LAN)=0.5452 v(HAN)=0.7086 v(LBN)=0.5465
 + v(HBN)=0.7099 v(RAPC)=0.3101 v(RAPO)=0.5977 v(RANC)=0.3101 v(RANO)=0.5977 v(RBPC)=0.3123
 + v(RBPO)=0.6000 v(RBNC)=0.3123 v(RBNO)=0.6000
++ v(VPP)=1.4900
 .elseif (vdd > 1.17)
-.ic v(OUTP)=0.5954 v(OUTN)=0.5954 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3226 v(XP)=0.2395
-+ v(XN)=0.2395 v(TP)=0.2389 v(TN)=0.2389 v(HP)=0.2395 v(HN)=0.2395 v(B1P)=0.6000 v(B2P)=0.6000
-+ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.6219
-+ v(GPN)=0.6219 v(ZP)=0.5751 v(ZN)=0.5751 v(ZBP)=0.5751 v(ZBN)=0.5751 v(ZCP)=0.5751 v(ZCN)=0.5751
-+ v(LAP)=0.5751 v(HAP)=0.6219 v(LBP)=0.5762 v(HBP)=0.6230 v(LAN)=0.5751 v(HAN)=0.6219 v(LBN)=0.5762
-+ v(HBN)=0.6230 v(RAPC)=0.3226 v(RAPO)=0.5954 v(RANC)=0.3226 v(RANO)=0.5954 v(RBPC)=0.3272
-+ v(RBPO)=0.6000 v(RBNC)=0.3272 v(RBNO)=0.6000
+.ic v(OUTP)=0.6021 v(OUTN)=0.6021 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3290 v(XP)=0.2392
++ v(XN)=0.2392 v(TP)=0.2389 v(TN)=0.2389 v(HP)=0.2392 v(HN)=0.2392 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.6221
++ v(GPN)=0.6221 v(ZP)=0.5744 v(ZN)=0.5744 v(ZBP)=0.5744 v(ZBN)=0.5744 v(ZCP)=0.5744 v(ZCN)=0.5744
++ v(LAP)=0.5744 v(HAP)=0.6221 v(LBP)=0.5762 v(HBP)=0.6230 v(LAN)=0.5744 v(HAN)=0.6221 v(LBN)=0.5762
++ v(HBN)=0.6230 v(RAPC)=0.3290 v(RAPO)=0.6021 v(RANC)=0.3290 v(RANO)=0.6021 v(RBPC)=0.3272
++ v(RBPO)=0.6000 v(RBNC)=0.3272 v(RBNO)=0.6000 v(VPP)=1.4956
 .elseif (corner_cold == 1)
-.ic v(OUTP)=0.6005 v(OUTN)=0.6005 v(SAMPP)=0.6001 v(SAMPN)=0.6001 v(VCTRL)=0.3367 v(XP)=0.2453
-+ v(XN)=0.2453 v(TP)=0.2456 v(TN)=0.2456 v(HP)=0.2453 v(HN)=0.2453 v(B1P)=0.6000 v(B2P)=0.6000
-+ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.5089
-+ v(GPN)=0.5090 v(ZP)=0.6458 v(ZN)=0.6458 v(ZBP)=0.6454 v(ZBN)=0.6454 v(ZCP)=0.6454 v(ZCN)=0.6454
-+ v(LAP)=0.6487 v(HAP)=0.5057 v(LBP)=0.6478 v(HBP)=0.5053 v(LAN)=0.6487 v(HAN)=0.5057 v(LBN)=0.6478
-+ v(HBN)=0.5052 v(RAPC)=0.3367 v(RAPO)=0.6005 v(RANC)=0.3367 v(RANO)=0.6005 v(RBPC)=0.3362
-+ v(RBPO)=0.6000 v(RBNC)=0.3362 v(RBNO)=0.6000
+.ic v(OUTP)=0.6008 v(OUTN)=0.6008 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3454 v(XP)=0.2517
++ v(XN)=0.2517 v(TP)=0.2517 v(TN)=0.2517 v(HP)=0.2517 v(HN)=0.2517 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.5578
++ v(GPN)=0.5578 v(ZP)=0.6597 v(ZN)=0.6597 v(ZBP)=0.6597 v(ZBN)=0.6597 v(ZCP)=0.6597 v(ZCN)=0.6597
++ v(LAP)=0.6597 v(HAP)=0.5578 v(LBP)=0.6596 v(HBP)=0.5573 v(LAN)=0.6597 v(HAN)=0.5578 v(LBN)=0.6596
++ v(HBN)=0.5573 v(RAPC)=0.3454 v(RAPO)=0.6008 v(RANC)=0.3454 v(RANO)=0.6008 v(RBPC)=0.3446
++ v(RBPO)=0.6000 v(RBNC)=0.3446 v(RBNO)=0.6000 v(VPP)=1.4855
+.elseif (corner_mid == 1)
+.ic v(OUTP)=0.6016 v(OUTN)=0.6016 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3485 v(XP)=0.2536
++ v(XN)=0.2536 v(TP)=0.2535 v(TN)=0.2535 v(HP)=0.2536 v(HN)=0.2536 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.5743
++ v(GPN)=0.5743 v(ZP)=0.6351 v(ZN)=0.6351 v(ZBP)=0.6351 v(ZBN)=0.6351 v(ZCP)=0.6351 v(ZCN)=0.6351
++ v(LAP)=0.6351 v(HAP)=0.5743 v(LBP)=0.6353 v(HBP)=0.5741 v(LAN)=0.6351 v(HAN)=0.5743 v(LBN)=0.6353
++ v(HBN)=0.5741 v(RAPC)=0.3485 v(RAPO)=0.6016 v(RANC)=0.3485 v(RANO)=0.6016 v(RBPC)=0.3471
++ v(RBPO)=0.6000 v(RBNC)=0.3471 v(RBNO)=0.6000 v(VPP)=1.4914
 .else
-.ic v(OUTP)=0.5912 v(OUTN)=0.5912 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3406 v(XP)=0.2552
-+ v(XN)=0.2552 v(TP)=0.2551 v(TN)=0.2551 v(HP)=0.2552 v(HN)=0.2552 v(B1P)=0.6000 v(B2P)=0.6000
-+ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.5584
-+ v(GPN)=0.5584 v(ZP)=0.5976 v(ZN)=0.5976 v(ZBP)=0.5976 v(ZBN)=0.5976 v(ZCP)=0.5976 v(ZCN)=0.5976
-+ v(LAP)=0.5976 v(HAP)=0.5584 v(LBP)=0.5984 v(HBP)=0.5591 v(LAN)=0.5976 v(HAN)=0.5584 v(LBN)=0.5984
-+ v(HBN)=0.5591 v(RAPC)=0.3406 v(RAPO)=0.5913 v(RANC)=0.3406 v(RANO)=0.5913 v(RBPC)=0.3491
-+ v(RBPO)=0.6000 v(RBNC)=0.3491 v(RBNO)=0.6000
+.ic v(OUTP)=0.6030 v(OUTN)=0.6030 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3584 v(XP)=0.2602
++ v(XN)=0.2602 v(TP)=0.2600 v(TN)=0.2600 v(HP)=0.2602 v(HN)=0.2602 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.6168
++ v(GPN)=0.6168 v(ZP)=0.6002 v(ZN)=0.6002 v(ZBP)=0.6002 v(ZBN)=0.6002 v(ZCP)=0.6002 v(ZCN)=0.6002
++ v(LAP)=0.6002 v(HAP)=0.6168 v(LBP)=0.6011 v(HBP)=0.6171 v(LAN)=0.6002 v(HAN)=0.6168 v(LBN)=0.6011
++ v(HBN)=0.6171 v(RAPC)=0.3584 v(RAPO)=0.6030 v(RANC)=0.3584 v(RANO)=0.6030 v(RBPC)=0.3558
++ v(RBPO)=0.6000 v(RBNC)=0.3558 v(RBNO)=0.6000 v(VPP)=1.4846
 .endif

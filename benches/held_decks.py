@@ -4,7 +4,7 @@ from pathlib import Path
 
 WRITTEN = "* Written by benches/held_decks.py, edit that script instead"
 SAVED = ("v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) "
-         "v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)")
+         "v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)")
 
 # tie name, floating node, node across its capacitor
 TIES = [("xp", "XP", "OUTP"), ("xn", "XN", "OUTN"), ("vp", "VCTRL", "OUTP"), ("vn", "VCTRL", "OUTN"),
@@ -12,6 +12,11 @@ TIES = [("xp", "XP", "OUTP"), ("xn", "XN", "OUTN"), ("vp", "VCTRL", "OUTP"), ("v
 TIES += [(f"b{group}{side.lower()}", f"B{group}{side}", None) for group in range(1, 5) for side in "PN"]
 TIES += [(f"z{segment.lower()}{side.lower()}", f"Z{segment}{side}", f"OUT{side}")
          for segment in "BC" for side in "PN"]
+
+# The pump stops with the held clock, so the boosted rail takes a tie of its own, low enough to
+# carry its divider's current.
+RAIL_TIES = [("pp", "VPP", None)]
+RAIL_TIE_OHM = 1e3
 
 # clocked cycles from the steady-state start, held time and tie corrections
 CYCLES = 8
@@ -39,8 +44,9 @@ def header(title, note=None):
         lines += [note]
     return lines + [".option method=gear reltol=1e-4", ".control",
                     "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "",
-                    "* take slow and cold's starting state at the next reset",
-                    "if $temp < 0", "  alterparam corner_cold=1", "end"]
+                    "* take the starting state of the low supply's temperature at the next reset",
+                    "if $temp < 0", "  alterparam corner_cold=1", "else", "  if $temp < 75",
+                    "    alterparam corner_mid=1", "  end", "end"]
 
 
 def held(name, hold, code):
@@ -49,13 +55,14 @@ def held(name, hold, code):
              f"alterparam hold={hold}", f"alterparam gcode={code}", "reset",
              f"tran 0.2n {stop}n 0 2n", f"wrdata {name}_tran.txt {SAVED}", "",
              "* tie each floating node at the value it reached", "let last = length(time) - 1"]
-    for short, node, across in TIES:
+    for short, node, across in TIES + RAIL_TIES:
+        ohm = "1e9" if (short, node, across) in TIES else f"{RAIL_TIE_OHM:g}"
         lines += [f"let reached = {branch(node, across)}[last]", f"set target{short} = $&reached",
-                  f"set tie{short} = $&reached", f"alter vt{short} dc = $tie{short}", f"alter rt{short} = 1e9"]
+                  f"set tie{short} = $&reached", f"alter vt{short} dc = $tie{short}", f"alter rt{short} = {ohm}"]
     lines += ["alter vselect dc = 1", "op", "",
               "* move each tie source by the leakage error, so the node sits where the transient left it"]
     for _ in range(TIE_ROUNDS):
-        for short, node, across in TIES:
+        for short, node, across in TIES + RAIL_TIES:
             lines += [f"let moved = $tie{short} + $target{short} - {branch(node, across)}",
                       f"set tie{short} = $&moved", f"alter vt{short} dc = $tie{short}"]
         lines += ["op"]

@@ -10,9 +10,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* take slow and cold's starting state at the next reset
+* take the starting state of the low supply's temperature at the next reset
 if $temp < 0
   alterparam corner_cold=1
+else
+  if $temp < 75
+    alterparam corner_mid=1
+  end
 end
 
 * run loop_amplify clocked from the steady state, then held
@@ -20,7 +24,7 @@ alterparam hold=1
 alterparam gcode=1
 reset
 tran 0.2n 900n 0 2n
-wrdata loop_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata loop_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -124,6 +128,11 @@ set targetzcn = $&reached
 set tiezcn = $&reached
 alter vtzcn dc = $tiezcn
 alter rtzcn = 1e9
+let reached = v(VPP)[last]
+set targetpp = $&reached
+set tiepp = $&reached
+alter vtpp dc = $tiepp
+alter rtpp = 1000
 alter vselect dc = 1
 op
 
@@ -188,6 +197,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -249,6 +261,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -310,8 +325,11 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
-wrdata loop_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata loop_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * inject differentially
 alter @vprp[acmag] = 1
@@ -350,7 +368,7 @@ alterparam hold=0
 alterparam gcode=1
 reset
 tran 0.2n 900n 0 2n
-wrdata loop_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata loop_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -454,6 +472,11 @@ set targetzcn = $&reached
 set tiezcn = $&reached
 alter vtzcn dc = $tiezcn
 alter rtzcn = 1e9
+let reached = v(VPP)[last]
+set targetpp = $&reached
+set tiepp = $&reached
+alter vtpp dc = $tiepp
+alter rtpp = 1000
 alter vselect dc = 1
 op
 
@@ -518,6 +541,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -579,6 +605,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -640,8 +669,11 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
-wrdata loop_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata loop_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * inject differentially
 alter @vprp[acmag] = 1

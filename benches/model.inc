@@ -1,13 +1,15 @@
 * model bench body: the stage's blocks wired as in the stage top, with RUN from a source and the gain selects static
 Xclk CLK RUN P1 P1B P1E P1EB P2 P2B P2E P2EB VDD 0 jalcmx_clkgen
-Xgdrv P1 P2 GS1 GSH GF1 GR1 GF3 GR3 GF4 GR4 S1 S1B F1 F1B F3 F3B F4 F4B
-+ R1 R1B R2 R2B R3 R3B R4 R4B MGB MGC VDD 0 jalcmx_gdrv
+Xpump CLK PD PDB VCM VPP VDD 0 jalcmx_pump
+Xgdrv P1 P1B P2 P2B PDB GS1 GSH GF1 GR1 GF3 GR3 GF4 GR4 S1 S1B F1 F1B F3 F3B F4 F4B
++ R1 R1B R2 R2B R3 R3B R4 R4B MGB MGC P1H P2H VPP VDD 0 jalcmx_gdrv
 Xbias IREF EN VBN VBP VBNC VBPC VBNS VBPS VCMI VBCM PD PDB VDD 0 jalcmx_bias
 Xsampler INP INN OUTP OUTN XP XN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCMI P1 P1B P1E P2 P2E
 + S1 S1B F1 F1B F3 F3B F4 F4B R1 R1B R2 R2B R3 R3B R4 R4B VDD 0 jalcmx_sampler
 Xcore XP XN OUTP OUTN OUTP OUTN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCTRL VCM VBCM
-+ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB MGB MGC AP AN GPP GPN VDD 0
++ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B P1H P2H PD PDB MGB MGC AP AN GPP GPN VDD 0
 + TAIL ZP ZN ZBP ZBN ZCP ZCN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO
++ YP YN YBP YBN YCP YCN
 + jalcmx_core
 
 * gain 2 selects, as the control logic holds them for G = 1

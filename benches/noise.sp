@@ -11,9 +11,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* take slow and cold's starting state at the next reset
+* take the starting state of the low supply's temperature at the next reset
 if $temp < 0
   alterparam corner_cold=1
+else
+  if $temp < 75
+    alterparam corner_mid=1
+  end
 end
 
 * run noise_amplify clocked from the steady state, then held
@@ -21,7 +25,7 @@ alterparam hold=1
 alterparam gcode=1
 reset
 tran 0.2n 900n 0 2n
-wrdata noise_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata noise_amplify_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -125,6 +129,11 @@ set targetzcn = $&reached
 set tiezcn = $&reached
 alter vtzcn dc = $tiezcn
 alter rtzcn = 1e9
+let reached = v(VPP)[last]
+set targetpp = $&reached
+set tiepp = $&reached
+alter vtpp dc = $tiepp
+alter rtpp = 1000
 alter vselect dc = 1
 op
 
@@ -189,6 +198,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -250,6 +262,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -311,8 +326,11 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
-wrdata noise_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata noise_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * differential output noise, whose spectrum lies one plot before the integrated one
 noise v(OUTP,OUTN) VNREF dec 20 1k 1g
@@ -324,7 +342,7 @@ alterparam hold=0
 alterparam gcode=1
 reset
 tran 0.2n 900n 0 2n
-wrdata noise_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata noise_hold_tran.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * tie each floating node at the value it reached
 let last = length(time) - 1
@@ -428,6 +446,11 @@ set targetzcn = $&reached
 set tiezcn = $&reached
 alter vtzcn dc = $tiezcn
 alter rtzcn = 1e9
+let reached = v(VPP)[last]
+set targetpp = $&reached
+set tiepp = $&reached
+alter vtpp dc = $tiepp
+alter rtpp = 1000
 alter vselect dc = 1
 op
 
@@ -492,6 +515,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -553,6 +579,9 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -614,8 +643,11 @@ alter vtzcp dc = $tiezcp
 let moved = $tiezcn + $targetzcn - (v(ZCN) - v(OUTN))
 set tiezcn = $&moved
 alter vtzcn dc = $tiezcn
+let moved = $tiepp + $targetpp - v(VPP)
+set tiepp = $&moved
+alter vtpp dc = $tiepp
 op
-wrdata noise_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N)
+wrdata noise_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
 * differential output noise, whose spectrum lies one plot before the integrated one
 noise v(OUTP,OUTN) VNREF dec 20 1k 1g

@@ -101,6 +101,8 @@ meas tran off_min min v(VPP) from=7400n to=8400n
 meas tran off_max max v(VPP) from=7400n to=8400n
 let vpp_min_step_v = min(on_min, off_min)
 let vpp_max_step_v = max(on_max, off_max)
+let vpp_low_v = min(vpp_min_v, min(vpp_min_full_v, vpp_min_step_v))
+let vpp_high_v = max(vpp_max_v, max(vpp_max_full_v, vpp_max_step_v))
 
 * supply current of the block alone, whole cycles, and in power-down
 meas tran idd_full avg i(VIDD) from=5400n to=7400n
@@ -109,6 +111,6 @@ meas tran idd_pd avg i(VIDD) from=100n to=300n
 let idd_ua = idd_full * 1e6
 let idd_base_ua = idd_base * 1e6
 let idd_pd_na = idd_pd * 1e9
-print ripple_mv ripple_full_mv vpp_min_step_v vpp_max_step_v idd_ua idd_base_ua idd_pd_na
+print ripple_mv ripple_full_mv vpp_min_step_v vpp_max_step_v vpp_low_v vpp_high_v idd_ua idd_base_ua idd_pd_na
 .endc
 .end

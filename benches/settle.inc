@@ -64,50 +64,59 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
 * start with EN high, from the state of the sample phase at negative full scale, read at 1949 ns
 * of a 20-cycle run of this deck at each corner by scripts/read_state.py
-* The common mode and the level shift lose only about a third of their error each cycle. The
-* supply picks the corner's set, and the control section raises corner_cold at -40 C to tell slow
-* and cold from slow.
-.param corner_cold=0
+* The supply picks the corner's set. At 1.14 V the control section raises corner_cold below 0 C
+* and corner_mid from 0 to 75 C, whose set is read at ss, 1.14 V and 27 C.
+.param corner_cold=0 corner_mid=0
 .if (vdd > 1.23)
-.ic v(OUTP)=0.3526 v(OUTN)=0.8524 v(Xdut.VCTRL)=0.3145 v(Xdut.XP)=0.2284 v(Xdut.XN)=0.2283
-+ v(Xdut.TP)=0.2284 v(Xdut.TN)=0.2284 v(Xdut.HP)=0.2284 v(Xdut.HN)=0.2283 v(Xdut.B1P)=0.4750
+.ic v(OUTP)=0.3527 v(OUTN)=0.8524 v(Xdut.VCTRL)=0.3069 v(Xdut.XP)=0.2234 v(Xdut.XN)=0.2233
++ v(Xdut.TP)=0.2229 v(Xdut.TN)=0.2229 v(Xdut.HP)=0.2234 v(Xdut.HN)=0.2233 v(Xdut.B1P)=0.4750
 + v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750 v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250
-+ v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.7159 v(Xdut.GPN)=0.7012 v(Xdut.ZP)=0.5571
-+ v(Xdut.ZN)=0.5339 v(Xdut.ZBP)=0.5571 v(Xdut.ZBN)=0.5339 v(Xdut.ZCP)=0.5571 v(Xdut.ZCN)=0.5339
-+ v(Xdut.LAP)=0.5571 v(Xdut.HAP)=0.7159 v(Xdut.LBP)=0.5465 v(Xdut.HBP)=0.7099 v(Xdut.LAN)=0.5339
-+ v(Xdut.HAN)=0.7012 v(Xdut.LBN)=0.5465 v(Xdut.HBN)=0.7099 v(Xdut.RAPC)=0.3145 v(Xdut.RAPO)=0.3526
-+ v(Xdut.RANC)=0.3145 v(Xdut.RANO)=0.8524 v(Xdut.RBPC)=0.3128 v(Xdut.RBPO)=0.6000
-+ v(Xdut.RBNC)=0.3128 v(Xdut.RBNO)=0.6000
++ v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.6585 v(Xdut.GPN)=0.6420 v(Xdut.ZP)=0.5528
++ v(Xdut.ZN)=0.5303 v(Xdut.ZBP)=0.5528 v(Xdut.ZBN)=0.5303 v(Xdut.ZCP)=0.5528 v(Xdut.ZCN)=0.5303
++ v(Xdut.LAP)=0.5528 v(Xdut.HAP)=0.6585 v(Xdut.LBP)=0.5441 v(Xdut.HBP)=0.6516 v(Xdut.LAN)=0.5303
++ v(Xdut.HAN)=0.6420 v(Xdut.LBN)=0.5441 v(Xdut.HBN)=0.6516 v(Xdut.RAPC)=0.3069 v(Xdut.RAPO)=0.3527
++ v(Xdut.RANC)=0.3069 v(Xdut.RANO)=0.8524 v(Xdut.RBPC)=0.3054 v(Xdut.RBPO)=0.6000
++ v(Xdut.RBNC)=0.3054 v(Xdut.RBNO)=0.6000 v(Xdut.VPP)=1.4856
 .elseif (vdd > 1.17)
-.ic v(OUTP)=0.3529 v(OUTN)=0.8526 v(Xdut.VCTRL)=0.3295 v(Xdut.XP)=0.2394 v(Xdut.XN)=0.2392
-+ v(Xdut.TP)=0.2394 v(Xdut.TN)=0.2394 v(Xdut.HP)=0.2394 v(Xdut.HN)=0.2392 v(Xdut.B1P)=0.4750
+.ic v(OUTP)=0.3531 v(OUTN)=0.8528 v(Xdut.VCTRL)=0.3290 v(Xdut.XP)=0.2393 v(Xdut.XN)=0.2392
++ v(Xdut.TP)=0.2389 v(Xdut.TN)=0.2389 v(Xdut.HP)=0.2393 v(Xdut.HN)=0.2392 v(Xdut.B1P)=0.4750
 + v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750 v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250
-+ v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.6300 v(Xdut.GPN)=0.6134 v(Xdut.ZP)=0.5879
-+ v(Xdut.ZN)=0.5626 v(Xdut.ZBP)=0.5879 v(Xdut.ZBN)=0.5626 v(Xdut.ZCP)=0.5879 v(Xdut.ZCN)=0.5626
-+ v(Xdut.LAP)=0.5879 v(Xdut.HAP)=0.6300 v(Xdut.LBP)=0.5762 v(Xdut.HBP)=0.6230 v(Xdut.LAN)=0.5626
-+ v(Xdut.HAN)=0.6134 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.6230 v(Xdut.RAPC)=0.3295 v(Xdut.RAPO)=0.3529
-+ v(Xdut.RANC)=0.3295 v(Xdut.RANO)=0.8526 v(Xdut.RBPC)=0.3276 v(Xdut.RBPO)=0.6000
-+ v(Xdut.RBNC)=0.3276 v(Xdut.RBNO)=0.6000
++ v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.6311 v(Xdut.GPN)=0.6133 v(Xdut.ZP)=0.5867
++ v(Xdut.ZN)=0.5626 v(Xdut.ZBP)=0.5867 v(Xdut.ZBN)=0.5626 v(Xdut.ZCP)=0.5867 v(Xdut.ZCN)=0.5626
++ v(Xdut.LAP)=0.5867 v(Xdut.HAP)=0.6311 v(Xdut.LBP)=0.5762 v(Xdut.HBP)=0.6230 v(Xdut.LAN)=0.5626
++ v(Xdut.HAN)=0.6133 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.6230 v(Xdut.RAPC)=0.3290 v(Xdut.RAPO)=0.3531
++ v(Xdut.RANC)=0.3290 v(Xdut.RANO)=0.8528 v(Xdut.RBPC)=0.3272 v(Xdut.RBPO)=0.6000
++ v(Xdut.RBNC)=0.3272 v(Xdut.RBNO)=0.6000 v(Xdut.VPP)=1.4946
 .elseif (corner_cold == 1)
-.ic v(OUTP)=0.3512 v(OUTN)=0.8509 v(Xdut.VCTRL)=0.3370 v(Xdut.XP)=0.2454 v(Xdut.XN)=0.2453
-+ v(Xdut.TP)=0.2458 v(Xdut.TN)=0.2458 v(Xdut.HP)=0.2454 v(Xdut.HN)=0.2453 v(Xdut.B1P)=0.4750
+.ic v(OUTP)=0.3518 v(OUTN)=0.8515 v(Xdut.VCTRL)=0.3454 v(Xdut.XP)=0.2519 v(Xdut.XN)=0.2518
++ v(Xdut.TP)=0.2517 v(Xdut.TN)=0.2517 v(Xdut.HP)=0.2519 v(Xdut.HN)=0.2518 v(Xdut.B1P)=0.4750
 + v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750 v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250
-+ v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.5055 v(Xdut.GPN)=0.5004 v(Xdut.ZP)=0.6701
-+ v(Xdut.ZN)=0.6342 v(Xdut.ZBP)=0.6704 v(Xdut.ZBN)=0.6336 v(Xdut.ZCP)=0.6705 v(Xdut.ZCN)=0.6337
-+ v(Xdut.LAP)=0.6593 v(Xdut.HAP)=0.5014 v(Xdut.LBP)=0.6572 v(Xdut.HBP)=0.5086 v(Xdut.LAN)=0.6458
-+ v(Xdut.HAN)=0.5009 v(Xdut.LBN)=0.6325 v(Xdut.HBN)=0.5015 v(Xdut.RAPC)=0.3370 v(Xdut.RAPO)=0.3512
-+ v(Xdut.RANC)=0.3370 v(Xdut.RANO)=0.8509 v(Xdut.RBPC)=0.3364 v(Xdut.RBPO)=0.5998
-+ v(Xdut.RBNC)=0.3364 v(Xdut.RBNO)=0.5999
++ v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.5662 v(Xdut.GPN)=0.5495 v(Xdut.ZP)=0.6709
++ v(Xdut.ZN)=0.6487 v(Xdut.ZBP)=0.6709 v(Xdut.ZBN)=0.6487 v(Xdut.ZCP)=0.6709 v(Xdut.ZCN)=0.6487
++ v(Xdut.LAP)=0.6709 v(Xdut.HAP)=0.5662 v(Xdut.LBP)=0.6596 v(Xdut.HBP)=0.5573 v(Xdut.LAN)=0.6487
++ v(Xdut.HAN)=0.5495 v(Xdut.LBN)=0.6596 v(Xdut.HBN)=0.5573 v(Xdut.RAPC)=0.3454 v(Xdut.RAPO)=0.3518
++ v(Xdut.RANC)=0.3454 v(Xdut.RANO)=0.8515 v(Xdut.RBPC)=0.3447 v(Xdut.RBPO)=0.6000
++ v(Xdut.RBNC)=0.3447 v(Xdut.RBNO)=0.6000 v(Xdut.VPP)=1.4985
+.elseif (corner_mid == 1)
+.ic v(OUTP)=0.3526 v(OUTN)=0.8523 v(Xdut.VCTRL)=0.3486 v(Xdut.XP)=0.2538 v(Xdut.XN)=0.2536
++ v(Xdut.TP)=0.2536 v(Xdut.TN)=0.2536 v(Xdut.HP)=0.2538 v(Xdut.HN)=0.2536 v(Xdut.B1P)=0.4750
++ v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750 v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250
++ v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.5832 v(Xdut.GPN)=0.5656 v(Xdut.ZP)=0.6472
++ v(Xdut.ZN)=0.6233 v(Xdut.ZBP)=0.6472 v(Xdut.ZBN)=0.6233 v(Xdut.ZCP)=0.6472 v(Xdut.ZCN)=0.6233
++ v(Xdut.LAP)=0.6472 v(Xdut.HAP)=0.5832 v(Xdut.LBP)=0.6354 v(Xdut.HBP)=0.5741 v(Xdut.LAN)=0.6233
++ v(Xdut.HAN)=0.5656 v(Xdut.LBN)=0.6354 v(Xdut.HBN)=0.5741 v(Xdut.RAPC)=0.3486 v(Xdut.RAPO)=0.3526
++ v(Xdut.RANC)=0.3486 v(Xdut.RANO)=0.8523 v(Xdut.RBPC)=0.3471 v(Xdut.RBPO)=0.6000
++ v(Xdut.RBNC)=0.3471 v(Xdut.RBNO)=0.6000 v(Xdut.VPP)=1.5047
 .else
-.ic v(OUTP)=0.3538 v(OUTN)=0.8533 v(Xdut.VCTRL)=0.3521 v(Xdut.XP)=0.2557 v(Xdut.XN)=0.2554
-+ v(Xdut.TP)=0.2555 v(Xdut.TN)=0.2555 v(Xdut.HP)=0.2557 v(Xdut.HN)=0.2554 v(Xdut.B1P)=0.4750
+.ic v(OUTP)=0.3541 v(OUTN)=0.8536 v(Xdut.VCTRL)=0.3585 v(Xdut.XP)=0.2604 v(Xdut.XN)=0.2602
++ v(Xdut.TP)=0.2600 v(Xdut.TN)=0.2600 v(Xdut.HP)=0.2604 v(Xdut.HN)=0.2602 v(Xdut.B1P)=0.4750
 + v(Xdut.B2P)=0.4750 v(Xdut.B3P)=0.4750 v(Xdut.B4P)=0.4750 v(Xdut.B1N)=0.7250 v(Xdut.B2N)=0.7250
-+ v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.5669 v(Xdut.GPN)=0.5478 v(Xdut.ZP)=0.6127
-+ v(Xdut.ZN)=0.5820 v(Xdut.ZBP)=0.6126 v(Xdut.ZBN)=0.5820 v(Xdut.ZCP)=0.6126 v(Xdut.ZCN)=0.5820
-+ v(Xdut.LAP)=0.6120 v(Xdut.HAP)=0.5671 v(Xdut.LBP)=0.5988 v(Xdut.HBP)=0.5589 v(Xdut.LAN)=0.5823
-+ v(Xdut.HAN)=0.5477 v(Xdut.LBN)=0.5978 v(Xdut.HBN)=0.5593 v(Xdut.RAPC)=0.3521 v(Xdut.RAPO)=0.3538
-+ v(Xdut.RANC)=0.3521 v(Xdut.RANO)=0.8533 v(Xdut.RBPC)=0.3496 v(Xdut.RBPO)=0.6000
-+ v(Xdut.RBNC)=0.3496 v(Xdut.RBNO)=0.6000
++ v(Xdut.B3N)=0.7250 v(Xdut.B4N)=0.7250 v(Xdut.GPP)=0.6269 v(Xdut.GPN)=0.6073 v(Xdut.ZP)=0.6143
++ v(Xdut.ZN)=0.5868 v(Xdut.ZBP)=0.6143 v(Xdut.ZBN)=0.5868 v(Xdut.ZCP)=0.6143 v(Xdut.ZCN)=0.5868
++ v(Xdut.LAP)=0.6143 v(Xdut.HAP)=0.6269 v(Xdut.LBP)=0.6011 v(Xdut.HBP)=0.6171 v(Xdut.LAN)=0.5868
++ v(Xdut.HAN)=0.6073 v(Xdut.LBN)=0.6011 v(Xdut.HBN)=0.6171 v(Xdut.RAPC)=0.3585 v(Xdut.RAPO)=0.3541
++ v(Xdut.RANC)=0.3585 v(Xdut.RANO)=0.8536 v(Xdut.RBPC)=0.3558 v(Xdut.RBPO)=0.6000
++ v(Xdut.RBNC)=0.3558 v(Xdut.RBNO)=0.6000 v(Xdut.VPP)=1.4979
 .endif
 
 * start the ADC load at VCM, where its reset leaves it
@@ -119,10 +128,15 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 .control
 set num_threads=1
 
-* take slow and cold's starting state
+* take the starting state of the low supply's temperature
 if $temp < 0
   alterparam corner_cold=1
   reset
+else
+  if $temp < 75
+    alterparam corner_mid=1
+    reset
+  end
 end
 
 set wr_singlescale

@@ -49,15 +49,29 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 + v(Xdut.XP)={rail} v(Xdut.XN)={rail} v(Xdut.TP)={rail} v(Xdut.TN)={rail} v(Xdut.HP)={rail} v(Xdut.HN)={rail}
 + v(Xdut.B1P)={rail} v(Xdut.B2P)={rail} v(Xdut.B3P)={rail} v(Xdut.B4P)={rail} v(Xdut.B1N)={rail} v(Xdut.B2N)={rail} v(Xdut.B3N)={rail} v(Xdut.B4N)={rail}
 + v(Xdut.GPP)={rail} v(Xdut.GPN)={rail} v(Xdut.ZP)={rail} v(Xdut.ZN)={rail} v(Xdut.ZBP)={rail} v(Xdut.ZBN)={rail} v(Xdut.ZCP)={rail} v(Xdut.ZCN)={rail}
++ v(Xdut.YBP)={rail} v(Xdut.YBN)={rail} v(Xdut.YCP)={rail} v(Xdut.YCN)={rail}
 + v(Xdut.LAP)={rail} v(Xdut.HAP)={rail} v(Xdut.LBP)={rail} v(Xdut.HBP)={rail}
 + v(Xdut.LAN)={rail} v(Xdut.HAN)={rail} v(Xdut.LBN)={rail} v(Xdut.HBN)={rail}
 + v(Xdut.RAPC)={rail} v(Xdut.RAPO)={rail} v(Xdut.RANC)={rail} v(Xdut.RANO)={rail}
 + v(Xdut.RBPC)={rail} v(Xdut.RBPO)={rail} v(Xdut.RBNC)={rail} v(Xdut.RBNO)={rail}
 + v(SAMPP)={rail} v(SAMPN)={rail}
 
+* start the pump from its power-down state, without which the operating point does not
+* converge at ss and -40 C
+.nodeset v(Xdut.VPP)={vdd} v(Xdut.Xpump.top_b)={vdd} v(Xdut.Xpump.top_a)={vdd}
++ v(Xdut.Xpump.bot_b)={vdd} v(Xdut.Xpump.bot_a)=0 v(Xdut.Xpump.tr_s)={vdd}
++ v(Xdut.Xpump.tr_m)={vdd} v(Xdut.Xpump.tr_mb)=0 v(Xdut.Xpump.tr_mf)={vdd} v(Xdut.Xpump.q_r)=0
++ v(Xdut.Xpump.q_r_b)={vdd} v(Xdut.Xpump.tf_s)={vdd} v(Xdut.Xpump.tf_m)={vdd}
++ v(Xdut.Xpump.tf_mb)=0 v(Xdut.Xpump.tf_mf)={vdd} v(Xdut.Xpump.q_f)=0 v(Xdut.Xpump.q_f_b)={vdd}
++ v(Xdut.Xpump.phase)=0 v(Xdut.Xpump.phase_n)={vdd} v(Xdut.Xpump.timer_a)=0
++ v(Xdut.Xpump.timer_b)=0 v(Xdut.Xpump.late_a)={vdd} v(Xdut.Xpump.late_b)={vdd}
++ v(Xdut.Xpump.en_a)={vdd} v(Xdut.Xpump.en_b)={vdd} v(Xdut.Xpump.gp_a)=0 v(Xdut.Xpump.gp_b)=0
++ v(Xdut.Xpump.gpd)=0 v(Xdut.Xpump.gpd_x)={vdd} v(Xdut.Xpump.FB)=0
+
 * A charge tolerance of 0.1 pC halves the time points at the logic's edges, and a step limit of
-* 2 ns cuts the quiet parts of each phase (design notes).
-.option method=gear reltol=1e-4 chgtol=1e-13 klu
+* 2 ns cuts the quiet parts of each phase (design notes). The power-down operating point needs the
+* 1 TOhm shunts of the function bench at ss, 1.26 V and -40 C.
+.option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

@@ -60,15 +60,15 @@ XCSP SAMPP 0 cap_cmim w=25.8u l=25.8u
 XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
 * start from the function bench's steady state at typical, where both supply rows are stated
-.ic v(OUTP)=0.6021 v(OUTN)=0.6020 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3295
-+ v(Xdut.XP)=0.2392 v(Xdut.XN)=0.2392 v(Xdut.TP)=0.2394 v(Xdut.TN)=0.2394 v(Xdut.HP)=0.2392
-+ v(Xdut.HN)=0.2392 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
-+ v(Xdut.B1N)=0.6000 v(Xdut.B2N)=0.6000 v(Xdut.B3N)=0.6000 v(Xdut.B4N)=0.6000 v(Xdut.GPP)=0.6215
-+ v(Xdut.GPN)=0.6216 v(Xdut.ZP)=0.5750 v(Xdut.ZN)=0.5750 v(Xdut.ZBP)=0.5750 v(Xdut.ZBN)=0.5750
-+ v(Xdut.ZCP)=0.5750 v(Xdut.ZCN)=0.5750 v(Xdut.LAP)=0.5750 v(Xdut.HAP)=0.6215 v(Xdut.LBP)=0.5762
-+ v(Xdut.HBP)=0.6230 v(Xdut.LAN)=0.5750 v(Xdut.HAN)=0.6216 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.6230
-+ v(Xdut.RAPC)=0.3295 v(Xdut.RAPO)=0.6021 v(Xdut.RANC)=0.3295 v(Xdut.RANO)=0.6020 v(Xdut.RBPC)=0.3277
-+ v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3277 v(Xdut.RBNO)=0.6000
+.ic v(OUTP)=0.6021 v(OUTN)=0.6021 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3290
++ v(Xdut.XP)=0.2391 v(Xdut.XN)=0.2391 v(Xdut.TP)=0.2389 v(Xdut.TN)=0.2389 v(Xdut.HP)=0.2391
++ v(Xdut.HN)=0.2391 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
++ v(Xdut.B1N)=0.6000 v(Xdut.B2N)=0.6000 v(Xdut.B3N)=0.6000 v(Xdut.B4N)=0.6000 v(Xdut.GPP)=0.6221
++ v(Xdut.GPN)=0.6221 v(Xdut.ZP)=0.5744 v(Xdut.ZN)=0.5744 v(Xdut.ZBP)=0.5744 v(Xdut.ZBN)=0.5744
++ v(Xdut.ZCP)=0.5744 v(Xdut.ZCN)=0.5744 v(Xdut.LAP)=0.5744 v(Xdut.HAP)=0.6221 v(Xdut.LBP)=0.5762
++ v(Xdut.HBP)=0.6230 v(Xdut.LAN)=0.5744 v(Xdut.HAN)=0.6221 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.6230
++ v(Xdut.RAPC)=0.3290 v(Xdut.RAPO)=0.6021 v(Xdut.RANC)=0.3290 v(Xdut.RANO)=0.6021
++ v(Xdut.RBPC)=0.3272 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3272 v(Xdut.RBNO)=0.6000 v(Xdut.VPP)=1.5028
 
 * shunts and charge tolerance as in the function bench
 .option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12

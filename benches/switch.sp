@@ -12,31 +12,31 @@ jalcmx mid-rail switch resistance bench
 EMSB msb_n 0 AP 0 1
 VMSBD msb_n msb_d -5m
 VMSBS msb_s msb_n -5m
-XMSB msb_d VDD msb_s 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMSB msb_d VPP msb_s 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 EMSC msc_n 0 AP 0 1
 VMSCD msc_n msc_d -5m
 VMSCS msc_s msc_n -5m
-XMSC msc_d VDD msc_s 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMSC msc_d VPP msc_s 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * level-shift refresh at the first-stage output and the output PMOS gate (XMLS1P, XMLS5P)
 ELSN ls_nmos_n 0 AP 0 1
 VLSND ls_nmos_n ls_nmos_d -5m
 VLSNS ls_nmos_s ls_nmos_n -5m
-XLSN ls_nmos_d VDD ls_nmos_s 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-ELSP ls_pmos_n 0 GPP 0 1
-VLSPD ls_pmos_n ls_pmos_d -5m
-VLSPS ls_pmos_s ls_pmos_n -5m
-XLSP ls_pmos_d 0 ls_pmos_s VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLSN ls_nmos_d VPP ls_nmos_s 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+ELSP ls_gate_n 0 GPP 0 1
+VLSPD ls_gate_n ls_gate_d -5m
+VLSPS ls_gate_s ls_gate_n -5m
+XLSP ls_gate_d VPP ls_gate_s 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * level-shift reference side at VBNS and VBPS (XMLS2P, XMLS6P)
 ELSBN ls_vbns_n 0 VBNS 0 1
 VLSBND ls_vbns_n ls_vbns_d -5m
 VLSBNS ls_vbns_s ls_vbns_n -5m
-XLSBN ls_vbns_d VDD ls_vbns_s 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XLSBN ls_vbns_d VPP ls_vbns_s 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 ELSBP ls_vbps_n 0 VBPS 0 1
 VLSBPD ls_vbps_n ls_vbps_d -5m
 VLSBPS ls_vbps_s ls_vbps_n -5m
-XLSBP ls_vbps_d 0 ls_vbps_s VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLSBP ls_vbps_d VPP ls_vbps_s 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * CMFB transmission gates at the output and at VCM (XMRAP1N with XMRAP1P, XMRAP2N with XMRAP2P)
 ECOUT cmfb_out_n 0 OUTP 0 1
@@ -71,6 +71,14 @@ XCCM 0 0 cap_cmim w=5.1u l=5.1u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* run the pump for the deck's cycles, then hold the boosted rail at the mean of the last one
+tran 0.2n 805n 0 2n
+meas tran rail avg v(VPP) from=705n to=805n
+set rail = $&rail
+alter vtpp dc = $rail
+alter rtpp = 1e3
+echo "switch: boosted rail $rail V"
 
 * hold the amplify phase at gain 2, every Miller branch on
 * The floating nodes take 1 MOhm ties for the operating point, so a leakage of nanoamperes
@@ -137,10 +145,10 @@ let ls_nmos_node = v(ls_nmos_n)
 let ls_nmos_dv = v(ls_nmos_d) - v(ls_nmos_s)
 let ls_nmos_i = i(vlsnd)
 let ls_nmos_c = cap_shift
-let ls_pmos_node = v(ls_pmos_n)
-let ls_pmos_dv = v(ls_pmos_d) - v(ls_pmos_s)
-let ls_pmos_i = i(vlspd)
-let ls_pmos_c = cap_shift
+let ls_gate_node = v(ls_gate_n)
+let ls_gate_dv = v(ls_gate_d) - v(ls_gate_s)
+let ls_gate_i = i(vlspd)
+let ls_gate_c = cap_shift
 let ls_vbns_node = v(ls_vbns_n)
 let ls_vbns_dv = v(ls_vbns_d) - v(ls_vbns_s)
 let ls_vbns_i = i(vlsbnd)
@@ -167,10 +175,10 @@ let cmfb_vbcm_i = i(vcbcmd)
 let cmfb_vbcm_c = cap_cmfb
 
 wrdata switch_op.txt msb_node msb_dv msb_i msb_c msc_node msc_dv msc_i msc_c
-+ ls_nmos_node ls_nmos_dv ls_nmos_i ls_nmos_c ls_pmos_node ls_pmos_dv ls_pmos_i ls_pmos_c
++ ls_nmos_node ls_nmos_dv ls_nmos_i ls_nmos_c ls_gate_node ls_gate_dv ls_gate_i ls_gate_c
 + ls_vbns_node ls_vbns_dv ls_vbns_i ls_vbns_c ls_vbps_node ls_vbps_dv ls_vbps_i ls_vbps_c
 + cmfb_out_node cmfb_out_dv cmfb_out_i cmfb_out_c cmfb_vcm_node cmfb_vcm_dv cmfb_vcm_i cmfb_vcm_c
 + cmfb_vctrl_node cmfb_vctrl_dv cmfb_vctrl_i cmfb_vctrl_c cmfb_vbcm_node cmfb_vbcm_dv cmfb_vbcm_i cmfb_vbcm_c
-+ v(GPP) v(AP) v(OUTP) v(VCTRL) v(XP) v(VBNS) v(VBPS) v(VBCM) v(VCM) v(VCMI)
++ v(GPP) v(AP) v(OUTP) v(VCTRL) v(XP) v(VBNS) v(VBPS) v(VBCM) v(VCM) v(VCMI) v(VPP)
 .endc
 .end

@@ -3,7 +3,7 @@ import numpy as np
 
 from jalcmx import measure
 
-NODES = ["v(outp)", "v(outn)", "v(vctrl)", "v(gpp)", "v(gpn)", "v(ap)", "v(an)", "v(xp)", "v(xn)"]
+NODES = ["v(outp)", "v(outn)", "v(vctrl)", "v(gpp)", "v(gpn)", "v(ap)", "v(an)", "v(xp)", "v(xn)", "v(vpp)"]
 OP_LIMIT_V = 2e-3
 
 

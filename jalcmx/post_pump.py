@@ -263,6 +263,7 @@ def main(argv=None):
         starts = releases(time, voltage(data, "pd"), 0.5 * vdd)
         for key, release, window in zip(("start_ns", "start_full_ns"), starts, FINAL_WINDOWS):
             figures[key] = start_time(time, vpp, release, window) * 1e9
+        figures["start_worst_ns"] = max(figures["start_ns"], figures["start_full_ns"])
 
         print("pump: comparator decisions", file=sys.stderr)
         raises = measure.crossings(time, voltage(data, "pd"), 0.5 * vdd, "rise")

@@ -7,7 +7,7 @@ from pathlib import Path
 from jalcmx import measure
 
 # copies in the deck, each written as NAME_node, NAME_dv, NAME_i and NAME_c
-SWITCHES = ("msb", "msc", "ls_nmos", "ls_pmos", "ls_vbns", "ls_vbps",
+SWITCHES = ("msb", "msc", "ls_nmos", "ls_gate", "ls_vbns", "ls_vbps",
             "cmfb_out", "cmfb_vcm", "cmfb_vctrl", "cmfb_vbcm")
 
 # the output level of the operating point, which the held loops can also leave at a rail

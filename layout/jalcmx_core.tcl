@@ -22,21 +22,21 @@ set table {
     MP2P     pmos  16     0.2   10  AMPP   GPP    VDD    VDD
     MPDP     nmos  0.5    0.13  1   AP     PD     VSS    VSS
     MPUP     pmos  0.5    0.13  1   GPP    PDB    VDD    VDD
-    MLS1P    nmos  0.5    0.13  1   LAP    P1     AP     VSS
-    MLS2P    nmos  0.5    0.13  1   LAP    P2     VBNS   VSS
-    MLS3P    nmos  0.5    0.13  1   LBP    P2     AP     VSS
-    MLS4P    nmos  0.5    0.13  1   LBP    P1     VBNS   VSS
-    MLS5P    pmos  1      0.13  1   GPP    P1B    HAP    VDD
-    MLS6P    pmos  1      0.13  1   VBPS   P2B    HAP    VDD
-    MLS7P    pmos  1      0.13  1   GPP    P2B    HBP    VDD
-    MLS8P    pmos  1      0.13  1   VBPS   P1B    HBP    VDD
+    MLS1P    nmos  0.5    0.13  1   LAP    P1H    AP     VSS
+    MLS2P    nmos  0.5    0.13  1   LAP    P2H    VBNS   VSS
+    MLS3P    nmos  0.5    0.13  1   LBP    P2H    AP     VSS
+    MLS4P    nmos  0.5    0.13  1   LBP    P1H    VBNS   VSS
+    MLS5P    nmos  0.5    0.13  1   HAP    P1H    GPP    VSS
+    MLS6P    nmos  0.5    0.13  1   HAP    P2H    VBPS   VSS
+    MLS7P    nmos  0.5    0.13  1   HBP    P2H    GPP    VSS
+    MLS8P    nmos  0.5    0.13  1   HBP    P1H    VBPS   VSS
     RZ0P     rppd  1      0.62   1   AP     YP     VSS    -
-    RZAP     rppd  1      9.62   1   YP     ZP     VSS    -
+    RZAP     rppd  1      7.5    1   YP     ZP     VSS    -
     CMAP     cmim  17.25  17.25 1   ZP     AMPP   -      -
-    RZBP     rppd  1      9.39   1   ZBP    YBP    VSS    -
+    RZBP     rppd  1      12.5   1   ZBP    YBP    VSS    -
     CMBP     cmim  17.25  17.25 1   ZBP    AMPP   -      -
     MSBP     nmos  10     0.13  2   YBP    MGB    YP     VSS
-    RZCP     rppd  1      4.56   1   ZCP    YCP    VSS    -
+    RZCP     rppd  1      6.25   1   ZCP    YCP    VSS    -
     CMCP     cmim  24.4   24.4  1   ZCP    AMPP   -      -
     MSCP     nmos  20     0.13  4   YCP    MGC    YP     VSS
     CLSP     cmim  18.2   18.2  1   GPP    AP     -      -
@@ -72,15 +72,15 @@ set table {
 # leaves each resistor about 10 um to grow without moving any other row.
 set floorplan {
     gain
-    {{} {CMAP CMBP CLSP}}
+    {{} {CMAP CMBP CLSP CCP}}
     {{} {RZ0P RZAP RZBP MSBP RZCP MSCP CMCP}}
-    {{} {CCP CRAP CRBP}}
-    {{} {{MLS1P MLS2P MLS4P MLS3P} {MRAP1N MRAP2N MRBP2N MRBP1N} {MRAP1P MRAP2P MRBP2P MRBP1P} CRAPC {MRAP3 MRAP4} {MRBP4 MRBP3} CRBPC}}
+    {{} {CRAP CRBP}}
+    {{} {{MLS1P MLS2P MLS4P MLS3P} {MLS5P MLS6P MLS8P MLS7P} {MRAP1N MRAP2N MRBP2N MRBP1N} {MRAP1P MRAP2P MRBP2P MRBP1P} CRAPC {MRAP3 MRAP4} {MRBP4 MRBP3} CRBPC}}
     {{{MS1 MS2}} {MNC1 MN2P MPDP}}
     {{{MC1 MC2 MC3} MCD} {}}
     {{MTC} {}}
     {{{M1 M2}} {}}
-    {{MT} {{MLS5P MLS6P MLS8P MLS7P}}}
+    {{MT} {}}
     {{{ML1 ML2}} {MPC1 MP2P MPUP}}
 }
 
@@ -104,7 +104,7 @@ set floorplan {
 set gain {columns 5 side {C4P C3P C1P C2P} centre CHP dummy CD}
 set guarded {M1 M2}
 set raised {CRAPC CRBPC}
-set sequence {RAPC RAPO AMPP TP B4P B3P B2P B1P OUTP HP HBP LBP LAP HAP AP YP GPP ZP ZBP YBP ZCP YCP RBPO RBPC}
+set sequence {RAPC RAPO AMPP TP B4P B3P B2P B1P OUTP HP ZP ZBP YBP ZCP YCP YP AP LAP HAP HBP LBP GPP RBPO RBPC}
 set fenced {TP}
 set shielded {VBCM VBP VBPC VBN VBNC VBNS VBPS}
 set pairs {
@@ -113,8 +113,8 @@ set pairs {
     RAPC RANC  RAPO RANO  RBPC RBNC  RBPO RBNO
 }
 set ports {XP XN AMPP AMPN OUTP OUTN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCTRL VCM VBCM
-    VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB MGB MGC AP AN GPP GPN VDD VSS TAIL ZP ZN ZBP ZBN
-    ZCP ZCN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO}
+    VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B P1H P2H PD PDB MGB MGC AP AN GPP GPN VDD VSS TAIL ZP ZN ZBP ZBN
+    ZCP ZCN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO YP YN YBP YBN YCP YCN}
 set probes {FP FN LP LN TAILC}
 
 # Set the wiring pitch and clearances (um)

@@ -1,4 +1,4 @@
-"""Miller-bank sweep at slow and cold"""
+"""Miller-bank sweep at one corner"""
 import argparse
 import math
 import re
@@ -13,7 +13,7 @@ from jalcmx.netlist import spice_number
 from jalcmx.rst import simple_table
 
 CONFIG = "signoff/jalcmx.toml"
-CORNER = "slow_cold"
+CORNERS = ("tt", "slow", "slow_cold", "fast")
 SCHEMATIC = "build/xschem/jalcmx_ota.spice"
 CORE = "spice/jalcmx_core.spice"
 OTA = "Xota"
@@ -37,6 +37,8 @@ VARIANTS = [
     ("common_half", "Common resistor halved", {"common": 0.5}),
     ("common_double", "Common resistor doubled", {"common": 2.0}),
     ("branch_0p6", "Branch resistors at 0.6 times", {"branch": 0.6}),
+    ("branch_0p8", "Branch resistors at 0.8 times", {"branch": 0.8}),
+    ("branch_1p2", "Branch resistors at 1.2 times", {"branch": 1.2}),
     ("branch_1p5", "Branch resistors at 1.5 times", {"branch": 1.5}),
     ("switch_double", "Miller switches twice as wide", {"switch": 2.0}),
 ]
@@ -192,11 +194,11 @@ def prepare(variant, devices, source, out):
     return config
 
 
-def run(variant, config, out):
+def run(variant, config, out, corner):
     name = variant[0]
 
     # run one nominal simulation on one core
-    command = ["signoff", "sim", str(config), "gain", "--corner", CORNER, "--samples", "0", "-j", "1",
+    command = ["signoff", "sim", str(config), "gain", "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(out / name / "run")]
     print(f"miller-sweep: running {name}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
@@ -205,11 +207,11 @@ def run(variant, config, out):
     return result.returncode
 
 
-def cells(out, variant):
+def cells(out, variant, corner):
     """Table cells of one variant, or its failure."""
     name, label, _ = variant
     try:
-        found = printed(out / name / "run" / "spec" / "gain" / CORNER / "post.log")
+        found = printed(out / name / "run" / "spec" / "gain" / corner / "post.log")
         missing = [pattern.format(gain) for _, pattern in COLUMNS for gain in GAINS if pattern.format(gain) not in found]
         if missing:
             raise MeasureError(f"no {', '.join(missing)}")
@@ -221,6 +223,7 @@ def cells(out, variant):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/miller-sweep")
+    parser.add_argument("--corner", default="slow_cold", choices=CORNERS)
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--table-only", action="store_true", help="remake the table from the last runs")
     options = parser.parse_args(argv)
@@ -247,17 +250,17 @@ def main(argv=None):
 
         # run the gain bench, a few variants at a time
         with ThreadPoolExecutor(options.jobs) as pool:
-            list(pool.map(lambda job: run(job[0], job[1], out), zip(VARIANTS, configs)))
+            list(pool.map(lambda job: run(job[0], job[1], out, options.corner), zip(VARIANTS, configs)))
 
     # write the table
     lines = [["Variant"] + [heading for heading, _ in COLUMNS]]
     failed = []
     for variant in VARIANTS:
-        row, good = cells(out, variant)
+        row, good = cells(out, variant, options.corner)
         lines.append(row)
         if not good:
             failed.append(variant[0])
-    text = (simple_table(lines) + f"\nGain bench at {CORNER} on the extracted core, one variant a run, "
+    text = (simple_table(lines) + f"\nGain bench at {options.corner} on the extracted core, one variant a run, "
             "written by scripts/miller_sweep.py. The wiring capacitance is that of the drawn core in every variant.\n")
     (out / "table.rst").write_text(text)
     print(text, end="")

@@ -8,11 +8,13 @@ import tempfile
 from pathlib import Path
 
 # branch of each corner in a deck's starting-state block
-# Slow and cold shares slow's supply, so the decks raise corner_cold from the control section.
+# Slow and cold shares slow's supply, so the decks raise corner_cold from the control section,
+# and corner_mid for ss at 1.14 V from 0 to 75 C (slow_mid, read at 27 C).
 BRANCHES = {
     "fast": ".if (vdd > 1.23)",
     "tt": ".elseif (vdd > 1.17)",
     "slow_cold": ".elseif (corner_cold == 1)",
+    "slow_mid": ".elseif (corner_mid == 1)",
     "slow": ".else",
 }
 WIDTH = 100

@@ -9,9 +9,12 @@
 Xctrl CLK EN G0 G1 GF1 GF3 GF4 GR1 GR3 GR4 GS1 GSH RUN READY VDD VSS jalcmx_ctrl
 Xclk CLK RUN P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS jalcmx_clkgen
 
-* gain-bank switch drivers: the selects gated with the clock phases
-Xgdrv P1 P2 GS1 GSH GF1 GR1 GF3 GR3 GF4 GR4 S1 S1B F1 F1B F3 F3B F4 F4B
-+ R1 R1B R2 R2B R3 R3B R4 R4B MGB MGC VDD VSS jalcmx_gdrv
+* boosted rail for the switches at mid-rail nodes
+Xpump CLK PD PDB VCM VPP VDD VSS jalcmx_pump
+
+* gain-bank switch drivers: the selects gated with the clock phases, and the boosted gates
+Xgdrv P1 P1B P2 P2B PDB GS1 GSH GF1 GR1 GF3 GR3 GF4 GR4 S1 S1B F1 F1B F3 F3B F4 F4B
++ R1 R1B R2 R2B R3 R3B R4 R4B MGB MGC P1H P2H VPP VDD VSS jalcmx_gdrv
 
 * bias
 Xbias IREF EN VBN VBP VBNC VBPC VBNS VBPS VCMI VBCM PD PDB VDD VSS jalcmx_bias
@@ -22,8 +25,9 @@ Xsampler INP INN OUTP OUTN XP XN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCM
 
 * drawn core: amplifier, common-mode feedback and capacitor array
 Xcore XP XN OUTP OUTN OUTP OUTN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCTRL VCM VBCM
-+ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B PD PDB MGB MGC AP AN GPP GPN VDD VSS
++ VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B P1H P2H PD PDB MGB MGC AP AN GPP GPN VDD VSS
 + TAIL ZP ZN ZBP ZBN ZCP ZCN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO
++ YP YN YBP YBN YCP YCN
 + jalcmx_core
 
 .ends jalcmx

@@ -5,8 +5,12 @@ jalcmx_gdrv gates the static group and Miller selects of jalcmx_ctrl with the cl
 Every transmission-gate signal is Y = Pk.E + C (an AOI21 and its drivers), so every gated group
 switch sees the same delay from the clock generator's phase and the non-overlap of P1 and P2
 carries over to the groups. Group 4 always samples, so its input gates take P1 and P1B directly;
-the sampling instant is set by the top-plate switch on P1E in any case. The Miller switches are NMOS only and take NAND(P2, E) through two
-inverters, so a segment that stays on at a code never opens in the gaps between the phases.
+the sampling instant is set by the top-plate switch on P1E in any case.
+
+The Miller switches and the level shift's refresh switches sit at nodes near 0.6 V, so their gates
+swing from VSS to the boosted rail VPP through cross-coupled level shifters. A Miller gate is
+NAND(P2, E), so a segment that stays on at a code never opens in the gaps between the phases, and
+it is held low in power-down. P1H and P2H follow P1 and P2.
 """
 import sys
 
@@ -14,10 +18,11 @@ import sheet
 
 devices = []   # (name, kind, w, l, ng, d, g, s, reason)
 caps = []      # (name, a, b, value_f, reason)
+mims = []      # (name, top, bottom, w, l, reason)
 
 
-def mos(name, kind, w, d, g, s, reason, ng=1, l=0.13):
-    devices.append((name, kind, w, l, ng, d, g, s, reason))
+def mos(name, kind, w, d, g, s, reason, ng=1, l=0.13, body=None):
+    devices.append((name, kind, w, l, ng, d, g, s, reason) + ((body,) if body else ()))
 
 
 def inv(name, a, y, wn, wp, reason, ngn=1, ngp=1):
@@ -68,22 +73,58 @@ for name, phase, sel, static, drive, reason in TG:
     drivers(name, name.lower() + "_n", name, name + "B", drive,
              "%g um: %s" % (drive, reason))
 
-# Miller switch gates: high except in the amplify phase of a code that drops the segment
-for name, sel, reason in (("MGB", "GF1", "segment B drops out at gain 8"),
-                          ("MGC", "GR4", "segment C drops out at gains 4 and 8")):
+def shifter(name, low, high, out, wn, wp, reason):
+    """out follows high, from VSS to VPP; low is high's complement in the VDD domain.
+
+    The latch's high side rises only after its low side has been pulled down, so out rises later
+    than it falls and two lines shifted from non-overlapping phases stay non-overlapping. Each
+    pull-down works through a cascode at VDD and each latch node carries 10 fF, because the edges
+    coupled into a low latch node took it 0.3 V below VSS and put 1.83 V across the latch PMOS.
+    """
+    t = name.lower()
+    mos("MN%sLA" % name, "n", 1.0, t + "_as", high, "VSS", "pull-down, wins over the latch PMOS at ss, 1.14 V")
+    mos("MN%sLB" % name, "n", 1.0, t + "_bs", low, "VSS", "pull-down, wins over the latch PMOS at ss, 1.14 V")
+    mos("MN%sCA" % name, "n", 1.0, t + "_a", "VDD", t + "_as", "cascode, keeps the input edge off the latch node")
+    mos("MN%sCB" % name, "n", 1.0, t + "_b", "VDD", t + "_bs", "cascode, keeps the input edge off the latch node")
+    mos("MP%sLA" % name, "p", 0.3, t + "_a", t + "_b", "VPP", "weak latch, L 0.2 so the pull-down wins", l=0.2, body="VPP")
+    mos("MP%sLB" % name, "p", 0.3, t + "_b", t + "_a", "VPP", "weak latch", l=0.2, body="VPP")
+    for side in "ab":
+        mims.append(("C%sL%s" % (name, side.upper()), t + "_" + side, "VSS", 2.6, 2.6,
+                     "10 fF, holds the latch node against the other side's falling edge"))
+    mos("MN%sO1" % name, "n", 0.5, t + "_c", t + "_b", "VSS", "small load on the latch")
+    mos("MP%sO1" % name, "p", 1.0, t + "_c", t + "_b", "VPP", "2x NMOS", body="VPP")
+    mos("MN%sO2" % name, "n", wn, out, t + "_c", "VSS", reason)
+    mos("MP%sO2" % name, "p", wp, out, t + "_c", "VPP", reason, body="VPP")
+    caps.append(("CW" + out, out, "VSS", 6, "wire estimate, route to the core's switches"))
+
+
+# Miller switch gates: high except in the amplify phase of a code that drops the segment, and low
+# in power-down
+for name, sel, wn, reason in (("MGB", "GF1", 1.0, "segment B drops out at gain 8"),
+                              ("MGC", "GR4", 2.0, "segment C drops out at gains 4 and 8")):
     n = name.lower() + "_n"
     mos("MN%sA" % name, "n", 1.0, n, "P2", n + "_s", "series pair, as in the AOI21s")
     mos("MN%sB" % name, "n", 1.0, n + "_s", sel, "VSS", "series pair: " + reason)
     mos("MP%sA" % name, "p", 1.5, n, "P2", "VDD", "parallel pair")
     mos("MP%sB" % name, "p", 1.5, n, sel, "VDD", "parallel pair")
-    inv(name + "1", n, n + "_b", 0.7, 1.6, "fan-out 3 into the driver")
-    inv(name + "2", n + "_b", name, 2.0, 4.6, "drives the 2 x 20 um NMOS gates of one segment pair")
-    caps.append(("CW" + name, name, "VSS", 6, "wire estimate, route to the Miller switches"))
+    mos("MN%sE" % name, "n", 1.0, n + "_l", n, n + "_e", "series pair of the power-down NAND")
+    mos("MN%sF" % name, "n", 1.0, n + "_e", "PDB", "VSS", "series pair of the power-down NAND")
+    mos("MP%sE" % name, "p", 1.5, n + "_l", n, "VDD", "parallel pair")
+    mos("MP%sF" % name, "p", 1.5, n + "_l", "PDB", "VDD", "parallel pair")
+    inv(name + "1", n + "_l", n + "_h", 0.5, 1.15, "drives one latch input")
+    shifter(name, n + "_l", n + "_h", name, wn, 2.3 * wn,
+            "%g um: drives the %d um NMOS gates of one segment pair" % (wn, 10 * wn))
 
-PORTS = [("P1", "ipin"), ("P2", "ipin"), ("GS1", "ipin"), ("GSH", "ipin"), ("GF1", "ipin"),
+# Level-shift refresh gates: the phases raised to VPP
+for phase in ("P1", "P2"):
+    shifter(phase + "H", phase + "B", phase, phase + "H", 1.0, 2.3,
+            "drives the eight 0.5 um refresh switches of both level shifts")
+
+PORTS = [("P1", "ipin"), ("P1B", "ipin"), ("P2", "ipin"), ("P2B", "ipin"), ("PDB", "ipin"), ("GS1", "ipin"), ("GSH", "ipin"), ("GF1", "ipin"),
          ("GR1", "ipin"), ("GF3", "ipin"), ("GR3", "ipin"), ("GF4", "ipin"), ("GR4", "ipin")]
 PORTS += [(n + s, "opin") for n, *_ in TG for s in ("", "B")]
-PORTS += [("MGB", "opin"), ("MGC", "opin"), ("VDD", "iopin"), ("VSS", "iopin")]
+PORTS += [("MGB", "opin"), ("MGC", "opin"), ("P1H", "opin"), ("P2H", "opin"), ("VPP", "iopin"),
+          ("VDD", "iopin"), ("VSS", "iopin")]
 
 sheet.write(sys.argv[1] if len(sys.argv) > 1 else "xschem/jalcmx_gdrv.sch", "draw_gdrv.py",
-            "jalcmx gain-bank switch driver", PORTS, devices, caps)
+            "jalcmx gain-bank switch driver", PORTS, devices, caps, mims=mims)

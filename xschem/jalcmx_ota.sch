@@ -16,10 +16,8 @@ C {ipin.sym} -600 -680 0 0 {name=p9 lab=VBN}
 C {ipin.sym} -600 -660 0 0 {name=p10 lab=VBNC}
 C {ipin.sym} -600 -640 0 0 {name=p11 lab=VBNS}
 C {ipin.sym} -600 -620 0 0 {name=p12 lab=VBPS}
-C {ipin.sym} -600 -600 0 0 {name=p13 lab=P1}
-C {ipin.sym} -600 -580 0 0 {name=p14 lab=P1B}
-C {ipin.sym} -600 -560 0 0 {name=p15 lab=P2}
-C {ipin.sym} -600 -540 0 0 {name=p16 lab=P2B}
+C {ipin.sym} -600 -600 0 0 {name=p13 lab=P1H}
+C {ipin.sym} -600 -580 0 0 {name=p14 lab=P2H}
 C {ipin.sym} -600 -520 0 0 {name=p17 lab=PD}
 C {ipin.sym} -600 -500 0 0 {name=p18 lab=PDB}
 C {iopin.sym} -500 -760 0 0 {name=p19 lab=VDD}
@@ -45,6 +43,12 @@ C {opin.sym} -400 -500 0 0 {name=p38 lab=ZBP}
 C {opin.sym} -400 -480 0 0 {name=p39 lab=ZBN}
 C {opin.sym} -400 -460 0 0 {name=p40 lab=ZCP}
 C {opin.sym} -400 -440 0 0 {name=p41 lab=ZCN}
+C {opin.sym} -400 -420 0 0 {name=p42 lab=YP}
+C {opin.sym} -400 -400 0 0 {name=p43 lab=YN}
+C {opin.sym} -400 -380 0 0 {name=p44 lab=YBP}
+C {opin.sym} -400 -360 0 0 {name=p45 lab=YBN}
+C {opin.sym} -400 -340 0 0 {name=p46 lab=YCP}
+C {opin.sym} -400 -320 0 0 {name=p47 lab=YCN}
 T {first-stage outputs and output-gate plates brought out for the held-phase benches} -480 -690 0 0 0.2 0.2 {}
 T {Input stage} 0 -900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MT l=1u w=106u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -219,7 +223,7 @@ C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RZ0P w=1u l=0.62u model=rppd body=VSS 
 C {lab_pin.sym} 1000 570 0 1 {name=lRZ0Pa lab=AP}
 C {lab_pin.sym} 1000 630 0 1 {name=lRZ0Pb lab=YP}
 T {230 Ohm shared by every branch: Rz 870 Ohm at gains 1 and 2 and 2.8 kOhm at gain 8, from the Rz sweep on the extraction at slow} 1020 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZAP w=1u l=9.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZAP w=1u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 370 0 1 {name=lRZAPa lab=YP}
 C {lab_pin.sym} 1000 430 0 1 {name=lRZAPb lab=ZP}
 T {2.55 kOhm, 1.15 ns with 0.45 pF, the time constant the branches are sized for} 1020 410 0 0 0.2 0.2 {}
@@ -227,7 +231,7 @@ C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CMBP model=cap_cmim w=17.25u l=17.
 C {lab_pin.sym} 1200 370 0 1 {name=lCMBPa lab=ZBP}
 C {lab_pin.sym} 1200 430 0 1 {name=lCMBPb lab=OUTP}
 T {segment B, on at gains 1, 2 and 4} 1220 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RZBP w=1u l=9.39u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RZBP w=1u l=12.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 370 0 1 {name=lRZBPa lab=YBP}
 C {lab_pin.sym} 1400 430 0 1 {name=lRZBPb lab=ZBP}
 T {branch A less 60 Ohm, the switch's on-resistance planned at 0.45 V, kept by the Rz sweep on the extraction with the real switch} 1420 410 0 0 0.2 0.2 {}
@@ -243,7 +247,7 @@ C {sg13g2_pr/cap_cmim.sym} 1800 400 0 0 {name=CMCP model=cap_cmim w=24.4u l=24.4
 C {lab_pin.sym} 1800 370 0 1 {name=lCMCPa lab=ZCP}
 C {lab_pin.sym} 1800 430 0 1 {name=lCMCPb lab=OUTP}
 T {segment C, half of 1.8 pF, on at gains 1 and 2} 1820 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=RZCP w=1u l=4.56u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=RZCP w=1u l=6.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 370 0 1 {name=lRZCPa lab=YCP}
 C {lab_pin.sym} 2000 430 0 1 {name=lRZCPb lab=ZCP}
 T {half of branch A for twice the capacitance, less 30 Ohm planned for its switch, kept by the Rz sweep on the extraction} 2020 410 0 0 0.2 0.2 {}
@@ -263,7 +267,7 @@ C {sg13g2_pr/rppd.sym} 2800 600 0 0 {name=RZ0N w=1u l=0.62u model=rppd body=VSS 
 C {lab_pin.sym} 2800 570 0 1 {name=lRZ0Na lab=AN}
 C {lab_pin.sym} 2800 630 0 1 {name=lRZ0Nb lab=YN}
 T {230 Ohm shared by every branch: Rz 870 Ohm at gains 1 and 2 and 2.8 kOhm at gain 8, from the Rz sweep on the extraction at slow} 2820 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 400 0 0 {name=RZAN w=1u l=9.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 400 0 0 {name=RZAN w=1u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 370 0 1 {name=lRZANa lab=YN}
 C {lab_pin.sym} 2800 430 0 1 {name=lRZANb lab=ZN}
 T {2.55 kOhm, 1.15 ns with 0.45 pF, the time constant the branches are sized for} 2820 410 0 0 0.2 0.2 {}
@@ -271,7 +275,7 @@ C {sg13g2_pr/cap_cmim.sym} 3000 400 0 0 {name=CMBN model=cap_cmim w=17.25u l=17.
 C {lab_pin.sym} 3000 370 0 1 {name=lCMBNa lab=ZBN}
 C {lab_pin.sym} 3000 430 0 1 {name=lCMBNb lab=OUTN}
 T {segment B, on at gains 1, 2 and 4} 3020 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 400 0 0 {name=RZBN w=1u l=9.39u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3200 400 0 0 {name=RZBN w=1u l=12.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 370 0 1 {name=lRZBNa lab=YBN}
 C {lab_pin.sym} 3200 430 0 1 {name=lRZBNb lab=ZBN}
 T {branch A less 60 Ohm, the switch's on-resistance planned at 0.45 V, kept by the Rz sweep on the extraction with the real switch} 3220 410 0 0 0.2 0.2 {}
@@ -287,7 +291,7 @@ C {sg13g2_pr/cap_cmim.sym} 3600 400 0 0 {name=CMCN model=cap_cmim w=24.4u l=24.4
 C {lab_pin.sym} 3600 370 0 1 {name=lCMCNa lab=ZCN}
 C {lab_pin.sym} 3600 430 0 1 {name=lCMCNb lab=OUTN}
 T {segment C, half of 1.8 pF, on at gains 1 and 2} 3620 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3800 400 0 0 {name=RZCN w=1u l=4.56u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3800 400 0 0 {name=RZCN w=1u l=6.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3800 370 0 1 {name=lRZCNa lab=YCN}
 C {lab_pin.sym} 3800 430 0 1 {name=lRZCNb lab=ZCN}
 T {half of branch A for twice the capacitance, less 30 Ohm planned for its switch, kept by the Rz sweep on the extraction} 3820 410 0 0 0.2 0.2 {}
@@ -349,66 +353,66 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MLS1P l=0.13u w=0.5u ng=1 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 1470 0 1 {name=lLS1Pd lab=LAP}
-C {lab_pin.sym} -20 1500 0 0 {name=lLS1Pg lab=P1}
+C {lab_pin.sym} -20 1500 0 0 {name=lLS1Pg lab=P1H}
 C {lab_pin.sym} 20 1530 0 1 {name=lLS1Ps lab=AP}
 C {lab_pin.sym} 20 1500 0 1 {name=lLS1Pb lab=VSS}
-T {minimum, small injection} 40 1510 0 0 0.2 0.2 {}
+T {minimum, small injection, its gate on the boosted phase} 40 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=MLS2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 220 1470 0 1 {name=lLS2Pd lab=LAP}
-C {lab_pin.sym} 180 1500 0 0 {name=lLS2Pg lab=P2}
+C {lab_pin.sym} 180 1500 0 0 {name=lLS2Pg lab=P2H}
 C {lab_pin.sym} 220 1530 0 1 {name=lLS2Ps lab=VBNS}
 C {lab_pin.sym} 220 1500 0 1 {name=lLS2Pb lab=VSS}
-T {minimum, small injection} 240 1510 0 0 0.2 0.2 {}
+T {minimum, small injection, its gate on the boosted phase} 240 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MLS3P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 420 1470 0 1 {name=lLS3Pd lab=LBP}
-C {lab_pin.sym} 380 1500 0 0 {name=lLS3Pg lab=P2}
+C {lab_pin.sym} 380 1500 0 0 {name=lLS3Pg lab=P2H}
 C {lab_pin.sym} 420 1530 0 1 {name=lLS3Ps lab=AP}
 C {lab_pin.sym} 420 1500 0 1 {name=lLS3Pb lab=VSS}
-T {minimum, small injection} 440 1510 0 0 0.2 0.2 {}
+T {minimum, small injection, its gate on the boosted phase} 440 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MLS4P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 620 1470 0 1 {name=lLS4Pd lab=LBP}
-C {lab_pin.sym} 580 1500 0 0 {name=lLS4Pg lab=P1}
+C {lab_pin.sym} 580 1500 0 0 {name=lLS4Pg lab=P1H}
 C {lab_pin.sym} 620 1530 0 1 {name=lLS4Ps lab=VBNS}
 C {lab_pin.sym} 620 1500 0 1 {name=lLS4Pb lab=VSS}
-T {minimum, small injection} 640 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MLS5P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {minimum, small injection, its gate on the boosted phase} 640 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MLS5P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 820 1470 0 1 {name=lLS5Ps lab=HAP}
-C {lab_pin.sym} 780 1500 0 0 {name=lLS5Pg lab=P1B}
+C {lab_pin.sym} 780 1500 0 0 {name=lLS5Pg lab=P1H}
 C {lab_pin.sym} 820 1530 0 1 {name=lLS5Pd lab=GPP}
-C {lab_pin.sym} 820 1500 0 1 {name=lLS5Pb lab=VDD}
-T {twice the NMOS width for equal conductance} 840 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=MLS6P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 820 1500 0 1 {name=lLS5Pb lab=VSS}
+T {minimum, its gate on the boosted phase} 840 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1500 0 0 {name=MLS6P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1020 1470 0 1 {name=lLS6Ps lab=HAP}
-C {lab_pin.sym} 980 1500 0 0 {name=lLS6Pg lab=P2B}
+C {lab_pin.sym} 980 1500 0 0 {name=lLS6Pg lab=P2H}
 C {lab_pin.sym} 1020 1530 0 1 {name=lLS6Pd lab=VBPS}
-C {lab_pin.sym} 1020 1500 0 1 {name=lLS6Pb lab=VDD}
-T {twice the NMOS width for equal conductance} 1040 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MLS7P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1020 1500 0 1 {name=lLS6Pb lab=VSS}
+T {minimum, its gate on the boosted phase} 1040 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MLS7P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1220 1470 0 1 {name=lLS7Ps lab=HBP}
-C {lab_pin.sym} 1180 1500 0 0 {name=lLS7Pg lab=P2B}
+C {lab_pin.sym} 1180 1500 0 0 {name=lLS7Pg lab=P2H}
 C {lab_pin.sym} 1220 1530 0 1 {name=lLS7Pd lab=GPP}
-C {lab_pin.sym} 1220 1500 0 1 {name=lLS7Pb lab=VDD}
-T {twice the NMOS width for equal conductance} 1240 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=MLS8P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1220 1500 0 1 {name=lLS7Pb lab=VSS}
+T {minimum, its gate on the boosted phase} 1240 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MLS8P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1420 1470 0 1 {name=lLS8Ps lab=HBP}
-C {lab_pin.sym} 1380 1500 0 0 {name=lLS8Pg lab=P1B}
+C {lab_pin.sym} 1380 1500 0 0 {name=lLS8Pg lab=P1H}
 C {lab_pin.sym} 1420 1530 0 1 {name=lLS8Pd lab=VBPS}
-C {lab_pin.sym} 1420 1500 0 1 {name=lLS8Pb lab=VDD}
-T {twice the NMOS width for equal conductance} 1440 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 1500 0 1 {name=lLS8Pb lab=VSS}
+T {minimum, its gate on the boosted phase} 1440 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CLSN model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 1 {name=lCLSNa lab=GPN}
 C {lab_pin.sym} 0 1830 0 1 {name=lCLSNb lab=AN}
@@ -423,63 +427,63 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MLS1N l=0.13u w=0.5u ng=1 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 1970 0 1 {name=lLS1Nd lab=LAN}
-C {lab_pin.sym} -20 2000 0 0 {name=lLS1Ng lab=P1}
+C {lab_pin.sym} -20 2000 0 0 {name=lLS1Ng lab=P1H}
 C {lab_pin.sym} 20 2030 0 1 {name=lLS1Ns lab=AN}
 C {lab_pin.sym} 20 2000 0 1 {name=lLS1Nb lab=VSS}
-T {minimum, small injection} 40 2010 0 0 0.2 0.2 {}
+T {minimum, small injection, its gate on the boosted phase} 40 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2000 0 0 {name=MLS2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 220 1970 0 1 {name=lLS2Nd lab=LAN}
-C {lab_pin.sym} 180 2000 0 0 {name=lLS2Ng lab=P2}
+C {lab_pin.sym} 180 2000 0 0 {name=lLS2Ng lab=P2H}
 C {lab_pin.sym} 220 2030 0 1 {name=lLS2Ns lab=VBNS}
 C {lab_pin.sym} 220 2000 0 1 {name=lLS2Nb lab=VSS}
-T {minimum, small injection} 240 2010 0 0 0.2 0.2 {}
+T {minimum, small injection, its gate on the boosted phase} 240 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=MLS3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 420 1970 0 1 {name=lLS3Nd lab=LBN}
-C {lab_pin.sym} 380 2000 0 0 {name=lLS3Ng lab=P2}
+C {lab_pin.sym} 380 2000 0 0 {name=lLS3Ng lab=P2H}
 C {lab_pin.sym} 420 2030 0 1 {name=lLS3Ns lab=AN}
 C {lab_pin.sym} 420 2000 0 1 {name=lLS3Nb lab=VSS}
-T {minimum, small injection} 440 2010 0 0 0.2 0.2 {}
+T {minimum, small injection, its gate on the boosted phase} 440 2010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MLS4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 620 1970 0 1 {name=lLS4Nd lab=LBN}
-C {lab_pin.sym} 580 2000 0 0 {name=lLS4Ng lab=P1}
+C {lab_pin.sym} 580 2000 0 0 {name=lLS4Ng lab=P1H}
 C {lab_pin.sym} 620 2030 0 1 {name=lLS4Ns lab=VBNS}
 C {lab_pin.sym} 620 2000 0 1 {name=lLS4Nb lab=VSS}
-T {minimum, small injection} 640 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MLS5N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {minimum, small injection, its gate on the boosted phase} 640 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=MLS5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 820 1970 0 1 {name=lLS5Ns lab=HAN}
-C {lab_pin.sym} 780 2000 0 0 {name=lLS5Ng lab=P1B}
+C {lab_pin.sym} 780 2000 0 0 {name=lLS5Ng lab=P1H}
 C {lab_pin.sym} 820 2030 0 1 {name=lLS5Nd lab=GPN}
-C {lab_pin.sym} 820 2000 0 1 {name=lLS5Nb lab=VDD}
-T {twice the NMOS width for equal conductance} 840 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=MLS6N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 820 2000 0 1 {name=lLS5Nb lab=VSS}
+T {minimum, its gate on the boosted phase} 840 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2000 0 0 {name=MLS6N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1020 1970 0 1 {name=lLS6Ns lab=HAN}
-C {lab_pin.sym} 980 2000 0 0 {name=lLS6Ng lab=P2B}
+C {lab_pin.sym} 980 2000 0 0 {name=lLS6Ng lab=P2H}
 C {lab_pin.sym} 1020 2030 0 1 {name=lLS6Nd lab=VBPS}
-C {lab_pin.sym} 1020 2000 0 1 {name=lLS6Nb lab=VDD}
-T {twice the NMOS width for equal conductance} 1040 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=MLS7N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1020 2000 0 1 {name=lLS6Nb lab=VSS}
+T {minimum, its gate on the boosted phase} 1040 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MLS7N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1220 1970 0 1 {name=lLS7Ns lab=HBN}
-C {lab_pin.sym} 1180 2000 0 0 {name=lLS7Ng lab=P2B}
+C {lab_pin.sym} 1180 2000 0 0 {name=lLS7Ng lab=P2H}
 C {lab_pin.sym} 1220 2030 0 1 {name=lLS7Nd lab=GPN}
-C {lab_pin.sym} 1220 2000 0 1 {name=lLS7Nb lab=VDD}
-T {twice the NMOS width for equal conductance} 1240 2010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2000 0 0 {name=MLS8N l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1220 2000 0 1 {name=lLS7Nb lab=VSS}
+T {minimum, its gate on the boosted phase} 1240 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MLS8N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1420 1970 0 1 {name=lLS8Ns lab=HBN}
-C {lab_pin.sym} 1380 2000 0 0 {name=lLS8Ng lab=P1B}
+C {lab_pin.sym} 1380 2000 0 0 {name=lLS8Ng lab=P1H}
 C {lab_pin.sym} 1420 2030 0 1 {name=lLS8Nd lab=VBPS}
-C {lab_pin.sym} 1420 2000 0 1 {name=lLS8Nb lab=VDD}
-T {twice the NMOS width for equal conductance} 1440 2010 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 2000 0 1 {name=lLS8Nb lab=VSS}
+T {minimum, its gate on the boosted phase} 1440 2010 0 0 0.2 0.2 {}
