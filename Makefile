@@ -96,6 +96,7 @@ schematics:
 	python3 xschem/draw_gdrv.py
 	python3 benches/held_decks.py
 	python3 benches/gain_deck.py
+	python3 benches/stress_deck.py
 
 test: venv
 	python3 -m pytest -v tests
@@ -112,8 +113,8 @@ model: venv netlists layout
 crossings: venv all
 	PYTHONPATH=. python3 scripts/crossings.py --out build/crossings
 
-# run the gain bench on the extraction with the Miller bank's resistors and switches scaled, at slow
-# and cold, outside CI
+# run the gain bench on the extraction with the Miller bank's resistors and switches scaled, at one
+# corner (slow_cold unless MILLER_CORNER names another), outside CI
 MILLER_CORNER ?= slow_cold
 miller-sweep: venv all layout
 	PYTHONPATH=. python3 scripts/miller_sweep.py --corner $(MILLER_CORNER) --out build/miller-sweep/$(MILLER_CORNER) -j 2

@@ -129,71 +129,93 @@ VTZCP TZCP OUTP -0.03
 RTZCN ZCN TZCN 1e12 noisy=0
 VTZCN TZCN OUTN -0.03
 
+* top plates of the pump's flying capacitors, reached only by switches that the held clock leaves
+* off, open in the transient and tied through 1 MOhm for .op, .ac and .noise
+RTTA Xpump.top_a TTA 1e12 noisy=0
+VTTA TTA 0 1.14
+RTTB Xpump.top_b TTB 1e12 noisy=0
+VTTB TTB 0 1.5
+
 * boosted rail, open in the transient and tied for .op, .ac and .noise at the level it reached
 RTPP VPP TPP 1e12 noisy=0
 VTPP TPP 0 1.5
+* outputs of the pump's comparators, tied likewise
+RTCR1 Xpump.cr_o1 TCR1 1e12 noisy=0
+VTCR1 TCR1 0 0
+RTCR2 Xpump.cr_o2 TCR2 1e12 noisy=0
+VTCR2 TCR2 0 0
+RTCF1 Xpump.cf_o1 TCF1 1e12 noisy=0
+VTCF1 TCF1 0 0
+RTCF2 Xpump.cf_o2 TCF2 1e12 noisy=0
+VTCF2 TCF2 0 0
 
 * The held loops have a second operating point with both outputs at the rail, so the
 * operating point starts from the levels of normal operation, and the pump's latches from a
-* state of their own.
+* state of their own. The held clock leaves the evaluating comparator of the pump with its
+* inputs a few mV apart, so its outputs start from a decided state (and take ties, above).
 .nodeset v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(XP)=0.22 v(XN)=0.22 v(AP)=0.56 v(AN)=0.56
 + v(GPP)=0.63 v(GPN)=0.63 v(P2)={hold*vdd} v(P2E)={hold*vdd} v(P1)={(1-hold)*vdd}
 + v(P1E)={(1-hold)*vdd} v(P2B)={(1-hold)*vdd} v(P1B)={hold*vdd} v(P2H)={hold*1.5} v(P1H)={(1-hold)*1.5}
-+ v(Xpump.top_b)={vdd} v(Xpump.top_a)={vdd} v(Xpump.bot_b)={vdd} v(Xpump.bot_a)=0
++ v(Xpump.bot_b)={vdd} v(Xpump.bot_a)=0
 + v(Xpump.tr_s)={vdd} v(Xpump.tr_m)={vdd} v(Xpump.tr_mb)=0 v(Xpump.tr_mf)={vdd} v(Xpump.q_r)=0
 + v(Xpump.q_r_b)={vdd} v(Xpump.tf_s)={vdd} v(Xpump.tf_m)={vdd} v(Xpump.tf_mb)=0
 + v(Xpump.tf_mf)={vdd} v(Xpump.q_f)=0 v(Xpump.q_f_b)={vdd} v(Xpump.phase)=0 v(Xpump.phase_n)={vdd}
 + v(Xpump.timer_a)=0 v(Xpump.timer_b)=0 v(Xpump.late_a)={vdd} v(Xpump.late_b)={vdd}
 + v(Xpump.en_a)={vdd} v(Xpump.en_b)={vdd} v(Xpump.gp_a)=0 v(Xpump.gp_b)=0 v(Xpump.gpd)=1.5
-+ v(Xpump.gpd_x)=0 v(Xgdrv.p1h_a)={hold*1.5} v(Xgdrv.p1h_b)={(1-hold)*1.5}
++ v(Xpump.gpd_x)=0 v(Xpump.cr_o1)={vdd} v(Xpump.cr_o2)={(1-hold)*vdd} v(Xpump.cf_o1)={vdd}
++ v(Xpump.cf_o2)={hold*vdd} v(Xpump.pump_r)=0 v(Xpump.pump_f)=0 v(Xgdrv.p1h_a)={hold*1.5} v(Xgdrv.p1h_b)={(1-hold)*1.5}
 + v(Xgdrv.p1h_c)={hold*1.5} v(Xgdrv.p2h_a)={(1-hold)*1.5} v(Xgdrv.p2h_b)={hold*1.5}
 + v(Xgdrv.p2h_c)={(1-hold)*1.5} v(Xgdrv.mgb_a)=0 v(Xgdrv.mgb_b)=1.5 v(Xgdrv.mgb_c)=0 v(Xgdrv.mgc_a)=0
 + v(Xgdrv.mgc_b)=1.5 v(Xgdrv.mgc_c)=0 v(MGB)=1.5 v(MGC)=1.5
 
 * start from the sample phase's steady state at zero input, read at each corner late in the
 * 30th sample phase of a clocked run of this bench, so that a few cycles settle what is left.
-* The supply picks the corner's set. At 1.14 V the control section raises corner_cold below 0 C
-* and corner_mid from 0 to 75 C, whose set is read at ss, 1.14 V and 27 C.
+* The supply picks the corner's set. At 1.14 V the control section raises corner_cold below
+* -20 C and corner_mid from -20 to 75 C, whose set is read at ss, 1.14 V and 0 C.
 .param corner_cold=0 corner_mid=0
 .if (vdd > 1.23)
-.ic v(OUTP)=0.5977 v(OUTN)=0.5977 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3101 v(XP)=0.2290
-+ v(XN)=0.2290 v(TP)=0.2279 v(TN)=0.2279 v(HP)=0.2290 v(HN)=0.2290 v(B1P)=0.6000 v(B2P)=0.6000
-+ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.7086
-+ v(GPN)=0.7086 v(ZP)=0.5452 v(ZN)=0.5452 v(ZBP)=0.5452 v(ZBN)=0.5452 v(ZCP)=0.5452 v(ZCN)=0.5452
-+ v(LAP)=0.5452 v(HAP)=0.7086 v(LBP)=0.5465 v(HBP)=0.7099 v(LAN)=0.5452 v(HAN)=0.7086 v(LBN)=0.5465
-+ v(HBN)=0.7099 v(RAPC)=0.3101 v(RAPO)=0.5977 v(RANC)=0.3101 v(RANO)=0.5977 v(RBPC)=0.3123
-+ v(RBPO)=0.6000 v(RBNC)=0.3123 v(RBNO)=0.6000
-+ v(VPP)=1.4900
+.ic v(OUTP)=0.6019 v(OUTN)=0.6019 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3140 v(XP)=0.2283
++ v(XN)=0.2283 v(TP)=0.2279 v(TN)=0.2279 v(HP)=0.2283 v(HN)=0.2283 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.7089
++ v(GPN)=0.7089 v(ZP)=0.5446 v(ZN)=0.5446 v(ZBP)=0.5446 v(ZBN)=0.5446 v(ZCP)=0.5446 v(ZCN)=0.5446
++ v(LAP)=0.5446 v(HAP)=0.7089 v(LBP)=0.5465 v(HBP)=0.7099 v(LAN)=0.5446 v(HAN)=0.7089 v(LBN)=0.5465
++ v(HBN)=0.7099 v(RAPC)=0.3140 v(RAPO)=0.6019 v(RANC)=0.3140 v(RANO)=0.6019 v(RBPC)=0.3123
++ v(RBPO)=0.6000 v(RBNC)=0.3123 v(RBNO)=0.6000 v(VPP)=1.5088
++ v(Xpump.top_a)=1.1400 v(Xpump.top_b)=1.5000
 .elseif (vdd > 1.17)
-.ic v(OUTP)=0.6021 v(OUTN)=0.6021 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3290 v(XP)=0.2392
-+ v(XN)=0.2392 v(TP)=0.2389 v(TN)=0.2389 v(HP)=0.2392 v(HN)=0.2392 v(B1P)=0.6000 v(B2P)=0.6000
+.ic v(OUTP)=0.6021 v(OUTN)=0.6021 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3290 v(XP)=0.2391
++ v(XN)=0.2391 v(TP)=0.2389 v(TN)=0.2389 v(HP)=0.2391 v(HN)=0.2391 v(B1P)=0.6000 v(B2P)=0.6000
 + v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.6221
 + v(GPN)=0.6221 v(ZP)=0.5744 v(ZN)=0.5744 v(ZBP)=0.5744 v(ZBN)=0.5744 v(ZCP)=0.5744 v(ZCN)=0.5744
 + v(LAP)=0.5744 v(HAP)=0.6221 v(LBP)=0.5762 v(HBP)=0.6230 v(LAN)=0.5744 v(HAN)=0.6221 v(LBN)=0.5762
 + v(HBN)=0.6230 v(RAPC)=0.3290 v(RAPO)=0.6021 v(RANC)=0.3290 v(RANO)=0.6021 v(RBPC)=0.3272
-+ v(RBPO)=0.6000 v(RBNC)=0.3272 v(RBNO)=0.6000 v(VPP)=1.4956
++ v(RBPO)=0.6000 v(RBNC)=0.3272 v(RBNO)=0.6000 v(VPP)=1.5003
++ v(Xpump.top_a)=1.1400 v(Xpump.top_b)=1.5000
 .elseif (corner_cold == 1)
-.ic v(OUTP)=0.6008 v(OUTN)=0.6008 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3454 v(XP)=0.2517
-+ v(XN)=0.2517 v(TP)=0.2517 v(TN)=0.2517 v(HP)=0.2517 v(HN)=0.2517 v(B1P)=0.6000 v(B2P)=0.6000
-+ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.5578
-+ v(GPN)=0.5578 v(ZP)=0.6597 v(ZN)=0.6597 v(ZBP)=0.6597 v(ZBN)=0.6597 v(ZCP)=0.6597 v(ZCN)=0.6597
-+ v(LAP)=0.6597 v(HAP)=0.5578 v(LBP)=0.6596 v(HBP)=0.5573 v(LAN)=0.6597 v(HAN)=0.5578 v(LBN)=0.6596
-+ v(HBN)=0.5573 v(RAPC)=0.3454 v(RAPO)=0.6008 v(RANC)=0.3454 v(RANO)=0.6008 v(RBPC)=0.3446
-+ v(RBPO)=0.6000 v(RBNC)=0.3446 v(RBNO)=0.6000 v(VPP)=1.4855
+.ic v(OUTP)=0.6005 v(OUTN)=0.6005 v(SAMPP)=0.6001 v(SAMPN)=0.6001 v(VCTRL)=0.3363 v(XP)=0.2452
++ v(XN)=0.2452 v(TP)=0.2452 v(TN)=0.2452 v(HP)=0.2452 v(HN)=0.2452 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.4994
++ v(GPN)=0.4994 v(ZP)=0.6560 v(ZN)=0.6560 v(ZBP)=0.6560 v(ZBN)=0.6560 v(ZCP)=0.6560 v(ZCN)=0.6560
++ v(LAP)=0.6560 v(HAP)=0.4994 v(LBP)=0.6566 v(HBP)=0.4994 v(LAN)=0.6560 v(HAN)=0.4994 v(LBN)=0.6566
++ v(HBN)=0.4994 v(RAPC)=0.3363 v(RAPO)=0.6005 v(RANC)=0.3363 v(RANO)=0.6005 v(RBPC)=0.3358
++ v(RBPO)=0.6000 v(RBNC)=0.3358 v(RBNO)=0.6000 v(VPP)=1.5011
++ v(Xpump.top_a)=1.1400 v(Xpump.top_b)=1.5000
 .elseif (corner_mid == 1)
-.ic v(OUTP)=0.6016 v(OUTN)=0.6016 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3485 v(XP)=0.2536
-+ v(XN)=0.2536 v(TP)=0.2535 v(TN)=0.2535 v(HP)=0.2536 v(HN)=0.2536 v(B1P)=0.6000 v(B2P)=0.6000
-+ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.5743
-+ v(GPN)=0.5743 v(ZP)=0.6351 v(ZN)=0.6351 v(ZBP)=0.6351 v(ZBN)=0.6351 v(ZCP)=0.6351 v(ZCN)=0.6351
-+ v(LAP)=0.6351 v(HAP)=0.5743 v(LBP)=0.6353 v(HBP)=0.5741 v(LAN)=0.6351 v(HAN)=0.5743 v(LBN)=0.6353
-+ v(HBN)=0.5741 v(RAPC)=0.3485 v(RAPO)=0.6016 v(RANC)=0.3485 v(RANO)=0.6016 v(RBPC)=0.3471
-+ v(RBPO)=0.6000 v(RBNC)=0.3471 v(RBNO)=0.6000 v(VPP)=1.4914
+.ic v(OUTP)=0.6010 v(OUTN)=0.6010 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3384 v(XP)=0.2465
++ v(XN)=0.2465 v(TP)=0.2465 v(TN)=0.2465 v(HP)=0.2465 v(HN)=0.2465 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.5079
++ v(GPN)=0.5079 v(ZP)=0.6413 v(ZN)=0.6413 v(ZBP)=0.6413 v(ZBN)=0.6413 v(ZCP)=0.6413 v(ZCN)=0.6413
++ v(LAP)=0.6413 v(HAP)=0.5079 v(LBP)=0.6421 v(HBP)=0.5080 v(LAN)=0.6413 v(HAN)=0.5079 v(LBN)=0.6421
++ v(HBN)=0.5080 v(RAPC)=0.3384 v(RAPO)=0.6010 v(RANC)=0.3384 v(RANO)=0.6010 v(RBPC)=0.3375
++ v(RBPO)=0.6000 v(RBNC)=0.3375 v(RBNO)=0.6000 v(VPP)=1.4993
++ v(Xpump.top_a)=1.1400 v(Xpump.top_b)=1.5000
 .else
-.ic v(OUTP)=0.6030 v(OUTN)=0.6030 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3584 v(XP)=0.2602
-+ v(XN)=0.2602 v(TP)=0.2600 v(TN)=0.2600 v(HP)=0.2602 v(HN)=0.2602 v(B1P)=0.6000 v(B2P)=0.6000
-+ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.6168
-+ v(GPN)=0.6168 v(ZP)=0.6002 v(ZN)=0.6002 v(ZBP)=0.6002 v(ZBN)=0.6002 v(ZCP)=0.6002 v(ZCN)=0.6002
-+ v(LAP)=0.6002 v(HAP)=0.6168 v(LBP)=0.6011 v(HBP)=0.6171 v(LAN)=0.6002 v(HAN)=0.6168 v(LBN)=0.6011
-+ v(HBN)=0.6171 v(RAPC)=0.3584 v(RAPO)=0.6030 v(RANC)=0.3584 v(RANO)=0.6030 v(RBPC)=0.3558
-+ v(RBPO)=0.6000 v(RBNC)=0.3558 v(RBNO)=0.6000 v(VPP)=1.4846
+.ic v(OUTP)=0.6028 v(OUTN)=0.6027 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3516 v(XP)=0.2552
++ v(XN)=0.2552 v(TP)=0.2551 v(TN)=0.2551 v(HP)=0.2552 v(HN)=0.2552 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.5583
++ v(GPN)=0.5583 v(ZP)=0.5966 v(ZN)=0.5966 v(ZBP)=0.5966 v(ZBN)=0.5966 v(ZCP)=0.5966 v(ZCN)=0.5966
++ v(LAP)=0.5966 v(HAP)=0.5583 v(LBP)=0.5984 v(HBP)=0.5590 v(LAN)=0.5966 v(HAN)=0.5583 v(LBN)=0.5984
++ v(HBN)=0.5590 v(RAPC)=0.3516 v(RAPO)=0.6028 v(RANC)=0.3516 v(RANO)=0.6027 v(RBPC)=0.3491
++ v(RBPO)=0.6000 v(RBNC)=0.3491 v(RBNO)=0.6000 v(VPP)=1.4842
++ v(Xpump.top_a)=1.1400 v(Xpump.top_b)=1.5000
 .endif

@@ -11,7 +11,7 @@ set wr_singlescale
 set wr_vecnames
 
 * take the starting state of the low supply's temperature at the next reset
-if $temp < 0
+if $temp < -20
   alterparam corner_cold=1
 else
   if $temp < 75
@@ -133,6 +133,36 @@ set targetpp = $&reached
 set tiepp = $&reached
 alter vtpp dc = $tiepp
 alter rtpp = 1000
+let reached = v(Xpump.cr_o1)[last]
+set targetcr1 = $&reached
+set tiecr1 = $&reached
+alter vtcr1 dc = $tiecr1
+alter rtcr1 = 1000
+let reached = v(Xpump.cr_o2)[last]
+set targetcr2 = $&reached
+set tiecr2 = $&reached
+alter vtcr2 dc = $tiecr2
+alter rtcr2 = 1000
+let reached = v(Xpump.cf_o1)[last]
+set targetcf1 = $&reached
+set tiecf1 = $&reached
+alter vtcf1 dc = $tiecf1
+alter rtcf1 = 1000
+let reached = v(Xpump.cf_o2)[last]
+set targetcf2 = $&reached
+set tiecf2 = $&reached
+alter vtcf2 dc = $tiecf2
+alter rtcf2 = 1000
+let reached = v(Xpump.top_a)[last]
+set targetta = $&reached
+set tieta = $&reached
+alter vtta dc = $tieta
+alter rtta = 1e+06
+let reached = v(Xpump.top_b)[last]
+set targettb = $&reached
+set tietb = $&reached
+alter vttb dc = $tietb
+alter rttb = 1e+06
 alter vselect dc = 1
 op
 
@@ -200,6 +230,24 @@ alter vtzcn dc = $tiezcn
 let moved = $tiepp + $targetpp - v(VPP)
 set tiepp = $&moved
 alter vtpp dc = $tiepp
+let moved = $tiecr1 + $targetcr1 - v(Xpump.cr_o1)
+set tiecr1 = $&moved
+alter vtcr1 dc = $tiecr1
+let moved = $tiecr2 + $targetcr2 - v(Xpump.cr_o2)
+set tiecr2 = $&moved
+alter vtcr2 dc = $tiecr2
+let moved = $tiecf1 + $targetcf1 - v(Xpump.cf_o1)
+set tiecf1 = $&moved
+alter vtcf1 dc = $tiecf1
+let moved = $tiecf2 + $targetcf2 - v(Xpump.cf_o2)
+set tiecf2 = $&moved
+alter vtcf2 dc = $tiecf2
+let moved = $tieta + $targetta - v(Xpump.top_a)
+set tieta = $&moved
+alter vtta dc = $tieta
+let moved = $tietb + $targettb - v(Xpump.top_b)
+set tietb = $&moved
+alter vttb dc = $tietb
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -264,6 +312,24 @@ alter vtzcn dc = $tiezcn
 let moved = $tiepp + $targetpp - v(VPP)
 set tiepp = $&moved
 alter vtpp dc = $tiepp
+let moved = $tiecr1 + $targetcr1 - v(Xpump.cr_o1)
+set tiecr1 = $&moved
+alter vtcr1 dc = $tiecr1
+let moved = $tiecr2 + $targetcr2 - v(Xpump.cr_o2)
+set tiecr2 = $&moved
+alter vtcr2 dc = $tiecr2
+let moved = $tiecf1 + $targetcf1 - v(Xpump.cf_o1)
+set tiecf1 = $&moved
+alter vtcf1 dc = $tiecf1
+let moved = $tiecf2 + $targetcf2 - v(Xpump.cf_o2)
+set tiecf2 = $&moved
+alter vtcf2 dc = $tiecf2
+let moved = $tieta + $targetta - v(Xpump.top_a)
+set tieta = $&moved
+alter vtta dc = $tieta
+let moved = $tietb + $targettb - v(Xpump.top_b)
+set tietb = $&moved
+alter vttb dc = $tietb
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -328,6 +394,24 @@ alter vtzcn dc = $tiezcn
 let moved = $tiepp + $targetpp - v(VPP)
 set tiepp = $&moved
 alter vtpp dc = $tiepp
+let moved = $tiecr1 + $targetcr1 - v(Xpump.cr_o1)
+set tiecr1 = $&moved
+alter vtcr1 dc = $tiecr1
+let moved = $tiecr2 + $targetcr2 - v(Xpump.cr_o2)
+set tiecr2 = $&moved
+alter vtcr2 dc = $tiecr2
+let moved = $tiecf1 + $targetcf1 - v(Xpump.cf_o1)
+set tiecf1 = $&moved
+alter vtcf1 dc = $tiecf1
+let moved = $tiecf2 + $targetcf2 - v(Xpump.cf_o2)
+set tiecf2 = $&moved
+alter vtcf2 dc = $tiecf2
+let moved = $tieta + $targetta - v(Xpump.top_a)
+set tieta = $&moved
+alter vtta dc = $tieta
+let moved = $tietb + $targettb - v(Xpump.top_b)
+set tietb = $&moved
+alter vttb dc = $tietb
 op
 wrdata loop_amplify_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 
@@ -477,6 +561,36 @@ set targetpp = $&reached
 set tiepp = $&reached
 alter vtpp dc = $tiepp
 alter rtpp = 1000
+let reached = v(Xpump.cr_o1)[last]
+set targetcr1 = $&reached
+set tiecr1 = $&reached
+alter vtcr1 dc = $tiecr1
+alter rtcr1 = 1000
+let reached = v(Xpump.cr_o2)[last]
+set targetcr2 = $&reached
+set tiecr2 = $&reached
+alter vtcr2 dc = $tiecr2
+alter rtcr2 = 1000
+let reached = v(Xpump.cf_o1)[last]
+set targetcf1 = $&reached
+set tiecf1 = $&reached
+alter vtcf1 dc = $tiecf1
+alter rtcf1 = 1000
+let reached = v(Xpump.cf_o2)[last]
+set targetcf2 = $&reached
+set tiecf2 = $&reached
+alter vtcf2 dc = $tiecf2
+alter rtcf2 = 1000
+let reached = v(Xpump.top_a)[last]
+set targetta = $&reached
+set tieta = $&reached
+alter vtta dc = $tieta
+alter rtta = 1e+06
+let reached = v(Xpump.top_b)[last]
+set targettb = $&reached
+set tietb = $&reached
+alter vttb dc = $tietb
+alter rttb = 1e+06
 alter vselect dc = 1
 op
 
@@ -544,6 +658,24 @@ alter vtzcn dc = $tiezcn
 let moved = $tiepp + $targetpp - v(VPP)
 set tiepp = $&moved
 alter vtpp dc = $tiepp
+let moved = $tiecr1 + $targetcr1 - v(Xpump.cr_o1)
+set tiecr1 = $&moved
+alter vtcr1 dc = $tiecr1
+let moved = $tiecr2 + $targetcr2 - v(Xpump.cr_o2)
+set tiecr2 = $&moved
+alter vtcr2 dc = $tiecr2
+let moved = $tiecf1 + $targetcf1 - v(Xpump.cf_o1)
+set tiecf1 = $&moved
+alter vtcf1 dc = $tiecf1
+let moved = $tiecf2 + $targetcf2 - v(Xpump.cf_o2)
+set tiecf2 = $&moved
+alter vtcf2 dc = $tiecf2
+let moved = $tieta + $targetta - v(Xpump.top_a)
+set tieta = $&moved
+alter vtta dc = $tieta
+let moved = $tietb + $targettb - v(Xpump.top_b)
+set tietb = $&moved
+alter vttb dc = $tietb
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -608,6 +740,24 @@ alter vtzcn dc = $tiezcn
 let moved = $tiepp + $targetpp - v(VPP)
 set tiepp = $&moved
 alter vtpp dc = $tiepp
+let moved = $tiecr1 + $targetcr1 - v(Xpump.cr_o1)
+set tiecr1 = $&moved
+alter vtcr1 dc = $tiecr1
+let moved = $tiecr2 + $targetcr2 - v(Xpump.cr_o2)
+set tiecr2 = $&moved
+alter vtcr2 dc = $tiecr2
+let moved = $tiecf1 + $targetcf1 - v(Xpump.cf_o1)
+set tiecf1 = $&moved
+alter vtcf1 dc = $tiecf1
+let moved = $tiecf2 + $targetcf2 - v(Xpump.cf_o2)
+set tiecf2 = $&moved
+alter vtcf2 dc = $tiecf2
+let moved = $tieta + $targetta - v(Xpump.top_a)
+set tieta = $&moved
+alter vtta dc = $tieta
+let moved = $tietb + $targettb - v(Xpump.top_b)
+set tietb = $&moved
+alter vttb dc = $tietb
 op
 let moved = $tiexp + $targetxp - (v(XP) - v(OUTP))
 set tiexp = $&moved
@@ -672,6 +822,24 @@ alter vtzcn dc = $tiezcn
 let moved = $tiepp + $targetpp - v(VPP)
 set tiepp = $&moved
 alter vtpp dc = $tiepp
+let moved = $tiecr1 + $targetcr1 - v(Xpump.cr_o1)
+set tiecr1 = $&moved
+alter vtcr1 dc = $tiecr1
+let moved = $tiecr2 + $targetcr2 - v(Xpump.cr_o2)
+set tiecr2 = $&moved
+alter vtcr2 dc = $tiecr2
+let moved = $tiecf1 + $targetcf1 - v(Xpump.cf_o1)
+set tiecf1 = $&moved
+alter vtcf1 dc = $tiecf1
+let moved = $tiecf2 + $targetcf2 - v(Xpump.cf_o2)
+set tiecf2 = $&moved
+alter vtcf2 dc = $tiecf2
+let moved = $tieta + $targetta - v(Xpump.top_a)
+set tieta = $&moved
+alter vtta dc = $tieta
+let moved = $tietb + $targettb - v(Xpump.top_b)
+set tietb = $&moved
+alter vttb dc = $tietb
 op
 wrdata loop_hold_op.txt v(CLK) v(OUTP) v(OUTN) v(VCTRL) v(GPP) v(GPN) v(AP) v(AN) v(XP) v(XN) v(HP) v(HN) v(B2P) v(B2N) v(VPP)
 

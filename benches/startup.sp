@@ -68,10 +68,11 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 + v(Xdut.Xpump.en_a)={vdd} v(Xdut.Xpump.en_b)={vdd} v(Xdut.Xpump.gp_a)=0 v(Xdut.Xpump.gp_b)=0
 + v(Xdut.Xpump.gpd)=0 v(Xdut.Xpump.gpd_x)={vdd} v(Xdut.Xpump.FB)=0
 
-* A charge tolerance of 0.1 pC halves the time points at the logic's edges, and a step limit of
-* 2 ns cuts the quiet parts of each phase (design notes). The power-down operating point needs the
-* 1 TOhm shunts of the function bench at ss, 1.26 V and -40 C.
-.option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12
+* A step limit of 2 ns cuts the quiet parts of each phase (design notes). The charge tolerance is
+* the default, because with 0.1 pC the run from the high rail stops 16 ns after EN rises at ss,
+* 1.14 V and -40 C (timestep too small). The power-down operating point needs the 1 TOhm shunts
+* of the function bench at ss, 1.26 V and -40 C.
+.option method=gear reltol=1e-4 klu rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

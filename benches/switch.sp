@@ -80,6 +80,34 @@ alter vtpp dc = $rail
 alter rtpp = 1e3
 echo "switch: boosted rail $rail V"
 
+* tie the top plates of the pump's flying capacitors, which the held clock leaves floating, and
+* its comparators' outputs at the levels they reached, through 1 MOhm and 1 kOhm as the held
+* decks do
+meas tran level_ta find v(Xpump.top_a) at=805n
+set level_ta = $&level_ta
+alter vtta dc = $level_ta
+alter rtta = 1e6
+meas tran level_tb find v(Xpump.top_b) at=805n
+set level_tb = $&level_tb
+alter vttb dc = $level_tb
+alter rttb = 1e6
+meas tran level_cr1 find v(Xpump.cr_o1) at=805n
+set level_cr1 = $&level_cr1
+alter vtcr1 dc = $level_cr1
+alter rtcr1 = 1e3
+meas tran level_cr2 find v(Xpump.cr_o2) at=805n
+set level_cr2 = $&level_cr2
+alter vtcr2 dc = $level_cr2
+alter rtcr2 = 1e3
+meas tran level_cf1 find v(Xpump.cf_o1) at=805n
+set level_cf1 = $&level_cf1
+alter vtcf1 dc = $level_cf1
+alter rtcf1 = 1e3
+meas tran level_cf2 find v(Xpump.cf_o2) at=805n
+set level_cf2 = $&level_cf2
+alter vtcf2 dc = $level_cf2
+alter rtcf2 = 1e3
+
 * hold the amplify phase at gain 2, every Miller branch on
 * The floating nodes take 1 MOhm ties for the operating point, so a leakage of nanoamperes
 * moves them by millivolts only.

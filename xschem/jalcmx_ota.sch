@@ -222,11 +222,11 @@ T {segment A, a quarter of 1.8 pF, the whole Cm at gain 8} 820 410 0 0 0.2 0.2 {
 C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=RZ0P w=1u l=0.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 570 0 1 {name=lRZ0Pa lab=AP}
 C {lab_pin.sym} 1000 630 0 1 {name=lRZ0Pb lab=YP}
-T {230 Ohm shared by every branch: Rz 870 Ohm at gains 1 and 2 and 2.8 kOhm at gain 8, from the Rz sweep on the extraction at slow} 1020 610 0 0 0.2 0.2 {}
+T {230 Ohm shared by every branch, kept by the Rz sweep on the extraction at slow with the boosted Miller switches} 1020 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RZAP w=1u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 370 0 1 {name=lRZAPa lab=YP}
 C {lab_pin.sym} 1000 430 0 1 {name=lRZAPb lab=ZP}
-T {2.55 kOhm, 1.15 ns with 0.45 pF, the time constant the branches are sized for} 1020 410 0 0 0.2 0.2 {}
+T {2.0 kOhm, 0.9 ns with 0.45 pF, the only branch at gain 8, from the Rz sweep on the extraction at slow} 1020 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CMBP model=cap_cmim w=17.25u l=17.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 1 {name=lCMBPa lab=ZBP}
 C {lab_pin.sym} 1200 430 0 1 {name=lCMBPb lab=OUTP}
@@ -234,7 +234,7 @@ T {segment B, on at gains 1, 2 and 4} 1220 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RZBP w=1u l=12.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 370 0 1 {name=lRZBPa lab=YBP}
 C {lab_pin.sym} 1400 430 0 1 {name=lRZBPb lab=ZBP}
-T {branch A less 60 Ohm, the switch's on-resistance planned at 0.45 V, kept by the Rz sweep on the extraction with the real switch} 1420 410 0 0 0.2 0.2 {}
+T {3.3 kOhm with its switch on the boosted rail inside it, from the Rz sweep on the extraction at slow} 1420 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MSBP l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.9p ps=21.36u pd=10.76u}
@@ -250,7 +250,7 @@ T {segment C, half of 1.8 pF, on at gains 1 and 2} 1820 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=RZCP w=1u l=6.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 370 0 1 {name=lRZCPa lab=YCP}
 C {lab_pin.sym} 2000 430 0 1 {name=lRZCPb lab=ZCP}
-T {half of branch A for twice the capacitance, less 30 Ohm planned for its switch, kept by the Rz sweep on the extraction} 2020 410 0 0 0.2 0.2 {}
+T {1.7 kOhm for twice the capacitance of branch B, with its switch on the boosted rail, from the Rz sweep on the extraction at slow} 2020 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=MSCP l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.3p ad=3.8p ps=32.12u pd=21.52u}
@@ -266,11 +266,11 @@ T {segment A, a quarter of 1.8 pF, the whole Cm at gain 8} 2620 410 0 0 0.2 0.2 
 C {sg13g2_pr/rppd.sym} 2800 600 0 0 {name=RZ0N w=1u l=0.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 570 0 1 {name=lRZ0Na lab=AN}
 C {lab_pin.sym} 2800 630 0 1 {name=lRZ0Nb lab=YN}
-T {230 Ohm shared by every branch: Rz 870 Ohm at gains 1 and 2 and 2.8 kOhm at gain 8, from the Rz sweep on the extraction at slow} 2820 610 0 0 0.2 0.2 {}
+T {230 Ohm shared by every branch, kept by the Rz sweep on the extraction at slow with the boosted Miller switches} 2820 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2800 400 0 0 {name=RZAN w=1u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 370 0 1 {name=lRZANa lab=YN}
 C {lab_pin.sym} 2800 430 0 1 {name=lRZANb lab=ZN}
-T {2.55 kOhm, 1.15 ns with 0.45 pF, the time constant the branches are sized for} 2820 410 0 0 0.2 0.2 {}
+T {2.0 kOhm, 0.9 ns with 0.45 pF, the only branch at gain 8, from the Rz sweep on the extraction at slow} 2820 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 400 0 0 {name=CMBN model=cap_cmim w=17.25u l=17.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 370 0 1 {name=lCMBNa lab=ZBN}
 C {lab_pin.sym} 3000 430 0 1 {name=lCMBNb lab=OUTN}
@@ -278,7 +278,7 @@ T {segment B, on at gains 1, 2 and 4} 3020 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3200 400 0 0 {name=RZBN w=1u l=12.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 370 0 1 {name=lRZBNa lab=YBN}
 C {lab_pin.sym} 3200 430 0 1 {name=lRZBNb lab=ZBN}
-T {branch A less 60 Ohm, the switch's on-resistance planned at 0.45 V, kept by the Rz sweep on the extraction with the real switch} 3220 410 0 0 0.2 0.2 {}
+T {3.3 kOhm with its switch on the boosted rail inside it, from the Rz sweep on the extraction at slow} 3220 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 400 0 0 {name=MSBN l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.9p ps=21.36u pd=10.76u}
@@ -294,7 +294,7 @@ T {segment C, half of 1.8 pF, on at gains 1 and 2} 3620 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3800 400 0 0 {name=RZCN w=1u l=6.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3800 370 0 1 {name=lRZCNa lab=YCN}
 C {lab_pin.sym} 3800 430 0 1 {name=lRZCNb lab=ZCN}
-T {half of branch A for twice the capacitance, less 30 Ohm planned for its switch, kept by the Rz sweep on the extraction} 3820 410 0 0 0.2 0.2 {}
+T {1.7 kOhm for twice the capacitance of branch B, with its switch on the boosted rail, from the Rz sweep on the extraction at slow} 3820 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 400 0 0 {name=MSCN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.3p ad=3.8p ps=32.12u pd=21.52u}

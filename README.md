@@ -11,9 +11,10 @@ amplifier sees the same load in both phases.
 ```
               P1/P2, P1E/P2E                   +--------------------+
   CLK --> [jalcmx_clkgen] <-- RUN -- [jalcmx_ctrl] <-- EN, G1, G0     |
-                  |                       | selects         READY <--+
-                  +---> [jalcmx_gdrv] <---+                          |
-                  |          | group and Miller switch gates          |
+    |             |                       | selects         READY <--+
+    |             +---> [jalcmx_gdrv] <---+                          |
+    +--> [jalcmx_pump] --VPP--^  | group and Miller switch gates,     |
+                  |              | boosted phases P1H/P2H, MGB/MGC    |
   INP,INN --> [jalcmx_sampler] <--> [jalcmx_caps]                     |
                   |  XP,XN                 ^                          |
                   v                        | OUTP,OUTN                |
@@ -22,6 +23,12 @@ amplifier sees the same load in both phases.
                   +------ [jalcmx_cmfb] <--+  <-- VCM
   IREF, EN --> [jalcmx_bias] --> VBP, VBPC, VBN, VBNC, VBNS, VBPS, VCMI, VBCM
 ```
+
+jalcmx_pump makes VPP, a gate rail regulated to about 1.5 V at every corner from the clock,
+with VCM as its reference. jalcmx_gdrv shifts the Miller switches' gates (MGB, MGC) and the
+level shift's clock phases (P1H, P2H) to VPP, so that the switches at the first-stage output
+and at the output PMOS gate, which sit near mid-rail, conduct at every temperature at ss and
+1.14 V. While EN is low VPP is tied to VDD and MGB and MGC are low.
 
 Every block is transistors. The core (jalcmx_ota, jalcmx_cmfb and jalcmx_caps, grouped as
 jalcmx_core) is drawn in Magic by `layout/jalcmx_core.tcl` and measures 186.7 um by 515.5 um
@@ -50,8 +57,8 @@ differential peak to peak, and the input common-mode range does not change.
 The Miller capacitance follows the feedback factor in the amplify phase: 1.8 pF at gains 1 and
 2, 0.9 pF at gain 4 and 0.45 pF at gain 8, and the full 1.8 pF in every hold phase. A common
 nulling resistor feeds three branches sized for one time constant, and the switched branches
-are opened by NMOS switches at the first-stage end. Those switches sit near 0.58 V and read
-278 to 556 Ohm at typical, so branches B and C are about a fifth slower than branch A there. jalcmx_ctrl passes G through two flip-flops on
+are opened by NMOS switches at the first-stage end, with their gates on VPP (switch table
+under Results). jalcmx_ctrl passes G through two flip-flops on
 the falling CLK edge, which starts a sample phase, so a code never changes inside a phase, and
 jalcmx_gdrv gates its static selects with the clock phases. A change of G takes effect at the
 second falling edge, and the first amplify phase after it is valid. G set while EN is low takes
@@ -239,14 +246,15 @@ temperature and passive ranges that are not signed-off corners (fast and hot at 
 passives against transistors) and at input common modes of 0.5 and 0.7 V at slow and slow_cold,
 outside CI, and writes `build/crossings/table.rst`.
 
-`make miller-sweep` extracts the drawn core and runs the gain bench on it at slow and cold
-(ss, 1.14 V, -40 C) once as drawn and once for each variant of the Miller bank: the common
-resistor at half and twice its length, the branch resistors at 0.6 and 1.5 times theirs, and
-the Miller switches at twice their width. A wider switch has its junction areas and perimeters
-scaled with it. `scripts/miller_sweep.py` finds each device in the extraction by the nets and
-size that the amplifier's schematic gives it, and stops if one is missing. It runs two
-simulations at a time, outside CI, and writes `build/miller-sweep/table.rst`, where a variant
-that gave no figures is listed as failed.
+`make miller-sweep` extracts the drawn core and runs the gain bench on it at one corner, slow
+and cold (ss, 1.14 V, -40 C) unless `MILLER_CORNER` names another of the four, once as drawn
+and once for each variant of the Miller bank: the common resistor at half and twice its
+length, the branch resistors at 0.6, 0.8, 1.2 and 1.5 times theirs, and the Miller switches at
+twice their width. A wider switch has its junction areas and perimeters scaled with it.
+`scripts/miller_sweep.py` finds each device in the extraction by the nets and size that the
+amplifier's schematic gives it, and stops if one is missing. It runs two simulations at a time,
+outside CI, and writes `build/miller-sweep/CORNER/table.rst`, where a variant that gave no
+figures is listed as failed.
 
 `make cmfb-comparison` runs the settle, function and start-up benches at one corner on the
 core's schematic twice, once with the dual-bank CMFB and once with a conventional single-bank
