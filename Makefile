@@ -94,6 +94,7 @@ schematics:
 	python3 xschem/draw_sampler_caps.py
 	python3 xschem/draw_clkgen.py
 	python3 xschem/draw_gdrv.py
+	python3 xschem/draw_pump.py
 	python3 benches/held_decks.py
 	python3 benches/gain_deck.py
 	python3 benches/stress_deck.py

@@ -127,38 +127,35 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 + v(Xdut.RBPC)=0.3128 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3128 v(Xdut.RBNO)=0.6000
 + v(Xdut.VPP)=1.4900
 .elseif (vdd > 1.17)
-.ic v(OUTP)=0.6021 v(OUTN)=0.6020 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3295
-+ v(Xdut.XP)=0.2392 v(Xdut.XN)=0.2392 v(Xdut.TP)=0.2394 v(Xdut.TN)=0.2394 v(Xdut.HP)=0.2392
-+ v(Xdut.HN)=0.2392 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
-+ v(Xdut.B1N)=0.6000 v(Xdut.B2N)=0.6000 v(Xdut.B3N)=0.6000 v(Xdut.B4N)=0.6000 v(Xdut.GPP)=0.6215
-+ v(Xdut.GPN)=0.6216 v(Xdut.ZP)=0.5750 v(Xdut.ZN)=0.5750 v(Xdut.ZBP)=0.5750 v(Xdut.ZBN)=0.5750
-+ v(Xdut.ZCP)=0.5750 v(Xdut.ZCN)=0.5750 v(Xdut.LAP)=0.5750 v(Xdut.HAP)=0.6215 v(Xdut.LBP)=0.5762
-+ v(Xdut.HBP)=0.6230 v(Xdut.LAN)=0.5750 v(Xdut.HAN)=0.6216 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.6230
-+ v(Xdut.RAPC)=0.3295 v(Xdut.RAPO)=0.6021 v(Xdut.RANC)=0.3295 v(Xdut.RANO)=0.6020
-+ v(Xdut.RBPC)=0.3277 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3277 v(Xdut.RBNO)=0.6000
-+ v(Xdut.VPP)=1.4900
+.ic v(OUTP)=0.6021 v(OUTN)=0.6021 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3290
++ v(Xdut.XP)=0.2391 v(Xdut.XN)=0.2391 v(Xdut.TP)=0.2389 v(Xdut.TN)=0.2389 v(Xdut.HP)=0.2391
++ v(Xdut.HN)=0.2391 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
++ v(Xdut.B1N)=0.6000 v(Xdut.B2N)=0.6000 v(Xdut.B3N)=0.6000 v(Xdut.B4N)=0.6000 v(Xdut.GPP)=0.6221
++ v(Xdut.GPN)=0.6221 v(Xdut.ZP)=0.5744 v(Xdut.ZN)=0.5744 v(Xdut.ZBP)=0.5744 v(Xdut.ZBN)=0.5744
++ v(Xdut.ZCP)=0.5744 v(Xdut.ZCN)=0.5744 v(Xdut.LAP)=0.5744 v(Xdut.HAP)=0.6221 v(Xdut.LBP)=0.5762
++ v(Xdut.HBP)=0.6230 v(Xdut.LAN)=0.5744 v(Xdut.HAN)=0.6221 v(Xdut.LBN)=0.5762 v(Xdut.HBN)=0.6230
++ v(Xdut.RAPC)=0.3290 v(Xdut.RAPO)=0.6021 v(Xdut.RANC)=0.3290 v(Xdut.RANO)=0.6021
++ v(Xdut.RBPC)=0.3272 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3272 v(Xdut.RBNO)=0.6000 v(Xdut.VPP)=1.5028
 .elseif (corner_cold == 1)
-.ic v(OUTP)=0.6005 v(OUTN)=0.6005 v(SAMPP)=0.6001 v(SAMPN)=0.6001 v(Xdut.VCTRL)=0.3367
-+ v(Xdut.XP)=0.2453 v(Xdut.XN)=0.2453 v(Xdut.TP)=0.2456 v(Xdut.TN)=0.2456 v(Xdut.HP)=0.2453
-+ v(Xdut.HN)=0.2453 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
-+ v(Xdut.B1N)=0.6000 v(Xdut.B2N)=0.6000 v(Xdut.B3N)=0.6000 v(Xdut.B4N)=0.6000 v(Xdut.GPP)=0.5070
-+ v(Xdut.GPN)=0.5070 v(Xdut.ZP)=0.6479 v(Xdut.ZN)=0.6479 v(Xdut.ZBP)=0.6475 v(Xdut.ZBN)=0.6475
-+ v(Xdut.ZCP)=0.6475 v(Xdut.ZCN)=0.6475 v(Xdut.LAP)=0.6503 v(Xdut.HAP)=0.5044 v(Xdut.LBP)=0.6496
-+ v(Xdut.HBP)=0.5040 v(Xdut.LAN)=0.6503 v(Xdut.HAN)=0.5044 v(Xdut.LBN)=0.6496 v(Xdut.HBN)=0.5040
-+ v(Xdut.RAPC)=0.3367 v(Xdut.RAPO)=0.6005 v(Xdut.RANC)=0.3367 v(Xdut.RANO)=0.6005
-+ v(Xdut.RBPC)=0.3362 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3362 v(Xdut.RBNO)=0.6000
-+ v(Xdut.VPP)=1.4900
-.else
-.ic v(OUTP)=0.6029 v(OUTN)=0.6029 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3521
-+ v(Xdut.XP)=0.2554 v(Xdut.XN)=0.2554 v(Xdut.TP)=0.2555 v(Xdut.TN)=0.2555 v(Xdut.HP)=0.2554
-+ v(Xdut.HN)=0.2554 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
+.ic v(OUTP)=0.6009 v(OUTN)=0.6009 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3454
++ v(Xdut.XP)=0.2516 v(Xdut.XN)=0.2516 v(Xdut.TP)=0.2517 v(Xdut.TN)=0.2517 v(Xdut.HP)=0.2516
++ v(Xdut.HN)=0.2516 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
 + v(Xdut.B1N)=0.6000 v(Xdut.B2N)=0.6000 v(Xdut.B3N)=0.6000 v(Xdut.B4N)=0.6000 v(Xdut.GPP)=0.5578
-+ v(Xdut.GPN)=0.5578 v(Xdut.ZP)=0.5971 v(Xdut.ZN)=0.5971 v(Xdut.ZBP)=0.5971 v(Xdut.ZBN)=0.5971
-+ v(Xdut.ZCP)=0.5971 v(Xdut.ZCN)=0.5971 v(Xdut.LAP)=0.5971 v(Xdut.HAP)=0.5578 v(Xdut.LBP)=0.5982
-+ v(Xdut.HBP)=0.5591 v(Xdut.LAN)=0.5971 v(Xdut.HAN)=0.5578 v(Xdut.LBN)=0.5982 v(Xdut.HBN)=0.5591
-+ v(Xdut.RAPC)=0.3521 v(Xdut.RAPO)=0.6029 v(Xdut.RANC)=0.3521 v(Xdut.RANO)=0.6029
-+ v(Xdut.RBPC)=0.3496 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3496 v(Xdut.RBNO)=0.6000
-+ v(Xdut.VPP)=1.4900
++ v(Xdut.GPN)=0.5578 v(Xdut.ZP)=0.6597 v(Xdut.ZN)=0.6597 v(Xdut.ZBP)=0.6597 v(Xdut.ZBN)=0.6597
++ v(Xdut.ZCP)=0.6597 v(Xdut.ZCN)=0.6597 v(Xdut.LAP)=0.6597 v(Xdut.HAP)=0.5578 v(Xdut.LBP)=0.6596
++ v(Xdut.HBP)=0.5573 v(Xdut.LAN)=0.6597 v(Xdut.HAN)=0.5578 v(Xdut.LBN)=0.6596 v(Xdut.HBN)=0.5573
++ v(Xdut.RAPC)=0.3454 v(Xdut.RAPO)=0.6009 v(Xdut.RANC)=0.3454 v(Xdut.RANO)=0.6009
++ v(Xdut.RBPC)=0.3446 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3446 v(Xdut.RBNO)=0.6000 v(Xdut.VPP)=1.5062
+.else
+.ic v(OUTP)=0.6031 v(OUTN)=0.6031 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(Xdut.VCTRL)=0.3584
++ v(Xdut.XP)=0.2601 v(Xdut.XN)=0.2601 v(Xdut.TP)=0.2600 v(Xdut.TN)=0.2600 v(Xdut.HP)=0.2601
++ v(Xdut.HN)=0.2601 v(Xdut.B1P)=0.6000 v(Xdut.B2P)=0.6000 v(Xdut.B3P)=0.6000 v(Xdut.B4P)=0.6000
++ v(Xdut.B1N)=0.6000 v(Xdut.B2N)=0.6000 v(Xdut.B3N)=0.6000 v(Xdut.B4N)=0.6000 v(Xdut.GPP)=0.6169
++ v(Xdut.GPN)=0.6169 v(Xdut.ZP)=0.6002 v(Xdut.ZN)=0.6002 v(Xdut.ZBP)=0.6002 v(Xdut.ZBN)=0.6002
++ v(Xdut.ZCP)=0.6002 v(Xdut.ZCN)=0.6002 v(Xdut.LAP)=0.6002 v(Xdut.HAP)=0.6169 v(Xdut.LBP)=0.6011
++ v(Xdut.HBP)=0.6171 v(Xdut.LAN)=0.6002 v(Xdut.HAN)=0.6169 v(Xdut.LBN)=0.6011 v(Xdut.HBN)=0.6171
++ v(Xdut.RAPC)=0.3584 v(Xdut.RAPO)=0.6031 v(Xdut.RANC)=0.3584 v(Xdut.RANO)=0.6031
++ v(Xdut.RBPC)=0.3558 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3558 v(Xdut.RBNO)=0.6000 v(Xdut.VPP)=1.5076
 .endif
 
 * shunts and charge tolerance as in the function bench

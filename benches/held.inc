@@ -177,11 +177,11 @@ VTCF2 TCF2 0 0
 .ic v(OUTP)=0.6019 v(OUTN)=0.6019 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3140 v(XP)=0.2283
 + v(XN)=0.2283 v(TP)=0.2279 v(TN)=0.2279 v(HP)=0.2283 v(HN)=0.2283 v(B1P)=0.6000 v(B2P)=0.6000
 + v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.7089
-+ v(GPN)=0.7089 v(ZP)=0.5446 v(ZN)=0.5446 v(ZBP)=0.5446 v(ZBN)=0.5446 v(ZCP)=0.5446 v(ZCN)=0.5446
-+ v(LAP)=0.5446 v(HAP)=0.7089 v(LBP)=0.5465 v(HBP)=0.7099 v(LAN)=0.5446 v(HAN)=0.7089 v(LBN)=0.5465
++ v(GPN)=0.7088 v(ZP)=0.5446 v(ZN)=0.5446 v(ZBP)=0.5446 v(ZBN)=0.5446 v(ZCP)=0.5446 v(ZCN)=0.5446
++ v(LAP)=0.5446 v(HAP)=0.7089 v(LBP)=0.5465 v(HBP)=0.7099 v(LAN)=0.5446 v(HAN)=0.7088 v(LBN)=0.5465
 + v(HBN)=0.7099 v(RAPC)=0.3140 v(RAPO)=0.6019 v(RANC)=0.3140 v(RANO)=0.6019 v(RBPC)=0.3123
-+ v(RBPO)=0.6000 v(RBNC)=0.3123 v(RBNO)=0.6000 v(VPP)=1.5088
-+ v(Xpump.top_a)=1.1400 v(Xpump.top_b)=1.5000
++ v(RBPO)=0.6000 v(RBNC)=0.3123 v(RBNO)=0.6000 v(VPP)=1.4924 v(Xpump.top_a)=1.5388
++ v(Xpump.top_b)=1.2600
 .elseif (vdd > 1.17)
 .ic v(OUTP)=0.6021 v(OUTN)=0.6021 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3290 v(XP)=0.2391
 + v(XN)=0.2391 v(TP)=0.2389 v(TN)=0.2389 v(HP)=0.2391 v(HN)=0.2391 v(B1P)=0.6000 v(B2P)=0.6000
@@ -189,8 +189,8 @@ VTCF2 TCF2 0 0
 + v(GPN)=0.6221 v(ZP)=0.5744 v(ZN)=0.5744 v(ZBP)=0.5744 v(ZBN)=0.5744 v(ZCP)=0.5744 v(ZCN)=0.5744
 + v(LAP)=0.5744 v(HAP)=0.6221 v(LBP)=0.5762 v(HBP)=0.6230 v(LAN)=0.5744 v(HAN)=0.6221 v(LBN)=0.5762
 + v(HBN)=0.6230 v(RAPC)=0.3290 v(RAPO)=0.6021 v(RANC)=0.3290 v(RANO)=0.6021 v(RBPC)=0.3272
-+ v(RBPO)=0.6000 v(RBNC)=0.3272 v(RBNO)=0.6000 v(VPP)=1.5003
-+ v(Xpump.top_a)=1.1400 v(Xpump.top_b)=1.5000
++ v(RBPO)=0.6000 v(RBNC)=0.3272 v(RBNO)=0.6000 v(VPP)=1.5061 v(Xpump.top_a)=1.5318
++ v(Xpump.top_b)=1.1999
 .elseif (corner_cold == 1)
 .ic v(OUTP)=0.6005 v(OUTN)=0.6005 v(SAMPP)=0.6001 v(SAMPN)=0.6001 v(VCTRL)=0.3363 v(XP)=0.2452
 + v(XN)=0.2452 v(TP)=0.2452 v(TN)=0.2452 v(HP)=0.2452 v(HN)=0.2452 v(B1P)=0.6000 v(B2P)=0.6000
@@ -198,8 +198,8 @@ VTCF2 TCF2 0 0
 + v(GPN)=0.4994 v(ZP)=0.6560 v(ZN)=0.6560 v(ZBP)=0.6560 v(ZBN)=0.6560 v(ZCP)=0.6560 v(ZCN)=0.6560
 + v(LAP)=0.6560 v(HAP)=0.4994 v(LBP)=0.6566 v(HBP)=0.4994 v(LAN)=0.6560 v(HAN)=0.4994 v(LBN)=0.6566
 + v(HBN)=0.4994 v(RAPC)=0.3363 v(RAPO)=0.6005 v(RANC)=0.3363 v(RANO)=0.6005 v(RBPC)=0.3358
-+ v(RBPO)=0.6000 v(RBNC)=0.3358 v(RBNO)=0.6000 v(VPP)=1.5011
-+ v(Xpump.top_a)=1.1400 v(Xpump.top_b)=1.5000
++ v(RBPO)=0.6000 v(RBNC)=0.3358 v(RBNO)=0.6000 v(VPP)=1.4912 v(Xpump.top_a)=1.5506
++ v(Xpump.top_b)=1.1400
 .elseif (corner_mid == 1)
 .ic v(OUTP)=0.6010 v(OUTN)=0.6010 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3384 v(XP)=0.2465
 + v(XN)=0.2465 v(TP)=0.2465 v(TN)=0.2465 v(HP)=0.2465 v(HN)=0.2465 v(B1P)=0.6000 v(B2P)=0.6000
@@ -207,15 +207,15 @@ VTCF2 TCF2 0 0
 + v(GPN)=0.5079 v(ZP)=0.6413 v(ZN)=0.6413 v(ZBP)=0.6413 v(ZBN)=0.6413 v(ZCP)=0.6413 v(ZCN)=0.6413
 + v(LAP)=0.6413 v(HAP)=0.5079 v(LBP)=0.6421 v(HBP)=0.5080 v(LAN)=0.6413 v(HAN)=0.5079 v(LBN)=0.6421
 + v(HBN)=0.5080 v(RAPC)=0.3384 v(RAPO)=0.6010 v(RANC)=0.3384 v(RANO)=0.6010 v(RBPC)=0.3375
-+ v(RBPO)=0.6000 v(RBNC)=0.3375 v(RBNO)=0.6000 v(VPP)=1.4993
-+ v(Xpump.top_a)=1.1400 v(Xpump.top_b)=1.5000
++ v(RBPO)=0.6000 v(RBNC)=0.3375 v(RBNO)=0.6000 v(VPP)=1.4824 v(Xpump.top_a)=1.1400
++ v(Xpump.top_b)=1.5253
 .else
 .ic v(OUTP)=0.6028 v(OUTN)=0.6027 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3516 v(XP)=0.2552
 + v(XN)=0.2552 v(TP)=0.2551 v(TN)=0.2551 v(HP)=0.2552 v(HN)=0.2552 v(B1P)=0.6000 v(B2P)=0.6000
 + v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.5583
 + v(GPN)=0.5583 v(ZP)=0.5966 v(ZN)=0.5966 v(ZBP)=0.5966 v(ZBN)=0.5966 v(ZCP)=0.5966 v(ZCN)=0.5966
 + v(LAP)=0.5966 v(HAP)=0.5583 v(LBP)=0.5984 v(HBP)=0.5590 v(LAN)=0.5966 v(HAN)=0.5583 v(LBN)=0.5984
-+ v(HBN)=0.5590 v(RAPC)=0.3516 v(RAPO)=0.6028 v(RANC)=0.3516 v(RANO)=0.6027 v(RBPC)=0.3491
-+ v(RBPO)=0.6000 v(RBNC)=0.3491 v(RBNO)=0.6000 v(VPP)=1.4842
-+ v(Xpump.top_a)=1.1400 v(Xpump.top_b)=1.5000
++ v(HBN)=0.5590 v(RAPC)=0.3516 v(RAPO)=0.6028 v(RANC)=0.3516 v(RANO)=0.6028 v(RBPC)=0.3491
++ v(RBPO)=0.6000 v(RBNC)=0.3491 v(RBNO)=0.6000 v(VPP)=1.4851 v(Xpump.top_a)=1.4872
++ v(Xpump.top_b)=1.1400
 .endif

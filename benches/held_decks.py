@@ -13,14 +13,16 @@ TIES += [(f"b{group}{side.lower()}", f"B{group}{side}", None) for group in range
 TIES += [(f"z{segment.lower()}{side.lower()}", f"Z{segment}{side}", f"OUT{side}")
          for segment in "BC" for side in "PN"]
 
-# The pump stops with the held clock, so the boosted rail takes a tie of its own, low enough to
-# carry its divider's current.
+# The pump stops with the held clock, so the boosted rail takes a tie of its own at the level it
+# reached. At slow (125 C) the held pump drives tens of microamperes into the rail in the
+# operating point, which moved it by 67 mV through 1 kOhm, so the rail's tie is 1 Ohm.
 RAIL_TIES = [("pp", "VPP", None)]
+RAIL_TIE_OHM = 1.0
 # The held clock leaves one of the pump's two comparators evaluating, its inputs a few mV apart,
 # which gives the operating point a metastable solution beside the decided one, so its outputs
-# take ties as strong as the rail's at the levels they reached.
-RAIL_TIES += [(f"c{edge}{side}", f"Xpump.c{edge}_o{side}", None) for edge in "rf" for side in "12"]
-RAIL_TIE_OHM = 1e3
+# take 1 kOhm ties at the levels they reached.
+COMPARATOR_TIES = [(f"c{edge}{side}", f"Xpump.c{edge}_o{side}", None) for edge in "rf" for side in "12"]
+COMPARATOR_TIE_OHM = 1e3
 # The top plates of the pump's flying capacitors are reached only by switches that the held clock
 # leaves off. With 1 GOhm ties the operating point fails at ss from -40 to 0 C, so they take
 # 1 MOhm, and a leakage of nanoamperes moves them by millivolts only.
@@ -64,15 +66,17 @@ def held(name, hold, code):
              f"alterparam hold={hold}", f"alterparam gcode={code}", "reset",
              f"tran 0.2n {stop}n 0 2n", f"wrdata {name}_tran.txt {SAVED}", "",
              "* tie each floating node at the value it reached", "let last = length(time) - 1"]
-    for short, node, across in TIES + RAIL_TIES + PUMP_TIES:
+    for short, node, across in TIES + RAIL_TIES + COMPARATOR_TIES + PUMP_TIES:
         ohm = ("1e9" if (short, node, across) in TIES
-               else f"{PUMP_TIE_OHM:g}" if (short, node, across) in PUMP_TIES else f"{RAIL_TIE_OHM:g}")
+               else f"{PUMP_TIE_OHM:g}" if (short, node, across) in PUMP_TIES
+               else f"{COMPARATOR_TIE_OHM:g}" if (short, node, across) in COMPARATOR_TIES
+               else f"{RAIL_TIE_OHM:g}")
         lines += [f"let reached = {branch(node, across)}[last]", f"set target{short} = $&reached",
                   f"set tie{short} = $&reached", f"alter vt{short} dc = $tie{short}", f"alter rt{short} = {ohm}"]
     lines += ["alter vselect dc = 1", "op", "",
               "* move each tie source by the leakage error, so the node sits where the transient left it"]
     for _ in range(TIE_ROUNDS):
-        for short, node, across in TIES + RAIL_TIES + PUMP_TIES:
+        for short, node, across in TIES + RAIL_TIES + COMPARATOR_TIES + PUMP_TIES:
             lines += [f"let moved = $tie{short} + $target{short} - {branch(node, across)}",
                       f"set tie{short} = $&moved", f"alter vt{short} dc = $tie{short}"]
         lines += ["op"]

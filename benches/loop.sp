@@ -132,7 +132,7 @@ let reached = v(VPP)[last]
 set targetpp = $&reached
 set tiepp = $&reached
 alter vtpp dc = $tiepp
-alter rtpp = 1000
+alter rtpp = 1
 let reached = v(Xpump.cr_o1)[last]
 set targetcr1 = $&reached
 set tiecr1 = $&reached
@@ -560,7 +560,7 @@ let reached = v(VPP)[last]
 set targetpp = $&reached
 set tiepp = $&reached
 alter vtpp dc = $tiepp
-alter rtpp = 1000
+alter rtpp = 1
 let reached = v(Xpump.cr_o1)[last]
 set targetcr1 = $&reached
 set tiecr1 = $&reached

@@ -51,3 +51,20 @@ XRNN SAMPN RST VCM 0 sg13_lv_nmos w=2u l=0.13u
 XRPN SAMPN RSTB VCM VDD sg13_lv_pmos w=4u l=0.13u
 XCSP SAMPP 0 cap_cmim w=25.8u l=25.8u
 XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
+
+* The pump's operating point at time zero: the flying capacitors' top plates and the open Miller
+* segments' plates are reached only by switches that are off at the start, so they take initial
+* values, and the pump's and gate driver's latches start from the sample phase's state.
+.ic v(VPP)=1.49 v(Xpump.top_a)=1.14 v(Xpump.top_b)=1.49 v(ZBP)=0.6 v(ZBN)=0.6 v(ZCP)=0.6 v(ZCN)=0.6
++ v(YBP)=0.6 v(YBN)=0.6 v(YCP)=0.6 v(YCN)=0.6
+.nodeset v(Xpump.bot_b)={vdd} v(Xpump.bot_a)=0
++ v(Xpump.tr_s)={vdd} v(Xpump.tr_m)={vdd} v(Xpump.tr_mb)=0 v(Xpump.tr_mf)={vdd} v(Xpump.q_r)=0
++ v(Xpump.q_r_b)={vdd} v(Xpump.tf_s)={vdd} v(Xpump.tf_m)={vdd} v(Xpump.tf_mb)=0
++ v(Xpump.tf_mf)={vdd} v(Xpump.q_f)=0 v(Xpump.q_f_b)={vdd} v(Xpump.phase)=0 v(Xpump.phase_n)={vdd}
++ v(Xpump.timer_a)=0 v(Xpump.timer_b)=0 v(Xpump.late_a)={vdd} v(Xpump.late_b)={vdd}
++ v(Xpump.en_a)={vdd} v(Xpump.en_b)={vdd} v(Xpump.gp_a)=0 v(Xpump.gp_b)=0 v(Xpump.gpd)=1.5
++ v(Xpump.gpd_x)=0 v(Xpump.cr_o1)={vdd} v(Xpump.cr_o2)={vdd} v(Xpump.cf_o1)={vdd}
++ v(Xpump.cf_o2)=0 v(Xpump.pump_r)=0 v(Xpump.pump_f)=0
++ v(Xgdrv.p1h_a)=0 v(Xgdrv.p1h_b)=1.5 v(Xgdrv.p1h_c)=0 v(Xgdrv.p2h_a)=1.5 v(Xgdrv.p2h_b)=0
++ v(Xgdrv.p2h_c)=1.5 v(Xgdrv.mgb_a)=0 v(Xgdrv.mgb_b)=1.5 v(Xgdrv.mgb_c)=0 v(Xgdrv.mgc_a)=0
++ v(Xgdrv.mgc_b)=1.5 v(Xgdrv.mgc_c)=0 v(MGB)=1.5 v(MGC)=1.5 v(P1H)=1.5 v(P2H)=0

@@ -73,11 +73,12 @@ set wr_singlescale
 set wr_vecnames
 
 * run the pump for the deck's cycles, then hold the boosted rail at the mean of the last one
+* through 1 Ohm, as the held decks do
 tran 0.2n 805n 0 2n
 meas tran rail avg v(VPP) from=705n to=805n
 set rail = $&rail
 alter vtpp dc = $rail
-alter rtpp = 1e3
+alter rtpp = 1
 echo "switch: boosted rail $rail V"
 
 * tie the top plates of the pump's flying capacitors, which the held clock leaves floating, and

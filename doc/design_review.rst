@@ -25,8 +25,9 @@ ngspice decks, with ideal 100 Ohm pump switches. The same decks read 34 to 45 Oh
 switch with its gate at VPP at every corner, 3 to 8% of the branch resistors. Rows D1 to D5
 come from the review of the plan for every corner of the range, a fourth signed-off corner at
 ss, 1.14 V and -40 C (slow_cold), by reading, hand analysis and single-device operating points
-at ss, against the stage as built on its extraction. D3 and D4 are built; D1, D2 and D5 belong
-to the boosted switch drive, which is not built yet.
+at ss, against the stage as built on its extraction. D1 and D3 to D5 are built, and D2 in part.
+Row D6 is the fault that the project's own rows at ss and 1.14 V between the signed-off
+temperatures showed.
 
 .. list-table::
    :header-rows: 1
@@ -421,19 +422,25 @@ to the boosted switch drive, which is not built yet.
        2 at slow, and about 880 Ohm with switches of 60 to 130 Ohm, which the resistor sweep
        puts near 0.18% at 40 ns.
      - Serious
-     - Not built yet. The resistors are tuned again on the extraction at slow and slow_cold with
-       the boosted switches, and each Miller switch stays within 50 Ohm of the resistance its
-       branch is tuned for.
-     - Not built yet
+     - Built. The branch resistors were tuned again on the extraction at slow with the boosted
+       switches (2.0, 3.3 and 1.7 kOhm) and the core redrawn. The 10 um switch reads 97 to
+       220 Ohm over the four corners, so it strays up to 70 Ohm from the 167 Ohm at slow,
+       where its branch is tuned; every settling row holds at the four corners.
+     - ``make miller-sweep MILLER_CORNER=slow`` and ``make miller-sweep`` (design notes,
+       "Nulling resistors tuned with the boosted switches"); settle, gain and switch benches at
+       the four corners in the CI run named in the README
    * - D2
      - A pumped rail of VDD + VREF reaches 1.8 to 1.9 V at 1.26 V, so a Miller switch whose node
        falls to about 0.05 V (overload at gains 1 and 2, the floating plate of an off branch
        at gains 4 and 8, power-down) sees 1.75 V of gate-source voltage, over the kit's 1.65 V
        at 125 C (SG13G2 Process Specification, sections 2.1 and 2.2).
      - Serious
-     - Not built yet. VPP is regulated to about 1.5 V, no device sees over 1.55 V, and VPP is
-       tied to VDD with MGB and MGC low while EN is low.
-     - Not built yet
+     - Built in part. VPP is regulated to 1.46 to 1.52 V (pump bench), tied to VDD with MGB and
+       MGC low while EN is low, and the pump's devices stay within 1.55 V. In the stage, the open
+       Miller switches' floating plates still reach about 2.0 V at gain 8 in overload, and the
+       level shift and gate driver up to 1.78 V; not mended.
+     - ``pump`` bench at four corners and ``stress`` bench at ss and ff, 1.26 V, -40 and 125 C
+       (rows ``boosted_stress`` and ``boosted_junction`` in ``signoff/pending``)
    * - D3
      - At four corners the CI budget reached about 15,600 CPU-seconds, past CI's 120 minutes on
        a 2-core machine. The supply rows cannot take the logic's current from another run, and
@@ -452,16 +459,20 @@ to the boosted switch drive, which is not built yet.
        0.5 um NMOS at the first-stage output and 0.57 MOhm for the 1 um PMOS at the output PMOS
        gate, so each 125 fF refresh takes 70 to 300 ns against a 50 ns phase.
      - Serious
-     - Measured, not yet mended. The switch bench prints every mid-rail switch's resistance and
-       RC at its node's own level at every corner. At slow_cold, where the first-stage output
-       sits at 0.656 V and the PMOS gate at 0.499 V, they read 9.05 and 3.46 MOhm, an RC of
-       1,249 and 478 ns, 4 to 6 times the review's estimate. The boosted drive that mends it is
-       not built yet.
-     - switch bench at the four corners (``make switches`` in the CI run of commit 952037a)
+     - Built. Every refresh switch of the level shift is a 0.5 um NMOS on the boosted phases
+       P1H and P2H; at slow_cold the switches at the first-stage output and the output PMOS gate
+       read a few kOhm, an RC under 1 ns.
+     - switch bench at the four corners (``make switches`` in the CI run named in the README)
    * - D5
      - Gain 8 misses at slow and cold with no switch in its amplify-phase Miller path, so
        mending the Miller switches alone may leave it at 0.18%.
      - Moderate
-     - Not built yet. The cause is found first, with each candidate switch made ideal in turn
-       in the gain bench at slow_cold.
-     - Not built yet
+     - Built with D4. With the level shift's switches on the boosted phases, gain 8 settles to
+       under 0.01% at 40 ns at slow_cold, and its gain error is within 0.5%.
+     - gain bench at slow_cold in the CI run named in the README
+   * - D6
+     - ss, 1.14 V: settling missed 0.1% from -40 to 90 C, the hold margin 60 degrees up to 0 C;
+       rail-gated switches conduct best at 125 C.
+     - Serious
+     - Boosted gate rail (D1, D2, D4).
+     - The ``*_low_supply`` rows

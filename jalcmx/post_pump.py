@@ -151,20 +151,27 @@ def voltage(data, net):
     return data[key]
 
 
-def stress(data, devices):
-    """Largest |Vgs|, |Vgd| or |Vds| of any device, and the largest forward bias of a drain or
-    source junction, each with the device that has it."""
-    worst = (-1.0, "")
-    forward = (-np.inf, "")
+def device_stress(data, devices):
+    """Largest |Vgs|, |Vgd| or |Vds| and largest drain or source junction forward bias of each
+    device, as (name, across, forward)."""
+    result = []
     for name, kind, drain, gate, source, body in devices:
         d, g, s, b = (voltage(data, n) for n in (drain, gate, source, body))
         across = max(np.max(np.abs(g - s)), np.max(np.abs(g - d)), np.max(np.abs(d - s)))
-        if across > worst[0]:
-            worst = (float(across), name)
         bias = np.maximum(d - b, s - b) if kind == "p" else np.maximum(b - d, b - s)
-        if np.max(bias) > forward[0]:
-            forward = (float(np.max(bias)), name)
-    return worst, forward
+        result.append((name, float(across), float(np.max(bias))))
+    return result
+
+
+def stress(data, devices):
+    """Largest |Vgs|, |Vgd| or |Vds| of any device, and the largest forward bias of a drain or
+    source junction, each with the device that has it."""
+    each = device_stress(data, devices)
+    if not each:
+        raise measure.MeasureError("no devices to judge")
+    worst = max(each, key=lambda item: item[1])
+    leaky = max(each, key=lambda item: item[2])
+    return (worst[1], worst[0]), (leaky[2], leaky[0])
 
 
 def releases(time, pd, level):
