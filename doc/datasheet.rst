@@ -97,10 +97,11 @@ Electrical characteristics
 The figures are at gain 2 (G = 1), the specification's stage; the gain bank's figures
 follow under Gain bank. Minimum and maximum are taken over the corners tt, slow and fast, and
 typical is tt. The slow_cold column gives the fourth corner (ss, 1.14 V, -40 C), where the
-stage misses several rows (see Slow and cold). The source says whether a figure comes from
+switches at mid-rail nodes take their gates from the boosted rail (see Slow transistors at the
+low supply). The source says whether a figure comes from
 the drawn core's extraction with the other blocks' schematics, from the schematics alone or
 from the real-number model. Every figure comes from the CI run named in the README's results
-table (``bash .ci/run`` on commit 952037a). Figures that miss the specification are in bold.
+table (``bash .ci/run`` on commit 7efe789). Figures that miss the specification are in bold.
 
 .. list-table::
    :header-rows: 1
@@ -113,118 +114,117 @@ table (``bash .ci/run`` on commit 952037a). Figures that miss the specification 
      - Specification
      - Source
    * - Gain error at full scale (% of 1.0 V)
-     - 0.0982
-     - 0.0991
-     - 0.115
-     - **1.032**
+     - 0.0918
+     - 0.0925
+     - 0.120
+     - 0.0755
      - at most 0.5
      - extracted
    * - Settling error 40 ns after a 1.0 V step (% of final)
-     - 0.0010
-     - 0.0077
-     - 0.0391
-     - **2.425**
+     - 0.0008
+     - 0.0014
+     - 0.0182
+     - 0.0009
      - at most 0.1
      - extracted
    * - Settling time to 0.1% (ns)
-     - 22.31
-     - 25.73
-     - 38.23
-     - 315.2
+     - 22.58
+     - 28.69
+     - 34.67
+     - 28.46
      - 
      - extracted
    * - Output common mode less 0.6 V (mV)
-     - 2.003
-     - 2.248
-     - 3.833
-     - -3.168
+     - 2.033
+     - 2.355
+     - 3.356
+     - 1.039
      - within +/-10
      - extracted
    * - The same, 20 mismatch samples at tt (mV)
-     - 0.229
-     - mean 2.466, sigma 1.126
-     - 4.158
+     - -3.027
+     - mean 2.600, sigma 2.839
+     - 7.268
      - 
      - within +/-10
      - extracted
    * - Held output change over the sample phase (%)
-     - 0.116
-     - 0.147
-     - 0.169
-     - 0.134
+     - 0.121
+     - 0.152
+     - 0.171
+     - 0.122
      - at most 0.5 (own row)
      - extracted
    * - Common mode 30 cycles after enable, from either rail (mV)
-     - -0.0924
-     - -0.0792
-     - -0.0131
-     - -0.0729, -0.165
+     - -0.0988
+     - -0.0944
+     - -0.0116
+     - -0.0146, -0.110
      - within +/-5
      - extracted
    * - Common mode from the rise of READY on, from either rail (mV)
-     - -0.318
-     - -0.102
-     - 0.0573
-     - 0.142, 0.142
+     - -0.312
+     - -0.193
+     - -0.111
+     - -0.133, -0.152
      - within +/-5 (own row)
      - extracted
    * - Differential phase margin, amplify and hold (deg)
-     - 76.01
-     - 77.67 (amplify), 89.76 (hold)
-     - 92.20
-     - 63.68, **33.00**
+     - 77.82
+     - 78.95 (amplify), 91.24 (hold)
+     - 92.03
+     - 84.00, 97.47
      - at least 60
      - extracted
    * - Common-mode phase margin, amplify and hold (deg)
-     - 84.06
-     - 84.71 (amplify), 84.59 (hold)
-     - 85.56
-     - 94.73, 94.04
+     - 83.76
+     - 85.37 (amplify), 85.59 (hold)
+     - 85.99
+     - 88.03, 86.50
      - at least 50
      - extracted
    * - Supply current at tt, logic as transistors (mA)
      - 
-     - 1.201
+     - 1.215
      - 
      - 
      - at most 2
      - extracted
    * - Input-referred noise with kT/C (uVrms, estimate)
-     - 154.2
-     - 164.5
-     - 185.6
-     - **254.6**
+     - 155.2
+     - 165.3
+     - 185.2
+     - 155.7
      - at most 200
      - extracted
    * - SFDR at 1.0 Vpp differential output (dB)
-     - 86.75
-     - 98.83
-     - 98.83
-     - 72.64
+     - 82.58
+     - 105.84
+     - 114.58
+     - 87.41
      - at least 66
      - model
    * - Model against transistors, error at 40 ns on the predicted 1.0 V step (% of 1.0 V)
-     - 0.00004
-     - 0.0431
-     - 0.0431
-     - 0.690
+     - 0.0004
+     - 0.0206
+     - 0.0222
+     - 0.0095
      - at most 0.05 at tt
      - model
    * - Differential offset sigma, 20 samples at tt (mV)
      - 
-     - 2.690
+     - 2.928
      - 
      - 
      - at most 3 (stretch)
      - extracted
    * - Settling 20 ns into amplify at 20 MHz (%)
-     - 0.0713
-     - **3.680**
-     - **20.36**
-     - **5.891**
+     - **0.416**
+     - **3.884**
+     - **19.18**
+     - **7.261**
      - at most 0.1 (stretch)
      - extracted
-
 
 
 Operation
@@ -309,127 +309,134 @@ fast, and slow_cold has a column of its own.
      - Limit
    * - Settling error 40 ns after a full-scale step (% of final)
      - 1, 4, 8
-     - 0.00015, 0.00082, 0.00096
-     - 0.0081, 0.0036, 0.0061
-     - 0.0305, 0.0694, 0.0221
-     - **2.043**, **1.190**, 0.0680
+     - 0.0006, 0.0002, 0.0006
+     - 0.0010, 0.0027, 0.0007
+     - 0.0240, 0.0411, 0.0056
+     - 0.0004, 0.0025, 0.0077
      - at most 0.1
    * - Worst settling error from 40 ns on (%)
      - 1, 4, 8
-     - 0.00033, 0.00082, 0.0010
-     - 0.0081, 0.0036, 0.0061
-     - 0.0305, 0.0694, 0.0397
-     - **2.043**, **1.190**, 0.0680
+     - 0.0006, 0.0004, 0.0006
+     - 0.0010, 0.0027, 0.0007
+     - 0.0242, 0.0411, 0.0090
+     - 0.0004, 0.0025, 0.0077
      - at most 0.1
    * - Settling time to 0.1% (ns)
      - 1, 4, 8
-     - 23.92, 18.73, 23.00
-     - 24.96, 26.88, 30.08
-     - 38.15, 38.92, 37.74
-     - 186.9, 183.9, 32.79
+     - 21.62, 21.33, 19.33
+     - 28.10, 28.46, 26.60
+     - 34.16, 36.64, 35.10
+     - 27.77, 26.00, 31.36
      - 
    * - Gain error at full scale (% of 1.0 V)
      - 1, 4, 8
-     - 0.0867, 0.171, 0.332
-     - 0.0892, 0.175, 0.341
-     - 0.108, 0.235, 0.456
-     - **1.057**, **0.916**, **0.745**
+     - 0.0812, 0.159, 0.307
+     - 0.0833, 0.163, 0.320
+     - 0.113, 0.226, 0.449
+     - 0.0686, 0.131, 0.261
      - at most 0.5
    * - Error of the first amplify phase after a change of G (%)
      - 8 to 1, 1 to 8
-     - 0.00013, 0.00048
-     - 0.00015, 0.0012
-     - 0.0014, 0.0234
-     - 0.0122, **0.364**
+     - 0.0001, 0.0004
+     - 0.0002, 0.0017
+     - 0.0003, 0.0143
+     - 0.0005, 0.0007
      - at most 0.1
    * - Differential phase margin, amplify (deg)
      - 1, 4, 8
-     - 76.02, 78.91, 80.05
-     - 77.68, 80.42, 81.09
-     - 79.80, 81.71, 81.09
-     - 63.71, 79.03, 84.83
+     - 77.84, 79.56, 78.36
+     - 78.96, 80.30, 79.15
+     - 78.96, 80.30, 79.15
+     - 84.01, 83.65, 82.75
      - at least 60
    * - Differential phase margin, hold (deg)
      - 1
-     - 88.67
-     - 89.76
-     - 92.21
-     - **33.00**
+     - 88.63
+     - 91.24
+     - 92.04
+     - 97.47
      - at least 60
    * - Common-mode phase margin, amplify (deg)
      - 1, 4, 8
-     - 84.64, 82.51, 72.81
-     - 84.71, 83.58, 75.88
-     - 84.71, 84.59, 77.48
-     - 94.72, 89.57, 88.30
+     - 83.77, 82.96, 71.62
+     - 85.38, 83.89, 73.54
+     - 85.99, 83.89, 74.31
+     - 88.04, 90.20, 85.53
      - at least 50
    * - Common-mode phase margin, hold (deg)
      - 1
-     - 84.43
-     - 84.93
-     - 85.85
-     - 94.27
+     - 84.94
+     - 85.94
+     - 86.20
+     - 86.86
      - at least 50
    * - Input-referred noise with kT/C (uVrms, estimate)
      - 4, 8
-     - 146.6, 137.5
-     - 156.1, 147.2
-     - 175.2, 164.7
-     - 182.5, 138.0
+     - 147.2, 137.7
+     - 156.4, 147.3
+     - 174.4, 164.7
+     - 146.4, 134.4
      - at most 200
    * - The same at gain 1 (uVrms, estimate)
      - 1
-     - **286.9**
-     - **302.8**
-     - **340.1**
-     - **495.4**
+     - **289.1**
+     - **304.6**
+     - **339.3**
+     - **289.7**
      - at most 200 (stretch)
    * - Supply current at tt with a full-scale input, logic as transistors (mA)
      - 8
      -
-     - 1.202
+     - 1.226
      -
      -
      - at most 2
    * - SFDR of the model at 1.0 Vpp output (dB, printed)
      - 1, 8
-     - 86.75, 79.06
-     - 98.83, 87.37
-     - 98.83, 87.37
-     - 72.64, 60.55
+     - 82.58, 74.19
+     - 105.84, 93.90
+     - 114.58, 102.56
+     - 87.41, 75.35
      - 
 
 
 The hold phase at gains 4 and 8 has the switch states of gain 2, whose figures stand for it. At
 gain 1 only four units sample, so kT/C is twice that of gain 2 at twice the full-scale input,
-and the input-referred noise misses the stretch row; it is 303 uVrms against a full-scale
-input of 1.0 V peak to peak. The gain error grows as 1/b2 with the loop gain's share (0.341% at
-gain 8 at typical). At slow_cold the Miller switches are nearly off, and gains 1 and 4 miss
-their settling there (see Slow and cold).
+and the input-referred noise misses the stretch row; it is 305 uVrms at typical against a full-scale
+input of 1.0 V peak to peak. The gain error grows as 1/b2 with the loop gain's share (0.320% at
+gain 8 at typical). At slow_cold every gain settles within 0.1% at 40 ns (see Slow transistors
+at the low supply).
 
 The plot shows the error of the differential output after the full-scale step of each code
 in the gain bench at typical, as a share of its final value.
 
 .. image:: plots/gain_settling.png
 
-Slow and cold
--------------
+Slow transistors at the low supply
+----------------------------------
 
-At slow_cold (ss, 1.14 V, -40 C) VDD is about two NMOS thresholds, and the switches whose
-node sits near mid-rail with their gate at a rail are nearly off. The switch bench reads each
-of them at its node's own level. The gain bank's Miller switches sit at the first-stage
-output, 0.656 V there, and read 91.78 and 45.89 kOhm (10 and 20 um) against 553.3 and 276.7 Ohm at tt, so
-Miller branches B and C hang behind a time constant of about one phase. The level shift's
-refresh switches read 9.048 and 3.463 MOhm, so each refresh takes about 10 to 25 phases, and the level
-shift holds its charge from many cycles of partial refresh. The sampling network's
-transmission gates read up to 3.052 kOhm between 0.35 and 0.85 V, yet the sampled input settles
-to 4.0e-06% of 0.25 V in 45 ns.
+At ss and 1.14 V VDD is about two NMOS thresholds at -40 C, and a switch whose node sits near
+mid-rail cannot pass it with its gate at a rail. The gain bank's Miller switches sit at the
+first-stage output (0.55 to 0.66 V over the corners) and the level shift's refresh switches at
+the first-stage output and at the output PMOS gate, so their gates are on VPP, a rail that
+jalcmx_pump regulates to 1.46 to 1.52 V at every corner (pump bench). The switch bench reads
+each of them at its node's own level: at slow_cold the 10 um Miller switch reads 209.4 Ohm
+and the level shift's NMOS at the first-stage output 6.65 kOhm, against 118.6 Ohm and
+3.20 kOhm at tt (README, switch table). The sampling network's transmission gates keep
+their gates at VDD and read up to 3.05 kOhm between 0.35 and 0.85 V at slow_cold, yet the
+sampled input settles to 4.0e-06% of 0.25 V in 45 ns there.
 
-The stage therefore misses at slow_cold: the settling error at 40 ns reads 2.425% and the gain
-error 1.032% at gain 2, the differential phase margin of the hold phase 33.00 degrees, which also
-raises the noise estimate to 254.6 uVrms, and gains 1 and 4 settle to 2.043 and 1.190% at 40 ns. The
-common mode, start-up, amplify-phase margins and the model's SFDR hold there. These rows are
-open in the project's pending list and wait for a boosted gate drive for these switches.
+The stage meets every row of the specification at slow_cold. The project's own rows at ss and
+1.14 V between the signed-off temperatures, which the settle bench runs at 0, 27, 60 and 90 C
+and the loop bench at -10 and 0 C, read at most 0.0105% at 40 ns (at 90 C, 0.0106% from 40 ns
+on) and at least 95.05 degrees of hold-phase margin and 83.03 degrees in amplify (at 0 C).
+
+The rail's stress is not yet within its budget. In an overload at gain 8 the first-stage plates
+of the open Miller segments float and follow the output, so the open switches see about 1.9 to
+2.1 V between drain and gate at 1.26 V, over the kit's 1.65 V, and their junctions are
+forward-biased by up to 0.44 V. The level shift's refresh switches see up to 1.78 V after a
+start from power-down, and the gate driver up to 1.61 V (stress bench). These rows are open in
+the project's pending list.
 
 Performance
 -----------
@@ -457,16 +464,17 @@ transistors' start-up from below.
 
 The plots are made by ``make datasheet-plots`` (``scripts/plots.py``) from the typical runs of
 the ``settle``, ``gain``, ``startup``, ``loop``, ``noise`` and ``model`` benches in the CI run
-named above (commit 952037a). The model's spectrum is a coherently sampled sine of 1024 points
+named above (commit 7efe789). The model's spectrum is a coherently sampled sine of 1024 points
 in bin 211 at gain 2, with a rectangular window.
 
 The README's results table gives every figure at each corner. On the extraction, settling to
-0.1% takes 25.73 ns at typical, 38.23 ns at slow and 22.31 ns at fast, and the error 40 ns after a
-full-scale step is at most 0.0391% at those three corners. The output common mode settles from
+0.1% takes 28.69 ns at typical, 34.67 ns at slow, 28.46 ns at slow_cold and 22.58 ns at fast,
+and the error 40 ns after a full-scale step is at most 0.0182% at the four corners. The output common mode settles from
 either rail within 1.5 us of enable.
 
-Supply current is 1.201 mA at typical with a full-scale input, with the control logic as its
-cells' transistors (supply bench). The replica that biases the fold sinks takes about 0.2 mA
+Supply current is 1.215 mA at typical with a full-scale input, with the control logic as its
+cells' transistors (supply bench). The charge pump takes 21.7 uA of it at typical, with the
+gate load of gain 8 (pump bench). The replica that biases the fold sinks takes about 0.2 mA
 of it.
 
 The input-referred noise is an estimate: the differential output noise of .noise in the held
@@ -489,7 +497,7 @@ the bank's RC time constant. The circuit is ``benches/comparison/jalcmx_cmfb_sin
 
 Both were simulated at tt and at slow_cold (ss, 1.14 V, -40 C) on the core's schematic, with
 the other blocks' schematics, by ``make cmfb-comparison`` and ``make cmfb-comparison
-CMFB_CORNER=slow_cold`` on commit 3b7a100 (2026-12-26). These are schematic figures, not those
+CMFB_CORNER=slow_cold`` on commit 7efe789. These are schematic figures, not those
 of the drawn core. The ripple is the peak-to-peak output common mode over one clock cycle of
 the function bench, at zero input in steady state and in the worst full-scale cycle. Over the
 whole cycle it is set by switching transients of the whole stage, which last well under 1 ns
@@ -507,50 +515,50 @@ error in the start-up bench.
      - Dual bank, slow_cold
      - Single bank, slow_cold
    * - Differential settling error 40 ns into amplify (% of final)
-     - 0.0101
-     - 0.0093
-     - **2.33**
-     - **2.31**
+     - 0.0131
+     - 0.0121
+     - 0.0223
+     - 0.0204
    * - Settling time to 0.1% (ns)
-     - 32.1
-     - 31.9
-     - 364
-     - 364
+     - 32.9
+     - 32.7
+     - 34.3
+     - 34.1
    * - Gain error at full scale (% of 1.0 V)
+     - 0.047
      - 0.048
-     - 0.048
-     - **0.96**
-     - **0.95**
+     - 0.037
+     - 0.037
    * - Common-mode ripple at zero input, whole cycle (mV pp)
-     - 104.8
-     - 108.5
-     - 113.0
-     - 114.1
+     - 103.6
+     - 107.9
+     - 103.2
+     - 103.2
    * - The same from 5 ns after each clock edge (mV pp)
-     - 2.3
+     - 2.6
      - 5.9
-     - 3.1
-     - 5.0
+     - 2.9
+     - 4.6
    * - Common-mode ripple at full scale, worst cycle from 5 ns after each edge (mV pp)
-     - 5.9
-     - 5.9
-     - 39.6
-     - 39.2
+     - 6.3
+     - 6.7
+     - 5.4
+     - 5.6
    * - Output common mode less 0.6 V at the end of amplify and of sample, 40 cycles on (mV)
-     - 1.65, 1.46
-     - 0.60, 6.28
-     - -0.03, -0.18
-     - -0.97, 3.24
+     - 1.67, 1.46
+     - 0.59, 6.30
+     - 0.34, 0.18
+     - -0.49, 3.81
    * - Common mode from the rise of READY on, less its steady state, worst (mV)
-     - -0.20
+     - -0.22
      - 5.71
-     - -0.19
-     - 4.21
+     - -0.17
+     - 4.30
    * - Common-mode error kept each cycle after enable
-     - 0.716
-     - 0.721
-     - 0.772
-     - 0.804
+     - 0.921
+     - 1.004
+     - 0.725
+     - 0.747
    * - cap_cmim area of the CMFB (um2)
      - 368.5
      - 369.0
@@ -563,15 +571,15 @@ error in the start-up bench.
      - 12, 16
 
 Settling at 40 ns is inside the specification with either CMFB at tt, and the 40 fF that the
-single bank adds to each output in the amplify phase is small beside the 1 pF ADC load. At
-slow_cold both miss it alike, because the Miller switches are nearly off there (see
-Corners), so the CMFB plays no part in that miss. The gain is in the common mode. At tt the
+single bank adds to each output in the amplify phase is small beside the 1 pF ADC load; the
+same holds at slow_cold. The gain is in the common mode. At tt the
 single bank leaves the output common mode 5.7 mV higher at the end of the sample phase than at
 the end of amplify, against 0.2 mV with two banks, so with one bank the stage would miss the
 project's own +/-5 mV row on the common mode from the rise of READY on. At slow_cold the
-single bank's step is 4.2 mV, still over four fifths of that row. The settled ripple at zero
-input is about half of the single bank's at both corners, and the common-mode error shrinks a
-little faster with two banks. The cost is 12 more switches at the same total width, and so
+single bank's step is 4.3 mV, still over four fifths of that row. The settled ripple at zero
+input is less than half of the single bank's at tt and about three fifths of it at slow_cold,
+and the common-mode error shrinks faster with two banks; the single bank's error at tt kept
+1.004 of itself each cycle over the cycles read, so it did not shrink there. The cost is 12 more switches at the same total width, and so
 the same clock load, and two more capacitors a side at the same cap_cmim area. The spacing
 and wiring of the extra plates in the drawn core are not part of this comparison, and in the
 drawn core every capacitance on a refresh capacitor's VCTRL-side plate other than to its own
@@ -586,9 +594,11 @@ read 6.4 mV for the single bank's step and 0.45 mV for the dual bank's.
 Area
 ----
 
-The drawn core (amplifier with its Miller bank, CMFB and gain capacitors) measures 186.7 um by
-515.5 um (96,230 um2, against 79,968 um2 before the gain bank). The sampling network, the
-gain-bank switch driver, the bias, the clock generator and the control logic are not drawn yet.
+The drawn core (amplifier with its Miller bank, CMFB and gain capacitors) measures 196.2 um by
+511.5 um (100,352 um2, the figure of ``signoff run signoff/jalcmx_core.toml``, against 79,968 um2
+before the gain bank). The sampling network, the gate driver, the charge pump, the bias, the
+clock generator and the control logic are not drawn yet. The pump's capacitors alone take
+13,380 um2 of cap_cmim (pump bench), most of it the 18 pF reservoir.
 Each refresh capacitor of the CMFB is drawn in the row of its own switches, so that its
 VCTRL-side plate carries no more than about 7 fF besides the capacitor itself, which keeps the
 output common mode within 1.2 times the control path's offset.

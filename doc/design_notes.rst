@@ -3,7 +3,7 @@ Design notes
 
 Each note gives a failure met while the stage was designed, its cause and its fix. The notes
 after the first cut's come from the redesign of the common-mode path, the drawing of the core
-and the gain bank, whose notes come last.
+and the gain bank, and those of the boosted gate rail come last.
 
 Fold sinks 16% above their design current
    The first bias reference was a single 0.78 um NMOS, copied by 4 um fingers in the fold
@@ -981,8 +981,8 @@ Miller switches at slow and cold
    one of the three signed-off corners. A transmission gate does not cure it (10 um NMOS with
    30 um PMOS reads 2.47 kOhm there), nor does a first-stage output at 0.45 V (521 Ohm), while
    gates bootstrapped to VDD above their source would hold a 10 um switch at 57 to 102 Ohm
-   (single-device decks of the review of the bank as built). It is open in signoff/pending as
-   slow_cold_settling.
+   (single-device decks of the review of the bank as built). It stood in signoff/pending as
+   slow_cold_settling until the boosted gate rail (note "Boosted gate rail") mended it.
 
    The sweep of the common resistor and the branch time constant at slow and cold is
    ``make miller-sweep``. ``scripts/miller_sweep.py`` extracts the drawn core, writes one netlist a
@@ -1625,3 +1625,180 @@ Common mode under mismatch with the logic's model
    2.09 mV, against 1.867 and 2.183 mV over the 60 samples of the earlier netlist, so the spread
    is the same, yet one sample in 40 lies outside the row's limit, 3.8 sigma from the mean.
    Seed 2 was not run, and ``make cm-mismatch`` has not been rerun on this netlist.
+
+Mid-rail switches at ss and 1.14 V between the temperatures
+   The signed-off corners pair ss at 1.14 V with 125 C and -40 C only. The Miller switches of
+   branches B and C and the level shift's refresh switches, whose gates sat at a rail, conduct
+   best at 125 C, so slow passed, and the miss at slow_cold was read as a cold-only effect. The
+   rows ``settling_low_supply``, ``settling_tail_low_supply``, ``hold_margin_low_supply`` and
+   ``amplify_margin_low_supply`` run the settle bench at ss and 1.14 V at 0, 27, 60 and 90 C and
+   the loop bench at -10 and 0 C. On the circuit of commit 353e5b8 (``signoff sim
+   signoff/jalcmx.toml settle loop --corner slow --at temp=...``) the error 40 ns into amplify
+   read 3.520% at -10 C, 1.268% at 0 C, 0.912% at 27 C, 0.500% at 60 C and 0.212% at 90 C
+   against 0.1%, and the hold-phase margin 47.5 degrees at -10 C against 60. At 0 C the loop
+   bench refused the run, because GPP still moved 2.6 mV a cycle behind the level shift's
+   refresh switches. The gain bench at slow read 0.0221% at gain 8 at 40 ns, but its worst
+   error from 40 ns on was 0.0397%, and the static error behind it 0.476%: the 40 ns reading
+   fell on a zero crossing of the slow tail.
+
+Boosted gate rail
+   The switches now take their gates from VPP, a rail regulated to about 1.5 V at every corner
+   (jalcmx architecture, "Every corner of the range"). ``jalcmx_pump`` makes it: a cross-coupled doubler
+   whose two 0.8 pF flying capacitors are each precharged from VDD while the other is up; a
+   divider to 0.4 VPP; a preamplifier and two clocked comparators, one deciding at each clock
+   edge against VCM, each of whose decisions toggles a flip-flop, so that the bottom plates swap
+   exactly at the edges where VPP was found low; a switch that holds VPP at VDD in power-down;
+   and four 4.5 pF capacitors of reservoir. The pump
+   bench runs the block alone at each corner with the stage's gate load and load steps, and
+   prints the rail's lowest and highest level, its start from power-down, the comparators'
+   decisions, and the largest voltage across any of its devices and forward bias of any
+   junction (rows ``pump_low`` to ``pump_junction``). ``jalcmx_gdrv`` shifts MGB, MGC and the
+   boosted phases P1H and P2H to VPP through cross-coupled shifters whose pull-downs sit behind
+   NMOS cascodes with their gates at VDD, with 10 fF on each latch node. MGB and MGC are low
+   in power-down. The level shift's eight refresh switches a side are all NMOS of 0.5 um on
+   P1H and P2H; the four that were PMOS of 1 um on the output PMOS gate's side are replaced.
+   The switch bench reads the
+   Miller switch of branch B at 95 to 209 Ohm over the four corners and the level shift's NMOS
+   at the first-stage output at 2.4 to 6.7 kOhm, against 228 Ohm to 91.8 kOhm and 6.6 kOhm to
+   9.05 MOhm before (switch tables of the README and of the CI run of commit 952037a). The
+   architecture asks each Miller switch to stay within 50 Ohm of the resistance its branch is
+   tuned for: around the 163 Ohm at slow, where the resistors were tuned, the 10 um switch lies
+   68 Ohm below at fast and 46 Ohm above at slow_cold, and every settling row holds there.
+
+Nulling resistors tuned with the boosted switches
+   With switches of a few hundred Ohm in place of kilo-ohms the old branch resistors gave a
+   smaller Rz at every code (design review, row D1). The branches were tuned again on the
+   extraction at slow, with the level shift's switches on the boosted phases: 2.0 kOhm for
+   branch A (7.5 um), 3.3 kOhm for branch B (12.5 um) and 1.7 kOhm for branch C (6.25 um), with
+   the 230 Ohm common resistor unchanged. ``make miller-sweep MILLER_CORNER=slow`` on commit
+   d37b6b4, the same circuit with the gain deck's earlier starting states, reads, at gains 1, 4
+   and 8:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - Error 40 ns into amplify at gains 1, 4, 8 (%)
+        - Settling time to 0.1% at gains 1, 4, 8 (ns)
+        - Gain error at gains 1, 4, 8 (%)
+      * - As built
+        - 0.0222, 0.0425, 0.00616
+        - 34.3, 36.8, 35.1
+        - 0.113, 0.226, 0.449
+      * - Common resistor halved
+        - 0.0876, 0.0164, 0.0162
+        - 39.3, 34.5, 33.8
+        - 0.112, 0.224, 0.450
+      * - Common resistor doubled
+        - 0.140, 0.104, 0.0520
+        - 41.3, 40.2, 37.8
+        - 0.124, 0.231, 0.457
+      * - Branch resistors at 0.6 times
+        - 0.209, 0.0759, 0.150
+        - 42.2, 39.0, 42.0
+        - 0.120, 0.222, 0.445
+      * - Branch resistors at 0.8 times
+        - 0.137, 0.0338, 0.0817
+        - 41.3, 29.0, 38.5
+        - 0.113, 0.221, 0.446
+      * - Branch resistors at 1.2 times
+        - 0.127, 0.150, 0.109
+        - 41.0, 42.0, 40.4
+        - 0.123, 0.236, 0.459
+      * - Branch resistors at 1.5 times
+        - 0.404, 0.361, 0.292
+        - 47.3, 47.4, 45.7
+        - 0.151, 0.263, 0.484
+      * - Miller switches twice as wide
+        - 0.0644, 0.0175, 0.0300
+        - 32.4, 34.7, 33.1
+        - 0.112, 0.223, 0.448
+
+   As built gives the smallest error at its worst gain (0.0425% at gain 4). Halving the common
+   resistor or doubling the switches' width also meets 0.1%, with less margin at the worst gain
+   (0.0876 and 0.0644%); every change of the branch resistors misses at one gain or more. The
+   resistors stay as drawn. The sweep was not run at slow_cold on this circuit; there the gain
+   bench as built reads the figures of the README's gain-bank table.
+
+Bank plates beside the output trunk
+   The first drawing with the new resistor lengths kept the old order of the channel columns,
+   which ran the hold-bank plates HBP and HBN beside the output trunks, 18 fF each. At gain 8,
+   where the feedback factor is 0.11, that coupling raised the static gain error at slow to
+   0.51% against 0.5%. The layout script's column list now puts the summing node, its hold
+   plate and the Miller segments' nets between the output trunk and the bank plates, and the
+   gain error at gain 8 reads 0.449% at slow (gain bench in the CI run named in the README).
+
+Held decks' operating point with the pump
+   The held decks hold the clock, so the pump stops with one comparator evaluating and the
+   doubler's switches off. The top plates of the flying capacitors are then reached only by
+   off transistors, and at ss from -40 to 0 C the operating point failed after gmin and source
+   stepping, or passed one tie round and failed the next. The comparator under evaluation sees
+   its inputs a few millivolts apart, and gmin stepping found its metastable solution with both
+   outputs at 0.56 V. The decks now tie the two top plates through 1 MOhm (1 GOhm failed again in
+   a later round at slow_cold) and the comparators' outputs through 1 kOhm at the levels that the
+   transient reached, open in the transient, and start the comparators' outputs from a decided
+   state. At slow (125 C) the held pump then drove the rail 67 mV above its level through its
+   1 kOhm tie, and the loop bench's own check refused the operating point, so the rail's tie is
+   1 Ohm. The switch bench takes the same ties. The flying capacitors' top plates are also part
+   of each held starting state, because without them the transient's own operating point failed
+   at slow_cold.
+
+Starting states of the held decks between the temperatures
+   With the mid state read at 27 C, the loop bench at ss, 1.14 V and 0 C was refused by its own
+   check: GPP started at 0.574 V and relaxed towards 0.508 V, still moving 2.15 mV a cycle after
+   8 cycles. GPP sits 50 to 70 mV lower at 0 C than at 27 C and -40 C. The held decks' mid set is
+   now read at 0 C (``scripts/read_state.py`` on a loop run at slow with ``--at temp=0``, after
+   30 clocked cycles), and their control section takes the cold set below -20 C only, so -10 C
+   starts from the 0 C set. The settle deck keeps its mid set from 27 C, because its rows read
+   settling, not drift. The other corners' held sets were read again on the final circuit.
+
+Start-up from the high rail at slow and cold
+   With the boosted rail the start-up bench from VDD at slow_cold stopped 16 ns after EN rose
+   (timestep too small, at node CLK). Without the 0.1 pC charge tolerance, or with a 0.5 ns step
+   limit, the run passed that point (runs of the bench's deck to 700 ns); the deck keeps the
+   2 ns limit and drops the charge tolerance, and both start-up runs at slow_cold then met their
+   rows (-0.110 and -0.015 mV, ``signoff sim`` at slow_cold).
+
+Stress on the boosted nets
+   The stress bench runs the stage at ss and ff, 1.26 V, -40 and 125 C through power-down, a
+   start, twice full-scale inputs at gain 1, a change to gain 8, power-down and a restart, and
+   prints the largest gate-source, gate-drain and drain-source voltage and junction forward
+   bias of every device on VPP, MGB, MGC, P1H or P2H and of the pump. It misses both of its
+   rows (``boosted_stress``, ``boosted_junction``; figures in the README's stress table). Three
+   causes, in decreasing size (the bench's log at ss, 1.26 V and 125 C):
+
+   - In the overload at gain 8 the first-stage plates of the open Miller segments (YBP, YCP)
+     float and follow the output's swing through their capacitors, below ground and up to
+     about 2 V, so the open switch of branch C sees 2.02 V from its drain to its grounded gate
+     (1.94 to 2.06 V over the four conditions), and its junction is forward-biased by up to
+     0.44 V (ss, -40 C). The plates floated in the same way before the boosted rail
+     (design review, row B9): the switch's gate was already at VSS when open.
+   - At a start from power-down the output PMOS gates overshoot: GPN reaches 1.78 V about
+     100 ns after EN rises again (ss, 1.26 V, 125 C), because the level shift's plates charge
+     to VDD in power-down, and the refresh NMOS at the output PMOS gate sees that across its
+     open gate.
+   - The gate driver's output inverters and latches see up to 1.61 V: VPP reaches about
+     1.56 V in the stage at 1.26 V, and the boosted phases undershoot ground at a toggle. The
+     first cut of the shifters, without cascodes and latch capacitors, read 1.835 V.
+
+   The pump's own devices meet their 1.55 V and 0.3 V rows on the pump bench. Clamping the open
+   segments' plates and holding the level shift's plates at mid-rail in power-down are the
+   fixes; neither is built, and both rows stand in ``signoff/pending``.
+
+Model decks with the pump
+   The model bench's decks start the clocked stage from a few initial values. With the pump and
+   the gate driver in the stage, the step deck's operating point at slow_cold failed on a
+   singular matrix at an open Miller segment's plate and on the pump, and at fast the
+   common-mode deck's transient stopped where RUN falls (timestep too small at the clock
+   generator's RUN gate, with KLU; without KLU, or with a 0.2 ns step limit, the run passed,
+   runs of the deck alone to 1.6 us). The model's body now gives VPP, the flying capacitors' top
+   plates and the Miller segments' plates initial values and starts the pump's and the gate
+   driver's latches from the sample phase's state, and the common-mode deck runs without KLU.
+
+CI time with the pump
+   The CI run of commit 7efe789 took 31,896 CPU-seconds and 5081 s on 8 cores, against 7,473 to
+   11,317 CPU-seconds before the boosted rail, over three times CI's budget of 9,000. Every stage
+   deck now holds the pump's 171 transistors, whose comparators decide at every clock edge, and
+   the gate driver's shifters; the start-up bench runs with the default charge tolerance and the
+   model's common-mode deck without KLU. Each bench's share was not tabulated in this run, and
+   no attempt has been made on the cost; it stays open as ``ci_time``.

@@ -423,12 +423,12 @@ temperatures showed.
        puts near 0.18% at 40 ns.
      - Serious
      - Built. The branch resistors were tuned again on the extraction at slow with the boosted
-       switches (2.0, 3.3 and 1.7 kOhm) and the core redrawn. The 10 um switch reads 97 to
-       220 Ohm over the four corners, so it strays up to 70 Ohm from the 167 Ohm at slow,
+       switches (2.0, 3.3 and 1.7 kOhm) and the core redrawn. The 10 um switch reads 95 to
+       209 Ohm over the four corners, so it strays up to 68 Ohm from the 163 Ohm at slow,
        where its branch is tuned; every settling row holds at the four corners.
-     - ``make miller-sweep MILLER_CORNER=slow`` and ``make miller-sweep`` (design notes,
-       "Nulling resistors tuned with the boosted switches"); settle, gain and switch benches at
-       the four corners in the CI run named in the README
+     - ``make miller-sweep MILLER_CORNER=slow`` (design notes, "Nulling resistors tuned with
+       the boosted switches"; not rerun at slow_cold on this circuit); settle, gain and switch
+       benches at the four corners in the CI run named in the README
    * - D2
      - A pumped rail of VDD + VREF reaches 1.8 to 1.9 V at 1.26 V, so a Miller switch whose node
        falls to about 0.05 V (overload at gains 1 and 2, the floating plate of an off branch

@@ -31,8 +31,8 @@ and at the output PMOS gate, which sit near mid-rail, conduct at every temperatu
 1.14 V. While EN is low VPP is tied to VDD and MGB and MGC are low.
 
 Every block is transistors. The core (jalcmx_ota, jalcmx_cmfb and jalcmx_caps, grouped as
-jalcmx_core) is drawn in Magic by `layout/jalcmx_core.tcl` and measures 186.7 um by 515.5 um
-(96,230 um2, the figure of `signoff run signoff/jalcmx_core.toml`). The drawn core passes DRC
+jalcmx_core) is drawn in Magic by `layout/jalcmx_core.tcl` and measures 196.2 um by 511.5 um
+(100,352 um2, the figure of `signoff run signoff/jalcmx_core.toml`). The drawn core passes DRC
 and LVS, and every bench of the stage simulates its extraction (capacitance only). The other
 blocks are simulated from their schematics with estimated wire loads.
 
@@ -66,14 +66,12 @@ effect as the stage starts.
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 952037a
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 7efe789
 (`signoff run signoff/jalcmx_core.toml`, then `signoff run signoff/jalcmx.toml`, then
 `make switches`), which printed SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the stage,
-whose only failures are the rows in `signoff/pending`. It took 1856 s of wall time on 8 cores
-and 11,317 CPU-seconds (user 11,254 s and system 64 s, from bash's `time` on the whole
-run). A run in the same way on a clean clone of commit 5921bd8, which changed only documents
-and a comment, gave the same 658 figures and took 1360 s and 7,473 CPU-seconds (user 7,428 s
-and system 45 s). It ran as a new user would, with an empty HOME and only the system's own directories on
+whose only failures are the rows in `signoff/pending`. It took 5081 s of wall time on 8 cores
+and 31,896 CPU-seconds (user 31,801 s and system 95 s, from bash's `time` on the whole
+run); for its first 35 minutes other simulations shared the machine's cores. It ran as a new user would, with an empty HOME and only the system's own directories on
 PATH, so python3 was Debian's 3.13, which refuses pip installs outside a virtual environment
 (PEP 668). `make venv` installed the packages into `build/venv` and every Python step ran from
 there. Every transistor bench of the stage simulates the drawn core's extraction (capacitance
@@ -84,40 +82,43 @@ noise analysis. Figures in bold miss their limit.
 
 The four corners are those of `signoff/jalcmx.limits.toml`: tt (1.2 V, 27 C), slow (ss, 1.14 V,
 125 C, wcs passives), slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast (ff, 1.26 V, -40 C,
-bcs passives). At slow_cold the gain bank's Miller switches and the level shift's refresh
-switches, whose gates sit at a rail, are nearly off (switch table below), so the stage misses
-its settling, gain error, hold-phase margin and noise rows there, and the sampling network's
-transmission gates miss their resistance row. Each such row is in `signoff/pending` with its
-figure, and waits for a boosted gate drive. Every row but the stretch rows is met at tt, slow
-and fast.
+bcs passives). The gain bank's Miller switches and the level shift's refresh switches, which
+sit near mid-rail, take their gates from the boosted rail VPP, so every row of the
+specification is met at all four corners, and the project's own rows at ss and 1.14 V between
+the signed-off temperatures (settling at 0, 27, 60 and 90 C, both phase margins at -10 and
+0 C) are met too. The sampling network's transmission gates, whose gates stay at VDD, miss the
+project's own 1 kOhm row at slow_cold while the sampled input still settles. The rail's stress
+rows of the project's own miss at ss and ff, 1.26 V: the open Miller segments' plates float in
+an overload at gain 8, as they did before the rail was built (switch and stress tables below).
+Every other row but the stretch rows is met.
 
 The specification's rows, at gain 2 (G = 1):
 
 | Figure | Limit | tt | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|---|
-| Gain error at full scale (% of 1.0 V) | 0.5 | 0.0991 | 0.115 | **1.032** | 0.0982 | function |
-| Settling error 40 ns into amplify (% of final) | 0.1 | 0.0077 | 0.0391 | **2.425** | 0.0010 | settle |
-| Worst settling error from 40 ns on (%, own row) | 0.1 | 0.0077 | 0.0391 | **2.425** | 0.0010 | settle |
-| Settling time to 0.1% (ns, printed) |  | 25.73 | 38.23 | 315.2 | 22.31 | settle |
-| Output common mode less 0.6 V (mV) | +/-10 | 2.248 | 3.833 | -3.168 | 2.003 | function |
-| The same, 20 mismatch samples at tt (mV) | +/-10 | 0.229 to 4.158 (mean 2.466, sigma 1.126) | | | | function |
-| Held output change over the sample phase (%, own row) | 0.5 | 0.147 | 0.116 | 0.134 | 0.169 | function |
-| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.0168 | -0.0131 | -0.0729 | -0.0169 | startup |
-| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.0792 | -0.0924 | -0.165 | -0.0708 | startup |
-| Common mode from the rise of READY on, worse rail (mV, own row) | +/-5 | -0.102 | 0.0573 | 0.142 | -0.318 | startup |
-| Differential phase margin, amplify (deg) | 60 min | 77.67 | 79.77 | 63.68 | 76.01 | loop |
-| Differential phase margin, hold (deg) | 60 min | 89.76 | 92.20 | **33.00** | 88.67 | loop |
-| Common-mode phase margin, amplify (deg) | 50 min | 84.71 | 84.65 | 94.73 | 84.64 | loop |
-| Common-mode phase margin, hold (deg) | 50 min | 84.59 | 85.56 | 94.04 | 84.06 | loop |
-| Common-mode over differential crossover (own row) | 1.8 | 0.458 | 0.462 | 0.437 | 0.445 | loop |
-| Core differential phase margin (deg) | 60 min | 81.15 | 82.91 | 62.37 | 80.29 | core |
-| Supply current, logic as transistors (mA) | 2 | 1.201 |  |  |  | supply |
-| Input-referred noise with kT/C (uVrms, estimate) | 200 | 164.5 | 185.6 | **254.6** | 154.2 | noise |
-| SFDR at 1.0 Vpp differential output (dB) | 66 min | 98.83 | 86.75 | 72.64 | 96.63 | model |
-| Model against transistors, error at 40 ns (% of 1.0 V; slow, slow_cold and fast printed) | 0.05 | 0.0431 | 0.0125 | 0.690 | 0.00004 | model |
-| Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **3.680** | **20.36** | **5.891** | 0.0713 | settle20 |
-| Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.690 | | | | function |
-| Gain error at gains 2 and 8, logic as transistors (%, own row) | 0.5 | 0.341 |  |  |  | supply |
+| Gain error at full scale (% of 1.0 V) | 0.5 | 0.0925 | 0.120 | 0.0755 | 0.0918 | function |
+| Settling error 40 ns into amplify (% of final) | 0.1 | 0.0014 | 0.0182 | 0.0009 | 0.0008 | settle |
+| Worst settling error from 40 ns on (%, own row) | 0.1 | 0.0014 | 0.0189 | 0.0009 | 0.0008 | settle |
+| Settling time to 0.1% (ns, printed) |  | 28.69 | 34.67 | 28.46 | 22.58 | settle |
+| Output common mode less 0.6 V (mV) | +/-10 | 2.355 | 3.356 | 1.039 | 2.033 | function |
+| The same, 20 mismatch samples at tt (mV) | +/-10 | -3.027 to 7.268 (mean 2.600, sigma 2.839) | | | | function |
+| Held output change over the sample phase (%, own row) | 0.5 | 0.152 | 0.121 | 0.122 | 0.171 | function |
+| Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.0240 | -0.0116 | -0.0146 | -0.0129 | startup |
+| Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.0944 | -0.0988 | -0.110 | -0.0742 | startup |
+| Common mode from the rise of READY on, worse rail (mV, own row) | +/-5 | -0.193 | -0.312 | -0.152 | -0.123 | startup |
+| Differential phase margin, amplify (deg) | 60 min | 78.95 | 77.82 | 84.00 | 78.59 | loop |
+| Differential phase margin, hold (deg) | 60 min | 91.24 | 88.62 | 97.47 | 92.03 | loop |
+| Common-mode phase margin, amplify (deg) | 50 min | 85.37 | 83.76 | 88.03 | 85.99 | loop |
+| Common-mode phase margin, hold (deg) | 50 min | 85.59 | 84.63 | 86.50 | 85.81 | loop |
+| Common-mode over differential crossover (own row) | 1.8 | 0.434 | 0.443 | 0.432 | 0.420 | loop |
+| Core differential phase margin (deg) | 60 min | 82.40 | 80.80 | 85.89 | 82.91 | core |
+| Supply current, logic as transistors (mA) | 2 | 1.215 |  |  |  | supply |
+| Input-referred noise with kT/C (uVrms, estimate) | 200 | 165.3 | 185.2 | 155.7 | 155.2 | noise |
+| SFDR at 1.0 Vpp differential output (dB) | 66 min | 105.84 | 82.58 | 87.41 | 114.58 | model |
+| Model against transistors, error at 40 ns (% of 1.0 V; slow, slow_cold and fast printed) | 0.05 | 0.0206 | 0.0222 | 0.0095 | 0.0004 | model |
+| Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **3.884** | **19.18** | **7.261** | **0.416** | settle20 |
+| Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.928 | | | | function |
+| Gain error at gains 2 and 8, logic as transistors (%, own row) | 0.5 | 0.318 |  |  |  | supply |
 | Worst transmission-gate resistance, 0.35 to 0.85 V (Ohm, own row) | 1000 | 451.8 | 681.8 | **3051.7** | 263.1 | sampler |
 | Sampled-input error after 45 ns (% of 0.25 V, own row) | 0.05 | 0.00002 | 0.0010 | 0.00000 | 0.00004 | sampler |
 | Smallest gap between P1 and P2 (ns, own row) | 0.4 min | 0.575 | 0.746 | 0.729 | 0.448 | clkgen |
@@ -126,40 +127,49 @@ The specification's rows, at gain 2 (G = 1):
 | Worst 10 to 90% clock edge into 250 fF (ns, own row) | 0.3 | 0.158 | 0.225 | 0.196 | 0.115 | clkgen |
 | Phases held in the sample phase while RUN is low (own row) | 1 min | 1.000 | 1.000 | 1.000 | 1.000 | clkgen |
 
+The project's own rows at ss and 1.14 V between the signed-off temperatures, at gain 2:
+
+| Figure | Limit | -10 C | 0 C | 27 C | 60 C | 90 C | Bench |
+|---|---|---|---|---|---|---|---|
+| Settling error 40 ns into amplify (% of final) | 0.1 |  | 0.0026 | 0.0028 | 0.0021 | 0.0105 | settle |
+| Worst settling error from 40 ns on (%) | 0.1 |  | 0.0026 | 0.0028 | 0.0029 | 0.0106 | settle |
+| Differential phase margin, amplify (deg) | 60 min | 83.43 | 83.03 |  |  |  | loop |
+| Differential phase margin, hold (deg) | 60 min | 95.64 | 95.05 |  |  |  | loop |
+
 The gain bank's rows, of the project's own, at gains 1, 4 and 8 (G = 0, 2 and 3). Each row
 judges the worst of its gains; the figures of each gain are printed by the gain and bank benches
 of the same run.
 
 | Figure | Limit | Gain | tt | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|---|---|
-| Settling error 40 ns into amplify (% of final) | 0.1 | 1 | 0.0081 | 0.0305 | **2.043** | 0.00015 | gain |
-|  |  | 4 | 0.0036 | 0.0694 | **1.190** | 0.00082 | gain |
-|  |  | 8 | 0.0061 | 0.0221 | 0.0680 | 0.00096 | gain |
-| Worst settling error from 40 ns on (%) | 0.1 | 1 | 0.0081 | 0.0305 | **2.043** | 0.00033 | gain |
-|  |  | 4 | 0.0036 | 0.0694 | **1.190** | 0.00082 | gain |
-|  |  | 8 | 0.0061 | 0.0397 | 0.0680 | 0.0010 | gain |
-| Settling time to 0.1% (ns, printed) |  | 1 | 24.96 | 38.15 | 186.9 | 23.92 | gain |
-|  |  | 4 | 26.88 | 38.92 | 183.9 | 18.73 | gain |
-|  |  | 8 | 30.08 | 37.74 | 32.79 | 23.00 | gain |
-| Gain error at full scale (% of 1.0 V) | 0.5 | 1 | 0.0892 | 0.108 | **1.057** | 0.0867 | gain |
-|  |  | 4 | 0.175 | 0.235 | **0.916** | 0.171 | gain |
-|  |  | 8 | 0.341 | 0.456 | **0.745** | 0.332 | gain |
-| Error of the first amplify phase after a change of G (%) | 0.1 | 8 to 1 | 0.00015 | 0.0014 | 0.0122 | 0.00013 | gain |
-|  |  | 1 to 8 | 0.0012 | 0.0234 | **0.364** | 0.00048 | gain |
-| Supply current at gain 8, logic as transistors (mA) | 2 | 8 | 1.202 |  |  |  | supply |
-| Differential phase margin, amplify (deg) | 60 min | 1 | 77.68 | 79.80 | 63.71 | 76.02 | bank |
-|  |  | 4 | 80.42 | 81.71 | 79.03 | 78.91 | bank |
-|  |  | 8 | 81.09 | 81.08 | 84.83 | 80.05 | bank |
-| Differential phase margin, hold (deg) | 60 min | 1 | 89.76 | 92.21 | **33.00** | 88.67 | bank |
-| Common-mode phase margin, amplify (deg) | 50 min | 1 | 84.71 | 84.66 | 94.72 | 84.64 | bank |
-|  |  | 4 | 83.58 | 84.59 | 89.57 | 82.51 | bank |
-|  |  | 8 | 75.88 | 77.48 | 88.30 | 72.81 | bank |
-| Common-mode phase margin, hold (deg) | 50 min | 1 | 84.93 | 85.85 | 94.27 | 84.43 | bank |
-| Input-referred noise with kT/C (uVrms, estimate) | 200 | 4 | 156.1 | 175.2 | 182.5 | 146.6 | bank |
-|  |  | 8 | 147.2 | 164.7 | 138.0 | 137.5 | bank |
-| The same at gain 1 (uVrms, estimate, stretch) | 200 | 1 | **302.8** | **340.1** | **495.4** | **286.9** | bank |
-| SFDR of the model at 1.0 Vpp output (dB, printed) |  | 1 | 98.83 | 86.75 | 72.64 | 96.63 | model |
-|  |  | 8 | 87.37 | 79.06 | 60.55 | 84.62 | model |
+| Settling error 40 ns into amplify (% of final) | 0.1 | 1 | 0.0010 | 0.0240 | 0.0004 | 0.0006 | gain |
+|  |  | 4 | 0.0027 | 0.0411 | 0.0025 | 0.0002 | gain |
+|  |  | 8 | 0.0007 | 0.0056 | 0.0077 | 0.0006 | gain |
+| Worst settling error from 40 ns on (%) | 0.1 | 1 | 0.0010 | 0.0242 | 0.0004 | 0.0006 | gain |
+|  |  | 4 | 0.0027 | 0.0411 | 0.0025 | 0.0004 | gain |
+|  |  | 8 | 0.0007 | 0.0090 | 0.0077 | 0.0006 | gain |
+| Settling time to 0.1% (ns, printed) |  | 1 | 28.10 | 34.16 | 27.77 | 21.62 | gain |
+|  |  | 4 | 28.46 | 36.64 | 26.00 | 21.33 | gain |
+|  |  | 8 | 26.60 | 35.10 | 31.36 | 19.33 | gain |
+| Gain error at full scale (% of 1.0 V) | 0.5 | 1 | 0.0833 | 0.113 | 0.0686 | 0.0812 | gain |
+|  |  | 4 | 0.163 | 0.226 | 0.131 | 0.159 | gain |
+|  |  | 8 | 0.320 | 0.449 | 0.261 | 0.307 | gain |
+| Error of the first amplify phase after a change of G (%) | 0.1 | 8 to 1 | 0.0002 | 0.0003 | 0.0005 | 0.0001 | gain |
+|  |  | 1 to 8 | 0.0017 | 0.0143 | 0.0007 | 0.0004 | gain |
+| Supply current at gain 8, logic as transistors (mA) | 2 | 8 | 1.226 |  |  |  | supply |
+| Differential phase margin, amplify (deg) | 60 min | 1 | 78.96 | 77.84 | 84.01 | 78.60 | bank |
+|  |  | 4 | 80.30 | 79.56 | 83.65 | 79.67 | bank |
+|  |  | 8 | 79.15 | 78.88 | 82.75 | 78.36 | bank |
+| Differential phase margin, hold (deg) | 60 min | 1 | 91.24 | 88.63 | 97.47 | 92.04 | bank |
+| Common-mode phase margin, amplify (deg) | 50 min | 1 | 85.38 | 83.77 | 88.04 | 85.99 | bank |
+|  |  | 4 | 83.89 | 82.96 | 90.20 | 83.73 | bank |
+|  |  | 8 | 73.54 | 74.31 | 85.53 | 71.62 | bank |
+| Common-mode phase margin, hold (deg) | 50 min | 1 | 85.94 | 84.94 | 86.86 | 86.20 | bank |
+| Input-referred noise with kT/C (uVrms, estimate) | 200 | 4 | 156.4 | 174.4 | 146.4 | 147.2 | bank |
+|  |  | 8 | 147.3 | 164.7 | 134.4 | 137.7 | bank |
+| The same at gain 1 (uVrms, estimate, stretch) | 200 | 1 | **304.6** | **339.3** | **289.7** | **289.1** | bank |
+| SFDR of the model at 1.0 Vpp output (dB, printed) |  | 1 | 105.84 | 82.58 | 87.41 | 114.58 | model |
+|  |  | 8 | 93.90 | 74.19 | 75.35 | 102.56 | model |
 
 The hold phase at gains 4 and 8 has gain 2's switch states (every Miller branch on, all eight
 units sampling the input), so the bank bench runs the hold phase at gain 1 alone, and the loop
@@ -167,43 +177,55 @@ bench's hold figures stand for gains 2, 4 and 8. The model gives gain 1 the loop
 gain 2, which its transistors share, so its SFDR at gain 1 is that of gain 2.
 
 The switch bench (`make switches`, which CI runs after the sign-off because the bench has no
-rows yet) prints each mid-rail switch's on-resistance at its node's own level and its RC with
-the capacitance it charges: 449 and 897 fF for Miller branches B and C, 126 fF for a
-level-shift refresh capacitor and 40 fF for a CMFB refresh capacitor, against a 50 ns phase.
+rows yet) prints each mid-rail switch's on-resistance at its node's own level, with its gate at
+its on level (VPP for the Miller and level-shift switches, 1.496 to 1.504 V there, VDD for the
+CMFB's), and its RC with the capacitance it charges: 449 and 897 fF for Miller branches B and
+C, 126 fF for a level-shift refresh capacitor and 40 fF for a CMFB refresh capacitor, against a
+50 ns phase. The CMFB's gates stay at VDD; their RC is at most 3.6 ns, at slow_cold.
 
 | Switch (node) | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| Miller switch B, 10 um (first-stage output) | 553.3 Ohm, 0.249 ns at 0.575 V | 1623.4 Ohm, 0.802 ns at 0.597 V | 91778.9 Ohm, 45.30 ns at 0.656 V | 228.4 Ohm, 0.0924 ns at 0.545 V |
-| Miller switch C, 20 um (first-stage output) | 276.7 Ohm, 0.248 ns at 0.575 V | 811.7 Ohm, 0.801 ns at 0.597 V | 45889.5 Ohm, 45.25 ns at 0.656 V | 114.2 Ohm, 0.0922 ns at 0.545 V |
-| Level-shift NMOS, 0.5 um (first-stage output) | 18799.9 Ohm, 2.363 ns at 0.575 V | 69644.6 Ohm, 9.621 ns at 0.597 V | 9047580.0 Ohm, 1249.1 ns at 0.656 V | 6552.3 Ohm, 0.742 ns at 0.545 V |
-| Level-shift PMOS, 1 um (output PMOS gate) | 15146.2 Ohm, 1.903 ns at 0.622 V | 34028.5 Ohm, 4.701 ns at 0.558 V | 3462950.0 Ohm, 478.1 ns at 0.499 V | 5878.6 Ohm, 0.666 ns at 0.708 V |
-| Level-shift NMOS (VBNS) | 19106.1 Ohm, 2.401 ns at 0.576 V | 71529.3 Ohm, 9.881 ns at 0.598 V | 9167200.0 Ohm, 1265.6 ns at 0.657 V | 6618.0 Ohm, 0.749 ns at 0.547 V |
-| Level-shift PMOS (VBPS) | 14944.4 Ohm, 1.878 ns at 0.623 V | 33529.0 Ohm, 4.632 ns at 0.559 V | 3420850.0 Ohm, 472.3 ns at 0.499 V | 5826.8 Ohm, 0.660 ns at 0.710 V |
-| CMFB gate (output) | 10969.2 Ohm, 0.437 ns at 0.602 V | 16056.2 Ohm, 0.702 ns at 0.604 V | 80651.7 Ohm, 3.526 ns at 0.602 V | 5930.2 Ohm, 0.213 ns at 0.602 V |
-| CMFB gate (VCM) | 10992.9 Ohm, 0.438 ns at 0.600 V | 16310.4 Ohm, 0.714 ns at 0.600 V | 83283.6 Ohm, 3.641 ns at 0.600 V | 5924.6 Ohm, 0.213 ns at 0.600 V |
-| CMFB NMOS (VCTRL) | 3463.8 Ohm, 0.138 ns at 0.329 V | 6238.8 Ohm, 0.273 ns at 0.352 V | 6626.5 Ohm, 0.290 ns at 0.336 V | 2278.3 Ohm, 0.0818 ns at 0.314 V |
+| Miller switch B, 10 um (first-stage output) | 118.6 Ohm, 0.0533 ns at 0.575 V | 163.0 Ohm, 0.0805 ns at 0.597 V | 209.4 Ohm, 0.103 ns at 0.656 V | 95.0 Ohm, 0.0384 ns at 0.545 V |
+| Miller switch C, 20 um (first-stage output) | 59.3 Ohm, 0.0532 ns at 0.575 V | 81.5 Ohm, 0.0804 ns at 0.597 V | 104.7 Ohm, 0.103 ns at 0.656 V | 47.5 Ohm, 0.0383 ns at 0.545 V |
+| Level-shift NMOS, 0.5 um (first-stage output) | 3201.7 Ohm, 0.402 ns at 0.575 V | 4542.6 Ohm, 0.628 ns at 0.597 V | 6652.8 Ohm, 0.918 ns at 0.656 V | 2444.1 Ohm, 0.277 ns at 0.545 V |
+| Level-shift NMOS, 0.5 um (output PMOS gate) | 3848.9 Ohm, 0.484 ns at 0.622 V | 3930.6 Ohm, 0.543 ns at 0.558 V | 2964.4 Ohm, 0.409 ns at 0.499 V | 4779.9 Ohm, 0.541 ns at 0.708 V |
+| Level-shift NMOS (VBNS) | 3217.8 Ohm, 0.404 ns at 0.576 V | 4567.3 Ohm, 0.631 ns at 0.598 V | 6666.8 Ohm, 0.920 ns at 0.657 V | 2455.4 Ohm, 0.278 ns at 0.547 V |
+| Level-shift NMOS (VBPS) | 3870.9 Ohm, 0.486 ns at 0.623 V | 3947.6 Ohm, 0.545 ns at 0.559 V | 2968.0 Ohm, 0.410 ns at 0.499 V | 4816.9 Ohm, 0.545 ns at 0.710 V |
+| CMFB gate (output) | 10969.2 Ohm, 0.437 ns at 0.602 V | 16056.0 Ohm, 0.702 ns at 0.604 V | 80651.8 Ohm, 3.53 ns at 0.602 V | 5930.2 Ohm, 0.213 ns at 0.602 V |
+| CMFB gate (VCM) | 10992.9 Ohm, 0.438 ns at 0.600 V | 16310.4 Ohm, 0.714 ns at 0.600 V | 83283.6 Ohm, 3.64 ns at 0.600 V | 5924.6 Ohm, 0.213 ns at 0.600 V |
+| CMFB NMOS (VCTRL) | 3463.8 Ohm, 0.138 ns at 0.329 V | 6238.9 Ohm, 0.273 ns at 0.352 V | 6626.5 Ohm, 0.290 ns at 0.336 V | 2278.2 Ohm, 0.0818 ns at 0.314 V |
 | CMFB NMOS (VBCM) | 3438.1 Ohm, 0.137 ns at 0.327 V | 6157.6 Ohm, 0.269 ns at 0.349 V | 6600.2 Ohm, 0.289 ns at 0.336 V | 2267.0 Ohm, 0.0814 ns at 0.312 V |
 
-The open rows and the parts not built yet are listed in `signoff/pending`, which CI prints.
-CI's cost at four corners stays open there as `ci_time`. The run of commit e89ab51, before the
-2 ns step limit, took 1589 s and 9,247 CPU-seconds, the run of commit 952037a 1856 s and 11,317
-CPU-seconds, and the run of commit 5921bd8, with the same decks, 1360 s and 7,473 CPU-seconds.
-The last is within the 9,000 CPU-seconds that a 2-core machine allows within CI's 120 minutes
-and the 30 minutes that CI aims at on 8 cores, but the same work cost half as much again in the
-run before it, so the machine's own spread straddles the budget. The design notes ("CI at four
-corners") give each bench's share.
+The stress bench (rows `boosted_stress` and `boosted_junction`, at ss and ff, 1.26 V, -40 and
+125 C) runs the stage through power-down, a start, twice full-scale inputs at gain 1, a change
+to gain 8, power-down and a restart, and prints the largest gate-source, gate-drain or
+drain-source voltage and the largest drain or source junction forward bias of any transistor
+on the boosted rail; its log lists every device over a limit. The worst is a finger of the open
+Miller switch C in each case, whose first-stage plate floats in the overload at gain 8.
 
-The 20 mismatch samples are a new set of draws. A netlist change draws new mismatch values for
-the same seed, and the stage's netlist lost the logic's 40 cells, so seed 0 no longer gives
-the samples of earlier runs. They read 0.23 to 4.16 mV of output common mode (mean 2.47, sigma
-1.13 mV) against -3.85 to 5.29 mV (mean 1.14, sigma 2.13 mV) in the CI run of commit fce5478.
-The differential offset sigma meets its 3 mV stretch row in CI's 20 draws (2.69 mV). Seed 1 on
-the same netlist (`signoff sim signoff/jalcmx.toml function --corner tt --samples 20 --seed 1`,
-as `make cm-mismatch` runs it, on commit 952037a) read -1.18 to 10.37 mV (mean 1.75, sigma
-2.72 mV), with one sample outside +/-10 mV, and a differential offset sigma of 1.93 mV. Over
-both seeds' 40 samples the mean is 2.11 mV and the sigma 2.09 mV. Seed 2 was not run. The
-common-mode row passes in CI's draws of seed 0, but one sample in 40 lies outside its limit,
-which `cm_margin_goal` in `signoff/pending` records.
+| Condition | Largest voltage across (V, limit 1.55) | Largest forward bias (V, limit 0.3) |
+|---|---|---|
+| ss, 1.26 V, -40 C | **1.935** | **0.439** |
+| ss, 1.26 V, 125 C | **2.024** | **0.327** |
+| ff, 1.26 V, -40 C | **1.958** | **0.346** |
+| ff, 1.26 V, 125 C | **2.064** | 0.240 |
+
+The open rows and the parts not built yet are listed in `signoff/pending`, which CI prints.
+CI's cost at four corners stays open there as `ci_time`, and it grew with the boosted rail: the
+run of commit 7efe789 took 31,896 CPU-seconds, against 7,473 to 11,317 for the runs of commits
+5921bd8 and 952037a before the pump and the gate driver's shifters joined every stage deck.
+That is over three times the 9,000 CPU-seconds that a 2-core machine allows within CI's 120
+minutes, so CI as it stands would be cut off on such a machine. Each bench's share in this run
+has not been tabulated yet; the design notes ("CI at four corners") give the shares before the
+rail.
+
+The 20 mismatch samples are a new set of draws, because the netlist gained the pump, the gate
+driver's shifters and the level shift's new switches, and a netlist change draws new mismatch
+values for the same seed. They read -3.03 to 7.27 mV of output common mode (mean 2.60, sigma
+2.84 mV), against 0.23 to 4.16 mV (mean 2.47, sigma 1.13 mV) in the CI run of commit 952037a,
+and the differential offset sigma reads 2.93 mV against its 3 mV stretch row. The common-mode
+row passes in these draws; the goal of the common-mode work is recorded as `cm_margin_goal` in
+`signoff/pending`. No other seed was run on this netlist.
 The datasheet is `doc/datasheet.rst`, and the design notes (`doc/design_notes.rst`) hold the
 failures met on the way, each bench's share of CI's time and the runs at the crossings of the
 ranges.
@@ -334,7 +356,7 @@ already runs the kit's own KLayout deck on `build/layout/jalcmx_core.gds`, and t
 writes no check that signoff makes. That deck holds LU.b, M1.e, M1.f, M2.e to M5.f and TM2.bR,
 with thresholds stricter than the specification's (M1.e flags lines wider than 0.15 um and
 TM2.bR lines wider than 2.5 um). Its reports are written to `build/signoff/jalcmx_core/drc/`.
-In the CI run of commit 952037a named under Results, the deck's three reports held no item:
+In the CI run of commit 7efe789 named under Results, the deck's three reports held no item:
 `front.lyrdb`, which holds LU.b, `back.lyrdb`, which holds M1.e to M5.f and TM2.bR, and
 `extra.lyrdb`.
 
@@ -342,13 +364,13 @@ In the CI run of commit 952037a named under Results, the deck's three reports he
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells; five are typed out by the four `draw_*` scripts beside them, two of which share `sheet.py` |
+| `xschem/` | leaf cells; six are typed out by the five `draw_*` scripts beside them, three of which share `sheet.py` |
 | `spice/jalcmx.spice` | stage top |
 | `spice/jalcmx_core.spice` | the drawn core, grouping the amplifier, CMFB and capacitors |
 | `layout/` | the core's Magic script and the EXTBlock fix-up of its GDS |
 | `rtl/` | control logic and the real-number model in SystemVerilog |
 | `flow/` | settings and constraints of the control logic's stock flow |
-| `benches/` | ngspice decks run by signoff (the held-phase and gain-code decks typed out by `held_decks.py` and `gain_deck.py`), the model bench's decks, the Icarus testbenches and the control logic's d_cosim wrapper |
+| `benches/` | ngspice decks run by signoff (the held-phase, gain-code and stress decks typed out by `held_decks.py`, `gain_deck.py` and `stress_deck.py`), the model bench's decks, the Icarus testbenches and the control logic's d_cosim wrapper |
 | `scripts/` | the control logic's mapping and its d_cosim model's timing, the flow and logic benches, the starting-state reader, the plots and the sweeps and comparisons outside CI |
 | `jalcmx/` | measurement code that turns bench waveforms into figures, and the model's fit |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
