@@ -163,15 +163,20 @@ def device_stress(data, devices):
     return result
 
 
-def stress(data, devices):
-    """Largest |Vgs|, |Vgd| or |Vds| of any device, and the largest forward bias of a drain or
-    source junction, each with the device that has it."""
-    each = device_stress(data, devices)
+def worst_of(each):
+    """From device_stress's list, the largest voltage across and the largest forward bias, each
+    with the device that has it."""
     if not each:
         raise measure.MeasureError("no devices to judge")
     worst = max(each, key=lambda item: item[1])
     leaky = max(each, key=lambda item: item[2])
     return (worst[1], worst[0]), (leaky[2], leaky[0])
+
+
+def stress(data, devices):
+    """Largest |Vgs|, |Vgd| or |Vds| of any device, and the largest forward bias of a drain or
+    source junction, each with the device that has it."""
+    return worst_of(device_stress(data, devices))
 
 
 def releases(time, pd, level):

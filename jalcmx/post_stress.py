@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from jalcmx import measure
-from jalcmx.post_pump import device_stress, read_raw, transistors
+from jalcmx.post_pump import device_stress, read_raw, transistors, worst_of
 
 # the limits of the stress rows, which the log's list of devices over them follows
 STRESS_LIMIT_V = 1.55
@@ -52,11 +52,9 @@ def main(argv=None):
         devices = boosted_devices(transistors(texts))
         print(f"stress: {len(devices)} transistors on the boosted rail", file=sys.stderr)
         each = device_stress(data, devices)
-        worst = max(each, key=lambda item: item[1])
-        leaky = max(each, key=lambda item: item[2])
-        across, forward = worst[1], leaky[2]
-        print(f"stress: largest terminal voltage {across:.3f} V on {worst[0]}, largest junction forward "
-              f"bias {forward:.3f} V on {leaky[0]}", file=sys.stderr)
+        (across, worst), (forward, leaky) = worst_of(each)
+        print(f"stress: largest terminal voltage {across:.3f} V on {worst}, largest junction forward "
+              f"bias {forward:.3f} V on {leaky}", file=sys.stderr)
         for name, volts, bias in sorted(each, key=lambda item: -item[1]):
             if volts > STRESS_LIMIT_V or bias > JUNCTION_LIMIT_V:
                 print(f"stress: over a limit: {name}, {volts:.3f} V across, {bias:.3f} V forward",
