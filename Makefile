@@ -16,7 +16,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: venv all netlists ctrl logic layout plots datasheet-plots schematics test typical model switches crossings miller-sweep cmfb-comparison cm-mismatch cm-shares flow check clean
+.PHONY: venv all netlists ctrl logic layout plots datasheet-plots schematics test typical model switches crossings miller-sweep cmfb-comparison cm-mismatch sine cm-shares flow check clean
 all: netlists ctrl
 
 venv: $(VENV)/installed
@@ -98,6 +98,7 @@ schematics:
 	python3 benches/held_decks.py
 	python3 benches/gain_deck.py
 	python3 benches/stress_deck.py
+	python3 benches/sine_deck.py
 
 test: venv
 	python3 -m pytest -v tests
@@ -156,6 +157,12 @@ cm-mismatch: venv all layout
 # tabulate each device group's share of the control path's offset sigma, outside CI
 cm-shares: venv netlists
 	for corner in tt slow fast; do python3 scripts/cm_shares.py --corner $$corner || exit 1; done
+
+# run the stage's sine on transistors at the four corners, beside the model's figures, outside CI
+# signoff run runs it at slow_cold alone, for the row sfdr_transistors.
+SINE_JOBS ?= 2
+sine: venv all layout
+	signoff sim signoff/jalcmx.toml sine --corner tt,slow,slow_cold,fast --samples 0 --out build/sine -j $(SINE_JOBS)
 
 # print each mid-rail switch's resistance and RC at the four corners
 # The switch bench has no rows yet, so signoff run leaves it out.

@@ -4,7 +4,10 @@
 `define FITTED .GROUP1(GROUP1), .GROUP2(GROUP2), .GROUP3(GROUP3), .GROUP4(GROUP4), \
     .LOOP_GAIN(LOOP_GAIN), .OFFSET(OFFSET), .K2(K2), .K3(K3), .MEMORY(MEMORY), .MEMORY3(MEMORY3), \
     .DELAY(DELAY), .SLEW_RATE(SLEW_RATE), .LINEAR_RANGE(LINEAR_RANGE), .TAU1(TAU1), .TAU2(TAU2), \
-    .WEIGHT1(WEIGHT1), .RING_FREQ(RING_FREQ), .RING_SINE(RING_SINE), .HOLD_GAIN(HOLD_GAIN), .HOLD_FEED(HOLD_FEED), \
+    .WEIGHT1(WEIGHT1), .RING_FREQ(RING_FREQ), .RING_SINE(RING_SINE), \
+    .TRACK_SPACING(TRACK_SPACING), .TRACK_DELAY0(TRACK_DELAY0), .TRACK_DELAY1(TRACK_DELAY1), \
+    .TRACK_DELAY2(TRACK_DELAY2), .TRACK_DELAY3(TRACK_DELAY3), .TRACK_DELAY4(TRACK_DELAY4), \
+    .HOLD_GAIN(HOLD_GAIN), .HOLD_FEED(HOLD_FEED), \
     .HOLD_OFFSET(HOLD_OFFSET), .VCM(VCM), .VDD(VDD), \
     .CR_OVER_CC(CR_OVER_CC), .INJECTION(INJECTION), .LEAKAGE(LEAKAGE)
 
@@ -29,6 +32,12 @@ module jalcmx_model_tb #(
     parameter real WEIGHT1          = 1.0,
     parameter real RING_FREQ        = 0.0346,
     parameter real RING_SINE        = -0.031,
+    parameter real TRACK_SPACING    = 0.03125,
+    parameter real TRACK_DELAY0     = 0.0,
+    parameter real TRACK_DELAY1     = 0.0,
+    parameter real TRACK_DELAY2     = 0.0,
+    parameter real TRACK_DELAY3     = 0.0,
+    parameter real TRACK_DELAY4     = 0.0,
     parameter real HOLD_GAIN        = 1.095,
     parameter real HOLD_FEED        = -0.048,
     parameter real HOLD_OFFSET      = -0.61e-3,

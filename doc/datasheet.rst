@@ -198,18 +198,25 @@ table (``bash .ci/run`` on commit 7efe789). Figures that miss the specification 
      - at most 200
      - extracted
    * - SFDR at 1.0 Vpp differential output (dB)
-     - 82.58
-     - 105.84
-     - 114.58
-     - 87.41
+     - 74.46
+     - 89.41
+     - 107.06
+     - **54.85**
      - at least 66
      - model
+   * - SFDR on transistors, 32 samples 40 ns into amplify of a 1.5625 MHz sine at 1.0 Vpp (dB)
+     - 80.05
+     - 91.55
+     - 103.87
+     - **58.44**
+     - at least 66 (own row, slow_cold)
+     - extracted
    * - Model against transistors, error at 40 ns on the predicted 1.0 V step (% of 1.0 V)
      - 0.0004
-     - 0.0206
-     - 0.0222
-     - 0.0095
-     - at most 0.05 at tt
+     - 0.0205
+     - 0.0215
+     - 0.0092
+     - at most 0.05 (tt; slow, slow_cold and fast own row)
      - model
    * - Differential offset sigma, 20 samples at tt (mV)
      - 
@@ -393,10 +400,10 @@ fast, and slow_cold has a column of its own.
      - at most 2
    * - SFDR of the model at 1.0 Vpp output (dB, printed)
      - 1, 8
-     - 82.58, 74.19
-     - 105.84, 93.90
-     - 114.58, 102.56
-     - 87.41, 75.35
+     - 73.53, 74.65
+     - 85.19, 91.59
+     - 99.25, 98.92
+     - **56.55**, 65.07
      - 
 
 
@@ -423,10 +430,14 @@ jalcmx_pump regulates to 1.46 to 1.52 V at every corner (pump bench). The switch
 each of them at its node's own level: at slow_cold the 10 um Miller switch reads 209.4 Ohm
 and the level shift's NMOS at the first-stage output 6.65 kOhm, against 118.6 Ohm and
 3.20 kOhm at tt (README, switch table). The sampling network's transmission gates keep
-their gates at VDD and read up to 3.05 kOhm between 0.35 and 0.85 V at slow_cold, yet the
-sampled input settles to 4.0e-06% of 0.25 V in 45 ns there.
+their gates at VDD and read up to 3.05 kOhm between 0.35 and 0.85 V at slow_cold. A held
+input still settles to 4.0e-06% of 0.25 V in 45 ns there, but a moving input is sampled short
+by its slope times a delay that falls from 1.04 ns at VCM to 0.54 ns 125 mV from it (the model
+bench's ramps), and that delay's change with the level makes a third harmonic that grows with
+the input frequency. At slow_cold the SFDR at 1.0 Vpp reads 54.85 dB on the model at
+2.06 MHz and 58.44 dB on the transistors at 1.5625 MHz, against 66 dB.
 
-The stage meets every row of the specification at slow_cold. The project's own rows at ss and
+The stage meets every other row of the specification at slow_cold. The project's own rows at ss and
 1.14 V between the signed-off temperatures, which the settle bench runs at 0, 27, 60 and 90 C
 and the loop bench at -10 and 0 C, read at most 0.0105% at 40 ns (at 90 C, 0.0106% from 40 ns
 on) and at least 95.05 degrees of hold-phase margin and 83.03 degrees in amplify (at 0 C).
@@ -444,7 +455,10 @@ Performance
 Figures are from ngspice with the drawn core's extraction (capacitance only) and the other
 blocks' schematics, at the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives),
 slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The SFDR is the real-number model's, with its
-parameters fitted to the extracted stage at the same corner. The README's results table names the bench of each
+parameters fitted to the extracted stage at the same corner, and the sine bench gives the
+transistors' SFDR at 1.5625 MHz beside it: at that tone the model reads 91.73, 78.26, 57.44 and
+107.98 dB at tt, slow, slow_cold and fast, and the transistors 92.23, 78.79, 57.29 and
+103.75 dB, both read 1 ns before the end of amplify. The README's results table names the bench of each
 figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every run.
 
 .. image:: plots/settling.png

@@ -27,7 +27,7 @@ come from the review of the plan for every corner of the range, a fourth signed-
 ss, 1.14 V and -40 C (slow_cold), by reading, hand analysis and single-device operating points
 at ss, against the stage as built on its extraction. D1 and D3 to D5 are built, and D2 in part.
 Row D6 is the fault that the project's own rows at ss and 1.14 V between the signed-off
-temperatures showed.
+temperatures showed, and row D7 the fault that a sine on the transistors showed at slow_cold.
 
 .. list-table::
    :header-rows: 1
@@ -476,3 +476,8 @@ temperatures showed.
      - Serious
      - Boosted gate rail (D1, D2, D4).
      - The ``*_low_supply`` rows
+   * - D7
+     - slow_cold: transistors' SFDR 58.4 dB, model's 87.4; the model never saw a moving input.
+     - Serious
+     - Model fits the sampler's level-dependent delay from ramps; it now misses too (pending).
+     - ``sfdr_transistors``, ``model_agreement_corners``, model bench's ``sfdr_tone_db``

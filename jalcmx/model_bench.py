@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jalcmx import measure, model_fit
+from jalcmx import measure, model_fit, post_sine
 
 ROOT = Path(__file__).resolve().parent.parent
 NS = 1e-9
@@ -19,12 +19,25 @@ EDGE = 0.2 * NS
 
 # stage record, in differential output levels (twice the input), one level an amplify phase:
 # six cycles at zero, in which the common mode settles from the initial conditions; steps of
-# +0.25, -0.25, +0.5 and -0.5 V, each from zero and back, for the step fit; a staircase for the
-# transfer, up from -0.5 to +0.5 V and down again in steps of 0.125 V, so that each level but the
-# ends is reached once from below and once from above; then the 1.0 V step from -0.5 V in a
-# stretched amplify phase, which the fit never sees and the model must predict
+# +0.25, -0.25, +0.5 and -0.5 V, each from zero and back, for the step fit; ramps for the
+# sampling network's tracking, an input that moves through each of nine levels at the rising
+# clock, once rising and once falling; a staircase for the transfer, up from -0.5 to +0.5 V and
+# down again in steps of 0.125 V, so that each level but the ends is reached once from below and
+# once from above; then the 1.0 V step from -0.5 V in a stretched amplify phase, which the fit
+# never sees and the model must predict
 WARM_LEVELS = (0.0,) * 6
 FIT_STEP_LEVELS = (0.25, 0.0, -0.25, 0.0, 0.5, 0.0, -0.5)
+# The levels put each side 0 to 125 mV from VCM in steps of 31.25 mV, the range of the sine at
+# gain 2, where the delay changes by half at slow_cold within 125 mV.
+TRACK_SPACING = 0.03125
+TRACK_RADII = 5
+TRACK_LEVELS = tuple(float(level) for level in np.repeat(np.linspace(0.5, -0.5, 9), 2))
+# ramp of the differential input, about the largest of the model's sine (3.2 V/us at 2.06 MHz),
+# from 20 ns before the rising clock to 5 ns after it, so that the sampling edge falls inside it
+TRACK_SLOPE = 4e6
+TRACK_SIGNS = (1, -1) * 9
+TRACK_LEAD = 20e-9
+TRACK_LAG = 5e-9
 STAIRCASE_LEVELS = tuple(float(level) for level in np.round(np.concatenate([np.linspace(-0.375, 0.5, 8),
                                                                             np.linspace(0.375, -0.5, 8)]), 6))
 PREDICTED_LEVEL = 0.5
@@ -34,7 +47,7 @@ STEP_DELAY = 40 * NS
 
 def stage_plan():
     """Amplify windows and output levels of the stage record, and the index of the predicted step."""
-    levels = list(WARM_LEVELS + FIT_STEP_LEVELS + STAIRCASE_LEVELS) + [PREDICTED_LEVEL]
+    levels = list(WARM_LEVELS + FIT_STEP_LEVELS + TRACK_LEVELS + STAIRCASE_LEVELS) + [PREDICTED_LEVEL]
     predicted = len(levels) - 1
     windows, start = [], 50 * NS
     for index in range(len(levels)):
@@ -49,7 +62,9 @@ STAGE_WINDOWS, STAGE_LEVELS, PREDICTED = stage_plan()
 # pulls the output towards zero when it connects, gives no kick that the model leaves out
 FIT_STEPS = [k for k in range(len(WARM_LEVELS), len(WARM_LEVELS) + len(FIT_STEP_LEVELS))
              if STAGE_LEVELS[k - 1] == 0 and STAGE_LEVELS[k] != 0]
-STAIRCASE = range(len(WARM_LEVELS) + len(FIT_STEP_LEVELS), PREDICTED)
+TRACK = range(len(WARM_LEVELS) + len(FIT_STEP_LEVELS), len(WARM_LEVELS) + len(FIT_STEP_LEVELS) + len(TRACK_LEVELS))
+TRACK_RATES = dict(zip(TRACK, (sign * TRACK_SLOPE for sign in TRACK_SIGNS)))
+STAIRCASE = range(TRACK.stop, PREDICTED)
 
 # the model testbench's own step: three cycles at negative full scale, then a stretched amplify
 # phase at positive full scale, as the stage record's predicted step
@@ -70,6 +85,10 @@ SINE_CODES = (1, 0, 3)
 SINE_POINTS = 1024
 SINE_BIN = 211
 SINE_SETTLE_CYCLES = 32
+# and the record of the transistor sine bench (benches/sine.sp), whose SFDR the model's is set
+# beside: 32 samples with the signal in bin 5 (1.5625 MHz)
+TONE_POINTS = post_sine.RECORDED
+TONE_BIN = post_sine.SIGNAL_BIN
 STARTUP_CYCLES = 30
 STEADY_CYCLES = 300
 VCM = 0.6
@@ -106,10 +125,19 @@ def load_switches(windows, stop, vdd):
 
 
 def stage_inputs():
-    """Differential input of the stage record, which moves 10 ns into each sample phase to the next level."""
+    """Differential input of the stage record, which moves 10 ns into each sample phase to the next level.
+
+    In a tracking cycle the input then ramps through its level at the rising clock."""
     points = [(0.0, 0.5 * STAGE_LEVELS[0])]
-    for (_, stop), level in zip(STAGE_WINDOWS[:-1], STAGE_LEVELS[1:]):
-        points += [(stop + 10 * NS, points[-1][1]), (stop + 11 * NS, 0.5 * level)]
+    for index, ((_, stop), level) in enumerate(zip(STAGE_WINDOWS[:-1], STAGE_LEVELS[1:]), start=1):
+        rate = TRACK_RATES.get(index, 0.0)
+        if rate:
+            rise = STAGE_WINDOWS[index][0]
+            first, last = 0.5 * level - rate * TRACK_LEAD, 0.5 * level + rate * TRACK_LAG
+            points += [(stop + 10 * NS, points[-1][1]), (stop + 11 * NS, first),
+                       (rise - TRACK_LEAD, first), (rise + TRACK_LAG, last)]
+        else:
+            points += [(stop + 10 * NS, points[-1][1]), (stop + 11 * NS, 0.5 * level)]
     return points
 
 
@@ -219,7 +247,16 @@ def fit_stage(data, drawn_gain):
     before = ends[[k - 1 for k in STAIRCASE]]
     transfer = model_fit.fit_transfer(drawn_gain * input_at(staircase), measure.sample(time, differential, staircase),
                                       drawn_gain, measure.sample(time, differential, before))
-    return step, prediction, hold, transfer
+
+    # tracking: what each ramp's output falls short of the transfer's output for its level at the
+    # rising clock, after the output of the phase before, referred to the input
+    ramps = list(TRACK)
+    level = np.array([0.5 * STAGE_LEVELS[k] for k in ramps])
+    rate = np.array([TRACK_RATES[k] for k in ramps])
+    expected = model_fit.transfer_output(transfer, drawn_gain * level, measure.sample(time, differential, ends[[k - 1 for k in ramps]]))
+    lag = (expected - measure.sample(time, differential, ends[ramps])) / transfer["gain"]
+    tracking = model_fit.fit_tracking(level, rate, lag, TRACK_SPACING, TRACK_RADII)
+    return step, prediction, hold, transfer, tracking
 
 
 def fit_common_mode(data):
@@ -241,7 +278,7 @@ def fit_common_mode(data):
     return recursion
 
 
-def model_parameters(areas, step, hold, transfer, common, vdd):
+def model_parameters(areas, step, hold, transfer, tracking, common, vdd):
     """Parameters of jalcmx_model, in its units of V and ns, the group areas in units of group 1."""
     return {
         "GROUP1": 1.0, "GROUP2": areas[2] / areas[1], "GROUP3": areas[3] / areas[1], "GROUP4": areas[4] / areas[1],
@@ -250,32 +287,36 @@ def model_parameters(areas, step, hold, transfer, common, vdd):
         "DELAY": step["delay"] * 1e9, "SLEW_RATE": step["slew_rate"] * 1e-9, "LINEAR_RANGE": step["linear_range"],
         "TAU1": step["tau1"] * 1e9, "TAU2": step["tau2"] * 1e9, "WEIGHT1": step["weight1"],
         "RING_FREQ": step["ring_freq"] * 1e-9, "RING_SINE": step["ring_sine"],
+        "TRACK_SPACING": TRACK_SPACING,
+        **{f"TRACK_DELAY{radius}": delay * 1e9 for radius, delay in enumerate(tracking["delays"])},
         "HOLD_GAIN": hold["hold_gain"], "HOLD_FEED": hold["hold_feed"], "HOLD_OFFSET": hold["hold_offset"],
         "VCM": VCM, "VDD": vdd, "CR_OVER_CC": common["cr_over_cc"], "INJECTION": common["injection"],
         "LEAKAGE": common["leakage"] * 1e-9,
     }
 
 
-def run_model(folder, parameters):
-    """Compile and run the model's testbench in Icarus and return its sines by code, step and start-up records."""
+def run_model(folder, parameters, points=SINE_POINTS, signal_bin=SINE_BIN, records="model_records"):
+    """Compile and run the model's testbench in Icarus and return its sines by code, step and start-up records.
+
+    The sines hold points samples with the signal in bin signal_bin; records names the run's files."""
     folder = folder.resolve()
-    binary = folder / "jalcmx_model_tb.vvp"
+    binary = folder / f"{records}.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary)]
     command += [f"-Pjalcmx_model_tb.{name}={value:.12g}" for name, value in parameters.items()]
-    command += [f"-Pjalcmx_model_tb.SINE_POINTS={SINE_POINTS}", f"-Pjalcmx_model_tb.SINE_BIN={SINE_BIN}",
+    command += [f"-Pjalcmx_model_tb.SINE_POINTS={points}", f"-Pjalcmx_model_tb.SINE_BIN={signal_bin}",
                 f"-Pjalcmx_model_tb.SETTLE_CYCLES={SINE_SETTLE_CYCLES}",
                 f"-Pjalcmx_model_tb.STARTUP_CYCLES={STARTUP_CYCLES}", f"-Pjalcmx_model_tb.STEADY_CYCLES={STEADY_CYCLES}"]
     command += [str(ROOT / "benches" / "jalcmx_model_tb.sv"), str(ROOT / "rtl" / "jalcmx_model.sv")]
-    (folder / "iverilog.cmd").write_text(" ".join(command) + "\n")
+    (folder / f"{records}.cmd").write_text(" ".join(command) + "\n")
     for step in (command, ["vvp", "-n", str(binary)]):
         result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
         if result.returncode != 0:
             raise measure.MeasureError(f"{step[0]} failed (exit {result.returncode}): {result.stderr.strip()[-400:]}")
-    (folder / "model_records.txt").write_text(result.stdout)
-    return read_model_records(result.stdout)
+    (folder / f"{records}.txt").write_text(result.stdout)
+    return read_model_records(result.stdout, points)
 
 
-def read_model_records(text):
+def read_model_records(text, points=SINE_POINTS):
     """Sine samples by code, step (time in s, value) and start-up (cm at 30 cycles, steady) by rail from the testbench's lines."""
     sines, step, startup = {code: [] for code in SINE_CODES}, [], {}
     for line in text.splitlines():
@@ -294,7 +335,7 @@ def read_model_records(text):
         except ValueError:
             raise measure.MeasureError(f"unparsed model line: {line.strip()}") from None
     counts = [len(samples) for samples in sines.values()]
-    if any(count != SINE_POINTS for count in counts) or len(step) < 100 or sorted(startup) != [0, 1]:
+    if any(count != points for count in counts) or len(step) < 100 or sorted(startup) != [0, 1]:
         raise measure.MeasureError(f"model records incomplete: {'/'.join(map(str, counts))} sine samples at codes "
                                    f"{'/'.join(map(str, SINE_CODES))}, {len(step)} step points, "
                                    f"start-up from rails {sorted(startup)}")
@@ -340,9 +381,9 @@ def main(argv=None):
             stage, cm = simulate_transistors(folder, options.header, str(netlist), options.vdd)
 
         # fit the parameters
-        step, prediction, hold, transfer = fit_stage(stage, drawn_gain)
+        step, prediction, hold, transfer, tracking = fit_stage(stage, drawn_gain)
         common = fit_common_mode(cm)
-        parameters = model_parameters(areas, step, hold, transfer, common, options.vdd)
+        parameters = model_parameters(areas, step, hold, transfer, tracking, common, options.vdd)
         (folder / "model_parameters.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
         print(f"model: {step['poles']} pole fit of the {len(FIT_STEPS)} steps of 0.25 and 0.5 V from zero, "
               f"worst residual after slewing {step['settling_residual_v'] * 1e3:.3f} mV "
@@ -351,12 +392,14 @@ def main(argv=None):
 
         # run the model
         sines, model_step, startup = run_model(folder, parameters)
+        tone = run_model(folder, parameters, TONE_POINTS, TONE_BIN, "model_records_tone")[0]
         model_error = model_error_40(model_step)
         print(f"model: done in {time.time() - started:.0f} s", file=sys.stderr)
         return {
             "sfdr_db": model_fit.sfdr_db(sines[1], SINE_BIN),
             "sfdr_gain1_db": model_fit.sfdr_db(sines[0], SINE_BIN),
             "sfdr_gain8_db": model_fit.sfdr_db(sines[3], SINE_BIN),
+            "sfdr_tone_db": model_fit.sfdr_db(tone[1], TONE_BIN),
             "agreement_pct": abs(model_error - prediction["error_40_v"]) / 1.0 * 100,
             "cm_30_low_mv": (startup[0][0] - startup[0][1]) * 1e3,
             "cm_30_high_mv": (startup[1][0] - startup[1][1]) * 1e3,
@@ -373,6 +416,8 @@ def main(argv=None):
             "memory": transfer["memory"],
             "memory3_per_v2": transfer["memory3"],
             "transfer_fit_residual_uv": transfer["worst_residual_v"] * 1e6,
+            **{f"track_delay{radius}_ns": delay * 1e9 for radius, delay in enumerate(tracking["delays"])},
+            "track_fit_residual_ps": tracking["worst_residual_s"] * 1e12,
             "hold_gain": hold["hold_gain"],
             "cr_over_cc": common["cr_over_cc"],
             "injection_mv": common["injection"] * 1e3,

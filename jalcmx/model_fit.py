@@ -209,6 +209,46 @@ def fit_transfer(ideal, output, drawn_gain, previous=None):
     }
 
 
+def transfer_output(transfer, ideal, previous):
+    """Output that the fitted static transfer gives for the drawn gain's output ideal after the output previous."""
+    ideal = np.asarray(ideal, dtype=float)
+    previous = np.asarray(previous, dtype=float)
+    linear = ideal / (1.0 + 1.0 / transfer["loop_gain"])
+    return (transfer["offset"] + linear + transfer["k2"] * linear**2 + transfer["k3"] * linear**3
+            + transfer["memory"] * (previous - ideal) + transfer["memory3"] * (previous**3 - ideal**3))
+
+
+def fit_tracking(level, slope, lag, spacing, radii):
+    """Delay of the sampled input behind a moving input at each of radii distances from the common mode.
+
+    level is the differential input at the rising clock, slope its rate in V/s and lag the
+    differential input that the sampled charge falls short of. Each side sits u = level / 2 from
+    the common mode and moves at slope / 2, and its sampling network lags it by the slope times a
+    delay that depends on u. A differential input puts the sides at +u and -u, so a record reads
+    their mean, taken here as the delay at |u|. The delays are read at u = 0, spacing, 2 spacing
+    ... (radii of them), each the mean of its ramps, which must rise and fall. A delay counts from
+    the start of the clock's rising edge, so the phase generator's own delay to the sampling edge
+    shortens it and can make it negative."""
+    level, slope, lag = (np.asarray(values, dtype=float) for values in (level, slope, lag))
+    if level.size < 2 * radii or level.shape != slope.shape or level.shape != lag.shape:
+        raise MeasureError(f"a tracking fit needs at least {2 * radii} ramps of equal size")
+    if not all(np.all(np.isfinite(values)) for values in (level, slope, lag)) or np.any(slope == 0):
+        raise MeasureError("a tracking record must be finite and every ramp must move")
+    index = np.abs(level) / 2 / spacing
+    if np.any(np.abs(index - np.round(index)) > 1e-6):
+        raise MeasureError(f"the ramps' levels are not on the {spacing:g} V spacing of the delays")
+    index = np.round(index).astype(int)
+    delay = lag / slope
+    delays, worst = [], 0.0
+    for radius in range(radii):
+        at = index == radius
+        if not (np.any(slope[at] > 0) and np.any(slope[at] < 0)):
+            raise MeasureError(f"the ramps at {radius * spacing:g} V from the common mode need slopes of both signs")
+        delays.append(float(np.mean(delay[at])))
+        worst = max(worst, float(np.max(np.abs(delay[at] - delays[-1]))))
+    return {"delays": delays, "worst_residual_s": worst}
+
+
 def fit_hold(ended, ideal_input, held):
     """Output in the sample phase as held = gain ended + feed ideal_input + offset.
 

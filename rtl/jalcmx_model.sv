@@ -3,7 +3,8 @@
 
 // The analog ports are real variables, which Icarus (iverilog -g2012) carries as module ports.
 // Defaults are the tt fit of `signoff sim signoff/jalcmx.toml model --corner tt` on commit c7e824e,
-// rounded; that fit had no memory terms, so MEMORY and MEMORY3 default to zero. The bank ratio is
+// rounded; that fit had no memory terms and no sampling delays, so MEMORY, MEMORY3 and the
+// TRACK_DELAY values default to zero. The bank ratio is
 // an effective one: the ADC load's reset to VCM also pulls the common mode back each cycle.
 // Every fitted parameter is the stage's at gain 2 (code 1). The comments above the functions below
 // say how each code derives its own from them and from the capacitor groups.
@@ -31,6 +32,17 @@ module jalcmx_model #(
     parameter real WEIGHT1          = 1.0,      // share of the first pole in the linear error
     parameter real RING_FREQ        = 0.0346,   // ringing of a complex pole pair, GHz (0: two real poles)
     parameter real RING_SINE        = -0.031,   // sine term of the ringing
+
+    // sampling: each side's charge sampled at the rising clock falls short of a moving input by its
+    // slope times a delay that depends on the side's distance u from VCM, since the input switches'
+    // resistance does; the delay is linear between its values at u = 0, 1, 2, 3 and 4 times
+    // TRACK_SPACING and stays at the last beyond, and counts from the start of the clock's edge
+    parameter real TRACK_SPACING    = 0.03125,  // V
+    parameter real TRACK_DELAY0     = 0.0,      // ns
+    parameter real TRACK_DELAY1     = 0.0,      // ns
+    parameter real TRACK_DELAY2     = 0.0,      // ns
+    parameter real TRACK_DELAY3     = 0.0,      // ns
+    parameter real TRACK_DELAY4     = 0.0,      // ns
 
     // sample phase: held output and the input's feedthrough
     parameter real HOLD_GAIN        = 1.095,    // held over amplified output
@@ -64,6 +76,10 @@ module jalcmx_model #(
     real edge_time = 0.0;
     real common = VOCM_START;
     real share = 1.0;
+    real inp_last = VCM;
+    real inn_last = VCM;
+    real slope_p = 0.0;
+    real slope_n = 0.0;
     logic amplify = 1'b0;
 
     // units that flip onto the output in the amplify phase
@@ -138,6 +154,29 @@ module jalcmx_model #(
                   * linear_error(t - slewing);
     endfunction
 
+    // sampling delay at a distance u from VCM
+    function automatic real track_delay(input real u);
+        real x, low, high;
+        x = ((u < 0.0) ? -u : u) / TRACK_SPACING;
+        if (x >= 4.0)
+            return TRACK_DELAY4;
+        if (x < 1.0) begin
+            low = TRACK_DELAY0; high = TRACK_DELAY1;
+        end else if (x < 2.0) begin
+            low = TRACK_DELAY1; high = TRACK_DELAY2; x = x - 1.0;
+        end else if (x < 3.0) begin
+            low = TRACK_DELAY2; high = TRACK_DELAY3; x = x - 2.0;
+        end else begin
+            low = TRACK_DELAY3; high = TRACK_DELAY4; x = x - 3.0;
+        end
+        return low + (high - low) * x;
+    endfunction
+
+    // one side's input as its sampling network holds it at the rising clock, for a slope in V/ns
+    function automatic real tracked(input real v, input real slope);
+        return v - track_delay(v - VCM) * slope;
+    endfunction
+
     // charge sharing of a freshly refreshed bank with the main capacitors
     function automatic real bank_transfer(input real cm);
         return VCM + INJECTION + (cm - VCM - INJECTION) / (1.0 + CR_OVER_CC);
@@ -150,7 +189,7 @@ module jalcmx_model #(
             if ($isunknown(code))
                 $display("jalcmx_model: unknown gain code %b at %0.1f ns", code, $realtime);
             share = feedback_share(code);
-            target = static_output(vinp - vinn, ended, code);
+            target = static_output(tracked(vinp, slope_p) - tracked(vinn, slope_n), ended, code);
             start = vd;
             edge_time = $realtime;
             amplify = 1'b1;
@@ -167,8 +206,12 @@ module jalcmx_model #(
         end
     end
 
-    // update the outputs
+    // update the outputs, and the inputs' slopes over the last update interval
     always begin
+        slope_p = (vinp - inp_last) / STEP;
+        slope_n = (vinn - inn_last) / STEP;
+        inp_last = vinp;
+        inn_last = vinn;
         if (amplify)
             vd = response($realtime - edge_time - DELAY, start, target);
         else

@@ -114,10 +114,13 @@ def test_a_step_fit_of_one_sign_and_size_alone_is_refused_below_slewing():
         model_fit.fit_steps(records)
 
 
-def synthetic_stage(step, cubic=0.0, memory=0.0, memory3=0.0, predicted_slowdown=1.0, loop_gain=500.0):
+def synthetic_stage(step, cubic=0.0, memory=0.0, memory3=0.0, predicted_slowdown=1.0, loop_gain=500.0,
+                    track=lambda side: 0.0):
     """A stage record on the bench's clock: each amplify phase steps from the held output to
     u + cubic u^3, u the level less the loop-gain error, and keeps memory (last - level) +
-    memory3 (last^3 - level^3) of the output at the end of the phase before."""
+    memory3 (last^3 - level^3) of the output at the end of the phase before. A tracking cycle
+    samples its ramp short by the ramp's rate times track(s), s each side's distance from the
+    common mode."""
     windows, levels = model_bench.STAGE_WINDOWS, model_bench.STAGE_LEVELS
     time = np.arange(0.0, windows[-1][1] + 2 * NS, 0.05 * NS)
     clock_points = model_bench.pulses(windows, 1.2)
@@ -126,6 +129,9 @@ def synthetic_stage(step, cubic=0.0, memory=0.0, memory3=0.0, predicted_slowdown
     held = ended = 0.0
     for index, ((start, stop), level) in enumerate(zip(windows, levels)):
         rise, fall = start + model_bench.EDGE / 2, stop + model_bench.EDGE / 2
+        rate = model_bench.TRACK_RATES.get(index, 0.0)
+        side = level / 4
+        level = level - 2 * rate * track(abs(side))
         linear = level / (1 + 1 / loop_gain)
         target = linear + cubic * linear**3 + memory * (ended - level) + memory3 * (ended**3 - level**3)
         scale = predicted_slowdown if index == model_bench.PREDICTED else 1.0
@@ -167,6 +173,30 @@ def test_staircase_reads_memory_as_memory_not_as_nonlinearity(memory, memory3):
     assert transfer["memory"] == pytest.approx(memory, abs=1e-6)
     assert transfer["memory3"] == pytest.approx(memory3, abs=1e-5)
     assert transfer["worst_residual_v"] < 1e-7
+
+
+def peaked_delay(u):
+    """A delay that halves within 125 mV of the common mode, as the stage's does at slow_cold."""
+    return 0.45 * NS + 0.6 * NS / (1 + (u / 0.056) ** 2)
+
+
+@pytest.mark.parametrize("delay", [lambda u: 0.0 * u, lambda u: 0.8 * NS + 0.0 * u, peaked_delay])
+def test_ramps_give_the_sampling_delay_at_each_distance_from_the_common_mode(delay):
+    # a record whose ramps fall short by their rate times the delay at their level, with the
+    # memory of the phase before that the staircase reads
+    fit = model_bench.fit_stage(synthetic_stage(STAGE_STEP, cubic=-1e-3, memory=7e-4, memory3=1.2e-3, track=delay), 2.0)
+    radii = np.arange(model_bench.TRACK_RADII) * model_bench.TRACK_SPACING
+    assert fit[4]["delays"] == pytest.approx(delay(radii), abs=2e-12)
+    assert fit[4]["worst_residual_s"] < 2e-12
+    assert fit[3]["memory"] == pytest.approx(7e-4, abs=1e-6)
+
+
+def test_tracking_fit_refuses_ramps_of_one_sign_or_off_the_spacing():
+    level = np.repeat([0.25, 0.1875, 0.125, 0.0625, 0.0], 2)
+    with pytest.raises(measure.MeasureError, match="both signs"):
+        model_fit.fit_tracking(level, np.full(10, 4e6), np.full(10, 1e-3), 0.03125, 5)
+    with pytest.raises(measure.MeasureError, match="spacing"):
+        model_fit.fit_tracking(level + 0.01, np.tile([4e6, -4e6], 5), np.full(10, 1e-3), 0.03125, 5)
 
 
 def test_staircase_one_way_reads_memory_as_nonlinearity():
@@ -448,6 +478,28 @@ def test_model_keeps_its_memory_of_the_last_output(tmp_path):
         last = target(-0.5, last)
     assert step[-1, 1] == pytest.approx(target(0.5, last), abs=1e-7)
     assert target(0.5, last) - 0.5 / (1 + 1 / 1000.0) == pytest.approx(-7e-4 - 1.2e-3 * 0.25, rel=0.01)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_model_samples_a_moving_input_short_by_its_delay(tmp_path):
+    # each side of u = A sin(w t) is sampled short by its slope times the delay at u, linear
+    # between the delays at the spacing's multiples; the same table serves every gain, whose
+    # sides swing A = 0.125, 0.25 and 0.03125 V about VCM for the same output
+    delays = peaked_delay(np.arange(5) * 0.03125) / NS
+    parameters = {"GROUP1": 1.0, "GROUP2": 1.0, "GROUP3": 2.0, "GROUP4": 4.0, "LOOP_GAIN": 1000.0, "OFFSET": 0.0, "K2": 0.0, "K3": 0.0,
+                  "DELAY": 1.0, "SLEW_RATE": 0.08, "LINEAR_RANGE": 0.2, "TAU1": 3.0, "TAU2": 3.0, "WEIGHT1": 1.0,
+                  "RING_FREQ": 0.0, "RING_SINE": 0.0, "TRACK_SPACING": 0.03125,
+                  **{f"TRACK_DELAY{k}": delays[k] for k in range(5)}, "HOLD_GAIN": 1.0, "HOLD_FEED": 0.0,
+                  "HOLD_OFFSET": 0.0, "VCM": 0.6, "VDD": 1.2, "CR_OVER_CC": 0.25, "INJECTION": 1e-3, "LEAKAGE": 0.0}
+    sines, _, _ = model_bench.run_model(tmp_path, parameters)
+    omega = 2 * math.pi * model_bench.SINE_BIN / (model_bench.SINE_POINTS * 100.0)
+    phase = omega * (50.0 + 100.0 * np.arange(model_bench.SINE_SETTLE_CYCLES, model_bench.SINE_SETTLE_CYCLES + model_bench.SINE_POINTS))
+    for code, amplitude in ((1, 0.125), (0, 0.25), (3, 0.03125)):
+        side = amplitude * np.sin(phase)
+        delay = np.interp(np.abs(side), np.arange(5) * 0.03125, delays)
+        expected = model_fit.sfdr_db(2 * (side - delay * amplitude * omega * np.cos(phase)), model_bench.SINE_BIN)
+        assert expected < 80
+        assert model_fit.sfdr_db(sines[code], model_bench.SINE_BIN) == pytest.approx(expected, abs=0.3)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")

@@ -84,10 +84,13 @@ The four corners are those of `signoff/jalcmx.limits.toml`: tt (1.2 V, 27 C), sl
 125 C, wcs passives), slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast (ff, 1.26 V, -40 C,
 bcs passives). The gain bank's Miller switches and the level shift's refresh switches, which
 sit near mid-rail, take their gates from the boosted rail VPP, so every row of the
-specification is met at all four corners, and the project's own rows at ss and 1.14 V between
-the signed-off temperatures (settling at 0, 27, 60 and 90 C, both phase margins at -10 and
-0 C) are met too. The sampling network's transmission gates, whose gates stay at VDD, miss the
-project's own 1 kOhm row at slow_cold while the sampled input still settles. The rail's stress
+specification but the SFDR is met at all four corners, and the project's own rows at ss and
+1.14 V between the signed-off temperatures (settling at 0, 27, 60 and 90 C, both phase margins
+at -10 and 0 C) are met too. The sampling network's transmission gates, whose gates stay at
+VDD, miss the project's own 1 kOhm row at slow_cold, and there they lag a moving input by a
+delay that falls from 1.04 ns at VCM to 0.54 ns 125 mV from it, so a sine's third harmonic
+sets the SFDR at 54.85 dB on the model and 58.44 dB on the transistors, against 66 dB. A held
+input still settles there. The rail's stress
 rows of the project's own miss at ss and ff, 1.26 V: the open Miller segments' plates float in
 an overload at gain 8, as they did before the rail was built (switch and stress tables below).
 Every other row but the stretch rows is met.
@@ -114,8 +117,9 @@ The specification's rows, at gain 2 (G = 1):
 | Core differential phase margin (deg) | 60 min | 82.40 | 80.80 | 85.89 | 82.91 | core |
 | Supply current, logic as transistors (mA) | 2 | 1.215 |  |  |  | supply |
 | Input-referred noise with kT/C (uVrms, estimate) | 200 | 165.3 | 185.2 | 155.7 | 155.2 | noise |
-| SFDR at 1.0 Vpp differential output (dB) | 66 min | 105.84 | 82.58 | 87.41 | 114.58 | model |
-| Model against transistors, error at 40 ns (% of 1.0 V; slow, slow_cold and fast printed) | 0.05 | 0.0206 | 0.0222 | 0.0095 | 0.0004 | model |
+| SFDR at 1.0 Vpp differential output (dB) | 66 min | 89.41 | 74.46 | **54.85** | 107.06 | model |
+| SFDR on transistors, 32 samples 40 ns into amplify (dB, own row at slow_cold; tt, slow and fast from `make sine`) | 66 min | 91.55 | 80.05 | **58.44** | 103.87 | sine |
+| Model against transistors, error at 40 ns (% of 1.0 V; slow, slow_cold and fast own row) | 0.05 | 0.0205 | 0.0215 | 0.0092 | 0.0004 | model |
 | Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **3.884** | **19.18** | **7.261** | **0.416** | settle20 |
 | Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.928 | | | | function |
 | Gain error at gains 2 and 8, logic as transistors (%, own row) | 0.5 | 0.318 |  |  |  | supply |
@@ -168,13 +172,14 @@ of the same run.
 | Input-referred noise with kT/C (uVrms, estimate) | 200 | 4 | 156.4 | 174.4 | 146.4 | 147.2 | bank |
 |  |  | 8 | 147.3 | 164.7 | 134.4 | 137.7 | bank |
 | The same at gain 1 (uVrms, estimate, stretch) | 200 | 1 | **304.6** | **339.3** | **289.7** | **289.1** | bank |
-| SFDR of the model at 1.0 Vpp output (dB, printed) |  | 1 | 105.84 | 82.58 | 87.41 | 114.58 | model |
-|  |  | 8 | 93.90 | 74.19 | 75.35 | 102.56 | model |
+| SFDR of the model at 1.0 Vpp output (dB, printed) |  | 1 | 85.19 | 73.53 | 56.55 | 99.25 | model |
+|  |  | 8 | 91.59 | 74.65 | 65.07 | 98.92 | model |
 
 The hold phase at gains 4 and 8 has gain 2's switch states (every Miller branch on, all eight
 units sampling the input), so the bank bench runs the hold phase at gain 1 alone, and the loop
 bench's hold figures stand for gains 2, 4 and 8. The model gives gain 1 the loop and settling of
-gain 2, which its transistors share, so its SFDR at gain 1 is that of gain 2.
+gain 2, which its transistors share, and the sampling delay fitted at gain 2, which it reads at
+gain 1's input, twice as far from VCM; beyond 125 mV from VCM it keeps the delay at 125 mV.
 
 The switch bench (`make switches`, which CI runs after the sign-off because the bench has no
 rows yet) prints each mid-rail switch's on-resistance at its node's own level, with its gate at
@@ -345,6 +350,22 @@ the phase ends. The static transfer and the memory of the last output come from 
 the same transient, from -0.5 V up to +0.5 V and back down in steps of 0.125 V. The hold
 parameters come from every sample phase, and the common-mode parameters from a second
 transient.
+
+The sampling delay comes from ramps in the same transient: the input moves at +4 and
+-4 V/us of differential input through each of nine levels at the rising clock, each side 0 to
+125 mV from VCM in steps of 31.25 mV, and each ramp's output falls short of the fitted
+transfer's output for its level by the slope times the delay. The model samples each side of
+its input short by the side's slope times that delay, linear between its values at the five
+distances from VCM. Besides its own 1024-sample sine at 2.06 MHz, the model bench runs the
+model at the tone of the transistor sine bench (`sfdr_tone_db`: 32 samples, 1.5625 MHz).
+
+`make sine` runs the sine bench (`benches/sine.sp`, written by `benches/sine_deck.py` from the
+function bench) at the four corners into `build/sine`: the stage with the drawn core's
+extraction, a coherent sine at 5/32 of the clock at 1.0 Vpp of differential output, and the SFDR
+of 32 samples 40 ns into amplify (`sfdr_db`, the row `sfdr_transistors` at slow_cold in CI)
+and 1 ns before its end (`sfdr_end_db`, where the model samples). The model's tone reads 91.73,
+78.26, 57.44 and 107.98 dB at tt, slow, slow_cold and fast against the transistors' 92.23,
+78.79, 57.29 and 103.75 dB at the end of amplify.
 
 ## Exceptions
 
