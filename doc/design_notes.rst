@@ -1796,42 +1796,49 @@ Model decks with the pump
    driver's latches from the sample phase's state, and the common-mode deck runs without KLU.
 
 CI time with the pump
-   The CI run of commit 7efe789 took 31,896 CPU-seconds and 5081 s on 8 cores, against 7,473 to
-   11,317 CPU-seconds before the boosted rail, over three times CI's budget of 9,000. Every stage
-   deck now holds the pump's 171 transistors, whose comparators decide at every clock edge, and
-   the gate driver's shifters; the start-up bench runs with the default charge tolerance and the
-   model's common-mode deck without KLU. Each bench's share was not tabulated in this run, and
-   no attempt has been made on the cost; it stays open as ``ci_time``.
+   The CI run of commit 7efe789 took 31,896 CPU-seconds and 5081 s on 8 cores, with other
+   simulations on the machine for its first 35 minutes, and the CI run of commit f56b26e, alone
+   on the machine, 21,160 CPU-seconds and 3317 s, against 7,473 to 11,317 CPU-seconds before the
+   boosted rail and CI's budget of 9,000. Every stage deck now holds the pump's 171 transistors,
+   whose comparators decide at every clock edge, and the gate driver's shifters; the start-up
+   bench runs with the default charge tolerance and the model's common-mode deck without KLU. In
+   the run of f56b26e the run folders' times (from each folder's first file to its last, one core
+   a run, the model bench's two decks side by side) add up to 19,585 s: start-up 3,821 (eight
+   runs), function with its 20 samples 3,738, model 2,843, bank 2,360, loop 1,693, noise 1,196,
+   settle 1,052, stress 671, gain 629, pump 565, sine 386 and settle20 305, the rest under 250;
+   the four faults took 546 s of wall time. No attempt has been made on the cost; it stays open
+   as ``ci_time``.
 
 Model SFDR without the sampling network's tracking
    The model's SFDR at slow_cold read 87.41 dB in the CI run of commit 7efe789, while a sine on
-   the transistors read 58.44 dB there (``make sine``: the stage with the drawn core's
-   extraction, 32 samples 40 ns into amplify of a 1.5625 MHz sine at 1.0 Vpp, 5/32 of the
-   clock). The spur was the third harmonic (-57.3 dB at the end of amplify), with the fifth at
-   -65.3 dB, while the model's static transfer at slow_cold is all but linear (its cubic read
-   -4e-6 /V2 in that CI run). The sampling network's transmission gates keep their gates at VDD, and at
-   slow_cold they read up to 3.05 kOhm near mid-rail, so the charge that the input leaves on
-   the capacitors falls short of a moving input by its slope times a delay that depends on the
-   level, and a sine is distorted in proportion to its frequency. The model bench had fitted the
-   transfer to held inputs and the settling to steps from a held input, so the model never saw
-   a moving input. Its settling agreement held at every corner (0.0095% at slow_cold), and the
-   project's new row ``model_agreement_corners`` holds that figure to 0.05% at slow, slow_cold
-   and fast; it would have caught the residue that the Miller switches left before the boosted
-   rail (0.690% at slow_cold in the CI run of commit 952037a), but not this fault.
+   the transistors read 58.44 dB there (``make sine`` on commit f56b26e, whose circuit is that of
+   7efe789: the stage with the drawn core's extraction, 32 samples 40 ns into amplify of a 1.5625
+   MHz sine at 1.0 Vpp, 5/32 of the clock). The spur was the third harmonic (-57.3 dB at the end
+   of amplify), with the fifth at -65.3 dB, while the model's static transfer at slow_cold is all
+   but linear (its cubic read -4e-6 /V2 in that CI run). The sampling network's transmission
+   gates keep their gates at VDD, and at slow_cold they read up to 3.05 kOhm near mid-rail, so
+   the charge that the input leaves on the capacitors falls short of a moving input by its slope
+   times a delay that depends on the level, and a sine is distorted in proportion to its
+   frequency. The model bench had fitted the transfer to held inputs and the settling to steps
+   from a held input, so the model never saw a moving input. Its settling agreement held at every
+   corner (0.0095% at slow_cold), and the project's new row ``model_agreement_corners`` holds
+   that figure to 0.05% at slow, slow_cold and fast; it would have caught the residue that the
+   Miller switches left before the boosted rail (0.690% at slow_cold in the CI run of commit
+   952037a), but not this fault.
 
    The stage record of the model bench now ramps the input through nine levels at the rising
-   clock, each side 0 to 125 mV from VCM in steps of 31.25 mV, at +4 and -4 V/us of
-   differential input, and reads what each ramp's output falls short of the fitted transfer's.
-   At slow_cold the delay is 1.040 ns at VCM, 0.899, 0.711 and 0.602 ns at 31.25, 62.5 and
-   93.75 mV and 0.544 ns at 125 mV, and the four ramps of each level agree within 17 ps. The
-   model samples each side short by its slope times that delay, linear between the five
-   values. A first cut fitted an even quartic to five levels, which put the third harmonic at
-   the wrong size (the model read 51.98 dB at its own tone and 3 dB worse than the transistors
-   at theirs), because the delay is sharply peaked at VCM. The model bench also runs the model
-   at the sine bench's tone: it reads 91.73, 78.26, 57.44 and 107.98 dB at tt, slow, slow_cold
-   and fast against the transistors' 92.23, 78.79, 57.29 and 103.75 dB at the end of amplify
-   (91.55, 80.05, 58.44 and 103.87 dB at 40 ns). At its own 2.06 MHz tone the model reads
-   89.41, 74.46, 54.85 and 107.06 dB, so the locked SFDR row now misses at slow_cold (model
-   bench runs at each corner on this commit's netlists; figures of the CI run named in the
-   README). The circuit is not repaired: the fix is the sampler's gate drive, the cause of
+   clock, each side 0 to 125 mV from VCM in steps of 31.25 mV, at +4 and -4 V/us of differential
+   input, and reads what each ramp's output falls short of the fitted transfer's. At slow_cold
+   the delay is 1.040 ns at VCM, 0.899, 0.711 and 0.602 ns at 31.25, 62.5 and 93.75 mV and 0.544
+   ns at 125 mV, and the ramps at each distance agree within 17 ps. The model samples each side
+   short by its slope times that delay, linear between the five values. A first cut fitted an
+   even quartic in the distance from VCM to five levels, and the model read 51.98 dB at its own
+   tone at slow_cold, against 54.85 dB with the table, because the delay is sharply peaked at VCM
+   and a quartic through three distances misdraws it between them. The model bench also runs the
+   model at the sine bench's tone: it reads 91.73, 78.26, 57.44 and 107.98 dB at tt, slow,
+   slow_cold and fast against the transistors' 92.23, 78.79, 57.29 and 103.75 dB at the end of
+   amplify (91.55, 80.05, 58.44 and 103.87 dB at 40 ns). At its own 2.06 MHz tone the model reads
+   89.41, 74.46, 54.85 and 107.06 dB, so the locked SFDR row now misses at slow_cold (model bench
+   and make sine on commit f56b26e, the model's figures also those of the CI run of that commit).
+   The circuit is not repaired: the fix is the sampler's gate drive, the cause of
    ``sampler_gate_resistance`` too.

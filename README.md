@@ -66,12 +66,12 @@ effect as the stage starts.
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 7efe789
+The figures below come from one run of `bash .ci/run` on a clean clone of commit f56b26e
 (`signoff run signoff/jalcmx_core.toml`, then `signoff run signoff/jalcmx.toml`, then
 `make switches`), which printed SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the stage,
-whose only failures are the rows in `signoff/pending`. It took 5081 s of wall time on 8 cores
-and 31,896 CPU-seconds (user 31,801 s and system 95 s, from bash's `time` on the whole
-run); for its first 35 minutes other simulations shared the machine's cores. It ran as a new user would, with an empty HOME and only the system's own directories on
+whose only failures are the rows in `signoff/pending`. It took 3317 s of wall time on 8 cores
+and 21,160 CPU-seconds (user 21,105 s and system 55 s, from bash's `time` on the whole
+run). It ran as a new user would, with an empty HOME and only the system's own directories on
 PATH, so python3 was Debian's 3.13, which refuses pip installs outside a virtual environment
 (PEP 668). `make venv` installed the packages into `build/venv` and every Python step ran from
 there. Every transistor bench of the stage simulates the drawn core's extraction (capacitance
@@ -118,7 +118,7 @@ The specification's rows, at gain 2 (G = 1):
 | Supply current, logic as transistors (mA) | 2 | 1.215 |  |  |  | supply |
 | Input-referred noise with kT/C (uVrms, estimate) | 200 | 165.3 | 185.2 | 155.7 | 155.2 | noise |
 | SFDR at 1.0 Vpp differential output (dB) | 66 min | 89.41 | 74.46 | **54.85** | 107.06 | model |
-| SFDR on transistors, 32 samples 40 ns into amplify (dB, own row at slow_cold; tt, slow and fast from `make sine`) | 66 min | 91.55 | 80.05 | **58.44** | 103.87 | sine |
+| SFDR on transistors, 32 samples 40 ns into amplify (dB, own row at slow_cold; tt, slow and fast from `make sine` on commit f56b26e) | 66 min | 91.55 | 80.05 | **58.44** | 103.87 | sine |
 | Model against transistors, error at 40 ns (% of 1.0 V; slow, slow_cold and fast own row) | 0.05 | 0.0205 | 0.0215 | 0.0092 | 0.0004 | model |
 | Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **3.884** | **19.18** | **7.261** | **0.416** | settle20 |
 | Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.928 | | | | function |
@@ -217,12 +217,11 @@ Miller switch C in each case, whose first-stage plate floats in the overload at 
 
 The open rows and the parts not built yet are listed in `signoff/pending`, which CI prints.
 CI's cost at four corners stays open there as `ci_time`, and it grew with the boosted rail: the
-run of commit 7efe789 took 31,896 CPU-seconds, against 7,473 to 11,317 for the runs of commits
+run of commit f56b26e took 21,160 CPU-seconds, against 7,473 to 11,317 for the runs of commits
 5921bd8 and 952037a before the pump and the gate driver's shifters joined every stage deck.
-That is over three times the 9,000 CPU-seconds that a 2-core machine allows within CI's 120
-minutes, so CI as it stands would be cut off on such a machine. Each bench's share in this run
-has not been tabulated yet; the design notes ("CI at four corners") give the shares before the
-rail.
+That is over twice the 9,000 CPU-seconds that a 2-core machine allows within CI's 120 minutes,
+so CI as it stands would be cut off on such a machine. The design notes ("CI time with the
+pump") give each bench's share in this run.
 
 The 20 mismatch samples are a new set of draws, because the netlist gained the pump, the gate
 driver's shifters and the level shift's new switches, and a netlist change draws new mismatch
@@ -364,8 +363,8 @@ function bench) at the four corners into `build/sine`: the stage with the drawn 
 extraction, a coherent sine at 5/32 of the clock at 1.0 Vpp of differential output, and the SFDR
 of 32 samples 40 ns into amplify (`sfdr_db`, the row `sfdr_transistors` at slow_cold in CI)
 and 1 ns before its end (`sfdr_end_db`, where the model samples). The model's tone reads 91.73,
-78.26, 57.44 and 107.98 dB at tt, slow, slow_cold and fast against the transistors' 92.23,
-78.79, 57.29 and 103.75 dB at the end of amplify.
+78.26, 57.44 and 107.98 dB at tt, slow, slow_cold and fast (CI run) against the transistors'
+92.23, 78.79, 57.29 and 103.75 dB at the end of amplify (`make sine` on commit f56b26e).
 
 ## Exceptions
 
@@ -377,7 +376,7 @@ already runs the kit's own KLayout deck on `build/layout/jalcmx_core.gds`, and t
 writes no check that signoff makes. That deck holds LU.b, M1.e, M1.f, M2.e to M5.f and TM2.bR,
 with thresholds stricter than the specification's (M1.e flags lines wider than 0.15 um and
 TM2.bR lines wider than 2.5 um). Its reports are written to `build/signoff/jalcmx_core/drc/`.
-In the CI run of commit 7efe789 named under Results, the deck's three reports held no item:
+In the CI run of commit f56b26e named under Results, the deck's three reports held no item:
 `front.lyrdb`, which holds LU.b, `back.lyrdb`, which holds M1.e to M5.f and TM2.bR, and
 `extra.lyrdb`.
 
