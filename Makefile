@@ -158,8 +158,8 @@ cm-mismatch: venv all layout
 cm-shares: venv netlists
 	for corner in tt slow fast; do python3 scripts/cm_shares.py --corner $$corner || exit 1; done
 
-# run the stage's sine on transistors at the four corners, beside the model's figures, outside CI
-# signoff run runs it at slow_cold alone, for the row sfdr_transistors.
+# run the stage's sine on transistors at the four corners, as signoff run does for the row
+# sfdr_transistors, alone
 SINE_JOBS ?= 2
 sine: venv all layout
 	signoff sim signoff/jalcmx.toml sine --corner tt,slow,slow_cold,fast --samples 0 --out build/sine -j $(SINE_JOBS)

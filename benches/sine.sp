@@ -28,8 +28,8 @@ VCMS VCMS 0 0.6
 RVCM VCMS VCM 100
 
 * inputs: a sine of 5/32 of the clock (1.5625 MHz) from the start, 0.125 V peak a side
-* about vincm, so 1.0 Vpp differential at the output; 21 cycles before the record of 32, as the
-* function bench's zero cycles
+* about vincm, so 1.0 Vpp differential at the output; 8 cycles from the starting state before the
+* record of 32
 .param vincm=0.6
 VINP INPS 0 SIN({vincm} 0.125 1.5625meg 0 0 0)
 VINN INNS 0 SIN({vincm} -0.125 1.5625meg 0 0 0)
@@ -52,7 +52,7 @@ XRPN SAMPN RSTB VCM VDD sg13_lv_pmos w=4u l=0.13u
 XCSP SAMPP 0 cap_cmim w=25.8u l=25.8u
 XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
-* start from the sample phase's steady state, read at 2049 ns of a run of this deck at each
+* start from the sample phase's steady state, read at 2049 ns of a run of the function bench at each
 * corner by scripts/read_state.py
 * The common-mode loop removes only about a third of its error each cycle, so a start from
 * power-down needed 25 cycles. A mismatch sample still starts up to about 40 mV away and takes
@@ -117,7 +117,7 @@ if $temp < 0
 end
 
 save v(CLK) v(OUTP) v(OUTN)
-tran 0.2n 5305n 0 2n
+tran 0.2n 4005n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(CLK) v(OUTP) v(OUTN)

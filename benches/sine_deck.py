@@ -20,9 +20,9 @@ def deck(function_deck):
     inputs = "\n".join([
         f"* inputs: a sine of {SIGNAL_BIN}/{RECORDED} of the clock ({frequency_mhz:g} MHz) from the start, "
         f"{AMPLITUDE} V peak a side",
-        f"* about vincm, so 1.0 Vpp differential at the output; {WARM_CYCLES} cycles before the record "
-        f"of {RECORDED}, as the",
-        "* function bench's zero cycles",
+        f"* about vincm, so 1.0 Vpp differential at the output; {WARM_CYCLES} cycles from the starting "
+        f"state before the",
+        f"* record of {RECORDED}",
         ".param vincm=0.6",
         f"VINP INPS 0 SIN({{vincm}} {AMPLITUDE} {frequency_mhz:g}meg 0 0 0)",
         f"VINN INNS 0 SIN({{vincm}} {-AMPLITUDE} {frequency_mhz:g}meg 0 0 0)",
@@ -30,6 +30,11 @@ def deck(function_deck):
         "RINN INNS INN 100",
         "", ""])
     body = rest[:start] + inputs + rest[end:]
+    # the starting state is the function bench's, read from a run of that deck
+    read = "* start from the sample phase's steady state, read at 2049 ns of a run of this deck at each"
+    if read not in body:
+        raise SystemExit("sine_deck: benches/function.sp no longer says where its starting state comes from")
+    body = body.replace(read, read.replace("of this deck", "of the function bench"))
     stop = (WARM_CYCLES + RECORDED) * PERIOD_NS + 5
     control_start = body.index("save v(CLK)")
     control_end = body.index(".endc")

@@ -101,8 +101,7 @@ switches at mid-rail nodes take their gates from the boosted rail (see Slow tran
 low supply). The source says whether a figure comes from
 the drawn core's extraction with the other blocks' schematics, from the schematics alone or
 from the real-number model. Every figure comes from the CI run named in the README's results
-table (``bash .ci/run`` on commit f56b26e), and the transistors' SFDR at tt, slow and fast
-from ``make sine`` on the same commit. Figures that miss the specification are in bold.
+table (``bash .ci/run`` on commit f56b26e). Figures that miss the specification are in bold.
 
 .. list-table::
    :header-rows: 1
@@ -206,11 +205,11 @@ from ``make sine`` on the same commit. Figures that miss the specification are i
      - at least 66
      - model
    * - SFDR on transistors, 32 samples 40 ns into amplify of a 1.5625 MHz sine at 1.0 Vpp (dB)
-     - 80.05
-     - 91.55
-     - 103.87
-     - **58.44**
-     - at least 66 (own row, slow_cold)
+     - 80.19
+     - 91.54
+     - 102.59
+     - **58.43**
+     - at least 66 (own row)
      - extracted
    * - Model against transistors, error at 40 ns on the predicted 1.0 V step (% of 1.0 V)
      - 0.0004
@@ -436,7 +435,7 @@ input still settles to 4.0e-06% of 0.25 V in 45 ns there, but a moving input is 
 by its slope times a delay that falls from 1.04 ns at VCM to 0.54 ns 125 mV from it (the model
 bench's ramps), and that delay's change with the level makes a third harmonic that grows with
 the input frequency. At slow_cold the SFDR at 1.0 Vpp reads 54.85 dB on the model at
-2.06 MHz and 58.44 dB on the transistors at 1.5625 MHz, against 66 dB.
+2.06 MHz and 58.43 dB on the transistors at 1.5625 MHz, against 66 dB.
 
 The stage meets every other row of the specification at slow_cold. The project's own rows at ss and
 1.14 V between the signed-off temperatures, which the settle bench runs at 0, 27, 60 and 90 C
@@ -458,8 +457,8 @@ blocks' schematics, at the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wc
 slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The SFDR is the real-number model's, with its
 parameters fitted to the extracted stage at the same corner, and the sine bench gives the
 transistors' SFDR at 1.5625 MHz beside it: at that tone the model reads 91.73, 78.26, 57.44 and
-107.98 dB at tt, slow, slow_cold and fast, and the transistors 92.23, 78.79, 57.29 and
-103.75 dB, both read 1 ns before the end of amplify. The README's results table names the bench of each
+107.98 dB at tt, slow, slow_cold and fast, and the transistors 92.16, 78.67, 57.28 and
+102.52 dB, both read 1 ns before the end of amplify. The README's results table names the bench of each
 figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every run.
 
 .. image:: plots/settling.png

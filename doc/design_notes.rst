@@ -1842,3 +1842,11 @@ Model SFDR without the sampling network's tracking
    and make sine on commit f56b26e, the model's figures also those of the CI run of that commit).
    The circuit is not repaired: the fix is the sampler's gate drive, the cause of
    ``sampler_gate_resistance`` too.
+
+   The sine bench first ran 21 cycles before its record, as the function bench does, and at
+   slow_cold alone in CI. It now runs at all four corners and starts its record after 8 cycles,
+   as the starting state is the running stage's and no mismatch sample moves it. ``make sine``
+   read 91.55, 80.05, 58.44 and 103.87 dB at tt, slow, slow_cold and fast 40 ns into amplify with
+   the deck of commit f56b26e, and 91.54, 80.19, 58.43 and 102.59 dB with the shorter deck
+   (92.16, 78.67, 57.28 and 102.52 dB at the end of amplify), in 853 CPU-seconds for the four
+   corners, so no figure moved by more than 0.2 dB but at fast, where 1.3 dB went above 100 dB.

@@ -66,6 +66,12 @@ def crossings(time, wave, level, edge):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def clock_edges(time, clock):
+    """Rising and falling crossings of a clock at half its peak."""
+    level = 0.5 * clock.max()
+    return crossings(time, clock, level, "rise"), crossings(time, clock, level, "fall")
+
+
 def enable_edge(time, clock, enable):
     """Half-supply level of the clock and the one rising edge of EN."""
     level = 0.5 * clock.max()

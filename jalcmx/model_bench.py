@@ -193,10 +193,7 @@ def simulate_transistors(folder, header, netlist, vdd):
 
 
 def edges(data):
-    level = 0.5 * data["v(clk)"].max()
-    rises = measure.crossings(data["time"], data["v(clk)"], level, "rise")
-    falls = measure.crossings(data["time"], data["v(clk)"], level, "fall")
-    return rises, falls
+    return measure.clock_edges(data["time"], data["v(clk)"])
 
 
 def input_at(times):

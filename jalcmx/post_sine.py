@@ -8,9 +8,10 @@ import numpy as np
 
 from jalcmx import measure, model_fit
 
-# a sine in bin 5 of 32 samples, one a clock cycle, after 21 cycles that let the common mode settle
-# from the starting state, as the function bench's zero cycles do
-WARM_CYCLES = 21
+# a sine in bin 5 of 32 samples, one a clock cycle, after 8 cycles from the function bench's
+# starting state; after 21 cycles, as that bench waits, the figures read within 0.2 dB at tt,
+# slow and slow_cold and 1.3 dB higher at fast, above 100 dB (design notes)
+WARM_CYCLES = 8
 RECORDED = 32
 SIGNAL_BIN = 5
 DELAY = 40e-9
@@ -18,10 +19,7 @@ DELAY = 40e-9
 
 def figures(data):
     time = data["time"]
-    clock = data["v(clk)"]
-    level = 0.5 * clock.max()
-    rises = measure.crossings(time, clock, level, "rise")
-    falls = measure.crossings(time, clock, level, "fall")
+    rises, falls = measure.clock_edges(time, data["v(clk)"])
     # amplify phase k runs from rise k to the next fall
     falls = falls[falls > rises[0]]
     count = min(len(rises), len(falls))

@@ -89,7 +89,7 @@ specification but the SFDR is met at all four corners, and the project's own row
 at -10 and 0 C) are met too. The sampling network's transmission gates, whose gates stay at
 VDD, miss the project's own 1 kOhm row at slow_cold, and there they lag a moving input by a
 delay that falls from 1.04 ns at VCM to 0.54 ns 125 mV from it, so a sine's third harmonic
-sets the SFDR at 54.85 dB on the model and 58.44 dB on the transistors, against 66 dB. A held
+sets the SFDR at 54.85 dB on the model and 58.43 dB on the transistors, against 66 dB. A held
 input still settles there. The rail's stress
 rows of the project's own miss at ss and ff, 1.26 V: the open Miller segments' plates float in
 an overload at gain 8, as they did before the rail was built (switch and stress tables below).
@@ -118,7 +118,7 @@ The specification's rows, at gain 2 (G = 1):
 | Supply current, logic as transistors (mA) | 2 | 1.215 |  |  |  | supply |
 | Input-referred noise with kT/C (uVrms, estimate) | 200 | 165.3 | 185.2 | 155.7 | 155.2 | noise |
 | SFDR at 1.0 Vpp differential output (dB) | 66 min | 89.41 | 74.46 | **54.85** | 107.06 | model |
-| SFDR on transistors, 32 samples 40 ns into amplify (dB, own row at slow_cold; tt, slow and fast from `make sine` on commit f56b26e) | 66 min | 91.55 | 80.05 | **58.44** | 103.87 | sine |
+| SFDR on transistors, 32 samples 40 ns into amplify (dB, own row) | 66 min | 91.54 | 80.19 | **58.43** | 102.59 | sine |
 | Model against transistors, error at 40 ns (% of 1.0 V; slow, slow_cold and fast own row) | 0.05 | 0.0205 | 0.0215 | 0.0092 | 0.0004 | model |
 | Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **3.884** | **19.18** | **7.261** | **0.416** | settle20 |
 | Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.928 | | | | function |
@@ -361,10 +361,10 @@ model at the tone of the transistor sine bench (`sfdr_tone_db`: 32 samples, 1.56
 `make sine` runs the sine bench (`benches/sine.sp`, written by `benches/sine_deck.py` from the
 function bench) at the four corners into `build/sine`: the stage with the drawn core's
 extraction, a coherent sine at 5/32 of the clock at 1.0 Vpp of differential output, and the SFDR
-of 32 samples 40 ns into amplify (`sfdr_db`, the row `sfdr_transistors` at slow_cold in CI)
+of 32 samples 40 ns into amplify (`sfdr_db`, the row `sfdr_transistors`)
 and 1 ns before its end (`sfdr_end_db`, where the model samples). The model's tone reads 91.73,
-78.26, 57.44 and 107.98 dB at tt, slow, slow_cold and fast (CI run) against the transistors'
-92.23, 78.79, 57.29 and 103.75 dB at the end of amplify (`make sine` on commit f56b26e).
+78.26, 57.44 and 107.98 dB at tt, slow, slow_cold and fast against the transistors' 92.16,
+78.67, 57.28 and 102.52 dB at the end of amplify (both in the CI run).
 
 ## Exceptions
 
