@@ -101,7 +101,7 @@ switches at mid-rail nodes take their gates from the boosted rail (see Slow tran
 low supply). The source says whether a figure comes from
 the drawn core's extraction with the other blocks' schematics, from the schematics alone or
 from the real-number model. Every figure comes from the CI run named in the README's results
-table (``bash .ci/run`` on commit f56b26e). Figures that miss the specification are in bold.
+table (``bash .ci/run`` on commit 255e7a7). Figures that miss the specification are in bold.
 
 .. list-table::
    :header-rows: 1
@@ -478,7 +478,7 @@ transistors' start-up from below.
 
 The plots are made by ``make datasheet-plots`` (``scripts/plots.py``) from the typical runs of
 the ``settle``, ``gain``, ``startup``, ``loop``, ``noise`` and ``model`` benches in the CI run
-named above (commit f56b26e). The model's spectrum is a coherently sampled sine of 1024 points
+named above (commit 255e7a7). The model's spectrum is a coherently sampled sine of 1024 points
 in bin 211 at gain 2, with a rectangular window.
 
 The README's results table gives every figure at each corner. On the extraction, settling to

@@ -1807,7 +1807,8 @@ CI time with the pump
    runs), function with its 20 samples 3,738, model 2,843, bank 2,360, loop 1,693, noise 1,196,
    settle 1,052, stress 671, gain 629, pump 565, sine 386 and settle20 305, the rest under 250;
    the four faults took 546 s of wall time. No attempt has been made on the cost; it stays open
-   as ``ci_time``.
+   as ``ci_time``. The CI run of commit 255e7a7, with the sine row at every corner from 8 cycles,
+   took 21,162 CPU-seconds and 3314 s.
 
 Model SFDR without the sampling network's tracking
    The model's SFDR at slow_cold read 87.41 dB in the CI run of commit 7efe789, while a sine on

@@ -66,11 +66,11 @@ effect as the stage starts.
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit f56b26e
+The figures below come from one run of `bash .ci/run` on a clean clone of commit 255e7a7
 (`signoff run signoff/jalcmx_core.toml`, then `signoff run signoff/jalcmx.toml`, then
 `make switches`), which printed SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the stage,
-whose only failures are the rows in `signoff/pending`. It took 3317 s of wall time on 8 cores
-and 21,160 CPU-seconds (user 21,105 s and system 55 s, from bash's `time` on the whole
+whose only failures are the rows in `signoff/pending`. It took 3314 s of wall time on 8 cores
+and 21,162 CPU-seconds (user 21,110 s and system 52 s, from bash's `time` on the whole
 run). It ran as a new user would, with an empty HOME and only the system's own directories on
 PATH, so python3 was Debian's 3.13, which refuses pip installs outside a virtual environment
 (PEP 668). `make venv` installed the packages into `build/venv` and every Python step ran from
@@ -217,7 +217,7 @@ Miller switch C in each case, whose first-stage plate floats in the overload at 
 
 The open rows and the parts not built yet are listed in `signoff/pending`, which CI prints.
 CI's cost at four corners stays open there as `ci_time`, and it grew with the boosted rail: the
-run of commit f56b26e took 21,160 CPU-seconds, against 7,473 to 11,317 for the runs of commits
+run of commit 255e7a7 took 21,162 CPU-seconds, against 7,473 to 11,317 for the runs of commits
 5921bd8 and 952037a before the pump and the gate driver's shifters joined every stage deck.
 That is over twice the 9,000 CPU-seconds that a 2-core machine allows within CI's 120 minutes,
 so CI as it stands would be cut off on such a machine. The design notes ("CI time with the
@@ -376,7 +376,7 @@ already runs the kit's own KLayout deck on `build/layout/jalcmx_core.gds`, and t
 writes no check that signoff makes. That deck holds LU.b, M1.e, M1.f, M2.e to M5.f and TM2.bR,
 with thresholds stricter than the specification's (M1.e flags lines wider than 0.15 um and
 TM2.bR lines wider than 2.5 um). Its reports are written to `build/signoff/jalcmx_core/drc/`.
-In the CI run of commit f56b26e named under Results, the deck's three reports held no item:
+In the CI run of commit 255e7a7 named under Results, the deck's three reports held no item:
 `front.lyrdb`, which holds LU.b, `back.lyrdb`, which holds M1.e to M5.f and TM2.bR, and
 `extra.lyrdb`.
 
