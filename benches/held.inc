@@ -153,8 +153,16 @@ VTCF2 TCF2 0 0
 * operating point starts from the levels of normal operation, and the pump's latches from a
 * state of their own. The held clock leaves the evaluating comparator of the pump with its
 * inputs a few mV apart, so its outputs start from a decided state (and take ties, above).
+* At ff, 1.26 V and 125 C the first-stage outputs sit near 0.48 V and the output PMOS gates
+* near 0.78 V, and from the other corners' levels the operating point found the rail solution.
+.if (vdd > 1.23 && corner_hot == 1)
+.nodeset v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.32 v(XP)=0.23 v(XN)=0.23 v(AP)=0.48 v(AN)=0.48
++ v(GPP)=0.78 v(GPN)=0.78
+.else
 .nodeset v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(XP)=0.22 v(XN)=0.22 v(AP)=0.56 v(AN)=0.56
-+ v(GPP)=0.63 v(GPN)=0.63 v(P2)={hold*vdd} v(P2E)={hold*vdd} v(P1)={(1-hold)*vdd}
++ v(GPP)=0.63 v(GPN)=0.63
+.endif
+.nodeset v(P2)={hold*vdd} v(P2E)={hold*vdd} v(P1)={(1-hold)*vdd}
 + v(P1E)={(1-hold)*vdd} v(P2B)={(1-hold)*vdd} v(P1B)={hold*vdd} v(P2H)={hold*1.5} v(P1H)={(1-hold)*1.5}
 + v(Xpump.bot_b)={vdd} v(Xpump.bot_a)=0
 + v(Xpump.tr_s)={vdd} v(Xpump.tr_m)={vdd} v(Xpump.tr_mb)=0 v(Xpump.tr_mf)={vdd} v(Xpump.q_r)=0
@@ -171,9 +179,20 @@ VTCF2 TCF2 0 0
 * start from the sample phase's steady state at zero input, read at each corner late in the
 * 30th sample phase of a clocked run of this bench, so that a few cycles settle what is left.
 * The supply picks the corner's set. At 1.14 V the control section raises corner_cold below
-* -20 C and corner_mid from -20 to 75 C, whose set is read at ss, 1.14 V and 0 C.
-.param corner_cold=0 corner_mid=0
-.if (vdd > 1.23)
+* -20 C and corner_mid from -20 to 75 C, whose set is read at ss, 1.14 V and 0 C. Above 75 C it
+* raises corner_hot, which at 1.26 V takes the set read at ff, 1.26 V and 125 C, where the level
+* shift's plates sit 70 mV from fast's.
+.param corner_cold=0 corner_mid=0 corner_hot=0
+.if (vdd > 1.23 && corner_hot == 1)
+.ic v(OUTP)=0.6043 v(OUTN)=0.6042 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3196 v(XP)=0.2316
++ v(XN)=0.2316 v(TP)=0.2308 v(TN)=0.2308 v(HP)=0.2316 v(HN)=0.2316 v(B1P)=0.6000 v(B2P)=0.6000
++ v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.7797
++ v(GPN)=0.7797 v(ZP)=0.4799 v(ZN)=0.4799 v(ZBP)=0.4799 v(ZBN)=0.4799 v(ZCP)=0.4799 v(ZCN)=0.4799
++ v(LAP)=0.4799 v(HAP)=0.7797 v(LBP)=0.4845 v(HBP)=0.7814 v(LAN)=0.4799 v(HAN)=0.7797 v(LBN)=0.4845
++ v(HBN)=0.7814 v(RAPC)=0.3196 v(RAPO)=0.6043 v(RANC)=0.3196 v(RANO)=0.6042 v(RBPC)=0.3161
++ v(RBPO)=0.6000 v(RBNC)=0.3161 v(RBNO)=0.6000 v(VPP)=1.4864 v(Xpump.top_a)=1.2600
++ v(Xpump.top_b)=1.4876
+.elseif (vdd > 1.23)
 .ic v(OUTP)=0.6019 v(OUTN)=0.6019 v(SAMPP)=0.6000 v(SAMPN)=0.6000 v(VCTRL)=0.3140 v(XP)=0.2283
 + v(XN)=0.2283 v(TP)=0.2279 v(TN)=0.2279 v(HP)=0.2283 v(HN)=0.2283 v(B1P)=0.6000 v(B2P)=0.6000
 + v(B3P)=0.6000 v(B4P)=0.6000 v(B1N)=0.6000 v(B2N)=0.6000 v(B3N)=0.6000 v(B4N)=0.6000 v(GPP)=0.7089

@@ -2,13 +2,15 @@ jalcmx datasheet
 ================
 
 jalcmx is a fully differential switched-capacitor amplifier with a gain of 2 for a 10-bit ADC
-at 10 MHz, which a gain bank also sets to 1, 4 or 8 (see Gain bank). It is a flip-around stage with a hold capacitor, so its output is never reset and
-keeps its value through the sample phase within 0.5%. The amplifier's input offset moves the
-held value by a few millivolts, so sample the output at the end of the amplify phase, where
-the specification holds. In the sample phase (P1, CLK low) the input is sampled onto Cs and
-Cf while the amplifier holds the last result through Ch. In the amplify phase (P2, CLK high)
-the Cs plates are shorted across the pair, Cf flips onto the output, and the output settles
-to twice the sampled input. Per side, Cs = Cf = 0.5 pF and Ch = 0.25 pF at gain 2.
+at 10 MHz, which a gain bank also sets to 1, 4 or 8 (see Gain bank). It is a flip-around stage
+with a hold capacitor, so its output is never reset: it returns to within 0.5% of its
+amplify-phase value by the end of the sample phase, though it leaves that value just after P2
+falls, most at gains 4 and 8. The amplifier's input offset moves the held value by a few
+millivolts, so sample the output at the end of the amplify phase, where the specification
+holds. In the sample phase (P1, CLK low) the input is sampled onto Cs and Cf while the
+amplifier holds the last result through Ch. In the amplify phase (P2, CLK high) the Cs plates
+are shorted across the pair, Cf flips onto the output, and the output settles to twice the
+sampled input. Per side, Cs = Cf = 0.5 pF and Ch = 0.25 pF at gain 2.
 
 The amplifier is a PMOS-input folded cascode followed by a class-AB common-source stage whose
 PMOS gate follows the NMOS gate through a two-bank switched-capacitor level shift, with 1.8 pF
@@ -36,7 +38,8 @@ Ports
      - +/-0.25 V differential full scale, common mode 0.6 V +/- 0.1 V
    * - OUTP, OUTN
      - output
-     - +/-0.5 V differential full scale, common mode 0.6 V, for 1 pF a side
+     - +/-0.5 V differential full scale, common mode 0.6 V, into 1 pF a side behind the ADC's
+       sampling switch (see Operating conditions)
    * - CLK
      - input
      - 10 MHz, 50% duty, amplify phase while high
@@ -86,7 +89,9 @@ Operating conditions
      -
      - 0.6
      -
-   * - ADC sampling load per side (pF)
+   * - ADC sampling load per side (pF), behind the ADC's sampling switch, a transmission gate
+       of NMOS 4 um and PMOS 8 um at L 0.13 um, connected while CLK is high and reset to VCM
+       while it is low, or tracking throughout
      -
      - 1
      -
@@ -101,7 +106,10 @@ switches at mid-rail nodes take their gates from the boosted rail (see Slow tran
 low supply). The source says whether a figure comes from
 the drawn core's extraction with the other blocks' schematics, from the schematics alone or
 from the real-number model. Every figure comes from the CI run named in the README's results
-table (``bash .ci/run`` on commit 255e7a7). Figures that miss the specification are in bold.
+table (``bash .ci/run`` on commit 97f77d2), but the model's figures at slow and slow_cold, which
+come from the CI run of commit 255e7a7 with the same model decks and netlists, and the 40 samples of commit 952037a, which are its
+CI run's 20 and ``signoff sim signoff/jalcmx.toml function --corner tt --samples 20 --seed 1``
+on that commit. Figures that miss the specification are in bold.
 
 .. list-table::
    :header-rows: 1
@@ -141,14 +149,21 @@ table (``bash .ci/run`` on commit 255e7a7). Figures that miss the specification 
      - 1.039
      - within +/-10
      - extracted
-   * - The same, 20 mismatch samples at tt (mV)
+   * - The same, 20 mismatch samples at tt, seed 0, the only seed run on this netlist (mV)
      - -3.027
      - mean 2.600, sigma 2.839
      - 7.268
      - 
      - within +/-10
      - extracted
-   * - Held output change over the sample phase (%)
+   * - The same on the netlist of commit 952037a, 40 samples at tt, seeds 0 and 1 (mV)
+     - -1.18
+     - mean 2.11, sigma 2.09; one sample of 40 outside +/-10
+     - **10.37**
+     - 
+     - within +/-10
+     - extracted
+   * - Held output's change by the end of the sample phase (%)
      - 0.121
      - 0.152
      - 0.171
@@ -170,9 +185,9 @@ table (``bash .ci/run`` on commit 255e7a7). Figures that miss the specification 
      - within +/-5 (own row)
      - extracted
    * - Differential phase margin, amplify and hold (deg)
-     - 77.82
+     - 77.95
      - 78.95 (amplify), 91.24 (hold)
-     - 92.03
+     - 92.04
      - 84.00, 97.47
      - at least 60
      - extracted
@@ -191,11 +206,18 @@ table (``bash .ci/run`` on commit 255e7a7). Figures that miss the specification 
      - at most 2
      - extracted
    * - Input-referred noise with kT/C (uVrms, estimate)
-     - 155.2
+     - 157.5
      - 165.3
-     - 185.2
-     - 155.7
+     - 182.5
+     - 153.8
      - at most 200
+     - extracted
+   * - The same at ff, 1.26 V, 125 C, bcs passives (uVrms, estimate)
+     - 
+     - 
+     - **208.5**
+     - 
+     - at most 200 (own row)
      - extracted
    * - SFDR at 1.0 Vpp differential output (dB)
      - 74.46
@@ -351,7 +373,7 @@ fast, and slow_cold has a column of its own.
      - at most 0.1
    * - Differential phase margin, amplify (deg)
      - 1, 4, 8
-     - 77.84, 79.56, 78.36
+     - 77.98, 79.67, 78.37
      - 78.96, 80.30, 79.15
      - 78.96, 80.30, 79.15
      - 84.01, 83.65, 82.75
@@ -379,17 +401,17 @@ fast, and slow_cold has a column of its own.
      - at least 50
    * - Input-referred noise with kT/C (uVrms, estimate)
      - 4, 8
-     - 147.2, 137.7
+     - 149.6, 140.2
      - 156.4, 147.3
-     - 174.4, 164.7
-     - 146.4, 134.4
+     - 171.5, 161.6
+     - 144.4, 132.3
      - at most 200
    * - The same at gain 1 (uVrms, estimate)
      - 1
-     - **289.1**
+     - **291.5**
      - **304.6**
-     - **339.3**
-     - **289.7**
+     - **336.3**
+     - **287.7**
      - at most 200 (stretch)
    * - Supply current at tt with a full-scale input, logic as transistors (mA)
      - 8
@@ -407,6 +429,7 @@ fast, and slow_cold has a column of its own.
      - 
 
 
+The bank bench takes kT/C of the sampling units at each corner, as the noise bench does.
 The hold phase at gains 4 and 8 has the switch states of gain 2, whose figures stand for it. At
 gain 1 only four units sample, so kT/C is twice that of gain 2 at twice the full-scale input,
 and the input-referred noise misses the stretch row; it is 305 uVrms at typical against a full-scale
@@ -478,12 +501,15 @@ transistors' start-up from below.
 
 The plots are made by ``make datasheet-plots`` (``scripts/plots.py``) from the typical runs of
 the ``settle``, ``gain``, ``startup``, ``loop``, ``noise`` and ``model`` benches in the CI run
-named above (commit 255e7a7). The model's spectrum is a coherently sampled sine of 1024 points
+named above. The model's spectrum is a coherently sampled sine of 1024 points
 in bin 211 at gain 2, with a rectangular window.
 
 The README's results table gives every figure at each corner. On the extraction, settling to
 0.1% takes 28.69 ns at typical, 34.67 ns at slow, 28.46 ns at slow_cold and 22.58 ns at fast,
-and the error 40 ns after a full-scale step is at most 0.0182% at the four corners. The output common mode settles from
+and the error 40 ns after a full-scale step is at most 0.0182% at the four corners, with the
+ADC load of Operating conditions. A plain 1 pF capacitor on each output, with no switch,
+misses the 0.1% settling at 40 ns at slow and the 60-degree amplify-phase margin at
+slow_cold. The output common mode settles from
 either rail within 1.5 us of enable.
 
 Supply current is 1.215 mA at typical with a full-scale input, with the control logic as its
@@ -493,7 +519,10 @@ of it.
 
 The input-referred noise is an estimate: the differential output noise of .noise in the held
 amplify phase, integrated from 1 kHz to 1 GHz and divided by the gain, is added in quadrature
-to the sampled kT/C of 1 pF a side.
+to the sampled kT/C of the sampling capacitance at the corner, eight units a side, each of the
+capacitance that the kit's model gives it there, which the bench reads. At ff, 1.26 V and 125 C, where the supply and temperature
+ranges meet and no signed-off corner runs, the estimate is 208.5 uVrms, over the 200 uVrms of
+the specification (the project's row ``noise_fast_hot``, open).
 
 Dual-bank common-mode feedback
 ------------------------------

@@ -1806,9 +1806,19 @@ CI time with the pump
    a run, the model bench's two decks side by side) add up to 19,585 s: start-up 3,821 (eight
    runs), function with its 20 samples 3,738, model 2,843, bank 2,360, loop 1,693, noise 1,196,
    settle 1,052, stress 671, gain 629, pump 565, sine 386 and settle20 305, the rest under 250;
-   the four faults took 546 s of wall time. No attempt has been made on the cost; it stays open
-   as ``ci_time``. The CI run of commit 255e7a7, with the sine row at every corner from 8 cycles,
-   took 21,162 CPU-seconds and 3314 s.
+   the four faults took 546 s of wall time. The cost stays open as ``ci_time``; the attempts on
+   it since the pump are in "Charge tolerance of the held decks". The CI run of commit 255e7a7,
+   with the sine row at every corner from 8 cycles, took 21,162 CPU-seconds and 3314 s. The CI
+   run of commit 89c1305, which added the noise bench at ff, 1.26 V and 125 C and eight tie
+   corrections in the held decks, took 5247 s of wall time for
+   the stage's rows alone and was stopped during its planted faults (see "Noise at ff, 1.26 V and
+   125 C"). The CI run of commit 97f77d2, whose decks but the held ones are those of 255e7a7,
+   took 48,168 CPU-seconds and 7464 s on a clean clone, past CI's 120 minutes; its model bench
+   ran its stage deck for 1608 to 1714 s a corner and went past its 30-minute time-out at slow
+   and slow_cold, so ``sfdr`` and ``model_agreement_corners`` had no value there. The bench now
+   has 45 minutes in CI (``minutes = 15``, which CI's patience triples). Why the same decks cost
+   over twice the CPU time of 255e7a7's run was not found; no run of the two commits side by
+   side on one machine was made.
 
 Model SFDR without the sampling network's tracking
    The model's SFDR at slow_cold read 87.41 dB in the CI run of commit 7efe789, while a sine on
@@ -1851,3 +1861,112 @@ Model SFDR without the sampling network's tracking
    the deck of commit f56b26e, and 91.54, 80.19, 58.43 and 102.59 dB with the shorter deck
    (92.16, 78.67, 57.28 and 102.52 dB at the end of amplify), in 853 CPU-seconds for the four
    corners, so no figure moved by more than 0.2 dB but at fast, where 1.3 dB went above 100 dB.
+
+Noise at ff, 1.26 V and 125 C
+   The specification's supply and temperature ranges meet at fast transistors, 1.26 V and 125 C,
+   which none of the four corners pairs: fast runs ff at -40 C. The project's row
+   ``noise_fast_hot`` runs the noise bench there with the fast corner's bcs passives. Its kT/C
+   had taken a nominal 1 pF a side at every corner, while the bcs capacitors are about 10%
+   smaller, so the noise and bank decks now read one sampling unit at the corner from its current
+   at 1 MHz and take eight units a side at gain 2. In the CI run of commit 03dff24 the units
+   read 0.9008 pF a side at fast, 1.000 pF at tt and 1.099 pF at slow, and fast reads 157.5
+   uVrms (132.9 uV of amplifier noise at the input and 84.5 uV of kT/C). ``signoff sim`` of the
+   noise bench at ff, 1.26 V and 125 C on that commit reads 208.5 uVrms against 200: 176.9 uV of
+   amplifier noise and 110.4 uV of kT/C of 0.9014 pF a side, so the temperature and the wider
+   band add about 44 uV of amplifier noise.
+
+   The bench first gave no figure there. From the other corners' levels the held operating point
+   found the rail solution, with both outputs near 40 mV: the power-down pull-ups on the output
+   PMOS gates (0.5 um at L 0.13) leak a few nanoamperes at 125 C into the level-shift node, which
+   the bench ties through 1 GOhm to the value the transient reached. The held decks now start
+   their operating point from this corner's levels and their transient from a state read at this
+   corner (``scripts/read_state.py``, 30 cycles of the noise deck), take a first operating point
+   with 1 MOhm ties and move each tie source by its tie's current times 1 GOhm before the ties go
+   to 1 GOhm. The operating point then stood 10.9 mV from the transient at XP after three tie
+   corrections, because the summing nodes' gate leakage conducts about as much as their ties
+   and each correction moves the node by about half the error; the decks take eight. Pull-ups at
+   L 1 um, which leak about a tenth as much, were tried first and read 206.75 uVrms here
+   (signoff sim on commit 89c1305), but in the CI run of that commit five transients of other
+   benches stopped with "timestep too small" (function at tt sample 10, start-up at slow_cold,
+   gain at slow_cold, sine at fast and stress at ss, 1.26 V, -40 C), which the CI run of commit
+   255e7a7 had run, so the pull-ups stay at L 0.13 um.
+
+   Three attempts at the circuit were run on 2026-12-27 with the noise bench's deck at this
+   corner, on the stage with the pull-ups at L 1 um. The control pair MC1 to MC3, with the
+   replica's M3M, at L 0.6 and 1 um and their widths kept read 203.4 and 202.3 uVrms, with the
+   change made in the deck's extracted netlist (206.1 uVrms without it). The same pair at L 1 um
+   with Miller segment C at 1.08 pF against 0.90 pF (its nulling resistor scaled to keep the
+   branch's time constant), drawn and extracted, read 198.3 uVrms, but gain 1 then took 40.28 ns
+   to settle to 0.1% at slow and read 0.109% at 40 ns (gain bench), so ``bank_settling``
+   missed. The fold sinks and their replica diodes at L 6 um read 202.7 uVrms in the extracted
+   netlist, but the fold node rose to 0.406 V, 74 mV under the first-stage output, which takes
+   the fold cascode out of saturation. A transfer switch of twice the width read 209.7 uVrms, as
+   its gate leakage's noise grows with its width. None was kept, and the row stays in
+   ``signoff/pending`` with the figure of the CI run. The fold sinks and loads have no drain
+   voltage to spare for a lower gm, and the Miller and sampling capacitances are held by settling
+   at slow. A breakdown of the noise by device at this corner, run outside the project's
+   scripts, is in the message of commit 89c1305.
+
+Held transient stopped by the sampling-unit probe
+   The CI run of commit 1501ae7 failed: the bank bench at tt stopped with "timestep too small"
+   at 313 ns of its clocked sample-and-hold run (``hold_g1``), with trouble at the clock
+   generator's ``clk_run_b``, and one more corner, which the printed note does not name, gave
+   no bank figures either. ``signoff sim`` of the bank bench at tt on that commit stopped at
+   the same time, and that run alone, cut from its deck, stopped there too; without the two
+   lines of the unit probe (a cap_cmim unit and its AC source, which the noise and bank decks
+   had gained for kT/C) it ran through. The probe's node changed the order of the matrix, and
+   the transient, which runs through the same edges as before, was on the edge of ngspice's
+   step control: with a step limit of 1 ns, a print step of 0.1 ns, gmin of 1e-13, rshunt of
+   1e15 or trtol of 1 the same run went past 313 ns (those runs were stopped before their end).
+   The unit now joins the circuit only for a 1 ns run at the end of each deck, from
+   the first held state, and its capacitance is read from the model's set-up value
+   (``@c.xcunit.c1[capacitance]``) in place of its current at 1 MHz, so the held runs see the
+   circuit of commit 255e7a7 again. ``signoff sim`` of the bank bench at tt, slow, slow_cold and
+   fast and of the noise bench at the four corners and at ff, 1.26 V and 125 C then gave every
+   figure; the noise figures and the units (0.901392 pF a side at ff, 1.26 V, 125 C) are those
+   of commit 03dff24.
+
+Charge tolerance of the held decks
+   The CI run of commit 97f77d2 went past CI's 120 minutes, and its landing run failed with no
+   value for ``sfdr_typical``. Two ways to a shorter run were tried on 2026-12-28, each on the
+   decks that ``signoff run`` wrote in the CI run of 97f77d2 (same netlists), run by hand with
+   ngspice, one thread a run, up to ten runs on the machine's 8 cores.
+
+   A relative tolerance of 1e-3 in place of 1e-4 took 400 ns of the function deck at tt through
+   4685 Newton iterations against 9668 (37 against 66 s, alone on the machine), but the start-up
+   run from 0 V at tt then stopped at 1.91 us (timestep too small). Not kept.
+
+   The held decks (loop, noise and bank) had kept ngspice's default charge tolerance of 0.01 pC,
+   while the function, settle, gain and stress decks use 0.1 pC (see "Charge tolerance"). At
+   0.1 pC the loop bench at tt took 566 against 819 CPU-seconds side by side, and read the
+   amplify and hold margins within 0.04 degree:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Loop bench, corner
+        - DM amplify, CM amplify, DM hold, CM hold (deg), 0.01 pC
+        - the same, 0.1 pC
+      * - tt
+        - 78.948, 85.371, 91.237, 85.590
+        - 78.925, 85.360, 91.202, 85.574
+      * - slow_cold
+        - 84.001, 88.033, 97.467, 86.502
+        - 84.000, 88.031, 97.474, 86.506
+      * - fast
+        - 78.594, 85.988, 92.036, 85.812
+        - 78.596, 85.989, 92.039, 85.813
+
+   The 0.01 pC figures at slow_cold and fast are those of the CI run of 97f77d2. The held
+   operating point's largest difference from the transient's last point rose from 0.014 to
+   0.088 mV at tt (the bench refuses over 2 mV). The bank bench at tt at 0.1 pC read 304.55,
+   156.39 and 147.29 uVrms at gains 1, 4 and 8 against 304.57, 156.39 and 147.30, and margins
+   within 0.04 degree of the CI run's. The held decks now use 0.1 pC. Not run at 0.1 pC: the
+   noise bench, the bank bench at slow, slow_cold and fast, and the loop bench at slow and at
+   its two temperatures; the figures in the README and the datasheet are still those of the CI
+   run of 97f77d2, at 0.01 pC.
+
+   The model bench's two decks at 0.1 pC took 946 s at tt against 1417 s side by side, but the
+   fitted sampling delay at VCM moved from 0.3017 to 0.3103 ns, with a track-fit residual of
+   2.67 ps against 1.43 ps. That delay sets the model's SFDR at slow_cold (signoff/pending,
+   ``sfdr``), so the model decks keep 0.01 pC.

@@ -27,7 +27,8 @@ come from the review of the plan for every corner of the range, a fourth signed-
 ss, 1.14 V and -40 C (slow_cold), by reading, hand analysis and single-device operating points
 at ss, against the stage as built on its extraction. D1 and D3 to D5 are built, and D2 in part.
 Row D6 is the fault that the project's own rows at ss and 1.14 V between the signed-off
-temperatures showed, and row D7 the fault that a sine on the transistors showed at slow_cold.
+temperatures showed, row D7 the fault that a sine on the transistors showed at slow_cold, and
+row D8 the noise estimate at ff, 1.26 V and 125 C, where no locked corner runs.
 
 .. list-table::
    :header-rows: 1
@@ -481,3 +482,14 @@ temperatures showed, and row D7 the fault that a sine on the transistors showed 
      - Serious
      - Model fits the sampler's level-dependent delay from ramps; it now misses too (pending).
      - ``sfdr_transistors``, ``model_agreement_corners``, model bench's ``sfdr_tone_db``
+   * - D8
+     - ff, 1.26 V, 125 C, no locked corner: noise estimate 208.5 uVrms; kT/C took a nominal 1 pF.
+     - Moderate
+     - kT/C of the corner's units; three circuit attempts recorded, none kept (pending).
+     - ``noise_fast_hot``
+   * - D9
+     - Datasheet named a bare 1 pF load, claimed the held output stays within 0.5% all sample
+       phase, gave one seed's mismatch.
+     - Minor
+     - Names the switched load; claim moved to the phase's end; 952037a's 40 samples added.
+     - Documents only

@@ -5,20 +5,18 @@ import sys
 from pathlib import Path
 
 from jalcmx import measure
-from jalcmx.post_held import check_state
+from jalcmx.post_held import check_state, sampling_unit
 from jalcmx.post_loop import margin
-
-UNIT_CAPACITANCE = 125e-15
 
 # held state, gain and sampling units a side
 AMPLIFY = [("g1", 1.0, 4), ("g4", 4.0, 8), ("g8", 8.0, 8)]
 HOLD = ["g1"]
 
 
-def input_noise_uv(folder, name, gain, units, temperature):
+def input_noise_uv(folder, name, gain, units, unit, temperature):
     spectrum = measure.read_wrdata(folder / f"{name}_noise.txt", ["frequency", "onoise_spectrum"])
     output = measure.integrated_rms(spectrum["frequency"].real, spectrum["onoise_spectrum"].real)
-    return measure.input_noise_uvrms(output, gain, units * UNIT_CAPACITANCE, temperature), output
+    return measure.input_noise_uvrms(output, gain, units * unit, temperature), output
 
 
 def main(argv=None):
@@ -29,12 +27,13 @@ def main(argv=None):
 
     def compute():
         result = {}
+        unit = sampling_unit(folder)
         for code, gain, units in AMPLIFY:
             name = f"bank_amplify_{code}"
             result[f"op_error_amplify_{code}_mv"] = check_state(folder, name) * 1e3
             result[f"dm_pm_amplify_{code}_deg"] = margin(folder, name, "dm")
             result[f"cm_pm_amplify_{code}_deg"] = margin(folder, name, "cm")
-            noise, output = input_noise_uv(folder, name, gain, units, temperature)
+            noise, output = input_noise_uv(folder, name, gain, units, unit, temperature)
             result[f"output_noise_{code}_uv"] = output * 1e6
             result[f"noise_{code}_uv"] = noise
         for code in HOLD:

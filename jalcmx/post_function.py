@@ -43,7 +43,7 @@ def figures(data, zero_cycles):
     if np.min(np.abs(sampled)) < 0.2:
         raise measure.MeasureError("the full-scale cycles carry no full-scale input")
 
-    # judge the held output over each following sample phase
+    # judge the held output at the end of each following sample phase
     held = differential(sample_ends[zero_cycles + 1:])
     amplified = differential(amplify_ends[zero_cycles:len(amplify_ends) - 1])
     if held.size == 0:

@@ -6,6 +6,11 @@ from jalcmx import measure
 NODES = ["v(outp)", "v(outn)", "v(vctrl)", "v(gpp)", "v(gpn)", "v(ap)", "v(an)", "v(xp)", "v(xn)", "v(vpp)"]
 OP_LIMIT_V = 2e-3
 
+# the gain bank's sampling unit, a cap_cmim of 9.075 um a side, and the spread that a corner of
+# the kit may move it by before its reading is taken for a broken probe
+UNIT_NOMINAL_F = 125e-15
+UNIT_SPREAD = 0.3
+
 
 def check_state(folder, name):
     """Fail unless the clocked run had settled and .op agrees with its last point."""
@@ -26,3 +31,13 @@ def check_state(folder, name):
     if worst > OP_LIMIT_V:
         raise measure.MeasureError(f"{name}: .op differs from the transient by {worst * 1e3:.2f} mV")
     return worst
+
+
+def sampling_unit(folder):
+    """Capacitance of one sampling unit at the run's corner, from the deck's probe."""
+    record = measure.read_wrdata(folder / "unit_capacitance.txt", ["cunit"])
+    value = float(np.real(record["cunit"][0]))
+    if abs(value / UNIT_NOMINAL_F - 1) > UNIT_SPREAD:
+        raise measure.MeasureError(f"sampling unit reads {value * 1e15:.2f} fF, not near "
+                                   f"{UNIT_NOMINAL_F * 1e15:.0f} fF")
+    return value

@@ -9,13 +9,16 @@ from pathlib import Path
 
 # branch of each corner in a deck's starting-state block
 # Slow and cold shares slow's supply, so the decks raise corner_cold from the control section,
-# and corner_mid for ss at 1.14 V from 0 to 75 C (slow_mid, read at 27 C).
+# and corner_mid for ss at 1.14 V from 0 to 75 C (slow_mid, read at 27 C). The held decks also
+# raise corner_hot above 75 C, whose branch for ff at 1.26 V and 125 C (fast_hot) comes before
+# fast's, so fast opens with .elseif there. Each corner lists the openings its branch may have.
 BRANCHES = {
-    "fast": ".if (vdd > 1.23)",
-    "tt": ".elseif (vdd > 1.17)",
-    "slow_cold": ".elseif (corner_cold == 1)",
-    "slow_mid": ".elseif (corner_mid == 1)",
-    "slow": ".else",
+    "fast_hot": (".if (vdd > 1.23 && corner_hot == 1)",),
+    "fast": (".if (vdd > 1.23)", ".elseif (vdd > 1.23)"),
+    "tt": (".elseif (vdd > 1.17)",),
+    "slow_cold": (".elseif (corner_cold == 1)",),
+    "slow_mid": (".elseif (corner_mid == 1)",),
+    "slow": (".else",),
 }
 WIDTH = 100
 
@@ -128,11 +131,11 @@ def read(run_folder, at_ns, settings=()):
 def write_branch(deck, corner, values):
     """Replace the .ic of one corner's branch in the deck's starting-state block."""
     lines = Path(deck).read_text().splitlines()
-    opening = BRANCHES[corner]
+    openings = BRANCHES[corner]
     try:
-        start = next(number for number, line in enumerate(lines) if line.strip() == opening)
+        start = next(number for number, line in enumerate(lines) if line.strip() in openings)
     except StopIteration:
-        raise StateError(f"{deck} has no line '{opening}'")
+        raise StateError(f"{deck} has no line '{' or '.join(openings)}'")
     first = start + 1
     if not lines[first].lower().startswith(".ic"):
         raise StateError(f"{deck}: the branch of {corner} does not start with .ic")

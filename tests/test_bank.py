@@ -47,18 +47,29 @@ def write_state(folder, name, drift=0.0, op_offset=0.0):
                                            + " ".join(f"{value:.12e}" for value in [0.0] + last))
 
 
+def write_spectrum(path, density):
+    """A flat output-noise spectrum, as the decks' wrdata of onoise_spectrum writes it."""
+    spectrum = np.column_stack([FREQUENCY, np.full(FREQUENCY.size, density)])
+    path.write_text("frequency onoise_spectrum\n" + "\n".join(f"{f:.12e} {d:.12e}" for f, d in spectrum))
+
+
+def write_unit(folder, farad):
+    """The record of one sampling unit, as the deck's wrdata after its short run writes it."""
+    (folder / "unit_capacitance.txt").write_text(
+        "time cunit\n" + "".join(f"{t:.8e} {farad:.8e}\n" for t in (0, 1e-10, 1e-9)))
+
+
 @pytest.fixture
 def bank(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_unit(tmp_path, 125e-15)
     for index, state in enumerate(STATES):
         name = f"bank_{state}"
         write_state(tmp_path, name)
         write_injections(tmp_path, name, "dm", two_pole(1000.0, 1e6 * (index + 1)))
         write_injections(tmp_path, name, "cm", two_pole(300.0, 1e6 * (index + 1)))
         if state.startswith("amplify"):
-            spectrum = np.column_stack([FREQUENCY, np.full(FREQUENCY.size, OUTPUT_DENSITY)])
-            (tmp_path / f"{name}_noise.txt").write_text(
-                "frequency onoise_spectrum\n" + "\n".join(f"{f:.12e} {d:.12e}" for f, d in spectrum))
+            write_spectrum(tmp_path / f"{name}_noise.txt", OUTPUT_DENSITY)
     return tmp_path
 
 
@@ -94,6 +105,26 @@ def test_bank_noise_uses_each_code_gain_and_sampling_units(bank, capsys):
     for code, gain, capacitance in [("g1", 1.0, 0.5e-12), ("g4", 4.0, 1e-12), ("g8", 8.0, 1e-12)]:
         expected = math.hypot(output / gain, math.sqrt(2 * measure.BOLTZMANN * 300.15 / capacitance)) * 1e6
         assert float(found[f"noise_{code}_uv"]) == pytest.approx(expected, rel=1e-3)
+
+
+def test_bank_noise_takes_the_corners_unit(bank, capsys):
+    print("a unit 10% small, as at the fast corner's capacitors, raises kT/C")
+    write_unit(bank, 112.5e-15)
+    _, found, _ = figures(capsys, bank)
+    output = OUTPUT_DENSITY * math.sqrt(FREQUENCY[-1] - FREQUENCY[0])
+    expected = math.hypot(output / 4.0, math.sqrt(2 * measure.BOLTZMANN * 300.15 / 0.9e-12)) * 1e6
+    assert float(found["noise_g4_uv"]) == pytest.approx(expected, rel=1e-3)
+
+
+def test_bank_refuses_a_probe_far_from_the_unit(bank, capsys):
+    write_unit(bank, 1e-12)
+    code, _, error = figures(capsys, bank)
+    assert code == 1
+    assert "sampling unit reads" in error
+    (bank / "unit_capacitance.txt").unlink()
+    code, _, error = figures(capsys, bank)
+    assert code == 1
+    assert "no such file" in error
 
 
 def test_bank_refuses_a_state_still_drifting(bank, capsys):

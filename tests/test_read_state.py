@@ -40,6 +40,23 @@ def test_branch_of_one_corner_is_replaced(tmp_path):
     assert "v(OUTP)=0.7000" in text and "v(OUTP)=0.3000" in text
 
 
+def test_fast_hot_branch_comes_before_fast(tmp_path):
+    print("writing fast's branch where ff at 125 C opens the block")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(DECK.replace(".if (vdd > 1.23)\n", ".if (vdd > 1.23 && corner_hot == 1)\n"
+                                 ".ic v(OUTP)=0.9000 v(Xdut.VCTRL)=0.9500\n.elseif (vdd > 1.23)\n"))
+    read_state.write_branch(deck, "fast", [("OUTP", 0.15), ("Xdut.VCTRL", 0.25)])
+    read_state.write_branch(deck, "fast_hot", [("OUTP", 0.95), ("Xdut.VCTRL", 0.85)])
+    text = deck.read_text()
+    assert ".elseif (vdd > 1.23)\n.ic v(OUTP)=0.1500 v(Xdut.VCTRL)=0.2500\n" in text
+    assert "corner_hot == 1)\n.ic v(OUTP)=0.9500 v(Xdut.VCTRL)=0.8500\n" in text
+    with pytest.raises(read_state.StateError):
+        read_state.write_branch(tmp_path / "deck.sp", "fast_hot", [("OUTP", 0.6)])
+    deck.write_text(DECK)
+    with pytest.raises(read_state.StateError):
+        read_state.write_branch(deck, "fast_hot", [("OUTP", 0.6), ("Xdut.VCTRL", 0.3)])
+
+
 def test_other_nodes_are_refused(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text(DECK)

@@ -66,19 +66,32 @@ effect as the stage starts.
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of commit 255e7a7
+The figures below come from two runs of `bash .ci/run` on clean clones
 (`signoff run signoff/jalcmx_core.toml`, then `signoff run signoff/jalcmx.toml`, then
-`make switches`), which printed SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the stage,
-whose only failures are the rows in `signoff/pending`. It took 3314 s of wall time on 8 cores
-and 21,162 CPU-seconds (user 21,110 s and system 52 s, from bash's `time` on the whole
-run). It ran as a new user would, with an empty HOME and only the system's own directories on
-PATH, so python3 was Debian's 3.13, which refuses pip installs outside a virtual environment
+`make switches`). The run of commit 255e7a7 printed SIGNOFF PASS for the drawn core and SIGNOFF
+OPEN for the stage, whose only failures were the rows in `signoff/pending`; it took 3314 s of
+wall time on 8 cores and 21,162 CPU-seconds (user 21,110 s and system 52 s, from bash's `time`
+on the whole run). Commit 97f77d2 keeps that run's netlists, drawn core and decks but for the
+held decks (loop, noise and bank), whose kT/C, starting state at ff, 1.26 V and 125 C and tie
+corrections changed. Its run printed SIGNOFF PASS for the drawn core and SIGNOFF FAIL for the
+stage: besides the rows in `signoff/pending`, the model bench at slow and slow_cold ran past its
+time-out of 30 minutes (its stage deck alone took 1712 and 1714 s there, eight runs at a time),
+so `sfdr` and `model_agreement_corners` had no value at those corners. The four planted faults
+were caught. It took 7464 s of wall time and 48,168 CPU-seconds (user 48,044 s, system 145 s),
+over CI's 120 minutes; the cause of that growth over 255e7a7's run, whose other decks are the
+same, is not found. The model bench now has 45 minutes (`minutes = 15` in
+`signoff/jalcmx.toml`); no whole CI run has followed that change. The model's figures at slow
+and slow_cold below are those of the run of 255e7a7, whose model decks and netlists are this
+commit's; every other figure below is the run of 97f77d2's, and equals 255e7a7's wherever the
+deck is the same. Both runs ran as a new user would,
+with an empty HOME and only the system's own directories on PATH, so python3 was Debian's 3.13, which refuses pip installs outside a virtual environment
 (PEP 668). `make venv` installed the packages into `build/venv` and every Python step ran from
 there. Every transistor bench of the stage simulates the drawn core's extraction (capacitance
 only) with the other blocks' schematics. signoff's own table marks these rows "on the
 schematic", because the other blocks have no layout, but each run's netlist holds the
 extracted core. The noise figures are estimates from .noise, because ngspice has no periodic
-noise analysis. Figures in bold miss their limit.
+noise analysis, with kT/C of the sampling capacitance that each run reads at its corner.
+Figures in bold miss their limit.
 
 The four corners are those of `signoff/jalcmx.limits.toml`: tt (1.2 V, 27 C), slow (ss, 1.14 V,
 125 C, wcs passives), slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast (ff, 1.26 V, -40 C,
@@ -93,7 +106,11 @@ sets the SFDR at 54.85 dB on the model and 58.43 dB on the transistors, against 
 input still settles there. The rail's stress
 rows of the project's own miss at ss and ff, 1.26 V: the open Miller segments' plates float in
 an overload at gain 8, as they did before the rail was built (switch and stress tables below).
-Every other row but the stretch rows is met.
+At ff, 1.26 V and 125 C, where the specification's ranges meet and no locked corner runs, the
+noise estimate reads 208.5 uVrms against 200 (the project's row `noise_fast_hot`, in the CI run
+of commit 97f77d2, after three
+attempts at the circuit, none kept; design notes, "Noise at ff, 1.26 V and 125 C"). Every other
+row but the stretch rows is met.
 
 The specification's rows, at gain 2 (G = 1):
 
@@ -105,18 +122,19 @@ The specification's rows, at gain 2 (G = 1):
 | Settling time to 0.1% (ns, printed) |  | 28.69 | 34.67 | 28.46 | 22.58 | settle |
 | Output common mode less 0.6 V (mV) | +/-10 | 2.355 | 3.356 | 1.039 | 2.033 | function |
 | The same, 20 mismatch samples at tt (mV) | +/-10 | -3.027 to 7.268 (mean 2.600, sigma 2.839) | | | | function |
-| Held output change over the sample phase (%, own row) | 0.5 | 0.152 | 0.121 | 0.122 | 0.171 | function |
+| Held output's change by the end of the sample phase (%, own row) | 0.5 | 0.152 | 0.121 | 0.122 | 0.171 | function |
 | Common mode 30 cycles after enable, from 0 V (mV) | +/-5 | -0.0240 | -0.0116 | -0.0146 | -0.0129 | startup |
 | Common mode 30 cycles after enable, from VDD (mV) | +/-5 | -0.0944 | -0.0988 | -0.110 | -0.0742 | startup |
 | Common mode from the rise of READY on, worse rail (mV, own row) | +/-5 | -0.193 | -0.312 | -0.152 | -0.123 | startup |
-| Differential phase margin, amplify (deg) | 60 min | 78.95 | 77.82 | 84.00 | 78.59 | loop |
-| Differential phase margin, hold (deg) | 60 min | 91.24 | 88.62 | 97.47 | 92.03 | loop |
+| Differential phase margin, amplify (deg) | 60 min | 78.95 | 77.95 | 84.00 | 78.59 | loop |
+| Differential phase margin, hold (deg) | 60 min | 91.24 | 88.62 | 97.47 | 92.04 | loop |
 | Common-mode phase margin, amplify (deg) | 50 min | 85.37 | 83.76 | 88.03 | 85.99 | loop |
 | Common-mode phase margin, hold (deg) | 50 min | 85.59 | 84.63 | 86.50 | 85.81 | loop |
 | Common-mode over differential crossover (own row) | 1.8 | 0.434 | 0.443 | 0.432 | 0.420 | loop |
 | Core differential phase margin (deg) | 60 min | 82.40 | 80.80 | 85.89 | 82.91 | core |
 | Supply current, logic as transistors (mA) | 2 | 1.215 |  |  |  | supply |
-| Input-referred noise with kT/C (uVrms, estimate) | 200 | 165.3 | 185.2 | 155.7 | 155.2 | noise |
+| Input-referred noise with kT/C (uVrms, estimate) | 200 | 165.3 | 182.5 | 153.8 | 157.5 | noise |
+| The same at ff, 1.26 V, 125 C, bcs passives (uVrms, estimate, own row) | 200 |  |  |  | **208.5** | noise |
 | SFDR at 1.0 Vpp differential output (dB) | 66 min | 89.41 | 74.46 | **54.85** | 107.06 | model |
 | SFDR on transistors, 32 samples 40 ns into amplify (dB, own row) | 66 min | 91.54 | 80.19 | **58.43** | 102.59 | sine |
 | Model against transistors, error at 40 ns (% of 1.0 V; slow, slow_cold and fast own row) | 0.05 | 0.0205 | 0.0215 | 0.0092 | 0.0004 | model |
@@ -142,7 +160,8 @@ The project's own rows at ss and 1.14 V between the signed-off temperatures, at 
 
 The gain bank's rows, of the project's own, at gains 1, 4 and 8 (G = 0, 2 and 3). Each row
 judges the worst of its gains; the figures of each gain are printed by the gain and bank benches
-of the same run.
+of the same run. The bank bench takes kT/C of each corner's sampling units, as the noise bench
+does.
 
 | Figure | Limit | Gain | tt | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|---|---|
@@ -161,17 +180,17 @@ of the same run.
 | Error of the first amplify phase after a change of G (%) | 0.1 | 8 to 1 | 0.0002 | 0.0003 | 0.0005 | 0.0001 | gain |
 |  |  | 1 to 8 | 0.0017 | 0.0143 | 0.0007 | 0.0004 | gain |
 | Supply current at gain 8, logic as transistors (mA) | 2 | 8 | 1.226 |  |  |  | supply |
-| Differential phase margin, amplify (deg) | 60 min | 1 | 78.96 | 77.84 | 84.01 | 78.60 | bank |
-|  |  | 4 | 80.30 | 79.56 | 83.65 | 79.67 | bank |
-|  |  | 8 | 79.15 | 78.88 | 82.75 | 78.36 | bank |
+| Differential phase margin, amplify (deg) | 60 min | 1 | 78.96 | 77.98 | 84.01 | 78.60 | bank |
+|  |  | 4 | 80.30 | 79.76 | 83.65 | 79.67 | bank |
+|  |  | 8 | 79.15 | 79.10 | 82.75 | 78.37 | bank |
 | Differential phase margin, hold (deg) | 60 min | 1 | 91.24 | 88.63 | 97.47 | 92.04 | bank |
 | Common-mode phase margin, amplify (deg) | 50 min | 1 | 85.38 | 83.77 | 88.04 | 85.99 | bank |
 |  |  | 4 | 83.89 | 82.96 | 90.20 | 83.73 | bank |
 |  |  | 8 | 73.54 | 74.31 | 85.53 | 71.62 | bank |
 | Common-mode phase margin, hold (deg) | 50 min | 1 | 85.94 | 84.94 | 86.86 | 86.20 | bank |
-| Input-referred noise with kT/C (uVrms, estimate) | 200 | 4 | 156.4 | 174.4 | 146.4 | 147.2 | bank |
-|  |  | 8 | 147.3 | 164.7 | 134.4 | 137.7 | bank |
-| The same at gain 1 (uVrms, estimate, stretch) | 200 | 1 | **304.6** | **339.3** | **289.7** | **289.1** | bank |
+| Input-referred noise with kT/C (uVrms, estimate) | 200 | 4 | 156.4 | 171.5 | 144.4 | 149.6 | bank |
+|  |  | 8 | 147.3 | 161.6 | 132.3 | 140.2 | bank |
+| The same at gain 1 (uVrms, estimate, stretch) | 200 | 1 | **304.6** | **336.3** | **287.7** | **291.5** | bank |
 | SFDR of the model at 1.0 Vpp output (dB, printed) |  | 1 | 85.19 | 73.53 | 56.55 | 99.25 | model |
 |  |  | 8 | 91.59 | 74.65 | 65.07 | 98.92 | model |
 
@@ -220,16 +239,26 @@ CI's cost at four corners stays open there as `ci_time`, and it grew with the bo
 run of commit 255e7a7 took 21,162 CPU-seconds, against 7,473 to 11,317 for the runs of commits
 5921bd8 and 952037a before the pump and the gate driver's shifters joined every stage deck.
 That is over twice the 9,000 CPU-seconds that a 2-core machine allows within CI's 120 minutes,
-so CI as it stands would be cut off on such a machine. The design notes ("CI time with the
-pump") give each bench's share in this run.
+so CI as it stands would be cut off on such a machine, and the run of commit 97f77d2 took
+48,168 CPU-seconds and 7464 s on 8 cores. The design notes ("CI time with the pump") give each
+bench's share in the run of commit f56b26e. CI on commit 54486c0, with the model bench's 45
+minutes, failed after 6897 s: the planted fault aimed at `sfdr_typical` could catch nothing,
+because that row had failed without it; the printed part of that run's log does not say why.
+The held decks (loop, noise and bank) now run at the 0.1 pC charge tolerance of the other stage
+decks (design notes, "Charge tolerance of the held decks"); the held figures in this README are
+still those of the run of 97f77d2, at ngspice's default 0.01 pC, and no whole CI run has
+followed the change.
 
 The 20 mismatch samples are a new set of draws, because the netlist gained the pump, the gate
 driver's shifters and the level shift's new switches, and a netlist change draws new mismatch
 values for the same seed. They read -3.03 to 7.27 mV of output common mode (mean 2.60, sigma
-2.84 mV), against 0.23 to 4.16 mV (mean 2.47, sigma 1.13 mV) in the CI run of commit 952037a,
-and the differential offset sigma reads 2.93 mV against its 3 mV stretch row. The common-mode
-row passes in these draws; the goal of the common-mode work is recorded as `cm_margin_goal` in
-`signoff/pending`. No other seed was run on this netlist.
+2.84 mV), against 0.23 to 4.16 mV (mean 2.47, sigma 1.13 mV) in the CI run of commit 952037a.
+On that commit's netlist seed 1 (`signoff sim signoff/jalcmx.toml function --corner tt
+--samples 20 --seed 1`) read -1.18 to 10.37 mV, so its 40 samples of seeds 0 and 1 read a mean
+of 2.11 mV and a sigma of 2.09 mV, with one sample outside +/-10 mV. On the present netlist the
+differential offset sigma reads 2.93 mV against its 3 mV stretch row, and the common-mode row
+passes in seed 0's draws, the only seed run on it. The goal of the common-mode work is recorded
+as `cm_margin_goal` in `signoff/pending`.
 The datasheet is `doc/datasheet.rst`, and the design notes (`doc/design_notes.rst`) hold the
 failures met on the way, each bench's share of CI's time and the runs at the crossings of the
 ranges.
@@ -292,7 +321,9 @@ datasheet gives its result at tt and slow_cold.
 `scripts/read_state.py` reads a deck's starting state at one corner. Give it a run folder that
 `signoff sim` wrote for the deck, the time of the reading and, with `--deck` and `--corner`,
 the file whose branch for that corner takes the values. It runs the deck's first transient up
-to the reading time, and `--set NAME=VALUE` changes a deck parameter for a longer run.
+to the reading time, and `--set NAME=VALUE` changes a deck parameter for a longer run. The held
+decks (`benches/held.inc`) also have a branch for ff, 1.26 V and 125 C, `--corner fast_hot`,
+for the row `noise_fast_hot`.
 
 `make cm-mismatch` runs the function bench at tt on the core's extraction with 20 mismatch
 samples at each of three seeds, one seed after another: seed 0, which `signoff run` uses, and
@@ -309,8 +340,8 @@ minutes of one core, and seeds 1 and 2 took 11 and 9 minutes on 8 cores. The tar
 On the gain-bank core (commit fce5478) the 60 samples read a mean output common mode less
 0.6 V of 1.867 mV with a sigma of 2.183 mV, a least of -3.853 mV and a greatest of 8.199 mV,
 no sample outside +/-10 mV, a differential offset sigma of 2.198 mV, and a full-scale gain
-error of 0.279% on average and 0.629% at worst. Seed 0 is the 20 samples of the CI run named
-under Results; seeds 1 and 2 ran afterwards on the same netlist with `signoff sim` as the
+error of 0.279% on average and 0.629% at worst. Seed 0 is the 20 samples of that commit's CI
+run; seeds 1 and 2 ran afterwards on the same netlist with `signoff sim` as the
 target runs them, and `scripts/cm_mismatch.py` read all three (runs of 2026-12-26). The goal
 of the common-mode work (sigma at most 2.5 mV, mean within +/-2 mV, all 60 samples within
 +/-10 mV, and the nominal figure within +/-2 mV at tt, slow and fast) is met for the sigma,
