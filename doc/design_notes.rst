@@ -1815,10 +1815,16 @@ CI time with the pump
    125 C"). The CI run of commit 97f77d2, whose decks but the held ones are those of 255e7a7,
    took 48,168 CPU-seconds and 7464 s on a clean clone, past CI's 120 minutes; its model bench
    ran its stage deck for 1608 to 1714 s a corner and went past its 30-minute time-out at slow
-   and slow_cold, so ``sfdr`` and ``model_agreement_corners`` had no value there. The bench now
-   has 45 minutes in CI (``minutes = 15``, which CI's patience triples). Why the same decks cost
-   over twice the CPU time of 255e7a7's run was not found; no run of the two commits side by
-   side on one machine was made.
+   and slow_cold, so ``sfdr`` and ``model_agreement_corners`` had no value there. The growth is
+   the machine's: on 2026-12-29 the settle deck of commit 7c61d76, whose decks and netlists are
+   255e7a7's, took 297 s at tt alone on this machine (``signoff sim signoff/jalcmx.toml settle
+   --corner tt -j 1``), against 131 s a run, eight at a time, in the CI run of f56b26e.
+
+Time-out of the model bench
+   After the run of 97f77d2 the model bench was given ``minutes = 15``, read as a third of its
+   time-out, but the key sets the time-out itself, so the bench was stopped after 15 minutes at
+   every corner. The CI runs of 54486c0 and 8cb96a3 failed: ``sfdr_typical`` had no value at tt,
+   so the planted fault aimed at it could catch nothing. The bench now has ``minutes = 60``.
 
 Model SFDR without the sampling network's tracking
    The model's SFDR at slow_cold read 87.41 dB in the CI run of commit 7efe789, while a sine on

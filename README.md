@@ -78,9 +78,9 @@ stage: besides the rows in `signoff/pending`, the model bench at slow and slow_c
 time-out of 30 minutes (its stage deck alone took 1712 and 1714 s there, eight runs at a time),
 so `sfdr` and `model_agreement_corners` had no value at those corners. The four planted faults
 were caught. It took 7464 s of wall time and 48,168 CPU-seconds (user 48,044 s, system 145 s),
-over CI's 120 minutes; the cause of that growth over 255e7a7's run, whose other decks are the
-same, is not found. The model bench now has 45 minutes (`minutes = 15` in
-`signoff/jalcmx.toml`); no whole CI run has followed that change. The model's figures at slow
+over CI's 120 minutes; the growth over 255e7a7's run, whose other decks are the same, is the
+machine's (design notes, "CI time with the pump"). The model bench now has a time-out of 60
+minutes (`minutes = 60` in `signoff/jalcmx.toml`). The model's figures at slow
 and slow_cold below are those of the run of 255e7a7, whose model decks and netlists are this
 commit's; every other figure below is the run of 97f77d2's, and equals 255e7a7's wherever the
 deck is the same. Both runs ran as a new user would,
@@ -241,9 +241,9 @@ run of commit 255e7a7 took 21,162 CPU-seconds, against 7,473 to 11,317 for the r
 That is over twice the 9,000 CPU-seconds that a 2-core machine allows within CI's 120 minutes,
 so CI as it stands would be cut off on such a machine, and the run of commit 97f77d2 took
 48,168 CPU-seconds and 7464 s on 8 cores. The design notes ("CI time with the pump") give each
-bench's share in the run of commit f56b26e. CI on commit 54486c0, with the model bench's 45
-minutes, failed after 6897 s: the planted fault aimed at `sfdr_typical` could catch nothing,
-because that row had failed without it; the printed part of that run's log does not say why.
+bench's share in the run of commit f56b26e. CI on commits 54486c0 and 8cb96a3 failed after
+6897 and 6277 s, because the model bench's time-out had been set to 15 minutes (design notes,
+"Time-out of the model bench").
 The held decks (loop, noise and bank) now run at the 0.1 pC charge tolerance of the other stage
 decks (design notes, "Charge tolerance of the held decks"); the held figures in this README are
 still those of the run of 97f77d2, at ngspice's default 0.01 pC, and no whole CI run has
