@@ -508,9 +508,8 @@ The README's results table gives every figure at each corner. On the extraction,
 0.1% takes 28.69 ns at typical, 34.67 ns at slow, 28.46 ns at slow_cold and 22.58 ns at fast,
 and the error 40 ns after a full-scale step is at most 0.0182% at the four corners, with the
 ADC load of Operating conditions. A plain 1 pF capacitor on each output, with no switch,
-misses the 0.1% settling at 40 ns at slow and the 60-degree amplify-phase margin at
-slow_cold. The output common mode settles from
-either rail within 1.5 us of enable.
+misses the 0.1% settling at 40 ns at slow. The output common mode settles from either rail
+within 1.5 us of enable.
 
 Supply current is 1.215 mA at typical with a full-scale input, with the control logic as its
 cells' transistors (supply bench). The charge pump takes 21.7 uA of it at typical, with the
