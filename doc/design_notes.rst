@@ -1826,6 +1826,16 @@ Time-out of the model bench
    every corner. The CI runs of 54486c0 and 8cb96a3 failed: ``sfdr_typical`` had no value at tt,
    so the planted fault aimed at it could catch nothing. The bench now has ``minutes = 60``.
 
+Planted sampler fault on the function bench
+   The sampler's planted fault (the group-4 feedback switch's NMOS gate tied to VSS) was aimed at
+   the model's SFDR at typical, which reruns the model bench, the longest run of CI. On
+   2026-12-29, on a copy of commit 7c61d76 with the fault's patch applied, the sine bench at tt
+   stopped at 2.36 us (timestep too small at node clk), and the function bench at tt
+   (``signoff sim signoff/jalcmx.toml function --corner tt``, 306 s alone) read an error of
+   6.47% against 0.5%, and a held-output change of 0.73% against 0.5%. The fault is now aimed at
+   ``function_typical``, as the replica fault is, and the project's row ``sfdr_typical``, which
+   repeated the locked ``sfdr`` row at tt for the fault alone, is gone.
+
 Model SFDR without the sampling network's tracking
    The model's SFDR at slow_cold read 87.41 dB in the CI run of commit 7efe789, while a sine on
    the transistors read 58.44 dB there (``make sine`` on commit f56b26e, whose circuit is that of

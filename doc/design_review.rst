@@ -449,7 +449,7 @@ row D8 the noise estimate at ff, 1.26 V and 125 C, where no locked corner runs.
      - Serious
      - The control logic runs as its register model in Icarus through ngspice's d_cosim in every
        stage deck but the new supply bench, which runs it as its cells' transistors and feeds
-       the supply rows. The model's fault is aimed at sfdr_typical. Each bench's CPU share is
+       the supply rows. The sampler's fault is aimed at function_typical. Each bench's CPU share is
        tabulated in the design notes ("CI at four corners").
      - ``time bash .ci/run`` on clean clones of commits e89ab51 (9,247 CPU-seconds), 952037a
        (11,317) and 5921bd8 (7,473, the same decks and figures as 952037a). The machine's
