@@ -170,9 +170,14 @@ switches: venv all layout
 	signoff sim signoff/jalcmx.toml switch --corner tt,slow,slow_cold,fast --out build/switches
 
 # everything that CI runs after the installs
-check: venv all layout test
-	signoff run signoff/jalcmx_core.toml
-	signoff run signoff/jalcmx.toml
+# The pytest suite, whose model tests spend about four minutes of one core in Icarus, runs beside
+# the two sign-off runs; its log is printed after them, and either failing fails the target.
+check: venv all layout
+	python3 -m pytest -v tests > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run signoff/jalcmx_core.toml && signoff run signoff/jalcmx.toml; signed=$$?; \
+	wait $$tests; tested=$$?; \
+	echo "check: pytest suite (exit $$tested):"; cat build/pytest.log; \
+	[ $$signed -eq 0 ] && [ $$tested -eq 0 ]
 	$(MAKE) switches
 
 # netlist one leaf cell

@@ -289,8 +289,9 @@ bash .ci/run
 
 `.ci/run` installs make and python3-venv from Debian where they are missing, runs `make venv`,
 builds the netlists, the control logic and its Icarus model, and the core's layout, runs `make
-check` (the pytest suite, then `signoff run signoff/jalcmx_core.toml` for the drawn core,
-`signoff run signoff/jalcmx.toml` for the stage and `make switches`) and prints
+check` (the pytest suite, side by side with `signoff run signoff/jalcmx_core.toml` for the
+drawn core and then `signoff run signoff/jalcmx.toml` for the stage, then `make switches`) and
+prints
 `signoff/pending`. `make switches` runs the switch bench at the four corners with `signoff sim`
 and writes its figures to `build/switches`.
 
