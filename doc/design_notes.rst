@@ -1986,3 +1986,46 @@ Charge tolerance of the held decks
    fitted sampling delay at VCM moved from 0.3017 to 0.3103 ns, with a track-fit residual of
    2.67 ps against 1.43 ps. That delay sets the model's SFDR at slow_cold (signoff/pending,
    ``sfdr``), so the model decks keep 0.01 pC.
+
+Relative tolerance of 3e-4
+   On 2026-12-29 this machine ran the settle deck of commit 7c61d76 at tt in 297 s alone, against
+   131 s a run in the CI run of f56b26e, and a CI run of commit 2a96001 had not ended its
+   stage rows after 85 minutes, so CI stayed far past its 120 minutes here. The stage's decks
+   ran at a relative tolerance of 1e-4. On an 800 ns cut of the settle deck at tt, run side by
+   side with CI (ngspice's rusage), 3e-4 took 15,426 Newton iterations and 3,777 accepted time
+   points against 20,282 and 4,769 (147 against 201 s of CPU), and its differential output 40 and
+   49 ns into each amplify phase was within 0.47 uV of the output at 1e-4; trtol = 20 and gear of
+   order 2 left every count unchanged. The function, settle, settle20, gain, sine, supply,
+   stress, loop, noise, bank and model decks now run at 3e-4. The start-up deck, which stopped
+   at 1e-3 (timestep too small), keeps 1e-4, as do the short core, pump, switch and sampler decks.
+   ``signoff sim`` on commit 2a96001 with the decks at 3e-4, against the CI run of the same
+   commit at 1e-4:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, corner
+        - Figures at 1e-4
+        - The same at 3e-4
+      * - function, tt
+        - error 0.0925%, common mode 2.355 mV, held change 0.152%
+        - 0.0924%, 2.344 mV, 0.154%
+      * - sine, slow_cold
+        - SFDR 58.43 dB, at the end of amplify 57.28 dB
+        - 58.72 dB, 57.47 dB
+      * - noise, ff, 1.26 V, 125 C
+        - 208.56 uVrms
+        - 208.57 uVrms
+      * - loop, tt
+        - DM and CM margins, amplify and hold, 78.925, 85.360, 91.202, 85.574 deg
+        - 78.925, 85.360, 91.200, 85.574 deg
+      * - bank, tt
+        - noise 304.55, 156.39, 147.29 uVrms at gains 1, 4, 8 (2026-12-28, 0.1 pC)
+        - 304.55, 156.39, 147.29 uVrms; DM amplify margin 78.94 deg at gain 1
+      * - model, tt
+        - SFDR 89.41 dB, at the sine bench's tone 91.73 dB, agreement 0.0205%, delay at VCM
+          0.3017 ns, track-fit residual 1.43 ps
+        - 89.12 dB, 91.43 dB, 0.0191%, 0.3023 ns, 1.11 ps
+
+   The SFDR of the sine at slow_cold moves by 0.29 dB, which is the resolution of that figure at
+   this tolerance; the row misses by over 7 dB at either. This is attempt 6 on ``ci_time``.
