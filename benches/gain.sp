@@ -159,7 +159,7 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 .endif
 
 * shunts and charge tolerance as in the function bench
-.option method=gear reltol=3e-4 chgtol=1e-13 klu rshunt=1e12
+.option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12
 .control
 set num_threads=1
 

@@ -91,7 +91,7 @@ def deck(function_deck, codes=CODES):
         "* start from the function bench's steady state at gain 2",
         initial.rstrip(), "",
         "* shunts and charge tolerance as in the function bench",
-        ".option method=gear reltol=3e-4 chgtol=1e-13 klu rshunt=1e12",
+        ".option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12",
         ".control", "set num_threads=1", "",
         "* take slow and cold's starting state",
         "if $temp < 0", "  alterparam corner_cold=1", "  reset", "end", "",

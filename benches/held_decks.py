@@ -80,7 +80,7 @@ def header(title, note=None, probe=False):
     # the 0.1 pC charge tolerance of the function and settle decks: 31% less CPU time for the
     # loop bench at tt, with its margins within 0.04 degree at tt, slow_cold and fast (design
     # notes, "Charge tolerance of the held decks")
-    return lines + [".option method=gear reltol=3e-4 chgtol=1e-13", ".control",
+    return lines + [".option method=gear reltol=1e-4 chgtol=1e-13", ".control",
                     "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "",
                     "* take the starting state of the corner's temperature at the next reset",
                     "if $temp < -20", "  alterparam corner_cold=1", "else", "  if $temp < 75",

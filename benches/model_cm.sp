@@ -17,7 +17,7 @@ VINN INNS 0 0.6
 .ic v(OUTP)=$start v(OUTN)=$start v(VCTRL)=0.3 v(SAMPP)=0.6 v(SAMPN)=0.6 v(GPP)=0.63 v(GPN)=0.63
 
 * KLU is left off, because with it the transient stops at RUN's fall at ff, 1.26 V and -40 C
-.option method=gear reltol=3e-4
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

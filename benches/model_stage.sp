@@ -16,7 +16,7 @@ VINN INNS 0 PWL($inn)
 * start near the zero output of the first cycles
 .ic v(OUTP)=0.6 v(OUTN)=0.6 v(VCTRL)=0.3 v(SAMPP)=0.6 v(SAMPN)=0.6 v(GPP)=0.63 v(GPN)=0.63
 
-.option method=gear reltol=3e-4 klu
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -124,7 +124,7 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
 * A charge tolerance of 0.1 pC halves the time points at the logic's edges and moves no figure
 * by more than a few thousandths of a percent (design notes).
-.option method=gear reltol=3e-4 chgtol=1e-13 klu
+.option method=gear reltol=1e-4 chgtol=1e-13 klu
 .control
 set num_threads=1
 

@@ -76,7 +76,7 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 .ic v(Xdut.YBP)=0 v(Xdut.YBN)=0 v(Xdut.YCP)=0 v(Xdut.YCN)=0 v(Xdut.ZBP)=0 v(Xdut.ZBN)=0
 + v(Xdut.ZCP)=0 v(Xdut.ZCN)=0
 
-.option method=gear reltol=3e-4 chgtol=1e-13 klu rshunt=1e12
+.option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12
 .control
 set num_threads=1
 

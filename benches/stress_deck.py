@@ -112,7 +112,7 @@ def deck(build):
         *wrap(".nodeset " + " ".join(["v(Xdut.VPP)={vdd}"] + [f"v(Xdut.Xpump.{net})={level}" for net, level in PUMP_OFF])), "",
         "* Miller segments B and C float behind their open switches in power-down, so they start at VSS",
         *wrap(".ic " + " ".join(f"v(Xdut.{net})=0" for net in FLOATING)), "",
-        ".option method=gear reltol=3e-4 chgtol=1e-13 klu rshunt=1e12",
+        ".option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12",
         ".control", "set num_threads=1", "",
         "* save every net of the boosted rail's blocks and of the switches it drives",
     ]

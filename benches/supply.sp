@@ -71,7 +71,7 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 + v(Xdut.RBPC)=0.3272 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3272 v(Xdut.RBNO)=0.6000 v(Xdut.VPP)=1.5028
 
 * shunts and charge tolerance as in the function bench
-.option method=gear reltol=3e-4 chgtol=1e-13 klu rshunt=1e12
+.option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12
 .control
 set num_threads=1
 save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD) v(READY) v(Xdut.RUN)

@@ -1989,17 +1989,17 @@ Charge tolerance of the held decks
 
 Relative tolerance of 3e-4
    On 2026-12-29 this machine ran the settle deck of commit 7c61d76 at tt in 297 s alone, against
-   131 s a run in the CI run of f56b26e, and a CI run of commit 2a96001 had not ended its
-   stage rows after 85 minutes, so CI stayed far past its 120 minutes here. The stage's decks
+   131 s a run in the CI run of f56b26e, and a CI run of commit 2a96001 was stopped after 85
+   minutes with the bank, pump, stress and low-supply runs of its stage rows not yet begun, on
+   course for over 120 minutes with its planted faults. The stage's decks
    ran at a relative tolerance of 1e-4. On an 800 ns cut of the settle deck at tt, run side by
    side with CI (ngspice's rusage), 3e-4 took 15,426 Newton iterations and 3,777 accepted time
    points against 20,282 and 4,769 (147 against 201 s of CPU), and its differential output 40 and
    49 ns into each amplify phase was within 0.47 uV of the output at 1e-4; trtol = 20 and gear of
-   order 2 left every count unchanged. The function, settle, settle20, gain, sine, supply,
-   stress, loop, noise, bank and model decks now run at 3e-4. The start-up deck, which stopped
-   at 1e-3 (timestep too small), keeps 1e-4, as do the short core, pump, switch and sampler decks.
-   ``signoff sim`` on commit 2a96001 with the decks at 3e-4, against the CI run of the same
-   commit at 1e-4:
+   order 2 left every count unchanged. Commit f1e66e3 ran the function, settle, settle20, gain,
+   sine, supply, stress, loop, noise, bank and model decks at 3e-4, and kept 1e-4 for the
+   start-up deck, which had stopped at 1e-3 (timestep too small). ``signoff sim`` on commit
+   2a96001 with the decks at 3e-4, against the CI run of the same commit at 1e-4:
 
    .. list-table::
       :header-rows: 1
@@ -2027,5 +2027,25 @@ Relative tolerance of 3e-4
           0.3017 ns, track-fit residual 1.43 ps
         - 89.12 dB, 91.43 dB, 0.0191%, 0.3023 ns, 1.11 ps
 
-   The SFDR of the sine at slow_cold moves by 0.29 dB, which is the resolution of that figure at
-   this tolerance; the row misses by over 7 dB at either. This is attempt 6 on ``ci_time``.
+   The CI run of f1e66e3 on a clean clone ended in 5398 s (90 minutes, 40,593 CPU-seconds), its
+   four planted faults caught, but at slow, where the figures above were not compared, its
+   figures moved: the gain bench's error at gain 8 read 0.523% against 0.5
+   (``bank_gain_error`` failed), where the CI run of 255e7a7 read 0.449%, at gains 4 and 1
+   0.264 and 0.124% against 0.226 and 0.113%; the function bench's error 0.136 against 0.120%;
+   and the sine's SFDR 77.47 against 80.19 dB. At tt, slow_cold and fast the same gain figures
+   stayed within 0.002%. The model's agreement at slow read 0.0328% against 0.0215%, and the
+   settle deck at slow_cold stopped at 0.50 us (timestep too small). At 125 C the tolerance
+   changes the stage's static error. The held decks stopped too: the bank bench at fast at
+   0.26 us (timestep too small at the clock generator's node clk_run_b), so the bank's rows had
+   no value there, while the loop bench at slow_cold read its margins up to 0.11 degree from the
+   README's. Every deck is back at 1e-4; this sixth attempt on ``ci_time`` is not kept.
+
+SFDR at ss and 1.14 V between the signed-off temperatures
+   The sine bench on the transistors (commit 7c61d76's decks, at a relative tolerance of 1e-4),
+   run at ss, 1.14 V and wcs passives with ``signoff sim signoff/jalcmx.toml sine --corner slow
+   --at temp=0,27,60`` on 2026-12-29, read 69.10 dB at 27 C (66.13 dB at the end of amplify) and
+   74.70 dB at 60 C (70.32 dB), against 66 dB and 58.43 dB at slow_cold. At 0 C the transient
+   stopped at 3.37 us of 4.0 (timestep too small), so the bench gave no figure there. These runs
+   shared the machine with a CI run at the lowest priority; they went past signoff's 30 minutes
+   and were finished by hand with ngspice on the decks that it wrote, then read with
+   ``jalcmx.post_sine``. The project has no row at these temperatures yet.

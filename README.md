@@ -245,10 +245,10 @@ bench's share in the run of commit f56b26e. CI on commits 54486c0 and 8cb96a3 fa
 6897 and 6277 s, because the model bench's time-out had been set to 15 minutes (design notes,
 "Time-out of the model bench").
 The held decks (loop, noise and bank) now run at the 0.1 pC charge tolerance of the other stage
-decks (design notes, "Charge tolerance of the held decks"), and every stage deck but the
-start-up deck runs at a relative tolerance of 3e-4 (design notes, "Relative tolerance of
-3e-4"); the figures in this README are those of the runs named above, made at the earlier
-tolerances.
+decks (design notes, "Charge tolerance of the held decks"); a relative tolerance of 3e-4 in
+place of 1e-4 cut the cost but moved the gain error at slow over its limit and stopped two
+runs, and is not kept (design notes, "Relative tolerance of 3e-4"). The held figures in this
+README are still those of the run of 97f77d2, at ngspice's default 0.01 pC.
 
 The 20 mismatch samples are a new set of draws, because the netlist gained the pump, the gate
 driver's shifters and the level shift's new switches, and a netlist change draws new mismatch
