@@ -458,7 +458,10 @@ input still settles to 4.0e-06% of 0.25 V in 45 ns there, but a moving input is 
 by its slope times a delay that falls from 1.04 ns at VCM to 0.54 ns 125 mV from it (the model
 bench's ramps), and that delay's change with the level makes a third harmonic that grows with
 the input frequency. At slow_cold the SFDR at 1.0 Vpp reads 54.85 dB on the model at
-2.06 MHz and 58.43 dB on the transistors at 1.5625 MHz, against 66 dB.
+2.06 MHz and 58.43 dB on the transistors at 1.5625 MHz, against 66 dB. At ss and 1.14 V the
+transistors read 69.10 dB at 27 C and 74.70 dB at 60 C, so the miss reaches from -40 C to
+below 27 C; at 0 C the sine's transient stopped before its record and gave no figure (design
+notes, "SFDR at ss and 1.14 V between the signed-off temperatures").
 
 The stage meets every other row of the specification at slow_cold. The project's own rows at ss and
 1.14 V between the signed-off temperatures, which the settle bench runs at 0, 27, 60 and 90 C

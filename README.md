@@ -102,8 +102,11 @@ specification but the SFDR is met at all four corners, and the project's own row
 at -10 and 0 C) are met too. The sampling network's transmission gates, whose gates stay at
 VDD, miss the project's own 1 kOhm row at slow_cold, and there they lag a moving input by a
 delay that falls from 1.04 ns at VCM to 0.54 ns 125 mV from it, so a sine's third harmonic
-sets the SFDR at 54.85 dB on the model and 58.43 dB on the transistors, against 66 dB. A held
-input still settles there. The rail's stress
+sets the SFDR at 54.85 dB on the model and 58.43 dB on the transistors, against 66 dB. At ss
+and 1.14 V the transistors read 69.10 dB at 27 C and 74.70 dB at 60 C, so the miss reaches
+from -40 C to below 27 C; at 0 C the sine's transient stops before its record (design notes,
+"SFDR at ss and 1.14 V between the signed-off temperatures"), and no row runs these
+temperatures yet (`sfdr_low_supply` in `signoff/pending`). A held input still settles there. The rail's stress
 rows of the project's own miss at ss and ff, 1.26 V: the open Miller segments' plates float in
 an overload at gain 8, as they did before the rail was built (switch and stress tables below).
 At ff, 1.26 V and 125 C, where the specification's ranges meet and no locked corner runs, the
