@@ -6,11 +6,11 @@
 .param hold=1
 Xclk CLK RUN P1 P1B P1E P1EB P2 P2B P2E P2EB VDD 0 jalcmx_clkgen
 Xpump CLK PD PDB VCM VPP VDD 0 jalcmx_pump
-Xgdrv P1 P1B P2 P2B PDB GS1 GSH GF1 GR1 GF3 GR3 GF4 GR4 S1 S1B F1 F1B F3 F3B F4 F4B
-+ R1 R1B R2 R2B R3 R3B R4 R4B MGB MGC P1H P2H VPP VDD 0 jalcmx_gdrv
+Xgdrv P1 P1B P2 P2B PDB GS1 GSH GF1 GR1 GF3 GR3 GF4 GR4 S1H S1B F1 F1B F3 F3B F4 F4B
++ R1 R1B R2 R2B R3 R3B R4 R4B MGB MGC P1H P2H S4H VPP VDD 0 jalcmx_gdrv
 Xbias IREF EN VBN VBP VBNC VBPC VBNS VBPS VCMI VBCM PD PDB VDD 0 jalcmx_bias
 Xsampler INP INN OUTP OUTN XP XN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCMI P1 P1B P1E P2 P2E
-+ S1 S1B F1 F1B F3 F3B F4 F4B R1 R1B R2 R2B R3 R3B R4 R4B VDD 0 jalcmx_sampler
++ S1H S1B S4H F1 F1B F3 F3B F4 F4B R1 R1B R2 R2B R3 R3B R4 R4B VDD 0 jalcmx_sampler
 Xcore XP XN AMPP AMPN OUTP OUTN B1P B2P B3P B4P B1N B2N B3N B4N TP TN HP HN VCTRL VCM VBCM
 + VBP VBPC VBN VBNC VBNS VBPS P1 P1B P2 P2B P1H P2H PD PDB MGB MGC AP AN GPP GPN VDD 0
 + TAIL ZP ZN ZBP ZBN ZCP ZCN HAP LAP HBP LBP HAN LAN HBN LBN RAPC RAPO RANC RANO RBPC RBPO RBNC RBNO
@@ -175,6 +175,9 @@ VTCF2 TCF2 0 0
 + v(Xgdrv.p1h_c)={hold*1.5} v(Xgdrv.p2h_a)={(1-hold)*1.5} v(Xgdrv.p2h_b)={hold*1.5}
 + v(Xgdrv.p2h_c)={(1-hold)*1.5} v(Xgdrv.mgb_a)=0 v(Xgdrv.mgb_b)=1.5 v(Xgdrv.mgb_c)=0 v(Xgdrv.mgc_a)=0
 + v(Xgdrv.mgc_b)=1.5 v(Xgdrv.mgc_c)=0 v(MGB)=1.5 v(MGC)=1.5
++ v(Xgdrv.s4h_a)={hold*1.5} v(Xgdrv.s4h_b)={(1-hold)*1.5} v(Xgdrv.s4h_c)={hold*1.5}
++ v(Xgdrv.s1h_a)={(gcode == 0 ? 1 : hold)*1.5} v(Xgdrv.s1h_b)={(gcode == 0 ? 0 : 1-hold)*1.5}
++ v(Xgdrv.s1h_c)={(gcode == 0 ? 1 : hold)*1.5}
 
 * start from the sample phase's steady state at zero input, read at each corner late in the
 * 30th sample phase of a clocked run of this bench, so that a few cycles settle what is left.

@@ -23,12 +23,13 @@ VCMS VCMS 0 0.6
 RVCM VCMS VCM 100
 
 * load: the stage's phase lines, each behind a driver on VPP
-* Line 1 rises at the rising CLK edge and line 2 at the falling edge, and both stand still in
-* power-down. Line 3, the gain-4 and gain-8 line, rises at the falling edge and falls at the
+* Line 1 rises at the rising CLK edge and lines 2 and 4 at the falling edge, and they stand still
+* in power-down. Line 4 is the sampling network's input NMOS gates (S1H and S4H at gain 2), 104 fF
+* at ss, 1.14 V and -40 C on the sampler bench, with their drivers' drains and wires. Line 3, the gain-4 and gain-8 line, rises at the falling edge and falls at the
 * rising edge between t3a and t3b and again from t3c. The stage's level shifters into the
 * drivers are not part of the load here, so each driver's input is a source that swings from
 * VSS to VPP through 100 Ohm with 0.15 ns edges.
-.param cline=60f cline2=170f t3a=4400n t3b=7400n t3c=8900n
+.param cline=60f cline2=170f cline4=150f t3a=4400n t3b=7400n t3c=8900n
 .param edge_delay=0.5n
 VP1S P1S 0 PULSE(0 1 {edge_delay} 0.15n 0.15n {half-0.15n} {2*half})
 VRUN RUN 0 PWL(0 0 {t_on1} 0 {t_on1+1n} 1 {t_off} 1 {t_off+1n} 0 {t_on2} 0 {t_on2+1n} 1)
@@ -48,9 +49,11 @@ XMND LINE INB VSS VSS sg13_lv_nmos w={wn*1u} l=0.13u as={wn*0.34p} ad={wn*0.34p}
 XL1 P1B LINE1 VPP 0 line_driver
 XL2 P2B LINE2 VPP 0 line_driver
 XL3 P3B LINE3 VPP 0 line_driver wn=2 wp=4
+XL4 P2B LINE4 VPP 0 line_driver wn=6 wp=13.8
 XC1 LINE1 0 cap_cmim w={sqrt(cline/1.5e-15)*1u} l={sqrt(cline/1.5e-15)*1u}
 XC2 LINE2 0 cap_cmim w={sqrt(cline/1.5e-15)*1u} l={sqrt(cline/1.5e-15)*1u}
 XC3 LINE3 0 cap_cmim w={sqrt(cline2/1.5e-15)*1u} l={sqrt(cline2/1.5e-15)*1u}
+XC4 LINE4 0 cap_cmim w={sqrt(cline4/1.5e-15)*1u} l={sqrt(cline4/1.5e-15)*1u}
 
 * start in power-down with both flip-flops clear, side B up
 * The operating point does not converge at ss and -40 C without this hint.
@@ -79,7 +82,7 @@ save v(CLK) v(PD) v(PDB) v(VCM) v(VPP) v(VDDP) i(VIDD) v(xdut.bot_a) v(xdut.bot_
 + v(xdut.tf_cb) v(xdut.tf_m) v(xdut.tf_mb) v(xdut.tf_mf) v(xdut.tf_s) v(xdut.timer_a)
 + v(xdut.timer_b) v(xdut.top_a) v(xdut.top_b) v(xdut.tr_cb) v(xdut.tr_m) v(xdut.tr_mb)
 + v(xdut.tr_mf) v(xdut.tr_s)
-+ v(VDD) v(LINE1) v(LINE2) v(LINE3) v(P1B) v(P2B) v(P3B)
++ v(VDD) v(LINE1) v(LINE2) v(LINE3) v(LINE4) v(P1B) v(P2B) v(P3B)
 tran 0.1n 11925n 0 0.5n
 set filetype=binary
 write pump.raw

@@ -76,52 +76,57 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 .ic v(Xdut.YBP)=0 v(Xdut.YBN)=0 v(Xdut.YCP)=0 v(Xdut.YCN)=0 v(Xdut.ZBP)=0 v(Xdut.ZBN)=0
 + v(Xdut.ZCP)=0 v(Xdut.ZCN)=0
 
-.option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12
+* gmin at 1e-10 S: at 1e-12 and 1e-11 Newton stalled on the pump's precharge edge (timestep too small)
+.option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12 gmin=1e-10
 .control
 set num_threads=1
 
 * save every net of the boosted rail's blocks and of the switches it drives
 save v(INP) v(INN) v(OUTP) v(OUTN) v(Xdut.PD) v(Xdut.PDB) v(Xdut.P1) v(Xdut.P1B) v(Xdut.P2)
-+ v(Xdut.P2B) v(Xdut.VPP) v(Xdut.MGB) v(Xdut.MGC) v(Xdut.P1H) v(Xdut.P2H) v(Xdut.AP) v(Xdut.AN)
-+ v(Xdut.GPP) v(Xdut.GPN) v(Xdut.VBNS) v(Xdut.VBPS) v(Xdut.YP) v(Xdut.YN) v(Xdut.YBP) v(Xdut.YBN)
-+ v(Xdut.YCP) v(Xdut.YCN) v(Xdut.LAP) v(Xdut.LBP) v(Xdut.HAP) v(Xdut.HBP) v(Xdut.LAN) v(Xdut.LBN)
-+ v(Xdut.HAN) v(Xdut.HBN) v(Xdut.ZBP) v(Xdut.ZBN) v(Xdut.ZCP) v(Xdut.ZCN) v(VDD) v(CLK) v(EN)
-+ v(VCM) v(Xdut.xpump.FB) v(Xdut.xpump.cf_dummy) v(Xdut.xpump.cf_o1) v(Xdut.xpump.cf_o2)
-+ v(Xdut.xpump.cf_tail) v(Xdut.xpump.cf_x1) v(Xdut.xpump.cf_x2) v(Xdut.xpump.chain_a1)
-+ v(Xdut.xpump.chain_a2) v(Xdut.xpump.chain_b1) v(Xdut.xpump.chain_b2) v(Xdut.xpump.clk_f)
-+ v(Xdut.xpump.clk_f_s) v(Xdut.xpump.clk_r) v(Xdut.xpump.clk_r_b) v(Xdut.xpump.clk_r_s)
-+ v(Xdut.xpump.cr_dummy) v(Xdut.xpump.cr_o1) v(Xdut.xpump.cr_o2) v(Xdut.xpump.cr_tail)
-+ v(Xdut.xpump.cr_x1) v(Xdut.xpump.cr_x2) v(Xdut.xpump.div_top) v(Xdut.xpump.drv_a)
-+ v(Xdut.xpump.drv_a_s) v(Xdut.xpump.drv_b) v(Xdut.xpump.drv_b_s) v(Xdut.xpump.en_a)
-+ v(Xdut.xpump.en_a_b) v(Xdut.xpump.en_a_d) v(Xdut.xpump.en_a_i) v(Xdut.xpump.en_a_n)
-+ v(Xdut.xpump.en_a_s) v(Xdut.xpump.en_b) v(Xdut.xpump.en_b_b) v(Xdut.xpump.en_b_d)
-+ v(Xdut.xpump.en_b_i) v(Xdut.xpump.en_b_n) v(Xdut.xpump.en_b_s) v(Xdut.xpump.gp_a)
-+ v(Xdut.xpump.gp_a_k) v(Xdut.xpump.gp_a_x) v(Xdut.xpump.gp_a_x_k) v(Xdut.xpump.gp_b)
-+ v(Xdut.xpump.gp_b_k) v(Xdut.xpump.gp_b_x) v(Xdut.xpump.gp_b_x_k) v(Xdut.xpump.gpd)
-+ v(Xdut.xpump.gpd_k) v(Xdut.xpump.gpd_x) v(Xdut.xpump.gpd_x_k) v(Xdut.xpump.late_a)
-+ v(Xdut.xpump.late_b) v(Xdut.xpump.pd_i) v(Xdut.xpump.pd_j) v(Xdut.xpump.phase)
-+ v(Xdut.xpump.phase_b) v(Xdut.xpump.phase_n) v(Xdut.xpump.pre_a) v(Xdut.xpump.pre_b)
-+ v(Xdut.xpump.pre_tail) v(Xdut.xpump.pre_top) v(Xdut.xpump.pump_f) v(Xdut.xpump.pump_r)
-+ v(Xdut.xpump.q_f) v(Xdut.xpump.q_f_b) v(Xdut.xpump.q_r) v(Xdut.xpump.q_r_b) v(Xdut.xpump.tf_cb)
-+ v(Xdut.xpump.tf_m) v(Xdut.xpump.tf_mb) v(Xdut.xpump.tf_mf) v(Xdut.xpump.tf_s)
-+ v(Xdut.xpump.timer_a) v(Xdut.xpump.timer_b) v(Xdut.xpump.top_a) v(Xdut.xpump.top_b)
-+ v(Xdut.xpump.tr_cb) v(Xdut.xpump.tr_m) v(Xdut.xpump.tr_mb) v(Xdut.xpump.tr_mf)
-+ v(Xdut.xpump.tr_s) v(Xdut.xgdrv.f1_i) v(Xdut.xgdrv.f1_n) v(Xdut.xgdrv.f1_n_s)
-+ v(Xdut.xgdrv.f1_n_t) v(Xdut.xgdrv.f3_i) v(Xdut.xgdrv.f3_n) v(Xdut.xgdrv.f3_n_s)
-+ v(Xdut.xgdrv.f3_n_t) v(Xdut.xgdrv.f4_i) v(Xdut.xgdrv.f4_n) v(Xdut.xgdrv.f4_n_s)
-+ v(Xdut.xgdrv.f4_n_t) v(Xdut.xgdrv.mgb_a) v(Xdut.xgdrv.mgb_as) v(Xdut.xgdrv.mgb_b)
-+ v(Xdut.xgdrv.mgb_bs) v(Xdut.xgdrv.mgb_c) v(Xdut.xgdrv.mgb_n) v(Xdut.xgdrv.mgb_n_e)
-+ v(Xdut.xgdrv.mgb_n_h) v(Xdut.xgdrv.mgb_n_l) v(Xdut.xgdrv.mgb_n_s) v(Xdut.xgdrv.mgc_a)
-+ v(Xdut.xgdrv.mgc_as) v(Xdut.xgdrv.mgc_b) v(Xdut.xgdrv.mgc_bs) v(Xdut.xgdrv.mgc_c)
-+ v(Xdut.xgdrv.mgc_n) v(Xdut.xgdrv.mgc_n_e) v(Xdut.xgdrv.mgc_n_h) v(Xdut.xgdrv.mgc_n_l)
-+ v(Xdut.xgdrv.mgc_n_s) v(Xdut.xgdrv.p1h_a) v(Xdut.xgdrv.p1h_as) v(Xdut.xgdrv.p1h_b)
-+ v(Xdut.xgdrv.p1h_bs) v(Xdut.xgdrv.p1h_c) v(Xdut.xgdrv.p2h_a) v(Xdut.xgdrv.p2h_as)
-+ v(Xdut.xgdrv.p2h_b) v(Xdut.xgdrv.p2h_bs) v(Xdut.xgdrv.p2h_c) v(Xdut.xgdrv.r1_i)
-+ v(Xdut.xgdrv.r1_n) v(Xdut.xgdrv.r1_n_s) v(Xdut.xgdrv.r1_n_t) v(Xdut.xgdrv.r2_i)
-+ v(Xdut.xgdrv.r2_n) v(Xdut.xgdrv.r2_n_s) v(Xdut.xgdrv.r2_n_t) v(Xdut.xgdrv.r3_i)
-+ v(Xdut.xgdrv.r3_n) v(Xdut.xgdrv.r3_n_s) v(Xdut.xgdrv.r3_n_t) v(Xdut.xgdrv.r4_i)
-+ v(Xdut.xgdrv.r4_n) v(Xdut.xgdrv.r4_n_s) v(Xdut.xgdrv.r4_n_t) v(Xdut.xgdrv.s1_i)
-+ v(Xdut.xgdrv.s1_n) v(Xdut.xgdrv.s1_n_s) v(Xdut.xgdrv.s1_n_t)
++ v(Xdut.P2B) v(Xdut.VPP) v(Xdut.MGB) v(Xdut.MGC) v(Xdut.P1H) v(Xdut.P2H) v(Xdut.S1H) v(Xdut.S4H)
++ v(Xdut.AP) v(Xdut.AN) v(Xdut.GPP) v(Xdut.GPN) v(Xdut.VBNS) v(Xdut.VBPS) v(Xdut.YP) v(Xdut.YN)
++ v(Xdut.YBP) v(Xdut.YBN) v(Xdut.YCP) v(Xdut.YCN) v(Xdut.LAP) v(Xdut.LBP) v(Xdut.HAP) v(Xdut.HBP)
++ v(Xdut.LAN) v(Xdut.LBN) v(Xdut.HAN) v(Xdut.HBN) v(Xdut.ZBP) v(Xdut.ZBN) v(Xdut.ZCP) v(Xdut.ZCN)
++ v(Xdut.B1P) v(Xdut.B2P) v(Xdut.B3P) v(Xdut.B4P) v(Xdut.B1N) v(Xdut.B2N) v(Xdut.B3N) v(Xdut.B4N)
++ v(VDD) v(CLK) v(EN) v(VCM) v(Xdut.xpump.FB) v(Xdut.xpump.cf_dummy) v(Xdut.xpump.cf_o1)
++ v(Xdut.xpump.cf_o2) v(Xdut.xpump.cf_tail) v(Xdut.xpump.cf_x1) v(Xdut.xpump.cf_x2)
++ v(Xdut.xpump.chain_a1) v(Xdut.xpump.chain_a2) v(Xdut.xpump.chain_b1) v(Xdut.xpump.chain_b2)
++ v(Xdut.xpump.clk_f) v(Xdut.xpump.clk_f_s) v(Xdut.xpump.clk_r) v(Xdut.xpump.clk_r_b)
++ v(Xdut.xpump.clk_r_s) v(Xdut.xpump.cr_dummy) v(Xdut.xpump.cr_o1) v(Xdut.xpump.cr_o2)
++ v(Xdut.xpump.cr_tail) v(Xdut.xpump.cr_x1) v(Xdut.xpump.cr_x2) v(Xdut.xpump.div_top)
++ v(Xdut.xpump.drv_a) v(Xdut.xpump.drv_a_s) v(Xdut.xpump.drv_b) v(Xdut.xpump.drv_b_s)
++ v(Xdut.xpump.en_a) v(Xdut.xpump.en_a_b) v(Xdut.xpump.en_a_d) v(Xdut.xpump.en_a_i)
++ v(Xdut.xpump.en_a_n) v(Xdut.xpump.en_a_s) v(Xdut.xpump.en_b) v(Xdut.xpump.en_b_b)
++ v(Xdut.xpump.en_b_d) v(Xdut.xpump.en_b_i) v(Xdut.xpump.en_b_n) v(Xdut.xpump.en_b_s)
++ v(Xdut.xpump.gp_a) v(Xdut.xpump.gp_a_k) v(Xdut.xpump.gp_a_x) v(Xdut.xpump.gp_a_x_k)
++ v(Xdut.xpump.gp_b) v(Xdut.xpump.gp_b_k) v(Xdut.xpump.gp_b_x) v(Xdut.xpump.gp_b_x_k)
++ v(Xdut.xpump.gpd) v(Xdut.xpump.gpd_k) v(Xdut.xpump.gpd_x) v(Xdut.xpump.gpd_x_k)
++ v(Xdut.xpump.late_a) v(Xdut.xpump.late_b) v(Xdut.xpump.pd_i) v(Xdut.xpump.pd_j)
++ v(Xdut.xpump.phase) v(Xdut.xpump.phase_b) v(Xdut.xpump.phase_n) v(Xdut.xpump.pre_a)
++ v(Xdut.xpump.pre_b) v(Xdut.xpump.pre_tail) v(Xdut.xpump.pre_top) v(Xdut.xpump.pump_f)
++ v(Xdut.xpump.pump_r) v(Xdut.xpump.q_f) v(Xdut.xpump.q_f_b) v(Xdut.xpump.q_r) v(Xdut.xpump.q_r_b)
++ v(Xdut.xpump.tf_cb) v(Xdut.xpump.tf_m) v(Xdut.xpump.tf_mb) v(Xdut.xpump.tf_mf)
++ v(Xdut.xpump.tf_s) v(Xdut.xpump.timer_a) v(Xdut.xpump.timer_b) v(Xdut.xpump.top_a)
++ v(Xdut.xpump.top_b) v(Xdut.xpump.tr_cb) v(Xdut.xpump.tr_m) v(Xdut.xpump.tr_mb)
++ v(Xdut.xpump.tr_mf) v(Xdut.xpump.tr_s) v(Xdut.xgdrv.f1_i) v(Xdut.xgdrv.f1_n)
++ v(Xdut.xgdrv.f1_n_s) v(Xdut.xgdrv.f1_n_t) v(Xdut.xgdrv.f3_i) v(Xdut.xgdrv.f3_n)
++ v(Xdut.xgdrv.f3_n_s) v(Xdut.xgdrv.f3_n_t) v(Xdut.xgdrv.f4_i) v(Xdut.xgdrv.f4_n)
++ v(Xdut.xgdrv.f4_n_s) v(Xdut.xgdrv.f4_n_t) v(Xdut.xgdrv.mgb_a) v(Xdut.xgdrv.mgb_as)
++ v(Xdut.xgdrv.mgb_b) v(Xdut.xgdrv.mgb_bs) v(Xdut.xgdrv.mgb_c) v(Xdut.xgdrv.mgb_n)
++ v(Xdut.xgdrv.mgb_n_e) v(Xdut.xgdrv.mgb_n_h) v(Xdut.xgdrv.mgb_n_l) v(Xdut.xgdrv.mgb_n_s)
++ v(Xdut.xgdrv.mgc_a) v(Xdut.xgdrv.mgc_as) v(Xdut.xgdrv.mgc_b) v(Xdut.xgdrv.mgc_bs)
++ v(Xdut.xgdrv.mgc_c) v(Xdut.xgdrv.mgc_n) v(Xdut.xgdrv.mgc_n_e) v(Xdut.xgdrv.mgc_n_h)
++ v(Xdut.xgdrv.mgc_n_l) v(Xdut.xgdrv.mgc_n_s) v(Xdut.xgdrv.p1h_a) v(Xdut.xgdrv.p1h_as)
++ v(Xdut.xgdrv.p1h_b) v(Xdut.xgdrv.p1h_bs) v(Xdut.xgdrv.p1h_c) v(Xdut.xgdrv.p2h_a)
++ v(Xdut.xgdrv.p2h_as) v(Xdut.xgdrv.p2h_b) v(Xdut.xgdrv.p2h_bs) v(Xdut.xgdrv.p2h_c)
++ v(Xdut.xgdrv.r1_i) v(Xdut.xgdrv.r1_n) v(Xdut.xgdrv.r1_n_s) v(Xdut.xgdrv.r1_n_t)
++ v(Xdut.xgdrv.r2_i) v(Xdut.xgdrv.r2_n) v(Xdut.xgdrv.r2_n_s) v(Xdut.xgdrv.r2_n_t)
++ v(Xdut.xgdrv.r3_i) v(Xdut.xgdrv.r3_n) v(Xdut.xgdrv.r3_n_s) v(Xdut.xgdrv.r3_n_t)
++ v(Xdut.xgdrv.r4_i) v(Xdut.xgdrv.r4_n) v(Xdut.xgdrv.r4_n_s) v(Xdut.xgdrv.r4_n_t)
++ v(Xdut.xgdrv.s1_i) v(Xdut.xgdrv.s1_n) v(Xdut.xgdrv.s1_n_s) v(Xdut.xgdrv.s1_n_t)
++ v(Xdut.xgdrv.s1h_a) v(Xdut.xgdrv.s1h_as) v(Xdut.xgdrv.s1h_b) v(Xdut.xgdrv.s1h_bs)
++ v(Xdut.xgdrv.s1h_c) v(Xdut.xgdrv.s4h_a) v(Xdut.xgdrv.s4h_as) v(Xdut.xgdrv.s4h_b)
++ v(Xdut.xgdrv.s4h_bs) v(Xdut.xgdrv.s4h_c)
 tran 0.2n 2950n 0 2n
 set filetype=binary
 write stress.raw

@@ -6,8 +6,9 @@ WRITTEN = "* Written by benches/stress_deck.py, edit that script instead"
 
 # stage nets that carry or take the boosted rail
 STAGE_NETS = ["VDD", "CLK", "EN", "PD", "PDB", "VCM", "P1", "P1B", "P2", "P2B", "VPP", "MGB", "MGC", "P1H",
-              "P2H", "AP", "AN", "GPP", "GPN", "VBNS", "VBPS", "YP", "YN", "YBP", "YBN", "YCP", "YCN",
-              "LAP", "LBP", "HAP", "HBP", "LAN", "LBN", "HAN", "HBN", "ZBP", "ZBN", "ZCP", "ZCN"]
+              "P2H", "S1H", "S4H", "AP", "AN", "GPP", "GPN", "VBNS", "VBPS", "YP", "YN", "YBP", "YBN", "YCP",
+              "YCN", "LAP", "LBP", "HAP", "HBP", "LAN", "LBN", "HAN", "HBN", "ZBP", "ZBN", "ZCP", "ZCN",
+              "B1P", "B2P", "B3P", "B4P", "B1N", "B2N", "B3N", "B4N"]
 
 # blocks whose every inner net is saved, with their instance in the stage top
 BLOCKS = [("jalcmx_pump", "xpump"), ("jalcmx_gdrv", "xgdrv")]
@@ -112,7 +113,8 @@ def deck(build):
         *wrap(".nodeset " + " ".join(["v(Xdut.VPP)={vdd}"] + [f"v(Xdut.Xpump.{net})={level}" for net, level in PUMP_OFF])), "",
         "* Miller segments B and C float behind their open switches in power-down, so they start at VSS",
         *wrap(".ic " + " ".join(f"v(Xdut.{net})=0" for net in FLOATING)), "",
-        ".option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12",
+        "* gmin at 1e-10 S: at 1e-12 and 1e-11 Newton stalled on the pump's precharge edge (timestep too small)",
+        ".option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12 gmin=1e-10",
         ".control", "set num_threads=1", "",
         "* save every net of the boosted rail's blocks and of the switches it drives",
     ]

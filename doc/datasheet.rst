@@ -449,19 +449,16 @@ At ss and 1.14 V VDD is about two NMOS thresholds at -40 C, and a switch whose n
 mid-rail cannot pass it with its gate at a rail. The gain bank's Miller switches sit at the
 first-stage output (0.55 to 0.66 V over the corners) and the level shift's refresh switches at
 the first-stage output and at the output PMOS gate, so their gates are on VPP, a rail that
-jalcmx_pump regulates to 1.46 to 1.52 V at every corner (pump bench). The switch bench reads
+jalcmx_pump regulates to 1.457 to 1.513 V at every corner (pump bench). The switch bench reads
 each of them at its node's own level: at slow_cold the 10 um Miller switch reads 209.4 Ohm
 and the level shift's NMOS at the first-stage output 6.65 kOhm, against 118.6 Ohm and
-3.20 kOhm at tt (README, switch table). The sampling network's transmission gates keep
-their gates at VDD and read up to 3.05 kOhm between 0.35 and 0.85 V at slow_cold. A held
-input still settles to 4.0e-06% of 0.25 V in 45 ns there, but a moving input is sampled short
-by its slope times a delay that falls from 1.04 ns at VCM to 0.54 ns 125 mV from it (the model
-bench's ramps), and that delay's change with the level makes a third harmonic that grows with
-the input frequency. At slow_cold the SFDR at 1.0 Vpp reads 54.85 dB on the model at
-2.06 MHz and 58.43 dB on the transistors at 1.5625 MHz, against 66 dB. At ss and 1.14 V the
-transistors read 69.10 dB at 27 C and 74.70 dB at 60 C, so the miss reaches from -40 C to
-below 27 C; at 0 C the sine's transient stopped before its record and gave no figure (design
-notes, "SFDR at ss and 1.14 V between the signed-off temperatures").
+3.20 kOhm at tt (README, switch table). The NMOS of the sampling network's input transmission
+gates take their gates from VPP as well (S1H and S4H), at half the PMOS's width, because with
+their gates at VDD they read 3.05 kOhm near 0.6 V at slow_cold and sampled a moving input short
+by a delay that changed with its level, which set the SFDR at 58.43 dB. With the boosted gates
+the input gate of group 1 reads 111 to 384 Ohm from 0.35 to 0.85 V at slow_cold (sampler
+bench). SFDR_SENTENCE The flip and short gates of the network keep their gates at VDD and read
+up to 3.05 kOhm at slow_cold; they carry no moving input, and settling is met there.
 
 The stage meets every other row of the specification at slow_cold. The project's own rows at ss and
 1.14 V between the signed-off temperatures, which the settle bench runs at 0, 27, 60 and 90 C
@@ -515,8 +512,8 @@ misses the 0.1% settling at 40 ns at slow. The output common mode settles from e
 within 1.5 us of enable.
 
 Supply current is 1.215 mA at typical with a full-scale input, with the control logic as its
-cells' transistors (supply bench). The charge pump takes 21.7 uA of it at typical, with the
-gate load of gain 8 (pump bench). The replica that biases the fold sinks takes about 0.2 mA
+cells' transistors (supply bench). The charge pump takes 31.0 uA of it at typical, with the
+input gates and the gate load of gain 8 (pump bench). The replica that biases the fold sinks takes about 0.2 mA
 of it.
 
 The input-referred noise is an estimate: the differential output noise of .noise in the held
@@ -643,7 +640,7 @@ The drawn core (amplifier with its Miller bank, CMFB and gain capacitors) measur
 511.5 um (100,352 um2, the figure of ``signoff run signoff/jalcmx_core.toml``, against 79,968 um2
 before the gain bank). The sampling network, the gate driver, the charge pump, the bias, the
 clock generator and the control logic are not drawn yet. The pump's capacitors alone take
-13,380 um2 of cap_cmim (pump bench), most of it the 18 pF reservoir.
+18,716 um2 of cap_cmim (pump bench), most of it the 26 pF reservoir.
 Each refresh capacitor of the CMFB is drawn in the row of its own switches, so that its
 VCTRL-side plate carries no more than about 7 fF besides the capacitor itself, which keeps the
 output common mode within 1.2 times the control path's offset.

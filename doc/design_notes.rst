@@ -2048,4 +2048,50 @@ SFDR at ss and 1.14 V between the signed-off temperatures
    stopped at 3.37 us of 4.0 (timestep too small), so the bench gave no figure there. These runs
    shared the machine with a CI run at the lowest priority; they went past signoff's 30 minutes
    and were finished by hand with ngspice on the decks that it wrote, then read with
-   ``jalcmx.post_sine``. The project has no row at these temperatures yet.
+   ``jalcmx.post_sine``. The rows ``sfdr_low_supply`` (0 and 27 C) and
+   ``sfdr_typical_low_cold`` (tt, 1.14 V, -40 C) now run these crossings.
+
+Sampling network's input gates on the boosted rail
+   At ss, 1.14 V and -40 C the input transmission gates, with their gates at VDD and VSS, read
+   3.05 kOhm near 0.6 V, and the delay of the sampled input fell from 1.04 ns at VCM to 0.54 ns
+   125 mV away, which set the SFDR at 58.43 dB on the transistors (see the two notes above).
+   The input NMOS of every group now takes its gate from VPP through two new shifters in
+   ``jalcmx_gdrv``: S1H (P1 and the group select, groups 1 to 3) and S4H (P1, group 4). The
+   PMOS keep S1B and P1B. With full-width NMOS the sampler bench read 297 Ohm for group 1 at
+   slow_cold and the sine bench 71.77 dB there, but the review of the change showed that the
+   pump could not hold VPP in its band: the new gates take their charge at the start of every
+   sample phase, just after the comparators have decided, so the droop lasts through the
+   sample. The pump bench with a 250 fF line for these gates read 1.425 V at slow_cold against
+   1.45, and 1.429 to 1.545 V with flying capacitors of 1.6 pF. The NMOS are therefore half the
+   PMOS's width (7.5, 7.5, 11.25 and 22.5 um), which halves the load to 104 fF at slow_cold
+   (sampler bench) and still gives 111 to 384 Ohm for group 1 from 0.35 to 0.85 V there, and
+   the reservoir grows from 4 x 4.5 to 4 x 6.5 pF. The pump bench gained the line (150 fF
+   behind a driver of 6 and 13.8 um) and read 1.457 to 1.513 V over the four corners, start
+   within 1730 ns. The sine bench then read 72.05 dB at slow_cold and 74.03 dB at ss, 1.14 V
+   and 0 C (runs of ``signoff sim``, the second finished by hand at a lower XSPICE truncation
+   tolerance, see the next note). The flip and short gates keep their gates at VDD and still
+   read 3.05 kOhm at slow_cold, so ``sampler_gate_resistance`` stays open; they sit in the
+   amplify phase's feedback path, where settling is met.
+
+Pump's precharge edge in the stage decks
+   With the sampling network's gates on VPP the pump strokes nearly every cycle, and its
+   precharge enable (the timer's inverter and the OAI behind it, some 15 to 18 ns after a clock
+   edge) stopped the function deck at tt (1.26 us) and the sine deck at ss, 1.14 V and 0 C
+   (0.42 us) with timestep too small, where Newton no longer converged at any step. The same
+   stop had ended the sine deck at 0 C on the earlier netlist, when the pump stroked rarely. The
+   decks were rerun by hand on the netlists that ``signoff sim`` wrote, with its XSPICE
+   truncation tolerance of 7. A charge tolerance of 3e-14 instead of 1e-13 cleared the function
+   deck but cost 38% more time points, and neither ``itl4=100``, gear of order 2, a relative
+   pivot tolerance of 1e-2 nor 50 fF on CLK helped. A gmin of 1e-11 S cleared the function deck
+   at tt at no cost (243 s against 250 s, with its gain error, common mode and held change
+   within 0.0003%, 0.011 mV and 0.0001% of the 3e-14 run's), but the sine deck then stopped at
+   3.72 us at slow_cold and at 3.32 us at 0 C, and an abstol of 1e-10 A with it or alone
+   stopped one of them too. At a gmin of 1e-10 S both sine decks ran to the end in about 400 s
+   alone and read 72.25 and 74.16 dB, against 72.05 dB at the default gmin and 74.03 dB at a
+   truncation tolerance of 4. Each stop fell on a different stroke as the options changed, so
+   these runs show no more than that the stop became rare. The transient stage decks with the
+   pump running (function, settle, settle20, gain, supply, stress and sine) now run at a gmin
+   of 1e-10 S, which leaks 25 pA from a 0.25 V hold node, some 5 uV over a 50 ns phase on
+   0.25 pF. The model decks and the start-up deck, at the default charge tolerance, and the
+   held decks, whose clock stands still, keep the default gmin, because the model decks'
+   operating point at slow_cold did not converge at 1e-11.

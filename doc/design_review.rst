@@ -28,7 +28,12 @@ ss, 1.14 V and -40 C (slow_cold), by reading, hand analysis and single-device op
 at ss, against the stage as built on its extraction. D1 and D3 to D5 are built, and D2 in part.
 Row D6 is the fault that the project's own rows at ss and 1.14 V between the signed-off
 temperatures showed, row D7 the fault that a sine on the transistors showed at slow_cold, and
-row D8 the noise estimate at ff, 1.26 V and 125 C, where no locked corner runs.
+row D8 the noise estimate at ff, 1.26 V and 125 C, where no locked corner runs. Row D10 comes
+from the review of the change that puts the sampling network's input NMOS gates on VPP, by a
+reviewer who had only the specification and that plan and worked its cases with shifter,
+switch and rail decks at ss, 1.14 V and -40 C and at 1.26 V. It found no fault in the switches'
+resistance, their timing against P1E and P2 or their voltages while VPP stays within 1.52 V,
+and found that the bench line of the plan was about a quarter light.
 
 .. list-table::
    :header-rows: 1
@@ -493,3 +498,9 @@ row D8 the noise estimate at ff, 1.26 V and 125 C, where no locked corner runs.
      - Minor
      - Names the switched load; claim moved to the phase's end; 952037a's 40 samples added.
      - Documents only
+   * - D10
+     - Input gates on VPP (boosted sampling): new gates take about 0.8 pC each sample phase, after
+       the pump's decision, so VPP droops below its 1.46 V band through the sample.
+     - Serious
+     - Input NMOS at half the PMOS width on S1H and S4H, reservoir 26 pF; pump bench loads them.
+     - ``pump_low``, ``sfdr_transistors``, ``sfdr_low_supply``, ``sfdr_typical_low_cold``

@@ -12,7 +12,7 @@ STRESS_LIMIT_V = 1.55
 JUNCTION_LIMIT_V = 0.3
 
 # nets that carry the boosted rail, as the stage top names them
-BOOSTED = ("xdut.vpp", "xdut.mgb", "xdut.mgc", "xdut.p1h", "xdut.p2h")
+BOOSTED = ("xdut.vpp", "xdut.mgb", "xdut.mgc", "xdut.p1h", "xdut.p2h", "xdut.s1h", "xdut.s4h")
 PUMP = "xdut.xpump."
 SUPPLIES = ("vdd", "0")
 

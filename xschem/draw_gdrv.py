@@ -41,23 +41,56 @@ def aoi21(name, a, b, c, y):
     mos("MP%sB" % name, "p", 3.0, y, b, top, "parallel pair under the static input")
 
 
-def drivers(tag, src, out, out_b, drive, reason):
+def drivers(tag, src, out, out_b, drive, reason, boosted=False):
     """out = not src through one driver; out_b = src through a small inverter and a driver.
 
     out_b lags out by one small inverter (about 30 ps), well inside the non-overlap of P1 and P2.
+    A boosted out swings to VPP through a level shifter fed from src and its inverse.
     """
     t = tag.lower()
     ng = 2 if drive > 2 else 1
-    inv("%sY" % tag, src, out, drive, 2.3 * drive, reason, ngn=ng, ngp=2 * ng)
     inv("%sI" % tag, src, t + "_i", max(0.5, drive / 4), 2.3 * max(0.5, drive / 4), "fan-out 4 into the complement's driver")
     inv("%sYB" % tag, t + "_i", out_b, drive, 2.3 * drive, reason, ngn=ng, ngp=2 * ng)
-    caps.append(("CW" + out, out, "VSS", 6, "wire estimate, route to the group's switches"))
     caps.append(("CW" + out_b, out_b, "VSS", 6, "wire estimate, route to the group's switches"))
+    if boosted:
+        shifter(out, src, t + "_i", out, drive / 2, 1.15 * drive, "%g um: the NMOS half of %s" % (drive / 2, reason),
+                first=drive / 8, pull=1.0)
+        return
+    inv("%sY" % tag, src, out, drive, 2.3 * drive, reason, ngn=ng, ngp=2 * ng)
+    caps.append(("CW" + out, out, "VSS", 6, "wire estimate, route to the group's switches"))
+
+
+def shifter(name, low, high, out, wn, wp, reason, first=0.5, pull=1.0):
+    """out follows high, from VSS to VPP; low is high's complement in the VDD domain.
+
+    The latch's high side rises only after its low side has been pulled down, so out rises later
+    than it falls and two lines shifted from non-overlapping phases stay non-overlapping. Each
+    pull-down works through a cascode at VDD and each latch node carries 10 fF, because the edges
+    coupled into a low latch node took it 0.3 V below VSS and put 1.83 V across the latch PMOS.
+    """
+    t = name.lower()
+    mos("MN%sLA" % name, "n", pull, t + "_as", high, "VSS", "pull-down, wins over the latch PMOS at ss, 1.14 V")
+    mos("MN%sLB" % name, "n", pull, t + "_bs", low, "VSS", "pull-down, wins over the latch PMOS at ss, 1.14 V")
+    mos("MN%sCA" % name, "n", pull, t + "_a", "VDD", t + "_as", "cascode, keeps the input edge off the latch node")
+    mos("MN%sCB" % name, "n", pull, t + "_b", "VDD", t + "_bs", "cascode, keeps the input edge off the latch node")
+    mos("MP%sLA" % name, "p", 0.3, t + "_a", t + "_b", "VPP", "weak latch, L 0.2 so the pull-down wins", l=0.2, body="VPP")
+    mos("MP%sLB" % name, "p", 0.3, t + "_b", t + "_a", "VPP", "weak latch", l=0.2, body="VPP")
+    for side in "ab":
+        mims.append(("C%sL%s" % (name, side.upper()), t + "_" + side, "VSS", 2.6, 2.6,
+                     "10 fF, holds the latch node against the other side's falling edge"))
+    mos("MN%sO1" % name, "n", first, t + "_c", t + "_b", "VSS", "small load on the latch" if first <= 0.5 else "fan-out 4 into the driver")
+    mos("MP%sO1" % name, "p", 2 * first, t + "_c", t + "_b", "VPP", "2x NMOS", body="VPP")
+    mos("MN%sO2" % name, "n", wn, out, t + "_c", "VSS", reason)
+    mos("MP%sO2" % name, "p", wp, out, t + "_c", "VPP", reason, body="VPP")
+    caps.append(("CW" + out, out, "VSS", 6, "wire estimate, route to the core's switches"))
 
 
 # Transmission-gate signals: name, phase, select, static term, driver NMOS width
 # The driver scales with the gate width it drives, 6 um for 45 um a side as the clock generator's
-# driver into the same load.
+# driver into the same load. The input NMOS gates swing to VPP, because at ss, 1.14 V and -40 C a
+# gate at VDD leaves a switch near 0.6 V with so little overdrive that its delay follows the input
+# level and makes the third harmonic.
+BOOSTED = {"S1": "S1H"}
 TG = [
     ("S1", "P1", "GS1", "VSS", 6.0, "input gates of groups 1 to 3 (52.5 um a side), as P1's driver"),
     ("F1", "P2", "GF1", "VSS", 2.0, "flip gates of group 1 (15 um a side)"),
@@ -70,33 +103,12 @@ TG = [
 ]
 for name, phase, sel, static, drive, reason in TG:
     aoi21(name, phase, sel, static, name.lower() + "_n")
-    drivers(name, name.lower() + "_n", name, name + "B", drive,
-             "%g um: %s" % (drive, reason))
+    drivers(name, name.lower() + "_n", BOOSTED.get(name, name), name + "B", drive,
+            "%g um: %s" % (drive, reason), boosted=name in BOOSTED)
 
-def shifter(name, low, high, out, wn, wp, reason):
-    """out follows high, from VSS to VPP; low is high's complement in the VDD domain.
-
-    The latch's high side rises only after its low side has been pulled down, so out rises later
-    than it falls and two lines shifted from non-overlapping phases stay non-overlapping. Each
-    pull-down works through a cascode at VDD and each latch node carries 10 fF, because the edges
-    coupled into a low latch node took it 0.3 V below VSS and put 1.83 V across the latch PMOS.
-    """
-    t = name.lower()
-    mos("MN%sLA" % name, "n", 1.0, t + "_as", high, "VSS", "pull-down, wins over the latch PMOS at ss, 1.14 V")
-    mos("MN%sLB" % name, "n", 1.0, t + "_bs", low, "VSS", "pull-down, wins over the latch PMOS at ss, 1.14 V")
-    mos("MN%sCA" % name, "n", 1.0, t + "_a", "VDD", t + "_as", "cascode, keeps the input edge off the latch node")
-    mos("MN%sCB" % name, "n", 1.0, t + "_b", "VDD", t + "_bs", "cascode, keeps the input edge off the latch node")
-    mos("MP%sLA" % name, "p", 0.3, t + "_a", t + "_b", "VPP", "weak latch, L 0.2 so the pull-down wins", l=0.2, body="VPP")
-    mos("MP%sLB" % name, "p", 0.3, t + "_b", t + "_a", "VPP", "weak latch", l=0.2, body="VPP")
-    for side in "ab":
-        mims.append(("C%sL%s" % (name, side.upper()), t + "_" + side, "VSS", 2.6, 2.6,
-                     "10 fF, holds the latch node against the other side's falling edge"))
-    mos("MN%sO1" % name, "n", 0.5, t + "_c", t + "_b", "VSS", "small load on the latch")
-    mos("MP%sO1" % name, "p", 1.0, t + "_c", t + "_b", "VPP", "2x NMOS", body="VPP")
-    mos("MN%sO2" % name, "n", wn, out, t + "_c", "VSS", reason)
-    mos("MP%sO2" % name, "p", wp, out, t + "_c", "VPP", reason, body="VPP")
-    caps.append(("CW" + out, out, "VSS", 6, "wire estimate, route to the core's switches"))
-
+# group 4's input NMOS gates, P1 raised to VPP
+shifter("S4H", "P1B", "P1", "S4H", 3.0, 6.9, "3 um: input NMOS gates of group 4 (22.5 um a side)",
+        first=0.75, pull=1.0)
 
 # Miller switch gates: high except in the amplify phase of a code that drops the segment, and low
 # in power-down
@@ -122,8 +134,8 @@ for phase in ("P1", "P2"):
 
 PORTS = [("P1", "ipin"), ("P1B", "ipin"), ("P2", "ipin"), ("P2B", "ipin"), ("PDB", "ipin"), ("GS1", "ipin"), ("GSH", "ipin"), ("GF1", "ipin"),
          ("GR1", "ipin"), ("GF3", "ipin"), ("GR3", "ipin"), ("GF4", "ipin"), ("GR4", "ipin")]
-PORTS += [(n + s, "opin") for n, *_ in TG for s in ("", "B")]
-PORTS += [("MGB", "opin"), ("MGC", "opin"), ("P1H", "opin"), ("P2H", "opin"), ("VPP", "iopin"),
+PORTS += [(o, "opin") for n, *_ in TG for o in (BOOSTED.get(n, n), n + "B")]
+PORTS += [("MGB", "opin"), ("MGC", "opin"), ("P1H", "opin"), ("P2H", "opin"), ("S4H", "opin"), ("VPP", "iopin"),
           ("VDD", "iopin"), ("VSS", "iopin")]
 
 sheet.write(sys.argv[1] if len(sys.argv) > 1 else "xschem/jalcmx_gdrv.sch", "draw_gdrv.py",

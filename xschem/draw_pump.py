@@ -8,7 +8,7 @@ import sheet
 
 # size table, overridable from a json file given on the command line
 SIZE = {
-    "fly_pf": 0.8, "reservoir_pf": 4.5, "reservoir_units": 4,
+    "fly_pf": 0.8, "reservoir_pf": 6.5, "reservoir_units": 4,
     "bottom_r_l": 9.75,
     "out_p": 10.0, "pre_n": 2.0, "pre_p": 2.0,
     "dly_n": 0.3, "dly_p": 0.6, "dly_l": 0.8, "delay_r_l": 155.0, "delay_pf": 0.2,

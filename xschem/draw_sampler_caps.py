@@ -133,7 +133,8 @@ def sampler(path, w_sw):
     ports += [("iopin", "TP"), ("iopin", "TN"), ("iopin", "HP"), ("iopin", "HN"), ("ipin", "VCMI"),
               ("ipin", "P1"), ("ipin", "P1E"), ("ipin", "P2"), ("ipin", "P2E")]
     ports.insert(ports.index(("ipin", "P1E")), ("ipin", "P1B"))
-    for name in ("S1", "F1", "F3", "F4", "R1", "R2", "R3", "R4"):
+    ports += [("ipin", "S1H"), ("ipin", "S1B"), ("ipin", "S4H")]
+    for name in ("F1", "F3", "F4", "R1", "R2", "R3", "R4"):
         ports += [("ipin", name), ("ipin", name + "B")]
     ports += [("iopin", "VDD"), ("iopin", "VSS")]
     for i, (kind, p) in enumerate(ports):
@@ -148,13 +149,15 @@ def sampler(path, w_sw):
         col = 0
         for g, units, flips in GROUPS:
             w, ng, note = GATES[units]
-            # group 4 samples at every code, on the clock generator's phase
-            sel, selb = ("P1", "P1B") if g == 4 else ("S1", "S1B")
+            # group 4 samples at every code; the NMOS gates swing to VPP
+            sel, selb = ("S4H", "P1B") if g == 4 else ("S1H", "S1B")
             bot = "B%d%s" % (g, side)
             # input to the group's bottom plate
-            sh.mos("nmos", "MNI%d%s" % (g, side), x + 200 * col, y, bot, sel, inp, "VSS", w, ng, note)
-            sh.mos("pmos", "MPI%d%s" % (g, side), x + 200 * col + 200, y, bot, selb, inp, "VDD", w, ng,
-                   "TG PMOS, equal to NMOS for balanced injection")
+            # The NMOS is half the PMOS's width, because its gate swings to VPP and every micron
+            # of it loads the pump; the top plate opens first, so injection does not need balance.
+            sh.mos("nmos", "MNI%d%s" % (g, side), x + 200 * col, y, bot, sel, inp, "VSS", w / 2, ng,
+                   "%gu on VPP: the gate's overdrive at mid-rail, half the PMOS" % (w / 2))
+            sh.mos("pmos", "MPI%d%s" % (g, side), x + 200 * col + 200, y, bot, selb, inp, "VDD", w, ng, note)
             col += 2
         # top plate to VCMI on the early phase
         sh.mos("nmos", "MNTV" + side, x + 200 * col, y, t, "P1E", "VCMI", "VSS", w_sw, 1, sw_note)

@@ -14,7 +14,7 @@ amplifier sees the same load in both phases.
     |             |                       | selects         READY <--+
     |             +---> [jalcmx_gdrv] <---+                          |
     +--> [jalcmx_pump] --VPP--^  | group and Miller switch gates,     |
-                  |              | boosted phases P1H/P2H, MGB/MGC    |
+                  |              | boosted P1H/P2H, S1H/S4H, MGB/MGC  |
   INP,INN --> [jalcmx_sampler] <--> [jalcmx_caps]                     |
                   |  XP,XN                 ^                          |
                   v                        | OUTP,OUTN                |
@@ -25,10 +25,11 @@ amplifier sees the same load in both phases.
 ```
 
 jalcmx_pump makes VPP, a gate rail regulated to about 1.5 V at every corner from the clock,
-with VCM as its reference. jalcmx_gdrv shifts the Miller switches' gates (MGB, MGC) and the
-level shift's clock phases (P1H, P2H) to VPP, so that the switches at the first-stage output
-and at the output PMOS gate, which sit near mid-rail, conduct at every temperature at ss and
-1.14 V. While EN is low VPP is tied to VDD and MGB and MGC are low.
+with VCM as its reference. jalcmx_gdrv shifts the Miller switches' gates (MGB, MGC), the
+level shift's clock phases (P1H, P2H) and the gates of the sampling network's input NMOS (S1H
+for groups 1 to 3, S4H for group 4) to VPP, so that the switches at the first-stage output, at
+the output PMOS gate and at the input, which sit near mid-rail, conduct at every temperature at
+ss and 1.14 V. While EN is low VPP is tied to VDD and MGB and MGC are low.
 
 Every block is transistors. The core (jalcmx_ota, jalcmx_cmfb and jalcmx_caps, grouped as
 jalcmx_core) is drawn in Magic by `layout/jalcmx_core.tcl` and measures 196.2 um by 511.5 um
