@@ -457,7 +457,8 @@ gates take their gates from VPP as well (S1H and S4H), at half the PMOS's width,
 their gates at VDD they read 3.05 kOhm near 0.6 V at slow_cold and sampled a moving input short
 by a delay that changed with its level, which set the SFDR at 58.43 dB. With the boosted gates
 the input gate of group 1 reads 111 to 384 Ohm from 0.35 to 0.85 V at slow_cold (sampler
-bench). SFDR_SENTENCE The flip and short gates of the network keep their gates at VDD and read
+bench). On the transistors the SFDR at 1.0 Vpp then reads 72.25 dB at slow_cold and 74.16 dB
+at ss, 1.14 V and 0 C (design notes, "Pump's precharge edge in the stage decks"). The flip and short gates of the network keep their gates at VDD and read
 up to 3.05 kOhm at slow_cold; they carry no moving input, and settling is met there.
 
 The stage meets every other row of the specification at slow_cold. The project's own rows at ss and
