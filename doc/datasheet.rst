@@ -109,7 +109,10 @@ from the real-number model. Every figure comes from the CI run named in the READ
 table (``bash .ci/run`` on commit 97f77d2), but the model's figures at slow and slow_cold, which
 come from the CI run of commit 255e7a7 with the same model decks and netlists, and the 40 samples of commit 952037a, which are its
 CI run's 20 and ``signoff sim signoff/jalcmx.toml function --corner tt --samples 20 --seed 1``
-on that commit. Figures that miss the specification are in bold.
+on that commit. The SFDR figures and the figures of the sampling network and the pump come
+from the CI run of commit 2aa759a, which put the sampling network's input NMOS gates on the
+boosted rail; the other figures are those of the earlier netlist. Figures that miss the
+specification are in bold.
 
 .. list-table::
    :header-rows: 1
@@ -480,9 +483,9 @@ Figures are from ngspice with the drawn core's extraction (capacitance only) and
 blocks' schematics, at the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives),
 slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The SFDR is the real-number model's, with its
 parameters fitted to the extracted stage at the same corner, and the sine bench gives the
-transistors' SFDR at 1.5625 MHz beside it: at that tone the model reads 91.73, 78.26, 57.44 and
-107.98 dB at tt, slow, slow_cold and fast, and the transistors 92.16, 78.67, 57.28 and
-102.52 dB, both read 1 ns before the end of amplify. The README's results table names the bench of each
+transistors' SFDR at 1.5625 MHz beside it: at that tone the model reads {TONE_TT}, {TONE_SLOW}, {TONE_SC} and
+{TONE_FAST} dB at tt, slow, slow_cold and fast, and the transistors {END_TT}, {END_SLOW}, {END_SC} and
+{END_FAST} dB, both read 1 ns before the end of amplify. The README's results table names the bench of each
 figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every run.
 
 .. image:: plots/settling.png

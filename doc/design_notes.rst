@@ -2089,9 +2089,28 @@ Pump's precharge edge in the stage decks
    stopped one of them too. At a gmin of 1e-10 S both sine decks ran to the end in about 400 s
    alone and read 72.25 and 74.16 dB, against 72.05 dB at the default gmin and 74.03 dB at a
    truncation tolerance of 4. Each stop fell on a different stroke as the options changed, so
-   these runs show no more than that the stop became rare. The transient stage decks with the
-   pump running (function, settle, settle20, gain, supply, stress and sine) now run at a gmin
-   of 1e-10 S, which leaks 25 pA from a 0.25 V hold node, some 5 uV over a 50 ns phase on
-   0.25 pF. The model decks and the start-up deck, at the default charge tolerance, and the
-   held decks, whose clock stands still, keep the default gmin, because the model decks'
-   operating point at slow_cold did not converge at 1e-11.
+   these runs show no more than that the stop became rare. The CI run of commit 7dd5fe4, with
+   that gmin, then had six of the function deck's 20 mismatch samples at tt and the sine deck
+   at ss, 1.14 V and 27 C stop the same way, and was stopped after 40 minutes. Each stop named
+   CLK, the first node in the matrix, as the node that did not converge, which points at the
+   linear solution near the stroke rather than at CLK: a node near 0 V must settle to the
+   default vntol of 1 uV, where every node away from 0 V already has reltol times its level,
+   some 60 uV at the outputs. At a vntol of 10 uV the two samples that had stopped first
+   (samples 2 and 17) ran to their end in about 185 s each, and the sine deck at 27 C read
+   75.57 dB, each rerun by hand on the decks of that CI run. The transient stage decks with
+   the pump running (function, settle, settle20, gain, supply, stress and sine) now run at a
+   gmin of 1e-10 S and a vntol of 1e-5 V. The gmin leaks 25 pA from a 0.25 V hold node, some
+   5 uV over a 50 ns phase on 0.25 pF. The model decks and the start-up deck, at the default
+   charge tolerance, and the held decks, whose clock stands still, keep the defaults, because
+   the model decks' operating point at slow_cold did not converge at a gmin of 1e-11; the eight
+   start-up runs of the stopped CI run ended normally.
+
+   The CI run of commit 2aa759a, at that vntol, still had four of the 20 mismatch samples stop
+   (samples 3, 4, 14 and 20, at 0.52 to 2.21 us, each 14 to 15 ns after a clock edge). A saved
+   run of sample 3 showed the accepted step before the stop taking the OAI output of the
+   precharge enable from 0.06 to 0.57 V in 0.49 ns: at 0.1 pC the charge tolerance lets a node
+   of a few femtofarads jump in one step, and Newton then fails from that state. The function
+   deck, which runs the 20 samples, and the sine deck, written from it, therefore run at the
+   default charge tolerance of 0.01 pC, which cost 38% more time points on the function deck at
+   tt; the settle, gain, supply and stress decks keep 0.1 pC with the gmin and vntol above.
+   Samples 3, 14 and 20, rerun by hand on that CI run's decks at these settings, ran to their end.
