@@ -159,8 +159,9 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 .endif
 
 * shunts and charge tolerance as in the function bench
-* gmin 1e-10 S and vntol 10 uV: at the defaults Newton stalled on the pump's precharge edge
-.option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12 gmin=1e-10 vntol=1e-5
+* default charge tolerance, gmin 1e-10 S and vntol 10 uV: at 0.1 pC Newton stalled on the pump's
+* precharge edge
+.option method=gear reltol=1e-4 klu rshunt=1e12 gmin=1e-10 vntol=1e-5
 .control
 set num_threads=1
 

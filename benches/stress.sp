@@ -76,8 +76,9 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 .ic v(Xdut.YBP)=0 v(Xdut.YBN)=0 v(Xdut.YCP)=0 v(Xdut.YCN)=0 v(Xdut.ZBP)=0 v(Xdut.ZBN)=0
 + v(Xdut.ZCP)=0 v(Xdut.ZCN)=0
 
-* gmin 1e-10 S and vntol 10 uV: at the defaults Newton stalled on the pump's precharge edge
-.option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12 gmin=1e-10 vntol=1e-5
+* default charge tolerance, gmin 1e-10 S and vntol 10 uV: at 0.1 pC Newton stalled on the pump's
+* precharge edge
+.option method=gear reltol=1e-4 klu rshunt=1e12 gmin=1e-10 vntol=1e-5
 .control
 set num_threads=1
 

@@ -113,8 +113,9 @@ def deck(build):
         *wrap(".nodeset " + " ".join(["v(Xdut.VPP)={vdd}"] + [f"v(Xdut.Xpump.{net})={level}" for net, level in PUMP_OFF])), "",
         "* Miller segments B and C float behind their open switches in power-down, so they start at VSS",
         *wrap(".ic " + " ".join(f"v(Xdut.{net})=0" for net in FLOATING)), "",
-        "* gmin 1e-10 S and vntol 10 uV: at the defaults Newton stalled on the pump's precharge edge",
-        ".option method=gear reltol=1e-4 chgtol=1e-13 klu rshunt=1e12 gmin=1e-10 vntol=1e-5",
+        "* default charge tolerance, gmin 1e-10 S and vntol 10 uV: at 0.1 pC Newton stalled on the pump's",
+        "* precharge edge",
+        ".option method=gear reltol=1e-4 klu rshunt=1e12 gmin=1e-10 vntol=1e-5",
         ".control", "set num_threads=1", "",
         "* save every net of the boosted rail's blocks and of the switches it drives",
     ]

@@ -223,17 +223,17 @@ specification are in bold.
      - at most 200 (own row)
      - extracted
    * - SFDR at 1.0 Vpp differential output (dB)
-     - 74.46
-     - 89.41
-     - 107.06
-     - **54.85**
+     - 83.94
+     - 99.08
+     - 101.71
+     - 87.27
      - at least 66
      - model
    * - SFDR on transistors, 32 samples 40 ns into amplify of a 1.5625 MHz sine at 1.0 Vpp (dB)
-     - 80.19
-     - 91.54
-     - 102.59
-     - **58.43**
+     - 77.42
+     - 98.24
+     - 98.24
+     - 72.21
      - at least 66 (own row)
      - extracted
    * - Model against transistors, error at 40 ns on the predicted 1.0 V step (% of 1.0 V)
@@ -425,10 +425,10 @@ fast, and slow_cold has a column of its own.
      - at most 2
    * - SFDR of the model at 1.0 Vpp output (dB, printed)
      - 1, 8
-     - 73.53, 74.65
-     - 85.19, 91.59
-     - 99.25, 98.92
-     - **56.55**, 65.07
+     - 84.20, 76.46
+     - 96.70, 91.00
+     - 97.05, 94.73
+     - 87.65, 75.04
      - 
 
 
@@ -459,12 +459,14 @@ and the level shift's NMOS at the first-stage output 6.65 kOhm, against 118.6 Oh
 gates take their gates from VPP as well (S1H and S4H), at half the PMOS's width, because with
 their gates at VDD they read 3.05 kOhm near 0.6 V at slow_cold and sampled a moving input short
 by a delay that changed with its level, which set the SFDR at 58.43 dB. With the boosted gates
-the input gate of group 1 reads 111 to 384 Ohm from 0.35 to 0.85 V at slow_cold (sampler
-bench). On the transistors the SFDR at 1.0 Vpp then reads 72.25 dB at slow_cold and 74.16 dB
-at ss, 1.14 V and 0 C (design notes, "Pump's precharge edge in the stage decks"). The flip and short gates of the network keep their gates at VDD and read
+the model's fitted sampling delay at slow_cold stays within 0.443 to 0.446 ns from VCM to 125 mV
+from it (model bench), where it fell from 1.04 to 0.54 ns before. On
+the transistors the SFDR at 1.0 Vpp then reads 72.21 dB at slow_cold, 74.15 dB at
+ss, 1.14 V and 0 C and 75.57 dB at 27 C, and the model 87.27 dB at slow_cold (CI run of commit
+2aa759a). The flip and short gates of the network keep their gates at VDD and read
 up to 3.05 kOhm at slow_cold; they carry no moving input, and settling is met there.
 
-The stage meets every other row of the specification at slow_cold. The project's own rows at ss and
+The stage meets every row of the specification at slow_cold. The project's own rows at ss and
 1.14 V between the signed-off temperatures, which the settle bench runs at 0, 27, 60 and 90 C
 and the loop bench at -10 and 0 C, read at most 0.0105% at 40 ns (at 90 C, 0.0106% from 40 ns
 on) and at least 95.05 degrees of hold-phase margin and 83.03 degrees in amplify (at 0 C).
@@ -483,9 +485,9 @@ Figures are from ngspice with the drawn core's extraction (capacitance only) and
 blocks' schematics, at the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives),
 slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The SFDR is the real-number model's, with its
 parameters fitted to the extracted stage at the same corner, and the sine bench gives the
-transistors' SFDR at 1.5625 MHz beside it: at that tone the model reads {TONE_TT}, {TONE_SLOW}, {TONE_SC} and
-{TONE_FAST} dB at tt, slow, slow_cold and fast, and the transistors {END_TT}, {END_SLOW}, {END_SC} and
-{END_FAST} dB, both read 1 ns before the end of amplify. The README's results table names the bench of each
+transistors' SFDR at 1.5625 MHz beside it: at that tone the model reads 100.33, 87.97, 86.55 and
+103.04 dB at tt, slow, slow_cold and fast, and the transistors 97.71, 88.97, 84.08 and
+98.01 dB, both read 1 ns before the end of amplify. The README's results table names the bench of each
 figure, and the sign-off report ``build/signoff/jalcmx/report.json`` holds every run.
 
 .. image:: plots/settling.png

@@ -2064,7 +2064,8 @@ Sampling network's input gates on the boosted rail
    sample. The pump bench with a 250 fF line for these gates read 1.425 V at slow_cold against
    1.45, and 1.429 to 1.545 V with flying capacitors of 1.6 pF. The NMOS are therefore half the
    PMOS's width (7.5, 7.5, 11.25 and 22.5 um), which halves the load to 104 fF at slow_cold
-   (sampler bench) and still gives 111 to 384 Ohm for group 1 from 0.35 to 0.85 V there, and
+   (sampler bench) and still gives 111 to 384 Ohm for group 1 from 0.35 to 0.85 V there (the
+   sampler bench's deck at slow_cold, copied to print each gate), and
    the reservoir grows from 4 x 4.5 to 4 x 6.5 pF. The pump bench gained the line (150 fF
    behind a driver of 6 and 13.8 um) and read 1.457 to 1.513 V over the four corners, start
    within 1730 ns. The sine bench then read 72.05 dB at slow_cold and 74.03 dB at ss, 1.14 V
@@ -2081,7 +2082,7 @@ Pump's precharge edge in the stage decks
    stop had ended the sine deck at 0 C on the earlier netlist, when the pump stroked rarely. The
    decks were rerun by hand on the netlists that ``signoff sim`` wrote, with its XSPICE
    truncation tolerance of 7. A charge tolerance of 3e-14 instead of 1e-13 cleared the function
-   deck but cost 38% more time points, and neither ``itl4=100``, gear of order 2, a relative
+   deck but took 38% longer, and neither ``itl4=100``, gear of order 2, a relative
    pivot tolerance of 1e-2 nor 50 fF on CLK helped. A gmin of 1e-11 S cleared the function deck
    at tt at no cost (243 s against 250 s, with its gain error, common mode and held change
    within 0.0003%, 0.011 mV and 0.0001% of the 3e-14 run's), but the sine deck then stopped at
@@ -2111,6 +2112,9 @@ Pump's precharge edge in the stage decks
    precharge enable from 0.06 to 0.57 V in 0.49 ns: at 0.1 pC the charge tolerance lets a node
    of a few femtofarads jump in one step, and Newton then fails from that state. The function
    deck, which runs the 20 samples, and the sine deck, written from it, therefore run at the
-   default charge tolerance of 0.01 pC, which cost 38% more time points on the function deck at
-   tt; the settle, gain, supply and stress decks keep 0.1 pC with the gmin and vntol above.
-   Samples 3, 14 and 20, rerun by hand on that CI run's decks at these settings, ran to their end.
+   default charge tolerance of 0.01 pC, which costs more time than the 0.03 pC that ran 38%
+   longer at tt. Samples 3, 14 and 20, rerun by hand on that CI run's decks at these settings,
+   ran to their end. The same CI run also had the sine deck at tt, 1.14 V and -40 C and the
+   stress deck at ss, 1.26 V and -40 C stop the same way, so the settle, gain, supply and stress
+   decks take the default charge tolerance too. No CI run with these settings has ended, and
+   what they add to CI's time is not measured.

@@ -97,8 +97,15 @@ Figures in bold miss their limit.
 Commits 7dd5fe4 and 2aa759a put the sampling network's input NMOS gates on VPP, enlarged the
 pump's reservoir and set the gmin and node tolerance of the transient stage decks (design notes,
 "Sampling network's input gates on the boosted rail" and "Pump's precharge edge in the stage
-decks"). {CI_SENTENCE} The SFDR, sampler and pump figures and the stress table below come from
-that run; every other figure is still that of the runs named above, on the earlier netlist.
+decks"). The CI run of commit 2aa759a (`bash .ci/run` on a clean clone, 4663 s of wall time on 8 cores and 33,128 CPU-seconds) printed
+SIGNOFF PASS for the drawn core and SIGNOFF FAIL for the stage. Four of the function deck's 20
+mismatch samples, the sine deck at tt, 1.14 V and -40 C and the stress deck at ss, 1.26 V and
+-40 C and at ff, 1.26 V and 125 C stopped on the pump's precharge edge (timestep too small),
+the model's agreement at slow missed (below), and the planted faults of the sampler and the flip
+selects no longer applied to the changed files (they are rewritten since). The transient stage decks now run at the default
+charge tolerance; no CI run of that change has ended. The SFDR and sampler figures below come
+from the run of 2aa759a; every other figure is still that of the runs named above, on the
+earlier netlist.
 
 The four corners are those of `signoff/jalcmx.limits.toml`: tt (1.2 V, 27 C), slow (ss, 1.14 V,
 125 C, wcs passives), slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast (ff, 1.26 V, -40 C,
@@ -109,10 +116,10 @@ specification is met at all four corners, and the project's own rows at ss and
 at -10 and 0 C) are met too. The sampling network's input NMOS take their gates from VPP too (S1H and S4H), because with
 their gates at VDD the input transmission gates read 3.05 kOhm near 0.6 V at slow_cold and
 sampled a moving input short by a delay that changed with its level, which held the SFDR there
-to 58.43 dB on the transistors. With the boosted gates the transistors read {SINE_SC} dB at
-slow_cold, {SINE_0} and {SINE_27} dB at ss and 1.14 V at 0 and 27 C (`sfdr_low_supply`) and
-{SINE_TT} dB at tt, 1.14 V and -40 C (`sfdr_typical_low_cold`), and the model {MODEL_SC} dB at
-slow_cold (CI run of commit 2aa759a). The flip and short gates of the network keep their gates
+to 58.43 dB on the transistors. With the boosted gates the transistors read 72.21 dB at
+slow_cold and 74.15 and 75.57 dB at ss and 1.14 V at 0 and 27 C (`sfdr_low_supply`), and the
+model 87.27 dB at slow_cold (CI run of commit 2aa759a). In that run the sine deck at tt, 1.14 V
+and -40 C (`sfdr_typical_low_cold`) stopped on the pump's precharge edge and gave no figure. The flip and short gates of the network keep their gates
 at VDD and still miss the project's own 1 kOhm row at slow_cold (3.05 kOhm), where settling is
 met. The rail's stress
 rows of the project's own miss at ss and ff, 1.26 V: the open Miller segments' plates float in
@@ -120,8 +127,11 @@ an overload at gain 8, as they did before the rail was built (switch and stress 
 At ff, 1.26 V and 125 C, where the specification's ranges meet and no locked corner runs, the
 noise estimate reads 208.5 uVrms against 200 (the project's row `noise_fast_hot`, in the CI run
 of commit 97f77d2, after three
-attempts at the circuit, none kept; design notes, "Noise at ff, 1.26 V and 125 C"). Every other
-row but the stretch rows is met.
+attempts at the circuit, none kept; design notes, "Noise at ff, 1.26 V and 125 C"). The model's
+error 40 ns into its predicted step at slow lies 0.116% from the transistors' against 0.05
+(`model_agreement_corners`, CI run of commit 2aa759a): its fitted sampling delay is flat now,
+and the miss is in the fit of the amplify-phase response there, with no attempt yet. Every
+other row but the stretch rows is met.
 
 The specification's rows, at gain 2 (G = 1):
 
@@ -146,14 +156,14 @@ The specification's rows, at gain 2 (G = 1):
 | Supply current, logic as transistors (mA) | 2 | 1.215 |  |  |  | supply |
 | Input-referred noise with kT/C (uVrms, estimate) | 200 | 165.3 | 182.5 | 153.8 | 157.5 | noise |
 | The same at ff, 1.26 V, 125 C, bcs passives (uVrms, estimate, own row) | 200 |  |  |  | **208.5** | noise |
-| SFDR at 1.0 Vpp differential output (dB) | 66 min | 89.41 | 74.46 | **54.85** | 107.06 | model |
-| SFDR on transistors, 32 samples 40 ns into amplify (dB, own row) | 66 min | 91.54 | 80.19 | **58.43** | 102.59 | sine |
-| Model against transistors, error at 40 ns (% of 1.0 V; slow, slow_cold and fast own row) | 0.05 | 0.0205 | 0.0215 | 0.0092 | 0.0004 | model |
+| SFDR at 1.0 Vpp differential output (dB) | 66 min | 99.08 | 83.94 | 87.27 | 101.71 | model |
+| SFDR on transistors, 32 samples 40 ns into amplify (dB, own row) | 66 min | 98.24 | 77.42 | 72.21 | 98.13 | sine |
+| Model against transistors, error at 40 ns (% of 1.0 V; slow, slow_cold and fast own row) | 0.05 | 0.0157 | **0.116** | 0.0246 | 0.000356 | model |
 | Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **3.884** | **19.18** | **7.261** | **0.416** | settle20 |
 | Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.928 | | | | function |
 | Gain error at gains 2 and 8, logic as transistors (%, own row) | 0.5 | 0.318 |  |  |  | supply |
 | Worst transmission-gate resistance, 0.35 to 0.85 V (Ohm, own row) | 1000 | 451.8 | 681.8 | **3051.7** | 263.1 | sampler |
-| Sampled-input error after 45 ns (% of 0.25 V, own row) | 0.05 | 0.00002 | 0.0010 | 0.00000 | 0.00004 | sampler |
+| Sampled-input error after 45 ns (% of 0.25 V, own row) | 0.05 | 0.00001 | 0.00082 | 0.00000 | 0.00003 | sampler |
 | Smallest gap between P1 and P2 (ns, own row) | 0.4 min | 0.575 | 0.746 | 0.729 | 0.448 | clkgen |
 | Lead of P1E before P1 (ns, own row) | 0.2 min | 0.311 | 0.456 | 0.365 | 0.227 | clkgen |
 | Lead of P2E before P2 (ns, own row) | 0.2 min | 0.314 | 0.453 | 0.362 | 0.227 | clkgen |
@@ -168,6 +178,7 @@ The project's own rows at ss and 1.14 V between the signed-off temperatures, at 
 | Worst settling error from 40 ns on (%) | 0.1 |  | 0.0026 | 0.0028 | 0.0029 | 0.0106 | settle |
 | Differential phase margin, amplify (deg) | 60 min | 83.43 | 83.03 |  |  |  | loop |
 | Differential phase margin, hold (deg) | 60 min | 95.64 | 95.05 |  |  |  | loop |
+| SFDR on transistors, 32 samples 40 ns into amplify (dB) | 66 min |  | 74.15 | 75.57 |  |  | sine |
 
 The gain bank's rows, of the project's own, at gains 1, 4 and 8 (G = 0, 2 and 3). Each row
 judges the worst of its gains; the figures of each gain are printed by the gain and bank benches
@@ -202,8 +213,8 @@ does.
 | Input-referred noise with kT/C (uVrms, estimate) | 200 | 4 | 156.4 | 171.5 | 144.4 | 149.6 | bank |
 |  |  | 8 | 147.3 | 161.6 | 132.3 | 140.2 | bank |
 | The same at gain 1 (uVrms, estimate, stretch) | 200 | 1 | **304.6** | **336.3** | **287.7** | **291.5** | bank |
-| SFDR of the model at 1.0 Vpp output (dB, printed) |  | 1 | 85.19 | 73.53 | 56.55 | 99.25 | model |
-|  |  | 8 | 91.59 | 74.65 | 65.07 | 98.92 | model |
+| SFDR of the model at 1.0 Vpp output (dB, printed) |  | 1 | 96.70 | 84.20 | 87.65 | 97.05 | model |
+|  |  | 8 | 91.00 | 76.46 | 75.04 | 94.73 | model |
 
 The hold phase at gains 4 and 8 has gain 2's switch states (every Miller branch on, all eight
 units sampling the input), so the bank bench runs the hold phase at gain 1 alone, and the loop
@@ -406,9 +417,9 @@ model at the tone of the transistor sine bench (`sfdr_tone_db`: 32 samples, 1.56
 function bench) at the four corners into `build/sine`: the stage with the drawn core's
 extraction, a coherent sine at 5/32 of the clock at 1.0 Vpp of differential output, and the SFDR
 of 32 samples 40 ns into amplify (`sfdr_db`, the row `sfdr_transistors`)
-and 1 ns before its end (`sfdr_end_db`, where the model samples). The model's tone reads {TONE_TT},
-{TONE_SLOW}, {TONE_SC} and {TONE_FAST} dB at tt, slow, slow_cold and fast against the transistors' {END_TT},
-{END_SLOW}, {END_SC} and {END_FAST} dB at the end of amplify (both in the CI run).
+and 1 ns before its end (`sfdr_end_db`, where the model samples). The model's tone reads 100.33,
+87.97, 86.55 and 103.04 dB at tt, slow, slow_cold and fast against the transistors' 97.71,
+88.97, 84.08 and 98.01 dB at the end of amplify (both in the CI run).
 
 ## Exceptions
 
