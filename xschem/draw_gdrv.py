@@ -4,8 +4,9 @@
 jalcmx_gdrv gates the static group and Miller selects of jalcmx_ctrl with the clock phases.
 Every transmission-gate signal is Y = Pk.E + C (an AOI21 and its drivers), so every gated group
 switch sees the same delay from the clock generator's phase and the non-overlap of P1 and P2
-carries over to the groups. Group 4 always samples, so its input gates take P1 and P1B directly;
-the sampling instant is set by the top-plate switch on P1E in any case.
+carries over to the groups. Group 4 always samples, so its input PMOS take P1B directly and its
+input NMOS take S4H, P1 raised to VPP; the sampling instant is set by the top-plate switch on P1E
+in any case.
 
 The Miller switches and the level shift's refresh switches sit at nodes near 0.6 V, so their gates
 swing from VSS to the boosted rail VPP through cross-coupled level shifters. A Miller gate is
@@ -41,11 +42,12 @@ def aoi21(name, a, b, c, y):
     mos("MP%sB" % name, "p", 3.0, y, b, top, "parallel pair under the static input")
 
 
-def drivers(tag, src, out, out_b, drive, reason, boosted=False):
+def drivers(tag, src, out, out_b, drive, reason, boosted=None):
     """out = not src through one driver; out_b = src through a small inverter and a driver.
 
     out_b lags out by one small inverter (about 30 ps), well inside the non-overlap of P1 and P2.
-    A boosted out swings to VPP through a level shifter fed from src and its inverse.
+    A boosted out, given with the reason for its shifter, swings to VPP through a level shifter fed
+    from src and its inverse.
     """
     t = tag.lower()
     ng = 2 if drive > 2 else 1
@@ -53,7 +55,7 @@ def drivers(tag, src, out, out_b, drive, reason, boosted=False):
     inv("%sYB" % tag, t + "_i", out_b, drive, 2.3 * drive, reason, ngn=ng, ngp=2 * ng)
     caps.append(("CW" + out_b, out_b, "VSS", 6, "wire estimate, route to the group's switches"))
     if boosted:
-        shifter(out, src, t + "_i", out, drive / 2, 1.15 * drive, "%g um: the NMOS half of %s" % (drive / 2, reason),
+        shifter(out, src, t + "_i", out, drive / 2, 1.15 * drive, "%g um: %s" % (drive / 2, boosted),
                 first=drive / 8, pull=1.0)
         return
     inv("%sY" % tag, src, out, drive, 2.3 * drive, reason, ngn=ng, ngp=2 * ng)
@@ -90,7 +92,7 @@ def shifter(name, low, high, out, wn, wp, reason, first=0.5, pull=1.0):
 # driver into the same load. The input NMOS gates swing to VPP, because at ss, 1.14 V and -40 C a
 # gate at VDD leaves a switch near 0.6 V with so little overdrive that its delay follows the input
 # level and makes the third harmonic.
-BOOSTED = {"S1": "S1H"}
+BOOSTED = {"S1": ("S1H", "input NMOS gates of groups 1 to 3 (26.25 um a side)")}
 TG = [
     ("S1", "P1", "GS1", "VSS", 6.0, "input gates of groups 1 to 3 (52.5 um a side), as P1's driver"),
     ("F1", "P2", "GF1", "VSS", 2.0, "flip gates of group 1 (15 um a side)"),
@@ -103,8 +105,8 @@ TG = [
 ]
 for name, phase, sel, static, drive, reason in TG:
     aoi21(name, phase, sel, static, name.lower() + "_n")
-    drivers(name, name.lower() + "_n", BOOSTED.get(name, name), name + "B", drive,
-            "%g um: %s" % (drive, reason), boosted=name in BOOSTED)
+    out, boosted = BOOSTED.get(name, (name, None))
+    drivers(name, name.lower() + "_n", out, name + "B", drive, "%g um: %s" % (drive, reason), boosted)
 
 # group 4's input NMOS gates, P1 raised to VPP
 shifter("S4H", "P1B", "P1", "S4H", 3.0, 6.9, "3 um: input NMOS gates of group 4 (22.5 um a side)",
@@ -134,7 +136,7 @@ for phase in ("P1", "P2"):
 
 PORTS = [("P1", "ipin"), ("P1B", "ipin"), ("P2", "ipin"), ("P2B", "ipin"), ("PDB", "ipin"), ("GS1", "ipin"), ("GSH", "ipin"), ("GF1", "ipin"),
          ("GR1", "ipin"), ("GF3", "ipin"), ("GR3", "ipin"), ("GF4", "ipin"), ("GR4", "ipin")]
-PORTS += [(o, "opin") for n, *_ in TG for o in (BOOSTED.get(n, n), n + "B")]
+PORTS += [(o, "opin") for n, *_ in TG for o in (BOOSTED.get(n, (n,))[0], n + "B")]
 PORTS += [("MGB", "opin"), ("MGC", "opin"), ("P1H", "opin"), ("P2H", "opin"), ("S4H", "opin"), ("VPP", "iopin"),
           ("VDD", "iopin"), ("VSS", "iopin")]
 
