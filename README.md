@@ -104,8 +104,8 @@ mismatch samples, the sine deck at tt, 1.14 V and -40 C and the stress deck at s
 the model's agreement at slow missed (below), and the planted faults of the sampler and the flip
 selects no longer applied to the changed files (they are rewritten since). The transient stage decks now run at the default
 charge tolerance; no CI run of that change has ended. The SFDR and sampler figures below come
-from the run of 2aa759a; every other figure is still that of the runs named above, on the
-earlier netlist.
+from the run of 2aa759a and the stress table from the final decks; every other figure is still
+that of the runs named above, on the earlier netlist.
 
 The four corners are those of `signoff/jalcmx.limits.toml`: tt (1.2 V, 27 C), slow (ss, 1.14 V,
 125 C, wcs passives), slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast (ff, 1.26 V, -40 C,
@@ -119,7 +119,8 @@ sampled a moving input short by a delay that changed with its level, which held 
 to 58.43 dB on the transistors. With the boosted gates the transistors read 72.21 dB at
 slow_cold and 74.15 and 75.57 dB at ss and 1.14 V at 0 and 27 C (`sfdr_low_supply`), and the
 model 87.27 dB at slow_cold (CI run of commit 2aa759a). In that run the sine deck at tt, 1.14 V
-and -40 C (`sfdr_typical_low_cold`) stopped on the pump's precharge edge and gave no figure. The flip and short gates of the network keep their gates
+and -40 C (`sfdr_typical_low_cold`) stopped on the pump's precharge edge; on the final decks
+`signoff sim signoff/jalcmx.toml sine --corner tt --at vdd=1.14 --at temp=-40` reads 97.00 dB. The flip and short gates of the network keep their gates
 at VDD and still miss the project's own 1 kOhm row at slow_cold (3.05 kOhm), where settling is
 met. The rail's stress
 rows of the project's own miss at ss and ff, 1.26 V: the open Miller segments' plates float in
@@ -246,15 +247,17 @@ The stress bench (rows `boosted_stress` and `boosted_junction`, at ss and ff, 1.
 125 C) runs the stage through power-down, a start, twice full-scale inputs at gain 1, a change
 to gain 8, power-down and a restart, and prints the largest gate-source, gate-drain or
 drain-source voltage and the largest drain or source junction forward bias of any transistor
-on the boosted rail; its log lists every device over a limit. The worst is a finger of the open
+on the boosted rail; its log lists every device over a limit. The table gives the final decks'
+figures (`signoff sim signoff/jalcmx.toml stress --corner slow,fast`), with S1H, S4H and the
+sampling network's plates among the boosted nets. The worst is a finger of the open
 Miller switch C in each case, whose first-stage plate floats in the overload at gain 8.
 
 | Condition | Largest voltage across (V, limit 1.55) | Largest forward bias (V, limit 0.3) |
 |---|---|---|
-| ss, 1.26 V, -40 C | **1.935** | **0.439** |
-| ss, 1.26 V, 125 C | **2.024** | **0.327** |
-| ff, 1.26 V, -40 C | **1.958** | **0.346** |
-| ff, 1.26 V, 125 C | **2.064** | 0.240 |
+| ss, 1.26 V, -40 C | **1.924** | **0.439** |
+| ss, 1.26 V, 125 C | **2.020** | **0.332** |
+| ff, 1.26 V, -40 C | **1.960** | **0.347** |
+| ff, 1.26 V, 125 C | **2.052** | 0.241 |
 
 The open rows and the parts not built yet are listed in `signoff/pending`, which CI prints.
 CI's cost at four corners stays open there as `ci_time`, and it grew with the boosted rail: the
