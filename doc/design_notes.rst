@@ -2116,5 +2116,7 @@ Pump's precharge edge in the stage decks
    longer at tt. Samples 3, 14 and 20, rerun by hand on that CI run's decks at these settings,
    ran to their end. The same CI run also had the sine deck at tt, 1.14 V and -40 C and the
    stress deck at ss, 1.26 V and -40 C stop the same way, so the settle, gain, supply and stress
-   decks take the default charge tolerance too. No CI run with these settings has ended, and
-   what they add to CI's time is not measured.
+   decks take the default charge tolerance too. On the final decks sample 4 ran to its end by
+   hand in 389 s alone, and ``signoff sim`` ran the sine deck at tt, 1.14 V and -40 C
+   (97.00 dB) and all four stress runs to their end. No CI run with these settings has ended,
+   and what they add to CI's time is not measured.
