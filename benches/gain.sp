@@ -158,7 +158,6 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 + v(Xdut.RBPC)=0.3558 v(Xdut.RBPO)=0.6000 v(Xdut.RBNC)=0.3558 v(Xdut.RBNO)=0.6000 v(Xdut.VPP)=1.5076
 .endif
 
-* shunts and charge tolerance as in the function bench
 * default charge tolerance, gmin 1e-10 S and vntol 10 uV: at 0.1 pC Newton stalled on the pump's
 * precharge edge
 .option method=gear reltol=1e-4 klu rshunt=1e12 gmin=1e-10 vntol=1e-5

@@ -90,7 +90,6 @@ def deck(function_deck, codes=CODES):
         "XCSP SAMPP 0 cap_cmim w=25.8u l=25.8u", "XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u", "",
         "* start from the function bench's steady state at gain 2",
         initial.rstrip(), "",
-        "* shunts and charge tolerance as in the function bench",
         "* default charge tolerance, gmin 1e-10 S and vntol 10 uV: at 0.1 pC Newton stalled on the pump's",
         "* precharge edge",
         ".option method=gear reltol=1e-4 klu rshunt=1e12 gmin=1e-10 vntol=1e-5",

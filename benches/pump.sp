@@ -25,8 +25,9 @@ RVCM VCMS VCM 100
 * load: the stage's phase lines, each behind a driver on VPP
 * Line 1 rises at the rising CLK edge and lines 2 and 4 at the falling edge, and they stand still
 * in power-down. Line 4 is the sampling network's input NMOS gates (S1H and S4H at gain 2), 104 fF
-* at ss, 1.14 V and -40 C on the sampler bench, with their drivers' drains and wires. Line 3, the gain-4 and gain-8 line, rises at the falling edge and falls at the
-* rising edge between t3a and t3b and again from t3c. The stage's level shifters into the
+* at ss, 1.14 V and -40 C on the sampler bench, with their drivers' drains and wires. Line 3, the
+* gain-4 and gain-8 line, rises at the falling edge and falls at the rising edge between t3a and
+* t3b and again from t3c. The stage's level shifters into the
 * drivers are not part of the load here, so each driver's input is a source that swings from
 * VSS to VPP through 100 Ohm with 0.15 ns edges.
 .param cline=60f cline2=170f cline4=150f t3a=4400n t3b=7400n t3c=8900n

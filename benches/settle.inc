@@ -122,8 +122,6 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 * start the ADC load at VCM, where its reset leaves it
 .ic v(SAMPP)=0.6 v(SAMPN)=0.6
 
-* A charge tolerance of 0.1 pC halves the time points at the logic's edges and moves no figure
-* by more than a few thousandths of a percent (design notes).
 * default charge tolerance, gmin 1e-10 S and vntol 10 uV: at 0.1 pC Newton stalled on the pump's
 * precharge edge
 .option method=gear reltol=1e-4 klu gmin=1e-10 vntol=1e-5

@@ -104,8 +104,7 @@ XCSN SAMPN 0 cap_cmim w=25.8u l=25.8u
 
 * A 1 TOhm shunt on every node lets the operating point converge at slow and cold with a
 * 0.5 V input common mode, where the control logic's cells stopped it otherwise.
-* A charge tolerance of 0.1 pC halves the time points at the logic's edges, and a step limit of
-* 2 ns cuts the quiet parts of each phase (design notes).
+* A step limit of 2 ns cuts the quiet parts of each phase (design notes).
 * default charge tolerance, gmin 1e-10 S and vntol 10 uV: at 0.1 pC Newton stalled on the pump's
 * precharge edge
 .option method=gear reltol=1e-4 klu rshunt=1e12 gmin=1e-10 vntol=1e-5

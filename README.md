@@ -269,8 +269,10 @@ so CI as it stands would be cut off on such a machine, and the run of commit 97f
 bench's share in the run of commit f56b26e. CI on commits 54486c0 and 8cb96a3 failed after
 6897 and 6277 s, because the model bench's time-out had been set to 15 minutes (design notes,
 "Time-out of the model bench").
-The held decks (loop, noise and bank) now run at the 0.1 pC charge tolerance of the other stage
-decks (design notes, "Charge tolerance of the held decks"); a relative tolerance of 3e-4 in
+The held decks (loop, noise and bank), whose clock stands still, run at a charge tolerance of
+0.1 pC, while the transient stage decks with the pump running are back at ngspice's 0.01 pC
+(design notes, "Pump's precharge edge in the stage decks" and "Charge tolerance of the held
+decks"). A relative tolerance of 3e-4 in
 place of 1e-4 cut the cost but moved the gain error at slow over its limit and stopped two
 runs, and is not kept (design notes, "Relative tolerance of 3e-4"). The held figures in this
 README are still those of the run of 97f77d2, at ngspice's default 0.01 pC.
