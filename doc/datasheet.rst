@@ -111,7 +111,10 @@ come from the CI run of commit 255e7a7 with the same model decks and netlists, a
 CI run's 20 and ``signoff sim signoff/jalcmx.toml function --corner tt --samples 20 --seed 1``
 on that commit. The SFDR figures and the figures of the sampling network and the pump come
 from the CI run of commit 2aa759a, which put the sampling network's input NMOS gates on the
-boosted rail; the other figures are those of the earlier netlist. Figures that miss the
+boosted rail, but the model's SFDR and agreement, which come from its model bench refitted
+(``python3 -m jalcmx.model_bench --reuse``) on the transistor records of the CI run of commit
+7edb83f with the step fit that weighs each point by its distance from the step's end; the other
+figures are those of the earlier netlist. Figures that miss the
 specification are in bold.
 
 .. list-table::
@@ -223,10 +226,10 @@ specification are in bold.
      - at most 200 (own row)
      - extracted
    * - SFDR at 1.0 Vpp differential output (dB)
-     - 83.94
-     - 99.08
+     - 87.41
+     - 99.09
      - 101.71
-     - 87.27
+     - 87.43
      - at least 66
      - model
    * - SFDR on transistors, 32 samples 40 ns into amplify of a 1.5625 MHz sine at 1.0 Vpp (dB)
@@ -237,10 +240,10 @@ specification are in bold.
      - at least 66 (own row)
      - extracted
    * - Model against transistors, error at 40 ns on the predicted 1.0 V step (% of 1.0 V)
-     - 0.0004
-     - 0.0205
-     - 0.0215
-     - 0.0092
+     - 0.0003
+     - 0.0013
+     - 0.0100
+     - 0.0108
      - at most 0.05 (tt; slow, slow_cold and fast own row)
      - model
    * - Differential offset sigma, 20 samples at tt (mV)
@@ -462,8 +465,8 @@ by a delay that changed with its level, which set the SFDR at 58.43 dB. With the
 the model's fitted sampling delay at slow_cold stays within 0.443 to 0.446 ns from VCM to 125 mV
 from it (model bench), where it fell from 1.04 to 0.54 ns before. On
 the transistors the SFDR at 1.0 Vpp then reads 72.21 dB at slow_cold, 74.15 dB at
-ss, 1.14 V and 0 C and 75.57 dB at 27 C, and the model 87.27 dB at slow_cold (CI run of commit
-2aa759a). The flip and short gates of the network keep their gates at VDD and read
+ss, 1.14 V and 0 C and 75.57 dB at 27 C (CI run of commit 2aa759a), and the model 87.43 dB at
+slow_cold (model bench refitted on the records of the CI run of commit 7edb83f). The flip and short gates of the network keep their gates at VDD and read
 up to 3.05 kOhm at slow_cold; they carry no moving input, and settling is met there.
 
 The stage meets every row of the specification at slow_cold. The project's own rows at ss and

@@ -2120,3 +2120,28 @@ Pump's precharge edge in the stage decks
    hand in 389 s alone, and ``signoff sim`` ran the sine deck at tt, 1.14 V and -40 C
    (97.00 dB) and all four stress runs to their end. No CI run with these settings has ended,
    and what they add to CI's time is not measured.
+
+   The CI run of commit 7edb83f, at these settings, ran all 20 mismatch samples and every sine
+   and stress run to their end, in 5931 s and 42,189 CPU-seconds, but the gain deck at fast
+   stopped at 1.761 us, on the rising edge of the precharge timer's second half (timer_b
+   crossing 0.64 V, late_b falling through 1.0 V). Rerun by hand on that run's deck from its own
+   netlist, it stopped at the same time, and ran past it at a truncation tolerance of 1, with
+   the trapezoidal method, or with a step limit of 0.25 ns, each a run to 1.8 us. A second
+   transient in the same deck, run where the first stopped short, ended, but ``signoff sim``
+   read the first one's abort in the log and gave the bench no value, as it should. The gain
+   deck's step limit is now 0.25 ns against 1 ns, which cost about as much as the 1 ns run up
+   to the stop.
+
+Model step fit weighed in volts at slow
+   With the sampling network's input gates on VPP the model's error 40 ns into its predicted
+   1.0 V step at slow read -0.113% against the transistors' 0.003% (CI runs of commits 2aa759a
+   and 7edb83f). The step fit weighed each point in volts, so the first 10 ns of the 0.25 and
+   0.5 V steps, which hardly slew, set it: a complex pair of 4.5 ns and 17 MHz and a slew rate
+   of 33.7 V/us, where the transistors' 1.0 V step moves 0.40 V between 4 and 12 ns, some
+   50 V/us. The fit now divides each point's residual by its distance from the step's end plus
+   1 mV (0.1% of full scale), so the tail that the rows read counts as much as the start. On the
+   transistor records of the CI run of commit 7edb83f (``python3 -m jalcmx.model_bench
+   --reuse`` in a copy of each corner's folder) the agreement reads 0.0013, 0.0100, 0.0108 and
+   0.0003% at tt, slow, slow_cold and fast against 0.0157, 0.116, 0.0246 and 0.0004% before,
+   the slew rate 62.7, 52.6, 70.0 and 79.0 V/us, and the model's SFDR 99.09, 87.41, 87.43 and
+   101.71 dB.

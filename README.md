@@ -103,9 +103,18 @@ mismatch samples, the sine deck at tt, 1.14 V and -40 C and the stress deck at s
 -40 C and at ff, 1.26 V and 125 C stopped on the pump's precharge edge (timestep too small),
 the model's agreement at slow missed (below), and the planted faults of the sampler and the flip
 selects no longer applied to the changed files (they are rewritten since). The transient stage decks now run at the default
-charge tolerance; no CI run of that change has ended. The SFDR and sampler figures below come
-from the run of 2aa759a and the stress table from the final decks; every other figure is still
-that of the runs named above, on the earlier netlist.
+charge tolerance. The CI run of commit 7edb83f, with that tolerance (`bash .ci/run` on a clean
+clone, 5931 s of wall time on 8 cores and 42,189 CPU-seconds), printed SIGNOFF PASS for the
+drawn core and SIGNOFF FAIL for the stage: the gain deck at fast stopped on the pump's precharge
+edge at 1.761 us (timestep too small), so the bank rows had no value there; every other failure
+was a row in `signoff/pending`, all 20 mismatch samples and every sine and stress run ended, and
+the four planted faults were caught. Rerun by hand on that run's deck, the gain deck at fast ran
+past the stop at a truncation tolerance of 1, with the trapezoidal method, or with a step limit
+of 0.25 ns; the gain deck's step limit is now 0.25 ns, and no CI run of that has ended. The SFDR and sampler figures below come from the run of
+2aa759a (the run of 7edb83f gave the same model and sine figures), the model's agreement from
+its model bench refitted on the transistor records of the run of 7edb83f (`python3 -m
+jalcmx.model_bench --reuse`), and the stress table from the final decks; every other figure is
+still that of the runs named above, on the earlier netlist.
 
 The four corners are those of `signoff/jalcmx.limits.toml`: tt (1.2 V, 27 C), slow (ss, 1.14 V,
 125 C, wcs passives), slow_cold (ss, 1.14 V, -40 C, wcs passives) and fast (ff, 1.26 V, -40 C,
@@ -118,7 +127,7 @@ their gates at VDD the input transmission gates read 3.05 kOhm near 0.6 V at slo
 sampled a moving input short by a delay that changed with its level, which held the SFDR there
 to 58.43 dB on the transistors. With the boosted gates the transistors read 72.21 dB at
 slow_cold and 74.15 and 75.57 dB at ss and 1.14 V at 0 and 27 C (`sfdr_low_supply`), and the
-model 87.27 dB at slow_cold (CI run of commit 2aa759a). In that run the sine deck at tt, 1.14 V
+model 87.43 dB at slow_cold (model bench refitted on the records of the CI run of commit 7edb83f). In that run the sine deck at tt, 1.14 V
 and -40 C (`sfdr_typical_low_cold`) stopped on the pump's precharge edge; on the final decks
 `signoff sim signoff/jalcmx.toml sine --corner tt --at vdd=1.14 --at temp=-40` reads 97.00 dB. The flip and short gates of the network keep their gates
 at VDD and still miss the project's own 1 kOhm row at slow_cold (3.05 kOhm), where settling is
@@ -128,11 +137,11 @@ an overload at gain 8, as they did before the rail was built (switch and stress 
 At ff, 1.26 V and 125 C, where the specification's ranges meet and no locked corner runs, the
 noise estimate reads 208.5 uVrms against 200 (the project's row `noise_fast_hot`, in the CI run
 of commit 97f77d2, after three
-attempts at the circuit, none kept; design notes, "Noise at ff, 1.26 V and 125 C"). The model's
-error 40 ns into its predicted step at slow lies 0.116% from the transistors' against 0.05
-(`model_agreement_corners`, CI run of commit 2aa759a): its fitted sampling delay is flat now,
-and the miss is in the fit of the amplify-phase response there, with no attempt yet. Every
-other row but the stretch rows is met.
+attempts at the circuit, none kept; design notes, "Noise at ff, 1.26 V and 125 C"). The model's step
+fit weighs each point by its distance from the step's end, so that the tail, where the rows read,
+counts as much as the first nanoseconds; weighed in volts it read 0.116% from the transistors'
+at slow against 0.05 (`model_agreement_corners`, CI run of commit 2aa759a), and it now reads
+0.0100% there. Every other row but the stretch rows is met.
 
 The specification's rows, at gain 2 (G = 1):
 
@@ -157,9 +166,9 @@ The specification's rows, at gain 2 (G = 1):
 | Supply current, logic as transistors (mA) | 2 | 1.215 |  |  |  | supply |
 | Input-referred noise with kT/C (uVrms, estimate) | 200 | 165.3 | 182.5 | 153.8 | 157.5 | noise |
 | The same at ff, 1.26 V, 125 C, bcs passives (uVrms, estimate, own row) | 200 |  |  |  | **208.5** | noise |
-| SFDR at 1.0 Vpp differential output (dB) | 66 min | 99.08 | 83.94 | 87.27 | 101.71 | model |
+| SFDR at 1.0 Vpp differential output (dB) | 66 min | 99.09 | 87.41 | 87.43 | 101.71 | model |
 | SFDR on transistors, 32 samples 40 ns into amplify (dB, own row) | 66 min | 98.24 | 77.42 | 72.21 | 98.13 | sine |
-| Model against transistors, error at 40 ns (% of 1.0 V; slow, slow_cold and fast own row) | 0.05 | 0.0157 | **0.116** | 0.0246 | 0.000356 | model |
+| Model against transistors, error at 40 ns (% of 1.0 V; slow, slow_cold and fast own row) | 0.05 | 0.00132 | 0.00996 | 0.0108 | 0.000311 | model |
 | Settling 20 ns into amplify at 20 MHz (%, stretch) | 0.1 | **3.884** | **19.18** | **7.261** | **0.416** | settle20 |
 | Differential offset sigma, 20 samples (mV, stretch) | 3 | 2.928 | | | | function |
 | Gain error at gains 2 and 8, logic as transistors (%, own row) | 0.5 | 0.318 |  |  |  | supply |
