@@ -171,7 +171,8 @@ if $temp < 0
 end
 
 save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD)
-tran 0.2n 2500n 0 1n
+* step limit 0.25 ns: at 1 ns the transient stopped at fast on the precharge timer's edge
+tran 0.2n 2500n 0 0.25n
 set wr_singlescale
 set wr_vecnames
 wrdata gain.txt v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD)

@@ -97,7 +97,8 @@ def deck(function_deck, codes=CODES):
         "* take slow and cold's starting state",
         "if $temp < 0", "  alterparam corner_cold=1", "  reset", "end", "",
         "save v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD)",
-        "tran 0.2n %s 0 1n" % ns(stop),
+        "* step limit 0.25 ns: at 1 ns the transient stopped at fast on the precharge timer's edge",
+        "tran 0.2n %s 0 0.25n" % ns(stop),
         "set wr_singlescale", "set wr_vecnames",
         "wrdata gain.txt v(CLK) v(INP) v(INN) v(OUTP) v(OUTN) i(VDD)",
         ".endc", ".end", ""]

@@ -2129,8 +2129,10 @@ Pump's precharge edge in the stage decks
    the trapezoidal method, or with a step limit of 0.25 ns, each a run to 1.8 us. A second
    transient in the same deck, run where the first stopped short, ended, but ``signoff sim``
    read the first one's abort in the log and gave the bench no value, as it should. The gain
-   deck's step limit is now 0.25 ns against 1 ns, which cost about as much as the 1 ns run up
-   to the stop.
+   deck's step limit is now 0.25 ns against 1 ns. ``signoff sim signoff/jalcmx.toml gain
+   --corner fast`` then ran to its end in about 10 minutes alone, against 6 minutes to the stop
+   before, and met the bank rows there (settling 0.00065%, gain error 0.307%, code change
+   0.0044%).
 
 Model step fit weighed in volts at slow
    With the sampling network's input gates on VPP the model's error 40 ns into its predicted
