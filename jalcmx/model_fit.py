@@ -20,9 +20,9 @@ SLEW_MARGIN = 2e-9
 # a one-pole fit whose worst error after slewing exceeds this takes two poles and a zero, V
 ONE_POLE_TOLERANCE = 0.2e-3
 
-# Each point of a step counts by its error from the step's end, floored here, so that the tail,
-# where the rows read the settling error and the model's samples, weighs as much as the first
-# nanoseconds: 1 mV is 0.1% of the 1.0 V full scale, the settling row's limit. Weighed by volts
+# Each point's residual is divided by the point's distance from the step's end plus this floor,
+# so that the tail, where the rows read the settling error and the model's samples, weighs as
+# much as the first nanoseconds: 1 mV is 0.1% of the 1.0 V full scale, the settling row's limit. Weighed by volts
 # alone, the fit matched the first 10 ns of the 0.25 and 0.5 V steps at slow with a slow complex
 # pair (4.5 ns) and a slew rate of 34 V/us against some 50 V/us on the transistors' 1.0 V step,
 # and the model's error at 40 ns on that step read 0.11% against the transistors' 0.003%.
@@ -76,8 +76,8 @@ def fit_steps(records):
 
     Each record is (t, v, start, target), t in s after its rising clock. A single pole is tried
     first. Where its worst error past slewing exceeds ONE_POLE_TOLERANCE, two real poles with a
-    zero, and then a complex pair, are fitted, and the better of them kept. Each point is weighed
-    by its distance from the step's end (WEIGHT_FLOOR)."""
+    zero, and then a complex pair, are fitted, and the better of them kept. Each point's residual is
+    divided by its distance from the step's end plus WEIGHT_FLOOR."""
     if not records:
         raise MeasureError("a step fit needs at least one record")
     checked = []
